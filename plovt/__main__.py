@@ -1,0 +1,3 @@
+from plovt.cli import main
+
+raise SystemExit(main())
