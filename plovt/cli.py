@@ -1,0 +1,72 @@
+import argparse
+import json
+import shlex
+import sys
+from pathlib import Path
+
+from plovt.plan import PlanError, load_plan
+
+
+def names(text):
+    return [name for name in text.split(",") if name] if text else None
+
+
+def characterise_command(arguments):
+    from plovt.characterise import characterise
+
+    plan = load_plan(arguments.plan)
+    cells, corners = plan.slice(names(arguments.cells), names(arguments.corners))
+    command = "plovt characterise " + " ".join(shlex.quote(word) for word in arguments.words)
+    record = characterise(plan, cells, corners, arguments.lib, arguments.build, command,
+                          cache=not arguments.fresh, limit=arguments.jobs)
+    runs = Path(arguments.runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    path = runs / f"{record['run_id']}.json"
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    for cell, corners_done in record["cells"].items():
+        for corner, figures in corners_done.items():
+            print(f"{cell} {corner}: {figures['transients']} transients, {figures['cached']} from cache, "
+                  f"{figures['cpu_seconds']} CPU s")
+    print(f"run {record['run_id']}: {record['wall_seconds']} s wall on {record['cores']} cores, record {path}")
+    return 0
+
+
+def merge_command(arguments):
+    from plovt.liberty import merge
+
+    folder = Path(arguments.lib) / arguments.corner
+    out = folder / f"plovt_{arguments.corner}.lib"
+    paths = sorted(path for path in folder.glob("*.lib") if path != out)
+    merge(paths, out, arguments.corner)
+    print(f"merged {len(paths)} cells into {out}")
+    return 0
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="plovt")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterise", help="characterise a slice of a corner plan")
+    run.add_argument("plan")
+    run.add_argument("--cells", help="comma-separated cells of the plan (default: all)")
+    run.add_argument("--corners", help="comma-separated output corners of the plan (default: all)")
+    run.add_argument("--lib", default="lib", help="Liberty folder")
+    run.add_argument("--build", default="build", help="decks, raw files and cache")
+    run.add_argument("--runs", default="runs", help="run records")
+    run.add_argument("--fresh", action="store_true", help="simulate everything, use no cache")
+    run.add_argument("--jobs", type=int, help="worker limit (default: the plan's pool limit)")
+    run.set_defaults(handler=characterise_command)
+
+    merge = commands.add_parser("merge", help="merge the per-cell files of one corner")
+    merge.add_argument("corner")
+    merge.add_argument("--lib", default="lib")
+    merge.set_defaults(handler=merge_command)
+
+    arguments = parser.parse_args(argv)
+    arguments.words = argv[1:]
+    try:
+        return arguments.handler(arguments)
+    except PlanError as error:
+        print(f"plovt: {error}", file=sys.stderr)
+        return 2

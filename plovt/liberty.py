@@ -1,0 +1,685 @@
+import json
+import math
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from plovt.kit import Header
+
+
+class LibertyError(Exception):
+    pass
+
+
+# TABLES AND ARCS
+
+RESULTS_FORMAT = "plovt-cell-results-1"
+MAX_CELL_BYTES = 51200
+
+TABLE_KINDS = {
+    "cell_rise": "delay",
+    "cell_fall": "delay",
+    "rise_transition": "delay",
+    "fall_transition": "delay",
+    "rise_constraint": "constraint",
+    "fall_constraint": "constraint",
+    "rise_power": "power",
+    "fall_power": "power",
+}
+KIND_VARIABLES = {
+    "delay": {"input_net_transition", "total_output_net_capacitance"},
+    "constraint": {"constrained_pin_transition", "related_pin_transition"},
+    "power": {"input_transition_time", "total_output_net_capacitance"},
+}
+TEMPLATE_GROUPS = {
+    "delay": "lu_table_template",
+    "constraint": "lu_table_template",
+    "power": "power_lut_template",
+}
+
+CONSTRAINT_TYPES = {
+    "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+}
+DELAY_TYPES = {
+    "combinational", "combinational_rise", "combinational_fall",
+    "rising_edge", "falling_edge", "clear", "preset",
+}
+TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+
+GROUP_ATTRIBUTES = {
+    "ff": ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
+    "latch": ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
+}
+GROUP_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+
+NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+# INPUT CHECKS
+
+def _fail(source, place, message):
+    raise LibertyError(f"{source}: {place}: {message}")
+
+
+def _get(mapping, key, source, place):
+    if not isinstance(mapping, dict):
+        _fail(source, place, "expected an object")
+    if key not in mapping:
+        _fail(source, place, f"missing key '{key}'")
+    return mapping[key]
+
+
+def _number(value, source, place):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        _fail(source, place, f"expected a number, got {value!r}")
+    if not math.isfinite(value):
+        _fail(source, place, f"value is {value}")
+    return float(value)
+
+
+def _name(value, source, place):
+    if not isinstance(value, str) or not NAME_PATTERN.fullmatch(value):
+        _fail(source, place, f"bad name {value!r}")
+    return value
+
+
+def _text(value, source, place):
+    # Quotes, backslashes and comment ends would break the Liberty text around them.
+    if not isinstance(value, str) or not value:
+        _fail(source, place, f"expected a string, got {value!r}")
+    if any(mark in value for mark in ('"', "\\", "\n", "*/")):
+        _fail(source, place, f"string cannot be written to Liberty: {value!r}")
+    return value
+
+
+def _list(value, source, place):
+    if not isinstance(value, list) or not value:
+        _fail(source, place, "expected a non-empty list")
+    return value
+
+
+def _check_table(table, source, place):
+    name = _get(table, "name", source, place)
+    if name not in TABLE_KINDS:
+        _fail(source, place, f"unknown table '{name}'")
+    kind = TABLE_KINDS[name]
+
+    variables = _list(_get(table, "variables", source, place), source, f"{place}.variables")
+    if len(variables) != 2 or variables[0] == variables[1]:
+        _fail(source, f"{place}.variables", "expected two different variables")
+    for variable in variables:
+        if variable not in KIND_VARIABLES[kind]:
+            _fail(source, f"{place}.variables", f"unknown variable '{variable}' for {name}")
+
+    index = _list(_get(table, "index", source, place), source, f"{place}.index")
+    if len(index) != 2:
+        _fail(source, f"{place}.index", "expected two index lists")
+    for axis, points in enumerate(index):
+        where = f"{place}.index[{axis}]"
+        points = [_number(point, source, where) for point in _list(points, source, where)]
+        if any(later <= earlier for earlier, later in zip(points, points[1:])):
+            _fail(source, where, "index is not strictly increasing")
+
+    values = _list(_get(table, "values", source, place), source, f"{place}.values")
+    if len(values) != len(index[0]):
+        _fail(source, f"{place}.values", f"{len(values)} rows for {len(index[0])} index_1 points")
+    for row_number, row in enumerate(values):
+        where = f"{place}.values[{row_number}]"
+        if not isinstance(row, list) or len(row) != len(index[1]):
+            _fail(source, where, f"row does not have {len(index[1])} values")
+        for value in row:
+            _number(value, source, where)
+    return kind
+
+
+def check_results(results, source):
+    _get(results, "format", source, "top")
+    if results["format"] != RESULTS_FORMAT:
+        _fail(source, "format", f"expected '{RESULTS_FORMAT}', got {results['format']!r}")
+    _name(_get(results, "cell", source, "top"), source, "cell")
+    _name(_get(results, "corner", source, "top"), source, "corner")
+    _text(_get(results, "run_id", source, "top"), source, "run_id")
+    _text(_get(results, "command", source, "top"), source, "command")
+    if results.get("comment") is not None:
+        _text(results["comment"], source, "comment")
+    if _number(_get(results, "area_um2", source, "top"), source, "area_um2") <= 0:
+        _fail(source, "area_um2", "area must be positive")
+
+    # Storage group
+    group = _get(results, "group", source, "top")
+    kind = _get(group, "kind", source, "group")
+    if kind not in GROUP_ATTRIBUTES:
+        _fail(source, "group.kind", f"unknown group kind {kind!r}")
+    group_variables = _list(_get(group, "variables", source, "group"), source, "group.variables")
+    if len(group_variables) != 2:
+        _fail(source, "group.variables", "expected two state variables")
+    for variable in group_variables:
+        _name(variable, source, "group.variables")
+    attributes = _get(group, "attributes", source, "group")
+    if not isinstance(attributes, dict):
+        _fail(source, "group.attributes", "expected an object")
+    for key, value in attributes.items():
+        if key not in GROUP_ATTRIBUTES[kind]:
+            _fail(source, "group.attributes", f"unknown {kind} attribute '{key}'")
+        _text(value, source, f"group.attributes.{key}")
+    for key in GROUP_REQUIRED[kind]:
+        _get(attributes, key, source, "group.attributes")
+
+    # Pins
+    pin_names = set()
+    for number, pin in enumerate(_list(_get(results, "pins", source, "top"), source, "pins")):
+        place = f"pins[{number}]"
+        name = _name(_get(pin, "name", source, place), source, f"{place}.name")
+        if name in pin_names:
+            _fail(source, place, f"pin '{name}' appears twice")
+        pin_names.add(name)
+        direction = _get(pin, "direction", source, place)
+        if direction == "input":
+            for key in ("rise_capacitance", "fall_capacitance"):
+                if _number(_get(pin, key, source, place), source, f"{place}.{key}") <= 0:
+                    _fail(source, f"{place}.{key}", "capacitance must be positive")
+            if not isinstance(_get(pin, "clock", source, place), bool):
+                _fail(source, f"{place}.clock", "expected true or false")
+        elif direction == "output":
+            _text(_get(pin, "function", source, place), source, f"{place}.function")
+        else:
+            _fail(source, f"{place}.direction", f"unknown direction {direction!r}")
+
+    # Arcs
+    for number, arc in enumerate(_list(_get(results, "arcs", source, "top"), source, "arcs")):
+        place = f"arcs[{number}]"
+        for key in ("pin", "related_pin"):
+            if _get(arc, key, source, place) not in pin_names:
+                _fail(source, f"{place}.{key}", f"no pin {arc[key]!r} in this cell")
+        timing_type = _get(arc, "timing_type", source, place)
+        if timing_type not in CONSTRAINT_TYPES | DELAY_TYPES:
+            _fail(source, f"{place}.timing_type", f"unknown timing_type {timing_type!r}")
+        sense = _get(arc, "timing_sense", source, place)
+        if sense is not None and sense not in TIMING_SENSES:
+            _fail(source, f"{place}.timing_sense", f"unknown timing_sense {sense!r}")
+        if _get(arc, "when", source, place) is not None:
+            _text(arc["when"], source, f"{place}.when")
+
+        expected = "constraint" if timing_type in CONSTRAINT_TYPES else "delay"
+        names = set()
+        for table_number, table in enumerate(_list(_get(arc, "tables", source, place), source, f"{place}.tables")):
+            where = f"{place}.tables[{table_number}]"
+            kind = _check_table(table, source, where)
+            if kind not in (expected, "power"):
+                _fail(source, where, f"{table['name']} does not belong in a {timing_type} arc")
+            if table["name"] in names:
+                _fail(source, where, f"{table['name']} appears twice")
+            names.add(table["name"])
+
+        # OpenSTA warns on a delay without its transition
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            if (delay in names) != (transition in names):
+                _fail(source, f"{place}.tables", f"{delay} and {transition} must come together")
+    return results
+
+
+def load_results(path):
+    path = Path(path)
+    try:
+        results = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read results: {error}") from error
+    return check_results(results, str(path))
+
+
+# NUMBER AND UNIT TEXT
+
+def _fmt(value):
+    text = f"{value:.5g}"
+    return "0" if text == "-0" else text
+
+
+def _unit_text(value, suffix, what):
+    for prefix, scale in PREFIXES.items():
+        for multiplier in (1, 10, 100):
+            if math.isclose(value, multiplier * scale, rel_tol=1e-9):
+                return f"{multiplier}{prefix}{suffix}"
+    raise LibertyError(f"{what} of {value} has no Liberty form")
+
+
+def _unit_value(text, suffix, what):
+    match = re.fullmatch(rf"(1|10|100)([munpf]?){suffix}", str(text))
+    if not match:
+        raise LibertyError(f"cannot read {what} {text!r}")
+    return int(match[1]) * PREFIXES[match[2]]
+
+
+def _capacitance_unit_text(value):
+    for prefix in ("p", "f"):
+        for multiplier in (1, 10, 100):
+            if math.isclose(value, multiplier * PREFIXES[prefix], rel_tol=1e-9):
+                return f"({multiplier},{prefix}f)"
+    raise LibertyError(f"capacitive_load_unit of {value} has no Liberty form")
+
+
+def _axis_scale(variable, header):
+    if "transition" in variable:
+        return header.time_unit
+    return header.capacitive_load_unit
+
+
+def _value_scale(kind, header):
+    # Internal power tables hold energy per transition, which Liberty gives in capacitance times voltage squared.
+    if kind == "power":
+        return header.capacitive_load_unit * header.voltage_unit ** 2
+    return header.time_unit
+
+
+# WRITER
+
+def _header_lines(header, comment):
+    lines = []
+    if comment is not None:
+        lines.append(f'comment : "{comment}";')
+    lines += [
+        "delay_model : table_lookup;",
+        f'time_unit : "{_unit_text(header.time_unit, "s", "time_unit")}";',
+        f'voltage_unit : "{_unit_text(header.voltage_unit, "V", "voltage_unit")}";',
+        f'current_unit : "{_unit_text(header.current_unit, "A", "current_unit")}";',
+        f'leakage_power_unit : "{_unit_text(header.leakage_power_unit, "W", "leakage_power_unit")}";',
+        f"capacitive_load_unit {_capacitance_unit_text(header.capacitive_load_unit)};",
+        'pulling_resistance_unit : "1kohm";',
+        f"nom_process : {_fmt(header.nom_process)};",
+        f"nom_temperature : {_fmt(header.nom_temperature)};",
+        f"nom_voltage : {_fmt(header.nom_voltage)};",
+    ]
+    for name in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall",
+        "output_threshold_pct_rise", "output_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+        "slew_derate_from_library",
+    ):
+        lines.append(f"{name} : {_fmt(getattr(header, name))};")
+    lines += [
+        f"voltage_map (VDD, {_fmt(header.nom_voltage)});",
+        "voltage_map (VSS, 0);",
+        f"operating_conditions ({header.corner}) {{",
+        f"  process : {_fmt(header.nom_process)};",
+        f"  temperature : {_fmt(header.nom_temperature)};",
+        f"  voltage : {_fmt(header.nom_voltage)};",
+        "}",
+        f"default_operating_conditions : {header.corner};",
+    ]
+    return lines
+
+
+def _table_indices(table, header):
+    return tuple(
+        ", ".join(_fmt(point / _axis_scale(variable, header)) for point in points)
+        for variable, points in zip(table["variables"], table["index"])
+    )
+
+
+def _templates(results, header):
+    templates = {}  # (kind, variables, indices) -> name
+    names = set()
+    for arc in results["arcs"]:
+        for table in arc["tables"]:
+            kind = TABLE_KINDS[table["name"]]
+            key = (kind, tuple(table["variables"]), _table_indices(table, header))
+            if key in templates:
+                continue
+            size = "x".join(str(len(points)) for points in table["index"])
+            base = f"{kind}_template_{size}"
+            name, suffix = base, 1
+            while name in names:
+                suffix += 1
+                name = f"{base}_{suffix}"
+            templates[key] = name
+            names.add(name)
+    return templates
+
+
+def _template_lines(templates):
+    lines = []
+    for (kind, variables, indices), name in templates.items():
+        lines.append(f"{TEMPLATE_GROUPS[kind]} ({name}) {{")
+        for number, variable in enumerate(variables, start=1):
+            lines.append(f"  variable_{number} : {variable};")
+        for number, points in enumerate(indices, start=1):
+            lines.append(f'  index_{number} ("{points}");')
+        lines.append("}")
+    return lines
+
+
+def _table_lines(table, templates, header):
+    kind = TABLE_KINDS[table["name"]]
+    name = templates[(kind, tuple(table["variables"]), _table_indices(table, header))]
+    scale = _value_scale(kind, header)
+    rows = ['"' + ", ".join(_fmt(value / scale) for value in row) + '"' for row in table["values"]]
+    lead = "values ("
+    lines = [f"{table['name']} ({name}) {{"]
+    for number, row in enumerate(rows):
+        prefix = lead if number == 0 else " " * len(lead)
+        ending = ");" if number == len(rows) - 1 else ", \\"
+        lines.append(f"  {prefix}{row}{ending}")
+    lines.append("}")
+    return lines
+
+
+def _arc_lines(arc, templates, header):
+    timing = [table for table in arc["tables"] if TABLE_KINDS[table["name"]] != "power"]
+    power = [table for table in arc["tables"] if TABLE_KINDS[table["name"]] == "power"]
+    lines = []
+    if timing:
+        lines += ["timing () {", f'  related_pin : "{arc["related_pin"]}";', f"  timing_type : {arc['timing_type']};"]
+        if arc["timing_sense"] is not None:
+            lines.append(f"  timing_sense : {arc['timing_sense']};")
+        if arc["when"] is not None:
+            lines.append(f'  when : "{arc["when"]}";')
+        for table in timing:
+            lines += ["  " + line for line in _table_lines(table, templates, header)]
+        lines.append("}")
+    if power:
+        lines += ["internal_power () {", f'  related_pin : "{arc["related_pin"]}";']
+        if arc["when"] is not None:
+            lines.append(f'  when : "{arc["when"]}";')
+        for table in power:
+            lines += ["  " + line for line in _table_lines(table, templates, header)]
+        lines.append("}")
+    return lines
+
+
+def _largest_index(results, header, word):
+    points = [
+        point / _axis_scale(variable, header)
+        for arc in results["arcs"]
+        for table in arc["tables"]
+        for variable, axis in zip(table["variables"], table["index"])
+        if word in variable
+        for point in axis
+    ]
+    if not points:
+        raise LibertyError(f"{results['cell']}: no table has a {word} index")
+    return _fmt(max(points))
+
+
+def _cell_lines(results, templates, header):
+    group = results["group"]
+    lines = [
+        f"cell ({results['cell']}) {{",
+        f"  area : {results['area_um2']:.10g};",
+        "  pg_pin (VDD) {",
+        "    pg_type : primary_power;",
+        "    voltage_name : VDD;",
+        "  }",
+        "  pg_pin (VSS) {",
+        "    pg_type : primary_ground;",
+        "    voltage_name : VSS;",
+        "  }",
+        f"  {group['kind']} ({', '.join(group['variables'])}) {{",
+    ]
+    for key in GROUP_ATTRIBUTES[group["kind"]]:
+        if key in group["attributes"]:
+            lines.append(f'    {key} : "{group["attributes"][key]}";')
+    lines.append("  }")
+
+    for pin in results["pins"]:
+        lines += [f"  pin ({pin['name']}) {{", f"    direction : {pin['direction']};"]
+        if pin["direction"] == "input":
+            rise = pin["rise_capacitance"] / header.capacitive_load_unit
+            fall = pin["fall_capacitance"] / header.capacitive_load_unit
+            if pin["clock"]:
+                lines.append("    clock : true;")
+            lines += [
+                "    related_power_pin : VDD;",
+                "    related_ground_pin : VSS;",
+                f"    capacitance : {_fmt(max(rise, fall))};",
+                f"    rise_capacitance : {_fmt(rise)};",
+                f"    fall_capacitance : {_fmt(fall)};",
+                f"    max_transition : {_largest_index(results, header, 'transition')};",
+            ]
+        else:
+            lines += [
+                f'    function : "{pin["function"]}";',
+                "    related_power_pin : VDD;",
+                "    related_ground_pin : VSS;",
+                f"    max_capacitance : {_largest_index(results, header, 'capacitance')};",
+            ]
+        for arc in results["arcs"]:
+            if arc["pin"] == pin["name"]:
+                lines += ["    " + line for line in _arc_lines(arc, templates, header)]
+        lines.append("  }")
+    lines.append("}")
+    return lines
+
+
+def write_cell_library(results, header: Header, path):
+    if isinstance(results, (str, Path)):
+        source = str(results)
+        results = load_results(results)
+    else:
+        source = "<results>"
+        check_results(results, source)
+    if results["corner"] != header.corner:
+        _fail(source, "corner", f"results are for {results['corner']}, header is for {header.corner}")
+
+    templates = _templates(results, header)
+    body = _header_lines(header, results.get("comment")) + _template_lines(templates)
+    body += _cell_lines(results, templates, header)
+    lines = [
+        f"/* Generated by plovt from {results['command']}, run {results['run_id']}. */",
+        f"library (plovt_{header.corner}) {{",
+        *("  " + line for line in body),
+        "}",
+    ]
+    text = "\n".join(lines) + "\n"
+
+    size = len(text.encode())
+    if size > MAX_CELL_BYTES:
+        _fail(source, "cell library", f"{size} bytes is over the {MAX_CELL_BYTES} byte limit")
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# MERGE
+
+def _split_library(text, source):
+    lines = text.splitlines()
+    if len(lines) < 3 or not (lines[0].startswith("/*") and lines[0].endswith("*/")):
+        raise LibertyError(f"{source}: line 1: expected the generated-by comment")
+    match = re.fullmatch(r"library \((\w+)\) \{", lines[1])
+    if not match:
+        raise LibertyError(f"{source}: line 2: expected the library group")
+    if lines[-1] != "}":
+        raise LibertyError(f"{source}: line {len(lines)}: expected the end of the library")
+
+    header, templates, cells = [], {}, []
+    row, end = 2, len(lines) - 1
+    while row < end:
+        line = lines[row]
+        group = re.fullmatch(r"  (\w+) \((\w*)\) \{", line)
+        if group:
+            close = row + 1
+            while close < end and lines[close] != "  }":
+                close += 1
+            if close == end:
+                raise LibertyError(f"{source}: line {row + 1}: group is not closed")
+            block = lines[row:close + 1]
+            if group[1] in ("lu_table_template", "power_lut_template"):
+                templates[group[2]] = block
+            elif group[1] == "cell":
+                cells.append((group[2], block))
+            else:
+                header += block
+            row = close + 1
+        elif re.fullmatch(r"  \w+ ?(: .*|\(.*\));", line):
+            header.append(line)
+            row += 1
+        else:
+            raise LibertyError(f"{source}: line {row + 1}: cannot parse {line!r}")
+    return match[1], header, templates, cells
+
+
+def merge(paths, out_path, corner):
+    paths = [Path(path) for path in paths]
+    if not paths:
+        raise LibertyError(f"no cell libraries to merge for {corner}")
+
+    first_header = None
+    templates, template_sources = {}, {}
+    cells, cell_sources = [], {}
+    for path in paths:
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise LibertyError(f"{path}: cannot read: {error}") from error
+        library, header, file_templates, file_cells = _split_library(text, path)
+        if library != f"plovt_{corner}":
+            raise LibertyError(f"{path}: library {library} is not plovt_{corner}")
+
+        # Header must match the first file
+        if first_header is None:
+            first_header = header
+        elif header != first_header:
+            for ours, theirs in zip(header + [""], first_header + [""]):
+                if ours != theirs:
+                    differing = ours if ours not in first_header else theirs
+                    break
+            name = re.match(r"\s*(\w*)", differing)[1]
+            raise LibertyError(f"header attribute '{name}' differs between {paths[0]} and {path}")
+
+        for name, block in file_templates.items():
+            if name in templates and templates[name] != block:
+                raise LibertyError(f"template {name} differs between {template_sources[name]} and {path}")
+            templates.setdefault(name, block)
+            template_sources.setdefault(name, path)
+
+        for name, block in file_cells:
+            if name in cell_sources:
+                raise LibertyError(f"cell {name} is in both {cell_sources[name]} and {path}")
+            cell_sources[name] = path
+            cells.append(block)
+
+    lines = [
+        f"/* Generated by plovt merge from {', '.join(path.name for path in paths)}. */",
+        f"library (plovt_{corner}) {{",
+        *first_header,
+        *(line for block in templates.values() for line in block),
+        *(line for block in cells for line in block),
+        "}",
+    ]
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text("\n".join(lines) + "\n")
+    return out_path
+
+
+# READER
+
+def _plain(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def _numbers(text, source, place):
+    try:
+        return [float(item) for item in str(_plain(text)).replace("\\\n", "").split(",")]
+    except ValueError as error:
+        raise LibertyError(f"{source}: {place}: cannot read numbers {text!r}") from error
+
+
+def _open_cell(path, cell):
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot parse Liberty: {error}") from error
+
+    found = library.get_groups("cell", cell)
+    if len(found) != 1:
+        raise LibertyError(f"{path}: expected one cell {cell}, found {len(found)}")
+
+    load = library.get("capacitive_load_unit")
+    if not isinstance(load, list) or len(load) != 2 or str(load[1]) not in ("pf", "ff"):
+        raise LibertyError(f"{path}: cannot read capacitive_load_unit {load!r}")
+    units = {
+        "time": _unit_value(_plain(library.get("time_unit")), "s", "time_unit"),
+        "voltage": _unit_value(_plain(library.get("voltage_unit")), "V", "voltage_unit"),
+        "capacitance": float(load[0]) * PREFIXES[str(load[1])[0]],
+    }
+    return path, library, found[0], units
+
+
+def read_tables(path, cell) -> list[dict]:
+    path, library, cell_group, units = _open_cell(path, cell)
+
+    templates = {}
+    for group_name in ("lu_table_template", "power_lut_template"):
+        for template in library.get_groups(group_name):
+            templates[template.args[0]] = template
+
+    tables = []
+    for pin in cell_group.get_groups("pin"):
+        pin_name = str(pin.args[0])
+        for arc in pin.get_groups("timing") + pin.get_groups("internal_power"):
+            is_timing = arc.group_name == "timing"
+            if arc.get("related_pin") is None:
+                raise LibertyError(f"{path}: cell {cell} pin {pin_name}: {arc.group_name} has no related_pin")
+            for table in arc.groups:
+                place = f"cell {cell} pin {pin_name} {table.group_name}"
+                if table.group_name not in TABLE_KINDS:
+                    raise LibertyError(f"{path}: {place}: unknown table")
+                template = templates.get(table.args[0] if table.args else None)
+                if template is None:
+                    raise LibertyError(f"{path}: {place}: no template {table.args}")
+                variables = [template.get("variable_1"), template.get("variable_2")]
+                if None in variables:
+                    raise LibertyError(f"{path}: {place}: only two-variable tables are read")
+                variables = [str(variable) for variable in variables]
+
+                index = []
+                for number, variable in enumerate(variables, start=1):
+                    text = table.get(f"index_{number}") or template.get(f"index_{number}")
+                    if not text:
+                        raise LibertyError(f"{path}: {place}: no index_{number}")
+                    scale = units["time"] if "transition" in variable else units["capacitance"]
+                    index.append([point * scale for point in _numbers(text[0], path, place)])
+
+                kind = TABLE_KINDS[table.group_name]
+                scale = units["capacitance"] * units["voltage"] ** 2 if kind == "power" else units["time"]
+                rows = [_numbers(row, path, place) for row in table.get("values") or []]
+                if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
+                    raise LibertyError(f"{path}: {place}: values do not match the index sizes")
+
+                sense = arc.get("timing_sense") if is_timing else None
+                when = arc.get("when")
+                tables.append({
+                    "pin": pin_name,
+                    "related_pin": str(_plain(arc.get("related_pin"))),
+                    "timing_type": str(arc.get("timing_type")) if is_timing else None,
+                    "timing_sense": None if sense is None else str(sense),
+                    "when": None if when is None else str(_plain(when)),
+                    "table": table.group_name,
+                    "index": index,
+                    "values": [[value * scale for value in row] for row in rows],
+                })
+    return tables
+
+
+def read_pins(path, cell) -> dict[str, dict]:
+    path, library, cell_group, units = _open_cell(path, cell)
+
+    pins = {}
+    for pin in cell_group.get_groups("pin"):
+        record = {"direction": str(_plain(pin.get("direction")))}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = pin.get(key)
+            record[key] = None if value is None else float(value) * units["capacitance"]
+        function = pin.get("function")
+        record["function"] = None if function is None else str(_plain(function))
+        record["clock"] = str(_plain(pin.get("clock"))) == "true"
+        pins[str(pin.args[0])] = record
+    return pins

@@ -1,0 +1,253 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+EDGES = ("rise", "fall")
+
+
+# INPUT CHECKS
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def _positive(value, name):
+    value = _number(value, name)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, not {value}")
+    return value
+
+
+def _edge(edge):
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    return edge
+
+
+def _wave(wave, name="wave"):
+    wave = np.asarray(wave)
+    if np.iscomplexobj(wave):
+        raise MeasureError(f"{name} is complex")
+    try:
+        wave = wave.astype(float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if wave.ndim != 1 or wave.size == 0:
+        raise MeasureError(f"{name} must be a non-empty 1-D array, shape is {wave.shape}")
+    if not np.all(np.isfinite(wave)):
+        raise MeasureError(f"{name} has NaN or infinite samples")
+    return wave
+
+
+def _trace(time, wave):
+    time = _wave(time, "time")
+    wave = _wave(wave)
+    if time.shape != wave.shape:
+        raise MeasureError(f"time has {time.size} samples, wave has {wave.size}")
+    if time.size < 2:
+        raise MeasureError("a trace needs at least two samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time goes backwards")
+    return time, wave
+
+
+def _window(time, wave, start, stop=None):
+    """Samples from start to stop, with interpolated end points."""
+    start = _number(start, "start")
+    stop = time[-1] if stop is None else _number(stop, "stop")
+    if start < time[0] or start > time[-1] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the trace "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    if stop < start:
+        raise MeasureError(f"window ends at {stop:g} s before it starts at {start:g} s")
+
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    w = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return t, w
+
+
+# CROSSINGS
+
+def _crossings(t, w, level, edge):
+    before, after = w[:-1], w[1:]
+    if edge == "rise":
+        hits = np.flatnonzero((before < level) & (after >= level))
+    else:
+        hits = np.flatnonzero((before > level) & (after <= level))
+    t0, t1 = t[hits], t[hits + 1]
+    w0, w1 = w[hits], w[hits + 1]
+    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
+
+
+def crossing(time, wave, level, edge, start=0.0) -> float:
+    time, wave = _trace(time, wave)
+    level = _number(level, "level")
+    t, w = _window(time, wave, start)
+    found = _crossings(t, w, level, _edge(edge))
+    if found.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} V after {t[0]:g} s")
+    return float(found[0])
+
+
+def last_crossing(time, wave, level, edge, before, start=0.0) -> float:
+    time, wave = _trace(time, wave)
+    level = _number(level, "level")
+    t, w = _window(time, wave, start, before)
+    found = _crossings(t, w, level, _edge(edge))
+    if found.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} V between {t[0]:g} and {t[-1]:g} s")
+    return float(found[-1])
+
+
+# TIMING
+
+def transition(time, wave, vdd, lower_pct, upper_pct, edge, start=0.0, derate=1.0) -> float:
+    vdd = _positive(vdd, "vdd")
+    derate = _positive(derate, "derate")
+    lower_pct = _number(lower_pct, "lower_pct")
+    upper_pct = _number(upper_pct, "upper_pct")
+    if not 0 <= lower_pct < upper_pct <= 100:
+        raise MeasureError(f"slew thresholds {lower_pct}% and {upper_pct}% are out of order")
+    lower = vdd * lower_pct / 100
+    upper = vdd * upper_pct / 100
+
+    if _edge(edge) == "rise":
+        end = crossing(time, wave, upper, "rise", start)
+        begin = last_crossing(time, wave, lower, "rise", end, start)
+    else:
+        end = crossing(time, wave, lower, "fall", start)
+        begin = last_crossing(time, wave, upper, "fall", end, start)
+    return (end - begin) / derate
+
+
+def delay(time, in_wave, out_wave, vdd, in_edge, out_edge, in_pct=50, out_pct=50,
+          start=0.0) -> float:
+    vdd = _positive(vdd, "vdd")
+    t_in = crossing(time, in_wave, vdd * _number(in_pct, "in_pct") / 100, in_edge, start)
+    t_out = crossing(time, out_wave, vdd * _number(out_pct, "out_pct") / 100, out_edge, t_in)
+    return t_out - t_in
+
+
+# LEVEL CHECKS
+
+def _tolerance(vdd, pct):
+    vdd = _positive(vdd, "vdd")
+    pct = _number(pct, "pct")
+    if pct < 0:
+        raise MeasureError(f"pct must not be negative, not {pct}")
+    return vdd * pct / 100
+
+
+def final_value_ok(wave, expected_rail_volts, vdd, pct=10) -> bool:
+    wave = _wave(wave)
+    rail = _number(expected_rail_volts, "expected_rail_volts")
+    return bool(abs(wave[-1] - rail) <= _tolerance(vdd, pct))
+
+
+def stays_near(time, wave, rail, vdd, start, pct=10) -> bool:
+    time, wave = _trace(time, wave)
+    rail = _number(rail, "rail")
+    _, w = _window(time, wave, start)
+    return bool(np.all(np.abs(w - rail) <= _tolerance(vdd, pct)))
+
+
+def no_reversal(time, wave, edge, level, vdd, start, pct=10) -> bool:
+    limit = _tolerance(vdd, pct)
+    cross = crossing(time, wave, level, edge, start)
+    time, wave = _trace(time, wave)
+    _, w = _window(time, wave, cross)
+    if edge == "rise":
+        retreat = np.maximum.accumulate(w) - w
+    else:
+        retreat = w - np.minimum.accumulate(w)
+    return bool(np.all(retreat <= limit))
+
+
+# SUPPLY CHARGE
+
+def charge(time, current, start, stop) -> float:
+    time, current = _trace(time, current)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if stop <= start:
+        raise MeasureError(f"charge window ends at {stop:g} s, not after its start at {start:g} s")
+    t, i = _window(time, current, start, stop)
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
+
+
+# TABLE LOOKUP
+
+def _index(index, name):
+    index = _wave(index, name)
+    if index.size < 2:
+        raise MeasureError(f"{name} needs at least two points")
+    if np.any(np.diff(index) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return index
+
+
+def _interval(index, x):
+    """Grid interval holding x, or the edge interval when x is outside."""
+    lower = int(np.clip(np.searchsorted(index, x, side="right") - 1, 0, index.size - 2))
+    fraction = (x - index[lower]) / (index[lower + 1] - index[lower])
+    return lower, fraction
+
+
+def lookup1(index, values, x) -> float:
+    index = _index(index, "index")
+    values = _wave(values, "values")
+    if values.shape != index.shape:
+        raise MeasureError(f"table has {values.size} values for {index.size} index points")
+    i, dx = _interval(index, _number(x, "x"))
+    return float((1 - dx) * values[i] + dx * values[i + 1])
+
+
+def lookup(index_1, index_2, values, x, y) -> float:
+    index_1 = _index(index_1, "index_1")
+    index_2 = _index(index_2, "index_2")
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("table values are not numeric") from None
+    if table.shape != (index_1.size, index_2.size):
+        raise MeasureError(f"table shape {table.shape} does not match the index lengths "
+                           f"({index_1.size}, {index_2.size})")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("table has NaN or infinite values")
+
+    i, dx = _interval(index_1, _number(x, "x"))
+    j, dy = _interval(index_2, _number(y, "y"))
+    return float((1 - dx) * (1 - dy) * table[i, j]
+                 + dx * (1 - dy) * table[i + 1, j]
+                 + dx * dy * table[i + 1, j + 1]
+                 + (1 - dx) * dy * table[i, j + 1])
+
+
+# WORST CASE
+
+def _pick(candidates, choose, word):
+    if not candidates:
+        raise MeasureError(f"no candidates for the {word} case")
+    values = {key: _number(value, f"candidate {key!r}") for key, value in candidates.items()}
+    key = choose(values, key=values.get)
+    return key, values[key]
+
+
+def slowest(candidates: dict):
+    return _pick(candidates, max, "slowest")
+
+
+def fastest(candidates: dict):
+    return _pick(candidates, min, "fastest")

@@ -1,0 +1,386 @@
+import dataclasses
+import hashlib
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from plovt import kit as kits
+from plovt.cells import CELLS
+from plovt.kit import Header, Kit, KitError
+
+VDD_MIN = 0.6  # V
+VDD_MAX = 1.65  # V
+TEMP_MIN = -55  # C
+TEMP_MAX = 150  # C
+MODEL_TEMP_MIN = -40  # C, outside this the models extrapolate
+MODEL_TEMP_MAX = 125  # C
+REFINE_MAX = 3
+UNSEEN_MAX = 16
+POOL_LIMITS = ("cores", "cores2")
+
+TOP_KEYS = ("kit", "cells", "nominal", "shipped", "targets", "fit_grid", "refine", "unseen", "pool")
+TARGET_KEYS = ("process", "vdd", "temp")
+FIT_GRID_KEYS = ("process", "vdd", "temp")
+REFINE_KEYS = ("constraint_slew", "delay_slew", "delay_load")
+UNSEEN_KEYS = ("per_table", "seed")
+POOL_KEYS = ("limit",)
+
+
+class PlanError(Exception):
+    def __init__(self, path, key, reason):
+        self.path, self.key = str(path), key
+        self.reason = " ".join(str(reason).split())
+        super().__init__(f"{self.path}: {key}: {self.reason}")
+
+
+# JSON READING
+
+class _Object(dict):
+    duplicates: tuple[str, ...] = ()
+
+
+@dataclass(frozen=True)
+class _Constant:
+    text: str  # NaN, Infinity or -Infinity
+
+
+def _pairs(pairs):
+    result = _Object()
+    duplicates = []
+    for key, value in pairs:
+        if key in result:
+            duplicates.append(key)
+        result[key] = value
+    result.duplicates = tuple(duplicates)
+    return result
+
+
+def _scan(path, value, key):
+    # Duplicates and constants are flagged after parsing, so the error can give the full key.
+    if isinstance(value, _Constant):
+        raise PlanError(path, key, f"{value.text} is not allowed")
+    if isinstance(value, float) and not math.isfinite(value):
+        raise PlanError(path, key, "number is out of range")
+    if isinstance(value, list):
+        if not value:
+            raise PlanError(path, key, "empty list")
+        for position, item in enumerate(value):
+            _scan(path, item, f"{key}[{position}]")
+    if isinstance(value, dict):
+        if getattr(value, "duplicates", ()):
+            raise PlanError(path, _join(key, value.duplicates[0]), "duplicate key")
+        for name, item in value.items():
+            _scan(path, item, _join(key, name))
+
+
+def _join(key, name):
+    return f"{key}.{name}" if key else name
+
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {name: _plain(item) for name, item in value.items()}
+    if isinstance(value, list):
+        return [_plain(item) for item in value]
+    return value
+
+
+# TYPE CHECKS
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _object(path, value, key, keys):
+    if not isinstance(value, dict):
+        raise PlanError(path, key or "(top)", "must be an object")
+    for name in value:
+        if name not in keys:
+            raise PlanError(path, _join(key, name), "unknown key")
+    for name in keys:
+        if name not in value:
+            raise PlanError(path, _join(key, name), "missing")
+    return value
+
+
+def _list(path, value, key):
+    if not isinstance(value, list):
+        raise PlanError(path, key, "must be a list")
+    return value
+
+
+def _string(path, value, key):
+    if not isinstance(value, str):
+        raise PlanError(path, key, "must be a string")
+    return value
+
+
+def _integer(path, value, key, low, high=None):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise PlanError(path, key, "must be an integer")
+    if high is None and value < low:
+        raise PlanError(path, key, f"{value} is below {low}")
+    if high is not None and not low <= value <= high:
+        raise PlanError(path, key, f"{value} is outside {low} to {high}")
+    return value
+
+
+def _vdd(path, value, key):
+    if not _is_number(value):
+        raise PlanError(path, key, "must be a number")
+    if not VDD_MIN <= value <= VDD_MAX:
+        raise PlanError(path, key, f"{value} V is outside {VDD_MIN} to {VDD_MAX} V")
+    return float(value)
+
+
+def _temp(path, value, key):
+    if not _is_number(value):
+        raise PlanError(path, key, "must be a number")
+    if value != int(value):
+        raise PlanError(path, key, f"{value} C is not a whole number, kit corner names carry none")
+    if not TEMP_MIN <= value <= TEMP_MAX:
+        raise PlanError(path, key, f"{value} C is outside {TEMP_MIN} to {TEMP_MAX} C")
+    return int(value)
+
+
+def _process(path, value, key, nominal_word):
+    _string(path, value, key)
+    if value not in kits.PROCESS_OF_WORD:
+        raise PlanError(path, key, f"process {value!r} is not one of {', '.join(kits.PROCESS_OF_WORD)}")
+
+    # Scaling has no process term, so a process shift would show up as voltage and temperature error.
+    if value != nominal_word:
+        raise PlanError(path, key, f"process {value} differs from the nominal corner's {nominal_word}")
+    return value
+
+
+def _name(path, key, word, vdd, temp):
+    try:
+        return kits.corner_name(word, vdd, temp)
+    except KitError as error:
+        raise PlanError(path, key, error) from None
+
+
+def _unique_strings(path, value, key):
+    seen = set()
+    for position, item in enumerate(_list(path, value, key)):
+        _string(path, item, f"{key}[{position}]")
+        if item in seen:
+            raise PlanError(path, f"{key}[{position}]", f"{item} is listed twice")
+        seen.add(item)
+    return tuple(value)
+
+
+def _increasing(path, values, key):
+    if len(values) < 2:
+        raise PlanError(path, key, "needs at least 2 values")
+    for position in range(1, len(values)):
+        if values[position] == values[position - 1]:
+            raise PlanError(path, f"{key}[{position}]", f"{values[position]} is listed twice")
+        if values[position] < values[position - 1]:
+            raise PlanError(path, f"{key}[{position}]", "values must be strictly increasing")
+    return tuple(values)
+
+
+# PLAN
+
+@dataclass(frozen=True)
+class Plan:
+    path: Path
+    raw: dict
+    sha256: str
+    kit: str
+    pdk: Kit
+    cells: tuple[str, ...]
+    nominal: str
+    shipped: tuple[str, ...]
+    targets: tuple[str, ...]  # corner names
+    fit_process: str
+    fit_vdd: tuple[float, ...]
+    fit_temp: tuple[int, ...]
+    refine: dict[str, tuple[int, ...]]
+    per_table: int
+    seed: int
+    pool_limit: str
+    headers: dict[str, Header]  # shipped corners
+
+    def output_corners(self) -> list[str]:
+        return list(self.shipped) + list(self.targets)
+
+    def target_corners(self) -> list[str]:
+        return list(self.targets)
+
+    def fit_corners(self) -> list[str]:
+        names = [kits.corner_name(self.fit_process, vdd, temp)
+                 for vdd in self.fit_vdd for temp in self.fit_temp]
+        return [name for name in names if name != self.nominal]
+
+    def _known(self, corner):
+        if corner not in self.output_corners() and corner not in self.fit_corners():
+            raise PlanError(self.path, "corner", f"{corner} is not a corner of the plan")
+
+    def extrapolated(self, corner: str) -> bool:
+        self._known(corner)
+        _, _, temp = kits.parse_corner(corner)
+        return not MODEL_TEMP_MIN <= temp <= MODEL_TEMP_MAX
+
+    def header(self, corner: str) -> Header:
+        if corner in self.headers:
+            return self.headers[corner]
+        self._known(corner)
+        _, vdd, temp = kits.parse_corner(corner)
+        return dataclasses.replace(
+            self.headers[self.nominal], corner=corner, nom_voltage=vdd, nom_temperature=float(temp)
+        )
+
+    def slice(self, cells=None, corners=None) -> tuple[list[str], list[str]]:
+        chosen = []
+        for option, names, allowed in (("--cells", cells, list(self.cells)),
+                                       ("--corners", corners, self.output_corners())):
+            if names is None:
+                chosen.append(allowed)
+                continue
+            names = list(names)
+            if not names:
+                raise PlanError(self.path, option, "names nothing")
+            for name in names:
+                if name not in allowed:
+                    raise PlanError(self.path, option, f"{name} is not in the plan")
+            chosen.append([name for name in allowed if name in names])
+        return chosen[0], chosen[1]
+
+
+def load_plan(path) -> Plan:
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise PlanError(path, "(file)", f"cannot read: {error.strerror or error}") from None
+    try:
+        raw = json.loads(data.decode("utf-8"), object_pairs_hook=_pairs, parse_constant=_Constant)
+    except (UnicodeDecodeError, ValueError) as error:
+        raise PlanError(path, "(json)", f"not valid JSON: {error}") from None
+    _scan(path, raw, "")
+    top = _object(path, raw, "", TOP_KEYS)
+
+    # Kit and cells
+    kit_name = _string(path, top["kit"], "kit")
+    try:
+        pdk = kits.get_kit(kit_name)
+    except KitError as error:
+        raise PlanError(path, "kit", error) from None
+    cells = _unique_strings(path, top["cells"], "cells")
+    for position, cell in enumerate(cells):
+        if cell not in CELLS:
+            raise PlanError(path, f"cells[{position}]", f"unknown cell {cell}")
+
+    # Shipped corners and their headers
+    shipped = _unique_strings(path, top["shipped"], "shipped")
+    try:
+        available = kits.shipped_corners(pdk)
+    except KitError as error:
+        raise PlanError(path, "shipped", error) from None
+    headers = {}
+    for position, corner in enumerate(shipped):
+        key = f"shipped[{position}]"
+        try:
+            kits.parse_corner(corner)
+        except KitError as error:
+            raise PlanError(path, key, error) from None
+        if corner not in available:
+            raise PlanError(path, key, f"{pdk.name} ships no Liberty for {corner}")
+        try:
+            headers[corner] = kits.read_header(kits.shipped_liberty(pdk, corner))
+        except KitError as error:
+            raise PlanError(path, key, error) from None
+        _, vdd, temp = kits.parse_corner(corner)
+        header = headers[corner]
+        if header.corner != corner or header.nom_voltage != vdd or header.nom_temperature != temp:
+            raise PlanError(path, key, f"header of {header.library} says "
+                            f"{header.nom_voltage} V {header.nom_temperature} C")
+    nominal = _string(path, top["nominal"], "nominal")
+    if nominal not in shipped:
+        raise PlanError(path, "nominal", f"{nominal} is not one of shipped")
+    nominal_word, _, _ = kits.parse_corner(nominal)
+
+    # Fit grid
+    grid = _object(path, top["fit_grid"], "fit_grid", FIT_GRID_KEYS)
+    fit_process = _process(path, grid["process"], "fit_grid.process", nominal_word)
+    fit_vdd = [_vdd(path, value, f"fit_grid.vdd[{position}]")
+               for position, value in enumerate(_list(path, grid["vdd"], "fit_grid.vdd"))]
+    fit_temp = [_temp(path, value, f"fit_grid.temp[{position}]")
+                for position, value in enumerate(_list(path, grid["temp"], "fit_grid.temp"))]
+    fit_vdd = _increasing(path, fit_vdd, "fit_grid.vdd")
+    fit_temp = _increasing(path, fit_temp, "fit_grid.temp")
+    for position, vdd in enumerate(fit_vdd):
+        _name(path, f"fit_grid.vdd[{position}]", fit_process, vdd, fit_temp[0])
+    fit_names = {kits.corner_name(fit_process, vdd, temp) for vdd in fit_vdd for temp in fit_temp}
+
+    # Targets
+    targets = []
+    for position, target in enumerate(_list(path, top["targets"], "targets")):
+        key = f"targets[{position}]"
+        _object(path, target, key, TARGET_KEYS)
+        word = _process(path, target["process"], f"{key}.process", nominal_word)
+        vdd = _vdd(path, target["vdd"], f"{key}.vdd")
+        temp = _temp(path, target["temp"], f"{key}.temp")
+        name = _name(path, f"{key}.vdd", word, vdd, temp)
+        if name in shipped:
+            raise PlanError(path, key, f"{name} is a shipped corner")
+        if name in fit_names:
+            raise PlanError(path, key, f"{name} is a fit-grid point")
+        if name in targets:
+            raise PlanError(path, key, f"{name} is listed twice")
+        targets.append(name)
+
+    # Refinement against the nominal grids
+    refine = _object(path, top["refine"], "refine", REFINE_KEYS)
+    nominal_header = headers[nominal]
+    try:
+        intervals = {
+            "constraint_slew": len(kits.constraint_grid(nominal_header)[0]) - 1,
+            "delay_slew": len(kits.delay_grid(nominal_header)[0]) - 1,
+            "delay_load": len(kits.delay_grid(nominal_header)[1]) - 1,
+        }
+    except KitError as error:
+        raise PlanError(path, "nominal", error) from None
+    refined = {}
+    for name in REFINE_KEYS:
+        key = f"refine.{name}"
+        steps = _list(path, refine[name], key)
+        for position, step in enumerate(steps):
+            _integer(path, step, f"{key}[{position}]", 0, REFINE_MAX)
+        if len(steps) != intervals[name]:
+            raise PlanError(path, key, f"has {len(steps)} entries, the nominal grid has "
+                            f"{intervals[name]} intervals")
+        refined[name] = tuple(steps)
+
+    # Unseen points and pool
+    unseen = _object(path, top["unseen"], "unseen", UNSEEN_KEYS)
+    per_table = _integer(path, unseen["per_table"], "unseen.per_table", 1, UNSEEN_MAX)
+    seed = _integer(path, unseen["seed"], "unseen.seed", 0)
+    pool = _object(path, top["pool"], "pool", POOL_KEYS)
+    limit = _string(path, pool["limit"], "pool.limit")
+    if limit not in POOL_LIMITS:
+        raise PlanError(path, "pool.limit", f"{limit!r} is not one of {', '.join(POOL_LIMITS)}")
+
+    return Plan(
+        path=path,
+        raw=_plain(raw),
+        sha256=hashlib.sha256(data).hexdigest(),
+        kit=kit_name,
+        pdk=pdk,
+        cells=cells,
+        nominal=nominal,
+        shipped=shipped,
+        targets=tuple(targets),
+        fit_process=fit_process,
+        fit_vdd=fit_vdd,
+        fit_temp=fit_temp,
+        refine=refined,
+        per_table=per_table,
+        seed=seed,
+        pool_limit=limit,
+        headers=headers,
+    )

@@ -1,0 +1,103 @@
+import math
+from dataclasses import dataclass, field
+
+from scipy.optimize import bisect
+
+PS = 1e-12
+CLOSE = 0.5 * PS  # a bracket must close to this
+WIDEN = 4  # bracket growth per step
+WIDENINGS = 6  # steps allowed on each side
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    value: float  # the passing end of the final bracket
+    bracket: tuple[float, float]  # failing end, passing end
+    iterations: int
+    trials: dict = field(default_factory=dict)  # skew: passed
+
+    @property
+    def width(self):
+        return self.bracket[1] - self.bracket[0]
+
+
+def solve(passes, seed, step, bound):
+    """Least passing skew, larger skews being safer, by bisection from a seeded bracket.
+
+    passes(skew) runs one trial and says whether the cell worked. The seed is tried first,
+    then seed - step or seed + step, whichever can close the bracket; the step grows by
+    WIDEN until the two ends straddle, never past +-bound. Skews are handled in ps inside,
+    so that bisect's end points hit the trials already run.
+    """
+    trials = {}
+
+    def judge(skew):
+        if skew not in trials:
+            trials[skew] = bool(passes(skew * PS))
+        return trials[skew]
+
+    seed, width, bound = clamp(seed / PS, bound / PS), step / PS, bound / PS
+    near = seed
+    near_passes = judge(near)
+    for _ in range(WIDENINGS + 1):
+        far = clamp(near - width if near_passes else near + width, bound)
+        if far == near:
+            raise SearchError(f"no straddling bracket within +-{bound:.1f} ps, seeded at {seed:.1f} ps")
+        if judge(far) != near_passes:
+            break
+        near, width = far, width * WIDEN
+    else:
+        raise SearchError(f"no straddling bracket after {WIDENINGS} widenings from {seed:.1f} ps")
+    low, high = (far, near) if near_passes else (near, far)
+
+    counted = len(trials)
+    bisect(lambda skew: 1.0 if judge(skew) else -1.0, low, high, xtol=CLOSE / PS, maxiter=60)
+    iterations = len(trials) - counted
+
+    passing = [skew for skew, passed in trials.items() if passed]
+    failing = [skew for skew, passed in trials.items() if not passed]
+    answer = min(passing)
+    if any(skew > answer for skew in failing):
+        raise SearchError(f"a trial fails above the least passing skew {answer:.2f} ps")
+    last_fail = max(failing)
+    if answer - last_fail > CLOSE / PS * (1 + 1e-9):
+        raise SearchError(f"bracket closed only to {answer - last_fail:.3f} ps")
+    return Result(answer * PS, (last_fail * PS, answer * PS), iterations,
+                  {skew * PS: passed for skew, passed in sorted(trials.items())})
+
+
+def clamp(skew, bound):
+    return max(-bound, min(bound, skew))
+
+
+def seed_from(values, row, column, rows, columns):
+    """(seed, kind) extrapolated from solved neighbours, or (None, None) with none solved.
+
+    Bilinear where the three neighbours towards the table's origin are known, else along
+    the row or the column, linear in the square root of the slew, which keeps constraint
+    curves close to straight lines on the kit's uneven grids.
+    """
+    def known(i, j):
+        return i >= 0 and j >= 0 and not math.isnan(values[i][j])
+
+    def along(x_first, first, x_second, second, x):
+        x_first, x_second, x = math.sqrt(x_first), math.sqrt(x_second), math.sqrt(x)
+        return second + (second - first) * (x - x_second) / (x_second - x_first)
+
+    if known(row - 1, column) and known(row, column - 1) and known(row - 1, column - 1):
+        return values[row - 1][column] + values[row][column - 1] - values[row - 1][column - 1], "bilinear"
+    if known(row, column - 1):
+        if known(row, column - 2):
+            return along(columns[column - 2], values[row][column - 2], columns[column - 1],
+                         values[row][column - 1], columns[column]), "row"
+        return values[row][column - 1], "row"
+    if known(row - 1, column):
+        if known(row - 2, column):
+            return along(rows[row - 2], values[row - 2][column], rows[row - 1], values[row - 1][column],
+                         rows[row]), "column"
+        return values[row - 1][column], "column"
+    return None, None

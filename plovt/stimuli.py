@@ -1,0 +1,198 @@
+from dataclasses import dataclass
+
+from plovt.deck import Instance, Stimulus, node
+
+NS = 1e-9
+GAP = 0.3 * NS  # between state-setting edges
+SETTLE = 1.5 * NS  # output settling after an edge, before the load term
+SETTLE_PER_FARAD = 8e3  # 0.3 pF adds 2.4 ns
+
+
+TRIAL_STEP = 10e-12  # trials judge levels and a 10% delay margin, not a table entry
+
+
+def settle(load):
+    return SETTLE + SETTLE_PER_FARAD * load
+
+
+def step_limit(ramps, load):
+    """Largest time step: a sixth of the fastest input ramp or output edge, within 2 to 20 ps."""
+    output_edge = 20e-12 + 4e3 * load
+    return min(max(min(min(ramps), output_edge) / 6, 2e-12), 20e-12)
+
+
+@dataclass
+class Event:
+    name: str  # what is measured here
+    pin: str  # input pin whose edge starts it
+    edge: str  # rise or fall of that pin
+    start: float  # search for crossings from here
+    state: tuple = ()  # side state of the event
+
+
+@dataclass
+class Sequence:
+    stimulus: Stimulus
+    tstop: float
+    events: list
+    tmax: float
+
+
+def rail(level):
+    return "rise" if level else "fall"
+
+
+# DELAY DECKS
+
+def clock_to_q(cell, ramp, load, fast):
+    """Flip-flop: clear, load 1 on the first clock edge, 0 on the second."""
+    stimulus = Stimulus(cell.inputs, {"RESET_B": 0, "D": 1, "CLK": 0})
+    window = ramp + settle(load)
+    stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
+    first = stimulus.edge("CLK", 0.5 * NS + ramp / 2, ramp, 1)
+    stimulus.edge("CLK", first + window, ramp, 0)
+    stimulus.edge("D", first + window, fast, 0)
+    second = stimulus.edge("CLK", first + 2 * window, ramp, 1)
+    events = [Event("first", "CLK", "rise", first - ramp / 2), Event("second", "CLK", "rise", second - ramp / 2)]
+    return Sequence(stimulus, second + window, events, step_limit([ramp], load))
+
+
+def reset_states(cell, ramp, load, fast):
+    """Flip-flop: RESET_B falls once in each (CLK, D) side state, each time from Q=1."""
+    stimulus = Stimulus(cell.inputs, {"RESET_B": 0, "D": 1, "CLK": 0})
+    settle_q = settle(load)
+    stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
+    time = 0.5 * NS
+    events = []
+    _, states = cell.side_states["RESET_B"]
+    for clock, data in states:
+        if stimulus.level("D") != 1:
+            time = stimulus.edge("D", time, fast, 1) + GAP
+        if stimulus.level("CLK") != 0:
+            time = stimulus.edge("CLK", time, fast, 0) + GAP
+        time = stimulus.edge("CLK", time, fast, 1) + settle_q
+        if clock == 0:
+            time = stimulus.edge("CLK", time, fast, 0) + GAP
+        if data == 0:
+            time = stimulus.edge("D", time, fast, 0) + GAP
+        t50 = stimulus.edge("RESET_B", time + ramp / 2, ramp, 0)
+        events.append(Event(f"clock{clock}_data{data}", "RESET_B", "fall", t50 - ramp / 2, (clock, data)))
+        time = stimulus.edge("RESET_B", t50 + ramp / 2 + settle_q + ramp, fast, 1) + GAP
+    return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
+
+
+def data_to_q(cell, ramp, load, fast):
+    """Latch: open throughout, D rises then falls."""
+    stimulus = Stimulus(cell.inputs, {"GATE": 1, "D": 0})
+    window = ramp + settle(load)
+    first = stimulus.edge("D", 0.5 * NS + ramp / 2, ramp, 1)
+    second = stimulus.edge("D", first + window, ramp, 0)
+    events = [Event("first", "D", "rise", first - ramp / 2), Event("second", "D", "fall", second - ramp / 2)]
+    return Sequence(stimulus, second + window, events, step_limit([ramp], load))
+
+
+def gate_to_q(cell, ramp, load, fast):
+    """Latch: the opening edge passes a 1, then a 0."""
+    stimulus = Stimulus(cell.inputs, {"GATE": 1, "D": 0})
+    window = ramp + settle(load)
+    stimulus.edge("GATE", 0.3 * NS, fast, 0)
+    stimulus.edge("D", 0.6 * NS, fast, 1)
+    first = stimulus.edge("GATE", 1.0 * NS + ramp / 2, ramp, 1)
+    stimulus.edge("GATE", first + window, fast, 0)
+    stimulus.edge("D", first + window + GAP, fast, 0)
+    second = stimulus.edge("GATE", first + 2 * window, ramp, 1)
+    events = [Event("first", "GATE", "rise", first - ramp / 2), Event("second", "GATE", "rise", second - ramp / 2)]
+    return Sequence(stimulus, second + window, events, step_limit([ramp], load))
+
+
+DELAY_DECKS = {
+    # cell kind, related pin: sequence and the outputs it measures per event
+    ("ff", "CLK"): clock_to_q,
+    ("ff", "RESET_B"): reset_states,
+    ("latch", "D"): data_to_q,
+    ("latch", "GATE"): gate_to_q,
+}
+
+
+def delay_instances(cell, related_pin):
+    """One instance per output of the arc set, each with the load on that output alone."""
+    outputs = sorted({arc.pin for arc in cell.delay_arcs if arc.related_pin == related_pin},
+                     key=cell.outputs.index)
+    return [Instance(f"X{output}", output) for output in outputs]
+
+
+# CAPACITANCE
+
+def capacitance(cell, pin, ramp, load, fast):
+    """Pin rises and falls once in every state of the other inputs."""
+    others = [name for name in cell.inputs if name != pin]
+    stimulus = Stimulus(cell.inputs)
+    time = 0.3 * NS
+    events = []
+    for number in range(2 ** len(others)):
+        state = tuple((number >> bit) & 1 for bit in range(len(others)))
+        for other, level in zip(others, state):
+            if stimulus.level(other) != level:
+                stimulus.edge(other, time, fast, level)
+                time += GAP
+        time += settle(load)
+        for level in (1, 0):
+            t50 = stimulus.edge(pin, time + ramp / 2, ramp, level)
+            events.append(Event(f"{rail(level)}_{number}", pin, rail(level), t50 - ramp / 2,
+                                tuple(zip(others, state))))
+            time = t50 + ramp / 2 + settle(load)
+    return Sequence(stimulus, time, events, step_limit([ramp], load))
+
+
+# CONSTRAINT TRIALS
+
+def search_bound(constrained_ramp, related_ramp):
+    return 1.0 * NS + (constrained_ramp + related_ramp) / 2
+
+
+def trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast):
+    """One constraint trial, its earlier edge starting right after the set-up."""
+    stimulus = Stimulus(cell.inputs)
+    pin, related = constraint.pin, constraint.related_pin
+    rising = constraint.table == "rise_constraint"
+    if cell.kind == "ff":
+        stimulus.initial.update({"RESET_B": 0, "D": 0, "CLK": 0})
+        if pin != "RESET_B":
+            stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
+        time = 0.5 * NS
+        if constraint.old == 1:
+            stimulus.edge("D", time, fast, 1)
+            stimulus.edge("CLK", time + GAP, fast, 1)
+            time = stimulus.edge("CLK", time + GAP + settle(load), fast, 0) + GAP
+        if pin == "D":
+            captured = constraint.new if constraint.timing_type.startswith("hold") else int(not rising)
+            stimulus.set("D", time, fast, captured)
+        else:
+            stimulus.set("D", time, fast, 1)
+        time += GAP
+    else:
+        stimulus.initial.update({"GATE": 1, "D": constraint.old})
+        time = 0.5 * NS
+    # the earlier edge starts right after the set-up, so the quiet time does not grow with the bound
+    before = constraint.timing_type.startswith(("setup", "recovery"))
+    offset = -skew if before else skew  # constrained minus related 50% time
+    start = time + GAP
+    related_time = max(start + related_ramp / 2, start + constrained_ramp / 2 - offset)
+    pin_time = related_time + offset
+    related_level = 1 if constraint.timing_type.endswith("rising") else 0
+    edges = [(related_time, related, related_ramp, related_level), (pin_time, pin, constrained_ramp, int(rising))]
+    for t50, name, ramp, level in sorted(edges):
+        stimulus.edge(name, t50, ramp, level)
+    last = max(related_time + related_ramp / 2, pin_time + constrained_ramp / 2)
+    tstop = last + settle(load)
+    events = [Event("related", related, rail(related_level), related_time - related_ramp / 2),
+              Event("constrained", pin, rail(int(rising)), pin_time - constrained_ramp / 2)]
+    return Sequence(stimulus, tstop, events, TRIAL_STEP)
+
+
+def trial_instances(constraint):
+    return [Instance(f"X{constraint.output}", constraint.output)]
+
+
+def output_node(instance, pin):
+    return f"v({node(instance.name, pin)})"
