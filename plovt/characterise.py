@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import subprocess
 import time
 from dataclasses import asdict, dataclass
@@ -19,6 +18,10 @@ from plovt.search import PS, SearchError, seed_from, solve
 LATE = 1.10  # an edge or transparent trial passes up to 10% above the long-skew delay
 FIRST_STEP = 64 * PS  # first bracket step at a point with no solved neighbour
 STEP_MIN, STEP_MAX = 2 * PS, 64 * PS  # seeded points: 1.5 times the last miss of the same kind of seed
+# Seed slopes against the constrained and the related slew, for a line with one solved point. Only
+# the search's cost depends on them: a slower constrained edge must come earlier for setup and
+# recovery and later for hold and removal, a slower related edge the other way round.
+SEED_SLOPES = {"early": (0.33, -0.25), "late": (-0.33, 0.25)}
 CONSTRAINT_TOLERANCE = 4 * PS  # an inserted constraint point stays where it misses by more
 DELAY_TOLERANCE = (0.025, 1 * PS)  # the same for delay and slew: half of 5% or 2 ps
 
@@ -130,7 +133,8 @@ def deck_folder(context, name):
 
 # DELAY JOBS
 
-def run_delays(context, related_pin):
+def run_delays(context, related_pin, rows):
+    """Delay and slew rows of every arc from related_pin; rows index the slew axis."""
     cell = get_cell(context.cell)
     build = stimuli.DELAY_DECKS[(cell.kind, related_pin)]
     instances = stimuli.delay_instances(cell, related_pin)
@@ -138,12 +142,12 @@ def run_delays(context, related_pin):
     deck = Deck(f"{cell.name} {related_pin} arcs {context.corner}", cell, context.prelude(),
                 first.stimulus.structure(), instances, {**first.stimulus.params(), "cload": context.delay_loads[0]})
     arcs = [arc for arc in cell.delay_arcs if arc.related_pin == related_pin]
-    shape = (len(context.delay_slews), len(context.delay_loads))
-    tables = {(arc.pin, arc.related_pin, arc.timing_type, name): np.full(shape, np.nan)
-              for arc in arcs for name in table_names(arc)}
+    measured = {}
     states = {}
-    with Session(deck_folder(context, f"delay_{related_pin}"), deck, Cache(context.cache)) as session:
-        for i, slew in enumerate(context.delay_slews):
+    folder = deck_folder(context, f"delay_{related_pin}_{rows[0]}")
+    with Session(folder, deck, Cache(context.cache)) as session:
+        for i in rows:
+            slew = context.delay_slews[i]
             for j, load in enumerate(context.delay_loads):
                 sequence = build(cell, context.ramp(slew), load, context.fast)
                 if sequence.stimulus.structure() != deck.structure:
@@ -152,26 +156,37 @@ def run_delays(context, related_pin):
                 raw = session.run(params, sequence.tstop, sequence.tmax, deck.vectors(), f"p{i}_{j}")
                 vectors = read_vectors(raw, ["time"] + deck.vectors())
                 for arc in arcs:
-                    found = measure_arc(context, cell, arc, sequence, vectors)
-                    for edge, (state, delay, slew_out) in found.items():
-                        tables[(arc.pin, arc.related_pin, arc.timing_type, f"cell_{edge}")][i, j] = delay
-                        tables[(arc.pin, arc.related_pin, arc.timing_type, f"{edge}_transition")][i, j] = slew_out
+                    for edge, (state, delay, slew_out) in measure_arc(context, cell, arc, sequence, vectors).items():
+                        measured[(arc.pin, arc.timing_type, f"cell_{edge}", i, j)] = delay
+                        measured[(arc.pin, arc.timing_type, f"{edge}_transition", i, j)] = slew_out
                         if state:
-                            states.setdefault(f"{arc.pin}/{arc.timing_type}", {}).setdefault(str(state), 0)
-                            states[f"{arc.pin}/{arc.timing_type}"][str(state)] += 1
-    stats = session_stats(session)
+                            counts = states.setdefault(f"{arc.pin}/{arc.timing_type}", {})
+                            counts[str(state)] = counts.get(str(state), 0) + 1
+    return {"measured": measured, "stats": session_stats(session), "slowest_states": states}
+
+
+def delay_arcs(context, related_pin, parts):
+    """The arcs from related_pin, put together from the row jobs' outputs."""
+    cell = get_cell(context.cell)
+    measured = {}
+    for part in parts:
+        measured.update(part["measured"])
+    shape = (len(context.delay_slews), len(context.delay_loads))
     result = []
-    for arc in arcs:
+    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
         entries = []
         for name in table_names(arc):
-            values = tables[(arc.pin, arc.related_pin, arc.timing_type, name)]
+            values = np.full(shape, np.nan)
+            for i in range(shape[0]):
+                for j in range(shape[1]):
+                    values[i, j] = measured.get((arc.pin, arc.timing_type, name, i, j), np.nan)
             if np.isnan(values).any():
                 raise RuntimeError(f"{cell.name} {arc.pin} {name}: table has unmeasured entries")
             entries.append(table_entry(name, ["input_net_transition", "total_output_net_capacitance"],
                                        [context.delay_slews, context.delay_loads], values))
         result.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                        "timing_sense": arc.timing_sense, "when": None, "tables": entries})
-    return {"arcs": result, "stats": stats, "slowest_states": states}
+    return result
 
 
 def table_names(arc):
@@ -197,7 +212,9 @@ def measure_arc(context, cell, arc, sequence, vectors):
         before = np.interp(t_in, time_axis, output)
         edge = "rise" if before < context.vdd / 2 else "fall"
         if edge not in arc.edges:
-            continue
+            # every event of these decks must move the arc's output; one that does not set its state
+            raise measure.MeasureError(f"{cell.name} {arc.pin} from {arc.related_pin}: event {event.name} "
+                                       f"starts with the output at {before:.3g} V, so no {arc.edges} edge follows")
         t_out = measure.crossing(time_axis, output, context.level("output", edge), edge, t_in)
         slew = measure.transition(time_axis, output, context.vdd, context.thresholds["slew_lower"],
                                   context.thresholds["slew_upper"], edge, t_in, context.thresholds["derate"])
@@ -338,7 +355,8 @@ def run_constraint(context, position):
                         pair = (slews[0], key) if constraint.outcome == "edge" else (key, slews[0])
                         references[key] = trials.reference(*pair)
                     reference = references[key]
-                seed, kind = seed_from(values, i, j, slews, slews)
+                side = "early" if constraint.timing_type.startswith(("setup", "recovery")) else "late"
+                seed, kind = seed_from(values, i, j, slews, slews, SEED_SLOPES[side])
                 step = min(max(1.5 * misses.get(kind, STEP_MAX), STEP_MIN), STEP_MAX) if kind else FIRST_STEP
                 bound = stimuli.search_bound(context.ramp(constrained_slew), context.ramp(related_slew))
                 result = solve(lambda skew: trials.passes(skew, constrained_slew, related_slew, reference),
@@ -375,7 +393,8 @@ def jobs_for(context):
     prefix = f"{context.cell}/{context.corner}"
     jobs = [(f"{prefix}/capacitance", run_capacitance, (context,))]
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
-        jobs.append((f"{prefix}/delay_{related_pin}", run_delays, (context, related_pin)))
+        for row in range(len(context.delay_slews)):
+            jobs.append((f"{prefix}/delay_{related_pin}/{row}", run_delays, (context, related_pin, [row])))
     for position, constraint in enumerate(cell.constraints):
         jobs.append((f"{prefix}/{constraint.key}", run_constraint, (context, position)))
     return jobs
@@ -396,7 +415,8 @@ def assemble(plan, context, outputs, run_id, command):
             pins.append({"name": pin.name, "direction": "output", "function": pin.function})
     arcs = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
-        arcs += outputs[f"{prefix}/delay_{related_pin}"]["arcs"]
+        parts = [output for name, output in outputs.items() if name.startswith(f"{prefix}/delay_{related_pin}/")]
+        arcs += delay_arcs(context, related_pin, parts)
     grouped = {}
     for position, constraint in enumerate(cell.constraints):
         table = outputs[f"{prefix}/{constraint.key}"]["table"]

@@ -180,5 +180,7 @@ class Deck:
         lines = [f"alterparam {name}={params[name]:.9g}" for name in self.param_names]
         step = max(1, round(tmax / TIME_GRAIN))
         stop = math.ceil(tstop / TIME_GRAIN / step - 1e-9) * step + attempt * max(1, step * 37 // 100)
-        lines += ["reset", f"tran {step}e-13 {stop}e-13 0 {step}e-13", f"write RAW {' '.join(vectors)}"]
+        # destroy frees the plot, so a long session stays small and a later write cannot reuse it
+        lines += ["reset", f"tran {step}e-13 {stop}e-13 0 {step}e-13", f"write RAW {' '.join(vectors)}",
+                  "destroy all"]
         return "\n".join(lines)

@@ -122,9 +122,11 @@ class Session:
             lines.append(text)
         else:
             raise SimulationError(f"{self.folder}: ngspice ended: {last_error(lines)}")
-        bad = [line for line in lines if any(word in line.lower() for word in FAILURE_WORDS)]
+        bad = [number for number, line in enumerate(lines) if any(word in line.lower() for word in FAILURE_WORDS)]
         if bad:
-            raise SimulationError(f"{self.folder}: {' | '.join(bad)}")
+            # ngspice names the element and the cause on the lines around its error line
+            context = [line for line in lines[max(0, bad[0] - 2):bad[-1] + 3] if line]
+            raise SimulationError(f"{self.folder}: {' | '.join(context[-12:])}")
         return lines
 
     def run(self, params, tstop, tmax, vectors, name):

@@ -55,7 +55,8 @@ def solve(passes, seed, step, bound):
     low, high = (far, near) if near_passes else (near, far)
 
     counted = len(trials)
-    bisect(lambda skew: 1.0 if judge(skew) else -1.0, low, high, xtol=CLOSE / PS, maxiter=60)
+    # bisect stops once its half-step is below xtol, so a hair above CLOSE ends at a CLOSE-wide bracket
+    bisect(lambda skew: 1.0 if judge(skew) else -1.0, low, high, xtol=CLOSE / PS * (1 + 1e-9), maxiter=60)
     iterations = len(trials) - counted
 
     passing = [skew for skew, passed in trials.items() if passed]
@@ -74,12 +75,13 @@ def clamp(skew, bound):
     return max(-bound, min(bound, skew))
 
 
-def seed_from(values, row, column, rows, columns):
+def seed_from(values, row, column, rows, columns, slopes=(0.0, 0.0)):
     """(seed, kind) extrapolated from solved neighbours, or (None, None) with none solved.
 
     Bilinear where the three neighbours towards the table's origin are known, else along
     the row or the column, linear in the square root of the slew, which keeps constraint
-    curves close to straight lines on the kit's uneven grids.
+    curves close to straight lines on the kit's uneven grids. With one point on the line,
+    slopes (per second of row slew, per second of column slew) give the step.
     """
     def known(i, j):
         return i >= 0 and j >= 0 and not math.isnan(values[i][j])
@@ -94,10 +96,10 @@ def seed_from(values, row, column, rows, columns):
         if known(row, column - 2):
             return along(columns[column - 2], values[row][column - 2], columns[column - 1],
                          values[row][column - 1], columns[column]), "row"
-        return values[row][column - 1], "row"
+        return values[row][column - 1] + slopes[1] * (columns[column] - columns[column - 1]), "row"
     if known(row - 1, column):
         if known(row - 2, column):
             return along(rows[row - 2], values[row - 2][column], rows[row - 1], values[row - 1][column],
                          rows[row]), "column"
-        return values[row - 1][column], "column"
+        return values[row - 1][column] + slopes[0] * (rows[row] - rows[row - 1]), "column"
     return None, None

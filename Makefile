@@ -1,0 +1,59 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.ONESHELL:
+
+VENV := .venv
+PLOVT := $(VENV)/bin/plovt
+PLAN := plans/default.json
+LIB_CORNERS := typ_1p20V_25C
+SLICE := build/slice
+
+.PHONY: lib merge test clean
+
+# PYTHON ENVIRONMENT
+$(VENV): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -e '.[test]'
+	touch $(VENV)
+
+# LIBRARIES
+# The merge loop is written out here rather than called as $(MAKE) merge, because make -n
+# runs any recipe that names $(MAKE) and would start the whole characterisation.
+lib: $(VENV)
+	corners="$(LIB_CORNERS)"
+	$(PLOVT) characterise $(PLAN) --corners "$${corners// /,}"
+	for corner in $(LIB_CORNERS); do
+		$(PLOVT) merge "$$corner"
+	done
+
+merge: $(VENV)
+	for corner in $(LIB_CORNERS); do
+		$(PLOVT) merge "$$corner"
+	done
+
+# TESTS
+# The first failing step ends the chain, but the open items are printed before its status
+# is passed on.
+test: $(VENV)
+	@step() {
+		local name=$$1 start=$$SECONDS status=0
+		shift
+		"$$@" || status=$$?
+		echo "step $$name: $$((SECONDS - start)) s"
+		return $$status
+	}
+
+	status=0
+	rm -rf $(SLICE)
+	step pytest $(VENV)/bin/python -m pytest -q \
+	&& step slice $(PLOVT) characterise $(PLAN) --cells sg13g2_dlhq_1 --corners typ_1p20V_25C --fresh \
+		--lib $(SLICE)/lib --build $(SLICE) --runs $(SLICE)/runs \
+	&& PATH="$$PWD/$(VENV)/bin:$$PATH" step signoff signoff run signoff/plovt.toml \
+	|| status=$$?
+
+	echo "open items (signoff/pending):"
+	cat signoff/pending
+	exit $$status
+
+clean:
+	rm -rf build

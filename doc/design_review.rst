@@ -1,0 +1,162 @@
+Design review
+=============
+
+Each row is a failing case found against the plan, its severity, what we changed (or why
+nothing), and the test or run that covers it. Rows 1 to 9 come from the first review of the
+plan. Rows R1 onwards come from the review of the changes we made while building the first
+two cells, held by a reviewer who had no part in them, before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - sg13g2_dlhq_1 hold_falling at typ_1p20V_25C: at a passing skew Q never moves, so a pass
+       test that waits for a clock-to-Q crossing raises at every skew. Removal and latch setup
+       fail the same way.
+     - serious
+     - Every trial is judged first by the output's final value (within 10% of VDD of the
+       expected rail), then by the outcome that ``plovt/cells.py`` names per constraint: edge,
+       steady or transparent. The steady window starts at the earlier of the two 50% crossings.
+     - ``tests/test_outcomes.py`` (one pass and one fail of each outcome on both cells);
+       signoff ``arcs`` setup, hold, recovery and removal items.
+   * - 2
+     - The Q_N-for-Q fault crashes the rebuild at a missing crossing, or hides behind a cache of
+       measured numbers.
+     - serious
+     - The cache holds raw files only and every measurement reads them again. The fault is
+       caught by ``tests/test_clock_to_q_read.py``, which simulates one CLK-to-Q rise with no
+       cache and expects the vector read as Q to end within 10% of VDD.
+     - ``[[fault]]`` ``tests/faults/qn_for_q.patch`` in ``signoff/plovt.toml``, run by
+       ``signoff run`` in CI.
+   * - 3
+     - CI signs off every fit-grid corner and bisects every unseen point, about 115 minutes on
+       two cores.
+     - serious
+     - Only output corners are signed off (typ_1p20V_25C so far). An unseen constraint point
+       costs two trials and a reference, and is bisected only after a miss. Each CI step prints
+       its wall time.
+     - The CI log of a run pinned to two cores, quoted in the closing note of the issue that
+       adds each step.
+   * - 4
+     - The timed-path gate at low-VDD corners maps the counter's logic to kit cells of another
+       corner and links to the kit's flip-flop.
+     - serious
+     - Not built yet. The paths bench will use combinational cells characterised by PLOVT's
+       own decks at every corner (row R-case 3 of the second review widens this to shipped
+       corners), with PLOVT's library read first.
+     - ``signoff/pending`` row ``plan:timed_paths``.
+   * - 5
+     - A global ``refine`` pushes sg13g2_sdfbbp_1 past 50 KB.
+     - serious
+     - ``refine`` is per table kind, axis and interval; an inserted point is kept only where it
+       misses the straight line between its kit neighbours by more than half the unseen
+       bench's 8 ps; values carry five significant digits and tables use their template's
+       indices. sg13g2_sdfbbp_1 is not built yet, so its size test waits for it.
+     - ``tests/test_liberty.py`` (the 51,200-byte limit), ``tests/test_characterise_units.py``
+       (the keep-or-drop rule); ``signoff/pending`` row for sg13g2_sdfbbp_1.
+   * - 6
+     - Unseeded bisection costs about 14 transients a constraint point.
+     - serious
+     - Each bracket is seeded from solved neighbours (bilinear, or along the row or column in
+       the square root of the slew) and widens only until it straddles. The transient count of
+       each cell and corner is written to ``runs/*.json``.
+     - The run record of the committed libraries.
+   * - 7
+     - The default plan does not fit one session on two cores.
+     - serious
+     - The default plan holds what is built so far (two cells at typ_1p20V_25C) and is
+       resumable from the cache.
+     - The run record of the committed libraries.
+   * - 8
+     - The strict plan reader leaves no way to rebuild one cell at one corner.
+     - serious
+     - ``plovt characterise PLAN --cells ... --corners ...`` works on a slice of a valid plan;
+       a cell or corner outside the plan is an error naming ``--cells`` or ``--corners``.
+     - The CI slice (sg13g2_dlhq_1 at typ_1p20V_25C, checked by ``[[rebuilt]]``);
+       ``tests/test_plan.py`` slice cases.
+   * - 9
+     - A changed model, netlist, OSDI file or ngspice version leaves the cache key unchanged.
+     - minor
+     - The key hashes the deck text, the point's commands, the content of every file the deck
+       loads (followed through ``.lib FILE SECTION`` and ``.include``), the OSDI files and the
+       ngspice version.
+     - ``tests/test_pool.py`` (an edited copy of a netlist gives a new key).
+   * - R1
+     - In pipe mode an aborted ``tran`` still lets ``write`` save the previous point's plot, and
+       plots pile up in one process (261 MB after 40 transients at a 1 ps step).
+     - serious
+     - Every point sets all swept parameters, ends with an echo marker, and fails on any
+       error, abort or timestep line before it; the raw file is removed before each attempt;
+       ``destroy all`` follows every ``write``. The key holds the point's commands with the
+       raw path masked, and ngspice runs with ``-n`` and absolute paths, so no ``.spiceinit``
+       or ``sourcepath`` enters.
+     - ``tests/test_pool.py`` (an unknown model and an unknown parameter raise; a second run of
+       a point comes from the cache).
+   * - R2
+     - sg13g2_dfrbp_1 at one corner needs more than 1,000 transients with 5x5 constraint tables
+       and bisection closed to 0.5 ps.
+     - serious
+     - Seeds from solved neighbours, a step from the last miss of the same kind of seed, and
+       a bracket that starts at the seed cut the count, and bisect stops at a 0.5 ps bracket
+       instead of going one step further. The count is still over the budget (see the run
+       record), so it stands in ``signoff/pending``. A continuous margin with ``brentq`` would
+       cut it further, but the plan names bisection, so it is left for a change of plan.
+     - The run record of the committed libraries; ``signoff/pending`` row ``plan:budget``.
+   * - R3
+     - ``constraint_slew = [1, 0, 0]`` refines only the first interval, but sg13g2_dfrbp_1
+       setup_rising rise_constraint at CLK slew 18.6 ps misses the straight line by 8.75 ps in
+       the second interval and 7.6 ps in the third, more than the unseen bench's 8 ps in the
+       second.
+     - serious
+     - Still open. Refining every interval of both axes doubles the transients, which the
+       budget in R2 cannot carry. The case is kept as a listed miss in
+       ``tests/test_setup_sweep.py``.
+     - ``tests/test_setup_sweep.py`` (strict xfail at the middle of the second interval);
+       bench ``unseen`` at its seeded points.
+   * - R4
+     - Pulse width: off the grid a value cannot hold both just above and just below, the pulse
+       shape below the full ramp is undefined, and a low CLK pulse changes no output unless D
+       moves while CLK is high.
+     - serious
+     - Not built yet. The ``plan:min_pulse_width`` row carries the rules: a defined pulse
+       shape for widths below the full ramp, an input sequence per pulse kind, and the unseen
+       rule of works at value + 8 ps and disturbed at value - 8 ps.
+     - ``signoff/pending`` row ``plan:min_pulse_width``.
+   * - R5
+     - Keeping the slowest clear delay entry by entry could take the transition from another
+       side state (at RESET_B slew 0.64 ns and 1 fF, 448.8 ps from CLK=1 but 17.4 ps from
+       CLK=0).
+     - serious
+     - Already handled: ``measure_arc`` keeps the delay and the transition of the one state
+       with the slowest delay, and records that state in the search record. Each transient of
+       the clear deck holds four side states, which the run record's CPU time shows.
+     - ``tests/test_characterise_units.py`` (slowest state in both orders); signoff ``arcs``
+       RESET_B items.
+   * - R6
+     - ``scipy.optimize.bisect`` returns its last midpoint, which may fail, and six widenings by
+       4 reach 32.8 ns.
+     - minor
+     - Already handled: the answer is the least passing skew of the trial log, and the bracket
+       is clamped to the deck's search bound; a search that does not straddle inside it
+       raises.
+     - ``tests/test_search.py``.
+   * - R7
+     - Both delay-deck instances share VDD and the input sources, so power or input charge
+       read from that deck would be doubled.
+     - minor
+     - Input charge comes from a deck with one instance. Power is not built yet; its decks
+       will give each instance its own supply or use one instance.
+     - ``signoff`` ``arcs`` capacitance items; ``signoff/pending`` row ``plan:power_leakage``.
+   * - R8
+     - Characterising the counter's combinational cells at every output corner costs CI time,
+       and their functions have no checked source.
+     - minor
+     - Not built yet. The ``plan:timed_paths`` row carries the rule; their functions will be
+       declared in ``plovt/cells.py`` with a logic test of our own.
+     - ``signoff/pending`` row ``plan:timed_paths``.

@@ -1,0 +1,172 @@
+import numpy as np
+import pytest
+
+from plovt import stimuli
+from plovt.cells import DFRBP_1
+from plovt.characterise import Context, drop_unneeded, measure_arc, refine_axis
+from plovt.deck import Stimulus
+from plovt.measure import MeasureError
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+
+
+# REFINED AXES
+
+def test_refine_axis():
+    assert refine_axis([0, 1, 2, 3], [1, 0, 2]) == pytest.approx([0, 0.5, 1, 2, 2 + 1 / 3, 2 + 2 / 3, 3])
+    assert refine_axis([0.01, 0.5], [0]) == [0.01, 0.5]
+
+
+@pytest.mark.parametrize("counts", [[1, 0], [1, 0, 2, 1], []])
+def test_refine_axis_count_mismatch(counts):
+    with pytest.raises(ValueError):
+        refine_axis([0, 1, 2, 3], counts)
+
+
+# DROPPING INSERTED POINTS
+
+ROWS = [1.0, 2.0, 4.0]  # 2 is inserted, a third of the way
+COLUMNS = [10.0, 15.0, 20.0]  # 15 is inserted, half way
+KIT_AXES = [[1.0, 4.0], [10.0, 20.0]]
+CORNERS = [[1.0, 3.0], [7.0, 13.0]]
+
+
+def bilinear_table():
+    """Values that linear interpolation of the kit corners meets everywhere."""
+    table = np.zeros((3, 3))
+    for i, x in enumerate(ROWS):
+        for j, y in enumerate(COLUMNS):
+            row_share, column_share = (x - 1.0) / 3.0, (y - 10.0) / 10.0
+            low = CORNERS[0][0] * (1 - column_share) + CORNERS[0][1] * column_share
+            high = CORNERS[1][0] * (1 - column_share) + CORNERS[1][1] * column_share
+            table[i, j] = low * (1 - row_share) + high * row_share
+    return table
+
+
+def constant_tolerance(measured):
+    return 0.5
+
+
+def test_drop_exact_table():
+    axes, values = drop_unneeded([ROWS, COLUMNS], bilinear_table(), KIT_AXES, constant_tolerance)
+    assert axes == KIT_AXES
+    np.testing.assert_allclose(values, CORNERS)
+
+
+# The row misses the line through its kit neighbours only in column 0, and the inserted column then
+# misses by half of that at row 1, which stays inside the tolerance.
+@pytest.mark.parametrize("miss, kept", [(0.499, False), (-0.499, False), (0.501, True), (-0.501, True)])
+def test_drop_row_at_tolerance(miss, kept):
+    table = bilinear_table()
+    table[1, 0] += miss
+    axes, values = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, constant_tolerance)
+    if kept:
+        assert axes == [ROWS, KIT_AXES[1]]
+        np.testing.assert_allclose(values, [[1.0, 3.0], [3.0 + miss, 3.0 + 10.0 / 3.0], [7.0, 13.0]])
+    else:
+        assert axes == KIT_AXES
+        np.testing.assert_allclose(values, CORNERS)
+
+
+# The column misses in row 0, and the inserted row then misses by two thirds of that at column 1.
+@pytest.mark.parametrize("miss, kept", [(0.499, False), (-0.499, False), (0.501, True), (-0.501, True)])
+def test_drop_column_at_tolerance(miss, kept):
+    table = bilinear_table()
+    table[0, 1] += miss
+    axes, values = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, constant_tolerance)
+    if kept:
+        assert axes == [KIT_AXES[0], COLUMNS]
+        np.testing.assert_allclose(values, [[1.0, 2.0 + miss, 3.0], [7.0, 10.0, 13.0]])
+    else:
+        assert axes == KIT_AXES
+        np.testing.assert_allclose(values, CORNERS)
+
+
+def test_drop_uses_measured_tolerance():
+    table = bilinear_table()
+    table[1, 2] += 0.3
+
+    def relative(measured):
+        return 0.05 * np.abs(measured)
+
+    # 5% of the measured 6.63 is 0.33, so a miss of 0.3 is dropped and one of 0.4 is kept
+    axes, _ = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, relative)
+    assert axes == KIT_AXES
+
+    table[1, 2] += 0.1
+    axes, _ = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, relative)
+    assert axes == [ROWS, KIT_AXES[1]]
+
+
+# SLOWEST SIDE STATE
+
+CLEAR = DFRBP_1.delay_arcs[2]
+THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
+              "slew_lower": 20.0, "slew_upper": 80.0, "derate": 1.0}
+
+
+def context(tmp_path):
+    return Context(cell=DFRBP_1.name, corner="typ_1p20V_25C", kit="ihp-sg13g2", process="typ", vdd=VDD,
+                   temp=25.0, thresholds=THRESHOLDS, delay_slews=(0.01 * NS,), delay_loads=(1e-15,),
+                   constraint_slews=(0.01 * NS,), kit_constraint_slews=(0.01 * NS,), fast=0.0125 * NS,
+                   trial_load=1e-15, folder=str(tmp_path), cache=None)
+
+
+def clear_sequence(states):
+    """RESET_B falls at 1 ns and 3 ns with a 100 ps ramp, crossing 50% at 1.05 ns and 3.05 ns."""
+    stimulus = Stimulus(DFRBP_1.inputs, {"RESET_B": 1})
+    events = []
+    for start, state in zip((1.0 * NS, 3.0 * NS), states):
+        stimulus.edge("RESET_B", start + 50 * PS, 100 * PS, 0)
+        stimulus.edge("RESET_B", start + 1.01 * NS, 20 * PS, 1)
+        events.append(stimuli.Event(f"clock{state[0]}_data{state[1]}", "RESET_B", "fall", start, state))
+    return stimuli.Sequence(stimulus, 5 * NS, events, 5 * PS)
+
+
+def clear_vectors(delays, ramps, q_before_second=VDD):
+    """Q falls centred delay after each RESET_B crossing and is loaded again in between."""
+    time = np.arange(5001) * PS
+    reset_b = np.interp(time, np.array([0, 1000, 1100, 2000, 2020, 3000, 3100, 4000, 4020]) * PS,
+                        [VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD])
+    points, levels = [0.0], [VDD]
+    for crossing, delay, ramp in zip((1050 * PS, 3050 * PS), delays, ramps):
+        centre = crossing + delay
+        points += [centre - ramp / 2, centre + ramp / 2]
+        levels += [levels[-1], 0.0]
+        if crossing < 2 * NS:
+            points += [2500 * PS, 2520 * PS]
+            levels += [0.0, q_before_second]
+    q = np.interp(time, points, levels)
+    return {"time": time, "v(reset_b)": reset_b, "v(q_xq)": q}
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_measure_arc_keeps_slowest_state(tmp_path, slow_first):
+    states = ((0, 1), (1, 0))
+    delays, ramps = (70 * PS, 40 * PS), (80 * PS, 50 * PS)
+    if not slow_first:
+        delays, ramps = delays[::-1], ramps[::-1]
+    slow = 0 if slow_first else 1
+
+    found = measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(states), clear_vectors(delays, ramps))
+
+    assert set(found) == {"fall"}
+    state, delay, slew = found["fall"]
+    assert state == states[slow]
+    assert delay == pytest.approx(70 * PS, rel=1e-6)
+    assert slew == pytest.approx(0.6 * 80 * PS, rel=1e-6)
+
+
+def test_measure_arc_missing_edge_raises(tmp_path):
+    vectors = clear_vectors((40 * PS, 70 * PS), (50 * PS, 80 * PS))
+    vectors["v(q_xq)"] = np.full_like(vectors["time"], VDD)
+    with pytest.raises(MeasureError):
+        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors)
+
+
+def test_measure_arc_state_without_edge_raises(tmp_path):
+    vectors = clear_vectors((40 * PS, 70 * PS), (50 * PS, 80 * PS), q_before_second=0.0)
+    with pytest.raises(MeasureError):
+        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors)

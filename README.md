@@ -1,0 +1,74 @@
+# PLOVT
+
+PLOVT measures how far voltage and temperature scaling of SG13G2 flip-flop and latch timing can be trusted. For a corner that the kit does not ship, the library is written three ways: by direct characterisation, by k-factor scaling and by a per-entry fit over a grid of VDD and temperature. The error of each one against fresh ngspice runs is then printed.
+
+So far we have built the timing of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C. This covers the following:
+
+- delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q and of GATE-to-Q
+- setup, hold, recovery and removal, found by bisection
+- input pin capacitance
+
+The scaled corners, the three methods and the rest of the plan are not built yet. They are listed in `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every transient |
+| OpenSTA (`sta`) | reading the written Liberty |
+| Yosys | reading the written Liberty |
+| `signoff` | the project's sign-off |
+| Python 3.11 with NumPy, SciPy, liberty-parser and pytest | the `plovt` package and its tests, installed into `.venv` by make |
+| GNU make and patch | the build, and the planted faults of the sign-off |
+| ihp-sg13g2 in `$PDK_ROOT` | device models, cell netlists and the Liberty headers |
+
+## Getting started
+
+On a fresh machine two commands are enough:
+
+```
+make lib     # the main job on plans/default.json
+make test    # the tests, as CI runs them
+```
+
+Each one installs what it needs on first use, the venv included. The venv is made again when `pyproject.toml` changes. `make merge` redoes only the merged library of each corner, and `make clean` removes `build/`.
+
+`make test` runs the unit tests, then characterises sg13g2_dlhq_1 at typ_1p20V_25C afresh into `build/slice/`, then runs the sign-off. Each step prints its wall time, and the first step that fails stops the run. The open items are printed at the end in every case. CI runs `.ci/run`, which installs make and patch from Debian, starts from an empty HOME, prints the tool versions and calls `make test`.
+
+## Sign-off
+
+`signoff run signoff/plovt.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints. The sign-off also checks that the committed `lib/typ_1p20V_25C/sg13g2_dlhq_1.lib` matches the one that `make test` has just rebuilt.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `plovt/` | the Python package and the `plovt` command |
+| `plovt/decks/` | SPICE deck templates |
+| `plans/` | corner plans (JSON) |
+| `lib/` | committed Liberty, one folder per corner |
+| `runs/` | run records of `plovt characterise` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/cases/` | test inputs that the project writes |
+| `tests/fixtures/` | test inputs taken from elsewhere |
+| `tests/faults/` | planted faults for the sign-off |
+| `doc/` | design documents |
+
+## Outputs
+
+| File | Contents |
+|---|---|
+| `lib/<corner>/<cell>.lib` | one cell with its own header, under 50 KB |
+| `lib/<corner>/plovt_<corner>.lib` | every cell of the corner, merged |
+| `runs/<run-id>.json` | plan hash, commit, ngspice version, cores, wall and CPU time, transients per cell |
+
+Decks, raw files and the cache are build products. They stay in `build/` and are never committed.
+
+## Method
+
+- Decks are made from templates. Each deck runs in its own ngspice process in pipe mode, so the models are loaded once and every further point of that deck is another `tran` on the same process.
+- Raw files are cached under `build/`. The key covers the deck text and its commands, the digest of every file the deck loads and the ngspice version. `--fresh` runs without the cache.
+- An input is a straight ramp whose 20-80% part equals the index slew, by the thresholds of the kit's Liberty header.
+- Each constraint trial expects one of three outcomes: edge (the output changes at the related edge), steady (the output keeps its state) or transparent (the latch output follows D). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
+- Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The passing end is written.
+- By default the worker pool is limited to the number of cores. A plan can raise it to the square of the number of cores, the task limit given in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section II.B, Simulation).
