@@ -3,8 +3,9 @@ Design review
 
 Each row is a failing case found against the plan, its severity, what we changed (or why
 nothing), and the test or run that covers it. Rows 1 to 9 come from the first review of the
-plan. Rows R1 onwards come from the review of the changes we made while building the first
-two cells, held by a reviewer who had no part in them, before they were built.
+plan. Rows R1 to R8 come from the review of the changes we made while building the first two
+cells, held by a reviewer who had no part in them, before they were built. Rows S1 to S4 come
+from a second review of the plan, which read the plan and simulated nothing.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +161,36 @@ two cells, held by a reviewer who had no part in them, before they were built.
      - Not built yet. The ``plan:timed_paths`` row carries the rule; their functions will be
        declared in ``plovt/cells.py`` with a logic test of our own.
      - ``signoff/pending`` row ``plan:timed_paths``.
+   * - S1
+     - An edge trial whose output crosses its threshold on time, dips back to about 30% of VDD
+       and recovers passes, so a clock-gate or flip-flop hold can come out too short.
+     - serious
+     - Fixed for the built cells: an edge trial (and a transparent one) also fails when the
+       output, once past its 50% threshold, moves back towards the old rail by more than 10%
+       of VDD before the window ends. The search and the unseen bench use the same judge.
+       The clock gate is not built yet and takes the same rule.
+     - ``tests/test_measure.py`` (a 9% glitch passes, an 11% one fails); ``signoff/pending``
+       row for sg13g2_slgcp_1.
+   * - S2
+     - min_pulse_width has no pass rule and no accuracy check, so a reset pulse stated at half
+       of what the cell needs passes every gate.
+     - serious
+     - Not built yet. The ``plan:min_pulse_width`` row carries the rule (full output change,
+       state kept afterwards) and the unseen rows (just above and just below the stated
+       width), with R4's refinements.
+     - ``signoff/pending`` row ``plan:min_pulse_width``.
+   * - S3
+     - At shipped corners the path bench times kit tables against plain netlists, so the kit's
+       own 20% can push a path with an exact flip-flop model 12.5% off against a 10% bound.
+     - serious
+     - Not built yet. The ``plan:timed_paths`` row carries the rule: the counter's
+       combinational cells come from PLOVT's own decks at every corner, shipped ones too.
+     - ``signoff/pending`` row ``plan:timed_paths``.
+   * - S4
+     - A target of another process (slow at 1.08 V and 85 C) is accepted, and its process
+       shift is reported as voltage and temperature scaling error.
+     - serious
+     - Fixed: the plan reader refuses a target, or a fit grid, whose process differs from the
+       nominal corner's.
+     - ``tests/test_plan.py`` (``targets[0].process`` slow and ``fit_grid.process`` fast are
+       refused).

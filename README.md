@@ -39,6 +39,14 @@ Each one installs what it needs on first use, the venv included. The venv is mad
 
 `signoff run signoff/plovt.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints. The sign-off also checks that the committed `lib/typ_1p20V_25C/sg13g2_dlhq_1.lib` matches the one that `make test` has just rebuilt.
 
+## Unseen points
+
+The bench `unseen`, run by the sign-off once per cell, draws one point per constraint table off the grid in both axes, with the plan's fixed seed. It reads the library value there as OpenSTA does (bilinear interpolation) and simulates the cell at that value plus 8 ps, where it must work, and minus 8 ps, where it must be disturbed. After a miss it bisects and prints the measured error. Its figures are gated by `[[spec]]` rows in `signoff/plovt.toml`.
+
+## Budget
+
+Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
+
 ## Layout
 
 | Folder | Contents |
@@ -70,5 +78,9 @@ Decks, raw files and the cache are build products. They stay in `build/` and are
 - Raw files are cached under `build/`. The key covers the deck text and its commands, the digest of every file the deck loads and the ngspice version. `--fresh` runs without the cache.
 - An input is a straight ramp whose 20-80% part equals the index slew, by the thresholds of the kit's Liberty header.
 - Each constraint trial expects one of three outcomes: edge (the output changes at the related edge), steady (the output keeps its state) or transparent (the latch output follows D). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
-- Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The passing end is written.
+- An edge trial also fails when the output, once past its 50% threshold, moves back towards the old rail by more than 10% of VDD before the window ends. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
+- Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The passing end, itself a simulated pass, is written.
+- Clear and preset delays are taken at the slowest side state. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1, and the table keeps the delay and transition of the slowest state. No `when` is written.
+- Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
+- Constraint tables get the points that the plan's `refine` inserts. An inserted row or column is kept only where it misses the straight line between its kit neighbours by more than 4 ps.
 - By default the worker pool is limited to the number of cores. A plan can raise it to the square of the number of cores, the task limit given in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section II.B, Simulation).
