@@ -5,7 +5,8 @@ Each row is a failing case found against the plan, its severity, what we changed
 nothing), and the test or run that covers it. Rows 1 to 9 come from the first review of the
 plan. Rows R1 to R8 come from the review of the changes we made while building the first two
 cells, held by a reviewer who had no part in them, before they were built. Rows S1 to S4 come
-from a second review of the plan, which read the plan and simulated nothing.
+from a second review of the plan, which read the plan and simulated nothing. Rows T1 to T3 are
+weaknesses that our own tests of the power part found while it was built.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +126,13 @@ from a second review of the plan, which read the plan and simulated nothing.
        shape below the full ramp is undefined, and a low CLK pulse changes no output unless D
        moves while CLK is high.
      - serious
-     - Not built yet. The ``plan:min_pulse_width`` row carries the rules: a defined pulse
-       shape for widths below the full ramp, an input sequence per pulse kind, and the unseen
-       rule of works at value + 8 ps and disturbed at value - 8 ps.
-     - ``signoff/pending`` row ``plan:min_pulse_width``.
+     - The pulse shape is defined: both edges keep the ramp's slope and a pulse narrower than
+       the ramp is a triangle, so its 50% points lie the width apart. Each pulse kind has its
+       own input sequence (``stimuli.pulse_trial``); the low CLK pulse follows a change of D
+       while CLK is high. Unseen-bench rows for pulse width are not built yet, because the width
+       bends too much between the kit's slews for a straight line to hold 8 ps.
+     - ``tests/test_pulse.py``; signoff ``arcs`` pulse items; ``signoff/pending`` row
+       ``plan:unseen_pulse_width``.
    * - R5
      - Keeping the slowest clear delay entry by entry could take the transition from another
        side state (at RESET_B slew 0.64 ns and 1 fF, 448.8 ps from CLK=1 but 17.4 ps from
@@ -151,9 +155,10 @@ from a second review of the plan, which read the plan and simulated nothing.
      - Both delay-deck instances share VDD and the input sources, so power or input charge
        read from that deck would be doubled.
      - minor
-     - Input charge comes from a deck with one instance. Power is not built yet; its decks
-       will give each instance its own supply or use one instance.
-     - ``signoff`` ``arcs`` capacitance items; ``signoff/pending`` row ``plan:power_leakage``.
+     - Fixed: every instance has its own supply source and its energy is read from that
+       source alone. Input charge and input-pin power come from decks with one instance.
+     - ``tests/test_power.py`` (a known capacitor through the output shows C*V^2); signoff
+       ``arcs`` energy and capacitance items.
    * - R8
      - Characterising the counter's combinational cells at every output corner costs CI time,
        and their functions have no checked source.
@@ -175,10 +180,11 @@ from a second review of the plan, which read the plan and simulated nothing.
      - min_pulse_width has no pass rule and no accuracy check, so a reset pulse stated at half
        of what the cell needs passes every gate.
      - serious
-     - Not built yet. The ``plan:min_pulse_width`` row carries the rule (full output change,
-       state kept afterwards) and the unseen rows (just above and just below the stated
-       width), with R4's refinements.
-     - ``signoff/pending`` row ``plan:min_pulse_width``.
+     - Partly built. min_pulse_width now has its pass rule (full output change, kept to the
+       end of the window) and signoff ``arcs`` simulates each pulse at one grid point. The
+       unseen rows (just above and just below the stated width) are not built yet, for R4's
+       reason.
+     - ``tests/test_pulse.py``; ``signoff/pending`` row ``plan:unseen_pulse_width``.
    * - S3
      - At shipped corners the path bench times kit tables against plain netlists, so the kit's
        own 20% can push a path with an exact flip-flop model 12.5% off against a 10% bound.
@@ -194,3 +200,27 @@ from a second review of the plan, which read the plan and simulated nothing.
        nominal corner's.
      - ``tests/test_plan.py`` (``targets[0].process`` slow and ``fit_grid.process`` fast are
        refused).
+   * - T1
+     - With ngspice's trapezoidal rule the supply current of sg13g2_dlhq_1 rings by about 1 uA
+       from sample to sample after every edge and does not die out, so a leakage read from the
+       current is off by three orders of magnitude and an energy window's end samples are noise.
+     - serious
+     - Every transient deck sets ``.option method=gear``. Delays moved by under 0.3% and slews
+       by under 0.5 ps at the points compared.
+     - ``tests/test_power.py`` (the leakage term of an event stays under 1% of its energy at
+       1 fF and at 300 fF).
+   * - T2
+     - At 300 fF the event window ends while Q still charges at about 2.4 uA; taken as leakage
+       over the whole window it removed 6.2 fJ from a 16 fJ rise energy.
+     - serious
+     - The leakage current of a window is the smaller of its two end currents, and the load's
+       share is C times VDD times the output's actual rise over the window.
+     - ``tests/test_power.py`` (``test_leakage_term_small_at_largest_load``,
+       ``test_leakage_smaller_end``).
+   * - T3
+     - A settled transient of 5 ns still draws about 3 nA against 277 pA at the operating point,
+       because internal nodes charge through leakage alone.
+     - serious
+     - The unseen bench holds each state for 1 us at steps up to 2 ns and averages the supply
+       current over the last 10 ns of the hold.
+     - ``tests/test_leakage.py`` (``test_settled_transient_matches_operating_point``).

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from plovt.when import evaluate
+
 
 @dataclass(frozen=True)
 class Pin:
@@ -44,6 +46,8 @@ class Cell:
     delay_arcs: tuple[DelayArc, ...]
     constraints: tuple[Constraint, ...]
     side_states: dict = field(default_factory=dict)
+    passive: dict = field(default_factory=dict)  # input pin: states in which its toggling moves no output
+    pulses: tuple = ()  # (pin, table, output, old, new): min_pulse_width searches
 
     def pin(self, name):
         for pin in self.pins:
@@ -90,6 +94,17 @@ DFRBP_1 = Cell(
     ),
     # clear and preset are taken at the slowest of these (CLK, D) states
     side_states={"RESET_B": (("CLK", "D"), ((0, 0), (0, 1), (1, 0), (1, 1)))},
+    passive={
+        "CLK": ({"D": 0, "RESET_B": 1, "Q": 0}, {"D": 1, "RESET_B": 1, "Q": 1},
+                {"D": 0, "RESET_B": 0, "Q": 0}, {"D": 1, "RESET_B": 0, "Q": 0}),
+        "D": ({"CLK": 0, "RESET_B": 1, "Q": 0}, {"CLK": 0, "RESET_B": 1, "Q": 1},
+              {"CLK": 1, "RESET_B": 1, "Q": 0}, {"CLK": 1, "RESET_B": 1, "Q": 1},
+              {"CLK": 0, "RESET_B": 0, "Q": 0}, {"CLK": 1, "RESET_B": 0, "Q": 0}),
+        "RESET_B": ({"CLK": 0, "D": 0, "Q": 0}, {"CLK": 0, "D": 1, "Q": 0},
+                    {"CLK": 1, "D": 0, "Q": 0}, {"CLK": 1, "D": 1, "Q": 0}),
+    },
+    pulses=(("CLK", "rise_constraint", "Q", 0, 1), ("CLK", "fall_constraint", "Q", 0, 1),
+            ("RESET_B", "fall_constraint", "Q", 1, 0)),
 )
 
 # TRANSPARENT-HIGH LATCH
@@ -114,9 +129,46 @@ DLHQ_1 = Cell(
         Constraint("D", "GATE", "hold_falling", "rise_constraint", "steady", "Q", 0, 0),
         Constraint("D", "GATE", "hold_falling", "fall_constraint", "steady", "Q", 1, 1),
     ),
+    passive={
+        "D": ({"GATE": 0, "Q": 0}, {"GATE": 0, "Q": 1}),
+        "GATE": ({"D": 0, "Q": 0}, {"D": 1, "Q": 1}),
+    },
+    pulses=(("GATE", "rise_constraint", "Q", 0, 1),),
 )
 
 CELLS = {cell.name: cell for cell in (DFRBP_1, DLHQ_1)}
+
+
+def when(state):
+    """Liberty condition of a state, for example !D & RESET_B & !Q."""
+    return " & ".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def reachable(cell, state):
+    """False where the function forbids the stored value: Q while clear acts, or Q != D while open."""
+    attributes = cell.group["attributes"]
+    level = dict(state)
+    if "Q" not in level:
+        raise KeyError(f"{cell.name} state {state} names no stored value Q")
+    if cell.kind == "ff":
+        clear = attributes.get("clear")
+        if clear and evaluate(clear, level):
+            return level["Q"] == 0
+        return True
+    if evaluate(attributes["enable"], level):
+        return level["Q"] == evaluate(attributes["data_in"], level)
+    return True
+
+
+def leakage_states(cell):
+    """Every reachable state of the inputs and the stored value, inputs in pin order then Q."""
+    names = cell.inputs + ["Q"]
+    states = []
+    for number in range(2 ** len(names)):
+        state = {name: (number >> (len(names) - 1 - bit)) & 1 for bit, name in enumerate(names)}
+        if reachable(cell, state):
+            states.append(state)
+    return states
 
 
 def get_cell(name):

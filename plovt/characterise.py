@@ -9,10 +9,10 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import get_cell
-from plovt.deck import Deck, kit_prelude, bench_prelude
+from plovt.cells import get_cell, leakage_states, when
+from plovt.deck import Deck, bench_prelude, kit_prelude, supply
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
-from plovt.raw import read_vectors
+from plovt.raw import read_raw, read_vectors
 from plovt.search import PS, SearchError, seed_from, solve
 
 LATE = 1.10  # an edge or transparent trial passes up to 10% above the long-skew delay
@@ -40,6 +40,7 @@ class Context:
     delay_loads: tuple
     constraint_slews: tuple  # constrained and related pins share this axis
     kit_constraint_slews: tuple  # before refinement
+    pulse_slews: tuple
     fast: float  # full ramp of the first grid slew
     trial_load: float
     folder: str
@@ -66,6 +67,8 @@ def make_context(plan, cell_name, corner, folder, cache):
     constrained, related = kits.constraint_grid(header)
     if list(constrained) != list(related):
         raise kits.KitError(f"{corner}: constrained and related slew axes differ")
+    if kits.power_grid(header) != (slews, loads) or kits.passive_power_grid(header) != slews:
+        raise kits.KitError(f"{corner}: power tables are measured on the delay grid, which differs from the power grid")
     thresholds = {
         "input_rise": header.input_threshold_pct_rise, "input_fall": header.input_threshold_pct_fall,
         "output_rise": header.output_threshold_pct_rise, "output_fall": header.output_threshold_pct_fall,
@@ -83,6 +86,7 @@ def make_context(plan, cell_name, corner, folder, cache):
         delay_loads=tuple(refine_axis(loads, refine["delay_load"])),
         constraint_slews=tuple(refine_axis(constrained, refine["constraint_slew"])),
         kit_constraint_slews=tuple(constrained),
+        pulse_slews=tuple(kits.pulse_grid(header)),
         fast=0.0, trial_load=loads[0], folder=str(folder), cache=str(cache) if cache else None)
     return replace_fast(context, slews[0])
 
@@ -133,32 +137,45 @@ def deck_folder(context, name):
 
 # DELAY JOBS
 
-def run_delays(context, related_pin, rows):
-    """Delay and slew rows of every arc from related_pin; rows index the slew axis."""
+def delay_deck(context, related_pin):
     cell = get_cell(context.cell)
     build = stimuli.DELAY_DECKS[(cell.kind, related_pin)]
-    instances = stimuli.delay_instances(cell, related_pin)
     first = build(cell, context.ramp(context.delay_slews[0]), context.delay_loads[0], context.fast)
     deck = Deck(f"{cell.name} {related_pin} arcs {context.corner}", cell, context.prelude(),
-                first.stimulus.structure(), instances, {**first.stimulus.params(), "cload": context.delay_loads[0]})
-    arcs = [arc for arc in cell.delay_arcs if arc.related_pin == related_pin]
+                first.stimulus.structure(), stimuli.delay_instances(cell, related_pin),
+                {**first.stimulus.params(), "cload": context.delay_loads[0]})
+    return deck, build
+
+
+def delay_point(context, deck, build, session, related_pin, slew, load, name):
+    """{arc: {edge: (state, delay, slew, energy)}} of every arc from related_pin at one point."""
+    cell = get_cell(context.cell)
+    sequence = build(cell, context.ramp(slew), load, context.fast)
+    if sequence.stimulus.structure() != deck.structure:
+        raise RuntimeError(f"{deck.title}: slew {slew:.4g} s and load {load:.4g} F change the deck's structure")
+    raw = session.run({**sequence.stimulus.params(), "cload": load}, sequence.tstop, sequence.tmax,
+                      deck.vectors(), name)
+    vectors = read_vectors(raw, ["time"] + deck.vectors())
+    return {arc: measure_arc(context, cell, arc, sequence, vectors, load)
+            for arc in cell.delay_arcs if arc.related_pin == related_pin}
+
+
+def run_delays(context, related_pin, rows):
+    """Delay, slew and energy rows of every arc from related_pin; rows index the slew axis."""
+    deck, build = delay_deck(context, related_pin)
     measured = {}
     states = {}
     folder = deck_folder(context, f"delay_{related_pin}_{rows[0]}")
     with Session(folder, deck, Cache(context.cache)) as session:
         for i in rows:
-            slew = context.delay_slews[i]
             for j, load in enumerate(context.delay_loads):
-                sequence = build(cell, context.ramp(slew), load, context.fast)
-                if sequence.stimulus.structure() != deck.structure:
-                    raise RuntimeError(f"{deck.title}: point {i},{j} changes the deck's structure")
-                params = {**sequence.stimulus.params(), "cload": load}
-                raw = session.run(params, sequence.tstop, sequence.tmax, deck.vectors(), f"p{i}_{j}")
-                vectors = read_vectors(raw, ["time"] + deck.vectors())
-                for arc in arcs:
-                    for edge, (state, delay, slew_out) in measure_arc(context, cell, arc, sequence, vectors).items():
+                found = delay_point(context, deck, build, session, related_pin, context.delay_slews[i], load,
+                                    f"p{i}_{j}")
+                for arc, edges in found.items():
+                    for edge, (state, delay, slew_out, energy) in edges.items():
                         measured[(arc.pin, arc.timing_type, f"cell_{edge}", i, j)] = delay
                         measured[(arc.pin, arc.timing_type, f"{edge}_transition", i, j)] = slew_out
+                        measured[(arc.pin, arc.timing_type, f"{edge}_power", i, j)] = energy
                         if state:
                             counts = states.setdefault(f"{arc.pin}/{arc.timing_type}", {})
                             counts[str(state)] = counts.get(str(state), 0) + 1
@@ -189,6 +206,27 @@ def delay_arcs(context, related_pin, parts):
     return result
 
 
+def power_groups(context, related_pin, parts):
+    """Output internal power from related_pin, from the same row jobs as the delays."""
+    cell = get_cell(context.cell)
+    measured = {}
+    for part in parts:
+        measured.update(part["measured"])
+    shape = (len(context.delay_slews), len(context.delay_loads))
+    groups = []
+    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+        tables = []
+        for edge in arc.edges:
+            values = np.array([[measured.get((arc.pin, arc.timing_type, f"{edge}_power", i, j), np.nan)
+                                for j in range(shape[1])] for i in range(shape[0])])
+            if np.isnan(values).any():
+                raise RuntimeError(f"{cell.name} {arc.pin} {edge}_power: table has unmeasured entries")
+            tables.append(table_entry(f"{edge}_power", ["input_transition_time", "total_output_net_capacitance"],
+                                      [context.delay_slews, context.delay_loads], values))
+        groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": tables})
+    return groups
+
+
 def table_names(arc):
     names = []
     for edge in arc.edges:
@@ -201,10 +239,12 @@ def table_entry(name, variables, index, values):
             "values": np.asarray(values, dtype=float).tolist()}
 
 
-def measure_arc(context, cell, arc, sequence, vectors):
-    """Delay and slew of each output edge of the arc; with side states, the slowest state's."""
+def measure_arc(context, cell, arc, sequence, vectors, load):
+    """Delay, slew and energy of each output edge of the arc; with side states, the slowest state's."""
     time_axis = vectors["time"]
-    output = vectors[stimuli.output_node(stimuli.Instance(f"X{arc.pin}", arc.pin), arc.pin)]
+    instance = stimuli.Instance(f"X{arc.pin}", arc.pin)
+    output = vectors[stimuli.output_node(instance, arc.pin)]
+    supply_current = vectors[f"i(v{supply(instance.name)})"]
     found = {}
     for event in sequence.events:
         wave = vectors[f"v({event.pin.lower()})"]
@@ -218,7 +258,9 @@ def measure_arc(context, cell, arc, sequence, vectors):
         t_out = measure.crossing(time_axis, output, context.level("output", edge), edge, t_in)
         slew = measure.transition(time_axis, output, context.vdd, context.thresholds["slew_lower"],
                                   context.thresholds["slew_upper"], edge, t_in, context.thresholds["derate"])
-        candidate = (event.state, t_out - t_in, slew)
+        ends = (np.interp(event.start, time_axis, output), np.interp(event.stop, time_axis, output))
+        energy = measure.event_energy(time_axis, supply_current, context.vdd, event.start, event.stop, load, ends)
+        candidate = (event.state, t_out - t_in, slew, energy)
         if edge not in found or candidate[1] > found[edge][1]:
             found[edge] = candidate
     missing = set(arc.edges) - set(found)
@@ -379,11 +421,13 @@ def run_constraint(context, position):
 
 
 def session_stats(session):
-    return {"transients": session.transients, "cached": session.cached, "cpu_seconds": session.cpu_seconds}
+    return {"transients": session.transients, "operating_points": session.operating_points,
+            "cached": session.cached, "cpu_seconds": session.cpu_seconds}
 
 
 def merge_stats(stats):
-    return {key: sum(item[key] for item in stats) for key in ("transients", "cached", "cpu_seconds")}
+    return {key: sum(item[key] for item in stats)
+            for key in ("transients", "operating_points", "cached", "cpu_seconds")}
 
 
 # ONE RUN
@@ -397,6 +441,11 @@ def jobs_for(context):
             jobs.append((f"{prefix}/delay_{related_pin}/{row}", run_delays, (context, related_pin, [row])))
     for position, constraint in enumerate(cell.constraints):
         jobs.append((f"{prefix}/{constraint.key}", run_constraint, (context, position)))
+    for pin in cell.passive:
+        jobs.append((f"{prefix}/passive_{pin}", run_passive, (context, pin)))
+    jobs.append((f"{prefix}/leakage", run_leakage, (context,)))
+    for position, (pin, table, *_) in enumerate(cell.pulses):
+        jobs.append((f"{prefix}/pulse_{pin}_{table}", run_pulse, (context, position)))
     return jobs
 
 
@@ -414,9 +463,13 @@ def assemble(plan, context, outputs, run_id, command):
         else:
             pins.append({"name": pin.name, "direction": "output", "function": pin.function})
     arcs = []
+    internal_power = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
         parts = [output for name, output in outputs.items() if name.startswith(f"{prefix}/delay_{related_pin}/")]
         arcs += delay_arcs(context, related_pin, parts)
+        internal_power += power_groups(context, related_pin, parts)
+    internal_power += passive_groups(context, {pin: outputs[f"{prefix}/passive_{pin}"] for pin in cell.passive})
+    leakage = outputs[f"{prefix}/leakage"]["leakage"]
     grouped = {}
     for position, constraint in enumerate(cell.constraints):
         table = outputs[f"{prefix}/{constraint.key}"]["table"]
@@ -425,6 +478,11 @@ def assemble(plan, context, outputs, run_id, command):
     for (pin, related_pin, timing_type), tables in grouped.items():
         arcs.append({"pin": pin, "related_pin": related_pin, "timing_type": timing_type,
                      "timing_sense": None, "when": None, "tables": tables})
+    pulses = {}
+    for pin, table, *_ in cell.pulses:
+        arc = outputs[f"{prefix}/pulse_{pin}_{table}"]["arc"]
+        pulses.setdefault(pin, dict(arc, tables=[]))["tables"] += arc["tables"]
+    arcs += list(pulses.values())
     return {
         "format": "plovt-cell-results-1",
         "cell": cell.name,
@@ -436,6 +494,9 @@ def assemble(plan, context, outputs, run_id, command):
         "group": cell.group,
         "pins": pins,
         "arcs": arcs,
+        "internal_power": internal_power,
+        "leakage": leakage,
+        "cell_leakage_power": sum(entry["value"] for entry in leakage) / len(leakage),
     }
 
 
@@ -466,6 +527,8 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     contexts = [make_context(plan, cell, corner, build_dir / "run", cache_dir)
                 for corner in corners for cell in cells]
     jobs = [job for context in contexts for job in jobs_for(context)]
+    # searches are the longest jobs, so they start first and the short ones fill the gaps
+    jobs.sort(key=lambda job: 0 if job[1] in (run_constraint, run_pulse) else 1)
     outputs = run_jobs(jobs, limit or pool_limit(plan.pool_limit))
 
     record_cells = {}
@@ -475,7 +538,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         results_path.parent.mkdir(parents=True, exist_ok=True)
         prefix = f"{context.cell}/{context.corner}/"
         detail = {name[len(prefix):]: {key: value for key, value in output.items()
-                                       if key in ("stats", "points", "slowest_states")}
+                                       if key in ("stats", "points", "slowest_states", "leakage")}
                   for name, output in outputs.items() if name.startswith(prefix)}
         results_path.write_text(json.dumps(results, indent=1))
         (results_path.with_suffix(".search.json")).write_text(json.dumps(detail, indent=1))
@@ -485,6 +548,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         stats = [output["stats"] for name, output in outputs.items() if name.startswith(prefix)]
         record_cells.setdefault(context.cell, {})[context.corner] = {
             "transients": sum(item["transients"] for item in stats),
+            "operating_points": sum(item.get("operating_points", 0) for item in stats),
             "cached": sum(item["cached"] for item in stats),
             "cpu_seconds": round(sum(item["cpu_seconds"] for item in stats), 1),
             "jobs": {name[len(prefix):]: output["stats"] for name, output in outputs.items()
@@ -504,3 +568,185 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
                                  for cell in corners.values()), 1),
         "cells": record_cells,
     }
+
+
+# PASSIVE INPUT POWER
+
+def window_steady(time_axis, wave, start, stop, vdd):
+    """True when the wave stays within 10% of VDD of its level at start, over [start, stop]."""
+    inside = (time_axis >= start) & (time_axis <= stop)
+    level = np.interp(start, time_axis, wave)
+    return bool(np.all(np.abs(wave[inside] - level) <= 0.1 * vdd))
+
+
+def passive_deck(context, pin):
+    cell = get_cell(context.cell)
+    load = context.delay_loads[0]
+    first = stimuli.passive(cell, pin, context.ramp(context.delay_slews[0]), load, context.fast)
+    return Deck(f"{cell.name} {pin} passive power {context.corner}", cell, context.prelude(),
+                first.stimulus.structure(), [stimuli.Instance(f"X{cell.outputs[0]}", cell.outputs[0])],
+                {**first.stimulus.params(), "cload": load})
+
+
+def passive_point(context, deck, session, pin, slew, name):
+    """{(state, edge): energy} of every passive state of the pin at one slew."""
+    cell = get_cell(context.cell)
+    load = context.delay_loads[0]
+    sequence = stimuli.passive(cell, pin, context.ramp(slew), load, context.fast)
+    if sequence.stimulus.structure() != deck.structure:
+        raise RuntimeError(f"{deck.title}: slew {slew:.4g} s changes the deck's structure")
+    raw = session.run({**sequence.stimulus.params(), "cload": load}, sequence.tstop, sequence.tmax,
+                      deck.vectors(), name)
+    vectors = read_vectors(raw, ["time"] + deck.vectors())
+    return {(event.state, event.edge): passive_energy(context, cell, deck.instances[0], event, vectors)
+            for event in sequence.events}
+
+
+def run_passive(context, pin):
+    """Rise and fall energy of an input pin in each state where its toggling moves no output."""
+    deck = passive_deck(context, pin)
+    measured = {}
+    with Session(deck_folder(context, f"passive_{pin}"), deck, Cache(context.cache)) as session:
+        for i, slew in enumerate(context.delay_slews):
+            for (state, edge), energy in passive_point(context, deck, session, pin, slew, f"p{i}").items():
+                measured[(state, edge, i)] = energy
+    return {"measured": measured, "stats": session_stats(session)}
+
+
+def passive_energy(context, cell, instance, event, vectors):
+    time_axis = vectors["time"]
+    for output in cell.outputs:
+        wave = vectors[stimuli.output_node(instance, output)]
+        if not window_steady(time_axis, wave, event.start, event.stop, context.vdd):
+            raise measure.MeasureError(f"{cell.name} {event.pin} {event.edge} in {dict(event.state)} "
+                                       f"moves {output}, so it is no passive event")
+    return measure.event_energy(time_axis, vectors[f"i(v{supply(instance.name)})"], context.vdd,
+                                event.start, event.stop)
+
+
+def passive_groups(context, outputs_by_pin):
+    cell = get_cell(context.cell)
+    groups = []
+    for pin, output in outputs_by_pin.items():
+        for state in cell.passive[pin]:
+            key = tuple(state.items())
+            tables = []
+            for edge in ("rise", "fall"):
+                values = [output["measured"][(key, edge, i)] for i in range(len(context.delay_slews))]
+                tables.append({"name": f"{edge}_power", "variables": ["input_transition_time"],
+                               "index": [list(context.delay_slews)], "values": values})
+            groups.append({"pin": pin, "related_pin": None, "when": when(state), "tables": tables})
+    return groups
+
+
+# LEAKAGE
+
+LEAKAGE_HOLD = 2e-9  # a state is held this long before its node voltages seed the operating point
+
+
+def run_leakage(context):
+    """Supply current times VDD at the operating point of every reachable state.
+
+    A transient sets each state through the inputs; its node voltages at the end of the hold
+    become nodesets of a DC operating point with the inputs at their levels, so the stored
+    value is the one the state names.
+    """
+    cell = get_cell(context.cell)
+    load = context.delay_loads[0]
+    instance = stimuli.Instance(f"X{cell.outputs[0]}", cell.outputs[0])
+    states = leakage_states(cell)
+    sequence = stimuli.held_states(cell, states, load, context.fast, LEAKAGE_HOLD)
+    deck = Deck(f"{cell.name} states {context.corner}", cell, context.prelude(), sequence.stimulus.structure(),
+                [instance], {**sequence.stimulus.params(), "cload": load})
+    stats = []
+    with Session(deck_folder(context, "states"), deck, Cache(context.cache)) as session:
+        raw = session.run({**sequence.stimulus.params(), "cload": load}, sequence.tstop, sequence.tmax, [],
+                          "states")
+    stats.append(session_stats(session))
+    plot = read_raw(raw)[-1]
+    time_axis = plot["time"]
+    prefix = f"v({instance.name.lower()}."
+    internal = [name for name, _ in plot.variables if name.lower().startswith(prefix) and "#" not in name]
+    output = stimuli.output_node(instance, "Q")
+    results = []
+    for number, (state, event) in enumerate(zip(states, sequence.events)):
+        q = float(np.interp(event.start, time_axis, plot[output]))
+        if abs(q - state["Q"] * context.vdd) > 0.1 * context.vdd:
+            raise measure.MeasureError(f"{cell.name}: state {when(state)} left Q at {q:.3g} V")
+        nodesets = {name[2:-1]: float(np.interp(event.start, time_axis, plot[name])) for name in internal}
+        nodesets[output[2:-1]] = q
+        levels = {pin: state[pin] for pin in cell.inputs}
+        point = Deck(f"{cell.name} state {when(state)} {context.corner}", cell, context.prelude(), (),
+                     [instance], {"cload": load}, levels=levels, nodesets=nodesets)
+        vectors = [output, f"i(v{supply(instance.name)})"]
+        with Session(deck_folder(context, f"state_{number}"), point, Cache(context.cache)) as session:
+            found = read_vectors(session.operating_point(vectors, "op"), vectors)
+        stats.append(session_stats(session))
+        if abs(found[output][0] - state["Q"] * context.vdd) > 0.1 * context.vdd:
+            raise measure.MeasureError(f"{cell.name}: the operating point of {when(state)} left its state")
+        current = -float(found[f"i(v{supply(instance.name)})"][0])
+        if not math.isfinite(current) or current < 0:
+            raise measure.MeasureError(f"{cell.name}: supply current {current:.3g} A in {when(state)}")
+        results.append({"when": when(state), "value": current * context.vdd})
+    return {"leakage": results, "stats": merge_stats(stats)}
+
+
+# MINIMUM PULSE WIDTH
+
+PULSE_SEED = 200 * PS  # first pulse width tried at the first slew
+PULSE_FIRST_STEP = 64 * PS
+
+
+def pulse_passes(context, session, deck, cell, pin, table, output, new, width, slew):
+    """A pulse works when the output makes its full change and keeps it to the end."""
+    if width <= 0:
+        return False  # no pulse moves nothing
+    load = context.trial_load
+    sequence = stimuli.pulse_trial(cell, pin, table, width, context.ramp(slew), load, context.fast)
+    if sequence.stimulus.structure() != deck.structure:
+        raise RuntimeError(f"{deck.title}: width {width / PS:.1f} ps changes the deck's structure")
+    raw = session.run({**sequence.stimulus.params(), "cload": load}, sequence.tstop, sequence.tmax,
+                      deck.vectors(), f"w{session.transients + session.cached}")
+    vectors = read_vectors(raw, ["time"] + deck.vectors())
+    wave = vectors[stimuli.output_node(deck.instances[0], output)]
+    if not measure.final_value_ok(wave, new * context.vdd, context.vdd):
+        return False
+    edge = stimuli.rail(new)
+    level = context.level("output", edge)
+    try:
+        measure.crossing(vectors["time"], wave, level, edge, sequence.events[0].start)
+    except measure.MeasureError:
+        return False
+    return measure.no_reversal(vectors["time"], wave, edge, level, context.vdd, sequence.events[0].start)
+
+
+def run_pulse(context, position):
+    cell = get_cell(context.cell)
+    pin, table, output, old, new = cell.pulses[position]
+    slews = context.pulse_slews
+    instance = stimuli.Instance(f"X{output}", output)
+    first = stimuli.pulse_trial(cell, pin, table, PULSE_SEED, context.ramp(slews[0]), context.trial_load,
+                                context.fast)
+    deck = Deck(f"{cell.name} {pin} pulse {table} {context.corner}", cell, context.prelude(),
+                first.stimulus.structure(), [instance], {**first.stimulus.params(), "cload": context.trial_load})
+    values, points = [], []
+    miss = STEP_MAX
+    with Session(deck_folder(context, f"pulse_{pin}_{table}"), deck, Cache(context.cache)) as session:
+        for i, slew in enumerate(slews):
+            if i >= 2:
+                seed = values[-1] + (values[-1] - values[-2]) * (slews[i] - slews[i - 1]) / (slews[i - 1] - slews[i - 2])
+            else:
+                seed = values[-1] if values else PULSE_SEED
+            step = PULSE_FIRST_STEP if i < 2 else min(max(1.5 * miss, STEP_MIN), STEP_MAX)
+            bound = 2e-9 + 2 * context.ramp(slew)
+            result = solve(lambda width: pulse_passes(context, session, deck, cell, pin, table, output, new,
+                                                      width, slew), seed, step, bound)
+            if i >= 2:
+                miss = abs(result.value - seed)
+            values.append(result.value)
+            points.append({"index": i, "value": result.value, "bracket": list(result.bracket),
+                           "iterations": result.iterations, "trials": len(result.trials), "seed": seed})
+    arc = {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width", "timing_sense": None, "when": None,
+           "tables": [{"name": table, "variables": ["constrained_pin_transition"], "index": [list(slews)],
+                       "values": values}]}
+    return {"arc": arc, "points": points, "stats": session_stats(session)}

@@ -77,6 +77,10 @@ class Stimulus:
         events = self.events[pin]
         return events[-1][2] if events else self.initial[pin]
 
+    def starts(self):
+        """Ramp start of every event on every pin."""
+        return sorted(event[0] - event[1] / 2 for events in self.events.values() for event in events)
+
     def edge(self, pin, t50, ramp, level):
         if level == self.level(pin):
             raise DeckError(f"{pin} is already at {level} at {t50:.4g} s")
@@ -84,10 +88,30 @@ class Stimulus:
         if start <= 0 or ramp <= 0:
             raise DeckError(f"{pin} edge at {t50:.4g} s with ramp {ramp:.4g} s starts too early")
         events = self.events[pin]
-        if events and start <= events[-1][0] + events[-1][1] / 2:
+        if events and start <= end_of(events[-1]):
             raise DeckError(f"{pin} edge at {t50:.4g} s overlaps the edge before it")
         events.append((t50, ramp, level))
         return t50
+
+    def pulse(self, pin, start, width, ramp):
+        """A pulse away from the pin's level and back, its 50% points width apart.
+
+        The edges keep the ramp's slope; a pulse narrower than the ramp is a triangle that
+        turns at its middle and peaks short of the other rail, so its 50% points still lie
+        width apart. Returns the time of its first 50% point.
+        """
+        base = self.level(pin)
+        events = self.events[pin]
+        if start <= 0 or width <= 0 or ramp <= 0:
+            raise DeckError(f"{pin} pulse at {start:.4g} s of {width:.4g} s is not placed")
+        if events and start <= end_of(events[-1]):
+            raise DeckError(f"{pin} pulse at {start:.4g} s overlaps the edge before it")
+        share = min(1.0, 0.5 + width / (2 * ramp))  # of the swing reached
+        end = start + ramp + width
+        turn_in, turn_out = start + share * ramp, end - share * ramp
+        turn_out = max(turn_out, turn_in + 1e-15)  # PWL times must rise
+        events.append((start + ramp / 2, ramp, base, ("pulse", turn_in, turn_out, end, share)))
+        return start + ramp / 2
 
     def set(self, pin, t50, ramp, level):
         """An edge only where the pin is not at level already."""
@@ -95,16 +119,30 @@ class Stimulus:
             self.edge(pin, t50, ramp, level)
 
     def structure(self):
-        return tuple((pin, self.initial[pin], tuple(event[2] for event in self.events[pin]))
+        return tuple((pin, self.initial[pin], tuple("pulse" if len(event) > 3 else event[2]
+                                                    for event in self.events[pin]))
                      for pin in self.pins)
 
     def params(self):
         values = {}
         for pin in self.pins:
-            for number, (t50, ramp, _) in enumerate(self.events[pin], start=1):
-                values[f"{pin.lower()}_t{number}"] = t50 - ramp / 2
-                values[f"{pin.lower()}_r{number}"] = ramp
+            name = pin.lower()
+            for number, event in enumerate(self.events[pin], start=1):
+                t50, ramp = event[0], event[1]
+                values[f"{name}_t{number}"] = t50 - ramp / 2
+                if len(event) > 3:
+                    _, turn_in, turn_out, end, share = event[3]
+                    values.update({f"{name}_a{number}": turn_in, f"{name}_b{number}": turn_out,
+                                   f"{name}_e{number}": end, f"{name}_v{number}": share})
+                else:
+                    values[f"{name}_r{number}"] = ramp
         return values
+
+
+def end_of(event):
+    if len(event) > 3:
+        return event[3][3]
+    return event[0] + event[1] / 2
 
 
 def source_line(pin, initial, levels):
@@ -116,6 +154,11 @@ def source_line(pin, initial, levels):
     points = [f"0 {volts(initial)}"]
     previous = initial
     for number, level in enumerate(levels, start=1):
+        if level == "pulse":
+            peak = f"{{vdd*{name}_v{number}}}" if previous == 0 else f"{{vdd*(1-{name}_v{number})}}"
+            points += [f"{{{name}_t{number}}} {volts(previous)}", f"{{{name}_a{number}}} {peak}",
+                       f"{{{name}_b{number}}} {peak}", f"{{{name}_e{number}}} {volts(previous)}"]
+            continue
         points.append(f"{{{name}_t{number}}} {volts(previous)}")
         points.append(f"{{{name}_t{number}+{name}_r{number}}} {volts(level)}")
         previous = level
@@ -134,21 +177,34 @@ def node(instance, pin):
     return f"{pin}_{instance}".lower()
 
 
+def supply(instance):
+    return f"vdd_{instance}".lower()
+
+
 class Deck:
     """One deck per cell, arc set and corner; sweep points only change parameters."""
 
-    def __init__(self, title, cell, prelude, structure, instances, first_params):
+    def __init__(self, title, cell, prelude, structure, instances, first_params, levels=None, nodesets=None):
         self.title = title
         self.cell = cell
         self.prelude = prelude
         self.structure = structure
         self.instances = tuple(instances)
-        sources = "\n".join(source_line(*row) for row in structure)
+        if levels is None:
+            sources = "\n".join(source_line(*row) for row in structure)
+        else:
+            # an operating point: inputs are DC levels and the stored state comes from nodesets
+            sources = "\n".join(f"V{pin} {pin} 0 {{vdd*{levels[pin]}}}" for pin in cell.inputs)
         lines = []
+        supplies = []
         for instance in self.instances:
+            # each instance draws from its own supply, so its energy can be read alone
+            supplies.append(f"V{supply(instance.name)} {supply(instance.name)} 0 {{vdd}}")
             ports = []
             for port in cell.ports:
-                if port in ("VDD", "VSS"):
+                if port == "VDD":
+                    ports.append(supply(instance.name))
+                elif port == "VSS":
                     ports.append(port)
                 elif port in cell.inputs:
                     ports.append(port)
@@ -159,16 +215,19 @@ class Deck:
                  for instance in self.instances if instance.load]
         names = sorted(first_params)
         params = ".param " + " ".join(f"{name}={first_params[name]:.6g}" for name in names)
-        template = Template((TEMPLATES / "transient.sp").read_text())
-        self.text = template.substitute(
+        template = Template((TEMPLATES / ("transient.sp" if levels is None else "operating_point.sp")).read_text())
+        guesses = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted((nodesets or {}).items()))
+        self.text = template.safe_substitute(
             title=title, models=prelude.models, corner=prelude.corner, params=params,
-            sources=sources, instances="\n".join(lines), loads="\n".join(loads))
+            supplies="\n".join(supplies), sources=sources, instances="\n".join(lines), loads="\n".join(loads),
+            nodesets=guesses)
         self.param_names = tuple(names)
 
     def vectors(self, currents=()):
         names = [f"v({pin.lower()})" for pin in self.cell.inputs]
         for instance in self.instances:
             names += [f"v({node(instance.name, pin)})" for pin in self.cell.outputs]
+        names += [f"i(v{supply(instance.name)})" for instance in self.instances]
         names += [f"i(v{pin.lower()})" for pin in currents]
         return names
 

@@ -19,30 +19,37 @@ RESULTS_FORMAT = "plovt-cell-results-1"
 MAX_CELL_BYTES = 51200
 
 TABLE_KINDS = {
-    "cell_rise": "delay",
-    "cell_fall": "delay",
-    "rise_transition": "delay",
-    "fall_transition": "delay",
-    "rise_constraint": "constraint",
-    "fall_constraint": "constraint",
-    "rise_power": "power",
-    "fall_power": "power",
+    "cell_rise": ("delay",),
+    "cell_fall": ("delay",),
+    "rise_transition": ("delay",),
+    "fall_transition": ("delay",),
+    "rise_constraint": ("constraint", "pulse"),
+    "fall_constraint": ("constraint", "pulse"),
+    "rise_power": ("power", "passive_power"),
+    "fall_power": ("power", "passive_power"),
 }
 KIND_VARIABLES = {
     "delay": {"input_net_transition", "total_output_net_capacitance"},
     "constraint": {"constrained_pin_transition", "related_pin_transition"},
+    "pulse": {"constrained_pin_transition"},
     "power": {"input_transition_time", "total_output_net_capacitance"},
+    "passive_power": {"input_transition_time"},
 }
 TEMPLATE_GROUPS = {
     "delay": "lu_table_template",
     "constraint": "lu_table_template",
+    "pulse": "lu_table_template",
     "power": "power_lut_template",
+    "passive_power": "power_lut_template",
 }
+ENERGY_KINDS = {"power", "passive_power"}
+POWER_TABLES = {"rise_power", "fall_power"}
 
 CONSTRAINT_TYPES = {
     "setup_rising", "setup_falling", "hold_rising", "hold_falling",
     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
 }
+PULSE_TYPE = "min_pulse_width"
 DELAY_TYPES = {
     "combinational", "combinational_rise", "combinational_fall",
     "rising_edge", "falling_edge", "clear", "preset",
@@ -56,6 +63,8 @@ GROUP_ATTRIBUTES = {
 GROUP_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+WHEN_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01!&|()])")
+LEAKAGE_TOLERANCE = 1e-9  # relative, cell_leakage_power against the mean of the states
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -102,22 +111,30 @@ def _list(value, source, place):
     return value
 
 
+def _table_kind(name, variables):
+    for kind in TABLE_KINDS[name]:
+        if len(variables) == len(KIND_VARIABLES[kind]) and set(variables) == KIND_VARIABLES[kind]:
+            return kind
+    return None
+
+
 def _check_table(table, source, place):
     name = _get(table, "name", source, place)
     if name not in TABLE_KINDS:
         _fail(source, place, f"unknown table '{name}'")
-    kind = TABLE_KINDS[name]
 
     variables = _list(_get(table, "variables", source, place), source, f"{place}.variables")
-    if len(variables) != 2 or variables[0] == variables[1]:
-        _fail(source, f"{place}.variables", "expected two different variables")
-    for variable in variables:
-        if variable not in KIND_VARIABLES[kind]:
-            _fail(source, f"{place}.variables", f"unknown variable '{variable}' for {name}")
+    if not all(isinstance(variable, str) for variable in variables):
+        _fail(source, f"{place}.variables", "variables must be names")
+    if len(variables) not in (1, 2) or len(set(variables)) != len(variables):
+        _fail(source, f"{place}.variables", "expected one or two different variables")
+    kind = _table_kind(name, variables)
+    if kind is None:
+        _fail(source, f"{place}.variables", f"variables {variables} do not fit {name}")
 
     index = _list(_get(table, "index", source, place), source, f"{place}.index")
-    if len(index) != 2:
-        _fail(source, f"{place}.index", "expected two index lists")
+    if len(index) != len(variables):
+        _fail(source, f"{place}.index", f"expected {len(variables)} index lists")
     for axis, points in enumerate(index):
         where = f"{place}.index[{axis}]"
         points = [_number(point, source, where) for point in _list(points, source, where)]
@@ -126,7 +143,11 @@ def _check_table(table, source, place):
 
     values = _list(_get(table, "values", source, place), source, f"{place}.values")
     if len(values) != len(index[0]):
-        _fail(source, f"{place}.values", f"{len(values)} rows for {len(index[0])} index_1 points")
+        _fail(source, f"{place}.values", f"{len(values)} entries for {len(index[0])} index_1 points")
+    if len(index) == 1:
+        for value in values:
+            _number(value, source, f"{place}.values")
+        return kind
     for row_number, row in enumerate(values):
         where = f"{place}.values[{row_number}]"
         if not isinstance(row, list) or len(row) != len(index[1]):
@@ -134,6 +155,45 @@ def _check_table(table, source, place):
         for value in row:
             _number(value, source, where)
     return kind
+
+
+def _check_tables(tables, expected, source, place, owner):
+    names = set()
+    for number, table in enumerate(_list(tables, source, f"{place}.tables")):
+        where = f"{place}.tables[{number}]"
+        if _check_table(table, source, where) != expected:
+            _fail(source, where, f"{table['name']} on {table['variables']} does not belong in {owner}")
+        if table["name"] in names:
+            _fail(source, where, f"{table['name']} appears twice")
+        names.add(table["name"])
+    return names
+
+
+def _check_when(when, pin_names, source, place):
+    _text(when, source, place)
+    if not re.fullmatch(rf"(?:{WHEN_TOKEN.pattern})*\s*", when):
+        _fail(source, place, f"cannot parse {when!r}")
+
+    # Operands and operators must alternate, with balanced parentheses
+    depth, wants_operand = 0, True
+    for token in WHEN_TOKEN.findall(when):
+        if wants_operand and token == "!":
+            continue
+        if wants_operand and token == "(":
+            depth += 1
+        elif wants_operand and token not in ("&", "|", ")"):
+            if token not in ("0", "1") and token not in pin_names:
+                _fail(source, place, f"no pin '{token}' in this cell")
+            wants_operand = False
+        elif not wants_operand and token in ("&", "|"):
+            wants_operand = True
+        elif not wants_operand and token == ")" and depth > 0:
+            depth -= 1
+        else:
+            _fail(source, place, f"cannot parse {when!r}")
+    if wants_operand or depth:
+        _fail(source, place, f"cannot parse {when!r}")
+    return "".join(WHEN_TOKEN.findall(when))
 
 
 def check_results(results, source):
@@ -170,13 +230,12 @@ def check_results(results, source):
         _get(attributes, key, source, "group.attributes")
 
     # Pins
-    pin_names = set()
+    directions = {}
     for number, pin in enumerate(_list(_get(results, "pins", source, "top"), source, "pins")):
         place = f"pins[{number}]"
         name = _name(_get(pin, "name", source, place), source, f"{place}.name")
-        if name in pin_names:
+        if name in directions:
             _fail(source, place, f"pin '{name}' appears twice")
-        pin_names.add(name)
         direction = _get(pin, "direction", source, place)
         if direction == "input":
             for key in ("rise_capacitance", "fall_capacitance"):
@@ -188,37 +247,88 @@ def check_results(results, source):
             _text(_get(pin, "function", source, place), source, f"{place}.function")
         else:
             _fail(source, f"{place}.direction", f"unknown direction {direction!r}")
+        directions[name] = direction
 
     # Arcs
     for number, arc in enumerate(_list(_get(results, "arcs", source, "top"), source, "arcs")):
         place = f"arcs[{number}]"
         for key in ("pin", "related_pin"):
-            if _get(arc, key, source, place) not in pin_names:
+            if _get(arc, key, source, place) not in directions:
                 _fail(source, f"{place}.{key}", f"no pin {arc[key]!r} in this cell")
         timing_type = _get(arc, "timing_type", source, place)
-        if timing_type not in CONSTRAINT_TYPES | DELAY_TYPES:
+        if timing_type not in CONSTRAINT_TYPES | DELAY_TYPES | {PULSE_TYPE}:
             _fail(source, f"{place}.timing_type", f"unknown timing_type {timing_type!r}")
         sense = _get(arc, "timing_sense", source, place)
         if sense is not None and sense not in TIMING_SENSES:
             _fail(source, f"{place}.timing_sense", f"unknown timing_sense {sense!r}")
+        if sense is not None and timing_type not in DELAY_TYPES:
+            _fail(source, f"{place}.timing_sense", f"a {timing_type} arc has no timing_sense")
         if _get(arc, "when", source, place) is not None:
-            _text(arc["when"], source, f"{place}.when")
+            _check_when(arc["when"], directions, source, f"{place}.when")
 
-        expected = "constraint" if timing_type in CONSTRAINT_TYPES else "delay"
-        names = set()
-        for table_number, table in enumerate(_list(_get(arc, "tables", source, place), source, f"{place}.tables")):
-            where = f"{place}.tables[{table_number}]"
-            kind = _check_table(table, source, where)
-            if kind not in (expected, "power"):
-                _fail(source, where, f"{table['name']} does not belong in a {timing_type} arc")
-            if table["name"] in names:
-                _fail(source, where, f"{table['name']} appears twice")
-            names.add(table["name"])
+        if timing_type == PULSE_TYPE:
+            expected = "pulse"
+            if arc["related_pin"] != arc["pin"]:
+                _fail(source, f"{place}.related_pin", f"a {PULSE_TYPE} arc must be related to its own pin")
+            if directions[arc["pin"]] != "input":
+                _fail(source, f"{place}.pin", f"a {PULSE_TYPE} arc must be on an input pin")
+        elif timing_type in CONSTRAINT_TYPES:
+            expected = "constraint"
+        else:
+            expected = "delay"
+        names = _check_tables(_get(arc, "tables", source, place), expected, source, place, f"a {timing_type} arc")
 
         # OpenSTA warns on a delay without its transition
         for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
             if (delay in names) != (transition in names):
                 _fail(source, f"{place}.tables", f"{delay} and {transition} must come together")
+
+    # Internal power
+    entries = _list(results["internal_power"], source, "internal_power") if "internal_power" in results else []
+    seen = set()
+    for number, entry in enumerate(entries):
+        place = f"internal_power[{number}]"
+        pin = _get(entry, "pin", source, place)
+        if pin not in directions:
+            _fail(source, f"{place}.pin", f"no pin {pin!r} in this cell")
+        related = _get(entry, "related_pin", source, place)
+        if related is None:
+            expected, owner = "passive_power", "input pin power"
+            if directions[pin] != "input":
+                _fail(source, f"{place}.related_pin", "output pin power needs a related_pin")
+        else:
+            expected, owner = "power", "output pin power"
+            if directions[pin] != "output":
+                _fail(source, f"{place}.related_pin", "input pin power has no related_pin")
+            if directions.get(related) != "input":
+                _fail(source, f"{place}.related_pin", f"no input pin {related!r} in this cell")
+        when = _get(entry, "when", source, place)
+        if when is not None:
+            when = _check_when(when, directions, source, f"{place}.when")
+        if (pin, related, when) in seen:
+            _fail(source, place, f"a second group for pin {pin}, related_pin {related}, when {entry['when']}")
+        seen.add((pin, related, when))
+        _check_tables(_get(entry, "tables", source, place), expected, source, place, owner)
+
+    # Leakage
+    if "leakage" in results or "cell_leakage_power" in results:
+        states = set()
+        values = []
+        for number, state in enumerate(_list(_get(results, "leakage", source, "top"), source, "leakage")):
+            place = f"leakage[{number}]"
+            when = _check_when(_get(state, "when", source, place), directions, source, f"{place}.when")
+            if when in states:
+                _fail(source, f"{place}.when", f"state {state['when']!r} appears twice")
+            states.add(when)
+            value = _number(_get(state, "value", source, place), source, f"{place}.value")
+            if value < 0:
+                _fail(source, f"{place}.value", f"leakage {value} W is negative")
+            values.append(value)
+
+        total = _number(_get(results, "cell_leakage_power", source, "top"), source, "cell_leakage_power")
+        mean = sum(values) / len(values)
+        if not math.isclose(total, mean, rel_tol=LEAKAGE_TOLERANCE, abs_tol=0):
+            _fail(source, "cell_leakage_power", f"{total} W is not the mean {mean} W of the leakage states")
     return results
 
 
@@ -269,7 +379,7 @@ def _axis_scale(variable, header):
 
 def _value_scale(kind, header):
     # Internal power tables hold energy per transition, which Liberty gives in capacitance times voltage squared.
-    if kind == "power":
+    if kind in ENERGY_KINDS:
         return header.capacitive_load_unit * header.voltage_unit ** 2
     return header.time_unit
 
@@ -313,30 +423,34 @@ def _header_lines(header, comment):
     return lines
 
 
-def _table_indices(table, header):
-    return tuple(
+def _all_tables(results):
+    for entry in results["arcs"] + results.get("internal_power", []):
+        yield from entry["tables"]
+
+
+def _table_key(table, header):
+    indices = tuple(
         ", ".join(_fmt(point / _axis_scale(variable, header)) for point in points)
         for variable, points in zip(table["variables"], table["index"])
     )
+    return _table_kind(table["name"], table["variables"]), tuple(table["variables"]), indices
 
 
 def _templates(results, header):
     templates = {}  # (kind, variables, indices) -> name
     names = set()
-    for arc in results["arcs"]:
-        for table in arc["tables"]:
-            kind = TABLE_KINDS[table["name"]]
-            key = (kind, tuple(table["variables"]), _table_indices(table, header))
-            if key in templates:
-                continue
-            size = "x".join(str(len(points)) for points in table["index"])
-            base = f"{kind}_template_{size}"
-            name, suffix = base, 1
-            while name in names:
-                suffix += 1
-                name = f"{base}_{suffix}"
-            templates[key] = name
-            names.add(name)
+    for table in _all_tables(results):
+        key = _table_key(table, header)
+        if key in templates:
+            continue
+        size = "x".join(str(len(points)) for points in table["index"])
+        base = f"{key[0]}_template_{size}"
+        name, suffix = base, 1
+        while name in names:
+            suffix += 1
+            name = f"{base}_{suffix}"
+        templates[key] = name
+        names.add(name)
     return templates
 
 
@@ -353,12 +467,12 @@ def _template_lines(templates):
 
 
 def _table_lines(table, templates, header):
-    kind = TABLE_KINDS[table["name"]]
-    name = templates[(kind, tuple(table["variables"]), _table_indices(table, header))]
-    scale = _value_scale(kind, header)
-    rows = ['"' + ", ".join(_fmt(value / scale) for value in row) + '"' for row in table["values"]]
+    key = _table_key(table, header)
+    scale = _value_scale(key[0], header)
+    values = table["values"] if len(table["index"]) == 2 else [table["values"]]
+    rows = ['"' + ", ".join(_fmt(value / scale) for value in row) + '"' for row in values]
     lead = "values ("
-    lines = [f"{table['name']} ({name}) {{"]
+    lines = [f"{table['name']} ({templates[key]}) {{"]
     for number, row in enumerate(rows):
         prefix = lead if number == 0 else " " * len(lead)
         ending = ");" if number == len(rows) - 1 else ", \\"
@@ -368,29 +482,31 @@ def _table_lines(table, templates, header):
 
 
 def _arc_lines(arc, templates, header):
-    timing = [table for table in arc["tables"] if TABLE_KINDS[table["name"]] != "power"]
-    power = [table for table in arc["tables"] if TABLE_KINDS[table["name"]] == "power"]
-    lines = []
-    if timing:
-        lines += ["timing () {", f'  related_pin : "{arc["related_pin"]}";', f"  timing_type : {arc['timing_type']};"]
-        if arc["timing_sense"] is not None:
-            lines.append(f"  timing_sense : {arc['timing_sense']};")
-        if arc["when"] is not None:
-            lines.append(f'  when : "{arc["when"]}";')
-        for table in timing:
-            lines += ["  " + line for line in _table_lines(table, templates, header)]
-        lines.append("}")
-    if power:
-        lines += ["internal_power () {", f'  related_pin : "{arc["related_pin"]}";']
-        if arc["when"] is not None:
-            lines.append(f'  when : "{arc["when"]}";')
-        for table in power:
-            lines += ["  " + line for line in _table_lines(table, templates, header)]
-        lines.append("}")
+    lines = ["timing () {", f'  related_pin : "{arc["related_pin"]}";', f"  timing_type : {arc['timing_type']};"]
+    if arc["timing_sense"] is not None:
+        lines.append(f"  timing_sense : {arc['timing_sense']};")
+    if arc["when"] is not None:
+        lines.append(f'  when : "{arc["when"]}";')
+    for table in arc["tables"]:
+        lines += ["  " + line for line in _table_lines(table, templates, header)]
+    lines.append("}")
+    return lines
+
+
+def _power_lines(entry, templates, header):
+    lines = ["internal_power () {"]
+    if entry["related_pin"] is not None:
+        lines.append(f'  related_pin : "{entry["related_pin"]}";')
+    if entry["when"] is not None:
+        lines.append(f'  when : "{entry["when"]}";')
+    for table in entry["tables"]:
+        lines += ["  " + line for line in _table_lines(table, templates, header)]
+    lines.append("}")
     return lines
 
 
 def _largest_index(results, header, word):
+    # Limits come from the timing tables only, so a wider power grid cannot lift them.
     points = [
         point / _axis_scale(variable, header)
         for arc in results["arcs"]
@@ -404,11 +520,26 @@ def _largest_index(results, header, word):
     return _fmt(max(points))
 
 
+def _leakage_lines(results, header):
+    if "leakage" not in results:
+        return []
+    lines = [f"  cell_leakage_power : {_fmt(results['cell_leakage_power'] / header.leakage_power_unit)};"]
+    for state in results["leakage"]:
+        lines += [
+            "  leakage_power () {",
+            f'    when : "{state["when"]}";',
+            f"    value : {_fmt(state['value'] / header.leakage_power_unit)};",
+            "  }",
+        ]
+    return lines
+
+
 def _cell_lines(results, templates, header):
     group = results["group"]
     lines = [
         f"cell ({results['cell']}) {{",
         f"  area : {results['area_um2']:.10g};",
+        *_leakage_lines(results, header),
         "  pg_pin (VDD) {",
         "    pg_type : primary_power;",
         "    voltage_name : VDD;",
@@ -449,6 +580,9 @@ def _cell_lines(results, templates, header):
         for arc in results["arcs"]:
             if arc["pin"] == pin["name"]:
                 lines += ["    " + line for line in _arc_lines(arc, templates, header)]
+        for entry in results.get("internal_power", []):
+            if entry["pin"] == pin["name"]:
+                lines += ["    " + line for line in _power_lines(entry, templates, header)]
         lines.append("  }")
     lines.append("}")
     return lines
@@ -613,60 +747,120 @@ def _open_cell(path, cell):
     return path, library, found[0], units
 
 
-def read_tables(path, cell) -> list[dict]:
-    path, library, cell_group, units = _open_cell(path, cell)
-
+def _read_templates(library):
     templates = {}
     for group_name in ("lu_table_template", "power_lut_template"):
         for template in library.get_groups(group_name):
             templates[template.args[0]] = template
+    return templates
+
+
+def _read_table(table, templates, units, path, place):
+    template = templates.get(table.args[0] if table.args else None)
+    if template is None:
+        raise LibertyError(f"{path}: {place}: no template {table.args}")
+    variables = [template.get(f"variable_{number}") for number in (1, 2, 3)]
+    if variables[0] is None or variables[2] is not None:
+        raise LibertyError(f"{path}: {place}: only one- and two-variable tables are read")
+    variables = [str(variable) for variable in variables[:2] if variable is not None]
+
+    index = []
+    for number, variable in enumerate(variables, start=1):
+        text = table.get(f"index_{number}") or template.get(f"index_{number}")
+        if not text:
+            raise LibertyError(f"{path}: {place}: no index_{number}")
+        scale = units["time"] if "transition" in variable else units["capacitance"]
+        index.append([point * scale for point in _numbers(text[0], path, place)])
+
+    if table.group_name in POWER_TABLES:
+        scale = units["capacitance"] * units["voltage"] ** 2
+    else:
+        scale = units["time"]
+    rows = [[value * scale for value in _numbers(row, path, place)] for row in table.get("values") or []]
+    if len(index) == 1:
+        if len(rows) != 1 or len(rows[0]) != len(index[0]):
+            raise LibertyError(f"{path}: {place}: values do not match the index size")
+        return index, rows[0]
+    if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
+        raise LibertyError(f"{path}: {place}: values do not match the index sizes")
+    return index, rows
+
+
+def _optional_text(value):
+    return None if value is None else str(_plain(value))
+
+
+def read_tables(path, cell) -> list[dict]:
+    path, library, cell_group, units = _open_cell(path, cell)
+    templates = _read_templates(library)
 
     tables = []
     for pin in cell_group.get_groups("pin"):
         pin_name = str(pin.args[0])
-        for arc in pin.get_groups("timing") + pin.get_groups("internal_power"):
-            is_timing = arc.group_name == "timing"
+        for arc in pin.get_groups("timing"):
             if arc.get("related_pin") is None:
-                raise LibertyError(f"{path}: cell {cell} pin {pin_name}: {arc.group_name} has no related_pin")
+                raise LibertyError(f"{path}: cell {cell} pin {pin_name}: timing has no related_pin")
             for table in arc.groups:
                 place = f"cell {cell} pin {pin_name} {table.group_name}"
-                if table.group_name not in TABLE_KINDS:
-                    raise LibertyError(f"{path}: {place}: unknown table")
-                template = templates.get(table.args[0] if table.args else None)
-                if template is None:
-                    raise LibertyError(f"{path}: {place}: no template {table.args}")
-                variables = [template.get("variable_1"), template.get("variable_2")]
-                if None in variables:
-                    raise LibertyError(f"{path}: {place}: only two-variable tables are read")
-                variables = [str(variable) for variable in variables]
-
-                index = []
-                for number, variable in enumerate(variables, start=1):
-                    text = table.get(f"index_{number}") or template.get(f"index_{number}")
-                    if not text:
-                        raise LibertyError(f"{path}: {place}: no index_{number}")
-                    scale = units["time"] if "transition" in variable else units["capacitance"]
-                    index.append([point * scale for point in _numbers(text[0], path, place)])
-
-                kind = TABLE_KINDS[table.group_name]
-                scale = units["capacitance"] * units["voltage"] ** 2 if kind == "power" else units["time"]
-                rows = [_numbers(row, path, place) for row in table.get("values") or []]
-                if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
-                    raise LibertyError(f"{path}: {place}: values do not match the index sizes")
-
-                sense = arc.get("timing_sense") if is_timing else None
-                when = arc.get("when")
+                if table.group_name not in TABLE_KINDS or table.group_name in POWER_TABLES:
+                    raise LibertyError(f"{path}: {place}: unknown table in a timing group")
+                index, values = _read_table(table, templates, units, path, place)
                 tables.append({
                     "pin": pin_name,
                     "related_pin": str(_plain(arc.get("related_pin"))),
-                    "timing_type": str(arc.get("timing_type")) if is_timing else None,
-                    "timing_sense": None if sense is None else str(sense),
-                    "when": None if when is None else str(_plain(when)),
+                    "timing_type": _optional_text(arc.get("timing_type")),
+                    "timing_sense": _optional_text(arc.get("timing_sense")),
+                    "when": _optional_text(arc.get("when")),
                     "table": table.group_name,
                     "index": index,
-                    "values": [[value * scale for value in row] for row in rows],
+                    "values": values,
                 })
     return tables
+
+
+def read_power(path, cell) -> list[dict]:
+    path, library, cell_group, units = _open_cell(path, cell)
+    templates = _read_templates(library)
+
+    tables = []
+    for pin in cell_group.get_groups("pin"):
+        pin_name = str(pin.args[0])
+        for group in pin.get_groups("internal_power"):
+            if not group.groups:
+                raise LibertyError(f"{path}: cell {cell} pin {pin_name}: internal_power has no tables")
+            for table in group.groups:
+                place = f"cell {cell} pin {pin_name} internal_power {table.group_name}"
+                if table.group_name not in POWER_TABLES:
+                    raise LibertyError(f"{path}: {place}: unknown table in an internal_power group")
+                index, values = _read_table(table, templates, units, path, place)
+                tables.append({
+                    "pin": pin_name,
+                    "related_pin": _optional_text(group.get("related_pin")),
+                    "when": _optional_text(group.get("when")),
+                    "table": table.group_name,
+                    "index": index,
+                    "values": values,
+                })
+    return tables
+
+
+def _one_number(value, path, place):
+    numbers = [] if value is None else _numbers(value, path, place)
+    if len(numbers) != 1:
+        raise LibertyError(f"{path}: {place}: expected one number, got {value!r}")
+    return numbers[0]
+
+
+def read_leakage(path, cell) -> tuple[float, list[dict]]:
+    path, library, cell_group, _ = _open_cell(path, cell)
+    scale = _unit_value(_plain(library.get("leakage_power_unit")), "W", "leakage_power_unit")
+
+    total = _one_number(cell_group.get("cell_leakage_power"), path, f"cell {cell} cell_leakage_power")
+    states = []
+    for number, group in enumerate(cell_group.get_groups("leakage_power")):
+        value = _one_number(group.get("value"), path, f"cell {cell} leakage_power {number}")
+        states.append({"when": _optional_text(group.get("when")), "value": value * scale})
+    return total * scale, states
 
 
 def read_pins(path, cell) -> dict[str, dict]:

@@ -187,6 +187,28 @@ def charge(time, current, start, stop) -> float:
     return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
 
 
+def event_energy(time, supply_current, vdd, start, stop, load=0.0, output=None) -> float:
+    """Internal energy of one event, the definition used for every power table.
+
+    The energy drawn from the supply over [start, stop], less the leakage over the window and
+    less what the supply gave the load where the output rises: C*VDD times the output's rise
+    over the window, which is C*V^2 once the output has settled. The leakage current is the
+    smaller of the supply currents at the window's two ends, because an end where a heavy
+    load is still charging reads high. ngspice gives a source's current into its positive
+    node, so the supply delivers -i. output is the output's voltage at start and at stop.
+    """
+    vdd, load = _number(vdd, "vdd"), _number(load, "load")
+    if vdd <= 0 or load < 0:
+        raise MeasureError(f"vdd {vdd:g} V and load {load:g} F must be positive")
+    drawn = -vdd * charge(time, supply_current, start, stop)
+    time, supply_current = _trace(time, supply_current)
+    settled = max(0.0, min(-np.interp(start, time, supply_current), -np.interp(stop, time, supply_current)))
+    load_energy = 0.0
+    if output is not None:
+        load_energy = load * vdd * max(0.0, _number(output[1], "output at stop") - _number(output[0], "output at start"))
+    return float(drawn - vdd * settled * (stop - start) - load_energy)
+
+
 # TABLE LOOKUP
 
 def _index(index, name):

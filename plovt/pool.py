@@ -91,6 +91,7 @@ class Session:
         self.count = 0
         self.transients = 0
         self.cached = 0
+        self.operating_points = 0
         self.cpu_seconds = 0.0
 
     def start(self):
@@ -153,6 +154,25 @@ class Session:
                 # transient is run again with tstop moved by part of a step, a fixed number of times
                 if not final_step_failure(str(error), text) or attempt == STOP_ATTEMPTS - 1:
                     raise
+        if not raw.is_file() or raw.stat().st_size == 0:
+            raise SimulationError(f"{self.folder}: ngspice wrote no {raw.name}")
+        return self.cache.store(key, raw)
+
+    def operating_point(self, vectors, name):
+        """Raw file of the deck's DC operating point, from the cache or from ngspice."""
+        commands = f"op\nwrite RAW {' '.join(vectors)}\ndestroy all"
+        key = self.cache.key(self.deck, commands)
+        found = self.cache.lookup(key)
+        if found:
+            self.cached += 1
+            return found
+        if self.process is None:
+            self.start()
+        raw = self.folder / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        self.send(commands.replace("RAW", raw.name))
+        self.operating_points += 1
         if not raw.is_file() or raw.stat().st_size == 0:
             raise SimulationError(f"{self.folder}: ngspice wrote no {raw.name}")
         return self.cache.store(key, raw)

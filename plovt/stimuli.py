@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from plovt.cells import reachable, when
 from plovt.deck import Instance, Stimulus, node
 
 NS = 1e-9
@@ -28,6 +29,7 @@ class Event:
     edge: str  # rise or fall of that pin
     start: float  # search for crossings from here
     state: tuple = ()  # side state of the event
+    stop: float = 0.0  # next change of any input, or the end: the event's energy window
 
 
 @dataclass
@@ -36,6 +38,12 @@ class Sequence:
     tstop: float
     events: list
     tmax: float
+
+    def __post_init__(self):
+        starts = self.stimulus.starts()
+        for event in self.events:
+            # the last window ends a picosecond short of tstop, inside the trace whatever its rounding
+            event.stop = next((start for start in starts if start > event.start + 1e-15), self.tstop - 1e-12)
 
 
 def rail(level):
@@ -196,3 +204,101 @@ def trial_instances(constraint):
 
 def output_node(instance, pin):
     return f"v({node(instance.name, pin)})"
+
+
+# STATE SETTING
+
+def load_state(cell, stimulus, time, state, load, fast, free=None):
+    """Drives the inputs into state (Q included) without a spurious capture; returns the time after.
+
+    free is a pin left at 0 for a later toggle. A flip-flop is clocked to Q first and its other
+    inputs are set while the clock cannot capture; a latch is loaded open and then closed.
+    """
+    levels = {name: level for name, level in state.items() if name != "Q"}
+    if free:
+        levels[free] = 0
+    if cell.kind == "ff":
+        if stimulus.level("RESET_B") == 0 and (state["Q"] == 1 or levels.get("RESET_B", 1) == 1):
+            time = stimulus.edge("RESET_B", time, fast, 1) + GAP
+        if state["Q"] == 1 or stimulus.level("RESET_B") == 1:
+            if stimulus.level("CLK") == 1:
+                time = stimulus.edge("CLK", time, fast, 0) + GAP
+            stimulus.set("D", time, fast, state["Q"])
+            time = stimulus.edge("CLK", time + GAP, fast, 1) + settle(load)
+        if levels.get("CLK", 1) == 0:
+            stimulus.set("CLK", time, fast, 0)
+            time += GAP
+        stimulus.set("D", time, fast, levels["D"])
+        time += GAP
+        if levels.get("RESET_B", 1) == 0 and stimulus.level("RESET_B") == 1:
+            time = stimulus.edge("RESET_B", time, fast, 0) + settle(load)
+        return time
+    if stimulus.level("GATE") == 0:
+        time = stimulus.edge("GATE", time, fast, 1) + GAP
+    stimulus.set("D", time, fast, state["Q"])
+    time += settle(load)
+    if levels["GATE"] == 0:
+        time = stimulus.edge("GATE", time, fast, 0) + GAP
+    stimulus.set("D", time, fast, levels["D"])
+    return time + GAP
+
+
+def passive(cell, pin, ramp, load, fast):
+    """The pin rises and falls once in each state that cell.passive lists for it."""
+    stimulus = Stimulus(cell.inputs, {"RESET_B": 0} if cell.kind == "ff" else {"GATE": 1})
+    time = 0.3 * NS
+    events = []
+    for number, state in enumerate(cell.passive[pin]):
+        time = load_state(cell, stimulus, time, state, load, fast, free=pin)
+        for level in (1, 0):
+            t50 = stimulus.edge(pin, time + ramp / 2, ramp, level)
+            events.append(Event(f"{rail(level)}_{number}", pin, rail(level), t50 - ramp / 2, tuple(state.items())))
+            time = t50 + ramp / 2 + settle(load)
+    return Sequence(stimulus, time, events, step_limit([ramp], load))
+
+
+def held_states(cell, states, load, fast, hold, tmax=20e-12):
+    """Each state held for hold seconds after it is set; an event marks the end of each hold."""
+    stimulus = Stimulus(cell.inputs, {"RESET_B": 0} if cell.kind == "ff" else {"GATE": 1})
+    time = 0.3 * NS
+    events = []
+    for number, state in enumerate(states):
+        if not reachable(cell, state):
+            raise ValueError(f"{cell.name}: state {when(state)} is unreachable by the cell's function")
+        time = load_state(cell, stimulus, time, state, load, fast) + hold
+        events.append(Event(f"state_{number}", "", "", time, tuple(state.items())))
+        time += GAP
+    return Sequence(stimulus, time, events, tmax)
+
+
+# PULSE WIDTH TRIALS
+
+def pulse_trial(cell, pin, table, width, ramp, load, fast):
+    """A pulse on pin after the state in which it must move the output; its 50% points width apart.
+
+    rise_constraint is a high pulse, fall_constraint a low one. A flip-flop's low clock pulse
+    only shows when D has changed while the clock was high, so that the master must capture
+    during the pulse.
+    """
+    high = table == "rise_constraint"
+    if cell.kind == "ff":
+        stimulus = Stimulus(cell.inputs, {"RESET_B": 0, "D": 0, "CLK": 0})
+        stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
+        time = 0.5 * NS
+        if pin == "RESET_B":
+            stimulus.edge("D", time, fast, 1)
+            time = stimulus.edge("CLK", time + GAP, fast, 1) + settle(load)
+        elif high:
+            time = stimulus.edge("D", time, fast, 1) + GAP
+        else:
+            time = stimulus.edge("CLK", time, fast, 1) + GAP
+            time = stimulus.edge("D", time, fast, 1) + GAP
+    else:
+        stimulus = Stimulus(cell.inputs, {"GATE": 0, "D": 1})
+        time = 0.5 * NS
+    if stimulus.level(pin) != (0 if high else 1):
+        raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
+    first = stimulus.pulse(pin, time + GAP, width, ramp)
+    end = time + GAP + ramp + width
+    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
+    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))

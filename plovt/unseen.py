@@ -8,15 +8,24 @@ from pathlib import Path
 import numpy as np
 
 from plovt import kit as kits
-from plovt import measure
-from plovt.cells import get_cell
-from plovt.characterise import Trials, make_context
-from plovt.liberty import read_tables
+from plovt import measure, stimuli
+from plovt.cells import get_cell, when
+from plovt.characterise import Trials, delay_deck, delay_point, make_context, passive_deck, passive_point
+from plovt.deck import Deck, supply
+from plovt.liberty import read_leakage, read_power, read_tables
 from plovt.plan import load_plan
+from plovt.pool import Cache, Session
+from plovt.raw import read_vectors
 from plovt.search import PS, solve
 from plovt.stimuli import search_bound
+from plovt.when import evaluate
 
 MARGIN = 8 * PS  # works at the library value plus this, is disturbed at the value minus this
+POWER_SHARE, POWER_FLOOR = 0.08, 2e-15  # interpolated internal power within 8% or 2 fJ of a fresh run
+LEAKAGE_SHARE, LEAKAGE_FLOOR = 0.08, 50e-12  # leakage current within 8% or 50 pA of a settled transient
+LEAKAGE_HOLD = 1e-6  # internal nodes charge through leakage alone and settle over hundreds of ns
+LEAKAGE_STEP = 2e-9  # largest time step of the settled transient
+LEAKAGE_WINDOW = 10e-9  # the supply current is averaged over the last part of each hold
 OFF_GRID = 0.05  # a drawn point keeps this share of its interval away from both grid values
 
 
@@ -98,8 +107,154 @@ def main(argv=None):
                     print(f"{name}_error_ps = {(value - result.value) / PS:.2f}")
         finally:
             trials.close()
+    power_rows(context, cell, arguments.lib.format(corner=corner), folder, plan.seed)
+    leakage_rows(context, cell, arguments.lib.format(corner=corner), folder)
     sys.stdout.flush()
     return 0
+
+
+# INTERNAL POWER
+
+def within(library, fresh, share, floor):
+    return abs(library - fresh) <= max(share * abs(fresh), floor)
+
+
+def nearest(index, value):
+    return int(np.argmin([abs(point - value) for point in index]))
+
+
+def grid_only(table, point):
+    """The value at the grid point nearest to point in every axis, with no interpolation."""
+    position = [nearest(axis, value) for axis, value in zip(table["index"], point)]
+    value = table["values"]
+    for k in position:
+        value = value[k]
+    return value
+
+
+def interpolated(table, point):
+    if len(table["index"]) == 2:
+        return measure.lookup(table["index"][0], table["index"][1], table["values"], *point)
+    return measure.lookup1(table["index"][0], table["values"], point[0])
+
+
+def power_rows(context, cell, lib, folder, seed):
+    """Each power table at a point off its grid against a fresh run; a miss is counted.
+
+    The tables that one transient gives (every arc from one related pin, every state of one
+    input pin) share one drawn point, so each deck runs once.
+    """
+    tables = read_power(lib, cell.name)
+    groups = {}
+    for table in tables:
+        groups.setdefault(table["related_pin"] and ("output", table["related_pin"]) or ("input", table["pin"]),
+                          []).append(table)
+    misses, worst, worst_grid = 0, 0.0, 0.0
+    for (kind, pin), members in groups.items():
+        generator = np.random.default_rng([seed, zlib.crc32(f"power_{kind}_{pin}".encode())])
+        point = [draw(axis, generator) for axis in members[0]["index"]]
+        if any(table["index"] != members[0]["index"] for table in members):
+            raise SystemExit(f"unseen: the power tables of {cell.name} {kind} {pin} have different grids")
+        session_folder = Path(folder) / "run" / f"power_{kind}_{pin}"
+        if kind == "output":
+            deck, build = delay_deck(context, pin)
+            with Session(session_folder, deck, Cache(None)) as session:
+                found = delay_point(context, deck, build, session, pin, point[0], point[1], "point")
+            fresh_of = {(arc.pin, edge): values[3] for arc, edges in found.items() for edge, values in edges.items()}
+        else:
+            deck = passive_deck(context, pin)
+            with Session(session_folder, deck, Cache(None)) as session:
+                found = passive_point(context, deck, session, pin, point[0], "point")
+            fresh_of = {(when(dict(state)), edge): energy for (state, edge), energy in found.items()}
+        print(f"# power from {kind} pin {pin} at {', '.join(f'{value:.4g}' for value in point)}")
+        for table in members:
+            edge = table["table"].split("_")[0]
+            key = (table["pin"], edge) if kind == "output" else (table["when"], edge)
+            if key not in fresh_of:
+                raise SystemExit(f"unseen: no fresh energy for {table['pin']} {table['table']} {table['when'] or ''}")
+            fresh = fresh_of[key]
+            name = f"power_{table['pin']}_{kind}_{pin}_{table['table']}"
+            if table["when"]:
+                name += "_" + "".join(part.replace("!", "n").strip() for part in table["when"].split("&"))
+            library, nearest_value = interpolated(table, point), grid_only(table, point)
+            error = 100 * (library - fresh) / abs(fresh) if fresh else float("inf")
+            error_grid = 100 * (nearest_value - fresh) / abs(fresh) if fresh else float("inf")
+            passed = within(library, fresh, POWER_SHARE, POWER_FLOOR)
+            misses += not passed
+            if abs(library - fresh) > POWER_FLOOR:
+                worst = max(worst, abs(error))
+            if abs(nearest_value - fresh) > POWER_FLOOR:
+                worst_grid = max(worst_grid, abs(error_grid))
+            print(f"{name}_fresh_fj = {fresh / 1e-15:.4f}")
+            print(f"{name}_interpolated_fj = {library / 1e-15:.4f}")
+            print(f"{name}_grid_only_fj = {nearest_value / 1e-15:.4f}")
+            print(f"{name}_error_pct = {error:.2f}")
+            print(f"{name}_grid_only_error_pct = {error_grid:.2f}")
+            print(f"{name}_within = {int(passed)}")
+    print(f"power_misses = {misses}")
+    # the worst errors count only entries past the 2 fJ floor, where a percentage means something
+    print(f"power_worst_error_pct = {worst:.2f}")
+    print(f"power_worst_grid_only_error_pct = {worst_grid:.2f}")
+
+
+# LEAKAGE
+
+def settled_currents(context, cell, states, folder):
+    """Supply current of each state, averaged over the end of a long hold in one transient."""
+    instance = stimuli.Instance(f"X{cell.outputs[0]}", cell.outputs[0])
+    load = context.delay_loads[0]
+    sequence = stimuli.held_states(cell, states, load, context.fast, LEAKAGE_HOLD, LEAKAGE_STEP)
+    params = {**sequence.stimulus.params(), "cload": load}
+    deck = Deck(f"{cell.name} settled states {context.corner}", cell, context.prelude(),
+                sequence.stimulus.structure(), [instance], params)
+    with Session(Path(folder), deck, Cache(None)) as session:
+        raw = session.run(params, sequence.tstop, sequence.tmax, deck.vectors(), "states")
+    vectors = read_vectors(raw, ["time"] + deck.vectors())
+    time_axis = vectors["time"]
+    current = vectors[f"i(v{supply(instance.name)})"]
+    output = vectors[stimuli.output_node(instance, "Q")]
+    found = []
+    for state, event in zip(states, sequence.events):
+        level = float(np.interp(event.start, time_axis, output))
+        if abs(level - state["Q"] * context.vdd) > 0.1 * context.vdd:
+            raise SystemExit(f"unseen: the settled transient left {when(state)} with Q at {level:.3g} V")
+        start = event.start - LEAKAGE_WINDOW
+        found.append(-measure.charge(time_axis, current, start, event.start) / LEAKAGE_WINDOW)
+    return found
+
+
+def leakage_rows(context, cell, lib, folder):
+    """Leakage of every state in the library against a settled transient."""
+    _, entries = read_leakage(lib, cell.name)
+    states = [state_of(cell, entry["when"]) for entry in entries]
+    currents = settled_currents(context, cell, states, Path(folder) / "run" / "leakage")
+    misses, worst = 0, 0.0
+    for number, (entry, fresh) in enumerate(zip(entries, currents)):
+        library = entry["value"] / context.vdd
+        passed = within(library, fresh, LEAKAGE_SHARE, LEAKAGE_FLOOR)
+        misses += not passed
+        error = 100 * (library - fresh) / fresh
+        worst = max(worst, abs(error))
+        print(f"# leakage_{number}: {entry['when']}")
+        print(f"leakage_{number}_fresh_pa = {fresh / 1e-12:.3f}")
+        print(f"leakage_{number}_library_pa = {library / 1e-12:.3f}")
+        print(f"leakage_{number}_error_pct = {error:.2f}")
+        print(f"leakage_{number}_within = {int(passed)}")
+    print(f"leakage_misses = {misses}")
+    print(f"leakage_worst_error_pct = {worst:.2f}")
+
+
+def state_of(cell, text):
+    """The one state of inputs and Q that a leakage when names."""
+    names = cell.inputs + ["Q"]
+    found = []
+    for number in range(2 ** len(names)):
+        state = {name: (number >> (len(names) - 1 - bit)) & 1 for bit, name in enumerate(names)}
+        if evaluate(text, state):
+            found.append(state)
+    if len(found) != 1:
+        raise SystemExit(f"unseen: leakage when {text!r} names {len(found)} states of {cell.name}, not one")
+    return found[0]
 
 
 if __name__ == "__main__":

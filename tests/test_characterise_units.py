@@ -110,7 +110,8 @@ THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "outp
 def context(tmp_path):
     return Context(cell=DFRBP_1.name, corner="typ_1p20V_25C", kit="ihp-sg13g2", process="typ", vdd=VDD,
                    temp=25.0, thresholds=THRESHOLDS, delay_slews=(0.01 * NS,), delay_loads=(1e-15,),
-                   constraint_slews=(0.01 * NS,), kit_constraint_slews=(0.01 * NS,), fast=0.0125 * NS,
+                   constraint_slews=(0.01 * NS,), kit_constraint_slews=(0.01 * NS,), pulse_slews=(0.01 * NS,),
+                   fast=0.0125 * NS,
                    trial_load=1e-15, folder=str(tmp_path), cache=None)
 
 
@@ -125,8 +126,12 @@ def clear_sequence(states):
     return stimuli.Sequence(stimulus, 5 * NS, events, 5 * PS)
 
 
-def clear_vectors(delays, ramps, q_before_second=VDD):
-    """Q falls centred delay after each RESET_B crossing and is loaded again in between."""
+def clear_vectors(delays, ramps, q_before_second=VDD, charges=(30e-15, 30e-15)):
+    """Q falls centred delay after each RESET_B crossing and is loaded again in between.
+
+    The supply gives a 100 pA leakage and a 100 ps triangle of the given charge after each
+    RESET_B crossing.
+    """
     time = np.arange(5001) * PS
     reset_b = np.interp(time, np.array([0, 1000, 1100, 2000, 2020, 3000, 3100, 4000, 4020]) * PS,
                         [VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD])
@@ -139,7 +144,12 @@ def clear_vectors(delays, ramps, q_before_second=VDD):
             points += [2500 * PS, 2520 * PS]
             levels += [0.0, q_before_second]
     q = np.interp(time, points, levels)
-    return {"time": time, "v(reset_b)": reset_b, "v(q_xq)": q}
+    supply = np.full_like(time, -100e-12)
+    for crossing, amount in zip((1050 * PS, 3050 * PS), charges):
+        peak = 2 * amount / (100 * PS)
+        supply -= np.interp(time, [crossing, crossing + 50 * PS, crossing + 100 * PS], [0.0, peak, 0.0],
+                            left=0.0, right=0.0)
+    return {"time": time, "v(reset_b)": reset_b, "v(q_xq)": q, "i(vvdd_xq)": supply}
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
@@ -150,23 +160,38 @@ def test_measure_arc_keeps_slowest_state(tmp_path, slow_first):
         delays, ramps = delays[::-1], ramps[::-1]
     slow = 0 if slow_first else 1
 
-    found = measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(states), clear_vectors(delays, ramps))
+    charges = (50e-15, 20e-15) if slow_first else (20e-15, 50e-15)
+    vectors = clear_vectors(delays, ramps, charges=charges)
+    found = measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(states), vectors, 1e-15)
 
     assert set(found) == {"fall"}
-    state, delay, slew = found["fall"]
+    state, delay, slew, energy = found["fall"]
     assert state == states[slow]
     assert delay == pytest.approx(70 * PS, rel=1e-6)
     assert slew == pytest.approx(0.6 * 80 * PS, rel=1e-6)
+    # a falling output charges no load, so the energy is the pulse alone: 50 fC at 1.2 V
+    assert energy == pytest.approx(VDD * 50e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan"])
+def test_measure_arc_bad_supply_current_raises(tmp_path, damage):
+    vectors = clear_vectors((70 * PS, 40 * PS), (80 * PS, 50 * PS))
+    if damage == "missing":
+        del vectors["i(vvdd_xq)"]
+    else:
+        vectors["i(vvdd_xq)"][1500] = np.nan
+    with pytest.raises((MeasureError, KeyError)):
+        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors, 1e-15)
 
 
 def test_measure_arc_missing_edge_raises(tmp_path):
     vectors = clear_vectors((40 * PS, 70 * PS), (50 * PS, 80 * PS))
     vectors["v(q_xq)"] = np.full_like(vectors["time"], VDD)
     with pytest.raises(MeasureError):
-        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors)
+        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors, 1e-15)
 
 
 def test_measure_arc_state_without_edge_raises(tmp_path):
     vectors = clear_vectors((40 * PS, 70 * PS), (50 * PS, 80 * PS), q_before_second=0.0)
     with pytest.raises(MeasureError):
-        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors)
+        measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors, 1e-15)

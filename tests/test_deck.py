@@ -163,7 +163,7 @@ def test_commands_lines():
     params = {"a_t1": 0.19 * NS, "a_r1": 0.02 * NS, "cload": 2e-15}
     lines = deck.commands(params, 1 * NS, 10e-12, deck.vectors()).splitlines()
     assert lines == ["alterparam a_r1=2e-11", "alterparam a_t1=1.9e-10", "alterparam cload=2e-15",
-                     "reset", "tran 100e-13 10000e-13 0 100e-13", "write RAW v(a) v(y_xy)", "destroy all"]
+                     "reset", "tran 100e-13 10000e-13 0 100e-13", "write RAW v(a) v(y_xy) i(vvdd_xy)", "destroy all"]
 
 
 @pytest.mark.parametrize("tstop, tmax, expected", [

@@ -10,12 +10,15 @@ import pytest
 from liberty.parser import parse_liberty
 
 from plovt.kit import Header
-from plovt.liberty import LibertyError, load_results, merge, read_pins, read_tables, write_cell_library
+from plovt.liberty import (
+    LibertyError, load_results, merge, read_leakage, read_pins, read_power, read_tables, write_cell_library,
+)
 
 CASES = Path(__file__).parent / "cases" / "results"
 CORNER = "typ_1p20V_25C"
 FF_RESULTS = CASES / f"sg13g2_dfrbp_1.{CORNER}.json"
 LATCH_RESULTS = CASES / f"sg13g2_dlhq_1.{CORNER}.json"
+POWER_RESULTS = CASES / f"sg13g2_dfrbp_1.{CORNER}.power.json"
 
 TYPICAL = Header(
     library="sg13g2_stdcell_typ_1p20V_25C",
@@ -39,6 +42,9 @@ TYPICAL = Header(
     slew_upper_threshold_pct_fall=80,
     slew_derate_from_library=1,
 )
+
+# Energy is then 1e-18 J and leakage 1e-9 W, so a swapped or unsquared unit shows in the text.
+SCALED = dataclasses.replace(TYPICAL, time_unit=1e-12, voltage_unit=1e-3, leakage_power_unit=1e-9)
 
 
 # HELPERS
@@ -67,20 +73,44 @@ def _close(ours, theirs):
     )
 
 
-def _check_round_trip(results, lib_path):
-    read = read_tables(lib_path, results["cell"])
-    expected = [(arc, table) for arc in results["arcs"] for table in arc["tables"]]
-    assert len(read) == len(expected)
-
-    keyed = {(entry["pin"], entry["related_pin"], entry["timing_type"], entry["table"]): entry for entry in read}
-    for arc, table in expected:
-        is_power = table["name"].endswith("_power")
-        entry = keyed[(arc["pin"], arc["related_pin"], None if is_power else arc["timing_type"], table["name"])]
-        assert entry["timing_sense"] == (None if is_power else arc["timing_sense"])
-        assert entry["when"] == arc["when"]
-        assert all(_close(ours, theirs) for ours, theirs in zip(entry["index"], table["index"]))
+def _same_table(entry, table):
+    assert all(_close(ours, theirs) for ours, theirs in zip(entry["index"], table["index"]))
+    assert len(entry["index"]) == len(table["index"])
+    if len(table["index"]) == 1:
+        assert _close(entry["values"], table["values"])
+    else:
         assert len(entry["values"]) == len(table["values"])
         assert all(_close(ours, theirs) for ours, theirs in zip(entry["values"], table["values"]))
+
+
+def _check_round_trip(results, lib_path):
+    cell = results["cell"]
+
+    # Timing
+    read = read_tables(lib_path, cell)
+    expected = [(arc, table) for arc in results["arcs"] for table in arc["tables"]]
+    assert len(read) == len(expected)
+    keyed = {(entry["pin"], entry["related_pin"], entry["timing_type"], entry["when"], entry["table"]): entry
+             for entry in read}
+    for arc, table in expected:
+        entry = keyed[(arc["pin"], arc["related_pin"], arc["timing_type"], arc["when"], table["name"])]
+        assert entry["timing_sense"] == arc["timing_sense"]
+        _same_table(entry, table)
+
+    # Internal power
+    read = read_power(lib_path, cell)
+    expected = [(group, table) for group in results.get("internal_power", []) for table in group["tables"]]
+    assert len(read) == len(expected)
+    keyed = {(entry["pin"], entry["related_pin"], entry["when"], entry["table"]): entry for entry in read}
+    for group, table in expected:
+        _same_table(keyed[(group["pin"], group["related_pin"], group["when"], table["name"])], table)
+
+    # Leakage
+    if "leakage" in results:
+        total, states = read_leakage(lib_path, cell)
+        assert _close([total], [results["cell_leakage_power"]])
+        assert [state["when"] for state in states] == [state["when"] for state in results["leakage"]]
+        assert _close([state["value"] for state in states], [state["value"] for state in results["leakage"]])
 
 
 def _cell_group(lib_path, cell):
@@ -367,6 +397,281 @@ def test_many_large_tables_raise(tmp_path):
     assert not (tmp_path / CORNER / "sg13g2_dfrbp_1.lib").exists()
 
 
+# POWER, LEAKAGE AND PULSE WIDTH
+
+def test_power_round_trip(tmp_path):
+    lib_path = _write(POWER_RESULTS, tmp_path)
+    results = _results(POWER_RESULTS)
+    _check_round_trip(results, lib_path)
+
+    library, cell = _cell_group(lib_path, "sg13g2_dfrbp_1")
+    assert [group.args[0] for group in library.get_groups("lu_table_template")] == [
+        "delay_template_3x3", "constraint_template_2x2", "pulse_template_4",
+    ]
+    assert [group.args[0] for group in library.get_groups("power_lut_template")] == [
+        "power_template_7x7", "passive_power_template_7",
+    ]
+    text = lib_path.read_text()
+    assert "index_" not in text.split("cell (")[1]
+    lines = text.splitlines()
+    start = lines.index("    area : 52.6176;")
+    assert lines[start + 1:start + 3] == ["    cell_leakage_power : 540;", "    leakage_power () {"]
+
+    pulses = [entry for entry in read_tables(lib_path, "sg13g2_dfrbp_1") if entry["timing_type"] == "min_pulse_width"]
+    assert {(entry["pin"], entry["related_pin"], entry["table"]) for entry in pulses} == {
+        ("CLK", "CLK", "rise_constraint"), ("CLK", "CLK", "fall_constraint"), ("RESET_B", "RESET_B", "fall_constraint"),
+    }
+    high = next(entry for entry in pulses if entry["pin"] == "CLK" and entry["table"] == "rise_constraint")
+    assert len(high["index"]) == 1 and _close(high["values"], [1.1e-10, 2.7e-10, 4e-10, 5.2e-10])
+
+    power = read_power(lib_path, "sg13g2_dfrbp_1")
+    by_group = {}
+    for entry in power:
+        by_group.setdefault((entry["pin"], entry["related_pin"], entry["when"]), []).append(entry["table"])
+    assert by_group == {
+        ("Q", "CLK", None): ["rise_power", "fall_power"],
+        ("Q", "RESET_B", None): ["fall_power"],
+        ("CLK", None, "!D & RESET_B & !Q"): ["rise_power", "fall_power"],
+        ("CLK", None, "D & RESET_B & Q"): ["rise_power", "fall_power"],
+        ("D", None, None): ["rise_power", "fall_power"],
+    }
+    negative = next(entry for entry in power if entry["pin"] == "D" and entry["table"] == "fall_power")
+    assert math.isclose(negative["values"][0], -3.1e-16, rel_tol=5e-5)
+
+    total, states = read_leakage(lib_path, "sg13g2_dfrbp_1")
+    assert math.isclose(total, 5.4e-10, rel_tol=5e-5)
+    assert len(states) == 3
+
+
+@pytest.mark.parametrize("header, energy, leakage", [
+    (TYPICAL, 'values ("0.01, 0.0103, 0.0107,', "value : 500;"),
+    (SCALED, 'values ("10000, 10300, 10700,', "value : 0.5;"),
+])
+def test_power_and_leakage_units(tmp_path, header, energy, leakage):
+    lib_path = _write(POWER_RESULTS, tmp_path, header)
+    text = lib_path.read_text()
+    assert energy in text
+    assert leakage in text
+    _check_round_trip(_results(POWER_RESULTS), lib_path)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_limits_ignore_power_grid(tmp_path, reverse):
+    results = _results(POWER_RESULTS)
+    if reverse:
+        results["arcs"].reverse()
+        results["internal_power"].reverse()
+    _, cell = _cell_group(_write(results, tmp_path), "sg13g2_dfrbp_1")
+
+    # Pulse width grid reaches 2.5074 ns, power grid reaches 0.3 pF
+    assert cell.get_groups("pin", "CLK")[0]["max_transition"] == 2.5074
+    assert cell.get_groups("pin", "Q")[0]["max_capacitance"] == 0.0648
+
+
+@pytest.mark.parametrize("factor, fails", [
+    (1 + 0.99e-9, False), (1 - 0.99e-9, False), (1 + 1.01e-9, True), (1 - 1.01e-9, True),
+])
+def test_leakage_mean_tolerance(tmp_path, factor, fails):
+    results = _results(POWER_RESULTS)
+    results["cell_leakage_power"] = sum(state["value"] for state in results["leakage"]) / 3 * factor
+    if fails:
+        with pytest.raises(LibertyError, match="cell_leakage_power: .* is not the mean"):
+            _write(results, tmp_path)
+    else:
+        _write(results, tmp_path)
+
+
+def test_zero_leakage_is_allowed(tmp_path):
+    results = _results(POWER_RESULTS)
+    results["leakage"][0]["value"] = 0.0
+    results["cell_leakage_power"] = (6.4e-10 + 5e-10) / 3
+    _, states = read_leakage(_write(results, tmp_path), "sg13g2_dfrbp_1")
+    assert states[0]["value"] == 0
+
+
+def test_read_leakage_without_leakage_raises(tmp_path):
+    lib_path = _write(FF_RESULTS, tmp_path)
+    assert read_power(lib_path, "sg13g2_dfrbp_1") == []
+    with pytest.raises(LibertyError, match="cell_leakage_power"):
+        read_leakage(lib_path, "sg13g2_dfrbp_1")
+
+
+@pytest.mark.parametrize("old, new, reader, message", [
+    ('values ("0.11, 0.27, 0.4, 0.52");', 'values ("0.11, 0.27, 0.4");', read_tables, "do not match the index"),
+    ('values ("0.0019, 0.00195,', 'values ("0.0019, x,', read_power, "cannot read numbers"),
+    ("      value : 640;\n", "", read_leakage, "leakage_power 1: expected one number"),
+    ("    cell_leakage_power : 540;\n", "", read_leakage, "cell_leakage_power: expected one number"),
+])
+def test_garbled_power_library_raises(tmp_path, old, new, reader, message):
+    lib_path = _write(POWER_RESULTS, tmp_path)
+    text = lib_path.read_text()
+    assert text.count(old) == 1
+    lib_path.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match=message) as caught:
+        reader(lib_path, "sg13g2_dfrbp_1")
+    assert str(caught.value).startswith(f"{lib_path}: ")
+
+
+def _power_table(results, number=0):
+    return copy.deepcopy(results["internal_power"][0]["tables"][number])
+
+
+def _when_unknown_pin(results):
+    results["internal_power"][2]["when"] = "!D & RESET & !Q"
+
+
+def _when_state_variable(results):
+    results["leakage"][1]["when"] = "!CLK & D & RESET_B & IQ"
+
+
+def _when_unbalanced(results):
+    results["internal_power"][3]["when"] = "D & (RESET_B & Q"
+
+
+def _when_missing_operator(results):
+    results["arcs"][0]["when"] = "D RESET_B"
+
+
+def _when_extra_operator(results):
+    results["leakage"][0]["when"] = "!CLK & | !D"
+
+
+def _leakage_not_mean(results):
+    results["cell_leakage_power"] = 5.5e-10
+
+
+def _leakage_negative(results):
+    results["leakage"][0]["value"] = -1e-21
+
+
+def _leakage_repeated_state(results):
+    results["leakage"][2]["when"] = "!CLK&D&RESET_B&Q"
+
+
+def _leakage_without_total(results):
+    del results["cell_leakage_power"]
+
+
+def _leakage_without_states(results):
+    del results["leakage"]
+
+
+def _energy_nan(results):
+    results["internal_power"][0]["tables"][0]["values"][3][4] = math.nan
+
+
+def _passive_energy_infinite(results):
+    results["internal_power"][2]["tables"][1]["values"][2] = math.inf
+
+
+def _passive_values_short(results):
+    results["internal_power"][4]["tables"][0]["values"].pop()
+
+
+def _passive_with_two_variables(results):
+    results["internal_power"][2]["tables"][0] = _power_table(results)
+
+
+def _output_power_one_variable(results):
+    results["internal_power"][1]["tables"][0] = copy.deepcopy(results["internal_power"][2]["tables"][1])
+
+
+def _output_power_without_related(results):
+    results["internal_power"][0]["related_pin"] = None
+
+
+def _output_power_related_to_output(results):
+    results["internal_power"][1]["related_pin"] = "Q_N"
+
+
+def _input_power_with_related(results):
+    results["internal_power"][4]["related_pin"] = "CLK"
+
+
+def _power_group_twice(results):
+    results["internal_power"][3]["when"] = "!D&RESET_B&!Q"
+
+
+def _power_table_twice(results):
+    results["internal_power"][0]["tables"].append(_power_table(results, 1))
+
+
+def _power_unknown_table(results):
+    results["internal_power"][1]["tables"][0]["name"] = "power"
+
+
+def _power_empty(results):
+    results["internal_power"] = []
+
+
+def _power_in_timing_arc(results):
+    results["arcs"][0]["tables"].append(_power_table(results))
+
+
+def _pulse_unrelated(results):
+    results["arcs"][6]["related_pin"] = "D"
+
+
+def _pulse_on_output(results):
+    results["arcs"][6]["pin"] = results["arcs"][6]["related_pin"] = "Q"
+
+
+def _pulse_two_variables(results):
+    results["arcs"][6]["tables"][0] = copy.deepcopy(results["arcs"][3]["tables"][0])
+
+
+def _pulse_with_sense(results):
+    results["arcs"][6]["timing_sense"] = "non_unate"
+
+
+def _pulse_index_two_lists(results):
+    table = results["arcs"][7]["tables"][0]
+    table["index"].append(table["index"][0])
+
+
+@pytest.mark.parametrize(
+    "change, place",
+    [
+        (_when_unknown_pin, "internal_power[2].when"),
+        (_when_state_variable, "leakage[1].when"),
+        (_when_unbalanced, "internal_power[3].when"),
+        (_when_missing_operator, "arcs[0].when"),
+        (_when_extra_operator, "leakage[0].when"),
+        (_leakage_not_mean, "cell_leakage_power"),
+        (_leakage_negative, "leakage[0].value"),
+        (_leakage_repeated_state, "leakage[2].when"),
+        (_leakage_without_total, "top"),
+        (_leakage_without_states, "top"),
+        (_energy_nan, "internal_power[0].tables[0].values[3]"),
+        (_passive_energy_infinite, "internal_power[2].tables[1].values"),
+        (_passive_values_short, "internal_power[4].tables[0].values"),
+        (_passive_with_two_variables, "internal_power[2].tables[0]"),
+        (_output_power_one_variable, "internal_power[1].tables[0]"),
+        (_output_power_without_related, "internal_power[0].related_pin"),
+        (_output_power_related_to_output, "internal_power[1].related_pin"),
+        (_input_power_with_related, "internal_power[4].related_pin"),
+        (_power_group_twice, "internal_power[3]"),
+        (_power_table_twice, "internal_power[0].tables[2]"),
+        (_power_unknown_table, "internal_power[1].tables[0]"),
+        (_power_empty, "internal_power"),
+        (_power_in_timing_arc, "arcs[0].tables[4]"),
+        (_pulse_unrelated, "arcs[6].related_pin"),
+        (_pulse_on_output, "arcs[6].pin"),
+        (_pulse_two_variables, "arcs[6].tables[0]"),
+        (_pulse_with_sense, "arcs[6].timing_sense"),
+        (_pulse_index_two_lists, "arcs[7].tables[0].index"),
+    ],
+)
+def test_bad_power_results_raise(tmp_path, change, place):
+    results = _results(POWER_RESULTS)
+    change(results)
+    path = _save(results, tmp_path)
+    with pytest.raises(LibertyError) as caught:
+        _write(path, tmp_path)
+    assert str(caught.value).startswith(f"{path}: {place}:")
+    assert not (tmp_path / CORNER / "sg13g2_dfrbp_1.lib").exists()
+
+
 # MERGE
 
 def test_merge_two_cells(tmp_path):
@@ -449,7 +754,9 @@ def _written_and_merged(tmp_path):
     ff_lib = _write(FF_RESULTS, tmp_path)
     latch_lib = _write(LATCH_RESULTS, tmp_path)
     merged = merge([ff_lib, latch_lib], tmp_path / CORNER / f"plovt_{CORNER}.lib", CORNER)
-    return [(ff_lib, 1), (latch_lib, 1), (merged, 2)]
+    power_lib = _write(POWER_RESULTS, tmp_path / "power")
+    power_merged = merge([power_lib, latch_lib], tmp_path / "power" / f"plovt_{CORNER}.lib", CORNER)
+    return [(ff_lib, 1), (latch_lib, 1), (merged, 2), (power_lib, 1), (power_merged, 2)]
 
 
 def test_opensta_reads_libraries(tmp_path):

@@ -1,0 +1,468 @@
+import argparse
+import itertools
+import math
+import os
+import re
+import statistics
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from plovt import kit as kits
+from plovt import when
+from plovt.when import WhenError
+
+LIMIT_PCT = 40  # median error the signoff spec row allows
+KIT = "ihp-sg13g2"
+SAME_INDEX = 1e-9  # relative tolerance on index values
+
+POWER_TABLES = ("rise_power", "fall_power")
+AXES = {  # template variable -> unit it is written in
+    "input_transition_time": "time",
+    "total_output_net_capacitance": "capacitance",
+}
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+AXIS_LABELS = {"time": (1e-9, "ns"), "capacitance": (1e-12, "pF")}
+
+
+class PowerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    path: Path
+    name: str
+    pins: tuple[str, ...]  # input and output pins, sorted
+    held: frozenset  # pin values the cell can take, in pin order
+    tables: dict  # (pin, related_pin, table, states) -> (when, {point: J})
+    leakage: dict  # states -> (when, W)
+
+
+@dataclass(frozen=True)
+class Pair:
+    kind: str  # internal_power or leakage
+    label: str
+    ours: float
+    kit: float
+
+    @property
+    def error_pct(self) -> float:
+        return abs(self.ours - self.kit) / abs(self.kit) * 100
+
+
+# CELL TEXT
+
+_FIRST_CELL = re.compile(r"^[ \t]*cell\s*\(", re.MULTILINE)
+_BRACES = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]', re.DOTALL)
+
+
+def cell_text(text: str, cell: str) -> str:
+    pattern = re.compile(r'^[ \t]*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', re.MULTILINE)
+    starts = list(pattern.finditer(text))
+    if len(starts) != 1:
+        raise PowerError(f"expected one cell {cell}, found {len(starts)}")
+
+    depth = 0
+    for match in _BRACES.finditer(text, starts[0].end() - 1):
+        if match.group() == "{":
+            depth += 1
+        elif match.group() == "}":
+            depth -= 1
+            if depth == 0:
+                return text[starts[0].start():match.end()]
+    raise PowerError(f"cell {cell} is never closed")
+
+
+def _library(path, cell, extract):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PowerError(f"{path}: cannot read: {error}") from None
+
+    # Only the header and the one cell are parsed out of the kit file, which holds every cell of the library.
+    if extract:
+        first = _FIRST_CELL.search(text)
+        try:
+            body = cell_text(text, cell)
+        except PowerError as error:
+            raise PowerError(f"{path}: {error}") from None
+        text = text[:first.start()] + body + "\n}\n"
+
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        message = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise PowerError(f"{path}: cannot parse Liberty: {message}") from None
+    found = library.get_groups("cell", cell)
+    if len(found) != 1:
+        raise PowerError(f"{path}: expected one cell {cell}, found {len(found)}")
+    return path, library, found[0]
+
+
+# UNITS
+
+def _plain(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def _unit(library, path, attribute, base):
+    text = str(_plain(library.get(attribute)))
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([munpf]?)" + base + r"\s*", text)
+    if match is None:
+        raise PowerError(f"{path}: cannot read {attribute} {text!r}")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def _units(library, path):
+    load = library.get("capacitive_load_unit")
+    if not isinstance(load, list) or len(load) != 2 or str(load[1]).lower() not in ("ff", "pf"):
+        raise PowerError(f"{path}: cannot read capacitive_load_unit {load!r}")
+    units = {
+        "time": _unit(library, path, "time_unit", "s"),
+        "voltage": _unit(library, path, "voltage_unit", "V"),
+        "leakage": _unit(library, path, "leakage_power_unit", "W"),
+        "capacitance": float(load[0]) * PREFIXES[str(load[1]).lower()[0]],
+    }
+    units["energy"] = units["capacitance"] * units["voltage"] ** 2
+    return units
+
+
+# TABLES
+
+def _numbers(text, place):
+    try:
+        values = [float(item) for item in str(_plain(text)).replace("\\\n", "").split(",")]
+    except ValueError:
+        raise PowerError(f"{place}: cannot read numbers {text!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise PowerError(f"{place}: non-finite number in {text!r}")
+    return values
+
+
+def _points(table, templates, units, place):
+    name = str(table.args[0]) if table.args else None
+    if name == "scalar":
+        return None
+    template = templates.get(name)
+    if template is None:
+        raise PowerError(f"{place}: no template {name}")
+
+    axes = []
+    for number in (1, 2, 3):
+        variable = template.get(f"variable_{number}")
+        if variable is None:
+            break
+        variable = str(_plain(variable))
+        if variable not in AXES:
+            raise PowerError(f"{place}: template {name} has unknown variable {variable}")
+        index = table.get(f"index_{number}") or template.get(f"index_{number}")
+        if not index:
+            raise PowerError(f"{place}: no index_{number}")
+        scale = units[AXES[variable]]
+        axes.append((variable, [value * scale for value in _numbers(index[0], place)]))
+    if not 1 <= len(axes) <= 2:
+        raise PowerError(f"{place}: template {name} has {len(axes)} variables, expected one or two")
+
+    rows = [_numbers(row, place) for row in table.get("values") or []]
+    shape = [len(axes[0][1])] if len(axes) == 1 else [len(axes[0][1]), len(axes[1][1])]
+    if len(axes) == 1 and (len(rows) != 1 or len(rows[0]) != shape[0]) or \
+            len(axes) == 2 and (len(rows) != shape[0] or any(len(row) != shape[1] for row in rows)):
+        raise PowerError(f"{place}: values do not match the index sizes {shape}")
+
+    values = rows[0] if len(axes) == 1 else [value for row in rows for value in row]
+    coordinates = itertools.product(*(index for _, index in axes))
+    return {
+        tuple(sorted(zip((variable for variable, _ in axes), point))): value * units["energy"]
+        for point, value in zip(coordinates, values)
+    }
+
+
+# CELL READER
+
+# States that no value of the stored bit gives (Q_N equal to Q) are dropped before state sets
+# are compared, so a when that leaves Q_N out still pairs with the kit's, which names it.
+def _held(cell_group, pins, outputs, place):
+    storage = cell_group.get_groups("ff") + cell_group.get_groups("latch")
+    if len(storage) > 1:
+        raise PowerError(f"{place}: more than one ff or latch group")
+    variables = [str(_plain(name)) for name in storage[0].args] if storage else []
+    choices = [dict(zip(variables, (bit, 1 - bit))) for bit in (0, 1)]
+
+    held = set()
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        assignment = dict(zip(pins, values))
+        for choice in choices:
+            full = {**assignment, **choice}
+            try:
+                if all(when.evaluate(function, full) == bool(full[pin]) for pin, function in outputs.items()):
+                    held.add(values)
+                    break
+            except WhenError as error:
+                raise PowerError(f"{place}: output function: {error}") from None
+    return frozenset(held)
+
+
+def read_cell(path, cell: str, extract: bool = False) -> Cell:
+    path, library, cell_group = _library(path, cell, extract)
+    units = _units(library, path)
+    templates = {}
+    for kind in ("power_lut_template", "lu_table_template"):
+        for template in library.get_groups(kind):
+            templates[str(_plain(template.args[0]))] = template
+
+    # Pins and the states they can take
+    directions, outputs = {}, {}
+    for pin in cell_group.get_groups("pin"):
+        name = str(_plain(pin.args[0]))
+        direction = pin.get("direction")
+        if direction is None:
+            raise PowerError(f"{path}: cell {cell} pin {name} has no direction")
+        direction = str(_plain(direction))
+        if direction in ("input", "output", "inout"):
+            directions[name] = direction
+        function = pin.get("function")
+        if direction in ("output", "inout") and function is not None:
+            outputs[name] = str(_plain(function))
+    pins = tuple(sorted(directions))
+    if not pins:
+        raise PowerError(f"{path}: cell {cell} has no input or output pin")
+    held = _held(cell_group, pins, outputs, f"{path}: cell {cell}")
+
+    def states(text, place):
+        if text is None:
+            return None
+        try:
+            found = when.satisfying(str(_plain(text)), pins) & held
+        except WhenError as error:
+            raise PowerError(f"{place}: when: {error}") from None
+        if not found:
+            raise PowerError(f"{place}: when {text!r} holds in no state the cell can take")
+        return found
+
+    # Internal power
+    tables = {}
+    for pin in cell_group.get_groups("pin"):
+        pin_name = str(_plain(pin.args[0]))
+        for group in pin.get_groups("internal_power"):
+            related = group.get("related_pin")
+            related = None if related is None else str(_plain(related))
+            place = f"{path}: cell {cell} pin {pin_name} internal_power" + (f" from {related}" if related else "")
+            condition = group.get("when")
+            group_states = states(condition, place)
+            for table in group.groups:
+                if table.group_name not in POWER_TABLES:
+                    raise PowerError(f"{place}: unexpected group {table.group_name}")
+                points = _points(table, templates, units, f"{place} {table.group_name}")
+                if points is None:
+                    continue
+                key = (pin_name, related, table.group_name, group_states)
+                if key in tables:
+                    raise PowerError(f"{place}: {table.group_name} given twice for one state set")
+                tables[key] = (None if condition is None else str(_plain(condition)), points)
+
+    # Leakage
+    leakage = {}
+    for group in cell_group.get_groups("leakage_power"):
+        condition = group.get("when")
+        place = f"{path}: cell {cell} leakage_power"
+        group_states = states(condition, place)
+        if group_states in leakage:
+            raise PowerError(f"{place}: state set of {condition!r} given twice")
+        value = group.get("value")
+        if value is None:
+            raise PowerError(f"{place}: no value")
+        leakage[group_states] = (None if condition is None else str(_plain(condition)),
+                                 _numbers(value, place)[0] * units["leakage"])
+
+    return Cell(path=path, name=cell, pins=pins, held=held, tables=tables, leakage=leakage)
+
+
+# PAIRS
+
+def _same_point(ours, kit):
+    return [variable for variable, _ in ours] == [variable for variable, _ in kit] and all(
+        math.isclose(mine, theirs, rel_tol=SAME_INDEX) for (_, mine), (_, theirs) in zip(ours, kit))
+
+
+def _point_label(point):
+    parts = []
+    for variable, value in point:
+        scale, unit = AXIS_LABELS[AXES[variable]]
+        parts.append(f"{variable} {value / scale:g} {unit}")
+    return ", ".join(parts)
+
+
+def pairs(ours: Cell, kit: Cell) -> list[Pair]:
+    if ours.pins != kit.pins:
+        raise PowerError(f"cell {ours.name} has pins {', '.join(ours.pins)} in {ours.path} "
+                         f"but {', '.join(kit.pins)} in {kit.path}")
+    if ours.held != kit.held:
+        raise PowerError(f"cell {ours.name}: the output functions in {ours.path} and {kit.path} disagree")
+
+    found = []
+    for key, (condition, points) in ours.tables.items():
+        if key not in kit.tables:
+            continue
+        pin, related, table, _ = key
+        kit_points = kit.tables[key][1]
+        name = f"{pin} {table}" + (f" from {related}" if related else "")
+        if condition:
+            name += f" when {condition}"
+        elif related is None:
+            name += " default"
+        for point, value in points.items():
+            for kit_point, kit_value in kit_points.items():
+                if _same_point(point, kit_point):
+                    # An edge the kit gives no energy has no relative error, so it is left out.
+                    if kit_value != 0:
+                        found.append(Pair("internal_power", f"{name} at {_point_label(point)}", value, kit_value))
+                    break
+
+    for states, (condition, value) in ours.leakage.items():
+        if states in kit.leakage and kit.leakage[states][1] != 0:
+            name = f"leakage when {condition}" if condition else "leakage default"
+            found.append(Pair("leakage", name, value, kit.leakage[states][1]))
+    return found
+
+
+# KIT CONVENTION
+
+LOAD_AXIS = "total_output_net_capacitance"
+SLOPE_MATCH = 0.10  # a load slope within 10% of V^2/2 marks a table that carries half the load energy
+
+
+def load_slope(points):
+    """Median over the slew rows of the least-squares slope of energy against load (J/F)."""
+    rows = {}
+    for point, value in points.items():
+        axes = dict(point)
+        if LOAD_AXIS not in axes:
+            return None
+        slew = tuple((name, axis) for name, axis in point if name != LOAD_AXIS)
+        rows.setdefault(slew, []).append((axes[LOAD_AXIS], value))
+    slopes = []
+    for row in rows.values():
+        if len(row) < 2:
+            continue
+        loads = [load for load, _ in row]
+        energies = [energy for _, energy in row]
+        mean_load, mean_energy = statistics.fmean(loads), statistics.fmean(energies)
+        spread = sum((load - mean_load) ** 2 for load in loads)
+        slopes.append(sum((load - mean_load) * (energy - mean_energy) for load, energy in row) / spread)
+    return statistics.median(slopes) if slopes else None
+
+
+def nominal_voltage(path) -> float:
+    """nom_voltage of a Liberty file's header, in volts (the kit writes its voltage_unit as 1V)."""
+    head = Path(path).read_text(errors="replace").split("cell (", 1)[0]
+    value = re.search(r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;", head, re.MULTILINE)
+    unit = re.search(r'^\s*voltage_unit\s*:\s*"1V"\s*;', head, re.MULTILINE)
+    if not value or not unit:
+        raise PowerError(f"{path}: the header gives no nom_voltage in a voltage_unit of 1V")
+    return float(value.group(1))
+
+
+def our_convention(kit: Cell, vdd: float) -> tuple[Cell, list[str]]:
+    """The kit's output tables on our definition of internal energy.
+
+    Ours, and signoff's energy check, leave the load's C*V^2 out. Some of the kit's output
+    tables carry half of it in every edge instead: their energy grows with the load at V^2/2
+    per farad in every slew row. Such a table has C*V^2/2 taken off each entry before it is
+    compared; every other table is compared as the kit gives it.
+    """
+    half = vdd ** 2 / 2
+    tables, converted = {}, []
+    for key, (condition, points) in kit.tables.items():
+        slope = load_slope(points) if key[1] else None
+        if slope is not None and abs(slope - half) <= SLOPE_MATCH * half:
+            points = {point: value - half * dict(point)[LOAD_AXIS] for point, value in points.items()}
+            converted.append(f"{key[0]} {key[2]} from {key[1]}")
+        tables[key] = (condition, points)
+    return Cell(kit.path, kit.name, kit.pins, kit.held, tables, kit.leakage), converted
+
+
+def figures(found: list[Pair]) -> tuple[dict[str, float], Pair]:
+    if not found:
+        raise PowerError("no pair of our tables with the kit's")
+    internal = [pair.error_pct for pair in found if pair.kind == "internal_power"]
+    leakage = [pair.error_pct for pair in found if pair.kind == "leakage"]
+    for kind, errors in (("internal power", internal), ("leakage", leakage)):
+        if not errors:
+            raise PowerError(f"no {kind} pair of our tables with the kit's")
+
+    worst = max(found, key=lambda pair: pair.error_pct)
+    values = {
+        "internal_power_median_error_pct": statistics.median(internal),
+        "internal_power_pairs": len(internal),
+        "leakage_median_error_pct": statistics.median(leakage),
+        "leakage_pairs": len(leakage),
+        "median_error_pct": statistics.median(internal + leakage),
+        "pairs": len(found),
+        "worst_error_pct": worst.error_pct,
+    }
+    return values, worst
+
+
+# COMMAND
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise PowerError(f"{name} is not set, run this bench from signoff")
+    return value
+
+
+def _read_netlist(path, cell):
+    try:
+        text = Path(path).read_text(encoding="utf-8", errors="replace")
+    except OSError as error:
+        raise PowerError(f"{path}: cannot read netlist: {error}") from None
+    if not re.search(r"^[ \t]*\.subckt\s+" + re.escape(cell) + r"(?=\s|$)", text, re.IGNORECASE | re.MULTILINE):
+        raise PowerError(f"{path} holds no .subckt {cell}")
+
+
+def run(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m plovt.kit_power")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--lib", required=True, help="our Liberty file, {corner} stands for the corner's name")
+    parser.add_argument("--kit-lib", help="the kit's Liberty file of the corner (default: the one the kit ships)")
+    arguments = parser.parse_args(argv)
+
+    corner = _environment("SIGNOFF_CORNER")
+    _read_netlist(_environment("SIGNOFF_NETLIST"), arguments.cell)
+    if arguments.kit_lib:
+        kit_path = Path(arguments.kit_lib)
+    else:
+        kit_path = kits.shipped_liberty(kits.get_kit(KIT), corner)
+
+    ours = read_cell(arguments.lib.format(corner=corner), arguments.cell)
+    kit = read_cell(kit_path, arguments.cell, extract=True)
+    raw, _ = figures(pairs(ours, kit))
+    converted_kit, converted = our_convention(kit, nominal_voltage(kit_path))
+    values, worst = figures(pairs(ours, converted_kit))
+
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print(f"kit_tables_with_load_energy = {len(converted)}")
+    print(f"raw_median_error_pct = {raw['median_error_pct']:.4f}")
+    for table in converted:
+        print(f"# the kit's {table} carries C*V^2/2 of the load in every edge; it is taken off before comparing")
+    print(f"# worst: {worst.kind} {worst.label}, {worst.error_pct:.4f} %")
+    sys.stdout.flush()
+    return 0
+
+
+def main(argv=None):
+    try:
+        return run(argv)
+    except (PowerError, kits.KitError) as error:
+        raise SystemExit(f"kit_power: {error}") from None
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

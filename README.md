@@ -2,10 +2,12 @@
 
 PLOVT measures how far voltage and temperature scaling of SG13G2 flip-flop and latch timing can be trusted. For a corner that the kit does not ship, the library is written three ways: by direct characterisation, by k-factor scaling and by a per-entry fit over a grid of VDD and temperature. The error of each one against fresh ngspice runs is then printed.
 
-So far we have built the timing of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C. This covers the following:
+So far we have built sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C. This covers the following:
 
 - delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q and of GATE-to-Q
 - setup, hold, recovery and removal, found by bisection
+- min_pulse_width of CLK (high and low) and RESET_B (low) of sg13g2_dfrbp_1 and of GATE (high) of sg13g2_dlhq_1
+- internal power wherever an output switches, input-pin power where none does, and state-dependent leakage
 - input pin capacitance
 
 The scaled corners, the three methods and the rest of the plan are not built yet. They are listed in `signoff/pending`.
@@ -39,9 +41,26 @@ Each one installs what it needs on first use, the venv included. The venv is mad
 
 `signoff run signoff/plovt.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints. The sign-off also checks that the committed `lib/typ_1p20V_25C/sg13g2_dlhq_1.lib` matches the one that `make test` has just rebuilt.
 
+## Power
+
+Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. The leakage is the mean of the settled supply currents at the two ends of the window. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
+
+- Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the energy of the slowest side state, the same state as their delay.
+- Input-pin power comes from transients in which the pin rises and falls once in every state that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each state gets its own `internal_power` group with its `when`.
+- Leakage is the supply current times VDD at the DC operating point of each reachable state of the inputs and Q. A transient sets each state through the inputs, and its node voltages become the operating point's nodesets, so the stored value is the one the state names. `cell_leakage_power` is the mean of the states. A state that the cell's function forbids (Q=1 while RESET_B is low, Q different from D while GATE is high) is refused.
+- min_pulse_width comes from bisection on the pulse width, measured between the pulse's 50% points. A pulse works when the output makes its full change and keeps it to the end of the window. A pulse narrower than the ramp is a triangle with the ramp's slopes, so its 50% points still lie the width apart.
+
 ## Unseen points
 
-The bench `unseen`, run by the sign-off once per cell, draws one point per constraint table off the grid in both axes, with the plan's fixed seed. It reads the library value there as OpenSTA does (bilinear interpolation) and simulates the cell at that value plus 8 ps, where it must work, and minus 8 ps, where it must be disturbed. After a miss it bisects and prints the measured error. Its figures are gated by `[[spec]]` rows in `signoff/plovt.toml`.
+The bench `unseen`, run by the sign-off once per cell, draws one point per table off the grid in every axis, with the plan's fixed seed. It reads the library value there as OpenSTA does (bilinear interpolation).
+
+| table | fresh run | bound |
+|---|---|---|
+| setup, hold, recovery, removal | the cell at the value plus 8 ps and minus 8 ps | works, and is disturbed |
+| internal power | the same deck at the drawn slew and load | 8% or 2 fJ |
+| leakage, every state | a settled transient, not the operating point | 8% or 50 pA |
+
+After a constraint miss the bench bisects and prints the measured error. Beside each interpolated energy it prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
 ## Budget
 
