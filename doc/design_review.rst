@@ -221,6 +221,8 @@ weaknesses that our own tests of the power part found while it was built.
      - A settled transient of 5 ns still draws about 3 nA against 277 pA at the operating point,
        because internal nodes charge through leakage alone.
      - serious
-     - The unseen bench holds each state for 1 us at steps up to 2 ns and averages the supply
-       current over the last 10 ns of the hold.
+     - The unseen bench holds each state for 20 us at steps up to 20 ns and averages the supply
+       current over the last 100 ns of the hold. With a 1 us hold three sg13g2_dfrbp_1 states
+       with RESET_B low still read 16 to 20% high; with 10 us every state came within 1.5% of
+       the operating point.
      - ``tests/test_leakage.py`` (``test_settled_transient_matches_operating_point``).

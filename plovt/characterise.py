@@ -521,6 +521,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     from plovt.liberty import write_cell_library
 
     started = time.time()
+    commit = git_commit()  # before this run writes its own outputs into the tree
     run_id = run_id or run_id_now()
     build_dir = Path(build_dir)
     cache_dir = build_dir / "cache" if cache else None
@@ -559,7 +560,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         "command": command,
         "plan": str(plan.path),
         "plan_sha256": plan.sha256,
-        "commit": git_commit(),
+        "commit": commit,
         "ngspice": ngspice_version(),
         "cores": cores(),
         "pool_limit": plan.pool_limit,

@@ -23,9 +23,11 @@ from plovt.when import evaluate
 MARGIN = 8 * PS  # works at the library value plus this, is disturbed at the value minus this
 POWER_SHARE, POWER_FLOOR = 0.08, 2e-15  # interpolated internal power within 8% or 2 fJ of a fresh run
 LEAKAGE_SHARE, LEAKAGE_FLOOR = 0.08, 50e-12  # leakage current within 8% or 50 pA of a settled transient
-LEAKAGE_HOLD = 1e-6  # internal nodes charge through leakage alone and settle over hundreds of ns
-LEAKAGE_STEP = 2e-9  # largest time step of the settled transient
-LEAKAGE_WINDOW = 10e-9  # the supply current is averaged over the last part of each hold
+# Some internal nodes of sg13g2_dfrbp_1 with RESET_B low charge through leakage alone and need
+# microseconds to settle; after a 1 us hold three states still read up to 20% high.
+LEAKAGE_HOLD = 20e-6
+LEAKAGE_STEP = 20e-9  # largest time step of the settled transient
+LEAKAGE_WINDOW = 100e-9  # the supply current is averaged over the last part of each hold
 OFF_GRID = 0.05  # a drawn point keeps this share of its interval away from both grid values
 
 
