@@ -173,7 +173,10 @@ weaknesses that our own tests of the power part found while it was built.
      - Fixed for the built cells: an edge trial (and a transparent one) also fails when the
        output, once past its 50% threshold, moves back towards the old rail by more than 10%
        of VDD before the window ends. The search and the unseen bench use the same judge.
-       The clock gate is not built yet and takes the same rule.
+       A sweep of sg13g2_dfrbp_1 hold (both edges) and setup (rising D) across the boundary in
+       2 ps steps at the first grid point found no trial that ends right and crosses on time
+       but dips back, so the gap did not show on this cell there. The clock gate is not built
+       yet and takes the same rule.
      - ``tests/test_measure.py`` (a 9% glitch passes, an 11% one fails); ``signoff/pending``
        row for sg13g2_slgcp_1.
    * - S2
