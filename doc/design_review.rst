@@ -120,7 +120,8 @@ weaknesses that our own tests of the power part found while it was built.
        budget in R2 cannot carry. The case is kept as a listed miss in
        ``tests/test_setup_sweep.py``.
      - ``tests/test_setup_sweep.py`` (strict xfail at the middle of the second interval);
-       bench ``unseen`` at its seeded points.
+       bench ``unseen`` at its seeded points; ``signoff/pending`` row
+       ``plan:refine:constraint_intervals``.
    * - R4
      - Pulse width: off the grid a value cannot hold both just above and just below, the pulse
        shape below the full ramp is undefined, and a low CLK pulse changes no output unless D

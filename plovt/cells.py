@@ -160,15 +160,16 @@ def reachable(cell, state):
     return True
 
 
-def leakage_states(cell):
-    """Every reachable state of the inputs and the stored value, inputs in pin order then Q."""
+def all_states(cell):
+    """Every assignment of the inputs and the stored value, inputs in pin order then Q."""
     names = cell.inputs + ["Q"]
-    states = []
-    for number in range(2 ** len(names)):
-        state = {name: (number >> (len(names) - 1 - bit)) & 1 for bit, name in enumerate(names)}
-        if reachable(cell, state):
-            states.append(state)
-    return states
+    return [{name: (number >> (len(names) - 1 - bit)) & 1 for bit, name in enumerate(names)}
+            for number in range(2 ** len(names))]
+
+
+def leakage_states(cell):
+    """Every reachable state of the inputs and the stored value."""
+    return [state for state in all_states(cell) if reachable(cell, state)]
 
 
 def get_cell(name):

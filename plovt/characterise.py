@@ -182,49 +182,32 @@ def run_delays(context, related_pin, rows):
     return {"measured": measured, "stats": session_stats(session), "slowest_states": states}
 
 
+def grid_table(context, cell, measured, arc, name, variables):
+    """One 2-D table of the arc out of the row jobs' measured entries."""
+    shape = (len(context.delay_slews), len(context.delay_loads))
+    values = np.array([[measured.get((arc.pin, arc.timing_type, name, i, j), np.nan) for j in range(shape[1])]
+                       for i in range(shape[0])])
+    if np.isnan(values).any():
+        raise RuntimeError(f"{cell.name} {arc.pin} {name}: table has unmeasured entries")
+    return table_entry(name, variables, [context.delay_slews, context.delay_loads], values)
+
+
 def delay_arcs(context, related_pin, parts):
-    """The arcs from related_pin, put together from the row jobs' outputs."""
+    """The arcs and output internal power from related_pin, put together from the row jobs."""
     cell = get_cell(context.cell)
     measured = {}
     for part in parts:
         measured.update(part["measured"])
-    shape = (len(context.delay_slews), len(context.delay_loads))
-    result = []
+    arcs, groups = [], []
     for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
-        entries = []
-        for name in table_names(arc):
-            values = np.full(shape, np.nan)
-            for i in range(shape[0]):
-                for j in range(shape[1]):
-                    values[i, j] = measured.get((arc.pin, arc.timing_type, name, i, j), np.nan)
-            if np.isnan(values).any():
-                raise RuntimeError(f"{cell.name} {arc.pin} {name}: table has unmeasured entries")
-            entries.append(table_entry(name, ["input_net_transition", "total_output_net_capacitance"],
-                                       [context.delay_slews, context.delay_loads], values))
-        result.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                       "timing_sense": arc.timing_sense, "when": None, "tables": entries})
-    return result
-
-
-def power_groups(context, related_pin, parts):
-    """Output internal power from related_pin, from the same row jobs as the delays."""
-    cell = get_cell(context.cell)
-    measured = {}
-    for part in parts:
-        measured.update(part["measured"])
-    shape = (len(context.delay_slews), len(context.delay_loads))
-    groups = []
-    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
-        tables = []
-        for edge in arc.edges:
-            values = np.array([[measured.get((arc.pin, arc.timing_type, f"{edge}_power", i, j), np.nan)
-                                for j in range(shape[1])] for i in range(shape[0])])
-            if np.isnan(values).any():
-                raise RuntimeError(f"{cell.name} {arc.pin} {edge}_power: table has unmeasured entries")
-            tables.append(table_entry(f"{edge}_power", ["input_transition_time", "total_output_net_capacitance"],
-                                      [context.delay_slews, context.delay_loads], values))
-        groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": tables})
-    return groups
+        tables = [grid_table(context, cell, measured, arc, name, ["input_net_transition", "total_output_net_capacitance"])
+                  for name in table_names(arc)]
+        arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                     "timing_sense": arc.timing_sense, "when": None, "tables": tables})
+        power = [grid_table(context, cell, measured, arc, f"{edge}_power",
+                            ["input_transition_time", "total_output_net_capacitance"]) for edge in arc.edges]
+        groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power})
+    return arcs, groups
 
 
 def table_names(arc):
@@ -466,8 +449,9 @@ def assemble(plan, context, outputs, run_id, command):
     internal_power = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
         parts = [output for name, output in outputs.items() if name.startswith(f"{prefix}/delay_{related_pin}/")]
-        arcs += delay_arcs(context, related_pin, parts)
-        internal_power += power_groups(context, related_pin, parts)
+        timing, power = delay_arcs(context, related_pin, parts)
+        arcs += timing
+        internal_power += power
     internal_power += passive_groups(context, {pin: outputs[f"{prefix}/passive_{pin}"] for pin in cell.passive})
     leakage = outputs[f"{prefix}/leakage"]["leakage"]
     grouped = {}

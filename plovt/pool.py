@@ -130,9 +130,12 @@ class Session:
             raise SimulationError(f"{self.folder}: {' | '.join(context[-12:])}")
         return lines
 
-    def run(self, params, tstop, tmax, vectors, name):
-        """Raw file of one transient, from the cache or from ngspice."""
-        commands = self.deck.commands(params, tstop, tmax, vectors)
+    def through_cache(self, commands, name, attempts):
+        """Raw file for commands (RAW stands for its path), from the cache or from ngspice.
+
+        attempts(k) gives the commands of try k; None ends the tries. The key is that of the
+        first try, so a retried run is found again.
+        """
         key = self.cache.key(self.deck, commands)
         found = self.cache.lookup(key)
         if found:
@@ -141,41 +144,41 @@ class Session:
         if self.process is None:
             self.start()
         raw = self.folder / f"{name}.raw"
-        for attempt in range(STOP_ATTEMPTS):
+        attempt = 0
+        while True:
             if raw.exists():
                 raw.unlink()
-            text = self.deck.commands(params, tstop, tmax, vectors, attempt)
-            self.transients += 1
+            text = attempts(attempt)
             try:
                 self.send(text.replace("RAW", raw.name))
                 break
             except SimulationError as error:
                 # ngspice 45 sometimes aborts on a vanishing last step exactly at tstop; the same
                 # transient is run again with tstop moved by part of a step, a fixed number of times
-                if not final_step_failure(str(error), text) or attempt == STOP_ATTEMPTS - 1:
+                attempt += 1
+                if not final_step_failure(str(error), text) or attempt == STOP_ATTEMPTS:
                     raise
         if not raw.is_file() or raw.stat().st_size == 0:
             raise SimulationError(f"{self.folder}: ngspice wrote no {raw.name}")
         return self.cache.store(key, raw)
 
+    def run(self, params, tstop, tmax, vectors, name):
+        """Raw file of one transient."""
+        def attempts(attempt):
+            self.transients += 1
+            return self.deck.commands(params, tstop, tmax, vectors, attempt)
+
+        return self.through_cache(self.deck.commands(params, tstop, tmax, vectors), name, attempts)
+
     def operating_point(self, vectors, name):
-        """Raw file of the deck's DC operating point, from the cache or from ngspice."""
+        """Raw file of the deck's DC operating point."""
         commands = f"op\nwrite RAW {' '.join(vectors)}\ndestroy all"
-        key = self.cache.key(self.deck, commands)
-        found = self.cache.lookup(key)
-        if found:
-            self.cached += 1
-            return found
-        if self.process is None:
-            self.start()
-        raw = self.folder / f"{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        self.send(commands.replace("RAW", raw.name))
-        self.operating_points += 1
-        if not raw.is_file() or raw.stat().st_size == 0:
-            raise SimulationError(f"{self.folder}: ngspice wrote no {raw.name}")
-        return self.cache.store(key, raw)
+
+        def attempts(attempt):
+            self.operating_points += 1
+            return commands
+
+        return self.through_cache(commands, name, attempts)
 
     def close(self):
         if self.process is None:

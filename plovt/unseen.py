@@ -9,7 +9,7 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import get_cell, when
+from plovt.cells import all_states, get_cell, when
 from plovt.characterise import Trials, delay_deck, delay_point, make_context, passive_deck, passive_point
 from plovt.deck import Deck, supply
 from plovt.liberty import read_leakage, read_power, read_tables
@@ -248,12 +248,7 @@ def leakage_rows(context, cell, lib, folder):
 
 def state_of(cell, text):
     """The one state of inputs and Q that a leakage when names."""
-    names = cell.inputs + ["Q"]
-    found = []
-    for number in range(2 ** len(names)):
-        state = {name: (number >> (len(names) - 1 - bit)) & 1 for bit, name in enumerate(names)}
-        if evaluate(text, state):
-            found.append(state)
+    found = [state for state in all_states(cell) if evaluate(text, state)]
     if len(found) != 1:
         raise SystemExit(f"unseen: leakage when {text!r} names {len(found)} states of {cell.name}, not one")
     return found[0]
