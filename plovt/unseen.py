@@ -151,7 +151,7 @@ def power_rows(context, cell, lib, folder, seed):
     for table in tables:
         groups.setdefault(table["related_pin"] and ("output", table["related_pin"]) or ("input", table["pin"]),
                           []).append(table)
-    misses, worst, worst_grid = 0, 0.0, 0.0
+    misses, worst, worst_grid, worst_fj, worst_grid_fj = 0, 0.0, 0.0, 0.0, 0.0
     for (kind, pin), members in groups.items():
         generator = np.random.default_rng([seed, zlib.crc32(f"power_{kind}_{pin}".encode())])
         point = [draw(axis, generator) for axis in members[0]["index"]]
@@ -183,10 +183,9 @@ def power_rows(context, cell, lib, folder, seed):
             error_grid = 100 * (nearest_value - fresh) / abs(fresh) if fresh else float("inf")
             passed = within(library, fresh, POWER_SHARE, POWER_FLOOR)
             misses += not passed
-            if abs(library - fresh) > POWER_FLOOR:
-                worst = max(worst, abs(error))
-            if abs(nearest_value - fresh) > POWER_FLOOR:
-                worst_grid = max(worst_grid, abs(error_grid))
+            worst, worst_grid = max(worst, abs(error)), max(worst_grid, abs(error_grid))
+            worst_fj = max(worst_fj, abs(library - fresh))
+            worst_grid_fj = max(worst_grid_fj, abs(nearest_value - fresh))
             print(f"{name}_fresh_fj = {fresh / 1e-15:.4f}")
             print(f"{name}_interpolated_fj = {library / 1e-15:.4f}")
             print(f"{name}_grid_only_fj = {nearest_value / 1e-15:.4f}")
@@ -194,9 +193,10 @@ def power_rows(context, cell, lib, folder, seed):
             print(f"{name}_grid_only_error_pct = {error_grid:.2f}")
             print(f"{name}_within = {int(passed)}")
     print(f"power_misses = {misses}")
-    # the worst errors count only entries past the 2 fJ floor, where a percentage means something
     print(f"power_worst_error_pct = {worst:.2f}")
     print(f"power_worst_grid_only_error_pct = {worst_grid:.2f}")
+    print(f"power_worst_error_fj = {worst_fj / 1e-15:.4f}")
+    print(f"power_worst_grid_only_error_fj = {worst_grid_fj / 1e-15:.4f}")
 
 
 # LEAKAGE
