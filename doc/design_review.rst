@@ -6,7 +6,7 @@ nothing), and the test or run that covers it. Rows 1 to 9 come from the first re
 plan. Rows R1 to R8 come from the review of the changes we made while building the first two
 cells, held by a reviewer who had no part in them, before they were built. Rows S1 to S4 come
 from a second review of the plan, which read the plan and simulated nothing. Rows T1 to T3 are
-weaknesses that our own tests of the power part found while it was built.
+weaknesses that our own tests and benches of the power part found while it was built.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +230,18 @@ weaknesses that our own tests of the power part found while it was built.
        with RESET_B low still read 16 to 20% high; with 10 us every state came within 1.5% of
        the operating point.
      - ``tests/test_leakage.py`` (``test_settled_transient_matches_operating_point``).
+   * - T4
+     - The kit's sg13g2_dfrbp_1 output power tables grow with the load by C·V²/2 in every edge
+       (rise and fall each +216 fJ from 1 to 300 fF at 1.2 V), while its sg13g2_dlhq_1 tables
+       stay flat; signoff's energy check puts the kit's dfrbp rise plus fall at 300 fF at
+       490.5 fJ against 53.9 fJ in ngspice. Against the raw kit numbers our dfrbp median is
+       55.2%, past the 40% bound, although signoff's own simulation matches ours (51.07 and
+       51.05 fJ at 1 fF).
+     - serious
+     - The kit_power bench puts each kit output table on our definition before comparing:
+       where the table's median load slope is within 10% of V²/2 it takes C·V²/2 off each
+       entry, names the table and prints the raw median beside the gated one. The 40% bound
+       is unchanged. Run 20261220T202359-04098ca gives 15.0% for sg13g2_dfrbp_1 (six tables
+       converted) and 35.6% for sg13g2_dlhq_1 (none).
+     - ``tests/test_kit_power.py`` (slopes at 0.899, 0.901, 1.099 and 1.101 of V²/2, and 0);
+       bench ``kit_power`` in ``signoff run``.

@@ -60,7 +60,7 @@ The bench `unseen`, run by the sign-off once per cell, draws one point per table
 | internal power | the same deck at the drawn slew and load | 8% or 2 fJ |
 | leakage, every state | a settled transient, not the operating point | 8% or 50 pA |
 
-After a constraint miss the bench bisects and prints the measured error. Beside each interpolated energy it prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
+After a constraint miss the bench bisects and prints the measured error. Beside each interpolated energy it prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries before comparing, names the table, and prints the raw median beside the gated one. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
 ## Budget
 
