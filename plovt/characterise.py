@@ -2,7 +2,7 @@ import json
 import math
 import subprocess
 import time
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +10,7 @@ import numpy as np
 from plovt import kit as kits
 from plovt import measure, stimuli
 from plovt.cells import get_cell, leakage_states, when
-from plovt.deck import Deck, bench_prelude, kit_prelude, supply
+from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
 from plovt.search import PS, SearchError, seed_from, solve
@@ -79,7 +79,7 @@ def make_context(plan, cell_name, corner, folder, cache):
             thresholds["slew_lower"], thresholds["slew_upper"]):
         raise kits.KitError(f"{corner}: rise and fall slew thresholds differ")
     refine = plan.refine
-    context = Context(
+    return Context(
         cell=cell_name, corner=corner, kit=plan.kit, process=header.process,
         vdd=header.nom_voltage, temp=header.nom_temperature, thresholds=thresholds,
         delay_slews=tuple(refine_axis(slews, refine["delay_slew"])),
@@ -87,14 +87,8 @@ def make_context(plan, cell_name, corner, folder, cache):
         constraint_slews=tuple(refine_axis(constrained, refine["constraint_slew"])),
         kit_constraint_slews=tuple(constrained),
         pulse_slews=tuple(kits.pulse_grid(header)),
-        fast=0.0, trial_load=loads[0], folder=str(folder), cache=str(cache) if cache else None)
-    return replace_fast(context, slews[0])
-
-
-def replace_fast(context, slew):
-    values = asdict(context)
-    values["fast"] = context.ramp(slew)
-    return Context(**values)
+        fast=kits.full_ramp(header, slews[0], "rise"), trial_load=loads[0], folder=str(folder),
+        cache=str(cache) if cache else None)
 
 
 def refine_axis(index, counts):
@@ -653,26 +647,30 @@ def run_leakage(context):
     prefix = f"v({instance.name.lower()}."
     internal = [name for name, _ in plot.variables if name.lower().startswith(prefix) and "#" not in name]
     output = stimuli.output_node(instance, "Q")
-    results = []
-    for number, (state, event) in enumerate(zip(states, sequence.events)):
+    nodes = [name[2:-1] for name in internal] + [output[2:-1]]
+    vectors = [output, f"i(v{supply(instance.name)})"]
+    points = []
+    for state, event in zip(states, sequence.events):
         q = float(np.interp(event.start, time_axis, plot[output]))
         if abs(q - state["Q"] * context.vdd) > 0.1 * context.vdd:
             raise measure.MeasureError(f"{cell.name}: state {when(state)} left Q at {q:.3g} V")
-        nodesets = {name[2:-1]: float(np.interp(event.start, time_axis, plot[name])) for name in internal}
-        nodesets[output[2:-1]] = q
-        levels = {pin: state[pin] for pin in cell.inputs}
-        point = Deck(f"{cell.name} state {when(state)} {context.corner}", cell, context.prelude(), (),
-                     [instance], {"cload": load}, levels=levels, nodesets=nodesets)
-        vectors = [output, f"i(v{supply(instance.name)})"]
-        with Session(deck_folder(context, f"state_{number}"), point, Cache(context.cache)) as session:
-            found = read_vectors(session.operating_point(vectors, "op"), vectors)
-        stats.append(session_stats(session))
-        if abs(found[output][0] - state["Q"] * context.vdd) > 0.1 * context.vdd:
-            raise measure.MeasureError(f"{cell.name}: the operating point of {when(state)} left its state")
-        current = -float(found[f"i(v{supply(instance.name)})"][0])
-        if not math.isfinite(current) or current < 0:
-            raise measure.MeasureError(f"{cell.name}: supply current {current:.3g} A in {when(state)}")
-        results.append({"when": when(state), "value": current * context.vdd})
+        params = {level_param(pin): state[pin] for pin in cell.inputs}
+        params.update({nodeset_param(number): float(np.interp(event.start, time_axis, plot[f"v({name})"]))
+                       for number, name in enumerate(nodes)})
+        points.append({**params, "cload": load})
+    deck = Deck(f"{cell.name} operating points {context.corner}", cell, context.prelude(), (), [instance],
+                points[0], nodes=nodes)
+    results = []
+    with Session(deck_folder(context, "operating_points"), deck, Cache(context.cache)) as session:
+        for number, (state, params) in enumerate(zip(states, points)):
+            found = read_vectors(session.operating_point(params, vectors, f"state_{number}"), vectors)
+            if abs(found[output][0] - state["Q"] * context.vdd) > 0.1 * context.vdd:
+                raise measure.MeasureError(f"{cell.name}: the operating point of {when(state)} left its state")
+            current = -float(found[f"i(v{supply(instance.name)})"][0])
+            if not math.isfinite(current) or current < 0:
+                raise measure.MeasureError(f"{cell.name}: supply current {current:.3g} A in {when(state)}")
+            results.append({"when": when(state), "value": current * context.vdd})
+    stats.append(session_stats(session))
     return {"leakage": results, "stats": merge_stats(stats)}
 
 

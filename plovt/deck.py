@@ -181,20 +181,29 @@ def supply(instance):
     return f"vdd_{instance}".lower()
 
 
+def level_param(pin):
+    return f"level_{pin.lower()}"
+
+
+def nodeset_param(number):
+    return f"nodeset_{number}"
+
+
 class Deck:
     """One deck per cell, arc set and corner; sweep points only change parameters."""
 
-    def __init__(self, title, cell, prelude, structure, instances, first_params, levels=None, nodesets=None):
+    def __init__(self, title, cell, prelude, structure, instances, first_params, nodes=None):
         self.title = title
         self.cell = cell
         self.prelude = prelude
         self.structure = structure
         self.instances = tuple(instances)
-        if levels is None:
+        if nodes is None:
             sources = "\n".join(source_line(*row) for row in structure)
         else:
-            # an operating point: inputs are DC levels and the stored state comes from nodesets
-            sources = "\n".join(f"V{pin} {pin} 0 {{vdd*{levels[pin]}}}" for pin in cell.inputs)
+            # an operating point: inputs are DC levels and the stored state comes from nodesets,
+            # both parameters, so that every state of a cell runs on one loaded deck
+            sources = "\n".join(f"V{pin} {pin} 0 {{vdd*{level_param(pin)}}}" for pin in cell.inputs)
         lines = []
         supplies = []
         for instance in self.instances:
@@ -215,8 +224,9 @@ class Deck:
                  for instance in self.instances if instance.load]
         names = sorted(first_params)
         params = ".param " + " ".join(f"{name}={first_params[name]:.6g}" for name in names)
-        template = Template((TEMPLATES / ("transient.sp" if levels is None else "operating_point.sp")).read_text())
-        guesses = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted((nodesets or {}).items()))
+        template = Template((TEMPLATES / ("transient.sp" if nodes is None else "operating_point.sp")).read_text())
+        guesses = "\n".join(f".nodeset v({name})={{{nodeset_param(number)}}}"
+                             for number, name in enumerate(nodes or ()))
         self.text = template.safe_substitute(
             title=title, models=prelude.models, corner=prelude.corner, params=params,
             supplies="\n".join(supplies), sources=sources, instances="\n".join(lines), loads="\n".join(loads),
@@ -230,6 +240,15 @@ class Deck:
         names += [f"i(v{supply(instance.name)})" for instance in self.instances]
         names += [f"i(v{pin.lower()})" for pin in currents]
         return names
+
+    def set_params(self, params):
+        if set(params) != set(self.param_names):
+            missing = sorted(set(self.param_names) ^ set(params))
+            raise DeckError(f"{self.title}: point parameters differ from the deck's: {missing}")
+        return [f"alterparam {name}={params[name]:.9g}" for name in self.param_names]
+
+    def operating_point_commands(self, params, vectors):
+        return "\n".join(self.set_params(params) + ["reset", "op", f"write RAW {' '.join(vectors)}", "destroy all"])
 
     def commands(self, params, tstop, tmax, vectors, attempt=0):
         """The point's commands, with RAW standing for the raw file's path."""

@@ -481,28 +481,31 @@ def _table_lines(table, templates, header):
     return lines
 
 
-def _arc_lines(arc, templates, header):
-    lines = ["timing () {", f'  related_pin : "{arc["related_pin"]}";', f"  timing_type : {arc['timing_type']};"]
-    if arc["timing_sense"] is not None:
-        lines.append(f"  timing_sense : {arc['timing_sense']};")
-    if arc["when"] is not None:
-        lines.append(f'  when : "{arc["when"]}";')
-    for table in arc["tables"]:
+def _group_lines(head, attributes, tables, templates, header):
+    """A timing or internal_power group: its attributes in order, then its tables."""
+    lines = [f"{head} () {{"] + [f"  {line}" for line in attributes]
+    for table in tables:
         lines += ["  " + line for line in _table_lines(table, templates, header)]
     lines.append("}")
     return lines
+
+
+def _arc_lines(arc, templates, header):
+    attributes = [f'related_pin : "{arc["related_pin"]}";', f"timing_type : {arc['timing_type']};"]
+    if arc["timing_sense"] is not None:
+        attributes.append(f"timing_sense : {arc['timing_sense']};")
+    if arc["when"] is not None:
+        attributes.append(f'when : "{arc["when"]}";')
+    return _group_lines("timing", attributes, arc["tables"], templates, header)
 
 
 def _power_lines(entry, templates, header):
-    lines = ["internal_power () {"]
+    attributes = []
     if entry["related_pin"] is not None:
-        lines.append(f'  related_pin : "{entry["related_pin"]}";')
+        attributes.append(f'related_pin : "{entry["related_pin"]}";')
     if entry["when"] is not None:
-        lines.append(f'  when : "{entry["when"]}";')
-    for table in entry["tables"]:
-        lines += ["  " + line for line in _table_lines(table, templates, header)]
-    lines.append("}")
-    return lines
+        attributes.append(f'when : "{entry["when"]}";')
+    return _group_lines("internal_power", attributes, entry["tables"], templates, header)
 
 
 def _largest_index(results, header, word):

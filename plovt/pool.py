@@ -170,9 +170,9 @@ class Session:
 
         return self.through_cache(self.deck.commands(params, tstop, tmax, vectors), name, attempts)
 
-    def operating_point(self, vectors, name):
-        """Raw file of the deck's DC operating point."""
-        commands = f"op\nwrite RAW {' '.join(vectors)}\ndestroy all"
+    def operating_point(self, params, vectors, name):
+        """Raw file of the deck's DC operating point at the given parameters."""
+        commands = self.deck.operating_point_commands(params, vectors)
 
         def attempts(attempt):
             self.operating_points += 1
