@@ -13,17 +13,19 @@ from plovt.cells import get_cell, leakage_states, when
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
-from plovt.search import PS, SearchError, seed_from, solve
+from plovt.refine import Grid, RefineError, interval_probe, refine, within_half
+from plovt.search import PS, SearchError, along, first_step, seed_from, solve
 
 LATE = 1.10  # an edge or transparent trial passes up to 10% above the long-skew delay
 FIRST_STEP = 64 * PS  # first bracket step at a point with no solved neighbour
-STEP_MIN, STEP_MAX = 2 * PS, 64 * PS  # seeded points: 1.5 times the last miss of the same kind of seed
+STEP_MIN, STEP_MAX = 1 * PS, 64 * PS  # one-neighbour seeds: 1.5 times the last miss of that kind
 # Seed slopes against the constrained and the related slew, for a line with one solved point. Only
 # the search's cost depends on them: a slower constrained edge must come earlier for setup and
 # recovery and later for hold and removal, a slower related edge the other way round.
 SEED_SLOPES = {"early": (0.33, -0.25), "late": (-0.33, 0.25)}
-CONSTRAINT_TOLERANCE = 4 * PS  # an inserted constraint point stays where it misses by more
-DELAY_TOLERANCE = (0.025, 1 * PS)  # the same for delay and slew: half of 5% or 2 ps
+CONSTRAINT_HALF_BOUND = 4 * PS  # half the 8 ps bound: a cell centre that misses by more is split
+DELAY_HALF_BOUND = (0.025, 1 * PS)  # half of 5% or 2 ps, for delay and transition
+ENERGY_HALF_BOUND = (0.04, 1e-15)  # half of 8% or 2 fJ
 
 
 @dataclass(frozen=True)
@@ -39,12 +41,12 @@ class Context:
     delay_slews: tuple
     delay_loads: tuple
     constraint_slews: tuple  # constrained and related pins share this axis
-    kit_constraint_slews: tuple  # before refinement
     pulse_slews: tuple
     fast: float  # full ramp of the first grid slew
     trial_load: float
     folder: str
     cache: str | None
+    refine: tuple = ()  # (kind, cap) pairs: most lines a refinement may add to one axis of a table
     bench: tuple | None = None  # signoff's header, netlist and OSDI files
 
     def prelude(self):
@@ -78,51 +80,17 @@ def make_context(plan, cell_name, corner, folder, cache):
     if (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) != (
             thresholds["slew_lower"], thresholds["slew_upper"]):
         raise kits.KitError(f"{corner}: rise and fall slew thresholds differ")
-    refine = plan.refine
     return Context(
         cell=cell_name, corner=corner, kit=plan.kit, process=header.process,
         vdd=header.nom_voltage, temp=header.nom_temperature, thresholds=thresholds,
-        delay_slews=tuple(refine_axis(slews, refine["delay_slew"])),
-        delay_loads=tuple(refine_axis(loads, refine["delay_load"])),
-        constraint_slews=tuple(refine_axis(constrained, refine["constraint_slew"])),
-        kit_constraint_slews=tuple(constrained),
+        delay_slews=tuple(slews), delay_loads=tuple(loads), constraint_slews=tuple(constrained),
         pulse_slews=tuple(kits.pulse_grid(header)),
         fast=kits.full_ramp(header, slews[0], "rise"), trial_load=loads[0], folder=str(folder),
-        cache=str(cache) if cache else None)
+        cache=str(cache) if cache else None, refine=tuple(sorted(plan.refine.items())))
 
 
-def refine_axis(index, counts):
-    """Kit index values with counts[k] evenly spaced points inserted in interval k."""
-    if len(counts) != len(index) - 1:
-        raise ValueError(f"refinement has {len(counts)} intervals for an axis of {len(index)} points")
-    axis = [index[0]]
-    for low, high, count in zip(index, index[1:], counts):
-        axis += [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
-        axis.append(high)
-    return axis
-
-
-def drop_unneeded(axes, values, kit_axes, tolerance):
-    """Removes inserted rows and columns that linear interpolation of kit neighbours meets."""
-    values = np.array(values, dtype=float)
-    axes = [list(axis) for axis in axes]
-    for dimension in (0, 1):
-        keep = []
-        axis, kit_axis = axes[dimension], list(kit_axes[dimension])
-        for position, x in enumerate(axis):
-            if x in kit_axis:
-                keep.append(position)
-                continue
-            high = next(k for k, value in enumerate(axis) if value > x and value in kit_axis)
-            low = max(k for k, value in enumerate(axis) if value < x and value in kit_axis)
-            share = (x - axis[low]) / (axis[high] - axis[low])
-            line = np.take(values, low, dimension) * (1 - share) + np.take(values, high, dimension) * share
-            measured = np.take(values, position, dimension)
-            if np.any(np.abs(measured - line) > tolerance(measured)):
-                keep.append(position)
-        axes[dimension] = [axis[k] for k in keep]
-        values = np.take(values, keep, dimension)
-    return axes, values.tolist()
+def cap(context, kind):
+    return dict(context.refine)[kind]
 
 
 def deck_folder(context, name):
@@ -176,32 +144,111 @@ def run_delays(context, related_pin, rows):
     return {"measured": measured, "stats": session_stats(session), "slowest_states": states}
 
 
-def grid_table(context, cell, measured, arc, name, variables):
-    """One 2-D table of the arc out of the row jobs' measured entries."""
-    shape = (len(context.delay_slews), len(context.delay_loads))
-    values = np.array([[measured.get((arc.pin, arc.timing_type, name, i, j), np.nan) for j in range(shape[1])]
-                       for i in range(shape[0])])
-    if np.isnan(values).any():
-        raise RuntimeError(f"{cell.name} {arc.pin} {name}: table has unmeasured entries")
-    return table_entry(name, variables, [context.delay_slews, context.delay_loads], values)
+def grid_table(refined, arc, name, variables):
+    """One 2-D table of the arc out of the refined grid of its related pin."""
+    key = (arc.pin, arc.timing_type, name)
+    if key not in refined["keys"]:
+        raise RuntimeError(f"{arc.pin} from {arc.related_pin}: no {name} was measured")
+    position = refined["keys"].index(key)
+    values = [[row[position] for row in line] for line in refined["values"]]
+    return table_entry(name, variables, refined["axes"], values)
 
 
-def delay_arcs(context, related_pin, parts):
-    """The arcs and output internal power from related_pin, put together from the row jobs."""
+def delay_arcs(context, related_pin, refined):
+    """The arcs and output internal power from related_pin, out of its refined grid."""
+    cell = get_cell(context.cell)
+    arcs, groups = [], []
+    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+        tables = [grid_table(refined, arc, name, ["input_net_transition", "total_output_net_capacitance"])
+                  for name in table_names(arc)]
+        arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                     "timing_sense": arc.timing_sense, "when": None, "tables": tables})
+        power = [grid_table(refined, arc, f"{edge}_power", ["input_transition_time", "total_output_net_capacitance"])
+                 for edge in arc.edges]
+        groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power})
+    return arcs, groups
+
+
+def half_bounds(names):
+    return [ENERGY_HALF_BOUND if name.endswith("_power") else DELAY_HALF_BOUND for name in names]
+
+
+class MeasuredProbe:
+    """A probe that measures every table at the point, keeping the worst miss for the record."""
+
+    def __init__(self, measure_at, miss):
+        self.measure_at, self.miss, self.found = measure_at, miss, {}
+
+    def __call__(self, point, predicted):
+        measured = self.measure_at(point)
+        worst = self.miss(measured, predicted)
+        self.found[point] = worst
+        self.last = (measured, predicted)
+        return worst <= 1
+
+
+def measured_summary(record, probe):
+    summary = probe_summary(record, None)
+    summary["transients"] = len(probe.found)  # one transient a probe
+    summary["held_misses"] = [round(probe.found[tuple(point)], 3) for point in summary["held"]]
+    return summary
+
+
+def left_out_grid(error, keys, tolerances, probe, session):
+    """A grid whose refinement stopped at its caps, with the table that missed most at the last probe."""
+    measured, predicted = probe.last
+    shares = [abs(guess - value) / max(share * abs(value), floor)
+              for value, guess, (share, floor) in zip(measured, predicted, tolerances)]
+    worst = int(np.argmax(shares))
+    name = " ".join(str(part) for part in keys[worst])
+    message = (f"{error}; worst is {name}, whose table gives {predicted[worst]:.4g} there against "
+               f"{measured[worst]:.4g} measured ({100 * (predicted[worst] - measured[worst]) / abs(measured[worst]):+.1f}%)")
+    return {"axes": None, "keys": keys, "values": None, "left_out": message,
+            "probes": {"transients": len(probe.found), "held": [], "lines": [], "held_misses": []},
+            "stats": session_stats(session)}
+
+
+def run_delay_refinement(context, related_pin, parts):
+    """Probes every cell of the delay, transition and power grid of related_pin, and splits those that miss.
+
+    One transient measures every table of the pin at a point, so the tables share their lines.
+    """
     cell = get_cell(context.cell)
     measured = {}
     for part in parts:
         measured.update(part["measured"])
-    arcs, groups = [], []
-    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
-        tables = [grid_table(context, cell, measured, arc, name, ["input_net_transition", "total_output_net_capacitance"])
-                  for name in table_names(arc)]
-        arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                     "timing_sense": arc.timing_sense, "when": None, "tables": tables})
-        power = [grid_table(context, cell, measured, arc, f"{edge}_power",
-                            ["input_transition_time", "total_output_net_capacitance"]) for edge in arc.edges]
-        groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power})
-    return arcs, groups
+    keys = sorted({key[:3] for key in measured})
+    slews, loads = list(context.delay_slews), list(context.delay_loads)
+    grid = Grid([slews, loads], {(x, y): np.array([measured[key + (i, j)] for key in keys])
+                                 for i, x in enumerate(slews) for j, y in enumerate(loads)})
+    deck, build = delay_deck(context, related_pin)
+    tolerances = half_bounds([key[2] for key in keys])
+    miss = within_half(tolerances)
+
+    def measure_at(point):
+        found = delay_point(context, deck, build, session, related_pin, point[0], point[1],
+                            f"r{session.transients + session.cached}")
+        flat = {}
+        for arc, edges in found.items():
+            for edge, (_, delay, slew_out, energy) in edges.items():
+                flat[(arc.pin, arc.timing_type, f"cell_{edge}")] = delay
+                flat[(arc.pin, arc.timing_type, f"{edge}_transition")] = slew_out
+                flat[(arc.pin, arc.timing_type, f"{edge}_power")] = energy
+        if sorted(flat) != keys:
+            raise RuntimeError(f"{deck.title}: the point {point} measures other tables than the grid")
+        return np.array([flat[key] for key in keys])
+
+    with Session(deck_folder(context, f"delay_{related_pin}_refine"), deck, Cache(context.cache)) as session:
+        probe = MeasuredProbe(measure_at, miss)
+        try:
+            record = refine(grid, lambda point, guesses: measure_at(point), probe, miss,
+                            (cap(context, "delay_slew"), cap(context, "delay_load")),
+                            f"{cell.name} tables from {related_pin}")
+        except RefineError as error:
+            return left_out_grid(error, keys, tolerances, probe, session)
+    values = [[[float(value) for value in grid.values[(x, y)]] for y in grid.axes[1]] for x in grid.axes[0]]
+    return {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": values,
+            "probes": measured_summary(record, probe), "stats": session_stats(session)}
 
 
 def table_names(arc):
@@ -355,46 +402,111 @@ class Trials:
 
 
 def run_constraint(context, position):
+    """One constraint table: bisection on the kit's grid, then measured refinement."""
     cell = get_cell(context.cell)
     constraint = cell.constraints[position]
-    slews = context.constraint_slews
-    values = [[math.nan] * len(slews) for _ in slews]
-    points = []
+    slews = list(context.constraint_slews)
     trials = Trials(context, constraint)
     references = {}
-    misses = {}
+    points = []
+    side = "early" if constraint.timing_type.startswith(("setup", "recovery")) else "late"
+
+    def reference(constrained_slew, related_slew):
+        if constraint.outcome == "steady":
+            return None
+        # edge delays follow the related slew, transparent ones the constrained slew
+        key = related_slew if constraint.outcome == "edge" else constrained_slew
+        if key not in references:
+            pair = (slews[0], key) if constraint.outcome == "edge" else (key, slews[0])
+            references[key] = trials.reference(*pair)
+        return references[key]
+
+    def passes(point, skew):
+        return trials.passes(skew, *point, reference(*point))
+
+    def search(point, seed, step, kind):
+        reference(*point)  # the long-skew trial is not counted against the point
+        bound = stimuli.search_bound(context.ramp(point[0]), context.ramp(point[1]))
+        result = solve(lambda skew: passes(point, skew), seed, step, bound)
+        points.append({"point": list(point), "value": result.value, "bracket": list(result.bracket),
+                       "iterations": result.iterations, "trials": len(result.trials), "seed": seed,
+                       "seed_kind": kind, "step": step})
+        return result.value
+
     try:
+        # KIT GRID
+        values = [[math.nan] * len(slews) for _ in slews]
+        slope_miss = STEP_MAX
         for i, constrained_slew in enumerate(slews):
             for j, related_slew in enumerate(slews):
-                reference = None
-                if constraint.outcome != "steady":
-                    # edge delays follow the related slew, transparent ones the constrained slew
-                    key = related_slew if constraint.outcome == "edge" else constrained_slew
-                    if key not in references:
-                        pair = (slews[0], key) if constraint.outcome == "edge" else (key, slews[0])
-                        references[key] = trials.reference(*pair)
-                    reference = references[key]
-                side = "early" if constraint.timing_type.startswith(("setup", "recovery")) else "late"
-                seed, kind = seed_from(values, i, j, slews, slews, SEED_SLOPES[side])
-                step = min(max(1.5 * misses.get(kind, STEP_MAX), STEP_MIN), STEP_MAX) if kind else FIRST_STEP
-                bound = stimuli.search_bound(context.ramp(constrained_slew), context.ramp(related_slew))
-                result = solve(lambda skew: trials.passes(skew, constrained_slew, related_slew, reference),
-                               seed if seed is not None else 0.0, step, bound)
-                values[i][j] = result.value
-                if kind:
-                    misses[kind] = abs(result.value - seed)
-                points.append({"index": [i, j], "value": result.value, "bracket": list(result.bracket),
-                               "iterations": result.iterations, "trials": len(result.trials),
-                               "seed": seed, "seed_kind": kind, "step": step, "reference": reference})
+                seed, kind, predictions = seed_from(values, i, j, slews, slews, SEED_SLOPES[side])
+                if predictions:
+                    step = first_step(predictions)
+                elif kind == "slope":
+                    step = min(max(1.5 * slope_miss, STEP_MIN), STEP_MAX)
+                else:
+                    seed, step = 0.0, FIRST_STEP
+                values[i][j] = search((constrained_slew, related_slew), seed, step, kind)
+                if kind == "slope":
+                    slope_miss = abs(values[i][j] - seed)
+        grid = Grid([slews, slews], {(x, y): values[i][j] for i, x in enumerate(slews)
+                                     for j, y in enumerate(slews)})
+
+        # REFINEMENT
+        probes = CountedProbe(trials.session, interval_probe(passes, CONSTRAINT_HALF_BOUND))
+        try:
+            record = refine(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
+                            probes, lambda measured, predicted: abs(measured - predicted) / CONSTRAINT_HALF_BOUND,
+                            (cap(context, "constraint_slew"),) * 2, f"{cell.name} {constraint.key}")
+        except RefineError as error:
+            measured = search(error.point, error.predicted, CONSTRAINT_HALF_BOUND, "left out")
+            message = (f"{error}; there the table gives {error.predicted / PS:.1f} ps and the cell needs "
+                       f"{measured / PS:.1f} ps")
+            return {"constraint": position, "table": None, "left_out": message, "points": points,
+                    "probes": {"transients": probes.transients, "held": [], "lines": []},
+                    "stats": session_stats(trials.session)}
     finally:
         trials.close()
-    stats = session_stats(trials.session)
-    kit_axis = context.kit_constraint_slews
-    axes, kept = drop_unneeded([slews, slews], values, [kit_axis, kit_axis],
-                               lambda measured: CONSTRAINT_TOLERANCE)
-    entry = table_entry(constraint.table, ["constrained_pin_transition", "related_pin_transition"], axes, kept)
-    return {"constraint": position, "table": entry, "points": points, "stats": stats,
-            "refined_values": values, "refined_axis": list(slews)}
+    entry = table_entry(constraint.table, ["constrained_pin_transition", "related_pin_transition"], grid.axes,
+                        grid.table())
+    return {"constraint": position, "table": entry, "points": points, "probes": probe_summary(record, probes),
+            "references": len(references), "stats": session_stats(trials.session)}
+
+
+class CountedProbe:
+    """A probe that counts the transients it runs."""
+
+    def __init__(self, session, probe):
+        self.session, self.probe, self.transients = session, probe, 0
+
+    def __call__(self, point, predicted):
+        before = self.session.transients + self.session.cached
+        try:
+            return self.probe(point, predicted)
+        finally:
+            self.transients += self.session.transients + self.session.cached - before
+
+
+def probe_summary(record, probes):
+    return {"transients": probes.transients if probes else None,
+            "held": [list(probe.point) for probe in record if probe.holds],
+            "lines": [{"at": list(probe.point), "axis": probe.line[0], "position": probe.line[1],
+                       "midpoint_misses": list(probe.misses)} for probe in record if not probe.holds]}
+
+
+def search_record(output):
+    """Trials per solved point and the probes of one searched table, for the run record."""
+    probes = output["probes"]
+    record = {"probe_transients": probes["transients"], "probes_without_line": probes["held"],
+              "lines": probes["lines"]}
+    if "points" in output:
+        points = output["points"]
+        record = {"points": len(points),
+                  "mean_trials_per_point": round(sum(point["trials"] for point in points) / len(points), 2),
+                  **record}
+    else:
+        record["probe_misses_without_line"] = probes["held_misses"]
+    return record
 
 
 def session_stats(session):
@@ -426,6 +538,20 @@ def jobs_for(context):
     return jobs
 
 
+def refinement_jobs(context, outputs):
+    """Jobs that probe the measured tables between their grid points, once the grid is done."""
+    cell = get_cell(context.cell)
+    prefix = f"{context.cell}/{context.corner}"
+    jobs = []
+    for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
+        parts = [output for name, output in outputs.items() if name.startswith(f"{prefix}/delay_{related_pin}/")]
+        jobs.append((f"{prefix}/refine_delay_{related_pin}", run_delay_refinement, (context, related_pin, parts)))
+    for pin in cell.passive:
+        jobs.append((f"{prefix}/refine_passive_{pin}", run_passive_refinement,
+                     (context, pin, outputs[f"{prefix}/passive_{pin}"]["measured"])))
+    return jobs
+
+
 def assemble(plan, context, outputs, run_id, command):
     """The per-cell results file that the Liberty writer reads."""
     cell = get_cell(context.cell)
@@ -442,15 +568,21 @@ def assemble(plan, context, outputs, run_id, command):
     arcs = []
     internal_power = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
-        parts = [output for name, output in outputs.items() if name.startswith(f"{prefix}/delay_{related_pin}/")]
-        timing, power = delay_arcs(context, related_pin, parts)
+        refined = outputs[f"{prefix}/refine_delay_{related_pin}"]
+        if "left_out" in refined:
+            continue
+        timing, power = delay_arcs(context, related_pin, refined)
         arcs += timing
         internal_power += power
-    internal_power += passive_groups(context, {pin: outputs[f"{prefix}/passive_{pin}"] for pin in cell.passive})
+    internal_power += passive_groups(context, {pin: outputs[f"{prefix}/refine_passive_{pin}"]
+                                               for pin in cell.passive
+                                               if "left_out" not in outputs[f"{prefix}/refine_passive_{pin}"]})
     leakage = outputs[f"{prefix}/leakage"]["leakage"]
     grouped = {}
     for position, constraint in enumerate(cell.constraints):
         table = outputs[f"{prefix}/{constraint.key}"]["table"]
+        if table is None:
+            continue
         key = (constraint.pin, constraint.related_pin, constraint.timing_type)
         grouped.setdefault(key, []).append(table)
     for (pin, related_pin, timing_type), tables in grouped.items():
@@ -459,6 +591,8 @@ def assemble(plan, context, outputs, run_id, command):
     pulses = {}
     for pin, table, *_ in cell.pulses:
         arc = outputs[f"{prefix}/pulse_{pin}_{table}"]["arc"]
+        if arc is None:
+            continue
         pulses.setdefault(pin, dict(arc, tables=[]))["tables"] += arc["tables"]
     arcs += list(pulses.values())
     return {
@@ -509,6 +643,8 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     # searches are the longest jobs, so they start first and the short ones fill the gaps
     jobs.sort(key=lambda job: 0 if job[1] in (run_constraint, run_pulse) else 1)
     outputs = run_jobs(jobs, limit or pool_limit(plan.pool_limit))
+    outputs.update(run_jobs([job for context in contexts for job in refinement_jobs(context, outputs)],
+                            limit or pool_limit(plan.pool_limit)))
 
     record_cells = {}
     for context in contexts:
@@ -517,7 +653,8 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         results_path.parent.mkdir(parents=True, exist_ok=True)
         prefix = f"{context.cell}/{context.corner}/"
         detail = {name[len(prefix):]: {key: value for key, value in output.items()
-                                       if key in ("stats", "points", "slowest_states", "leakage")}
+                                       if key in ("stats", "points", "probes", "slowest_states", "leakage",
+                                                  "left_out")}
                   for name, output in outputs.items() if name.startswith(prefix)}
         results_path.write_text(json.dumps(results, indent=1))
         (results_path.with_suffix(".search.json")).write_text(json.dumps(detail, indent=1))
@@ -532,10 +669,16 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             "cpu_seconds": round(sum(item["cpu_seconds"] for item in stats), 1),
             "jobs": {name[len(prefix):]: output["stats"] for name, output in outputs.items()
                      if name.startswith(prefix)},
+            "searches": {name[len(prefix):]: search_record(output) for name, output in outputs.items()
+                         if name.startswith(prefix) and "probes" in output},
         }
+    # each left-out piece is named as in signoff/pending: miss:CELL/CORNER/JOB
+    left_out = [{"key": "miss:" + name.replace("/refine_", "/"), "reason": output["left_out"]}
+                for name, output in outputs.items() if "left_out" in output]
     return {
         "run_id": run_id,
         "command": command,
+        "left_out": left_out,
         "plan": str(plan.path),
         "plan_sha256": plan.sha256,
         "commit": commit,
@@ -603,17 +746,45 @@ def passive_energy(context, cell, instance, event, vectors):
                                 event.start, event.stop)
 
 
-def passive_groups(context, outputs_by_pin):
+def run_passive_refinement(context, pin, measured):
+    """Probes the passive power of the pin between its slews, and adds slews where it bends."""
+    cell = get_cell(context.cell)
+    keys = sorted({key[:2] for key in measured})
+    slews = list(context.delay_slews)
+    grid = Grid([slews], {(x,): np.array([measured[key + (i,)] for key in keys]) for i, x in enumerate(slews)})
+    deck = passive_deck(context, pin)
+    tolerances = [ENERGY_HALF_BOUND] * len(keys)
+    miss = within_half(tolerances)
+
+    def measure_at(point):
+        found = passive_point(context, deck, session, pin, point[0], f"r{session.transients + session.cached}")
+        if sorted(found) != keys:
+            raise RuntimeError(f"{deck.title}: the slew {point[0]:.4g} s measures other states than the grid")
+        return np.array([found[key] for key in keys])
+
+    with Session(deck_folder(context, f"passive_{pin}_refine"), deck, Cache(context.cache)) as session:
+        probe = MeasuredProbe(measure_at, miss)
+        try:
+            record = refine(grid, lambda point, guesses: measure_at(point), probe, miss,
+                            (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
+        except RefineError as error:
+            return left_out_grid(error, keys, tolerances, probe, session)
+    values = [[float(value) for value in grid.values[(x,)]] for x in grid.axes[0]]
+    return {"axes": [list(grid.axes[0])], "keys": keys, "values": values,
+            "probes": measured_summary(record, probe), "stats": session_stats(session)}
+
+
+def passive_groups(context, refined_by_pin):
     cell = get_cell(context.cell)
     groups = []
-    for pin, output in outputs_by_pin.items():
+    for pin, refined in refined_by_pin.items():
         for state in cell.passive[pin]:
             key = tuple(state.items())
             tables = []
             for edge in ("rise", "fall"):
-                values = [output["measured"][(key, edge, i)] for i in range(len(context.delay_slews))]
+                position = refined["keys"].index((key, edge))
                 tables.append({"name": f"{edge}_power", "variables": ["input_transition_time"],
-                               "index": [list(context.delay_slews)], "values": values})
+                               "index": refined["axes"], "values": [row[position] for row in refined["values"]]})
             groups.append({"pin": pin, "related_pin": None, "when": when(state), "tables": tables})
     return groups
 
@@ -676,8 +847,9 @@ def run_leakage(context):
 
 # MINIMUM PULSE WIDTH
 
-PULSE_SEED = 200 * PS  # first pulse width tried at the first slew
+PULSE_SEED = 120 * PS  # first pulse width tried at the first slew
 PULSE_FIRST_STEP = 64 * PS
+PULSE_SLOPE = 0.3  # width gained per second of input slew, for the second grid point's seed only
 
 
 def pulse_passes(context, session, deck, cell, pin, table, output, new, width, slew):
@@ -704,32 +876,59 @@ def pulse_passes(context, session, deck, cell, pin, table, output, new, width, s
 
 
 def run_pulse(context, position):
+    """One min_pulse_width table: bisection on the kit's grid, then measured refinement."""
     cell = get_cell(context.cell)
     pin, table, output, old, new = cell.pulses[position]
-    slews = context.pulse_slews
+    slews = list(context.pulse_slews)
     instance = stimuli.Instance(f"X{output}", output)
     first = stimuli.pulse_trial(cell, pin, table, PULSE_SEED, context.ramp(slews[0]), context.trial_load,
                                 context.fast)
     deck = Deck(f"{cell.name} {pin} pulse {table} {context.corner}", cell, context.prelude(),
                 first.stimulus.structure(), [instance], {**first.stimulus.params(), "cload": context.trial_load})
-    values, points = [], []
-    miss = STEP_MAX
+    points = []
+
+    def passes(point, width):
+        return pulse_passes(context, session, deck, cell, pin, table, output, new, width, point[0])
+
+    def search(point, seed, step, kind):
+        bound = 2e-9 + 2 * context.ramp(point[0])
+        result = solve(lambda width: passes(point, width), seed, step, bound)
+        points.append({"point": list(point), "value": result.value, "bracket": list(result.bracket),
+                       "iterations": result.iterations, "trials": len(result.trials), "seed": seed,
+                       "seed_kind": kind, "step": step})
+        return result.value
+
     with Session(deck_folder(context, f"pulse_{pin}_{table}"), deck, Cache(context.cache)) as session:
+        # KIT GRID
+        values = []
         for i, slew in enumerate(slews):
             if i >= 2:
-                seed = values[-1] + (values[-1] - values[-2]) * (slews[i] - slews[i - 1]) / (slews[i - 1] - slews[i - 2])
+                guesses = [along(slews[i - 2], values[-2], slews[i - 1], values[-1], slews[i]),
+                           values[-1] + (values[-1] - values[-2]) * (slews[i] - slews[i - 1])
+                           / (slews[i - 1] - slews[i - 2])]
+                values.append(search((slew,), guesses[0], first_step(guesses), "line"))
+            elif i == 1:
+                seed = values[-1] + PULSE_SLOPE * (slew - slews[0])
+                values.append(search((slew,), seed, PULSE_FIRST_STEP, "slope"))
             else:
-                seed = values[-1] if values else PULSE_SEED
-            step = PULSE_FIRST_STEP if i < 2 else min(max(1.5 * miss, STEP_MIN), STEP_MAX)
-            bound = 2e-9 + 2 * context.ramp(slew)
-            result = solve(lambda width: pulse_passes(context, session, deck, cell, pin, table, output, new,
-                                                      width, slew), seed, step, bound)
-            if i >= 2:
-                miss = abs(result.value - seed)
-            values.append(result.value)
-            points.append({"index": i, "value": result.value, "bracket": list(result.bracket),
-                           "iterations": result.iterations, "trials": len(result.trials), "seed": seed})
+                values.append(search((slew,), PULSE_SEED, PULSE_FIRST_STEP, None))
+        grid = Grid([slews], {(slew,): value for slew, value in zip(slews, values)})
+
+        # REFINEMENT
+        probes = CountedProbe(session, interval_probe(passes, CONSTRAINT_HALF_BOUND))
+        try:
+            record = refine(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
+                            probes, lambda measured, predicted: abs(measured - predicted) / CONSTRAINT_HALF_BOUND,
+                            (cap(context, "pulse_slew"),), f"{cell.name} {pin} {table} min_pulse_width")
+        except RefineError as error:
+            measured = search(error.point, error.predicted, CONSTRAINT_HALF_BOUND, "left out")
+            message = (f"{error}; there the table gives {error.predicted / PS:.1f} ps and the cell needs "
+                       f"{measured / PS:.1f} ps")
+            return {"arc": None, "left_out": message, "points": points,
+                    "probes": {"transients": probes.transients, "held": [], "lines": []},
+                    "stats": session_stats(session)}
     arc = {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width", "timing_sense": None, "when": None,
-           "tables": [{"name": table, "variables": ["constrained_pin_transition"], "index": [list(slews)],
-                       "values": values}]}
-    return {"arc": arc, "points": points, "stats": session_stats(session)}
+           "tables": [{"name": table, "variables": ["constrained_pin_transition"], "index": list(grid.axes),
+                       "values": grid.table()}]}
+    return {"arc": arc, "points": points, "probes": probe_summary(record, probes),
+            "stats": session_stats(session)}

@@ -28,7 +28,30 @@ def characterise_command(arguments):
             print(f"{cell} {corner}: {figures['transients']} transients, {figures['cached']} from cache, "
                   f"{figures['cpu_seconds']} CPU s")
     print(f"run {record['run_id']}: {record['wall_seconds']} s wall on {record['cores']} cores, record {path}")
-    return 0
+    return 1 if unlisted(record, cells, corners, arguments.pending) else 0
+
+
+def unlisted(record, cells, corners, pending):
+    """Prints every piece left out of the library; true where one is not listed as a miss, or a listed one is back."""
+    listed = set()
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except OSError as error:
+        print(f"plovt: cannot read the pending list {pending}: {error.strerror or error}", file=sys.stderr)
+        return True
+    for line in lines:
+        if line.startswith("miss:"):
+            listed.add(line.split()[0])
+    found = {item["key"] for item in record["left_out"]}
+    for item in record["left_out"]:
+        state = "listed" if item["key"] in listed else "NOT LISTED"
+        print(f"plovt: left out of the library ({state} in {pending}): {item['key']}: {item['reason']}",
+              file=sys.stderr)
+    ours = {key for key in listed
+            if any(key.startswith(f"miss:{cell}/{corner}/") for cell in cells for corner in corners)}
+    for key in sorted(ours - found):
+        print(f"plovt: {key} is listed in {pending}, but this run wrote it", file=sys.stderr)
+    return bool(found - listed or ours - found)
 
 
 def merge_command(arguments):
@@ -56,6 +79,8 @@ def main(argv=None):
     run.add_argument("--runs", default="runs", help="run records")
     run.add_argument("--fresh", action="store_true", help="simulate everything, use no cache")
     run.add_argument("--jobs", type=int, help="worker limit (default: the plan's pool limit)")
+    run.add_argument("--pending", default="signoff/pending",
+                     help="pending list; a piece left out of the library must stand in it as a miss row")
     run.set_defaults(handler=characterise_command)
 
     merge = commands.add_parser("merge", help="merge the per-cell files of one corner")

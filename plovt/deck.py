@@ -250,14 +250,18 @@ class Deck:
     def operating_point_commands(self, params, vectors):
         return "\n".join(self.set_params(params) + ["reset", "op", f"write RAW {' '.join(vectors)}", "destroy all"])
 
-    def commands(self, params, tstop, tmax, vectors, attempt=0):
-        """The point's commands, with RAW standing for the raw file's path."""
+    def commands(self, params, tstop, tmax, vectors, attempt=0, finer=0):
+        """The point's commands, with RAW standing for the raw file's path.
+
+        attempt moves tstop by part of a step, and finer halves the largest step that many times.
+        """
         if set(params) != set(self.param_names):
             missing = sorted(set(self.param_names) ^ set(params))
             raise DeckError(f"{self.title}: point parameters differ from the deck's: {missing}")
         lines = [f"alterparam {name}={params[name]:.9g}" for name in self.param_names]
         step = max(1, round(tmax / TIME_GRAIN))
         stop = math.ceil(tstop / TIME_GRAIN / step - 1e-9) * step + attempt * max(1, step * 37 // 100)
+        step = max(1, step >> finer)
         # destroy frees the plot, so a long session stays small and a later write cannot reuse it
         lines += ["reset", f"tran {step}e-13 {stop}e-13 0 {step}e-13", f"write RAW {' '.join(vectors)}",
                   "destroy all"]

@@ -6,7 +6,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from plovt.kit import Header
+from plovt import kit as kits
+from plovt.kit import Header, KitError
 
 
 class LibertyError(Exception):
@@ -28,12 +29,20 @@ TABLE_KINDS = {
     "rise_power": ("power", "passive_power"),
     "fall_power": ("power", "passive_power"),
 }
-KIND_VARIABLES = {
-    "delay": {"input_net_transition", "total_output_net_capacitance"},
-    "constraint": {"constrained_pin_transition", "related_pin_transition"},
-    "pulse": {"constrained_pin_transition"},
-    "power": {"input_transition_time", "total_output_net_capacitance"},
-    "passive_power": {"input_transition_time"},
+KIT_VARIABLES = {  # in the order of the kit's templates
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("constrained_pin_transition", "related_pin_transition"),
+    "pulse": ("constrained_pin_transition",),
+    "power": ("input_transition_time", "total_output_net_capacitance"),
+    "passive_power": ("input_transition_time",),
+}
+KIND_VARIABLES = {kind: set(variables) for kind, variables in KIT_VARIABLES.items()}
+KIT_GRIDS = {
+    "delay": kits.delay_grid,
+    "constraint": kits.constraint_grid,
+    "pulse": kits.pulse_grid,
+    "power": kits.power_grid,
+    "passive_power": kits.passive_power_grid,
 }
 TEMPLATE_GROUPS = {
     "delay": "lu_table_template",
@@ -343,9 +352,16 @@ def load_results(path):
 
 # NUMBER AND UNIT TEXT
 
+SMALLEST, LARGEST = 1e-30, 1e30  # magnitudes in the library's units: below SMALLEST is written as 0
+
+
 def _fmt(value):
-    text = f"{value:.5g}"
-    return "0" if text == "-0" else text
+    # The bounds keep every exponent to two digits, which the plan's size rule counts on.
+    if not math.isfinite(value) or abs(value) >= LARGEST:
+        raise LibertyError(f"{value!r} is no value for a library")
+    if abs(value) < SMALLEST:
+        return "0"
+    return f"{value:.5g}"
 
 
 def _unit_text(value, suffix, what):
@@ -428,35 +444,47 @@ def _all_tables(results):
         yield from entry["tables"]
 
 
-def _table_key(table, header):
-    indices = tuple(
+def _index_texts(variables, index, header):
+    return tuple(
         ", ".join(_fmt(point / _axis_scale(variable, header)) for point in points)
-        for variable, points in zip(table["variables"], table["index"])
+        for variable, points in zip(variables, index)
     )
-    return _table_kind(table["name"], table["variables"]), tuple(table["variables"]), indices
 
 
-def _templates(results, header):
-    templates = {}  # (kind, variables, indices) -> name
+def _kit_index(kind, variables, header, source):
+    try:
+        grid = KIT_GRIDS[kind](header)
+    except KitError as error:
+        _fail(source, "header", f"no {kind} grid: {error}")
+    if len(KIT_VARIABLES[kind]) == 1:
+        grid = (grid,)
+    by_variable = dict(zip(KIT_VARIABLES[kind], grid))
+    return [by_variable[variable] for variable in variables]
+
+
+def _templates(results, header, source):
+    templates = {}  # (kind, variables) -> (name, index texts)
     names = set()
     for table in _all_tables(results):
-        key = _table_key(table, header)
-        if key in templates:
+        kind = _table_kind(table["name"], table["variables"])
+        variables = tuple(table["variables"])
+        if (kind, variables) in templates:
             continue
-        size = "x".join(str(len(points)) for points in table["index"])
-        base = f"{key[0]}_template_{size}"
+        index = _kit_index(kind, variables, header, source)
+        size = "x".join(str(len(points)) for points in index)
+        base = f"{kind}_template_{size}"
         name, suffix = base, 1
         while name in names:
             suffix += 1
             name = f"{base}_{suffix}"
-        templates[key] = name
+        templates[(kind, variables)] = name, _index_texts(variables, index, header)
         names.add(name)
     return templates
 
 
 def _template_lines(templates):
     lines = []
-    for (kind, variables, indices), name in templates.items():
+    for (kind, variables), (name, indices) in templates.items():
         lines.append(f"{TEMPLATE_GROUPS[kind]} ({name}) {{")
         for number, variable in enumerate(variables, start=1):
             lines.append(f"  variable_{number} : {variable};")
@@ -467,12 +495,19 @@ def _template_lines(templates):
 
 
 def _table_lines(table, templates, header):
-    key = _table_key(table, header)
-    scale = _value_scale(key[0], header)
+    kind = _table_kind(table["name"], table["variables"])
+    name, template_indices = templates[(kind, tuple(table["variables"]))]
+    lines = [f"{table['name']} ({name}) {{"]
+
+    # Own index lines only where the table leaves its template's grid
+    indices = _index_texts(table["variables"], table["index"], header)
+    if indices != template_indices:
+        lines += [f'  index_{number} ("{points}");' for number, points in enumerate(indices, start=1)]
+
+    scale = _value_scale(kind, header)
     values = table["values"] if len(table["index"]) == 2 else [table["values"]]
     rows = ['"' + ", ".join(_fmt(value / scale) for value in row) + '"' for row in values]
     lead = "values ("
-    lines = [f"{table['name']} ({templates[key]}) {{"]
     for number, row in enumerate(rows):
         prefix = lead if number == 0 else " " * len(lead)
         ending = ");" if number == len(rows) - 1 else ", \\"
@@ -591,17 +626,13 @@ def _cell_lines(results, templates, header):
     return lines
 
 
-def write_cell_library(results, header: Header, path):
-    if isinstance(results, (str, Path)):
-        source = str(results)
-        results = load_results(results)
-    else:
-        source = "<results>"
-        check_results(results, source)
+def library_text(results, header: Header, source="<results>"):
+    """The text of a one-cell library, before the size limit is applied."""
+    check_results(results, source)
     if results["corner"] != header.corner:
         _fail(source, "corner", f"results are for {results['corner']}, header is for {header.corner}")
 
-    templates = _templates(results, header)
+    templates = _templates(results, header, source)
     body = _header_lines(header, results.get("comment")) + _template_lines(templates)
     body += _cell_lines(results, templates, header)
     lines = [
@@ -610,8 +641,16 @@ def write_cell_library(results, header: Header, path):
         *("  " + line for line in body),
         "}",
     ]
-    text = "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n"
 
+
+def write_cell_library(results, header: Header, path):
+    if isinstance(results, (str, Path)):
+        source = str(results)
+        results = load_results(results)
+    else:
+        source = "<results>"
+    text = library_text(results, header, source)
     size = len(text.encode())
     if size > MAX_CELL_BYTES:
         _fail(source, "cell library", f"{size} bytes is over the {MAX_CELL_BYTES} byte limit")

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from plovt import kit as kits
-from plovt.cells import CELLS
+from plovt import liberty
+from plovt.cells import CELLS, Cell, leakage_states, when
 from plovt.kit import Header, Kit, KitError
 
 VDD_MIN = 0.6  # V
@@ -15,14 +16,14 @@ TEMP_MIN = -55  # C
 TEMP_MAX = 150  # C
 MODEL_TEMP_MIN = -40  # C, outside this the models extrapolate
 MODEL_TEMP_MAX = 125  # C
-REFINE_MAX = 3
+REFINE_MAX = 8  # points inserted into one axis of one table
 UNSEEN_MAX = 16
 POOL_LIMITS = ("cores", "cores2")
 
 TOP_KEYS = ("kit", "cells", "nominal", "shipped", "targets", "fit_grid", "refine", "unseen", "pool")
 TARGET_KEYS = ("process", "vdd", "temp")
 FIT_GRID_KEYS = ("process", "vdd", "temp")
-REFINE_KEYS = ("constraint_slew", "delay_slew", "delay_load")
+REFINE_KEYS = ("constraint_slew", "pulse_slew", "delay_slew", "delay_load")
 UNSEEN_KEYS = ("per_table", "seed")
 POOL_KEYS = ("limit",)
 
@@ -183,6 +184,120 @@ def _increasing(path, values, key):
     return tuple(values)
 
 
+# LARGEST LIBRARY
+
+# Widest texts of the writer's number formats, five significant digits with a two-digit exponent
+# (-1.2346e-30, the writer's smallest magnitude) and ten for the area. Index points step by ten in
+# the fifth digit, so every point ends in 5, keeps all five digits and the axis stays increasing.
+WIDEST_VALUE = -1.2345678e-30
+WIDEST_POSITIVE = 1.2345678e-30
+WIDEST_AREA = 1.2345678912e-100
+FIRST_POINT, POINT_STEP = -9.8765e-30, 1e-33
+WIDEST_RUN_ID = "00000000T000000-0000000"
+EXTRAPOLATION_COMMENT = "model extrapolation"
+
+
+def _axis(count, scale):
+    return [(FIRST_POINT + number * POINT_STEP) * scale for number in range(count)]
+
+
+def _table(name, variables, sizes, header, energy=False):
+    scales = [header.time_unit if "transition" in variable else header.capacitive_load_unit
+              for variable in variables]
+    value = WIDEST_VALUE * (header.capacitive_load_unit * header.voltage_unit ** 2 if energy else header.time_unit)
+    index = [_axis(size, scale) for size, scale in zip(sizes, scales)]
+    values = [value] * sizes[0] if len(sizes) == 1 else [[value] * sizes[1] for _ in range(sizes[0])]
+    return {"name": name, "variables": list(variables), "index": index, "values": values}
+
+
+def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dict:
+    """Results of the largest shape the cell can take at these caps, every number at its widest text."""
+    delay_slews, delay_loads = (len(axis) for axis in kits.delay_grid(header))
+    power_slews, power_loads = (len(axis) for axis in kits.power_grid(header))
+    constrained, related = (len(axis) + caps["constraint_slew"] for axis in kits.constraint_grid(header))
+    delay = (delay_slews + caps["delay_slew"], delay_loads + caps["delay_load"])
+    power = (power_slews + caps["delay_slew"], power_loads + caps["delay_load"])
+    passive = (len(kits.passive_power_grid(header)) + caps["delay_slew"],)
+    pulse = (len(kits.pulse_grid(header)) + caps["pulse_slew"],)
+    kinds = liberty.KIT_VARIABLES
+    capacitance = WIDEST_POSITIVE * header.capacitive_load_unit
+    leakage = WIDEST_POSITIVE * header.leakage_power_unit
+
+    # Pins
+    pins = []
+    for pin in cell.pins:
+        if pin.direction == "input":
+            pins.append({"name": pin.name, "direction": "input", "clock": pin.clock,
+                         "rise_capacitance": capacitance, "fall_capacitance": capacitance})
+        else:
+            pins.append({"name": pin.name, "direction": "output", "function": pin.function})
+
+    # Delay arcs and their internal power
+    arcs, internal_power = [], []
+    for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
+        for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+            names = [name for edge in arc.edges for name in (f"cell_{edge}", f"{edge}_transition")]
+            arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                         "timing_sense": arc.timing_sense, "when": None,
+                         "tables": [_table(name, kinds["delay"], delay, header) for name in names]})
+            internal_power.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": [
+                _table(f"{edge}_power", kinds["power"], power, header, energy=True) for edge in arc.edges]})
+
+    # Passive power per state
+    for pin, states in cell.passive.items():
+        for state in states:
+            internal_power.append({"pin": pin, "related_pin": None, "when": when(state), "tables": [
+                _table(f"{edge}_power", kinds["passive_power"], passive, header, energy=True)
+                for edge in ("rise", "fall")]})
+
+    # Constraints and pulse widths
+    grouped = {}
+    for constraint in cell.constraints:
+        key = (constraint.pin, constraint.related_pin, constraint.timing_type)
+        grouped.setdefault(key, []).append(
+            _table(constraint.table, kinds["constraint"], (constrained, related), header))
+    for (pin, related_pin, timing_type), tables in grouped.items():
+        arcs.append({"pin": pin, "related_pin": related_pin, "timing_type": timing_type,
+                     "timing_sense": None, "when": None, "tables": tables})
+    pulses = {}
+    for pin, table, *_ in cell.pulses:
+        arc = pulses.setdefault(pin, {"pin": pin, "related_pin": pin, "timing_type": liberty.PULSE_TYPE,
+                                      "timing_sense": None, "when": None, "tables": []})
+        arc["tables"].append(_table(table, kinds["pulse"], pulse, header))
+    arcs += list(pulses.values())
+
+    states = leakage_states(cell)
+    return {
+        "format": liberty.RESULTS_FORMAT,
+        "cell": cell.name,
+        "corner": header.corner,
+        "run_id": WIDEST_RUN_ID,
+        "command": command,
+        "comment": EXTRAPOLATION_COMMENT,
+        "area_um2": WIDEST_AREA,
+        "group": cell.group,
+        "pins": pins,
+        "arcs": arcs,
+        "internal_power": internal_power,
+        "leakage": [{"when": when(state), "value": leakage} for state in states],
+        "cell_leakage_power": leakage,
+    }
+
+
+def largest_size(cell: Cell, header: Header, caps: dict, command: str) -> int:
+    """Bytes of the cell's largest library, written by the project's own writer."""
+    text = liberty.library_text(largest_results(cell, header, caps, command), header, f"largest {cell.name}")
+    return len(text.encode())
+
+
+def oversized_cell(header: Header, caps: dict, command: str, limit: int | None = None):
+    """(cell, bytes) of the largest library of any described cell where it passes the limit, else None."""
+    limit = liberty.MAX_CELL_BYTES if limit is None else limit
+    sizes = {name: largest_size(cell, header, caps, command) for name, cell in CELLS.items()}
+    name = max(sizes, key=sizes.get)
+    return (name, sizes[name]) if sizes[name] > limit else None
+
+
 # PLAN
 
 @dataclass(frozen=True)
@@ -199,7 +314,7 @@ class Plan:
     fit_process: str
     fit_vdd: tuple[float, ...]
     fit_temp: tuple[int, ...]
-    refine: dict[str, tuple[int, ...]]
+    refine: dict[str, int]  # most points refinement may insert per table and axis
     per_table: int
     seed: int
     pool_limit: str
@@ -334,27 +449,22 @@ def load_plan(path) -> Plan:
             raise PlanError(path, key, f"{name} is listed twice")
         targets.append(name)
 
-    # Refinement against the nominal grids
+    # Refinement caps and the size rule
     refine = _object(path, top["refine"], "refine", REFINE_KEYS)
-    nominal_header = headers[nominal]
+    caps = {name: _integer(path, refine[name], f"refine.{name}", 0, REFINE_MAX) for name in REFINE_KEYS}
+    # The longest command line that names only the plan's own cells and corners
+    command = (f"plovt characterise {path} --cells {','.join(cells)} "
+               f"--corners {','.join(list(shipped) + targets)}")
     try:
-        intervals = {
-            "constraint_slew": len(kits.constraint_grid(nominal_header)[0]) - 1,
-            "delay_slew": len(kits.delay_grid(nominal_header)[0]) - 1,
-            "delay_load": len(kits.delay_grid(nominal_header)[1]) - 1,
-        }
+        found = oversized_cell(headers[nominal], caps, command)
     except KitError as error:
         raise PlanError(path, "nominal", error) from None
-    refined = {}
-    for name in REFINE_KEYS:
-        key = f"refine.{name}"
-        steps = _list(path, refine[name], key)
-        for position, step in enumerate(steps):
-            _integer(path, step, f"{key}[{position}]", 0, REFINE_MAX)
-        if len(steps) != intervals[name]:
-            raise PlanError(path, key, f"has {len(steps)} entries, the nominal grid has "
-                            f"{intervals[name]} intervals")
-        refined[name] = tuple(steps)
+    except liberty.LibertyError as error:
+        raise PlanError(path, "refine", f"cannot size the largest libraries: {error}") from None
+    if found is not None:
+        cell, size = found
+        raise PlanError(path, "refine", f"{cell} could reach {size} bytes at these caps, "
+                        f"over the {liberty.MAX_CELL_BYTES} byte limit")
 
     # Unseen points and pool
     unseen = _object(path, top["unseen"], "unseen", UNSEEN_KEYS)
@@ -378,7 +488,7 @@ def load_plan(path) -> Plan:
         fit_process=fit_process,
         fit_vdd=fit_vdd,
         fit_temp=fit_temp,
-        refine=refined,
+        refine=caps,
         per_table=per_table,
         seed=seed,
         pool_limit=limit,

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -133,8 +134,9 @@ class Session:
     def through_cache(self, commands, name, attempts):
         """Raw file for commands (RAW stands for its path), from the cache or from ngspice.
 
-        attempts(k) gives the commands of try k; None ends the tries. The key is that of the
-        first try, so a retried run is found again.
+        attempts(shift, finer) gives the commands of a try: shift counts the retries after a
+        failure at the last step, finer those after a time step that shrank to nothing before
+        it. The key is that of the first try, so a retried run is found again.
         """
         key = self.cache.key(self.deck, commands)
         found = self.cache.lookup(key)
@@ -144,19 +146,25 @@ class Session:
         if self.process is None:
             self.start()
         raw = self.folder / f"{name}.raw"
-        attempt = 0
+        shift = finer = 0
         while True:
             if raw.exists():
                 raw.unlink()
-            text = attempts(attempt)
+            text = attempts(shift, finer)
             try:
                 self.send(text.replace("RAW", raw.name))
                 break
             except SimulationError as error:
                 # ngspice 45 sometimes aborts on a vanishing last step exactly at tstop; the same
-                # transient is run again with tstop moved by part of a step, a fixed number of times
-                attempt += 1
-                if not final_step_failure(str(error), text) or attempt == STOP_ATTEMPTS:
+                # transient is run again with tstop moved by part of a step. A step that vanishes
+                # earlier is retried with half the largest step. Both a fixed number of times.
+                if final_step_failure(str(error), text):
+                    shift += 1
+                elif step_failure(str(error)):
+                    finer += 1
+                else:
+                    raise
+                if shift + finer == STOP_ATTEMPTS:
                     raise
         if not raw.is_file() or raw.stat().st_size == 0:
             raise SimulationError(f"{self.folder}: ngspice wrote no {raw.name}")
@@ -164,9 +172,9 @@ class Session:
 
     def run(self, params, tstop, tmax, vectors, name):
         """Raw file of one transient."""
-        def attempts(attempt):
+        def attempts(shift, finer):
             self.transients += 1
-            return self.deck.commands(params, tstop, tmax, vectors, attempt)
+            return self.deck.commands(params, tstop, tmax, vectors, shift, finer)
 
         return self.through_cache(self.deck.commands(params, tstop, tmax, vectors), name, attempts)
 
@@ -174,7 +182,7 @@ class Session:
         """Raw file of the deck's DC operating point at the given parameters."""
         commands = self.deck.operating_point_commands(params, vectors)
 
-        def attempts(attempt):
+        def attempts(shift, finer):
             self.operating_points += 1
             return commands
 
@@ -201,6 +209,10 @@ class Session:
 
     def __exit__(self, *args):
         self.close()
+
+
+def step_failure(message):
+    return re.search(r"timestep too small", message, re.IGNORECASE) is not None
 
 
 def final_step_failure(message, commands):
@@ -231,18 +243,51 @@ def _call(job):
         raise RuntimeError(f"{error}\n{traceback.format_exc()}") from None
 
 
+def job_parts(name):
+    parts = name.split("/", 2)
+    if len(parts) != 3 or not all(parts):
+        raise SimulationError(f"job name {name!r} is not CELL/CORNER/JOB")
+    return parts
+
+
+def job_transients(name, result):
+    try:
+        transients = result["stats"]["transients"]
+    except (KeyError, TypeError):
+        raise SimulationError(f"job {name} returned no stats with a transient count") from None
+    if not isinstance(transients, int) or isinstance(transients, bool) or transients < 0:
+        raise SimulationError(f"job {name} returned a transient count of {transients!r}")
+    return transients
+
+
 def run_jobs(jobs, limit):
-    """Runs (name, function, arguments) jobs on at most limit workers; any failure stops the run."""
+    """Runs (name, function, arguments) jobs on at most limit workers; any failure stops the run.
+
+    Each finished job prints a progress line on standard error.
+    """
+    for name, _, _ in jobs:
+        job_parts(name)
     results = {}
+    done = 0
+    transients = 0
     workers = max(1, min(limit, len(jobs)))
     with ProcessPoolExecutor(max_workers=workers) as executor:
         futures = {executor.submit(_call, (function, arguments)): name for name, function, arguments in jobs}
         for future in as_completed(futures):
             name = futures[future]
-            error = future.exception()
-            if error:
+            try:
+                error = future.exception()
+                if error:
+                    raise SimulationError(f"job {name} failed: {error}")
+                result = future.result()
+                transients += job_transients(name, result)
+            except SimulationError:
                 for other in futures:
                     other.cancel()
-                raise SimulationError(f"job {name} failed: {error}")
-            results[name] = future.result()
+                raise
+            results[name] = result
+            done += 1
+            cell, corner, job = job_parts(name)
+            print(f"plovt: {cell} {corner} {job} done, {done} of {len(jobs)} jobs, "
+                  f"{transients} transients", file=sys.stderr, flush=True)
     return results

@@ -5,6 +5,7 @@ from scipy.optimize import bisect
 
 PS = 1e-12
 CLOSE = 0.5 * PS  # a bracket must close to this
+FLOOR = 1 * PS  # narrowest first step of a seeded bracket
 WIDEN = 4  # bracket growth per step
 WIDENINGS = 6  # steps allowed on each side
 
@@ -75,31 +76,59 @@ def clamp(skew, bound):
     return max(-bound, min(bound, skew))
 
 
-def seed_from(values, row, column, rows, columns, slopes=(0.0, 0.0)):
-    """(seed, kind) extrapolated from solved neighbours, or (None, None) with none solved.
+def first_step(predictions):
+    """How far the first bracket step goes: the spread of the predictions, at least FLOOR."""
+    if not predictions:
+        raise ValueError("no prediction to take a step from")
+    return max(max(predictions) - min(predictions), FLOOR)
 
-    Bilinear where the three neighbours towards the table's origin are known, else along
-    the row or the column, linear in the square root of the slew, which keeps constraint
-    curves close to straight lines on the kit's uneven grids. With one point on the line,
-    slopes (per second of row slew, per second of column slew) give the step.
+
+def along(x_first, first, x_second, second, x):
+    """Value at x on the line through two points, straight in the square root of the slew."""
+    x_first, x_second, x = math.sqrt(x_first), math.sqrt(x_second), math.sqrt(x)
+    return second + (second - first) * (x - x_second) / (x_second - x_first)
+
+
+def straight(x_first, first, x_second, second, x):
+    return second + (second - first) * (x - x_second) / (x_second - x_first)
+
+
+def seed_from(values, row, column, rows, columns, slopes=(0.0, 0.0)):
+    """(seed, kind, predictions) from solved neighbours, or (None, None, []) with none solved.
+
+    Bilinear where the three neighbours towards the table's origin are known, and along the
+    row and the column wherever two points on it are, linear in the square root of the slew,
+    which keeps constraint curves close to straight lines on the kit's uneven grids. The seed
+    is the bilinear value where there is one, and the predictions are every estimate made,
+    so that their spread sets the first step. A line that gives the only estimate also gives
+    its straight extrapolation, because the two differ by the curvature that the seed misses.
+    With one point on the line, slopes (per second of row slew, per second of column slew)
+    give the seed and kind "slope", whose step the caller chooses.
     """
     def known(i, j):
         return i >= 0 and j >= 0 and not math.isnan(values[i][j])
 
-    def along(x_first, first, x_second, second, x):
-        x_first, x_second, x = math.sqrt(x_first), math.sqrt(x_second), math.sqrt(x)
-        return second + (second - first) * (x - x_second) / (x_second - x_first)
-
+    found = {}
     if known(row - 1, column) and known(row, column - 1) and known(row - 1, column - 1):
-        return values[row - 1][column] + values[row][column - 1] - values[row - 1][column - 1], "bilinear"
+        found["bilinear"] = values[row - 1][column] + values[row][column - 1] - values[row - 1][column - 1]
+    lines = []
+    if known(row, column - 1) and known(row, column - 2):
+        points = (columns[column - 2], values[row][column - 2], columns[column - 1], values[row][column - 1],
+                  columns[column])
+        found["row"] = along(*points)
+        lines.append(straight(*points))
+    if known(row - 1, column) and known(row - 2, column):
+        points = (rows[row - 2], values[row - 2][column], rows[row - 1], values[row - 1][column], rows[row])
+        found["column"] = along(*points)
+        lines.append(straight(*points))
+    if found:
+        kind = next(name for name in ("bilinear", "row", "column") if name in found)
+        predictions = list(found.values())
+        if len(predictions) == 1:
+            predictions += lines
+        return found[kind], kind, predictions
     if known(row, column - 1):
-        if known(row, column - 2):
-            return along(columns[column - 2], values[row][column - 2], columns[column - 1],
-                         values[row][column - 1], columns[column]), "row"
-        return values[row][column - 1] + slopes[1] * (columns[column] - columns[column - 1]), "row"
+        return values[row][column - 1] + slopes[1] * (columns[column] - columns[column - 1]), "slope", []
     if known(row - 1, column):
-        if known(row - 2, column):
-            return along(rows[row - 2], values[row - 2][column], rows[row - 1], values[row - 1][column],
-                         rows[row]), "column"
-        return values[row - 1][column] + slopes[0] * (rows[row] - rows[row - 1]), "column"
-    return None, None
+        return values[row - 1][column] + slopes[0] * (rows[row] - rows[row - 1]), "slope", []
+    return None, None, []

@@ -1,4 +1,6 @@
 import argparse
+import json
+import math
 import os
 import sys
 import zlib
@@ -29,6 +31,9 @@ LEAKAGE_HOLD = 20e-6
 LEAKAGE_STEP = 20e-9  # largest time step of the settled transient
 LEAKAGE_WINDOW = 100e-9  # the supply current is averaged over the last part of each hold
 OFF_GRID = 0.05  # a drawn point keeps this share of its interval away from both grid values
+FIXED_FORMAT = "plovt-unseen-fixed-1"
+FIXED_KEYS = ("cell", "constraint", "constrained_slew_ps", "related_slew_ps", "why")
+INDEX_SLACK = 1e-6 * PS  # the library gives ns and the fixed file ps, so an axis end may differ by rounding
 
 
 def draw(index, generator):
@@ -43,13 +48,38 @@ def draw(index, generator):
             return value
 
 
+def table_key(table):
+    return table["pin"], table["related_pin"], table["timing_type"], table["table"]
+
+
+def constraint_key(constraint):
+    return constraint.pin, constraint.related_pin, constraint.timing_type, constraint.table
+
+
 def table_for(tables, constraint):
     for table in tables:
-        if (table["pin"], table["related_pin"], table["timing_type"], table["table"]) == (
-                constraint.pin, constraint.related_pin, constraint.timing_type, constraint.table):
+        if table_key(table) == constraint_key(constraint):
             return table
     raise SystemExit(f"unseen: the library has no {constraint.table} of {constraint.timing_type} "
                      f"{constraint.pin} from {constraint.related_pin}")
+
+
+def left_out(path, cell, corner):
+    """{constraint key: reason} of the tables that signoff/pending lists as left out of the library."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"unseen: cannot read the pending list {path}: {error.strerror or error}")
+    prefix = f"miss:{cell}/{corner}/"
+    found = {}
+    for line in lines:
+        if not line.startswith(prefix):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise SystemExit(f"unseen: {path}: row {fields[0]} gives no reason")
+        found[fields[0][len(prefix):]] = fields[1].strip()
+    return found
 
 
 def environment(name):
@@ -59,14 +89,123 @@ def environment(name):
     return value
 
 
+# FIXED CASES
+
+def fixed_pairs(pairs):
+    found = {}
+    for key, value in pairs:
+        if key in found:
+            raise ValueError(f"duplicate key {key!r}")
+        found[key] = value
+    return found
+
+
+def not_a_number(text):
+    raise ValueError(f"{text} is not a number")
+
+
+def read_fixed(path):
+    """Every case of a fixed-case file, each checked against its cell's description."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SystemExit(f"unseen: cannot read the fixed cases {path}: {error.strerror or error}")
+    except UnicodeDecodeError:
+        raise SystemExit(f"unseen: {path}: the fixed cases are not UTF-8 text") from None
+    try:
+        data = json.loads(text, object_pairs_hook=fixed_pairs, parse_constant=not_a_number)
+    except ValueError as error:
+        raise SystemExit(f"unseen: {path}: not a fixed-case file: {error}")
+    if not isinstance(data, dict) or sorted(data) != ["cases", "format"]:
+        raise SystemExit(f"unseen: {path}: expected an object with exactly the keys format and cases")
+    if data["format"] != FIXED_FORMAT:
+        raise SystemExit(f"unseen: {path}: format is {data['format']!r}, not {FIXED_FORMAT!r}")
+    if not isinstance(data["cases"], list):
+        raise SystemExit(f"unseen: {path}: cases is not a list")
+    return [fixed_case(path, position, case) for position, case in enumerate(data["cases"])]
+
+
+def fixed_case(path, position, case):
+    place = f"unseen: {path}: cases[{position}]"
+    if not isinstance(case, dict):
+        raise SystemExit(f"{place}: not an object")
+    missing = [key for key in FIXED_KEYS if key not in case]
+    unknown = [key for key in case if key not in FIXED_KEYS]
+    if missing:
+        raise SystemExit(f"{place}: missing key {missing[0]}")
+    if unknown:
+        raise SystemExit(f"{place}: unknown key {unknown[0]}")
+    for key in ("cell", "constraint", "why"):
+        if not isinstance(case[key], str) or not case[key].strip():
+            raise SystemExit(f"{place}.{key}: not a non-empty string")
+    for key in ("constrained_slew_ps", "related_slew_ps"):
+        value = case[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SystemExit(f"{place}.{key}: {value!r} is not a positive number of ps")
+    try:
+        cell = get_cell(case["cell"])
+    except KeyError:
+        raise SystemExit(f"{place}.cell: {case['cell']} is not described in plovt.cells") from None
+    keys = [constraint.key for constraint in cell.constraints]
+    if case["constraint"] not in keys:
+        raise SystemExit(f"{place}.constraint: {cell.name} has no constraint {case['constraint']} "
+                         f"(it has {', '.join(keys)})")
+    return dict(case, position=position, constrained=case["constrained_slew_ps"] * PS,
+                related=case["related_slew_ps"] * PS)
+
+
+def fixed_for(cases, cell, tables):
+    """The cases of one cell, each inside both axes of its table in the library."""
+    found = []
+    for case in cases:
+        if case["cell"] != cell.name:
+            continue
+        constraint = next(item for item in cell.constraints if item.key == case["constraint"])
+        table = table_for(tables, constraint)
+        for axis, (key, value) in zip(table["index"], (("constrained_slew_ps", case["constrained"]),
+                                                        ("related_slew_ps", case["related"]))):
+            if not axis[0] - INDEX_SLACK <= value <= axis[-1] + INDEX_SLACK:
+                raise SystemExit(f"unseen: fixed case {case['position']} ({cell.name} {constraint.key}): "
+                                 f"{key} {value / PS:.2f} lies outside the table's index "
+                                 f"{axis[0] / PS:.2f} to {axis[-1] / PS:.2f} ps")
+        found.append(case)
+    return found
+
+
+# CONSTRAINT POINTS
+
+def check_point(trials, context, constraint, name, constrained, related, value, always_bisect):
+    """Prints one point's lines; True when it works at value + MARGIN and is disturbed at value - MARGIN."""
+    reference = None
+    if constraint.outcome != "steady":
+        reference = trials.reference(constrained, related)
+    works = trials.passes(value + MARGIN, constrained, related, reference)
+    disturbed = not trials.passes(value - MARGIN, constrained, related, reference)
+    print(f"{name}_constrained_slew_ps = {constrained / PS:.2f}")
+    print(f"{name}_related_slew_ps = {related / PS:.2f}")
+    print(f"{name}_library_ps = {value / PS:.2f}")
+    print(f"{name}_works = {int(works)}")
+    print(f"{name}_disturbed = {int(disturbed)}")
+    if always_bisect or not (works and disturbed):
+        result = solve(lambda skew: trials.passes(skew, constrained, related, reference),
+                       value, MARGIN, search_bound(context.ramp(constrained), context.ramp(related)))
+        print(f"{name}_error_ps = {(value - result.value) / PS:.2f}")
+    return works and disturbed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m plovt.unseen")
     parser.add_argument("--plan", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--lib", required=True, help="Liberty file; {corner} stands for the corner's name")
+    parser.add_argument("--fixed", required=True, help="JSON file of fixed cases, run besides the drawn points")
+    parser.add_argument("--pending", required=True,
+                        help="the pending list, whose miss rows name the tables left out of the library")
     parser.add_argument("--always-bisect", action="store_true",
                         help="print the measured error at every point, not only after a miss")
     arguments = parser.parse_args(argv)
+    cases = read_fixed(arguments.fixed)
 
     corner = environment("SIGNOFF_CORNER")
     header, netlist, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_DIR")
@@ -81,9 +220,21 @@ def main(argv=None):
     osdi = kits.get_kit(plan.kit).osdi
     context = replace(context, bench=(header, netlist, tuple(str(path) for path in osdi)))
     tables = read_tables(arguments.lib.format(corner=corner), cell.name)
+    missing = left_out(arguments.pending, cell.name, corner)
+    for constraint in cell.constraints:
+        if constraint.key in missing:
+            if any(table_key(table) == constraint_key(constraint) for table in tables):
+                raise SystemExit(f"unseen: {constraint.key} is listed as left out, but the library has it")
+            if any(case["cell"] == cell.name and case["constraint"] == constraint.key for case in cases):
+                raise SystemExit(f"unseen: a fixed case names {constraint.key}, which is left out of the library")
+    fixed = fixed_for(cases, cell, tables)
 
     # POINTS AND TRIALS
-    for position, constraint in enumerate(cell.constraints):
+    points, misses, fixed_points, fixed_misses = 0, 0, 0, 0
+    for constraint in cell.constraints:
+        if constraint.key in missing:
+            print(f"# {constraint.key}: left out of the library, {missing[constraint.key]}")
+            continue
         table = table_for(tables, constraint)
         generator = np.random.default_rng([plan.seed, zlib.crc32(constraint.key.encode())])
         trials = Trials(context, constraint, Path(folder) / "run" / constraint.key)
@@ -93,22 +244,27 @@ def main(argv=None):
                 constrained = draw(table["index"][0], generator)
                 related = draw(table["index"][1], generator)
                 value = measure.lookup(table["index"][0], table["index"][1], table["values"], constrained, related)
-                reference = None
-                if constraint.outcome != "steady":
-                    reference = trials.reference(constrained, related)
-                works = trials.passes(value + MARGIN, constrained, related, reference)
-                disturbed = not trials.passes(value - MARGIN, constrained, related, reference)
-                print(f"{name}_constrained_slew_ps = {constrained / PS:.2f}")
-                print(f"{name}_related_slew_ps = {related / PS:.2f}")
-                print(f"{name}_library_ps = {value / PS:.2f}")
-                print(f"{name}_works = {int(works)}")
-                print(f"{name}_disturbed = {int(disturbed)}")
-                if arguments.always_bisect or not (works and disturbed):
-                    result = solve(lambda skew: trials.passes(skew, constrained, related, reference),
-                                   value, MARGIN, search_bound(context.ramp(constrained), context.ramp(related)))
-                    print(f"{name}_error_ps = {(value - result.value) / PS:.2f}")
+                passed = check_point(trials, context, constraint, name, constrained, related, value,
+                                     arguments.always_bisect)
+                points += 1
+                misses += not passed
+            for case in fixed:
+                if case["constraint"] != constraint.key:
+                    continue
+                name = f"{constraint.key}_fixed_{case['position']}"
+                print(f"# {name}: {' '.join(case['why'].split())}")
+                value = measure.lookup(table["index"][0], table["index"][1], table["values"],
+                                       case["constrained"], case["related"])
+                passed = check_point(trials, context, constraint, name, case["constrained"], case["related"],
+                                     value, arguments.always_bisect)
+                fixed_points += 1
+                fixed_misses += not passed
         finally:
             trials.close()
+    print(f"constraint_points = {points}")
+    print(f"constraint_misses = {misses}")
+    print(f"fixed_points = {fixed_points}")
+    print(f"fixed_misses = {fixed_misses}")
     power_rows(context, cell, arguments.lib.format(corner=corner), folder, plan.seed)
     leakage_rows(context, cell, arguments.lib.format(corner=corner), folder)
     sys.stdout.flush()

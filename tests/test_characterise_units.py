@@ -3,101 +3,13 @@ import pytest
 
 from plovt import stimuli
 from plovt.cells import DFRBP_1
-from plovt.characterise import Context, drop_unneeded, measure_arc, refine_axis
+from plovt.characterise import Context, measure_arc
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
 
 PS = 1e-12
 NS = 1e-9
 VDD = 1.2
-
-
-# REFINED AXES
-
-def test_refine_axis():
-    assert refine_axis([0, 1, 2, 3], [1, 0, 2]) == pytest.approx([0, 0.5, 1, 2, 2 + 1 / 3, 2 + 2 / 3, 3])
-    assert refine_axis([0.01, 0.5], [0]) == [0.01, 0.5]
-
-
-@pytest.mark.parametrize("counts", [[1, 0], [1, 0, 2, 1], []])
-def test_refine_axis_count_mismatch(counts):
-    with pytest.raises(ValueError):
-        refine_axis([0, 1, 2, 3], counts)
-
-
-# DROPPING INSERTED POINTS
-
-ROWS = [1.0, 2.0, 4.0]  # 2 is inserted, a third of the way
-COLUMNS = [10.0, 15.0, 20.0]  # 15 is inserted, half way
-KIT_AXES = [[1.0, 4.0], [10.0, 20.0]]
-CORNERS = [[1.0, 3.0], [7.0, 13.0]]
-
-
-def bilinear_table():
-    """Values that linear interpolation of the kit corners meets everywhere."""
-    table = np.zeros((3, 3))
-    for i, x in enumerate(ROWS):
-        for j, y in enumerate(COLUMNS):
-            row_share, column_share = (x - 1.0) / 3.0, (y - 10.0) / 10.0
-            low = CORNERS[0][0] * (1 - column_share) + CORNERS[0][1] * column_share
-            high = CORNERS[1][0] * (1 - column_share) + CORNERS[1][1] * column_share
-            table[i, j] = low * (1 - row_share) + high * row_share
-    return table
-
-
-def constant_tolerance(measured):
-    return 0.5
-
-
-def test_drop_exact_table():
-    axes, values = drop_unneeded([ROWS, COLUMNS], bilinear_table(), KIT_AXES, constant_tolerance)
-    assert axes == KIT_AXES
-    np.testing.assert_allclose(values, CORNERS)
-
-
-# The row misses the line through its kit neighbours only in column 0, and the inserted column then
-# misses by half of that at row 1, which stays inside the tolerance.
-@pytest.mark.parametrize("miss, kept", [(0.499, False), (-0.499, False), (0.501, True), (-0.501, True)])
-def test_drop_row_at_tolerance(miss, kept):
-    table = bilinear_table()
-    table[1, 0] += miss
-    axes, values = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, constant_tolerance)
-    if kept:
-        assert axes == [ROWS, KIT_AXES[1]]
-        np.testing.assert_allclose(values, [[1.0, 3.0], [3.0 + miss, 3.0 + 10.0 / 3.0], [7.0, 13.0]])
-    else:
-        assert axes == KIT_AXES
-        np.testing.assert_allclose(values, CORNERS)
-
-
-# The column misses in row 0, and the inserted row then misses by two thirds of that at column 1.
-@pytest.mark.parametrize("miss, kept", [(0.499, False), (-0.499, False), (0.501, True), (-0.501, True)])
-def test_drop_column_at_tolerance(miss, kept):
-    table = bilinear_table()
-    table[0, 1] += miss
-    axes, values = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, constant_tolerance)
-    if kept:
-        assert axes == [KIT_AXES[0], COLUMNS]
-        np.testing.assert_allclose(values, [[1.0, 2.0 + miss, 3.0], [7.0, 10.0, 13.0]])
-    else:
-        assert axes == KIT_AXES
-        np.testing.assert_allclose(values, CORNERS)
-
-
-def test_drop_uses_measured_tolerance():
-    table = bilinear_table()
-    table[1, 2] += 0.3
-
-    def relative(measured):
-        return 0.05 * np.abs(measured)
-
-    # 5% of the measured 6.63 is 0.33, so a miss of 0.3 is dropped and one of 0.4 is kept
-    axes, _ = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, relative)
-    assert axes == KIT_AXES
-
-    table[1, 2] += 0.1
-    axes, _ = drop_unneeded([ROWS, COLUMNS], table, KIT_AXES, relative)
-    assert axes == [ROWS, KIT_AXES[1]]
 
 
 # SLOWEST SIDE STATE
@@ -110,7 +22,7 @@ THRESHOLDS = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "outp
 def context(tmp_path):
     return Context(cell=DFRBP_1.name, corner="typ_1p20V_25C", kit="ihp-sg13g2", process="typ", vdd=VDD,
                    temp=25.0, thresholds=THRESHOLDS, delay_slews=(0.01 * NS,), delay_loads=(1e-15,),
-                   constraint_slews=(0.01 * NS,), kit_constraint_slews=(0.01 * NS,), pulse_slews=(0.01 * NS,),
+                   constraint_slews=(0.01 * NS,), pulse_slews=(0.01 * NS,),
                    fast=0.0125 * NS,
                    trial_load=1e-15, folder=str(tmp_path), cache=None)
 

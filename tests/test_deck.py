@@ -191,3 +191,11 @@ def test_commands_later_attempt_moves_stop():
 
     step, stop = tran(deck.commands(params, 1 * NS, 0.1e-12, deck.vectors(), 1))
     assert (step, stop) == (1, 10001)
+
+
+def test_commands_finer_halves_the_step_and_keeps_the_stop():
+    deck = rc_deck()
+    params = {"a_t1": 0.19 * NS, "a_r1": 0.02 * NS, "cload": 1e-15}
+    found = [tran(deck.commands(params, 4.42 * NS, 10e-12, deck.vectors(), 0, finer)) for finer in range(3)]
+    assert found == [(100, 44200), (50, 44200), (25, 44200)]
+    assert tran(deck.commands(params, 1 * NS, 0.1e-12, deck.vectors(), 0, 3)) == (1, 10000)

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from plovt.kit import Header
+from plovt import kit as kits
+from plovt.kit import Header, Template
 from plovt.liberty import (
     LibertyError, load_results, merge, read_leakage, read_pins, read_power, read_tables, write_cell_library,
 )
@@ -19,6 +20,23 @@ CORNER = "typ_1p20V_25C"
 FF_RESULTS = CASES / f"sg13g2_dfrbp_1.{CORNER}.json"
 LATCH_RESULTS = CASES / f"sg13g2_dlhq_1.{CORNER}.json"
 POWER_RESULTS = CASES / f"sg13g2_dfrbp_1.{CORNER}.power.json"
+
+# Grids of the result cases, so that their tables fit the templates and write no index lines
+SLEWS = (0.0186, 0.0966, 0.1740, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+PULSE_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+CASE_TEMPLATES = {
+    template.name: template for template in (
+        Template("TIMING_DELAY_3x3", "lu_table_template", ("input_net_transition", "total_output_net_capacitance"),
+                 ((0.0186, 0.0966, 0.3294), (0.001, 0.0234, 0.0648))),
+        Template("CONSTRAINT_2x2", "lu_table_template", ("constrained_pin_transition", "related_pin_transition"),
+                 ((0.0186, 0.51636), (0.0186, 0.3294))),
+        Template("mpw_CONSTRAINT_4", "lu_table_template", ("constrained_pin_transition",), (PULSE_SLEWS,)),
+        Template("POWER_7x7", "power_lut_template", ("input_transition_time", "total_output_net_capacitance"),
+                 (SLEWS, LOADS)),
+        Template("passive_POWER_7", "power_lut_template", ("input_transition_time",), (SLEWS,)),
+    )
+}
 
 TYPICAL = Header(
     library="sg13g2_stdcell_typ_1p20V_25C",
@@ -41,6 +59,7 @@ TYPICAL = Header(
     slew_upper_threshold_pct_rise=80,
     slew_upper_threshold_pct_fall=80,
     slew_derate_from_library=1,
+    templates=CASE_TEMPLATES,
 )
 
 # Energy is then 1e-18 J and leakage 1e-9 W, so a swapped or unsquared unit shows in the text.
@@ -167,7 +186,14 @@ def test_latch_round_trip(tmp_path):
     latch = cell.get_groups("latch")[0]
     assert latch["enable"].value == "GATE"
     assert latch["data_in"].value == "D"
-    assert library.get_groups("power_lut_template")[0].args == ["power_template_3x3"]
+    assert library.get_groups("power_lut_template")[0].args == ["power_template_7x7"]
+
+    # The 3x3 power tables leave the 7x7 template and carry their own index, the rest do not
+    for pin in cell.get_groups("pin"):
+        for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+            for table in group.groups:
+                own = table.get("index_1") is not None
+                assert own == (table.group_name in ("rise_power", "fall_power")), table.group_name
 
     tables = read_tables(lib_path, "sg13g2_dlhq_1")
     setup = [entry for entry in tables if entry["timing_type"] == "setup_falling"]
@@ -223,7 +249,7 @@ def test_max_transition_and_capacitance(tmp_path, reverse):
         assert cell.get_groups("pin", name)[0]["max_capacitance"] == 0.0648
 
 
-def test_template_suffix_on_clash(tmp_path):
+def test_table_off_the_template_grid_carries_its_own_index(tmp_path):
     results = _results(FF_RESULTS)
     for table in results["arcs"][1]["tables"]:
         table["index"][1] = [1e-15, 3.9e-14, 1.08e-13]
@@ -231,7 +257,28 @@ def test_template_suffix_on_clash(tmp_path):
 
     library, _ = _cell_group(lib_path, "sg13g2_dfrbp_1")
     names = [group.args[0] for group in library.get_groups("lu_table_template")]
-    assert names == ["delay_template_3x3", "delay_template_3x3_2", "constraint_template_2x2"]
+    assert names == ["delay_template_3x3", "constraint_template_2x2"]
+    text = lib_path.read_text()
+    assert text.count('          index_1 ("0.0186, 0.0966, 0.3294");') == 4
+    assert text.count('          index_2 ("0.001, 0.039, 0.108");') == 4
+    assert text.split("cell (")[1].count("index_") == 8
+    _check_round_trip(results, lib_path)
+
+
+def test_template_suffix_for_swapped_variables(tmp_path):
+    results = _results(FF_RESULTS)
+    table = results["arcs"][4]["tables"][1]
+    table["variables"].reverse()
+    table["index"].reverse()
+    table["values"] = [list(column) for column in zip(*table["values"])]
+    lib_path = _write(results, tmp_path)
+
+    library, _ = _cell_group(lib_path, "sg13g2_dfrbp_1")
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert list(templates) == ["delay_template_3x3", "constraint_template_2x2", "constraint_template_2x2_2"]
+    swapped = templates["constraint_template_2x2_2"]
+    assert swapped["variable_1"] == "related_pin_transition"
+    assert "index_" not in lib_path.read_text().split("cell (")[1]
     _check_round_trip(results, lib_path)
 
 
@@ -672,6 +719,99 @@ def test_bad_power_results_raise(tmp_path, change, place):
     assert not (tmp_path / CORNER / "sg13g2_dfrbp_1.lib").exists()
 
 
+# PER-TABLE INDEX
+
+CONSTRAINED_SLEWS = [1.86e-11, 1.4e-10, 2.6748e-10, 5.1636e-10, 8.9e-10, 1.263e-9]
+RELATED_SLEWS = [1.86e-11, 1.74e-10, 3.294e-10, 6.408e-10, 1.263e-9]
+PULSE_POINTS = [1.86e-11, 2.6748e-10, 5.1636e-10, 1.263e-9, 2.5074e-9]
+
+
+def _own_index_results():
+    results = _results(POWER_RESULTS)
+    setup = results["arcs"][3]["tables"][0]
+    setup["index"] = [CONSTRAINED_SLEWS, RELATED_SLEWS]
+    setup["values"] = [[1e-11 * (3 + row - 2 * column) for column in range(5)] for row in range(6)]
+    pulse = results["arcs"][6]["tables"][0]
+    pulse["index"] = [PULSE_POINTS]
+    pulse["values"] = [1.1e-10, 1.9e-10, 2.7e-10, 4e-10, 5.2e-10]
+    return results
+
+
+def test_own_constraint_and_pulse_index(tmp_path):
+    results = _own_index_results()
+    lib_path = _write(results, tmp_path)
+    _check_round_trip(results, lib_path)
+
+    entries = {(entry["pin"], entry["timing_type"], entry["table"]): entry
+               for entry in read_tables(lib_path, "sg13g2_dfrbp_1")}
+    setup = entries[("D", "setup_rising", "rise_constraint")]
+    assert [len(axis) for axis in setup["index"]] == [6, 5]
+    assert _close(setup["index"][0], CONSTRAINED_SLEWS) and _close(setup["index"][1], RELATED_SLEWS)
+    assert _close(setup["values"][5], [8e-11, 6e-11, 4e-11, 2e-11, 0.0])
+    pulse = entries[("CLK", "min_pulse_width", "rise_constraint")]
+    assert _close(pulse["index"][0], PULSE_POINTS)
+    assert _close(pulse["values"], [1.1e-10, 1.9e-10, 2.7e-10, 4e-10, 5.2e-10])
+
+    # Only these two tables leave their templates
+    text = lib_path.read_text()
+    cell_text = text.split("cell (")[1]
+    assert cell_text.count("index_1") == 2 and cell_text.count("index_2") == 1
+    assert '          index_1 ("0.0186, 0.14, 0.26748, 0.51636, 0.89, 1.263");' in text
+    assert '          index_2 ("0.0186, 0.174, 0.3294, 0.6408, 1.263");' in text
+    assert '          index_1 ("0.0186, 0.26748, 0.51636, 1.263, 2.5074");' in text
+    fall = entries[("D", "setup_rising", "fall_constraint")]
+    assert [len(axis) for axis in fall["index"]] == [2, 2]
+
+
+def test_table_on_the_template_grid_writes_no_index(tmp_path):
+    text = _write(POWER_RESULTS, tmp_path).read_text()
+    header, cell_text = text.split("cell (")
+    assert "index_" not in cell_text
+    assert header.count("index_1") == 5 and header.count("index_2") == 3
+
+
+def test_kit_grids_give_the_templates(tmp_path):
+    header = kits.read_header(kits.shipped_liberty(kits.get_kit("ihp-sg13g2"), CORNER))
+    results = _results(POWER_RESULTS)
+    lib_path = _write(results, tmp_path, header)
+    _check_round_trip(results, lib_path)
+
+    library, cell = _cell_group(lib_path, "sg13g2_dfrbp_1")
+    names = [group.args[0] for name in ("lu_table_template", "power_lut_template")
+             for group in library.get_groups(name)]
+    assert names == ["delay_template_7x7", "constraint_template_4x4", "pulse_template_4",
+                     "power_template_7x7", "passive_power_template_7"]
+
+    # The case's delay and constraint tables are smaller than the kit's grids, its power and pulse tables are not
+    tables = [table for pin in cell.get_groups("pin")
+              for group in pin.get_groups("timing") + pin.get_groups("internal_power") for table in group.groups]
+    for table in tables:
+        on_grid = table.args[0] in ("pulse_template_4", "power_template_7x7", "passive_power_template_7")
+        assert (table.get("index_1") is None) == on_grid, table.args
+
+
+def test_header_without_a_grid_raises(tmp_path):
+    templates = {name: template for name, template in CASE_TEMPLATES.items() if name != "mpw_CONSTRAINT_4"}
+    with pytest.raises(LibertyError, match="<results>: header: no pulse grid: .*0 templates"):
+        _write(_results(POWER_RESULTS), tmp_path, dataclasses.replace(TYPICAL, templates=templates))
+    assert not (tmp_path / CORNER / "sg13g2_dfrbp_1.lib").exists()
+
+    # A cell without pulse tables does not need the pulse grid
+    _write(_results(FF_RESULTS), tmp_path, dataclasses.replace(TYPICAL, templates=templates))
+
+
+def test_merge_keeps_own_indices(tmp_path):
+    results = _own_index_results()
+    own_lib = _write(results, tmp_path)
+    latch_lib = _write(LATCH_RESULTS, tmp_path)
+    merged = merge([own_lib, latch_lib], tmp_path / CORNER / f"plovt_{CORNER}.lib", CORNER)
+
+    text = merged.read_text()
+    assert text.count("lu_table_template (constraint_template_2x2)") == 1
+    _check_round_trip(results, merged)
+    _check_round_trip(_results(LATCH_RESULTS), merged)
+
+
 # MERGE
 
 def test_merge_two_cells(tmp_path):
@@ -720,13 +860,11 @@ def test_merge_duplicate_cell_raises(tmp_path):
 
 
 def test_merge_template_clash_raises(tmp_path):
-    results = _results(LATCH_RESULTS)
-    for arc in results["arcs"]:
-        for table in arc["tables"]:
-            if table["name"].startswith(("cell", "rise_tr", "fall_tr")):
-                table["index"][1] = [1e-15, 3.9e-14, 1.08e-13]
+    delay = CASE_TEMPLATES["TIMING_DELAY_3x3"]
+    templates = dict(CASE_TEMPLATES, **{delay.name: dataclasses.replace(
+        delay, indices=(delay.indices[0], (0.001, 0.039, 0.108)))})
     ff_lib = _write(FF_RESULTS, tmp_path)
-    latch_lib = _write(results, tmp_path)
+    latch_lib = _write(LATCH_RESULTS, tmp_path, dataclasses.replace(TYPICAL, templates=templates))
     with pytest.raises(LibertyError, match="template delay_template_3x3 differs"):
         merge([ff_lib, latch_lib], tmp_path / "merged.lib", CORNER)
 
@@ -756,7 +894,10 @@ def _written_and_merged(tmp_path):
     merged = merge([ff_lib, latch_lib], tmp_path / CORNER / f"plovt_{CORNER}.lib", CORNER)
     power_lib = _write(POWER_RESULTS, tmp_path / "power")
     power_merged = merge([power_lib, latch_lib], tmp_path / "power" / f"plovt_{CORNER}.lib", CORNER)
-    return [(ff_lib, 1), (latch_lib, 1), (merged, 2), (power_lib, 1), (power_merged, 2)]
+    own_lib = _write(_own_index_results(), tmp_path / "own")
+    own_merged = merge([own_lib, latch_lib], tmp_path / "own" / f"plovt_{CORNER}.lib", CORNER)
+    return [(ff_lib, 1), (latch_lib, 1), (merged, 2), (power_lib, 1), (power_merged, 2), (own_lib, 1),
+            (own_merged, 2)]
 
 
 def test_opensta_reads_libraries(tmp_path):

@@ -54,8 +54,8 @@ def test_default_plan_loads():
     assert plan.nominal == "typ_1p20V_25C"
     assert plan.sha256 == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
     assert plan.raw == json.loads(DEFAULT.read_text())
-    assert plan.refine["constraint_slew"] == (1, 0, 0)
-    assert (plan.per_table, plan.seed, plan.pool_limit) == (1, 7, "cores")
+    assert plan.refine == {"constraint_slew": 5, "pulse_slew": 5, "delay_slew": 0, "delay_load": 3}
+    assert (plan.per_table, plan.seed, plan.pool_limit) == (3, 7, "cores")
 
 
 def test_corner_lists():
@@ -141,6 +141,7 @@ def test_unknown_key(tmp_path, where, key):
     (["targets", 0, "temp"], "targets[0].temp"),
     (["fit_grid", "vdd"], "fit_grid.vdd"),
     (["refine", "delay_load"], "refine.delay_load"),
+    (["refine", "pulse_slew"], "refine.pulse_slew"),
     (["unseen", "seed"], "unseen.seed"),
     (["pool", "limit"], "pool.limit"),
 ])
@@ -162,8 +163,12 @@ def test_missing_nested_key(tmp_path, where, key):
     (["targets", 0, "temp"], False, "targets[0].temp"),
     (["fit_grid"], [0.9, 1.2], "fit_grid"),
     (["fit_grid", "vdd"], 1.2, "fit_grid.vdd"),
-    (["refine", "delay_slew", 0], True, "refine.delay_slew[0]"),
-    (["refine", "constraint_slew", 0], 1.0, "refine.constraint_slew[0]"),
+    (["refine"], [3, 2, 1, 1], "refine"),
+    (["refine", "delay_slew"], True, "refine.delay_slew"),
+    (["refine", "constraint_slew"], 1.0, "refine.constraint_slew"),
+    (["refine", "pulse_slew"], "2", "refine.pulse_slew"),
+    (["refine", "delay_load"], [0, 1, 0, 0, 0, 0], "refine.delay_load"),
+    (["refine", "delay_load"], None, "refine.delay_load"),
     (["unseen", "per_table"], True, "unseen.per_table"),
     (["unseen", "per_table"], 1.5, "unseen.per_table"),
     (["unseen", "seed"], "7", "unseen.seed"),
@@ -263,8 +268,8 @@ def test_fit_grid_process_follows_slow_nominal(tmp_path):
     (["targets", 0, "temp"], TEMP_MAX + 1, "targets[0].temp"),
     (["fit_grid", "vdd", 0], round(VDD_MIN - 0.01, 2), "fit_grid.vdd[0]"),
     (["fit_grid", "temp", 2], TEMP_MAX + 1, "fit_grid.temp[2]"),
-    (["refine", "constraint_slew", 0], REFINE_MAX + 1, "refine.constraint_slew[0]"),
-    (["refine", "delay_load", 5], -1, "refine.delay_load[5]"),
+    (["refine", "pulse_slew"], REFINE_MAX + 1, "refine.pulse_slew"),
+    (["refine", "delay_load"], -1, "refine.delay_load"),
     (["unseen", "per_table"], 0, "unseen.per_table"),
     (["unseen", "per_table"], UNSEEN_MAX + 1, "unseen.per_table"),
     (["unseen", "seed"], -1, "unseen.seed"),
@@ -280,8 +285,8 @@ def test_just_past_limit(tmp_path, where, value, key):
     (["targets", 0, "temp"], TEMP_MIN),
     (["targets", 0, "temp"], TEMP_MAX),
     (["fit_grid", "temp"], [TEMP_MIN, 25, TEMP_MAX]),
-    (["refine", "delay_slew", 5], REFINE_MAX),
-    (["refine", "delay_load", 0], 0),
+    (["refine", "pulse_slew"], REFINE_MAX),
+    (["refine", "delay_load"], 0),
     (["unseen", "per_table"], UNSEEN_MAX),
     (["unseen", "seed"], 0),
     (["pool", "limit"], "cores2"),
@@ -290,14 +295,10 @@ def test_limit_accepted(tmp_path, where, value):
     load_plan(write(tmp_path, changed((where, value))))
 
 
-@pytest.mark.parametrize("name, steps", [
-    ("constraint_slew", [0, 0]),
-    ("delay_slew", [0] * 7),
-    ("delay_load", [0] * 5),
-])
-def test_refine_length_follows_nominal_grid(tmp_path, name, steps):
-    message = rejected(write(tmp_path, changed((["refine", name], steps))), f"refine.{name}")
-    assert "intervals" in message
+@pytest.mark.parametrize("name", ["constraint_slew", "pulse_slew", "delay_slew", "delay_load"])
+def test_refine_cap_past_limit_named(tmp_path, name):
+    message = rejected(write(tmp_path, changed((["refine", name], REFINE_MAX + 1))), f"refine.{name}")
+    assert f"0 to {REFINE_MAX}" in message
 
 
 def test_extrapolated_corners(tmp_path):

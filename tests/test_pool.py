@@ -1,7 +1,7 @@
-import math
-import operator
 import os
+import re
 import shutil
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +10,7 @@ import pytest
 from plovt import pool
 from plovt.cells import Cell, Pin
 from plovt.deck import Deck, DeckError, Instance, Prelude, Stimulus, loaded_files
-from plovt.pool import Cache, Session, SimulationError, final_step_failure, pool_limit, run_jobs
+from plovt.pool import Cache, Session, SimulationError, final_step_failure, pool_limit, run_jobs, step_failure
 from plovt.raw import read_vectors
 
 DECKS = Path(__file__).resolve().parent / "cases" / "decks"
@@ -187,14 +187,110 @@ def test_session_unknown_model_names_cause(tmp_path):
 
 # JOBS
 
+def finished(transients, value=None):
+    return {"value": value, "stats": {"transients": transients}}
+
+
+def divide(numerator, denominator):
+    return finished(1, numerator / denominator)
+
+
+def after_flag(flag, transients):
+    for _ in range(2000):
+        if Path(flag).exists():
+            return finished(transients)
+        time.sleep(0.005)
+    raise RuntimeError(f"{flag} never appeared")
+
+
+def raise_flag(flag, transients):
+    Path(flag).write_text("done\n")
+    return finished(transients)
+
+
+def no_stats():
+    return {"value": 1}
+
+
+def empty_stats():
+    return {"stats": {}}
+
+
+def bare_number():
+    return 32
+
+
+def text_count():
+    return {"stats": {"transients": "12"}}
+
+
+PROGRESS = re.compile(r"plovt: (\S+) (\S+) (\S+) done, (\d+) of (\d+) jobs, (\d+) transients")
+
+
+def progress_lines(text):
+    lines = text.splitlines()
+    matches = [PROGRESS.fullmatch(line) for line in lines]
+    assert all(matches), lines
+    return [(cell, corner, job, int(done), int(total), int(transients))
+            for cell, corner, job, done, total, transients in (match.groups() for match in matches)]
+
+
 def test_run_jobs_by_name():
-    jobs = [("power", pow, (2, 5)), ("root", math.sqrt, (9.0,)), ("sum", sum, ([1, 2, 3],))]
-    assert run_jobs(jobs, 2) == {"power": 32, "root": 3.0, "sum": 6}
+    jobs = [("cell/corner/small", finished, (5, "a")), ("cell/corner/large", finished, (50, "b")),
+            ("cell/other/delay_CLK/3", finished, (7, "c"))]
+    results = run_jobs(jobs, 2)
+    assert {name: result["value"] for name, result in results.items()} == {
+        "cell/corner/small": "a", "cell/corner/large": "b", "cell/other/delay_CLK/3": "c"}
 
 
 def test_run_jobs_failure_names_job():
-    jobs = [("root", math.sqrt, (9.0,)), ("divide", operator.truediv, (1.0, 0.0))]
-    with pytest.raises(SimulationError, match="job divide failed"):
+    jobs = [("cell/corner/root", finished, (1, 3.0)), ("cell/corner/divide", divide, (1.0, 0.0))]
+    with pytest.raises(SimulationError, match="job cell/corner/divide failed"):
+        run_jobs(jobs, 2)
+
+
+# PROGRESS LINES
+
+# The first job waits for the flag that the second one writes, so the second always finishes first.
+def test_progress_in_finishing_order(tmp_path, capsys):
+    flag = tmp_path / "flag"
+    jobs = [("sg13g2_dfrbp_1/typ_1p20V_25C/setup_rising_D_rise", after_flag, (str(flag), 40)),
+            ("sg13g2_dfrbp_1/typ_1p20V_25C/delay_CLK/3", raise_flag, (str(flag), 3))]
+    run_jobs(jobs, 2)
+    assert progress_lines(capsys.readouterr().err) == [
+        ("sg13g2_dfrbp_1", "typ_1p20V_25C", "delay_CLK/3", 1, 2, 3),
+        ("sg13g2_dfrbp_1", "typ_1p20V_25C", "setup_rising_D_rise", 2, 2, 43)]
+
+
+def test_progress_transients_add_up(capsys):
+    counts = {f"sg13g2_dlhq_1/typ_1p20V_25C/job{number}": 3 * number + 1 for number in range(12)}
+    jobs = [(name, finished, (count,)) for name, count in counts.items()]
+    run_jobs(jobs, 3)
+    lines = progress_lines(capsys.readouterr().err)
+
+    assert [line[3] for line in lines] == list(range(1, 13))
+    assert {line[4] for line in lines} == {12}
+    names = [f"{cell}/{corner}/{job}" for cell, corner, job, *_ in lines]
+    assert sorted(names) == sorted(counts)
+    running = 0
+    for name, line in zip(names, lines):
+        running += counts[name]
+        assert line[5] == running
+    assert lines[-1][5] == sum(counts.values()) == 210
+
+
+@pytest.mark.parametrize("name", ["cell/corner", "cell", "cell//job", "/corner/job", "cell/corner/", ""])
+def test_job_name_not_cell_corner_job_raises(name, capsys):
+    jobs = [("cell/corner/first", finished, (1,)), (name, finished, (2,))]
+    with pytest.raises(SimulationError, match="not CELL/CORNER/JOB"):
+        run_jobs(jobs, 2)
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("function", [no_stats, empty_stats, bare_number, text_count])
+def test_result_without_transient_count_raises(function):
+    jobs = [("cell/corner/first", finished, (1,)), ("cell/corner/bad", function, ())]
+    with pytest.raises(SimulationError, match="job cell/corner/bad returned"):
         run_jobs(jobs, 2)
 
 
@@ -206,3 +302,10 @@ def test_pool_limit():
         pool_limit("cores3")
     with pytest.raises(ValueError):
         pool_limit(4)
+
+
+def test_step_failure_anywhere_in_the_run():
+    assert step_failure('doAnalyses: TRAN:  Timestep too small; time = 5.449e-08, timestep = 5e-24: '
+                        'trouble with node "vvss#branch"')
+    assert not step_failure("run: singular matrix: check node y_xy")
+    assert not step_failure("")

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from plovt import search
-from plovt.search import CLOSE, PS, WIDENINGS, SearchError, seed_from, solve
+from plovt.search import CLOSE, FLOOR, PS, WIDENINGS, SearchError, first_step, seed_from, solve
 
 NAN = math.nan
 
@@ -161,53 +161,94 @@ def test_seed_bilinear():
     values = [[1.0, 2.5, 4.5],
               [3.0, 7.0, NAN],
               [NAN, NAN, NAN]]
-    assert seed_from(values, 1, 2, ROWS, COLUMNS) == (4.5 + 7.0 - 2.5, "bilinear")
+    seed, kind, predictions = seed_from(values, 1, 2, ROWS, COLUMNS)
+    assert (seed, kind) == (4.5 + 7.0 - 2.5, "bilinear")
+
+    # the row through 3.0 and 7.0 also predicts, in the square root of the column slew
+    assert predictions == pytest.approx([9.0, 7.0 + 4.0 * (0.4 - 0.2) / (0.2 - 0.1)])
 
 
 def test_seed_row_one_point():
     values = [[5.0, NAN, NAN],
               [9.0, NAN, NAN],
               [NAN, NAN, NAN]]
-    assert seed_from(values, 0, 1, ROWS, COLUMNS) == (5.0, "row")
+    assert seed_from(values, 0, 1, ROWS, COLUMNS) == (5.0, "slope", [])
+    assert seed_from(values, 0, 1, ROWS, COLUMNS, slopes=(0.0, 100.0)) == (5.0 + 100.0 * 0.03, "slope", [])
 
 
 def test_seed_row_two_points():
     values = [[10.0, 16.0, NAN],
               [NAN, NAN, NAN],
               [NAN, NAN, NAN]]
-    seed, kind = seed_from(values, 0, 2, ROWS, COLUMNS)
+    seed, kind, predictions = seed_from(values, 0, 2, ROWS, COLUMNS)
 
     # square roots of the columns are 0.1, 0.2 and 0.4, where a line in the slew would give 40
     assert kind == "row"
     assert seed == pytest.approx(28.0)
+    assert predictions == pytest.approx([28.0, 40.0])
 
 
 def test_seed_column_one_point():
     values = [[5.0, 8.0, NAN],
               [NAN, NAN, NAN],
               [NAN, NAN, NAN]]
-    assert seed_from(values, 1, 0, ROWS, COLUMNS) == (5.0, "column")
+    assert seed_from(values, 1, 0, ROWS, COLUMNS) == (5.0, "slope", [])
 
 
 def test_seed_column_two_points():
     values = [[10.0, 3.0, NAN],
               [14.0, NAN, NAN],
               [NAN, NAN, NAN]]
-    seed, kind = seed_from(values, 2, 0, ROWS, COLUMNS)
+    seed, kind, predictions = seed_from(values, 2, 0, ROWS, COLUMNS)
 
     # square roots of the rows go 1:2:4, where a line in the slew would give 30
     assert kind == "column"
     assert seed == pytest.approx(22.0)
+    assert predictions == pytest.approx([22.0, 30.0])
 
 
 def test_seed_row_without_diagonal():
     values = [[NAN, 4.0, NAN],
               [3.0, NAN, NAN],
               [NAN, NAN, NAN]]
-    assert seed_from(values, 1, 1, ROWS, COLUMNS) == (3.0, "row")
+    assert seed_from(values, 1, 1, ROWS, COLUMNS) == (3.0, "slope", [])
 
 
 def test_seed_empty_table():
     values = [[NAN] * 3 for _ in range(3)]
-    assert seed_from(values, 0, 0, ROWS, COLUMNS) == (None, None)
-    assert seed_from(values, 2, 2, ROWS, COLUMNS) == (None, None)
+    assert seed_from(values, 0, 0, ROWS, COLUMNS) == (None, None, [])
+    assert seed_from(values, 2, 2, ROWS, COLUMNS) == (None, None, [])
+
+
+# FIRST STEP
+
+def test_agreeing_neighbours_give_the_floor():
+    assert first_step([120.0 * PS, 120.3 * PS, 119.9 * PS]) == FLOOR
+    assert first_step([50.0 * PS]) == FLOOR
+
+
+@pytest.mark.parametrize("predictions", [[120.0 * PS, 126.5 * PS], [126.5 * PS, 120.0 * PS],
+                                         [123.0 * PS, 126.5 * PS, 120.0 * PS]])
+def test_disagreeing_neighbours_give_their_spread(predictions):
+    assert first_step(predictions) == pytest.approx(6.5 * PS)
+
+
+def test_spread_just_past_the_floor():
+    assert first_step([10.0 * PS, 11.01 * PS]) == pytest.approx(1.01 * PS)
+
+
+def test_first_step_needs_a_prediction():
+    with pytest.raises(ValueError):
+        first_step([])
+
+
+def test_floor_step_still_fails_without_straddle():
+    with pytest.raises(SearchError, match="within"):
+        solve(lambda skew: True, 0.0, FLOOR, 100 * PS)
+
+
+def test_floor_step_close_seed_costs_three_trials():
+    passes = Monotone(120.2 * PS)
+    result = solve(passes, 120.4 * PS, FLOOR, 1000 * PS)
+    check_answer(result, passes)
+    assert len(result.trials) == 3

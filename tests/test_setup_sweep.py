@@ -6,10 +6,13 @@ from plovt import stimuli
 from plovt.cells import DFRBP_1
 from plovt.characterise import FIRST_STEP, Trials, make_context
 from plovt.plan import load_plan
+from plovt.liberty import read_tables
+from plovt.measure import lookup
 from plovt.search import PS, solve
 
 PLAN = Path(__file__).parents[1] / "plans" / "default.json"
 CORNER = "typ_1p20V_25C"
+LIBRARY = Path(__file__).parents[1] / "lib" / CORNER / "sg13g2_dfrbp_1.lib"
 
 
 class Table:
@@ -95,22 +98,30 @@ def test_rise_and_fall_differ_at_first_point(first_point):
 def test_rise_and_fall_split_at_slow_clock(context, rise, fall):
     # With the 0.51636 ns CLK slew the rise setup is near +46 ps and the fall setup near -7 ps,
     # so a skew of +20 ps lies clearly between them.
-    constrained_slew, related_slew = context.constraint_slews[0], context.kit_constraint_slews[1]
+    constrained_slew, related_slew = context.constraint_slews[0], context.constraint_slews[1]
     assert related_slew == pytest.approx(0.51636e-9)
     assert not rise.passes(20 * PS, constrained_slew, related_slew)
     assert fall.passes(20 * PS, constrained_slew, related_slew)
 
 
-# UNREFINED INTERVALS
-# The default plan refines only the first interval of the constraint slews. Across the second
-# interval (D slew 0.5164 to 1.263 ns) the setup curve bends by more than the unseen bench's
-# 8 ps, so an unseen point there can miss on a straight-line table.
-@pytest.mark.xfail(strict=True, reason="the second constraint-slew interval is not refined and bends by more than 8 ps")
-def test_second_interval_within_unseen_bound(context, rise):
+# SECOND INTERVAL
+# Across the kit's second interval of D slew (0.5164 to 1.263 ns) the setup curve bends by more
+# than 8 ps at the CLK slew of 18.6 ps. The committed table must hold there, at a point that the
+# refinement's centre probes and added lines do not reach.
+def test_second_interval_bends(context, rise):
     clock = context.constraint_slews[0]
     low, high = 0.51636e-9, 1.263e-9
-    middle = (low + high) / 2
     ends = [rise.solve(slew, clock).value for slew in (low, high)]
-    true = rise.solve(middle, clock).value
-    line = (ends[0] + ends[1]) / 2
-    assert abs(true - line) <= 8 * PS, f"straight line {line / PS:.1f} ps, simulated {true / PS:.1f} ps"
+    true = rise.solve((low + high) / 2, clock).value
+    assert abs(true - (ends[0] + ends[1]) / 2) > 4 * PS
+
+
+def test_committed_table_holds_in_second_interval(context, rise):
+    tables = read_tables(LIBRARY, DFRBP_1.name)
+    table = next(table for table in tables if (table["timing_type"], table["pin"], table["table"])
+                 == ("setup_rising", "D", "rise_constraint"))
+    clock = context.constraint_slews[0]
+    slew = 0.51636e-9 + 0.375 * (1.263e-9 - 0.51636e-9)
+    library = lookup(table["index"][0], table["index"][1], table["values"], slew, clock)
+    true = rise.solve(slew, clock).value
+    assert abs(library - true) <= 8 * PS, f"library {library / PS:.1f} ps, simulated {true / PS:.1f} ps"

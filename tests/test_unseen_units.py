@@ -1,7 +1,13 @@
+import json
+import shlex
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from plovt import measure, unseen
+from plovt.cells import DFRBP_1, DLHQ_1, get_cell
 from plovt.measure import MeasureError
 
 ROWS = [1.0, 2.0, 4.0]
@@ -93,3 +99,238 @@ def test_draw_off_grid(index):
         assert unseen.OFF_GRID < share < 1 - unseen.OFF_GRID, f"{value} lies at {share:.4f} of its interval"
         intervals.add(position)
     assert intervals == set(range(1, len(index)))
+
+
+# FIXED CASES
+
+FIXED = Path(__file__).parent / "cases" / "unseen_fixed.json"
+AXIS = [0.0186e-9, 0.26748e-9, 0.51636e-9, 1.263e-9, 2.5074e-9]  # s, as the Liberty reader scales ns
+
+
+def library_tables(cell, axes=(AXIS, AXIS)):
+    return [{"pin": constraint.pin, "related_pin": constraint.related_pin, "timing_type": constraint.timing_type,
+             "table": constraint.table, "index": [list(axes[0]), list(axes[1])],
+             "values": [[0.0] * len(axes[1]) for _ in axes[0]]}
+            for constraint in cell.constraints]
+
+
+def case(**changes):
+    found = {"cell": "sg13g2_dfrbp_1", "constraint": "setup_rising_D_fall", "constrained_slew_ps": 787.38,
+             "related_slew_ps": 304.93, "why": "a listed miss"}
+    found.update(changes)
+    return found
+
+
+def fixed_file(tmp_path, cases, format_name=unseen.FIXED_FORMAT):
+    path = tmp_path / "fixed.json"
+    path.write_text(json.dumps({"format": format_name, "cases": cases}))
+    return path
+
+
+def refused(path, *words):
+    with pytest.raises(SystemExit) as caught:
+        unseen.read_fixed(path)
+    message = str(caught.value.code)
+    assert "\n" not in message
+    for word in words:
+        assert word in message
+    return message
+
+
+def test_fixed_good_file():
+    cases = unseen.read_fixed(FIXED)
+    assert [(item["cell"], item["constraint"]) for item in cases] == [("sg13g2_dfrbp_1", "setup_rising_D_fall")] * 2
+    assert cases[0]["constrained"] == pytest.approx(787.38e-12, rel=1e-12)
+    assert cases[0]["related"] == pytest.approx(304.93e-12, rel=1e-12)
+    assert cases[1]["constrained"] == pytest.approx(734.09e-12, rel=1e-12)
+    assert cases[1]["related"] == pytest.approx(1214.35e-12, rel=1e-12)
+    assert [item["position"] for item in cases] == [0, 1]
+    assert unseen.fixed_for(cases, DFRBP_1, library_tables(DFRBP_1)) == cases
+
+
+def test_fixed_cell_without_cases():
+    cases = unseen.read_fixed(FIXED)
+    assert unseen.fixed_for(cases, DLHQ_1, library_tables(DLHQ_1)) == []
+
+
+def test_fixed_empty_list(tmp_path):
+    assert unseen.read_fixed(fixed_file(tmp_path, [])) == []
+
+
+def test_fixed_missing_file(tmp_path):
+    refused(tmp_path / "absent.json", "absent.json")
+
+
+def test_fixed_binary_file(tmp_path):
+    path = tmp_path / "fixed.json"
+    path.write_bytes(b'{"format": "\xff\xfe"}')
+    refused(path, "fixed.json")
+
+
+@pytest.mark.parametrize("text", [
+    '{"format": "plovt-unseen-fixed-1", "cases": [',
+    '',
+    'format = "plovt-unseen-fixed-1"',
+    '{"format": "plovt-unseen-fixed-1", "cases": [], "cases": []}',
+    '{"format": "plovt-unseen-fixed-1", "cases": [{"constrained_slew_ps": NaN}]}',
+])
+def test_fixed_garbled(tmp_path, text):
+    path = tmp_path / "fixed.json"
+    path.write_text(text)
+    refused(path, "fixed.json")
+
+
+@pytest.mark.parametrize("data", [
+    [],
+    {"format": unseen.FIXED_FORMAT},
+    {"cases": []},
+    {"format": unseen.FIXED_FORMAT, "cases": [], "seed": 7},
+    {"format": unseen.FIXED_FORMAT, "cases": {}},
+    {"format": "plovt-unseen-fixed-2", "cases": []},
+])
+def test_fixed_wrong_outline(tmp_path, data):
+    path = tmp_path / "fixed.json"
+    path.write_text(json.dumps(data))
+    refused(path, "fixed.json")
+
+
+@pytest.mark.parametrize("key", unseen.FIXED_KEYS)
+def test_fixed_missing_key(tmp_path, key):
+    item = case()
+    del item[key]
+    refused(fixed_file(tmp_path, [case(), item]), "cases[1]", key)
+
+
+def test_fixed_unknown_key(tmp_path):
+    refused(fixed_file(tmp_path, [case(load_pf=0.001)]), "cases[0]", "load_pf")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("constrained_slew_ps", "787.38"), ("constrained_slew_ps", 0), ("related_slew_ps", -304.93),
+    ("related_slew_ps", True), ("related_slew_ps", None), ("why", ""), ("why", 7), ("cell", None),
+])
+def test_fixed_bad_value(tmp_path, key, value):
+    refused(fixed_file(tmp_path, [case(**{key: value})]), "cases[0]", key)
+
+
+def test_fixed_unknown_cell(tmp_path):
+    refused(fixed_file(tmp_path, [case(cell="sg13g2_nocell_1")]), "cases[0]", "sg13g2_nocell_1")
+
+
+@pytest.mark.parametrize("cell, constraint", [
+    ("sg13g2_dfrbp_1", "setup_rising_D_sideways"),
+    ("sg13g2_dlhq_1", "setup_rising_D_fall"),
+    ("sg13g2_dfrbp_1", "setup_falling_D_fall"),
+])
+def test_fixed_unknown_constraint(tmp_path, cell, constraint):
+    refused(fixed_file(tmp_path, [case(cell=cell, constraint=constraint)]), "cases[0]", constraint)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("constrained_slew_ps", 18.59), ("constrained_slew_ps", 2507.41),
+    ("related_slew_ps", 18.59), ("related_slew_ps", 2507.41),
+])
+def test_fixed_off_the_table(tmp_path, key, value):
+    cases = unseen.read_fixed(fixed_file(tmp_path, [case(), case(**{key: value})]))
+    with pytest.raises(SystemExit) as caught:
+        unseen.fixed_for(cases, DFRBP_1, library_tables(DFRBP_1))
+    message = str(caught.value.code)
+    assert "fixed case 1" in message and key in message and f"{value:.2f}" in message
+
+
+@pytest.mark.parametrize("constrained, related", [(18.6, 2507.4), (2507.4, 18.6)])
+def test_fixed_on_the_table_ends(tmp_path, constrained, related):
+    cases = unseen.read_fixed(fixed_file(tmp_path, [case(constrained_slew_ps=constrained,
+                                                         related_slew_ps=related)]))
+    assert unseen.fixed_for(cases, DFRBP_1, library_tables(DFRBP_1)) == cases
+
+
+def test_fixed_own_table_index(tmp_path):
+    # a refined table carries its own index, narrower here on the related axis
+    tables = library_tables(DFRBP_1)
+    tables[1]["index"][1] = AXIS[:4]
+    cases = unseen.read_fixed(fixed_file(tmp_path, [case(related_slew_ps=1300.0)]))
+    with pytest.raises(SystemExit):
+        unseen.fixed_for(cases, DFRBP_1, tables)
+    assert unseen.fixed_for(cases, DFRBP_1, library_tables(DFRBP_1)) == cases
+
+
+def test_fixed_table_missing_from_library():
+    cases = unseen.read_fixed(FIXED)
+    tables = [table for table in library_tables(DFRBP_1) if table["table"] != "fall_constraint"]
+    with pytest.raises(SystemExit) as caught:
+        unseen.fixed_for(cases, DFRBP_1, tables)
+    assert "fall_constraint" in str(caught.value.code)
+
+
+def test_fixed_required_option(tmp_path, capsys):
+    with pytest.raises(SystemExit) as caught:
+        unseen.main(["--plan", "plans/default.json", "--cell", "sg13g2_dlhq_1", "--lib", "x.lib"])
+    assert caught.value.code == 2
+    assert "--fixed" in capsys.readouterr().err
+
+
+def test_fixed_read_before_any_run(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as caught:
+        unseen.main(["--plan", "plans/default.json", "--cell", "sg13g2_dlhq_1", "--lib", "x.lib",
+                     "--fixed", str(tmp_path / "absent.json"), "--pending", "signoff/pending"])
+    assert "absent.json" in str(caught.value.code)
+
+
+# SPEC ROWS AGAINST THE PLAN AND THE FIXED FILE
+
+ROOT = Path(__file__).parents[1]
+
+
+def unseen_benches():
+    config = tomllib.loads((ROOT / "signoff" / "plovt.toml").read_text())
+    rows = {row["figure"]: row for row in config["spec"]}
+    benches = [bench for bench in config["bench"] if bench["name"].startswith("unseen_")]
+    assert benches
+    return benches, rows
+
+
+def test_spec_counts_every_point():
+    benches, rows = unseen_benches()
+    for bench in benches:
+        words = shlex.split(bench["command"])
+        # the plan's own reader also sizes the largest libraries, which this check does not need
+        plan = json.loads((ROOT / words[words.index("--plan") + 1]).read_text())
+        cases = unseen.read_fixed(ROOT / words[words.index("--fixed") + 1])
+        cell = get_cell(bench["cell"])
+        assert words[words.index("--cell") + 1] == cell.name
+        missing = unseen.left_out(ROOT / words[words.index("--pending") + 1], cell.name, plan["nominal"])
+        tables = [constraint for constraint in cell.constraints if constraint.key not in missing]
+        assert rows[f"{bench['name']}.constraint_points"]["min"] == plan["unseen"]["per_table"] * len(tables)
+        assert rows[f"{bench['name']}.constraint_misses"]["max"] == 0
+        assert rows[f"{bench['name']}.fixed_misses"]["max"] == 0
+        own = sum(item["cell"] == cell.name for item in cases)
+        assert rows.get(f"{bench['name']}.fixed_points", {"min": 0})["min"] == own
+
+
+# LEFT-OUT TABLES
+
+def test_left_out_reads_own_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# FIGURES\n"
+                    "miss:sg13g2_dfrbp_1/typ_1p20V_25C/hold_rising_D_rise   misses by 6.1 ps at the cap\n"
+                    "miss:sg13g2_dfrbp_1/slow_1p08V_125C/setup_rising_D_rise   other corner\n"
+                    "miss:sg13g2_dlhq_1/typ_1p20V_25C/hold_falling_D_rise   other cell\n"
+                    "plan:targets   not built yet\n")
+    assert unseen.left_out(path, "sg13g2_dfrbp_1", "typ_1p20V_25C") == {
+        "hold_rising_D_rise": "misses by 6.1 ps at the cap"}
+    assert unseen.left_out(path, "sg13g2_dlhq_1", "slow_1p08V_125C") == {}
+
+
+def test_left_out_missing_list_fails(tmp_path):
+    with pytest.raises(SystemExit, match="cannot read the pending list"):
+        unseen.left_out(tmp_path / "pending", "sg13g2_dfrbp_1", "typ_1p20V_25C")
+
+
+def test_left_out_row_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("miss:sg13g2_dfrbp_1/typ_1p20V_25C/hold_rising_D_rise\n")
+    with pytest.raises(SystemExit, match="gives no reason"):
+        unseen.left_out(path, "sg13g2_dfrbp_1", "typ_1p20V_25C")

@@ -1,0 +1,45 @@
+import pytest
+
+from plovt.cli import unlisted
+
+CELLS = ["sg13g2_dfrbp_1"]
+CORNERS = ["typ_1p20V_25C"]
+HOLD = "miss:sg13g2_dfrbp_1/typ_1p20V_25C/hold_rising_D_rise"
+
+
+def record(*keys):
+    return {"left_out": [{"key": key, "reason": "misses at the cap"} for key in keys]}
+
+
+@pytest.fixture
+def pending(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# FIGURES\n"
+                    f"{HOLD}   4.9 ps off at the cap\n"
+                    "miss:sg13g2_dlhq_1/typ_1p20V_25C/hold_falling_D_rise   another cell\n"
+                    "plan:targets   not built yet\n")
+    return path
+
+
+def test_listed_piece_passes(pending, capsys):
+    assert not unlisted(record(HOLD), CELLS, CORNERS, pending)
+    assert "(listed in" in capsys.readouterr().err
+
+
+def test_piece_not_listed_fails(pending, capsys):
+    assert unlisted(record(HOLD, "miss:sg13g2_dfrbp_1/typ_1p20V_25C/delay_RESET_B"), CELLS, CORNERS, pending)
+    assert "NOT LISTED" in capsys.readouterr().err
+
+
+def test_listed_piece_written_again_fails(pending, capsys):
+    assert unlisted(record(), CELLS, CORNERS, pending)
+    assert "but this run wrote it" in capsys.readouterr().err
+
+
+def test_rows_of_other_cells_are_left_alone(pending):
+    assert not unlisted(record(), ["sg13g2_dfrbp_1"], ["slow_1p08V_125C"], pending)
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    assert unlisted(record(), CELLS, CORNERS, tmp_path / "absent")
+    assert "cannot read the pending list" in capsys.readouterr().err

@@ -41,6 +41,18 @@ Each one installs what it needs on first use, the venv included. The venv is mad
 
 `signoff run signoff/plovt.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints. The sign-off also checks that the committed `lib/typ_1p20V_25C/sg13g2_dlhq_1.lib` matches the one that `make test` has just rebuilt.
 
+No accuracy gate may stand in `signoff/pending`. The unseen points, the median against the kit, the accuracy between grid points and the timed paths must pass, and a cell or arc that misses is left out of `lib/` instead. Every row is a key, then white space, then the reason. `tests/test_pending.py` fails on a row without a reason, on a key of no class below, and on an accuracy row. The signoff items of `spec`, `reference` and `arcs` are accuracy rows, and so is an own key that names unseen, kit_power, median, refine, between-grid, interval, paths or timed.
+
+| Key | Stands for |
+|---|---|
+| `plovt:liberty:CELL/CORNER/present` | a cell not built yet (signoff's own item) |
+| `plan:PART` (`plan:corner:NAME`, `plan:fault:NAME`) | a part of the plan not built yet |
+| `budget:CELL/CORNER` | a transient budget not met, with the count |
+| `test:NAME` | a listed miss of our own tests, kept as a strict xfail |
+| `fault:NAME` | a planted fault that survives, with its measured shift |
+| `miss:CELL/CORNER/ARC` or `miss:CELL/CORNER` | an arc or cell left out of `lib/`, with its measured error |
+| `plovt:CHECK:ITEM` with a reason that starts with `tool:` | signoff wrong or unable to serve the design, for the checks `liberty`, `logic`, `rebuilt` and `faults` only |
+
 ## Power
 
 Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. The leakage is the mean of the settled supply currents at the two ends of the window. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
@@ -52,7 +64,7 @@ Internal energy is defined once, in `plovt.measure.event_energy`, and every powe
 
 ## Unseen points
 
-The bench `unseen`, run by the sign-off once per cell, draws one point per table off the grid in every axis, with the plan's fixed seed. It reads the library value there as OpenSTA does (bilinear interpolation).
+The bench `unseen`, run by the sign-off once per cell, draws three points per constraint table (the plan's `unseen.per_table`) and one point per internal power group, off the grid in every axis, with the plan's fixed seed. It reads the library value there as OpenSTA does (bilinear interpolation), and it checks every leakage state.
 
 | table | fresh run | bound |
 |---|---|---|
@@ -60,7 +72,53 @@ The bench `unseen`, run by the sign-off once per cell, draws one point per table
 | internal power | the same deck at the drawn slew and load | 8% or 2 fJ |
 | leakage, every state | a settled transient, not the operating point | 8% or 50 pA |
 
-After a constraint miss the bench bisects and prints the measured error. Beside each interpolated energy it prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries before comparing, names the table, and prints the raw median beside the gated one. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
+Besides the drawn points, the bench runs the fixed cases of its own cell from `tests/cases/unseen_fixed.json` (option `--fixed`). A fixed case is a point where an earlier draw found the library out of bounds, and it stays so that every later library is held to it. The two cases in the file come from the review draw with seed 20261220 (four points a table) on sg13g2_dfrbp_1 setup_rising_D_fall.
+
+| key | holds |
+|---|---|
+| `format` | `plovt-unseen-fixed-1` |
+| `cases` | a list of cases, which may be empty |
+| `cell` | a cell described in `plovt/cells.py` |
+| `constraint` | a constraint key of that cell (`setup_rising_D_fall`) |
+| `constrained_slew_ps`, `related_slew_ps` | the point, inside both axes of the table's own index |
+| `why` | where the case came from |
+
+The whole file is read and checked on every run, also by a cell with no case in it, before any simulation. A missing file, text that is not JSON, a duplicate, missing or unknown key, a cell or constraint that does not exist, or a slew outside the table's index stops the bench with one line and a non-zero exit.
+
+Every constraint point prints its two slews, the library value, `works` and `disturbed`, and after a miss the bench bisects and prints the measured error. The spec rows gate the totals per cell:
+
+| figure | spec row | counts |
+|---|---|---|
+| `constraint_points` | at least per_table times the cell's constraint tables | drawn points run |
+| `constraint_misses` | 0 | drawn points that fail at the value plus 8 ps or pass at the value minus 8 ps |
+| `fixed_points` | at least the cell's cases in the file (no row while there are none) | fixed cases run |
+| `fixed_misses` | 0 | fixed cases that miss in the same way |
+
+A bench that skips a point therefore fails its count, and `tests/test_unseen_units.py` keeps the minimums equal to the plan and the file.
+
+Beside each interpolated energy the bench prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries before comparing, names the table, and prints the raw median beside the gated one. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
+
+The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The 5x5 table setup_falling_D_rise of sg13g2_dlhq_1 at typ_1p20V_25C took 190 transients.
+
+```
+.venv/bin/python -m plovt.sweep --plan plans/default.json --corner typ_1p20V_25C \
+    --lib 'lib/{corner}/plovt_{corner}.lib' --out reports/sweep_typ_1p20V_25C.md
+```
+
+## Refinement
+
+After a table is solved on the kit's grid, every grid cell is probed at its centre, which lies off the grid in both axes. Where the bilinear value misses the probe by more than half the table's bound, the cell is split. The line is placed on the axis whose own midpoints (the midpoints of the cell's two edges along that axis) miss more, and it is solved across the whole table. The cells that it makes are probed in turn. The kit's points always stay, so tables of one kind can carry different indices, and such a table writes its own `index_1` and `index_2`.
+
+| table | half the bound | probe | cap in the default plan |
+|---|---|---|---|
+| setup, hold, recovery, removal | 4 ps | two trials, at the bilinear value plus and minus 4 ps | 5 lines on each axis |
+| min_pulse_width | 4 ps | the same, on the pulse width | 5 lines |
+| delay, transition, output power | 2.5% or 1 ps, 4% or 1 fJ | one transient of the related pin's deck, which measures every table of the pin | none on the slew axis, 3 on the load axis |
+| input-pin power | 4% or 1 fJ | one transient of the pin's passive deck | none |
+
+A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. The run then names it on standard error and in the run record's `left_out`, and ends with exit status 1. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
+
+The plan reader refuses caps with which any cell described in `plovt/cells.py` could pass 50 KB. It writes the largest results that the caps allow for every cell with the project's own writer, with every number at its widest text and every table carrying its own index, and measures the file. The writer prints a magnitude below 1e-30 in the library's units as 0, so that no exponent has three digits.
 
 ## Budget
 
@@ -98,8 +156,8 @@ Decks, raw files and the cache are build products. They stay in `build/` and are
 - An input is a straight ramp whose 20-80% part equals the index slew, by the thresholds of the kit's Liberty header.
 - Each constraint trial expects one of three outcomes: edge (the output changes at the related edge), steady (the output keeps its state) or transparent (the latch output follows D). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
 - An edge trial also fails when the output, once past its 50% threshold, moves back towards the old rail by more than 10% of VDD before the window ends. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
-- Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The passing end, itself a simulated pass, is written.
+- Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The first step is as wide as the neighbours' predictions disagree (the bilinear value against the extrapolations along the row and the column), at least 1 ps. A point with one solved neighbour on its line takes 1.5 times the last miss of such a seed. The passing end, itself a simulated pass, is written.
 - Clear and preset delays are taken at the slowest side state. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1, and the table keeps the delay and transition of the slowest state. No `when` is written.
 - Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
-- Constraint tables get the points that the plan's `refine` inserts. An inserted row or column is kept only where it misses the straight line between its kit neighbours by more than 4 ps.
+- Every table is first solved on the kit's grid, and then refined where a measurement says it must be (see Refinement).
 - By default the worker pool is limited to the number of cores. A plan can raise it to the square of the number of cores, the task limit given in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section II.B, Simulation).
