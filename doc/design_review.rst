@@ -6,7 +6,9 @@ nothing), and the test or run that covers it. Rows 1 to 9 come from the first re
 plan. Rows R1 to R8 come from the review of the changes we made while building the first two
 cells, held by a reviewer who had no part in them, before they were built. Rows S1 to S4 come
 from a second review of the plan, which read the plan and simulated nothing. Rows T1 to T3 are
-weaknesses that our own tests and benches of the power part found while it was built.
+weaknesses that our own tests and benches of the power part found while it was built. Rows 10 and
+14 come from the second round of the design review of the plan (refinement and file size), and
+rows U1 to U7 are what the measured refinement found while it was built and run.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +58,11 @@ weaknesses that our own tests and benches of the power part found while it was b
    * - 5
      - A global ``refine`` pushes sg13g2_sdfbbp_1 past 50 KB.
      - serious
-     - ``refine`` is per table kind, axis and interval; an inserted point is kept only where it
-       misses the straight line between its kit neighbours by more than half the unseen
-       bench's 8 ps; values carry five significant digits and tables use their template's
-       indices. sg13g2_sdfbbp_1 is not built yet, so its size test waits for it.
-     - ``tests/test_liberty.py`` (the 51,200-byte limit), ``tests/test_characterise_units.py``
-       (the keep-or-drop rule); ``signoff/pending`` row for sg13g2_sdfbbp_1.
+     - ``refine`` holds caps per table kind and axis, and lines are added only where a probe
+       misses (row 10). Values carry five significant digits, and a table writes its own index
+       lines only where they differ from its template's. The plan reader refuses caps that
+       could take a described cell past 50 KB (row 14). sg13g2_sdfbbp_1 is not described yet.
+     - ``tests/test_size.py``; ``signoff/pending`` row for sg13g2_sdfbbp_1.
    * - 6
      - Unseeded bisection costs about 14 transients a constraint point.
      - serious
@@ -101,27 +102,26 @@ weaknesses that our own tests and benches of the power part found while it was b
      - ``tests/test_pool.py`` (an unknown model and an unknown parameter raise; a second run of
        a point comes from the cache).
    * - R2
-     - sg13g2_dfrbp_1 at one corner needs more than 1,000 transients with 5x5 constraint tables
-       and bisection closed to 0.5 ps.
+     - sg13g2_dfrbp_1 at one corner needs more than 1,000 transients with bisection closed to
+       0.5 ps.
      - serious
-     - Seeds from solved neighbours, a step from the last miss of the same kind of seed, and
-       a bracket that starts at the seed cut the count, and bisect stops at a 0.5 ps bracket
-       instead of going one step further. The count is still over the budget (see the run
-       record), so it stands in ``signoff/pending``. A continuous margin with ``brentq`` would
-       cut it further, but the plan names bisection, so it is left for a change of plan.
-     - The run record of the committed libraries; ``signoff/pending`` row ``plan:budget``.
+     - Seeds from solved neighbours, a first step as wide as their predictions disagree (at
+       least 1 ps), and seeds along an added line corrected by the miss of the line's nearest
+       solved point (U2). With the measured refinement the count grew, because the kit's grid
+       holds no constraint table to half the bound (U1). Run 20261220T230054-872ded6 took
+       3,200 transients for sg13g2_dfrbp_1 and 1,759 for sg13g2_dlhq_1, both over the
+       budget of 1,000, so both stand in ``signoff/pending``.
+     - The run record of the committed libraries; ``signoff/pending`` rows ``budget:...``.
    * - R3
      - ``constraint_slew = [1, 0, 0]`` refines only the first interval, but sg13g2_dfrbp_1
        setup_rising rise_constraint at CLK slew 18.6 ps misses the straight line by 8.75 ps in
        the second interval and 7.6 ps in the third, more than the unseen bench's 8 ps in the
        second.
      - serious
-     - Still open. Refining every interval of both axes doubles the transients, which the
-       budget in R2 cannot carry. The case is kept as a listed miss in
-       ``tests/test_setup_sweep.py``.
-     - ``tests/test_setup_sweep.py`` (strict xfail at the middle of the second interval);
-       bench ``unseen`` at its seeded points; ``signoff/pending`` row
-       ``plan:refine:constraint_intervals``.
+     - Fixed by the measured refinement (row 10), which replaces the static insert. The
+       committed setup table carries a line at 0.8897 ns in that interval.
+     - ``tests/test_setup_sweep.py`` (the interval bends by more than 4 ps, and the committed
+       table holds 8 ps at three eighths of it); the sweep report.
    * - R4
      - Pulse width: off the grid a value cannot hold both just above and just below, the pulse
        shape below the full ramp is undefined, and a low CLK pulse changes no output unless D
@@ -245,3 +245,93 @@ weaknesses that our own tests and benches of the power part found while it was b
        converted) and 35.6% for sg13g2_dlhq_1 (none).
      - ``tests/test_kit_power.py`` (slopes at 0.899, 0.901, 1.099 and 1.101 of V²/2, and 0);
        bench ``kit_power`` in ``signoff run``.
+   * - 10
+     - A table that bends in both axes: each axis misses by less than half the bound at its own
+       midpoint, but the grid cell's centre misses by their sum. The review draw's 8.5 ps miss
+       of sg13g2_dfrbp_1 setup_rising fall_constraint (D slew 787 ps, CLK slew 305 ps) fits this.
+     - serious
+     - Every grid cell is probed at its centre, off the grid in both axes, by two trials at the
+       bilinear value plus and minus 4 ps (one transient for a delay or power grid). A cell that
+       misses is split on the axis whose own edge midpoints miss more, the line is solved across
+       the table, and the new cells are probed in turn. A table that reaches its cap with a probe
+       still missing is left out of the library and named in the run record.
+     - ``tests/test_refine.py`` (just over and just under half the bound in the first and last
+       interval of each axis, two axes adding up, unequal midpoint misses in both orders, the
+       cap); the fixed cases in ``tests/cases/unseen_fixed.json``; the sweep report.
+   * - 14
+     - sg13g2_sdfbbp_1 cannot stay under 50 KB at the plan's refinement caps.
+     - serious
+     - The plan reader writes, for every cell in ``plovt/cells.py``, the largest results that
+       the caps allow with the project's own writer, every number at its widest text (the
+       writer keeps magnitudes between 1e-30 and 1e30, so an exponent has two digits) and every
+       table with its own index lines, and refuses caps past 51,200 bytes. With the default caps
+       (5 constraint, 5 pulse, 0 delay slew, 3 delay load) sg13g2_dfrbp_1 could reach 50,258
+       bytes. sg13g2_sdfbbp_1 is checked once it is described.
+     - ``tests/test_size.py`` (caps just past and just under the threshold of a described cell,
+       through the plan reader and the writer).
+   * - U1
+     - The kit's 4 by 4 constraint grid holds no table of either cell to half the bound at its
+       cell centres. Every table took 4 to 6 lines, most of them in the first interval of each
+       axis, where the constraint bends like the square root of the slew. sg13g2_dfrbp_1
+       hold_rising rise_constraint needs 8 lines on the D axis and 6 on the CLK axis (a trial run
+       with a cap of 8), past what the size rule allows.
+     - serious
+     - No bound is eased. At caps of 5 the table still misses at D slew 703 ps and CLK slew
+       112 ps, where it gives -172.1 ps and the cell needs -176.1 ps, so the table is left out of
+       the library and stands in ``signoff/pending`` by name. The unseen bench and the sweep read
+       the same row.
+     - Run 20261220T230054-872ded6 (``left_out`` in its record); ``signoff/pending`` row
+       ``miss:sg13g2_dfrbp_1/typ_1p20V_25C/hold_rising_D_rise``.
+   * - U2
+     - Points on an added line cost 8 to 11 trials when seeded by the interpolation across the
+       split cell alone, whose curvature is the very miss that added the line.
+     - minor
+     - The miss of the nearest solved point of the same line is added to each prediction,
+       because the miss changes slowly along a line (-9.2 to -10.9 ps along the setup line at a
+       CLK slew of 143 ps). Such points now take 3 to 4 trials.
+     - ``tests/test_refine.py`` (``test_new_line_reuses_the_midpoints_solved_for_the_choice``);
+       the mean trials per point in the run record.
+   * - U3
+     - min_pulse_width of RESET_B bends from 98 ps at a slew of 18.6 ps to 367 ps at 516 ps,
+       and needs 5 lines, so a cap of 4 stopped the run.
+     - serious
+     - The default plan's pulse cap is 5, which the size rule allows.
+     - Run 20261220T230054-872ded6 (five lines in ``pulse_RESET_B_fall_constraint``).
+   * - U4
+     - A passive-power transient of sg13g2_dfrbp_1 D at a refinement slew stopped mid-run with
+       "Timestep too small" on ``vvss#branch`` at 54.5 ns of 70.2 ns, which the retry for a
+       vanishing last step did not cover.
+     - serious
+     - A step that vanishes before tstop is retried with half the largest step, within the same
+       count of three tries. The raw file is kept under the first try's key.
+     - ``tests/test_deck.py`` (``test_commands_finer_halves_the_step_and_keeps_the_stop``),
+       ``tests/test_pool.py`` (``test_step_failure_anywhere_in_the_run``).
+   * - U5
+     - The delay, transition and power grids miss half their bound in the first load interval
+       (1 to 23.4 fF), where delay and slew bend most.
+     - serious
+     - The probe of each grid cell centre adds load lines: 3 for sg13g2_dfrbp_1 from CLK, 2 for
+       each related pin of sg13g2_dlhq_1. The default plan's load cap is 3 and its slew cap 0,
+       which the size rule allows.
+     - Run 20261220T230054-872ded6 (``refine_delay_*`` in its record).
+   * - U6
+     - The stateless clear and preset groups of sg13g2_dfrbp_1 took the energy of the side state
+       with the largest delay. Which state is slowest changes across the grid, so the energy
+       jumps between grid points: at a slew of 251.7 ps and 86.4 fF the Q_N preset rise_power
+       table gave 27.19 fJ against 23.21 fJ measured (+17.2%).
+     - serious
+     - The delay, the transition and the energy of a stateless clear or preset group are each
+       the greatest over the side states, taken separately. A reviewer who had no part in the
+       change replayed the refinement from the run's raw files: with the energy alone changed,
+       the Q_N preset rise_transition still jumped (123.0 against 111.4 ps at 23.4 fF), so the
+       transition changed too. The kit_power median of sg13g2_dfrbp_1 moves by under 2 points,
+       because the kit's RESET_B tables lie near one state's energy.
+     - ``tests/test_characterise_units.py``
+       (``test_measure_arc_takes_each_figure_at_its_greatest``, in both orders); the rebuilt
+       RESET_B tables in the run record of the committed libraries.
+   * - U7
+     - A row for an accuracy gate could stand in ``signoff/pending`` unnoticed.
+     - serious
+     - Every row key belongs to one class (README, Sign-off), and a key that names an accuracy
+       gate fails unless it is a part of the plan whose reason starts with "not built yet".
+     - ``tests/test_pending.py``, run on the real list.

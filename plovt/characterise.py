@@ -264,7 +264,12 @@ def table_entry(name, variables, index, values):
 
 
 def measure_arc(context, cell, arc, sequence, vectors, load):
-    """Delay, slew and energy of each output edge of the arc; with side states, the slowest state's."""
+    """(state, delay, slew, energy) of each output edge of the arc.
+
+    With side states each figure is the greatest over the states, and the state is the slowest
+    one. The slowest state changes across the grid, and the states draw different energies and
+    give different slews, so taking all three from one state would make the tables jump there.
+    """
     time_axis = vectors["time"]
     instance = stimuli.Instance(f"X{arc.pin}", arc.pin)
     output = vectors[stimuli.output_node(instance, arc.pin)]
@@ -285,8 +290,13 @@ def measure_arc(context, cell, arc, sequence, vectors, load):
         ends = (np.interp(event.start, time_axis, output), np.interp(event.stop, time_axis, output))
         energy = measure.event_energy(time_axis, supply_current, context.vdd, event.start, event.stop, load, ends)
         candidate = (event.state, t_out - t_in, slew, energy)
-        if edge not in found or candidate[1] > found[edge][1]:
+        if edge not in found:
             found[edge] = candidate
+            continue
+        state, delay, slowest_slew, greatest_energy = found[edge]
+        if candidate[1] > delay:
+            state, delay = candidate[0], candidate[1]
+        found[edge] = (state, delay, max(slowest_slew, slew), max(greatest_energy, energy))
     missing = set(arc.edges) - set(found)
     if missing:
         raise measure.MeasureError(f"{cell.name} {arc.pin} from {arc.related_pin}: no {sorted(missing)} edge")

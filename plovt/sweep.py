@@ -12,6 +12,7 @@ from plovt.liberty import LibertyError, read_tables
 from plovt.plan import PlanError, load_plan
 from plovt.pool import pool_limit, run_jobs
 from plovt.search import PS, solve
+from plovt import unseen
 from plovt.unseen import MARGIN
 
 FIRST_STEP = 2 * PS  # the search starts at the library value, which is rarely more than a few ps off
@@ -113,7 +114,8 @@ def ps(value):
     return f"{value / PS:.2f}"
 
 
-def report_text(command, lib, runs, stamp, commit, points):
+def report_text(command, lib, runs, stamp, commit, points, left_out=None):
+    left_out = left_out or {}
     lines = [f"Written by `{command}` on {stamp} at commit {commit}.", ""]
     if len(set(runs.values())) == 1:
         lines.append(f"The library {lib} comes from run {next(iter(runs.values()))}.")
@@ -128,29 +130,35 @@ def report_text(command, lib, runs, stamp, commit, points):
         f"{past_margin(points)} of {len(points)} points miss by more than {MARGIN / PS:g} ps.",
     ]
 
-    by_cell = {}
-    for point in points:
-        by_cell.setdefault(point["cell"], []).append(point)
-    for cell, members in by_cell.items():
-        lines += ["", f"## {cell}", "",
-                  "| constraint | constrained slew (ps) | related slew (ps) | library (ps) | measured (ps) "
+    outside = [point for point in points if abs(error(point)) > MARGIN]
+    if outside:
+        lines += ["", f"## Points past {MARGIN / PS:g} ps", "",
+                  "| cell | constraint | constrained slew (ps) | related slew (ps) | library (ps) | measured (ps) "
                   "| library - measured (ps) |",
-                  "|---|---|---|---|---|---|"]
-        for point in members:
-            lines.append(f"| {point['constraint']} | {ps(point['constrained'])} | {ps(point['related'])} "
-                         f"| {ps(point['library'])} | {ps(point['measured'])} | {ps(error(point))} |")
+                  "|---|---|---|---|---|---|---|"]
+        for point in outside:
+            lines.append(f"| {point['cell']} | {point['constraint']} | {ps(point['constrained'])} "
+                         f"| {ps(point['related'])} | {ps(point['library'])} | {ps(point['measured'])} "
+                         f"| {ps(error(point))} |")
+    if left_out:
+        lines += ["", "## Tables left out of the library", "", "| cell | constraint | reason |", "|---|---|---|"]
+        for (cell, key), reason in left_out.items():
+            lines.append(f"| {cell} | {key} | {reason} |")
 
     tables = {}
     for point in points:
         tables.setdefault((point["cell"], point["constraint"]), []).append(point)
-    lines += ["", "## Worst per constraint", "",
+    lines += ["", "The command prints every point. The table below gives the worst point of each constraint "
+              "table, and the least and greatest error.", "", "## Worst per constraint", "",
               f"| cell | constraint | constrained slew (ps) | related slew (ps) | library - measured (ps) "
-              f"| points past {MARGIN / PS:g} ps |",
-              "|---|---|---|---|---|---|"]
+              f"| least (ps) | greatest (ps) | points past {MARGIN / PS:g} ps |",
+              "|---|---|---|---|---|---|---|---|"]
     for (cell, constraint), members in tables.items():
         point = worst(members)
+        errors = [error(member) for member in members]
         lines.append(f"| {cell} | {constraint} | {ps(point['constrained'])} | {ps(point['related'])} "
-                     f"| {ps(error(point))} | {past_margin(members)} of {len(members)} |")
+                     f"| {ps(error(point))} | {ps(min(errors))} | {ps(max(errors))} "
+                     f"| {past_margin(members)} of {len(members)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -177,6 +185,8 @@ def main(argv=None):
     parser.add_argument("--tables", help="comma-separated constraint keys, such as setup_rising_D_fall")
     parser.add_argument("--jobs", type=int, help="parallel jobs (default: the plan's pool limit)")
     parser.add_argument("--build", default="build/sweep", help="folder of the run folders")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="pending list, whose miss rows name the tables left out of the library")
     arguments = parser.parse_args(argv)
     try:
         return sweep(arguments, "python -m plovt.sweep " + shlex.join(argv))
@@ -197,13 +207,18 @@ def sweep(arguments, command):
     commit = git_commit()  # before the report lands in the tree
 
     jobs = []
+    left_out = {}
     for cell_name in cells:
         cell = get_cell(cell_name)
         tables = read_tables(lib, cell_name)
+        missing = unseen.left_out(arguments.pending, cell_name, corner)
         folder = Path(arguments.build) / corner / cell_name
         context = make_context(plan, cell_name, corner, folder, None)
         for position, constraint in enumerate(cell.constraints):
             if constraint.key not in chosen:
+                continue
+            if constraint.key in missing:
+                left_out[(cell_name, constraint.key)] = missing[constraint.key]
                 continue
             table = own_table(tables, constraint, cell_name)
             jobs.append((f"{cell_name}/{corner}/{constraint.key}", sweep_table,
@@ -227,7 +242,7 @@ def sweep(arguments, command):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report_text(command, lib, runs, stamp, commit, points))
+    out.write_text(report_text(command, lib, runs, stamp, commit, points, left_out))
     return 0
 
 

@@ -107,3 +107,21 @@ def test_measure_arc_state_without_edge_raises(tmp_path):
     vectors = clear_vectors((40 * PS, 70 * PS), (50 * PS, 80 * PS), q_before_second=0.0)
     with pytest.raises(MeasureError):
         measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(((0, 1), (1, 0))), vectors, 1e-15)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_measure_arc_takes_each_figure_at_its_greatest(tmp_path, slow_first):
+    # the slower state has the faster edge and the smaller charge, so no state gives all three
+    states = ((0, 1), (1, 0))
+    delays, ramps, charges = (70 * PS, 40 * PS), (50 * PS, 80 * PS), (20e-15, 50e-15)
+    if not slow_first:
+        delays, ramps, charges = delays[::-1], ramps[::-1], charges[::-1]
+    slow = 0 if slow_first else 1
+
+    vectors = clear_vectors(delays, ramps, charges=charges)
+    state, delay, slew, energy = measure_arc(context(tmp_path), DFRBP_1, CLEAR, clear_sequence(states), vectors,
+                                             1e-15)["fall"]
+    assert state == states[slow]
+    assert delay == pytest.approx(70 * PS, rel=1e-6)
+    assert slew == pytest.approx(0.6 * 80 * PS, rel=1e-6)
+    assert energy == pytest.approx(VDD * 50e-15, rel=1e-3)

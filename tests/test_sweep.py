@@ -117,31 +117,37 @@ def section(text, title):
     return rows
 
 
-def test_report_cell_tables():
-    text = report()
-    dfrbp = section(text, "## sg13g2_dfrbp_1")
-    assert dfrbp[0][-1] == "library - measured (ps)"
-    assert dfrbp[2:] == [
-        ["setup_rising_D_fall", "80.00", "250.00", "120.00", "121.50", "-1.50"],
-        ["setup_rising_D_fall", "900.00", "400.00", "300.00", "309.50", "-9.50"],
-        ["hold_rising_D_rise", "100.00", "200.00", "-40.00", "-43.00", "3.00"],
-    ]
-    assert section(text, "## sg13g2_dlhq_1")[2:] == [
-        ["hold_falling_D_rise", "100.00", "200.00", "-95.00", "-96.00", "1.00"]]
+def test_report_points_past_the_margin():
+    rows = section(report(), "## Points past 8 ps")
+    assert rows[0][-1] == "library - measured (ps)"
+    assert rows[2:] == [["sg13g2_dfrbp_1", "setup_rising_D_fall", "900.00", "400.00", "300.00", "309.50", "-9.50"]]
+
+
+def test_report_without_points_past_the_margin():
+    assert "## Points past" not in report(points=[MADE_UP[0], MADE_UP[2]])
+
+
+def test_report_left_out_tables():
+    text = sweep.report_text(COMMAND, "lib/x.lib", RUNS, "2026-12-21 09:00 UTC", "0123abc", MADE_UP,
+                             {("sg13g2_dfrbp_1", "hold_rising_D_rise"): "misses at the cap"})
+    assert section(text, "## Tables left out of the library")[2:] == [
+        ["sg13g2_dfrbp_1", "hold_rising_D_rise", "misses at the cap"]]
+    assert "## Tables left out" not in report()
 
 
 def test_report_worst_table():
     rows = section(report(), "## Worst per constraint")[2:]
     assert rows == [
-        ["sg13g2_dfrbp_1", "setup_rising_D_fall", "900.00", "400.00", "-9.50", "1 of 2"],
-        ["sg13g2_dfrbp_1", "hold_rising_D_rise", "100.00", "200.00", "3.00", "0 of 1"],
-        ["sg13g2_dlhq_1", "hold_falling_D_rise", "100.00", "200.00", "1.00", "0 of 1"],
+        ["sg13g2_dfrbp_1", "setup_rising_D_fall", "900.00", "400.00", "-9.50", "-9.50", "-1.50", "1 of 2"],
+        ["sg13g2_dfrbp_1", "hold_rising_D_rise", "100.00", "200.00", "3.00", "3.00", "3.00", "0 of 1"],
+        ["sg13g2_dlhq_1", "hold_falling_D_rise", "100.00", "200.00", "1.00", "1.00", "1.00", "0 of 1"],
     ]
 
 
 def test_report_worst_table_other_order():
     rows = section(report(points=[MADE_UP[1], MADE_UP[0]]), "## Worst per constraint")[2:]
-    assert rows == [["sg13g2_dfrbp_1", "setup_rising_D_fall", "900.00", "400.00", "-9.50", "1 of 2"]]
+    assert rows == [["sg13g2_dfrbp_1", "setup_rising_D_fall", "900.00", "400.00", "-9.50", "-9.50", "-1.50",
+                     "1 of 2"]]
 
 
 # LIBRARY RUN

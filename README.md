@@ -57,7 +57,7 @@ No accuracy gate may stand in `signoff/pending`. The unseen points, the median a
 
 Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. The leakage is the mean of the settled supply currents at the two ends of the window. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
 
-- Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the energy of the slowest side state, the same state as their delay.
+- Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the greatest energy of the side states.
 - Input-pin power comes from transients in which the pin rises and falls once in every state that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each state gets its own `internal_power` group with its `when`.
 - Leakage is the supply current times VDD at the DC operating point of each reachable state of the inputs and Q. A transient sets each state through the inputs, and its node voltages become the operating point's nodesets, so the stored value is the one the state names. `cell_leakage_power` is the mean of the states. A state that the cell's function forbids (Q=1 while RESET_B is low, Q different from D while GATE is high) is refused.
 - min_pulse_width comes from bisection on the pulse width, measured between the pulse's 50% points. A pulse works when the output makes its full change and keeps it to the end of the window. A pulse narrower than the ramp is a triangle with the ramp's slopes, so its 50% points still lie the width apart.
@@ -133,6 +133,7 @@ Every cell and corner should take at most 1,000 transients (goal 500). The count
 | `plans/` | corner plans (JSON) |
 | `lib/` | committed Liberty, one folder per corner |
 | `runs/` | run records of `plovt characterise` |
+| `reports/` | short reports of measurements run once, each naming its run |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/cases/` | test inputs that the project writes |
 | `tests/fixtures/` | test inputs taken from elsewhere |
@@ -157,7 +158,7 @@ Decks, raw files and the cache are build products. They stay in `build/` and are
 - Each constraint trial expects one of three outcomes: edge (the output changes at the related edge), steady (the output keeps its state) or transparent (the latch output follows D). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
 - An edge trial also fails when the output, once past its 50% threshold, moves back towards the old rail by more than 10% of VDD before the window ends. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
 - Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The first step is as wide as the neighbours' predictions disagree (the bilinear value against the extrapolations along the row and the column), at least 1 ps. A point with one solved neighbour on its line takes 1.5 times the last miss of such a seed. The passing end, itself a simulated pass, is written.
-- Clear and preset delays are taken at the slowest side state. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1, and the table keeps the delay and transition of the slowest state. No `when` is written.
+- Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
 - Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
 - Every table is first solved on the kit's grid, and then refined where a measurement says it must be (see Refinement).
 - By default the worker pool is limited to the number of cores. A plan can raise it to the square of the number of cores, the task limit given in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section II.B, Simulation).
