@@ -94,7 +94,7 @@ Every constraint point prints its two slews, the library value, `works` and `dis
 | `fixed_points` | at least the cell's cases in the file (no row while there are none) | fixed cases run |
 | `fixed_misses` | 0 | fixed cases that miss in the same way |
 
-A bench that skips a point therefore fails its count, and `tests/test_unseen_units.py` keeps the minimums equal to the plan and the file.
+A bench that skips a point therefore fails its count, and `tests/test_unseen_units.py` keeps the minimums equal to the plan and the file. A table that the refinement left out of the library stands in `signoff/pending` as a `miss:` row, and the bench (option `--pending`) prints it and draws no point on it. A table that is listed but present, or absent but not listed, stops the bench.
 
 Beside each interpolated energy the bench prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries before comparing, names the table, and prints the raw median beside the gated one. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
@@ -123,6 +123,15 @@ The plan reader refuses caps with which any cell described in `plovt/cells.py` c
 ## Budget
 
 Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
+
+Run 20261220T231332-70bfa93 built the committed libraries on 8 cores in 545 s, with no cache.
+
+| cell | transients | CPU (ngspice) | constraint and pulse tables | delay and power probes and lines |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 3,242 | 1,596 s | 2,932 | 187 |
+| sg13g2_dlhq_1 | 1,759 | 325 s | 1,483 | 160 |
+
+Both are over the budget, and both stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 4 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients (700 for the one left out), and its probes about 80 of them.
 
 ## Layout
 
