@@ -222,10 +222,8 @@ def run_delay_refinement(context, related_pin, parts):
     grid = Grid([slews, loads], {(x, y): np.array([measured[key + (i, j)] for key in keys])
                                  for i, x in enumerate(slews) for j, y in enumerate(loads)})
     deck, build = delay_deck(context, related_pin)
-    tolerances = half_bounds([key[2] for key in keys])
-    miss = within_half(tolerances)
 
-    def measure_at(point):
+    def measure_at(session, point):
         found = delay_point(context, deck, build, session, related_pin, point[0], point[1],
                             f"r{session.transients + session.cached}")
         flat = {}
@@ -238,16 +236,22 @@ def run_delay_refinement(context, related_pin, parts):
             raise RuntimeError(f"{deck.title}: the point {point} measures other tables than the grid")
         return np.array([flat[key] for key in keys])
 
-    with Session(deck_folder(context, f"delay_{related_pin}_refine"), deck, Cache(context.cache)) as session:
-        probe = MeasuredProbe(measure_at, miss)
+    return refine_measured(context, f"delay_{related_pin}_refine", deck, grid, keys,
+                           half_bounds([key[2] for key in keys]), measure_at,
+                           (cap(context, "delay_slew"), cap(context, "delay_load")),
+                           f"{cell.name} tables from {related_pin}")
+
+
+def refine_measured(context, folder, deck, grid, keys, tolerances, measure_at, caps, name):
+    """Refines a grid whose every point is one transient that measures all its tables."""
+    miss = within_half(tolerances)
+    with Session(deck_folder(context, folder), deck, Cache(context.cache)) as session:
+        probe = MeasuredProbe(lambda point: measure_at(session, point), miss)
         try:
-            record = refine(grid, lambda point, guesses: measure_at(point), probe, miss,
-                            (cap(context, "delay_slew"), cap(context, "delay_load")),
-                            f"{cell.name} tables from {related_pin}")
+            record = refine(grid, lambda point, guesses: probe.measure_at(point), probe, miss, caps, name)
         except RefineError as error:
             return left_out_grid(error, keys, tolerances, probe, session)
-    values = [[[float(value) for value in grid.values[(x, y)]] for y in grid.axes[1]] for x in grid.axes[0]]
-    return {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": values,
+    return {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": np.asarray(grid.table()).tolist(),
             "probes": measured_summary(record, probe), "stats": session_stats(session)}
 
 
@@ -763,25 +767,15 @@ def run_passive_refinement(context, pin, measured):
     slews = list(context.delay_slews)
     grid = Grid([slews], {(x,): np.array([measured[key + (i,)] for key in keys]) for i, x in enumerate(slews)})
     deck = passive_deck(context, pin)
-    tolerances = [ENERGY_HALF_BOUND] * len(keys)
-    miss = within_half(tolerances)
 
-    def measure_at(point):
+    def measure_at(session, point):
         found = passive_point(context, deck, session, pin, point[0], f"r{session.transients + session.cached}")
         if sorted(found) != keys:
             raise RuntimeError(f"{deck.title}: the slew {point[0]:.4g} s measures other states than the grid")
         return np.array([found[key] for key in keys])
 
-    with Session(deck_folder(context, f"passive_{pin}_refine"), deck, Cache(context.cache)) as session:
-        probe = MeasuredProbe(measure_at, miss)
-        try:
-            record = refine(grid, lambda point, guesses: measure_at(point), probe, miss,
-                            (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
-        except RefineError as error:
-            return left_out_grid(error, keys, tolerances, probe, session)
-    values = [[float(value) for value in grid.values[(x,)]] for x in grid.axes[0]]
-    return {"axes": [list(grid.axes[0])], "keys": keys, "values": values,
-            "probes": measured_summary(record, probe), "stats": session_stats(session)}
+    return refine_measured(context, f"passive_{pin}_refine", deck, grid, keys, [ENERGY_HALF_BOUND] * len(keys),
+                           measure_at, (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
 
 
 def passive_groups(context, refined_by_pin):
