@@ -98,7 +98,7 @@ A bench that skips a point therefore fails its count, and `tests/test_unseen_uni
 
 Beside each interpolated energy the bench prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries before comparing, names the table, and prints the raw median beside the gated one. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
-The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The 5x5 table setup_falling_D_rise of sg13g2_dlhq_1 at typ_1p20V_25C took 190 transients.
+The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The sweep of both cells at typ_1p20V_25C in `reports/sweep_typ_1p20V_25C.md` bisected 522 points in 2,686 transients, and none lies more than 8 ps off the library (the worst is 4.5 ps).
 
 ```
 .venv/bin/python -m plovt.sweep --plan plans/default.json --corner typ_1p20V_25C \
