@@ -3,7 +3,9 @@ import pytest
 
 from plovt import stimuli
 from plovt.cells import DFRBP_1
-from plovt.characterise import Context, measure_arc
+from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, Context, left_out_grid, measure_arc,
+                                 search_record)
+from plovt.refine import RefineError
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
 
@@ -125,3 +127,38 @@ def test_measure_arc_takes_each_figure_at_its_greatest(tmp_path, slow_first):
     assert delay == pytest.approx(70 * PS, rel=1e-6)
     assert slew == pytest.approx(0.6 * 80 * PS, rel=1e-6)
     assert energy == pytest.approx(VDD * 50e-15, rel=1e-3)
+
+
+# RUN RECORD OF A SEARCHED TABLE
+
+def test_search_record_mean_trials():
+    output = {"points": [{"trials": 3}, {"trials": 9}, {"trials": 4}],
+              "probes": {"transients": 7, "held": [[1e-10, 2e-10]], "lines": [{"axis": 0}]}}
+    record = search_record(output)
+    assert record["points"] == 3
+    assert record["mean_trials_per_point"] == pytest.approx(16 / 3, abs=0.005)
+    assert record["probe_transients"] == 7
+    assert record["probes_without_line"] == [[1e-10, 2e-10]]
+
+
+class LastProbe:
+    def __init__(self, measured, predicted):
+        self.last, self.found = (np.array(measured), np.array(predicted)), {(1.0, 2.0): 3.0}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_left_out_grid_names_the_worst_table(order):
+    # a delay 3 ps off at 100 ps (1.2 half bounds) and an energy 3 fJ off at 20 fJ (3 half bounds)
+    keys = [("Q", "clear", "cell_fall"), ("Q", "clear", "fall_power")]
+    measured, predicted = [100e-12, 20e-15], [103e-12, 23e-15]
+    if order:
+        keys, measured, predicted = keys[::-1], measured[::-1], predicted[::-1]
+    bounds = [ENERGY_HALF_BOUND if key[2].endswith("_power") else DELAY_HALF_BOUND for key in keys]
+    found = left_out_grid(RefineError("grid: cap"), keys, bounds, LastProbe(measured, predicted), FakeSession())
+    assert "worst is Q clear fall_power" in found["left_out"]
+    assert "(+15.0%)" in found["left_out"]
+    assert found["values"] is None
+
+
+class FakeSession:
+    transients, operating_points, cached, cpu_seconds = 5, 0, 0, 1.0
