@@ -9,6 +9,9 @@ So far we have built sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C. This cov
 - min_pulse_width of CLK (high and low) and RESET_B (low) of sg13g2_dfrbp_1 and of GATE (high) of sg13g2_dlhq_1
 - internal power wherever an output switches, input-pin power where none does, and state-dependent leakage
 - input pin capacitance
+- measured refinement of every table between the kit's grid points (see Refinement)
+
+The hold_rising rise_constraint of sg13g2_dfrbp_1 is left out of the library, because it does not hold 4 ps at every cell centre within the plan's caps. It stands in `signoff/pending` with its measured error.
 
 The scaled corners, the three methods and the rest of the plan are not built yet. They are listed in `signoff/pending`.
 
@@ -170,4 +173,5 @@ Decks, raw files and the cache are build products. They stay in `build/` and are
 - Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
 - Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
 - Every table is first solved on the kit's grid, and then refined where a measurement says it must be (see Refinement).
+- Every finished job prints one line on standard error with its cell, corner and job, the jobs done of all, and the transients so far.
 - By default the worker pool is limited to the number of cores. A plan can raise it to the square of the number of cores, the task limit given in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section II.B, Simulation).
