@@ -130,8 +130,9 @@ rows U1 to U7 are what the measured refinement found while it was built and run.
      - The pulse shape is defined: both edges keep the ramp's slope and a pulse narrower than
        the ramp is a triangle, so its 50% points lie the width apart. Each pulse kind has its
        own input sequence (``stimuli.pulse_trial``); the low CLK pulse follows a change of D
-       while CLK is high. Unseen-bench rows for pulse width are not built yet, because the width
-       bends too much between the kit's slews for a straight line to hold 8 ps.
+       while CLK is high. Unseen-bench rows for pulse width are not built yet. The width bends too much
+       between the kit's slews for a straight line to hold 8 ps, so the pulse tables are now
+       refined until every interval's centre holds 4 ps (row U3).
      - ``tests/test_pulse.py``; signoff ``arcs`` pulse items; ``signoff/pending`` row
        ``plan:unseen_pulse_width``.
    * - R5
