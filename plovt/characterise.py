@@ -438,14 +438,8 @@ def run_constraint(context, position):
     def passes(point, skew):
         return trials.passes(skew, *point, reference(*point))
 
-    def search(point, seed, step, kind):
-        reference(*point)  # the long-skew trial is not counted against the point
-        bound = stimuli.search_bound(context.ramp(point[0]), context.ramp(point[1]))
-        result = solve(lambda skew: passes(point, skew), seed, step, bound)
-        points.append({"point": list(point), "value": result.value, "bracket": list(result.bracket),
-                       "iterations": result.iterations, "trials": len(result.trials), "seed": seed,
-                       "seed_kind": kind, "step": step})
-        return result.value
+    search = searcher(points, passes,
+                      lambda point: stimuli.search_bound(context.ramp(point[0]), context.ramp(point[1])))
 
     try:
         # KIT GRID
@@ -467,24 +461,46 @@ def run_constraint(context, position):
                                      for j, y in enumerate(slews)})
 
         # REFINEMENT
-        probes = CountedProbe(trials.session, interval_probe(passes, CONSTRAINT_HALF_BOUND))
-        try:
-            record = refine(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
-                            probes, lambda measured, predicted: abs(measured - predicted) / CONSTRAINT_HALF_BOUND,
-                            (cap(context, "constraint_slew"),) * 2, f"{cell.name} {constraint.key}")
-        except RefineError as error:
-            measured = search(error.point, error.predicted, CONSTRAINT_HALF_BOUND, "left out")
-            message = (f"{error}; there the table gives {error.predicted / PS:.1f} ps and the cell needs "
-                       f"{measured / PS:.1f} ps")
-            return {"constraint": position, "table": None, "left_out": message, "points": points,
-                    "probes": {"transients": probes.transients, "held": [], "lines": []},
-                    "stats": session_stats(trials.session)}
+        probes, left_out = refine_searched(grid, search, passes, trials.session,
+                                           (cap(context, "constraint_slew"),) * 2, f"{cell.name} {constraint.key}")
     finally:
         trials.close()
+    found = {"constraint": position, "table": None, "points": points, "probes": probes,
+             "references": len(references), "stats": session_stats(trials.session)}
+    if left_out:
+        return {**found, "left_out": left_out}
     entry = table_entry(constraint.table, ["constrained_pin_transition", "related_pin_transition"], grid.axes,
                         grid.table())
-    return {"constraint": position, "table": entry, "points": points, "probes": probe_summary(record, probes),
-            "references": len(references), "stats": session_stats(trials.session)}
+    return {**found, "table": entry}
+
+
+def searcher(points, passes, bound_of):
+    """search(point, seed, step, kind): the least passing value at a point, with its record in points."""
+    def search(point, seed, step, kind):
+        result = solve(lambda value: passes(point, value), seed, step, bound_of(point))
+        points.append({"point": list(point), "value": result.value, "bracket": list(result.bracket),
+                       "iterations": result.iterations, "trials": len(result.trials), "seed": seed,
+                       "seed_kind": kind, "step": step})
+        return result.value
+    return search
+
+
+def refine_searched(grid, search, passes, session, caps, name):
+    """Measured refinement of a table solved by bisection: (probe summary, left-out reason or None).
+
+    A table that reaches its caps is bisected at the centre that missed, so its reason gives the error.
+    """
+    probes = CountedProbe(session, interval_probe(passes, CONSTRAINT_HALF_BOUND))
+    try:
+        record = refine(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
+                        probes, lambda measured, predicted: abs(measured - predicted) / CONSTRAINT_HALF_BOUND,
+                        caps, name)
+    except RefineError as error:
+        measured = search(error.point, error.predicted, CONSTRAINT_HALF_BOUND, "left out")
+        return ({"transients": probes.transients, "held": [], "lines": []},
+                f"{error}; there the table gives {error.predicted / PS:.1f} ps and the cell needs "
+                f"{measured / PS:.1f} ps")
+    return probe_summary(record, probes), None
 
 
 class CountedProbe:
@@ -894,13 +910,7 @@ def run_pulse(context, position):
     def passes(point, width):
         return pulse_passes(context, session, deck, cell, pin, table, output, new, width, point[0])
 
-    def search(point, seed, step, kind):
-        bound = 2e-9 + 2 * context.ramp(point[0])
-        result = solve(lambda width: passes(point, width), seed, step, bound)
-        points.append({"point": list(point), "value": result.value, "bracket": list(result.bracket),
-                       "iterations": result.iterations, "trials": len(result.trials), "seed": seed,
-                       "seed_kind": kind, "step": step})
-        return result.value
+    search = searcher(points, passes, lambda point: 2e-9 + 2 * context.ramp(point[0]))
 
     with Session(deck_folder(context, f"pulse_{pin}_{table}"), deck, Cache(context.cache)) as session:
         # KIT GRID
@@ -919,20 +929,12 @@ def run_pulse(context, position):
         grid = Grid([slews], {(slew,): value for slew, value in zip(slews, values)})
 
         # REFINEMENT
-        probes = CountedProbe(session, interval_probe(passes, CONSTRAINT_HALF_BOUND))
-        try:
-            record = refine(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
-                            probes, lambda measured, predicted: abs(measured - predicted) / CONSTRAINT_HALF_BOUND,
-                            (cap(context, "pulse_slew"),), f"{cell.name} {pin} {table} min_pulse_width")
-        except RefineError as error:
-            measured = search(error.point, error.predicted, CONSTRAINT_HALF_BOUND, "left out")
-            message = (f"{error}; there the table gives {error.predicted / PS:.1f} ps and the cell needs "
-                       f"{measured / PS:.1f} ps")
-            return {"arc": None, "left_out": message, "points": points,
-                    "probes": {"transients": probes.transients, "held": [], "lines": []},
-                    "stats": session_stats(session)}
+        probes, left_out = refine_searched(grid, search, passes, session, (cap(context, "pulse_slew"),),
+                                           f"{cell.name} {pin} {table} min_pulse_width")
+    found = {"arc": None, "points": points, "probes": probes, "stats": session_stats(session)}
+    if left_out:
+        return {**found, "left_out": left_out}
     arc = {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width", "timing_sense": None, "when": None,
            "tables": [{"name": table, "variables": ["constrained_pin_transition"], "index": list(grid.axes),
                        "values": grid.table()}]}
-    return {"arc": arc, "points": points, "probes": probe_summary(record, probes),
-            "stats": session_stats(session)}
+    return {**found, "arc": arc}

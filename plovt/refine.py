@@ -72,10 +72,12 @@ def centre(cell):
 
 
 def mean(values):
-    total = values[0]
-    for value in values[1:]:
-        total = total + value
-    return total / len(values)
+    return sum(values) / len(values)
+
+
+def moved(point, axis, value):
+    """The point with its coordinate on axis set to value."""
+    return tuple(value if k == axis else coordinate for k, coordinate in enumerate(point))
 
 
 def predictions(low_x, low, high_x, high, x):
@@ -88,12 +90,9 @@ def predictions(low_x, low, high_x, high, x):
 
 
 def interpolations(grid, point, axis, low, high):
-    ends = []
-    for end in (low, high):
-        corner = list(point)
-        corner[axis] = end
-        ends.append(grid.values[tuple(corner)])
-    return predictions(low, ends[0], high, ends[1], point[axis])
+    """predictions() at point between its neighbours at low and high along axis."""
+    return predictions(low, grid.values[moved(point, axis, low)], high, grid.values[moved(point, axis, high)],
+                       point[axis])
 
 
 def solve_on_line(grid, point, axis, low, high, solve):
@@ -107,16 +106,13 @@ def solve_on_line(grid, point, axis, low, high, solve):
     if found is not None:
         return found
     guesses = interpolations(grid, point, axis, low, high)
-    if len(point) == 2:
-        other = 1 - axis
-        solved = [candidate for candidate in list(grid.values) + list(grid.extra)
-                  if candidate[axis] == point[axis] and candidate != point
-                  and all(tuple(candidate[other] if k == other else end if k == axis else None
-                                for k in range(2)) in grid.values for end in (low, high))]
-        if solved:
-            nearest = min(solved, key=lambda candidate: abs(candidate[other] - point[other]))
-            misses = [grid.known(nearest) - guess for guess in interpolations(grid, nearest, axis, low, high)]
-            guesses = [guess + miss for guess, miss in zip(guesses, misses)]
+    solved = [candidate for candidate in [*grid.values, *grid.extra]
+              if candidate != point and candidate[axis] == point[axis]
+              and all(moved(candidate, axis, end) in grid.values for end in (low, high))]
+    if solved:
+        nearest = min(solved, key=lambda candidate: sum(abs(a - b) for a, b in zip(candidate, point)))
+        misses = [grid.known(nearest) - guess for guess in interpolations(grid, nearest, axis, low, high)]
+        guesses = [guess + miss for guess, miss in zip(guesses, misses)]
     value = solve(point, guesses)
     grid.extra[point] = value
     return value
@@ -125,22 +121,13 @@ def solve_on_line(grid, point, axis, low, high, solve):
 def midpoint_miss(grid, cell, axis, solve, miss):
     """Worst miss, in half bounds, of the straight line at the midpoints of the cell's edges along axis."""
     low, high = cell[axis]
-    middle = (low + high) / 2
     worst = 0.0
-    edges = [()] if len(cell) == 1 else [(value,) for value in cell[1 - axis]]
-    for edge in edges:
-        point = [None] * len(cell)
-        point[axis] = middle
-        if edge:
-            point[1 - axis] = edge[0]
-        point = tuple(point)
-        ends = []
-        for end in (low, high):
-            corner = list(point)
-            corner[axis] = end
-            ends.append(grid.values[tuple(corner)])
+    for corner in grid.corners(cell):
+        if corner[axis] != low:
+            continue
+        point = moved(corner, axis, (low + high) / 2)
         measured = solve_on_line(grid, point, axis, low, high, solve)
-        worst = max(worst, miss(measured, mean(ends)))
+        worst = max(worst, miss(measured, interpolations(grid, point, axis, low, high)[0]))
     return worst
 
 
@@ -149,13 +136,10 @@ def add_line(grid, axis, position, solve):
     grid_axis = grid.axes[axis]
     high = min(value for value in grid_axis if value > position)
     low = max(value for value in grid_axis if value < position)
-    others = [()] if len(grid.axes) == 1 else [(value,) for value in grid.axes[1 - axis]]
-    for other in others:
-        point = [None] * len(grid.axes)
-        point[axis] = position
-        if other:
-            point[1 - axis] = other[0]
-        point = tuple(point)
+    for start in grid.points():
+        if start[axis] != grid_axis[0]:
+            continue
+        point = moved(start, axis, position)
         grid.values[point] = solve_on_line(grid, point, axis, low, high, solve)
         grid.extra.pop(point, None)
     grid_axis.append(position)
