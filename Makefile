@@ -8,7 +8,7 @@ PLAN := plans/default.json
 LIB_CORNERS := typ_1p20V_25C
 SLICE := build/slice
 
-.PHONY: lib merge test clean
+.PHONY: lib merge test clean fault-dllrq-feedback
 
 # PYTHON ENVIRONMENT
 $(VENV): pyproject.toml
@@ -54,6 +54,17 @@ test: $(VENV)
 	echo "open items (signoff/pending):"
 	cat signoff/pending
 	exit $$status
+
+# FAULT BUILDS
+# Run by signoff in a copy of the project with the fault's patch applied. python -m plovt, not the
+# plovt script, so that the copy's own (patched) sources are imported and not the editable install's.
+# The tables are those whose shift reports/fault_dllrq_feedback.md names past the unseen bench's 8 ps.
+DLLRQ_FAULT_TABLES := recovery_rising_RESET_B_rise,removal_rising_RESET_B_rise
+
+fault-dllrq-feedback:
+	$(VENV)/bin/python -m plovt characterise $(PLAN) --cells sg13g2_dllrq_1 --corners typ_1p20V_25C \
+		--tables $(DLLRQ_FAULT_TABLES) --fresh --build build/fault --runs build/fault/runs
+	$(VENV)/bin/python -m plovt merge typ_1p20V_25C
 
 clean:
 	rm -rf build

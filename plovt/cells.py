@@ -136,12 +136,110 @@ DLHQ_1 = Cell(
     pulses=(("GATE", "rise_constraint", "Q", 0, 1),),
 )
 
-CELLS = {cell.name: cell for cell in (DFRBP_1, DLHQ_1)}
+# FLIP-FLOP WITH ACTIVE-LOW CLEAR, ONE OUTPUT AT DOUBLE DRIVE
+DFRBPQ_2 = Cell(
+    name="sg13g2_dfrbpq_2",
+    kind="ff",
+    ports=("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("RESET_B", "input"),
+        Pin("Q", "output", function="IQ"),
+    ),
+    group={"kind": "ff", "variables": ["IQ", "IQN"],
+           "attributes": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}},
+    delay_arcs=(
+        DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
+        DelayArc("Q", "RESET_B", "clear", "positive_unate", ("fall",)),
+    ),
+    constraints=DFRBP_1.constraints,
+    side_states=DFRBP_1.side_states,
+    passive=DFRBP_1.passive,
+    pulses=DFRBP_1.pulses,
+)
+
+# LATCH OPEN WHILE GATE_N IS LOW, WITH ACTIVE-LOW CLEAR
+# Releasing RESET_B while the latch is open with D high makes Q rise, so RESET_B also has a preset arc.
+DLLRQ_1 = Cell(
+    name="sg13g2_dllrq_1",
+    kind="latch",
+    ports=("Q", "D", "GATE_N", "RESET_B", "VDD", "VSS"),
+    pins=(
+        Pin("D", "input"),
+        Pin("GATE_N", "input", clock=True),
+        Pin("RESET_B", "input"),
+        Pin("Q", "output", function="IQ"),
+    ),
+    group={"kind": "latch", "variables": ["IQ", "IQN"],
+           "attributes": {"enable": "!GATE_N", "data_in": "D", "clear": "!RESET_B"}},
+    delay_arcs=(
+        DelayArc("Q", "D", "combinational", "positive_unate", ("rise", "fall")),
+        DelayArc("Q", "GATE_N", "falling_edge", "non_unate", ("rise", "fall")),
+        DelayArc("Q", "RESET_B", "clear", "positive_unate", ("fall",)),
+        DelayArc("Q", "RESET_B", "preset", "positive_unate", ("rise",)),
+    ),
+    constraints=(
+        Constraint("D", "GATE_N", "setup_rising", "rise_constraint", "transparent", "Q", 0, 1),
+        Constraint("D", "GATE_N", "setup_rising", "fall_constraint", "transparent", "Q", 1, 0),
+        Constraint("D", "GATE_N", "hold_rising", "rise_constraint", "steady", "Q", 0, 0),
+        Constraint("D", "GATE_N", "hold_rising", "fall_constraint", "steady", "Q", 1, 1),
+        Constraint("RESET_B", "GATE_N", "recovery_rising", "rise_constraint", "transparent", "Q", 0, 1),
+        Constraint("RESET_B", "GATE_N", "removal_rising", "rise_constraint", "steady", "Q", 0, 0),
+    ),
+    # clear is taken at the slowest of these (GATE_N, D) states; with the latch open and D low Q is already low
+    side_states={"RESET_B": (("GATE_N", "D"), ((0, 1), (1, 0), (1, 1)))},
+    passive={
+        "D": ({"GATE_N": 1, "RESET_B": 1, "Q": 0}, {"GATE_N": 1, "RESET_B": 1, "Q": 1},
+              {"GATE_N": 0, "RESET_B": 0, "Q": 0}, {"GATE_N": 1, "RESET_B": 0, "Q": 0}),
+        "GATE_N": ({"D": 0, "RESET_B": 1, "Q": 0}, {"D": 1, "RESET_B": 1, "Q": 1},
+                   {"D": 0, "RESET_B": 0, "Q": 0}, {"D": 1, "RESET_B": 0, "Q": 0}),
+        "RESET_B": ({"GATE_N": 1, "D": 0, "Q": 0}, {"GATE_N": 1, "D": 1, "Q": 0},
+                    {"GATE_N": 0, "D": 0, "Q": 0}),
+    },
+    pulses=(("GATE_N", "fall_constraint", "Q", 0, 1), ("RESET_B", "fall_constraint", "Q", 1, 0)),
+)
+
+CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, DLLRQ_1, DLHQ_1)}
 
 
 def when(state):
     """Liberty condition of a state, for example !D & RESET_B & !Q."""
     return " & ".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def asserted(cell, attribute):
+    """(pin, level) at which the group's clear, preset or enable acts, or None; "!RESET_B" gives ("RESET_B", 0)."""
+    text = cell.group["attributes"].get(attribute)
+    if text is None:
+        return None
+    name = text[1:] if text.startswith("!") else text
+    if name not in cell.inputs:
+        raise KeyError(f"{cell.name} {attribute} {text!r} is not one input pin")
+    return name, 0 if text.startswith("!") else 1
+
+
+def released(cell):
+    """Levels of the clear and preset pins at which neither acts."""
+    found = {}
+    for attribute in ("clear", "preset"):
+        pin = asserted(cell, attribute)
+        if pin:
+            found[pin[0]] = 1 - pin[1]
+    return found
+
+
+def role(cell, pin):
+    """clock, enable, clear or data: what the pin does in the cell's storage group."""
+    for attribute in ("enable", "clear", "preset"):
+        found = asserted(cell, attribute)
+        if found and found[0] == pin:
+            return attribute
+    if cell.pin(pin).clock:
+        return "clock"
+    if pin == cell.group["attributes"].get("data_in") or pin == cell.group["attributes"].get("next_state"):
+        return "data"
+    raise KeyError(f"{cell.name} pin {pin} has no role in the storage group")
 
 
 def reachable(cell, state):
@@ -150,10 +248,10 @@ def reachable(cell, state):
     level = dict(state)
     if "Q" not in level:
         raise KeyError(f"{cell.name} state {state} names no stored value Q")
+    clear = attributes.get("clear")
+    if clear and evaluate(clear, level):
+        return level["Q"] == 0
     if cell.kind == "ff":
-        clear = attributes.get("clear")
-        if clear and evaluate(clear, level):
-            return level["Q"] == 0
         return True
     if evaluate(attributes["enable"], level):
         return level["Q"] == evaluate(attributes["data_in"], level)
@@ -170,6 +268,69 @@ def all_states(cell):
 def leakage_states(cell):
     """Every reachable state of the inputs and the stored value."""
     return [state for state in all_states(cell) if reachable(cell, state)]
+
+
+def input_edge(arc, edge):
+    """Edge of arc.related_pin that moves arc.pin to edge."""
+    if edge not in ("rise", "fall"):
+        raise KeyError(f"no output edge {edge!r}")
+    if arc.timing_type == "rising_edge":
+        return "rise"
+    if arc.timing_type == "falling_edge":
+        return "fall"
+    if arc.timing_sense == "positive_unate":
+        return edge
+    if arc.timing_sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    raise KeyError(f"no input edge for a {arc.timing_type} {arc.timing_sense} arc {arc.related_pin} to {arc.pin}")
+
+
+def event_states(cell, arc, edge):
+    """Levels of the inputs and Q just before the input edge that moves arc.pin to edge.
+
+    A clear or flip-flop preset arc gives one state per side state of its pin, every other arc one state.
+    """
+    if edge not in arc.edges:
+        raise KeyError(f"{cell.name} {arc.related_pin} to {arc.pin} has no {edge} edge")
+    function = cell.pin(arc.pin).function
+    if function not in ("IQ", "IQN"):
+        raise KeyError(f"{cell.name} output {arc.pin} is neither IQ nor IQN")
+    new = 1 if edge == "rise" else 0
+    stored = new if function == "IQ" else 1 - new  # Q after the event
+    related = arc.related_pin
+    duty = role(cell, related)
+    before = {**released(cell), "Q": 1 - stored}
+
+    # Rules by role of the related pin
+    if cell.kind == "ff" and duty == "clock" and arc.timing_type == "rising_edge":
+        states = [{**before, related: 0, "D": stored}]
+    elif duty == "clear" and stored == 0 and (arc.timing_type == "clear" or
+                                             cell.kind == "ff" and arc.timing_type == "preset"):
+        if related not in cell.side_states:
+            raise KeyError(f"{cell.name} gives no side states for {related}")
+        names, sides = cell.side_states[related]
+        states = [{**before, **dict(zip(names, side))} for side in sides]
+    elif cell.kind == "latch" and duty == "clear" and stored == 1 and arc.timing_type == "preset":
+        gate, opened = asserted(cell, "enable")
+        clear, active = asserted(cell, "clear")
+        states = [{**before, clear: active, gate: opened, "D": 1}]
+    elif cell.kind == "latch" and duty == "data" and arc.timing_type == "combinational":
+        gate, opened = asserted(cell, "enable")
+        states = [{**before, gate: opened, "D": 1 - stored}]
+    elif cell.kind == "latch" and duty == "enable":
+        gate, opened = asserted(cell, "enable")
+        states = [{**before, gate: 1 - opened, "D": stored}]
+    else:
+        raise KeyError(f"{cell.name}: no event rule for the {arc.timing_type} arc {related} to {arc.pin} {edge}")
+
+    # Each state must be complete, reachable and at the start of the input edge
+    start = 0 if input_edge(arc, edge) == "rise" else 1
+    for state in states:
+        if set(state) != set(cell.inputs) | {"Q"}:
+            raise KeyError(f"{cell.name}: event state {state} does not name every input and Q")
+        if not reachable(cell, state) or state[related] != start:
+            raise ValueError(f"{cell.name}: {related} to {arc.pin} {edge} cannot start from {state}")
+    return states
 
 
 def get_cell(name):

@@ -11,6 +11,7 @@ from plovt import kit as kits
 from plovt import measure, stimuli
 from plovt.cells import get_cell, leakage_states, when
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
+from plovt.liberty import merged_groups
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
 from plovt.refine import Grid, RefineError, interval_probe, refine, within_half
@@ -86,7 +87,7 @@ def make_context(plan, cell_name, corner, folder, cache):
         delay_slews=tuple(slews), delay_loads=tuple(loads), constraint_slews=tuple(constrained),
         pulse_slews=tuple(kits.pulse_grid(header)),
         fast=kits.full_ramp(header, slews[0], "rise"), trial_load=loads[0], folder=str(folder),
-        cache=str(cache) if cache else None, refine=tuple(sorted(plan.refine.items())))
+        cache=str(cache) if cache else None, refine=tuple(sorted(plan.caps(cell_name).items())))
 
 
 def cap(context, kind):
@@ -101,7 +102,7 @@ def deck_folder(context, name):
 
 def delay_deck(context, related_pin):
     cell = get_cell(context.cell)
-    build = stimuli.DELAY_DECKS[(cell.kind, related_pin)]
+    build = stimuli.delay_sequence(cell, related_pin)
     first = build(cell, context.ramp(context.delay_slews[0]), context.delay_loads[0], context.fast)
     deck = Deck(f"{cell.name} {related_pin} arcs {context.corner}", cell, context.prelude(),
                 first.stimulus.structure(), stimuli.delay_instances(cell, related_pin),
@@ -166,7 +167,7 @@ def delay_arcs(context, related_pin, refined):
         power = [grid_table(refined, arc, f"{edge}_power", ["input_transition_time", "total_output_net_capacitance"])
                  for edge in arc.edges]
         groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power})
-    return arcs, groups
+    return arcs, merged_groups(groups)
 
 
 def half_bounds(names):
@@ -280,6 +281,8 @@ def measure_arc(context, cell, arc, sequence, vectors, load):
     supply_current = vectors[f"i(v{supply(instance.name)})"]
     found = {}
     for event in sequence.events:
+        if not follows(arc, event.edge):
+            continue
         wave = vectors[f"v({event.pin.lower()})"]
         t_in = measure.crossing(time_axis, wave, context.level("input", event.edge), event.edge, event.start)
         before = np.interp(t_in, time_axis, output)
@@ -305,6 +308,14 @@ def measure_arc(context, cell, arc, sequence, vectors, load):
     if missing:
         raise measure.MeasureError(f"{cell.name} {arc.pin} from {arc.related_pin}: no {sorted(missing)} edge")
     return found
+
+
+def follows(arc, input_edge):
+    """True when an input edge can move the arc's output by the arc's sense."""
+    if arc.timing_sense == "non_unate":
+        return True
+    same = arc.timing_sense == "positive_unate"
+    return any((edge == input_edge) == same for edge in arc.edges)
 
 
 # CAPACITANCE JOB
@@ -568,36 +579,51 @@ def jobs_for(context):
     return jobs
 
 
-def refinement_jobs(context, outputs):
+def refinement_jobs(context, outputs, names=None):
     """Jobs that probe the measured tables between their grid points, once the grid is done."""
     cell = get_cell(context.cell)
     prefix = f"{context.cell}/{context.corner}"
     jobs = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
+        if names is not None and f"delay_{related_pin}" not in names:
+            continue
         parts = [output for name, output in outputs.items() if name.startswith(f"{prefix}/delay_{related_pin}/")]
         jobs.append((f"{prefix}/refine_delay_{related_pin}", run_delay_refinement, (context, related_pin, parts)))
     for pin in cell.passive:
+        if names is not None and f"passive_{pin}" not in names:
+            continue
         jobs.append((f"{prefix}/refine_passive_{pin}", run_passive_refinement,
                      (context, pin, outputs[f"{prefix}/passive_{pin}"]["measured"])))
     return jobs
 
 
-def assemble(plan, context, outputs, run_id, command):
-    """The per-cell results file that the Liberty writer reads."""
+def assemble(plan, context, outputs, run_id, command, names=None):
+    """The per-cell results file that the Liberty writer reads.
+
+    With names, only the pieces of those tables are assembled, and pins and leakage only where
+    capacitance and leakage are named; splice_results puts them into a base library.
+    """
     cell = get_cell(context.cell)
     prefix = f"{context.cell}/{context.corner}"
-    capacitance = {pin["name"]: pin for pin in outputs[f"{prefix}/capacitance"]["pins"]}
+
+    def wanted(name):
+        return names is None or name in names
+
     pins = []
-    for pin in cell.pins:
-        if pin.direction == "input":
-            pins.append({"name": pin.name, "direction": "input", "clock": pin.clock,
-                         "rise_capacitance": capacitance[pin.name]["rise_capacitance"],
-                         "fall_capacitance": capacitance[pin.name]["fall_capacitance"]})
-        else:
-            pins.append({"name": pin.name, "direction": "output", "function": pin.function})
+    if wanted("capacitance"):
+        capacitance = {pin["name"]: pin for pin in outputs[f"{prefix}/capacitance"]["pins"]}
+        for pin in cell.pins:
+            if pin.direction == "input":
+                pins.append({"name": pin.name, "direction": "input", "clock": pin.clock,
+                             "rise_capacitance": capacitance[pin.name]["rise_capacitance"],
+                             "fall_capacitance": capacitance[pin.name]["fall_capacitance"]})
+            else:
+                pins.append({"name": pin.name, "direction": "output", "function": pin.function})
     arcs = []
     internal_power = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
+        if not wanted(f"delay_{related_pin}"):
+            continue
         refined = outputs[f"{prefix}/refine_delay_{related_pin}"]
         if "left_out" in refined:
             continue
@@ -605,11 +631,12 @@ def assemble(plan, context, outputs, run_id, command):
         arcs += timing
         internal_power += power
     internal_power += passive_groups(context, {pin: outputs[f"{prefix}/refine_passive_{pin}"]
-                                               for pin in cell.passive
-                                               if "left_out" not in outputs[f"{prefix}/refine_passive_{pin}"]})
-    leakage = outputs[f"{prefix}/leakage"]["leakage"]
+                                               for pin in cell.passive if wanted(f"passive_{pin}")
+                                               and "left_out" not in outputs[f"{prefix}/refine_passive_{pin}"]})
     grouped = {}
     for position, constraint in enumerate(cell.constraints):
+        if not wanted(constraint.key):
+            continue
         table = outputs[f"{prefix}/{constraint.key}"]["table"]
         if table is None:
             continue
@@ -620,12 +647,14 @@ def assemble(plan, context, outputs, run_id, command):
                      "timing_sense": None, "when": None, "tables": tables})
     pulses = {}
     for pin, table, *_ in cell.pulses:
+        if not wanted(f"pulse_{pin}_{table}"):
+            continue
         arc = outputs[f"{prefix}/pulse_{pin}_{table}"]["arc"]
         if arc is None:
             continue
         pulses.setdefault(pin, dict(arc, tables=[]))["tables"] += arc["tables"]
     arcs += list(pulses.values())
-    return {
+    results = {
         "format": "plovt-cell-results-1",
         "cell": cell.name,
         "corner": context.corner,
@@ -637,9 +666,110 @@ def assemble(plan, context, outputs, run_id, command):
         "pins": pins,
         "arcs": arcs,
         "internal_power": internal_power,
-        "leakage": leakage,
-        "cell_leakage_power": sum(entry["value"] for entry in leakage) / len(leakage),
     }
+    if wanted("leakage"):
+        leakage = outputs[f"{prefix}/leakage"]["leakage"]
+        results["leakage"] = leakage
+        results["cell_leakage_power"] = sum(entry["value"] for entry in leakage) / len(leakage)
+    return results
+
+
+# TABLE SLICE
+
+class SliceError(Exception):
+    pass
+
+
+def piece(job_name):
+    """Table name of a job, as --tables and the pending list give it (delay_CLK for .../refine_delay_CLK)."""
+    return job_name.split("/")[2].removeprefix("refine_")
+
+
+def slice_names(context):
+    return list(dict.fromkeys(piece(name) for name, *_ in jobs_for(context)))
+
+
+def check_slice(context, names):
+    known = slice_names(context)
+    if not names:
+        raise SliceError("--tables names no table")
+    for name in names:
+        if not name:
+            raise SliceError("--tables has an empty name")
+        if names.count(name) > 1:
+            raise SliceError(f"table {name} is named twice")
+        if name not in known:
+            raise SliceError(f"{context.cell} has no table {name}, only {', '.join(known)}")
+
+
+def open_base(plan, context, lib_dir):
+    """(path, results) of the cell's library in lib_dir, which a slice starts from."""
+    from plovt.liberty import LibertyError, library_text, read_results
+
+    path = Path(lib_dir) / context.corner / f"{context.cell}.lib"
+    if not path.is_file():
+        raise SliceError(f"{path}: no library of {context.cell} to start the slice from")
+    try:
+        base = read_results(path, context.cell)
+        written = library_text(base, plan.header(context.corner), str(path)).splitlines()
+        lines = path.read_text().splitlines()
+    except (LibertyError, OSError) as error:
+        raise SliceError(f"{path}: cannot start a slice from it: {error}") from error
+
+    # Kept tables are written again from the figures read back, so the base must come out line for line
+    for number, (ours, theirs) in enumerate(zip(written + [None], lines + [None]), start=1):
+        if number > 1 and ours != theirs:
+            raise SliceError(f"{path}: line {number} is not what plovt writes for it: {theirs!r}")
+
+    # Cell fields this run would write
+    cell = get_cell(context.cell)
+    described = assemble(plan, context, {}, base["run_id"], base["command"], names=())
+    if f"{described['area_um2']:.10g}" != f"{base['area_um2']:.10g}":
+        raise SliceError(f"{path}: area {base['area_um2']} against {described['area_um2']} in the kit")
+    if described["comment"] != base["comment"]:
+        raise SliceError(f"{path}: comment {base['comment']!r}, this run writes {described['comment']!r}")
+    if described["group"] != base["group"]:
+        raise SliceError(f"{path}: the {base['group']['kind']} group is not the one of the cell description")
+    pins = [(pin.name, pin.direction, pin.clock if pin.direction == "input" else pin.function) for pin in cell.pins]
+    found = [(pin["name"], pin["direction"], pin["clock"] if pin["direction"] == "input" else pin["function"])
+             for pin in base["pins"]]
+    if pins != found:
+        raise SliceError(f"{path}: pins {found} are not those of the cell description {pins}")
+    return path, base
+
+
+def slice_claims(cell, names):
+    """(timing, power): whether a table of a timing or internal_power group is one the named tables rebuild."""
+    from plovt.liberty import DELAY_TYPES, PULSE_TYPE
+
+    claimed = {(constraint.pin, constraint.related_pin, constraint.timing_type, constraint.table)
+               for constraint in cell.constraints if constraint.key in names}
+    claimed |= {(pin, pin, PULSE_TYPE, table) for pin, table, *_ in cell.pulses if f"pulse_{pin}_{table}" in names}
+    delays = {arc.related_pin for arc in cell.delay_arcs if f"delay_{arc.related_pin}" in names}
+    passive = {pin for pin in cell.passive if f"passive_{pin}" in names}
+
+    def timing(arc, table):
+        if arc["timing_type"] in DELAY_TYPES:
+            return arc["related_pin"] in delays
+        return arc["when"] is None and (arc["pin"], arc["related_pin"], arc["timing_type"], table) in claimed
+
+    def power(group, table):
+        if group["related_pin"] is None:
+            return group["pin"] in passive
+        return group["related_pin"] in delays
+
+    return timing, power
+
+
+def sliced_results(context, base_path, base, fresh, names):
+    """The base with the named tables replaced by the fresh pieces of this run."""
+    from plovt.liberty import splice_results
+
+    timing, power = slice_claims(get_cell(context.cell), names)
+    results = splice_results(base, fresh, timing, power, "capacitance" in names, "leakage" in names)
+    results.update(run_id=fresh["run_id"], command=fresh["command"],
+                   slice={"tables": list(names), "base": str(base_path), "base_run_id": base["run_id"]})
+    return results
 
 
 def run_id_now():
@@ -658,8 +788,13 @@ def git_commit():
     return commit + ("-dirty" if dirty else "")
 
 
-def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, run_id=None, limit=None):
-    """Characterises cells x corners of a plan slice; returns the run record."""
+def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, run_id=None, limit=None,
+                 tables=None):
+    """Characterises cells x corners of a plan slice; returns the run record.
+
+    With tables, one cell at one corner is run for those tables only, and its library in lib_dir
+    is written back with them replaced.
+    """
     from plovt.liberty import write_cell_library
 
     started = time.time()
@@ -670,15 +805,28 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     contexts = [make_context(plan, cell, corner, build_dir / "run", cache_dir)
                 for corner in corners for cell in cells]
     jobs = [job for context in contexts for job in jobs_for(context)]
+
+    # Slice checks before any job runs
+    if tables is not None:
+        tables = list(tables)
+        if len(contexts) != 1:
+            raise SliceError(f"a table slice is of one cell at one corner, not {len(cells)} cells "
+                             f"at {len(corners)} corners")
+        check_slice(contexts[0], tables)
+        base_path, base = open_base(plan, contexts[0], lib_dir)
+        jobs = [job for job in jobs if piece(job[0]) in tables]
+
     # searches are the longest jobs, so they start first and the short ones fill the gaps
     jobs.sort(key=lambda job: 0 if job[1] in (run_constraint, run_pulse) else 1)
     outputs = run_jobs(jobs, limit or pool_limit(plan.pool_limit))
-    outputs.update(run_jobs([job for context in contexts for job in refinement_jobs(context, outputs)],
+    outputs.update(run_jobs([job for context in contexts for job in refinement_jobs(context, outputs, tables)],
                             limit or pool_limit(plan.pool_limit)))
 
     record_cells = {}
     for context in contexts:
-        results = assemble(plan, context, outputs, run_id, command)
+        results = assemble(plan, context, outputs, run_id, command, tables)
+        if tables is not None:
+            results = sliced_results(context, base_path, base, results, tables)
         results_path = build_dir / "char" / context.corner / f"{context.cell}.json"
         results_path.parent.mkdir(parents=True, exist_ok=True)
         prefix = f"{context.cell}/{context.corner}/"
@@ -697,6 +845,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             "operating_points": sum(item.get("operating_points", 0) for item in stats),
             "cached": sum(item["cached"] for item in stats),
             "cpu_seconds": round(sum(item["cpu_seconds"] for item in stats), 1),
+            "refine": dict(context.refine),
             "jobs": {name[len(prefix):]: output["stats"] for name, output in outputs.items()
                      if name.startswith(prefix)},
             "searches": {name[len(prefix):]: search_record(output) for name, output in outputs.items()
@@ -705,9 +854,11 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     # each left-out piece is named as in signoff/pending: miss:CELL/CORNER/JOB
     left_out = [{"key": "miss:" + name.replace("/refine_", "/"), "reason": output["left_out"]}
                 for name, output in outputs.items() if "left_out" in output]
+    sliced = {} if tables is None else {"tables": tables, "base": str(base_path)}
     return {
         "run_id": run_id,
         "command": command,
+        **sliced,
         "left_out": left_out,
         "plan": str(plan.path),
         "plan_sha256": plan.sha256,

@@ -12,13 +12,18 @@ def names(text):
 
 
 def characterise_command(arguments):
-    from plovt.characterise import characterise
+    from plovt.characterise import SliceError, characterise
 
     plan = load_plan(arguments.plan)
     cells, corners = plan.slice(names(arguments.cells), names(arguments.corners))
     command = "plovt characterise " + " ".join(shlex.quote(word) for word in arguments.words)
-    record = characterise(plan, cells, corners, arguments.lib, arguments.build, command,
-                          cache=not arguments.fresh, limit=arguments.jobs)
+    tables = None if arguments.tables is None else arguments.tables.split(",")
+    try:
+        record = characterise(plan, cells, corners, arguments.lib, arguments.build, command,
+                              cache=not arguments.fresh, limit=arguments.jobs, tables=tables)
+    except SliceError as error:
+        print(f"plovt: {error}", file=sys.stderr)
+        return 2
     runs = Path(arguments.runs)
     runs.mkdir(parents=True, exist_ok=True)
     path = runs / f"{record['run_id']}.json"
@@ -28,11 +33,14 @@ def characterise_command(arguments):
             print(f"{cell} {corner}: {figures['transients']} transients, {figures['cached']} from cache, "
                   f"{figures['cpu_seconds']} CPU s")
     print(f"run {record['run_id']}: {record['wall_seconds']} s wall on {record['cores']} cores, record {path}")
-    return 1 if unlisted(record, cells, corners, arguments.pending) else 0
+    return 1 if unlisted(record, cells, corners, arguments.pending, tables) else 0
 
 
-def unlisted(record, cells, corners, pending):
-    """Prints every piece left out of the library; true where one is not listed as a miss, or a listed one is back."""
+def unlisted(record, cells, corners, pending, tables=None):
+    """Prints every piece left out of the library; true where one is not listed as a miss, or a listed one is back.
+
+    A table slice answers only for the rows of its own tables.
+    """
     listed = set()
     try:
         lines = Path(pending).read_text().splitlines()
@@ -49,6 +57,8 @@ def unlisted(record, cells, corners, pending):
               file=sys.stderr)
     ours = {key for key in listed
             if any(key.startswith(f"miss:{cell}/{corner}/") for cell in cells for corner in corners)}
+    if tables is not None:
+        ours &= {f"miss:{cell}/{corner}/{name}" for cell in cells for corner in corners for name in tables}
     for key in sorted(ours - found):
         print(f"plovt: {key} is listed in {pending}, but this run wrote it", file=sys.stderr)
     return bool(found - listed or ours - found)
@@ -79,6 +89,8 @@ def main(argv=None):
     run.add_argument("--runs", default="runs", help="run records")
     run.add_argument("--fresh", action="store_true", help="simulate everything, use no cache")
     run.add_argument("--jobs", type=int, help="worker limit (default: the plan's pool limit)")
+    run.add_argument("--tables", help="comma-separated tables of one cell and corner to rebuild in its library "
+                                      "in --lib (default: the whole cell)")
     run.add_argument("--pending", default="signoff/pending",
                      help="pending list; a piece left out of the library must stand in it as a miss row")
     run.set_defaults(handler=characterise_command)

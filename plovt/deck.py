@@ -253,7 +253,7 @@ class Deck:
     def commands(self, params, tstop, tmax, vectors, attempt=0, finer=0):
         """The point's commands, with RAW standing for the raw file's path.
 
-        attempt moves tstop by part of a step, and finer halves the largest step that many times.
+        attempt moves tstop by part of a step, and finer takes 7/10 of the largest step that many times.
         """
         if set(params) != set(self.param_names):
             missing = sorted(set(self.param_names) ^ set(params))
@@ -261,7 +261,9 @@ class Deck:
         lines = [f"alterparam {name}={params[name]:.9g}" for name in self.param_names]
         step = max(1, round(tmax / TIME_GRAIN))
         stop = math.ceil(tstop / TIME_GRAIN / step - 1e-9) * step + attempt * max(1, step * 37 // 100)
-        step = max(1, step >> finer)
+        # not halved: ngspice 45 can stall on a breakpoint that steps of a power of two times the
+        # first one reach again, so each retry leaves that lattice
+        step = max(1, step * 7 ** finer // 10 ** finer)
         # destroy frees the plot, so a long session stays small and a later write cannot reuse it
         lines += ["reset", f"tran {step}e-13 {stop}e-13 0 {step}e-13", f"write RAW {' '.join(vectors)}",
                   "destroy all"]

@@ -5,12 +5,13 @@ import os
 import re
 import statistics
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from plovt import cells
 from plovt import kit as kits
 from plovt import when
 from plovt.when import WhenError
@@ -40,6 +41,7 @@ class Cell:
     held: frozenset  # pin values the cell can take, in pin order
     tables: dict  # (pin, related_pin, table, states) -> (when, {point: J})
     leakage: dict  # states -> (when, W)
+    inputs: dict = field(default_factory=dict)  # (input pin, states) -> (when, {table: {point: J} or J})
 
 
 @dataclass(frozen=True)
@@ -48,6 +50,7 @@ class Pair:
     label: str
     ours: float
     kit: float
+    event: bool = False
 
     @property
     def error_pct(self) -> float:
@@ -182,6 +185,14 @@ def _points(table, templates, units, place):
     }
 
 
+def _scalar(table, units, place):
+    rows = table.get("values") or []
+    values = [value for row in rows for value in _numbers(row, place)]
+    if len(values) != 1:
+        raise PowerError(f"{place}: a scalar table holds {len(values)} values")
+    return values[0] * units["energy"]
+
+
 # CELL READER
 
 # States that no value of the stored bit gives (Q_N equal to Q) are dropped before state sets
@@ -245,7 +256,7 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
         return found
 
     # Internal power
-    tables = {}
+    tables, inputs = {}, {}
     for pin in cell_group.get_groups("pin"):
         pin_name = str(_plain(pin.args[0]))
         for group in pin.get_groups("internal_power"):
@@ -254,16 +265,28 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
             place = f"{path}: cell {cell} pin {pin_name} internal_power" + (f" from {related}" if related else "")
             condition = group.get("when")
             group_states = states(condition, place)
+            when_text = None if condition is None else str(_plain(condition))
+
+            # An input group is kept whole, scalar tables included, for the events that pass through it.
+            passive = None
+            if directions.get(pin_name) == "input" and related is None:
+                passive = inputs.setdefault((pin_name, group_states), (when_text, {}))[1]
+
             for table in group.groups:
                 if table.group_name not in POWER_TABLES:
                     raise PowerError(f"{place}: unexpected group {table.group_name}")
                 points = _points(table, templates, units, f"{place} {table.group_name}")
+                if passive is not None:
+                    if table.group_name in passive:
+                        raise PowerError(f"{place}: {table.group_name} given twice for one state set")
+                    passive[table.group_name] = _scalar(table, units, f"{place} {table.group_name}") \
+                        if points is None else points
                 if points is None:
                     continue
                 key = (pin_name, related, table.group_name, group_states)
                 if key in tables:
                     raise PowerError(f"{place}: {table.group_name} given twice for one state set")
-                tables[key] = (None if condition is None else str(_plain(condition)), points)
+                tables[key] = (when_text, points)
 
     # Leakage
     leakage = {}
@@ -279,7 +302,7 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
         leakage[group_states] = (None if condition is None else str(_plain(condition)),
                                  _numbers(value, place)[0] * units["leakage"])
 
-    return Cell(path=path, name=cell, pins=pins, held=held, tables=tables, leakage=leakage)
+    return Cell(path=path, name=cell, pins=pins, held=held, tables=tables, leakage=leakage, inputs=inputs)
 
 
 # PAIRS
@@ -297,18 +320,22 @@ def _point_label(point):
     return ", ".join(parts)
 
 
-def pairs(ours: Cell, kit: Cell) -> list[Pair]:
+def _comparable(ours, kit):
     if ours.pins != kit.pins:
         raise PowerError(f"cell {ours.name} has pins {', '.join(ours.pins)} in {ours.path} "
                          f"but {', '.join(kit.pins)} in {kit.path}")
     if ours.held != kit.held:
         raise PowerError(f"cell {ours.name}: the output functions in {ours.path} and {kit.path} disagree")
 
+
+def _key_pairs(ours, kit, outputs):
     found = []
     for key, (condition, points) in ours.tables.items():
         if key not in kit.tables:
             continue
         pin, related, table, _ = key
+        if outputs is not None and (related is not None) != outputs:
+            continue
         kit_points = kit.tables[key][1]
         name = f"{pin} {table}" + (f" from {related}" if related else "")
         if condition:
@@ -322,12 +349,146 @@ def pairs(ours: Cell, kit: Cell) -> list[Pair]:
                     if kit_value != 0:
                         found.append(Pair("internal_power", f"{name} at {_point_label(point)}", value, kit_value))
                     break
+    return found
 
+
+def _leakage_pairs(ours, kit):
+    found = []
     for states, (condition, value) in ours.leakage.items():
         if states in kit.leakage and kit.leakage[states][1] != 0:
             name = f"leakage when {condition}" if condition else "leakage default"
             found.append(Pair("leakage", name, value, kit.leakage[states][1]))
     return found
+
+
+def pairs(ours: Cell, kit: Cell) -> list[Pair]:
+    """Every table and leakage state of ours against the kit's of the same key."""
+    _comparable(ours, kit)
+    return _key_pairs(ours, kit, None) + _leakage_pairs(ours, kit)
+
+
+# EVENTS
+
+SLEW_AXIS = "input_transition_time"
+
+
+def _at_slew(points, slew, place):
+    row = []
+    for point, value in points.items():
+        if [variable for variable, _ in point] != [SLEW_AXIS]:
+            raise PowerError(f"{place}: expected a table on {SLEW_AXIS} alone")
+        row.append((point[0][1], value))
+    row.sort()
+
+    for index, (x, value) in enumerate(row):
+        if math.isclose(x, slew, rel_tol=SAME_INDEX):
+            return value
+        if index and row[index - 1][0] < slew < x:
+            (x0, y0), (x1, y1) = row[index - 1], (x, value)
+            return y0 + (y1 - y0) * (slew - x0) / (x1 - x0)
+    scale, unit = AXIS_LABELS["time"]
+    raise PowerError(f"{place}: {SLEW_AXIS} {slew / scale:g} {unit} lies outside the table, "
+                     f"which spans {row[0][0] / scale:g} to {row[-1][0] / scale:g} {unit}")
+
+
+def input_energy(cell: Cell, pin: str, edge: str, state: dict, slew: float) -> tuple[float, str]:
+    """Energy of an edge of an input pin in a state, from the group a power tool applies, and that group's name.
+
+    A when-group that holds decides, and gives zero if it has no table for the edge. Only where
+    none holds does the default group apply. The name is the group's when, "default" or "none".
+    """
+    levels = dict(state)
+    if "Q_N" in cell.pins:
+        levels["Q_N"] = 1 - levels["Q"]
+    missing = [name for name in cell.pins if name not in levels]
+    if missing:
+        raise PowerError(f"cell {cell.name}: the state {state} does not give {', '.join(missing)}")
+    full = tuple(levels[name] for name in cell.pins)
+    if full not in cell.held:
+        raise PowerError(f"cell {cell.name}: the outputs in {state} contradict their functions")
+
+    matched = [(condition, tables) for (name, states), (condition, tables) in cell.inputs.items()
+               if name == pin and states is not None and full in states]
+    if len(matched) > 1:
+        raise PowerError(f"{cell.path}: cell {cell.name} pin {pin}: the groups when "
+                         f"{' and when '.join(condition for condition, _ in matched)} both hold in {state}")
+    if matched:
+        condition, tables = matched[0]
+        group = f"when {condition}"
+    elif (pin, None) in cell.inputs:
+        tables = cell.inputs[(pin, None)][1]
+        group = "default"
+    else:
+        return 0.0, "none"
+
+    table = tables.get(f"{edge}_power")
+    if table is None:
+        return 0.0, group
+    if isinstance(table, float):
+        return table, group
+    return _at_slew(table, slew, f"{cell.path}: cell {cell.name} pin {pin} {edge}_power {group}"), group
+
+
+def _greatest(cell, pin, edge, states, slew):
+    return max((input_energy(cell, pin, edge, state, slew) for state in states), key=lambda found: found[0])
+
+
+def _event(description, pin, related, edge):
+    arcs = [arc for arc in description.delay_arcs
+            if arc.pin == pin and arc.related_pin == related and edge in arc.edges]
+    if len(arcs) != 1:
+        raise PowerError(f"cell {description.name}: {len(arcs)} delay arcs from {related} to {pin} {edge} "
+                         f"in plovt.cells, expected one")
+    try:
+        return cells.event_states(description, arcs[0], edge), cells.input_edge(arcs[0], edge)
+    except (KeyError, ValueError) as error:
+        raise PowerError(f"cell {description.name}: {error.args[0]}") from None
+
+
+def event_pairs(ours: Cell, kit: Cell, description) -> list[Pair]:
+    """Each switching event's energy as a power tool sums it: the output table plus the input group that applies."""
+    _comparable(ours, kit)
+    described = tuple(sorted(pin.name for pin in description.pins))
+    if described != ours.pins:
+        raise PowerError(f"cell {ours.name} has pins {', '.join(ours.pins)} in {ours.path} "
+                         f"but {', '.join(described)} in plovt.cells")
+
+    found = []
+    for key, (_, points) in ours.tables.items():
+        pin, related, table, states = key
+        if related is None:
+            continue
+        if states is not None:
+            raise PowerError(f"{ours.path}: cell {ours.name} pin {pin} {table} from {related} has a when, "
+                             f"which no event rule covers")
+        if key not in kit.tables:
+            continue
+        edge = table.split("_")[0]
+        before, input_edge = _event(description, pin, related, edge)
+        name = f"{pin} {table} from {related} on {related} {input_edge}"
+
+        for point, value in points.items():
+            for kit_point, kit_value in kit.tables[key][1].items():
+                if not _same_point(point, kit_point):
+                    continue
+                slews = dict(point).get(SLEW_AXIS), dict(kit_point).get(SLEW_AXIS)
+                if None in slews:
+                    raise PowerError(f"{ours.path}: cell {ours.name} pin {pin} {table} from {related} "
+                                     f"has no {SLEW_AXIS} axis")
+                our_input, our_group = _greatest(ours, related, input_edge, before, slews[0])
+                kit_input, kit_group = _greatest(kit, related, input_edge, before, slews[1])
+                if kit_value + kit_input != 0:
+                    label = (f"{name}, kit {related} {kit_group}, ours {related} {our_group} "
+                             f"at {_point_label(point)}")
+                    found.append(Pair("internal_power", label, value + our_input, kit_value + kit_input, event=True))
+                break
+    return found
+
+
+def compared(ours: Cell, kit: Cell, description) -> list[Pair]:
+    """Event pairs, then input groups of the same state set, then leakage."""
+    found = event_pairs(ours, kit, description)
+    return found + _key_pairs(ours, kit, False) + _leakage_pairs(ours, kit)
 
 
 # KIT CONVENTION
@@ -383,7 +544,7 @@ def our_convention(kit: Cell, vdd: float) -> tuple[Cell, list[str]]:
             points = {point: value - half * dict(point)[LOAD_AXIS] for point, value in points.items()}
             converted.append(f"{key[0]} {key[2]} from {key[1]}")
         tables[key] = (condition, points)
-    return Cell(kit.path, kit.name, kit.pins, kit.held, tables, kit.leakage), converted
+    return replace(kit, tables=tables), converted
 
 
 def figures(found: list[Pair]) -> tuple[dict[str, float], Pair]:
@@ -391,7 +552,8 @@ def figures(found: list[Pair]) -> tuple[dict[str, float], Pair]:
         raise PowerError("no pair of our tables with the kit's")
     internal = [pair.error_pct for pair in found if pair.kind == "internal_power"]
     leakage = [pair.error_pct for pair in found if pair.kind == "leakage"]
-    for kind, errors in (("internal power", internal), ("leakage", leakage)):
+    events = [pair for pair in found if pair.event]
+    for kind, errors in (("switching event", events), ("internal power", internal), ("leakage", leakage)):
         if not errors:
             raise PowerError(f"no {kind} pair of our tables with the kit's")
 
@@ -399,6 +561,8 @@ def figures(found: list[Pair]) -> tuple[dict[str, float], Pair]:
     values = {
         "internal_power_median_error_pct": statistics.median(internal),
         "internal_power_pairs": len(internal),
+        "event_pairs": len(events),
+        "passive_pairs": len(internal) - len(events),
         "leakage_median_error_pct": statistics.median(leakage),
         "leakage_pairs": len(leakage),
         "median_error_pct": statistics.median(internal + leakage),
@@ -442,14 +606,20 @@ def run(argv=None):
 
     ours = read_cell(arguments.lib.format(corner=corner), arguments.cell)
     kit = read_cell(kit_path, arguments.cell, extract=True)
-    raw, _ = figures(pairs(ours, kit))
+    try:
+        description = cells.get_cell(arguments.cell)
+    except KeyError as error:
+        raise PowerError(error.args[0]) from None
+    raw, _ = figures(compared(ours, kit, description))
     converted_kit, converted = our_convention(kit, nominal_voltage(kit_path))
-    values, worst = figures(pairs(ours, converted_kit))
+    values, worst = figures(compared(ours, converted_kit, description))
+    output_only = statistics.median(pair.error_pct for pair in pairs(ours, converted_kit))
 
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"kit_tables_with_load_energy = {len(converted)}")
     print(f"raw_median_error_pct = {raw['median_error_pct']:.4f}")
+    print(f"output_only_median_error_pct = {output_only:.4f}")
     for table in converted:
         print(f"# the kit's {table} carries C*V^2/2 of the load in every edge; it is taken off before comparing")
     print(f"# worst: {worst.kind} {worst.label}, {worst.error_pct:.4f} %")

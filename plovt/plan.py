@@ -2,7 +2,7 @@ import dataclasses
 import hashlib
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from plovt import kit as kits
@@ -243,6 +243,8 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
             internal_power.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": [
                 _table(f"{edge}_power", kinds["power"], power, header, energy=True) for edge in arc.edges]})
 
+    internal_power = liberty.merged_groups(internal_power)
+
     # Passive power per state
     for pin, states in cell.passive.items():
         for state in states:
@@ -290,10 +292,15 @@ def largest_size(cell: Cell, header: Header, caps: dict, command: str) -> int:
     return len(text.encode())
 
 
-def oversized_cell(header: Header, caps: dict, command: str, limit: int | None = None):
-    """(cell, bytes) of the largest library of any described cell where it passes the limit, else None."""
+def oversized_cell(header: Header, caps: dict, command: str, limit: int | None = None, overrides=None):
+    """(cell, bytes) of the largest library of any described cell where it passes the limit, else None.
+
+    Each cell is sized at its own caps: the plan-wide ones with its override, if any, on top.
+    """
     limit = liberty.MAX_CELL_BYTES if limit is None else limit
-    sizes = {name: largest_size(cell, header, caps, command) for name, cell in CELLS.items()}
+    overrides = overrides or {}
+    sizes = {name: largest_size(cell, header, {**caps, **overrides.get(name, {})}, command)
+             for name, cell in CELLS.items()}
     name = max(sizes, key=sizes.get)
     return (name, sizes[name]) if sizes[name] > limit else None
 
@@ -319,6 +326,10 @@ class Plan:
     seed: int
     pool_limit: str
     headers: dict[str, Header]  # shipped corners
+    cell_refine: dict = field(default_factory=dict)  # cell: caps that replace the plan-wide ones
+
+    def caps(self, cell: str) -> dict[str, int]:
+        return {**self.refine, **self.cell_refine.get(cell, {})}
 
     def output_corners(self) -> list[str]:
         return list(self.shipped) + list(self.targets)
@@ -450,21 +461,43 @@ def load_plan(path) -> Plan:
         targets.append(name)
 
     # Refinement caps and the size rule
-    refine = _object(path, top["refine"], "refine", REFINE_KEYS)
+    refine = top["refine"]
+    if isinstance(refine, dict) and "cells" in refine:
+        refine = {name: value for name, value in refine.items() if name != "cells"}
+        overrides = top["refine"]["cells"]
+        if not isinstance(overrides, dict):
+            raise PlanError(path, "refine.cells", "must be an object")
+    else:
+        overrides = {}
+    refine = _object(path, refine, "refine", REFINE_KEYS)
     caps = {name: _integer(path, refine[name], f"refine.{name}", 0, REFINE_MAX) for name in REFINE_KEYS}
+    cell_refine = {}
+    for cell, override in overrides.items():
+        key = f"refine.cells.{cell}"
+        if cell not in cells:
+            raise PlanError(path, key, "is not a cell of the plan")
+        if not isinstance(override, dict):
+            raise PlanError(path, key, "must be an object")
+        if not override:
+            raise PlanError(path, key, "gives no cap")
+        for name in override:
+            if name not in REFINE_KEYS:
+                raise PlanError(path, f"{key}.{name}", "unknown key")
+        cell_refine[cell] = {name: _integer(path, value, f"{key}.{name}", 0, REFINE_MAX)
+                             for name, value in override.items()}
     # The longest command line that names only the plan's own cells and corners
     command = (f"plovt characterise {path} --cells {','.join(cells)} "
                f"--corners {','.join(list(shipped) + targets)}")
     try:
-        found = oversized_cell(headers[nominal], caps, command)
+        found = oversized_cell(headers[nominal], caps, command, overrides=cell_refine)
     except KitError as error:
         raise PlanError(path, "nominal", error) from None
     except liberty.LibertyError as error:
         raise PlanError(path, "refine", f"cannot size the largest libraries: {error}") from None
     if found is not None:
         cell, size = found
-        raise PlanError(path, "refine", f"{cell} could reach {size} bytes at these caps, "
-                        f"over the {liberty.MAX_CELL_BYTES} byte limit")
+        raise PlanError(path, f"refine.cells.{cell}" if cell in cell_refine else "refine",
+                        f"{cell} could reach {size} bytes at these caps, over the {liberty.MAX_CELL_BYTES} byte limit")
 
     # Unseen points and pool
     unseen = _object(path, top["unseen"], "unseen", UNSEEN_KEYS)
@@ -489,6 +522,7 @@ def load_plan(path) -> Plan:
         fit_vdd=fit_vdd,
         fit_temp=fit_temp,
         refine=caps,
+        cell_refine=cell_refine,
         per_table=per_table,
         seed=seed,
         pool_limit=limit,

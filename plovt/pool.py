@@ -157,7 +157,7 @@ class Session:
             except SimulationError as error:
                 # ngspice 45 sometimes aborts on a vanishing last step exactly at tstop; the same
                 # transient is run again with tstop moved by part of a step. A step that vanishes
-                # earlier is retried with half the largest step. Both a fixed number of times.
+                # earlier is retried with 7/10 of the largest step. Both a fixed number of times.
                 if final_step_failure(str(error), text):
                     shift += 1
                 elif step_failure(str(error)):

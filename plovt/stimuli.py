@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from plovt.cells import reachable, when
+from plovt.cells import asserted, reachable, released, role, when
 from plovt.deck import Instance, Stimulus, node
 
 NS = 1e-9
@@ -17,9 +17,14 @@ def settle(load):
 
 
 def step_limit(ramps, load):
-    """Largest time step: a sixth of the fastest input ramp or output edge, within 2 to 20 ps."""
+    """Largest time step: a twentieth of the fastest input ramp or output edge, within 2 to 10 ps.
+
+    The crossings are read by linear interpolation between the time points, so the step bounds
+    their error: a sixth of the edge, up to 20 ps, put sg13g2_dfrbpq_2's Q rise transition
+    4.3 ps (7.6%) high at a CLK slew of 174 ps and 23.4 fF.
+    """
     output_edge = 20e-12 + 4e3 * load
-    return min(max(min(min(ramps), output_edge) / 6, 2e-12), 20e-12)
+    return min(max(min(min(ramps), output_edge) / 20, 2e-12), 10e-12)
 
 
 @dataclass
@@ -89,9 +94,15 @@ def reset_states(cell, ramp, load, fast):
     return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
 
 
+def latch_start(cell, **levels):
+    """Initial levels of a latch: open, clear and preset released, then the given pins."""
+    gate, opened = asserted(cell, "enable")
+    return {gate: opened, **released(cell), **levels}
+
+
 def data_to_q(cell, ramp, load, fast):
     """Latch: open throughout, D rises then falls."""
-    stimulus = Stimulus(cell.inputs, {"GATE": 1, "D": 0})
+    stimulus = Stimulus(cell.inputs, latch_start(cell, D=0))
     window = ramp + settle(load)
     first = stimulus.edge("D", 0.5 * NS + ramp / 2, ramp, 1)
     second = stimulus.edge("D", first + window, ramp, 0)
@@ -101,25 +112,72 @@ def data_to_q(cell, ramp, load, fast):
 
 def gate_to_q(cell, ramp, load, fast):
     """Latch: the opening edge passes a 1, then a 0."""
-    stimulus = Stimulus(cell.inputs, {"GATE": 1, "D": 0})
+    gate, opened = asserted(cell, "enable")
+    stimulus = Stimulus(cell.inputs, latch_start(cell, D=0))
     window = ramp + settle(load)
-    stimulus.edge("GATE", 0.3 * NS, fast, 0)
+    stimulus.edge(gate, 0.3 * NS, fast, 1 - opened)
     stimulus.edge("D", 0.6 * NS, fast, 1)
-    first = stimulus.edge("GATE", 1.0 * NS + ramp / 2, ramp, 1)
-    stimulus.edge("GATE", first + window, fast, 0)
+    first = stimulus.edge(gate, 1.0 * NS + ramp / 2, ramp, opened)
+    stimulus.edge(gate, first + window, fast, 1 - opened)
     stimulus.edge("D", first + window + GAP, fast, 0)
-    second = stimulus.edge("GATE", first + 2 * window, ramp, 1)
-    events = [Event("first", "GATE", "rise", first - ramp / 2), Event("second", "GATE", "rise", second - ramp / 2)]
+    second = stimulus.edge(gate, first + 2 * window, ramp, opened)
+    events = [Event("first", gate, rail(opened), first - ramp / 2),
+              Event("second", gate, rail(opened), second - ramp / 2)]
     return Sequence(stimulus, second + window, events, step_limit([ramp], load))
 
 
+def latch_reset_states(cell, ramp, load, fast):
+    """Latch: the clear pin asserts once in each side state, each time from Q=1.
+
+    Where the latch is open with D high, the release passes D to Q again: that is the preset
+    arc, so the release there has the measured ramp and is an event too.
+    """
+    gate, opened = asserted(cell, "enable")
+    clear, active = asserted(cell, "clear")
+    stimulus = Stimulus(cell.inputs, latch_start(cell, D=1))
+    settle_q = settle(load)
+    time = 0.3 * NS
+    events = []
+    names, states = cell.side_states[clear]
+    for clock, data in states:
+        levels = dict(zip(names, (clock, data)))
+        if stimulus.level(gate) != opened:
+            time = stimulus.edge(gate, time, fast, opened) + GAP
+        if stimulus.level("D") != 1:
+            time = stimulus.edge("D", time, fast, 1) + GAP
+        time += settle_q
+        if levels[gate] != opened:
+            time = stimulus.edge(gate, time, fast, levels[gate]) + GAP
+        if levels["D"] != 1:
+            time = stimulus.edge("D", time, fast, levels["D"]) + GAP
+        name = f"{gate.lower()}{levels[gate]}_data{levels['D']}"
+        t50 = stimulus.edge(clear, time + ramp / 2, ramp, active)
+        events.append(Event(name, clear, rail(active), t50 - ramp / 2, (clock, data)))
+        time = t50 + ramp / 2 + settle_q
+        if levels[gate] == opened and levels["D"] == 1:
+            t50 = stimulus.edge(clear, time + ramp / 2, ramp, 1 - active)
+            events.append(Event(f"{name}_release", clear, rail(1 - active), t50 - ramp / 2, (clock, data)))
+            time = t50 + ramp / 2 + settle_q
+        else:
+            time = stimulus.edge(clear, time, fast, 1 - active) + GAP
+    return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
+
+
 DELAY_DECKS = {
-    # cell kind, related pin: sequence and the outputs it measures per event
-    ("ff", "CLK"): clock_to_q,
-    ("ff", "RESET_B"): reset_states,
-    ("latch", "D"): data_to_q,
-    ("latch", "GATE"): gate_to_q,
+    # cell kind, role of the related pin
+    ("ff", "clock"): clock_to_q,
+    ("ff", "clear"): reset_states,
+    ("latch", "data"): data_to_q,
+    ("latch", "enable"): gate_to_q,
+    ("latch", "clear"): latch_reset_states,
 }
+
+
+def delay_sequence(cell, related_pin):
+    key = (cell.kind, role(cell, related_pin))
+    if key not in DELAY_DECKS:
+        raise KeyError(f"{cell.name}: no delay deck for a {key[1]} pin of a {cell.kind}")
+    return DELAY_DECKS[key]
 
 
 def delay_instances(cell, related_pin):
@@ -178,8 +236,15 @@ def trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast):
         else:
             stimulus.set("D", time, fast, 1)
         time += GAP
+    elif pin == "D":
+        stimulus.initial.update(latch_start(cell, D=constraint.old))
+        time = 0.5 * NS
     else:
-        stimulus.initial.update({"GATE": 1, "D": constraint.old})
+        # the clear pin is released around the closing edge, and the open latch passes D high
+        clear, active = asserted(cell, "clear")
+        if pin != clear:
+            raise ValueError(f"{cell.name}: no latch trial for {pin}")
+        stimulus.initial.update(latch_start(cell, D=1, **{clear: active}))
         time = 0.5 * NS
     # the earlier edge starts right after the set-up, so the quiet time does not grow with the bound
     before = constraint.timing_type.startswith(("setup", "recovery"))
@@ -233,19 +298,32 @@ def load_state(cell, stimulus, time, state, load, fast, free=None):
         if levels.get("RESET_B", 1) == 0 and stimulus.level("RESET_B") == 1:
             time = stimulus.edge("RESET_B", time, fast, 0) + settle(load)
         return time
-    if stimulus.level("GATE") == 0:
-        time = stimulus.edge("GATE", time, fast, 1) + GAP
+    gate, opened = asserted(cell, "enable")
+    for pin, level in released(cell).items():
+        if stimulus.level(pin) != level and (state["Q"] == 1 or levels.get(pin, level) == level):
+            time = stimulus.edge(pin, time, fast, level) + GAP
+    if stimulus.level(gate) != opened:
+        time = stimulus.edge(gate, time, fast, opened) + GAP
     stimulus.set("D", time, fast, state["Q"])
     time += settle(load)
-    if levels["GATE"] == 0:
-        time = stimulus.edge("GATE", time, fast, 0) + GAP
+    if levels[gate] != opened:
+        time = stimulus.edge(gate, time, fast, levels[gate]) + GAP
     stimulus.set("D", time, fast, levels["D"])
-    return time + GAP
+    time += GAP
+    for pin, level in released(cell).items():
+        if levels.get(pin, level) != level and stimulus.level(pin) == level:
+            time = stimulus.edge(pin, time, fast, 1 - level) + settle(load)
+    return time
+
+
+def state_start(cell):
+    """Initial levels of a state-setting sequence: a flip-flop held clear, a latch open."""
+    return {"RESET_B": 0} if cell.kind == "ff" else latch_start(cell)
 
 
 def passive(cell, pin, ramp, load, fast):
     """The pin rises and falls once in each state that cell.passive lists for it."""
-    stimulus = Stimulus(cell.inputs, {"RESET_B": 0} if cell.kind == "ff" else {"GATE": 1})
+    stimulus = Stimulus(cell.inputs, state_start(cell))
     time = 0.3 * NS
     events = []
     for number, state in enumerate(cell.passive[pin]):
@@ -259,7 +337,7 @@ def passive(cell, pin, ramp, load, fast):
 
 def held_states(cell, states, load, fast, hold, tmax=20e-12):
     """Each state held for hold seconds after it is set; an event marks the end of each hold."""
-    stimulus = Stimulus(cell.inputs, {"RESET_B": 0} if cell.kind == "ff" else {"GATE": 1})
+    stimulus = Stimulus(cell.inputs, state_start(cell))
     time = 0.3 * NS
     events = []
     for number, state in enumerate(states):
@@ -294,8 +372,21 @@ def pulse_trial(cell, pin, table, width, ramp, load, fast):
             time = stimulus.edge("CLK", time, fast, 1) + GAP
             time = stimulus.edge("D", time, fast, 1) + GAP
     else:
-        stimulus = Stimulus(cell.inputs, {"GATE": 0, "D": 1})
+        gate, opened = asserted(cell, "enable")
+        clear = asserted(cell, "clear")
         time = 0.5 * NS
+        if pin == gate and clear:
+            # the latch starts closed and cleared, so Q is low before the pulse opens it
+            stimulus = Stimulus(cell.inputs, latch_start(cell, D=1, **{gate: 1 - opened, clear[0]: clear[1]}))
+            stimulus.edge(clear[0], 0.2 * NS, fast, 1 - clear[1])
+        elif pin == gate:
+            stimulus = Stimulus(cell.inputs, {gate: 1 - opened, "D": 1})
+        elif clear and pin == clear[0]:
+            # Q is loaded high through the open latch, which then closes before the clear pulse
+            stimulus = Stimulus(cell.inputs, latch_start(cell, D=1))
+            time = stimulus.edge(gate, time, fast, 1 - opened) + GAP
+        else:
+            raise ValueError(f"{cell.name}: no pulse trial for {pin}")
     if stimulus.level(pin) != (0 if high else 1):
         raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
     first = stimulus.pulse(pin, time + GAP, width, ramp)

@@ -308,6 +308,7 @@ def power_rows(context, cell, lib, folder, seed):
         groups.setdefault(table["related_pin"] and ("output", table["related_pin"]) or ("input", table["pin"]),
                           []).append(table)
     misses, worst, worst_grid, worst_fj, worst_grid_fj = 0, 0.0, 0.0, 0.0, 0.0
+    points = 0
     for (kind, pin), members in groups.items():
         generator = np.random.default_rng([seed, zlib.crc32(f"power_{kind}_{pin}".encode())])
         point = [draw(axis, generator) for axis in members[0]["index"]]
@@ -338,6 +339,7 @@ def power_rows(context, cell, lib, folder, seed):
             error = 100 * (library - fresh) / abs(fresh) if fresh else float("inf")
             error_grid = 100 * (nearest_value - fresh) / abs(fresh) if fresh else float("inf")
             passed = within(library, fresh, POWER_SHARE, POWER_FLOOR)
+            points += 1
             misses += not passed
             worst, worst_grid = max(worst, abs(error)), max(worst_grid, abs(error_grid))
             worst_fj = max(worst_fj, abs(library - fresh))
@@ -348,6 +350,7 @@ def power_rows(context, cell, lib, folder, seed):
             print(f"{name}_error_pct = {error:.2f}")
             print(f"{name}_grid_only_error_pct = {error_grid:.2f}")
             print(f"{name}_within = {int(passed)}")
+    print(f"power_points = {points}")
     print(f"power_misses = {misses}")
     print(f"power_worst_error_pct = {worst:.2f}")
     print(f"power_worst_grid_only_error_pct = {worst_grid:.2f}")
@@ -398,6 +401,7 @@ def leakage_rows(context, cell, lib, folder):
         print(f"leakage_{number}_library_pa = {library / 1e-12:.3f}")
         print(f"leakage_{number}_error_pct = {error:.2f}")
         print(f"leakage_{number}_within = {int(passed)}")
+    print(f"leakage_points = {len(entries)}")
     print(f"leakage_misses = {misses}")
     print(f"leakage_worst_error_pct = {worst:.2f}")
 

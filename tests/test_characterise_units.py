@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from plovt import stimuli
-from plovt.cells import DFRBP_1
-from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, Context, left_out_grid, measure_arc,
-                                 search_record)
+from plovt.cells import DFRBP_1, DLLRQ_1
+from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Trials, left_out_grid,
+                                 measure_arc, search_record)
 from plovt.refine import RefineError
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
@@ -127,6 +127,106 @@ def test_measure_arc_takes_each_figure_at_its_greatest(tmp_path, slow_first):
     assert delay == pytest.approx(70 * PS, rel=1e-6)
     assert slew == pytest.approx(0.6 * 80 * PS, rel=1e-6)
     assert energy == pytest.approx(VDD * 50e-15, rel=1e-3)
+
+
+# LATCH CLEAR AND PRESET
+
+LATCH_CLEAR, LATCH_PRESET = (arc for arc in DLLRQ_1.delay_arcs if arc.related_pin == "RESET_B")
+
+
+def latch_clear_sequence():
+    """RESET_B falls and rises with the latch open and D high, crossing 50% at 1.05 ns and 3.05 ns."""
+    stimulus = Stimulus(DLLRQ_1.inputs, {"GATE_N": 0, "D": 1, "RESET_B": 1})
+    stimulus.edge("RESET_B", 1.05 * NS, 100 * PS, 0)
+    stimulus.edge("RESET_B", 3.05 * NS, 100 * PS, 1)
+    events = [stimuli.Event("gate_n0_data1", "RESET_B", "fall", 1.0 * NS, (0, 1)),
+              stimuli.Event("gate_n0_data1_release", "RESET_B", "rise", 3.0 * NS, (0, 1))]
+    return stimuli.Sequence(stimulus, 5 * NS, events, 5 * PS)
+
+
+def latch_clear_vectors(fall_delay, rise_delay):
+    """Q falls fall_delay after the first crossing and rises rise_delay after the second, or stays low for None."""
+    time = np.arange(5001) * PS
+    reset_b = np.interp(time, np.array([0, 1000, 1100, 3000, 3100]) * PS, [VDD, VDD, 0, 0, VDD])
+    points, levels = [0.0, 1050 * PS + fall_delay - 20 * PS, 1050 * PS + fall_delay + 20 * PS], [VDD, VDD, 0.0]
+    if rise_delay is not None:
+        points += [3050 * PS + rise_delay - 25 * PS, 3050 * PS + rise_delay + 25 * PS]
+        levels += [0.0, VDD]
+    q = np.interp(time, points, levels)
+    supply = np.full_like(time, -100e-12)
+    for crossing in (1050 * PS, 3050 * PS):
+        supply -= np.interp(time, [crossing, crossing + 50 * PS, crossing + 100 * PS], [0.0, 0.6e-3, 0.0],
+                            left=0.0, right=0.0)
+    return {"time": time, "v(reset_b)": reset_b, "v(q_xq)": q, "i(vvdd_xq)": supply}
+
+
+def test_latch_clear_and_preset_take_their_own_edge(tmp_path):
+    sequence, vectors = latch_clear_sequence(), latch_clear_vectors(60 * PS, 80 * PS)
+    clear = measure_arc(context(tmp_path), DLLRQ_1, LATCH_CLEAR, sequence, vectors, 1e-15)
+    preset = measure_arc(context(tmp_path), DLLRQ_1, LATCH_PRESET, sequence, vectors, 1e-15)
+
+    assert (LATCH_CLEAR.timing_type, LATCH_PRESET.timing_type) == ("clear", "preset")
+    assert set(clear) == {"fall"} and set(preset) == {"rise"}
+    assert clear["fall"][0] == preset["rise"][0] == (0, 1)
+    assert clear["fall"][1] == pytest.approx(60 * PS, rel=1e-6)
+    assert preset["rise"][1] == pytest.approx(80 * PS, rel=1e-6)
+    assert preset["rise"][2] == pytest.approx(0.6 * 50 * PS, rel=1e-6)
+
+
+def test_preset_without_rise_raises(tmp_path):
+    sequence, vectors = latch_clear_sequence(), latch_clear_vectors(60 * PS, None)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        measure_arc(context(tmp_path), DLLRQ_1, LATCH_PRESET, sequence, vectors, 1e-15)
+
+    # the clear arc skips the release, so its own edge is still measured
+    clear = measure_arc(context(tmp_path), DLLRQ_1, LATCH_CLEAR, sequence, vectors, 1e-15)
+    assert clear["fall"][1] == pytest.approx(60 * PS, rel=1e-6)
+
+
+# TRANSPARENT RECOVERY OUTCOME ON A DRAWN TRACE
+
+RECOVERY = next(item for item in DLLRQ_1.constraints if item.key == "recovery_rising_RESET_B_rise")
+REFERENCE = 80 * PS
+
+
+class DrawnTrials(Trials):
+    """Trials whose Q is drawn: it rises to final, crossing 50% delay after RESET_B crosses 50%."""
+
+    def __init__(self, context, constraint, delay, final):
+        self.context, self.cell, self.constraint = context, DLLRQ_1, constraint
+        self.load = context.trial_load
+        self.instances = stimuli.trial_instances(constraint)
+        self.delay, self.final = delay, final
+
+    def simulate(self, skew, constrained_slew, related_slew):
+        sequence = self.sequence(skew, constrained_slew, related_slew)
+        time = np.arange(0.0, sequence.tstop, PS)
+        vectors = {"time": time}
+        for pin in DLLRQ_1.inputs:
+            points, levels = [0.0], [sequence.stimulus.initial[pin] * VDD]
+            for t50, ramp, level in sequence.stimulus.events[pin]:
+                points += [t50 - ramp / 2, t50 + ramp / 2]
+                levels += [levels[-1], level * VDD]
+            vectors[f"v({pin.lower()})"] = np.interp(time, points, levels)
+        release = sequence.stimulus.events["RESET_B"][0][0]
+        start = release + self.delay - 0.5 * VDD / self.final * 40 * PS
+        vectors["v(q_xq)"] = np.interp(time, [start, start + 40 * PS], [0.0, self.final])
+        return sequence, vectors
+
+
+@pytest.mark.parametrize("share, passed", [(1 - 1e-3, True), (1 + 1e-3, False)])
+def test_recovery_late_limit(tmp_path, share, passed):
+    trials = DrawnTrials(context(tmp_path), RECOVERY, share * LATE * REFERENCE, VDD)
+    assert trials.constraint.outcome == "transparent"
+    outcome, delay = trials.outcome(300 * PS, 0.01 * NS, 0.01 * NS, REFERENCE)
+    assert outcome is passed
+    assert delay == pytest.approx(share * LATE * REFERENCE, rel=1e-6)
+
+
+@pytest.mark.parametrize("final, passed", [(0.9 * VDD + 1e-3, True), (0.9 * VDD - 1e-3, False)])
+def test_recovery_final_value_limit(tmp_path, final, passed):
+    trials = DrawnTrials(context(tmp_path), RECOVERY, REFERENCE, final)
+    assert trials.outcome(300 * PS, 0.01 * NS, 0.01 * NS, REFERENCE)[0] is passed
 
 
 # RUN RECORD OF A SEARCHED TABLE

@@ -43,3 +43,12 @@ def test_rows_of_other_cells_are_left_alone(pending):
 def test_missing_pending_list_fails(tmp_path, capsys):
     assert unlisted(record(), CELLS, CORNERS, tmp_path / "absent")
     assert "cannot read the pending list" in capsys.readouterr().err
+
+
+def test_slice_answers_for_its_own_rows(pending):
+    assert not unlisted(record(), CELLS, CORNERS, pending, tables=["setup_rising_D_fall"])
+
+
+def test_slice_that_writes_a_listed_table_fails(pending, capsys):
+    assert unlisted(record(), CELLS, CORNERS, pending, tables=["setup_rising_D_fall", "hold_rising_D_rise"])
+    assert "but this run wrote it" in capsys.readouterr().err

@@ -193,9 +193,9 @@ def test_commands_later_attempt_moves_stop():
     assert (step, stop) == (1, 10001)
 
 
-def test_commands_finer_halves_the_step_and_keeps_the_stop():
+def test_commands_finer_shrinks_the_step_off_powers_of_two_and_keeps_the_stop():
     deck = rc_deck()
     params = {"a_t1": 0.19 * NS, "a_r1": 0.02 * NS, "cload": 1e-15}
     found = [tran(deck.commands(params, 4.42 * NS, 10e-12, deck.vectors(), 0, finer)) for finer in range(3)]
-    assert found == [(100, 44200), (50, 44200), (25, 44200)]
+    assert found == [(100, 44200), (70, 44200), (49, 44200)]
     assert tran(deck.commands(params, 1 * NS, 0.1e-12, deck.vectors(), 0, 3)) == (1, 10000)

@@ -409,6 +409,51 @@ def test_garbled_or_missing_results_raise(tmp_path):
         load_results(tmp_path / "absent.json")
 
 
+# CLEAR AND PRESET EDGES
+
+def _reset_arc(results, pin, timing_type, edges):
+    """The RESET_B arc of the case, moved to pin, with timing_type and tables for the given output edges."""
+    clear = results["arcs"][2]
+    assert (clear["pin"], clear["related_pin"], clear["timing_type"]) == ("Q", "RESET_B", "clear")
+    delay, transition = clear["tables"]
+    tables = []
+    for edge in edges:
+        tables += [dict(copy.deepcopy(delay), name=f"cell_{edge}"),
+                   dict(copy.deepcopy(transition), name=f"{edge}_transition")]
+    sense = "positive_unate" if pin == "Q" else "negative_unate"
+    results["arcs"][2] = dict(clear, pin=pin, timing_type=timing_type, timing_sense=sense, tables=tables)
+
+
+# Q has the function IQ and Q_N the function IQN; the kit's sg13g2_dfrbp_1 has the Q_N preset arc with cell_rise.
+@pytest.mark.parametrize("pin, timing_type, edges, written", [
+    ("Q", "clear", ("fall",), True),
+    ("Q", "clear", ("rise",), False),
+    ("Q", "preset", ("rise",), True),
+    ("Q", "preset", ("fall",), False),
+    ("Q_N", "preset", ("rise",), True),
+    ("Q_N", "preset", ("fall",), False),
+    ("Q_N", "clear", ("fall",), True),
+    ("Q_N", "clear", ("rise",), False),
+    ("Q", "clear", ("rise", "fall"), False),
+    ("Q_N", "preset", ("rise", "fall"), False),
+])
+def test_clear_and_preset_edges(tmp_path, pin, timing_type, edges, written):
+    results = _results(FF_RESULTS)
+    _reset_arc(results, pin, timing_type, edges)
+    path = _save(results, tmp_path)
+    if written:
+        lib_path = _write(path, tmp_path)
+        entries = [entry for entry in read_tables(lib_path, "sg13g2_dfrbp_1") if entry["related_pin"] == "RESET_B"
+                   and entry["timing_type"] == timing_type]
+        assert {(entry["pin"], entry["table"]) for entry in entries} == {
+            (pin, f"cell_{edges[0]}"), (pin, f"{edges[0]}_transition")}
+        return
+    with pytest.raises(LibertyError) as caught:
+        _write(path, tmp_path)
+    assert str(caught.value).startswith(f"{path}: arcs[2].tables: a {timing_type} arc has only")
+    assert not (tmp_path / CORNER / "sg13g2_dfrbp_1.lib").exists()
+
+
 # SIZE LIMIT
 
 def test_size_limit_boundary(tmp_path):

@@ -31,6 +31,15 @@ CASES = [
     ("sg13g2_dlhq_1", "hold_falling_D_rise", "steady", 200, -400),
     ("sg13g2_dfrbp_1", "removal_rising_RESET_B_rise", "steady", 400, -500),
     ("sg13g2_dlhq_1", "setup_falling_D_rise", "transparent", 400, -200),
+    ("sg13g2_dfrbpq_2", "setup_rising_D_rise", "edge", 400, -200),
+    ("sg13g2_dfrbpq_2", "hold_rising_D_rise", "edge", 300, -400),
+    ("sg13g2_dfrbpq_2", "removal_rising_RESET_B_rise", "steady", 400, -500),
+    ("sg13g2_dfrbpq_2", "recovery_rising_RESET_B_rise", "edge", 450, -200),
+    ("sg13g2_dllrq_1", "setup_rising_D_rise", "transparent", 400, -200),
+    ("sg13g2_dllrq_1", "setup_rising_D_fall", "transparent", 400, -200),
+    ("sg13g2_dllrq_1", "hold_rising_D_rise", "steady", 200, -400),
+    ("sg13g2_dllrq_1", "recovery_rising_RESET_B_rise", "transparent", 300, -300),
+    ("sg13g2_dllrq_1", "removal_rising_RESET_B_rise", "steady", 350, -250),
 ]
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from plovt import stimuli
-from plovt.cells import DFRBP_1
+from plovt.cells import DFRBP_1, DFRBPQ_2, DLLRQ_1
 from plovt.characterise import make_context, pulse_passes
 from plovt.deck import Deck, DeckError, Stimulus
 from plovt.plan import load_plan
@@ -127,3 +127,31 @@ def test_pulse_passes(context, position):
         assert session.transients == 2
     assert wide, f"{pin} low pulse of 300 ps fails"
     assert not narrow, f"{pin} low pulse of 40 ps passes"
+
+
+# PASS AND FAIL ON THE NEW CELLS
+
+# At the first slew the widths run from 77 ps (dfrbpq_2 CLK high, dllrq_1 RESET_B low) to 105 ps
+# (dfrbpq_2 CLK low), so 320 ps is over 200 ps above each. No width can lie 200 ps below, and 20 ps is
+# under a third of the least.
+WIDE, NARROW = 320 * PS, 20 * PS
+NEW_PULSES = [(cell, position) for cell in (DFRBPQ_2, DLLRQ_1) for position in range(len(cell.pulses))]
+
+
+@pytest.mark.parametrize("cell, position", NEW_PULSES,
+                         ids=[f"{cell.name}-{cell.pulses[position][0]}-{cell.pulses[position][1]}"
+                              for cell, position in NEW_PULSES])
+def test_new_cell_pulse_passes(tmp_path, cell, position):
+    context = make_context(load_plan(PLAN), cell.name, CORNER, tmp_path, None)
+    pin, table, output, _, new = cell.pulses[position]
+    slew = context.pulse_slews[0]
+    first = stimuli.pulse_trial(cell, pin, table, 200 * PS, context.ramp(slew), context.trial_load, context.fast)
+    deck = Deck(f"{cell.name} {pin} pulse {table} {CORNER}", cell, context.prelude(),
+                first.stimulus.structure(), [stimuli.Instance(f"X{output}", output)],
+                {**first.stimulus.params(), "cload": context.trial_load})
+    with Session(tmp_path / "pulse", deck, Cache(None)) as session:
+        wide = pulse_passes(context, session, deck, cell, pin, table, output, new, WIDE, slew)
+        narrow = pulse_passes(context, session, deck, cell, pin, table, output, new, NARROW, slew)
+        assert session.transients == 2
+    assert wide, f"{pin} {table} pulse of 320 ps fails"
+    assert not narrow, f"{pin} {table} pulse of 20 ps passes"

@@ -31,7 +31,7 @@ def header():
 
 @pytest.fixture(scope="module")
 def caps():
-    return dict(json.loads(DEFAULT.read_text())["refine"])
+    return {name: value for name, value in json.loads(DEFAULT.read_text())["refine"].items() if name != "cells"}
 
 
 # HELPERS
@@ -41,6 +41,7 @@ def _plan(tmp_path, cells=None, **changed):
     raw["refine"].update(changed)
     if cells is not None:
         raw["cells"] = cells
+        raw["refine"]["cells"] = {name: caps for name, caps in raw["refine"]["cells"].items() if name in cells}
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(raw))
     return path
@@ -250,3 +251,65 @@ def test_nominal_header_without_a_grid_refuses_the_plan(tmp_path, monkeypatch):
     with pytest.raises(PlanError) as caught:
         load_plan(_plan(tmp_path))
     assert caught.value.key == "nominal" and "0 templates" in str(caught.value)
+
+
+# CAPS OF ONE CELL
+
+def _plan_with_overrides(tmp_path, overrides):
+    raw = json.loads(DEFAULT.read_text())
+    raw["refine"]["cells"] = overrides
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(raw))
+    return path
+
+
+def test_override_replaces_only_its_keys(tmp_path):
+    loaded = load_plan(_plan_with_overrides(tmp_path, {"sg13g2_dlhq_1": {"delay_slew": 2}}))
+    assert loaded.caps("sg13g2_dlhq_1") == dict(loaded.refine, delay_slew=2)
+    assert loaded.caps("sg13g2_dfrbp_1") == loaded.refine
+    assert loaded.refine["delay_slew"] == 0
+
+
+@pytest.mark.parametrize("overrides, key, words", [
+    ({"sg13g2_slgcp_1": {"delay_slew": 1}}, "refine.cells.sg13g2_slgcp_1", "not a cell of the plan"),
+    ({"nokit_cell": {"delay_slew": 1}}, "refine.cells.nokit_cell", "not a cell of the plan"),
+    ({"sg13g2_dlhq_1": {}}, "refine.cells.sg13g2_dlhq_1", "gives no cap"),
+    ({"sg13g2_dlhq_1": 2}, "refine.cells.sg13g2_dlhq_1", "must be an object"),
+    ({"sg13g2_dlhq_1": {"hold_slew": 1}}, "refine.cells.sg13g2_dlhq_1.hold_slew", "unknown key"),
+    ({"sg13g2_dlhq_1": {"delay_slew": REFINE_MAX + 1}}, "refine.cells.sg13g2_dlhq_1.delay_slew", "outside"),
+    ({"sg13g2_dlhq_1": {"delay_slew": -1}}, "refine.cells.sg13g2_dlhq_1.delay_slew", "outside"),
+    ({"sg13g2_dlhq_1": {"delay_slew": True}}, "refine.cells.sg13g2_dlhq_1.delay_slew", "integer"),
+    ([1, 2], "refine.cells", "must be an object"),
+])
+def test_bad_override_refused(tmp_path, overrides, key, words):
+    with pytest.raises(PlanError) as caught:
+        load_plan(_plan_with_overrides(tmp_path, overrides))
+    assert caught.value.key == key and words in str(caught.value), str(caught.value)
+
+
+def test_override_at_the_cap_limit_is_read(tmp_path):
+    loaded = load_plan(_plan_with_overrides(tmp_path, {"sg13g2_dlhq_1": {"delay_load": 0, "pulse_slew": REFINE_MAX}}))
+    assert loaded.caps("sg13g2_dlhq_1")["pulse_slew"] == REFINE_MAX
+
+
+def test_override_that_passes_the_size_names_its_cell(tmp_path):
+    # sg13g2_dllrq_1 at delay_slew 1 with the plan-wide constraint cap of 5 passes 51,200 bytes
+    path = _plan_with_overrides(tmp_path, {"sg13g2_dllrq_1": {"delay_slew": 1}})
+    with pytest.raises(PlanError) as caught:
+        load_plan(path)
+    assert caught.value.key == "refine.cells.sg13g2_dllrq_1", str(caught.value)
+    assert "sg13g2_dllrq_1 could reach" in str(caught.value)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_cell_sized_at_its_own_caps(monkeypatch, header, caps, reverse):
+    # the latch's override makes it the largest file, past the flip-flop at the plan-wide caps
+    cells = {name: CELLS[name] for name in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")}
+    monkeypatch.setattr(plan, "CELLS", dict(reversed(cells.items())) if reverse else cells)
+    overrides = {"sg13g2_dlhq_1": {"delay_slew": 8, "delay_load": 8}}
+    latch = largest_size(LATCH, header, dict(caps, delay_slew=8, delay_load=8), COMMAND)
+    flop = largest_size(FLOP, header, caps, COMMAND)
+    assert latch > flop > largest_size(LATCH, header, caps, COMMAND)
+    assert oversized_cell(header, caps, COMMAND, limit=flop) is None
+    assert oversized_cell(header, caps, COMMAND, limit=flop, overrides=overrides) == ("sg13g2_dlhq_1", latch)
+    assert oversized_cell(header, caps, COMMAND, limit=latch, overrides=overrides) is None
