@@ -303,9 +303,11 @@ rows U1 to U7 are what the measured refinement found while it was built and run.
        "Timestep too small" on ``vvss#branch`` at 54.5 ns of 70.2 ns, which the retry for a
        vanishing last step did not cover.
      - serious
-     - A step that vanishes before tstop is retried with half the largest step, within the same
-       count of three tries. The raw file is kept under the first try's key.
-     - ``tests/test_deck.py`` (``test_commands_finer_halves_the_step_and_keeps_the_stop``),
+     - A step that vanishes before tstop is retried with a smaller largest step, within the same
+       count of three tries. The raw file is kept under the first try's key. Row V1 changed the
+       retry from half the step to 7/10 of it.
+     - ``tests/test_deck.py``
+       (``test_commands_finer_shrinks_the_step_off_powers_of_two_and_keeps_the_stop``),
        ``tests/test_pool.py`` (``test_step_failure_anywhere_in_the_run``).
    * - U5
      - The delay, transition and power grids miss half their bound in the first load interval

@@ -323,7 +323,7 @@ def event_states(cell, arc, edge):
     else:
         raise KeyError(f"{cell.name}: no event rule for the {arc.timing_type} arc {related} to {arc.pin} {edge}")
 
-    # Each state must be complete, reachable and at the start of the input edge
+    # Check every state
     start = 0 if input_edge(arc, edge) == "rise" else 1
     for state in states:
         if set(state) != set(cell.inputs) | {"Q"}:

@@ -268,18 +268,18 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
             when_text = None if condition is None else str(_plain(condition))
 
             # An input group is kept whole, scalar tables included, for the events that pass through it.
-            passive = None
+            group_tables = None
             if directions.get(pin_name) == "input" and related is None:
-                passive = inputs.setdefault((pin_name, group_states), (when_text, {}))[1]
+                group_tables = inputs.setdefault((pin_name, group_states), (when_text, {}))[1]
 
             for table in group.groups:
                 if table.group_name not in POWER_TABLES:
                     raise PowerError(f"{place}: unexpected group {table.group_name}")
                 points = _points(table, templates, units, f"{place} {table.group_name}")
-                if passive is not None:
-                    if table.group_name in passive:
+                if group_tables is not None:
+                    if table.group_name in group_tables:
                         raise PowerError(f"{place}: {table.group_name} given twice for one state set")
-                    passive[table.group_name] = _scalar(table, units, f"{place} {table.group_name}") \
+                    group_tables[table.group_name] = _scalar(table, units, f"{place} {table.group_name}") \
                         if points is None else points
                 if points is None:
                     continue
@@ -328,13 +328,13 @@ def _comparable(ours, kit):
         raise PowerError(f"cell {ours.name}: the output functions in {ours.path} and {kit.path} disagree")
 
 
-def _key_pairs(ours, kit, outputs):
+def _key_pairs(ours, kit, inputs_only):
     found = []
     for key, (condition, points) in ours.tables.items():
         if key not in kit.tables:
             continue
         pin, related, table, _ = key
-        if outputs is not None and (related is not None) != outputs:
+        if inputs_only and related is not None:
             continue
         kit_points = kit.tables[key][1]
         name = f"{pin} {table}" + (f" from {related}" if related else "")
@@ -364,7 +364,7 @@ def _leakage_pairs(ours, kit):
 def pairs(ours: Cell, kit: Cell) -> list[Pair]:
     """Every table and leakage state of ours against the kit's of the same key."""
     _comparable(ours, kit)
-    return _key_pairs(ours, kit, None) + _leakage_pairs(ours, kit)
+    return _key_pairs(ours, kit, False) + _leakage_pairs(ours, kit)
 
 
 # EVENTS
@@ -429,7 +429,7 @@ def input_energy(cell: Cell, pin: str, edge: str, state: dict, slew: float) -> t
     return _at_slew(table, slew, f"{cell.path}: cell {cell.name} pin {pin} {edge}_power {group}"), group
 
 
-def _greatest(cell, pin, edge, states, slew):
+def greatest_input_energy(cell: Cell, pin: str, edge: str, states: list, slew: float) -> tuple[float, str]:
     return max((input_energy(cell, pin, edge, state, slew) for state in states), key=lambda found: found[0])
 
 
@@ -475,8 +475,8 @@ def event_pairs(ours: Cell, kit: Cell, description) -> list[Pair]:
                 if None in slews:
                     raise PowerError(f"{ours.path}: cell {ours.name} pin {pin} {table} from {related} "
                                      f"has no {SLEW_AXIS} axis")
-                our_input, our_group = _greatest(ours, related, input_edge, before, slews[0])
-                kit_input, kit_group = _greatest(kit, related, input_edge, before, slews[1])
+                our_input, our_group = greatest_input_energy(ours, related, input_edge, before, slews[0])
+                kit_input, kit_group = greatest_input_energy(kit, related, input_edge, before, slews[1])
                 if kit_value + kit_input != 0:
                     label = (f"{name}, kit {related} {kit_group}, ours {related} {our_group} "
                              f"at {_point_label(point)}")
@@ -487,8 +487,7 @@ def event_pairs(ours: Cell, kit: Cell, description) -> list[Pair]:
 
 def compared(ours: Cell, kit: Cell, description) -> list[Pair]:
     """Event pairs, then input groups of the same state set, then leakage."""
-    found = event_pairs(ours, kit, description)
-    return found + _key_pairs(ours, kit, False) + _leakage_pairs(ours, kit)
+    return event_pairs(ours, kit, description) + _key_pairs(ours, kit, True) + _leakage_pairs(ours, kit)
 
 
 # KIT CONVENTION

@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import math
+import shlex
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,6 +68,7 @@ class Shift:
     relative: float | None  # percent of the base magnitude
     relative_at: tuple[int, ...] | None
     zero_bases: int
+    least: float = 0.0  # smallest magnitude of the change over the compared points
 
 
 # READING
@@ -198,8 +200,9 @@ def compare_tables(base, changed):
         # Dividing by the magnitude keeps the sign of the change where the base is negative (hold, removal).
         relative_at, low, high = max(finite, key=lambda point: abs(point[2] - point[1]) / abs(point[1]))
         relative = (high - low) / abs(low) * 100
+    least = min(abs(point[2] - point[1]) for point in points)
     return Shift(base, len(points), changed_value - base_value, at, base_value, changed_value, relative,
-                 relative_at, len(points) - len(finite))
+                 relative_at, len(points) - len(finite), least)
 
 
 def _order(shift):
@@ -289,13 +292,13 @@ def _shift_row(shift):
         group = f"{group}, when {table.when}" if group else f"when {table.when}"
     return [
         table.kind, table.pin or "", table.related_pin or "", group, table.name, shift.points,
-        _change_text(shift.change, unit), point_text(table, shift.at),
+        _change_text(shift.change, unit), f"{shift.least:.4g} {unit}", point_text(table, shift.at),
         f"{shift.base:.5g} {unit}", f"{shift.changed:.5g} {unit}",
         _relative_text(shift), "" if shift.relative_at is None else point_text(table, shift.relative_at),
     ]
 
 
-def report(cell, base_path, changed_path, shifts, missing, base_run=None, changed_run=None):
+def report(cell, base_path, changed_path, shifts, missing, base_run=None, changed_run=None, command=None):
     def source(path, run):
         return f"`{path}`" if run is None else f"`{path}`, run {run}"
 
@@ -304,8 +307,10 @@ def report(cell, base_path, changed_path, shifts, missing, base_run=None, change
         "",
         f"- Base: {source(base_path, base_run)}",
         f"- Changed: {source(changed_path, changed_run)}",
+        *([f"- Written by `{command}`"] if command else []),
         "",
         "A change is the changed value less the base value, at the index points that both tables hold. "
+        "Least is the smallest magnitude of the change over those points. "
         "A relative change is in percent of the magnitude of the base value.",
         "",
         "## Summary",
@@ -315,8 +320,8 @@ def report(cell, base_path, changed_path, shifts, missing, base_run=None, change
         "",
         "## Tables",
         "",
-        *_table_lines(["Kind", "Pin", "Related pin", "Type", "Table", "Points", "Change", "At", "Base", "Changed",
-                       "Relative", "Relative at"], [_shift_row(shift) for shift in shifts]),
+        *_table_lines(["Kind", "Pin", "Related pin", "Type", "Table", "Points", "Change", "Least", "At", "Base",
+                       "Changed", "Relative", "Relative at"], [_shift_row(shift) for shift in shifts]),
     ]
     if missing:
         rows = [[table.kind, table.label, side] for table, side in missing]
@@ -342,8 +347,9 @@ def main(argv=None):
     except (LibertyError, ShiftError) as error:
         print(f"shift: {error}", file=sys.stderr)
         return 2
+    command = "python -m plovt.shift " + " ".join(shlex.quote(word) for word in (sys.argv[1:] if argv is None else argv))
     text = report(arguments.cell, arguments.base, arguments.changed, shifts, missing,
-                  arguments.base_run, arguments.changed_run)
+                  arguments.base_run, arguments.changed_run, command)
 
     if arguments.out is None:
         sys.stdout.write(text)

@@ -1,13 +1,17 @@
+import itertools
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from plovt import kit_power
-from plovt.kit_power import PowerError
+from plovt import cells, kit_power
+from plovt.cells import DelayArc, Pin
+from plovt.kit_power import Pair, PowerError
 
 CASES = Path(__file__).parent / "cases" / "kit_power"
 REFERENCE = CASES / "reference.lib"
 CELL = "sg13g2_dfrbp_1"
+LATCH = "sg13g2_dlhq_1"
 
 
 @pytest.fixture(autouse=True)
@@ -124,38 +128,70 @@ def test_same_state_twice_fails(tmp_path):
 
 def test_figures(capsys):
     figures, comments = bench(capsys, CASES / "ours.lib")
+
+    # Q rise from CLK starts with Q low, so neither CLK when-group holds and both defaults add in
+    events = [abs(1.32 - 1.2) / 1.2, abs(4.22 - 4.2) / 4.2, 0, abs(5.8 - 5.3) / 5.3]
+    passive = [0.2, 0, 0.1, 0.1, 0, 0, 0.25]
+    leakage = [0.1, 0]
+    median = sorted(events + passive + leakage)[6] * 100
+    assert median == pytest.approx(100 * 0.5 / 5.3)
     assert figures == {
-        "internal_power_median_error_pct": pytest.approx(10),
+        "internal_power_median_error_pct": pytest.approx(median, abs=1e-4),
         "internal_power_pairs": 11,
+        "event_pairs": 4,
+        "passive_pairs": 7,
         "leakage_median_error_pct": pytest.approx(5),
         "leakage_pairs": 2,
-        "median_error_pct": pytest.approx(10),
+        "median_error_pct": pytest.approx(median, abs=1e-4),
         "pairs": 13,
         "worst_error_pct": pytest.approx(25),
         "kit_tables_with_load_energy": 0,
-        "raw_median_error_pct": pytest.approx(10),
+        "raw_median_error_pct": pytest.approx(median, abs=1e-4),
+        "output_only_median_error_pct": pytest.approx(10),
     }
     assert comments == ["# worst: internal_power CLK fall_power default at input_transition_time 0.4 ns, 25.0000 %"]
 
 
 def test_median_just_inside_worst_first(capsys):
-    figures, comments = bench(capsys, CASES / "ours_inside.lib")
+    figures, comments = bench(capsys, CASES / "ours_events_inside.lib")
     assert figures["median_error_pct"] == pytest.approx(39.99)
     assert figures["median_error_pct"] <= kit_power.LIMIT_PCT
-    assert figures["internal_power_median_error_pct"] == pytest.approx(29.995)
+    assert figures["internal_power_median_error_pct"] == pytest.approx(39.99)
     assert figures["leakage_median_error_pct"] == pytest.approx(39.99)
     assert figures["worst_error_pct"] == pytest.approx(60)
-    assert "Q rise_power from CLK at input_transition_time 0.1 ns, total_output_net_capacitance 0.01 pF" in comments[0]
+    assert "Q rise_power from CLK on CLK rise, kit CLK default, ours CLK none at input_transition_time 0.1 ns, " \
+           "total_output_net_capacitance 0.01 pF" in comments[0]
 
 
 def test_median_just_past_worst_last(capsys):
-    figures, comments = bench(capsys, CASES / "ours_past.lib")
+    figures, comments = bench(capsys, CASES / "ours_events_past.lib")
     assert figures["median_error_pct"] == pytest.approx(40.01)
     assert figures["median_error_pct"] > kit_power.LIMIT_PCT
-    assert figures["internal_power_median_error_pct"] == pytest.approx(30.005)
+    assert figures["internal_power_median_error_pct"] == pytest.approx(40.01)
     assert figures["leakage_median_error_pct"] == pytest.approx(55.005)
     assert figures["worst_error_pct"] == pytest.approx(70)
     assert "leakage when CLK&D&RESET_B&Q" in comments[0]
+
+
+def test_output_only_median_at_limit(capsys):
+    figures, _ = bench(capsys, CASES / "ours_inside.lib")
+    assert figures["output_only_median_error_pct"] == pytest.approx(39.99)
+    assert figures["median_error_pct"] == pytest.approx(((4.1997 - 3.3) / 3.3 + (5.5996 - 4.2) / 4.2) / 2 * 100, abs=1e-4)
+
+    figures, _ = bench(capsys, CASES / "ours_past.lib")
+    assert figures["output_only_median_error_pct"] == pytest.approx(40.01)
+    assert figures["median_error_pct"] == pytest.approx(((4.2003 - 3.3) / 3.3 + (5.6004 - 4.2) / 4.2) / 2 * 100, abs=1e-4)
+
+
+def test_worst_either_order():
+    small = Pair("internal_power", "small", 1.1, 1.0, event=True)
+    large = Pair("internal_power", "large", 1.3, 1.0, event=True)
+    leakage = Pair("leakage", "leakage", 1.0, 1.0)
+    for found in ([small, large, leakage], [large, small, leakage]):
+        values, worst = kit_power.figures(found)
+        assert worst is large
+        assert values["worst_error_pct"] == pytest.approx(30)
+        assert (values["event_pairs"], values["passive_pairs"]) == (2, 0)
 
 
 def test_corner_in_lib_path(tmp_path, capsys):
@@ -170,6 +206,29 @@ def test_corner_in_lib_path(tmp_path, capsys):
 
 def test_no_pairs():
     fails("--cell", CELL, "--lib", CASES / "ours_disjoint.lib", "--kit-lib", REFERENCE, match="no pair")
+
+
+def test_no_event_pairs(tmp_path):
+    path = variant(tmp_path, "ours.lib", 'values ("1100, 4000", "2000, 5500");',
+                   'index_2 ("20, 300");\n          values ("1100, 4000", "2000, 5500");')
+    fails("--cell", CELL, "--lib", path, "--kit-lib", REFERENCE, match="no switching event pair")
+
+
+def test_cell_not_described(tmp_path):
+    ours = tmp_path / "ours.lib"
+    ours.write_text((CASES / "ours.lib").read_text().replace("cell (sg13g2_dfrbp_1)", "cell (sg13g2_dfrbp_2)"))
+    fails("--cell", "sg13g2_dfrbp_2", "--lib", ours, "--kit-lib", REFERENCE, match="plovt.cells")
+
+
+def test_output_group_with_when_fails(tmp_path):
+    path = variant(tmp_path, "ours.lib", 'related_pin : "CLK";', 'related_pin : "CLK";\n        when : "D";')
+    fails("--cell", CELL, "--lib", path, "--kit-lib", REFERENCE, match="no event rule")
+
+
+def test_event_without_arc_fails(tmp_path):
+    kit = variant(tmp_path, "reference.lib", 'rise_power (scalar) {\n          values ("0");\n        }',
+                  'rise_power (power_2x3) {\n          values ("1, 2, 3", "4, 5, 6");\n        }')
+    fails("--cell", CELL, "--lib", CASES / "ours.lib", "--kit-lib", kit, match="0 delay arcs from RESET_B to Q rise")
 
 
 def test_netlist_without_cell(monkeypatch):
@@ -255,3 +314,222 @@ def test_nominal_voltage(tmp_path):
     bare.write_text("library (x) {\n  voltage_unit : \"1V\";\n  cell (a) {\n  }\n}\n")
     with pytest.raises(PowerError):
         kit_power.nominal_voltage(bare)
+
+
+# SWITCHING EVENTS
+
+def latch_pairs():
+    ours = kit_power.read_cell(CASES / "latch_ours.lib", LATCH)
+    kit = kit_power.read_cell(CASES / "latch_kit.lib", LATCH, extract=True)
+    return {pair.label.split(" at ")[1]: pair
+            for pair in kit_power.event_pairs(ours, kit, cells.get_cell(LATCH))}
+
+
+def test_event_adds_kit_default_input_group():
+    found = latch_pairs()
+    assert len(found) == 4
+
+    # D rises with GATE high and Q low: the kit's D when-group needs GATE low, so its default group
+    # adds 0.3 pJ at 0.1 ns and 0.3 + (0.6 - 0.3) / 3 = 0.4 pJ at 0.2 ns. Ours has no group that holds.
+    pair = found["input_transition_time 0.2 ns, total_output_net_capacitance 0.1 pF"]
+    assert pair.kit == pytest.approx(1.0e-12 + 0.4e-12)
+    assert pair.ours == pytest.approx(1100e-15)
+    assert pair.label.startswith("Q rise_power from D on D rise, kit D default, ours D none at ")
+    assert pair.event
+
+    pair = found["input_transition_time 0.1 ns, total_output_net_capacitance 0.01 pF"]
+    assert (pair.ours, pair.kit) == (pytest.approx(560e-15), pytest.approx(0.5e-12 + 0.3e-12))
+    assert pair.error_pct == pytest.approx(30)
+
+
+def test_latch_bench(capsys):
+    figures, comments = bench(capsys, CASES / "latch_ours.lib", CASES / "latch_kit.lib", LATCH)
+    assert (figures["event_pairs"], figures["passive_pairs"], figures["leakage_pairs"]) == (4, 2, 1)
+    assert figures["median_error_pct"] == pytest.approx(20)
+    assert figures["output_only_median_error_pct"] == pytest.approx(10)
+    assert "Q rise_power from D on D rise, kit D default" in comments[0]
+
+
+def test_scalar_input_table_is_kept():
+    kit = kit_power.read_cell(CASES / "latch_kit.lib", LATCH, extract=True)
+    closed_low = frozenset({(0, 0, 0), (1, 0, 0)})
+    condition, tables = kit.inputs[("D", closed_low)]
+    assert condition == "(!GATE * !Q)"
+    assert tables["rise_power"] == 0.0
+    assert sorted(tables["fall_power"].values()) == [pytest.approx(0.05e-12), pytest.approx(0.07e-12)]
+    assert ("D", None, "rise_power", closed_low) not in kit.tables
+
+
+def test_scalar_with_two_values_fails(tmp_path):
+    path = tmp_path / "latch_kit.lib"
+    path.write_text((CASES / "latch_kit.lib").read_text().replace('values ("0");', 'values ("0, 1");'))
+    with pytest.raises(PowerError, match="scalar table holds 2 values"):
+        kit_power.read_cell(path, LATCH, extract=True)
+
+
+# INPUT GROUP RULE
+
+SLOPE = {(("input_transition_time", 1e-10),): 1e-15, (("input_transition_time", 4e-10),): 4e-15}
+OPEN_LOW = {"D": 0, "GATE": 1, "Q": 0}
+
+
+def latch_cell(inputs):
+    return kit_power.Cell(Path("kit.lib"), LATCH, ("D", "GATE", "Q"),
+                          frozenset(itertools.product((0, 1), repeat=3)), {}, {}, inputs)
+
+
+def test_matched_group_without_edge_gives_zero():
+    cell = latch_cell({("D", frozenset({(0, 1, 0), (1, 1, 0)})): ("GATE & !Q", {"fall_power": SLOPE}),
+                       ("D", None): (None, {"rise_power": SLOPE, "fall_power": SLOPE})})
+    assert kit_power.input_energy(cell, "D", "rise", OPEN_LOW, 1e-10) == (0.0, "when GATE & !Q")
+    assert kit_power.input_energy(cell, "D", "fall", OPEN_LOW, 1e-10) == (1e-15, "when GATE & !Q")
+
+
+def test_default_group_where_no_when_holds():
+    cell = latch_cell({("D", frozenset({(0, 1, 0), (1, 1, 0)})): ("GATE & !Q", {"rise_power": 0.5e-15}),
+                       ("D", None): (None, {"rise_power": SLOPE})})
+    closed = {"D": 0, "GATE": 0, "Q": 0}
+    assert kit_power.input_energy(cell, "D", "rise", closed, 1e-10) == (1e-15, "default")
+    assert kit_power.input_energy(cell, "D", "rise", closed, 2e-10) == (pytest.approx(2e-15), "default")
+    assert kit_power.input_energy(cell, "D", "fall", closed, 1e-10) == (0.0, "default")
+    assert kit_power.input_energy(cell, "D", "rise", OPEN_LOW, 1e-10) == (0.5e-15, "when GATE & !Q")
+
+
+def test_two_groups_that_hold_fail():
+    cell = latch_cell({("D", frozenset({(0, 1, 0), (1, 1, 0)})): ("GATE & !Q", {"rise_power": SLOPE}),
+                       ("D", frozenset({(0, 1, 0)})): ("!D & GATE & !Q", {"rise_power": SLOPE})})
+    with pytest.raises(PowerError, match="both hold"):
+        kit_power.input_energy(cell, "D", "rise", OPEN_LOW, 1e-10)
+
+
+def test_no_group_gives_zero():
+    cell = latch_cell({("GATE", None): (None, {"rise_power": SLOPE})})
+    assert kit_power.input_energy(cell, "D", "rise", OPEN_LOW, 1e-10) == (0.0, "none")
+    assert kit_power.input_energy(latch_cell({}), "D", "rise", OPEN_LOW, 1e-10) == (0.0, "none")
+
+
+def test_slew_off_the_table_fails():
+    cell = latch_cell({("D", None): (None, {"rise_power": SLOPE})})
+    for slew in (0.99e-10, 4.01e-10):
+        with pytest.raises(PowerError, match="outside the table"):
+            kit_power.input_energy(cell, "D", "rise", OPEN_LOW, slew)
+    assert kit_power.input_energy(cell, "D", "rise", OPEN_LOW, 4e-10)[0] == 4e-15
+
+    load = {(("total_output_net_capacitance", 1e-15),): 1e-15}
+    with pytest.raises(PowerError, match="input_transition_time alone"):
+        kit_power.input_energy(latch_cell({("D", None): (None, {"rise_power": load})}), "D", "rise", OPEN_LOW, 1e-10)
+
+
+def test_state_without_a_pin_fails():
+    with pytest.raises(PowerError, match="does not give GATE"):
+        kit_power.input_energy(latch_cell({}), "D", "rise", {"D": 0, "Q": 0}, 1e-10)
+
+
+def test_q_n_follows_q():
+    kit = kit_power.read_cell(REFERENCE, CELL, extract=True)
+    high = {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 1}
+    assert kit_power.input_energy(kit, "CLK", "rise", high, 1e-10) == \
+        (pytest.approx(0.5e-12), "when (D * RESET_B * Q * !Q_N)")
+    assert kit_power.input_energy(kit, "CLK", "rise", {**high, "Q": 0}, 1e-10) == (pytest.approx(0.2e-12), "default")
+
+
+def test_greatest_over_states_either_order():
+    low = {"D": 0, "GATE": 0, "Q": 0}
+    cell = latch_cell({("D", frozenset({(0, 0, 0)})): ("!D & !GATE & !Q", {"rise_power": 1e-15}),
+                       ("D", frozenset({(0, 1, 0)})): ("!D & GATE & !Q", {"rise_power": 3e-15})})
+    for states in ([low, OPEN_LOW], [OPEN_LOW, low]):
+        assert kit_power.greatest_input_energy(cell, "D", "rise", states, 1e-10) == (3e-15, "when !D & GATE & !Q")
+
+
+# EVENT STATES
+
+def levels(text):
+    return {name: int(level) for name, level in (item.split("=") for item in text.split())}
+
+
+SIDES_FF = [f"CLK={clock} D={data} RESET_B=1 Q=1" for clock in (0, 1) for data in (0, 1)]
+EVENTS = [
+    # cell, output, related pin, output edge, input edge, states before the input edge
+    ("sg13g2_dfrbp_1", "Q", "CLK", "rise", "rise", ["CLK=0 D=1 RESET_B=1 Q=0"]),
+    ("sg13g2_dfrbp_1", "Q", "CLK", "fall", "rise", ["CLK=0 D=0 RESET_B=1 Q=1"]),
+    ("sg13g2_dfrbp_1", "Q_N", "CLK", "rise", "rise", ["CLK=0 D=0 RESET_B=1 Q=1"]),
+    ("sg13g2_dfrbp_1", "Q_N", "CLK", "fall", "rise", ["CLK=0 D=1 RESET_B=1 Q=0"]),
+    ("sg13g2_dfrbp_1", "Q", "RESET_B", "fall", "fall", SIDES_FF),
+    ("sg13g2_dfrbp_1", "Q_N", "RESET_B", "rise", "fall", SIDES_FF),
+    ("sg13g2_dfrbpq_2", "Q", "CLK", "rise", "rise", ["CLK=0 D=1 RESET_B=1 Q=0"]),
+    ("sg13g2_dfrbpq_2", "Q", "CLK", "fall", "rise", ["CLK=0 D=0 RESET_B=1 Q=1"]),
+    ("sg13g2_dfrbpq_2", "Q", "RESET_B", "fall", "fall", SIDES_FF),
+    ("sg13g2_dllrq_1", "Q", "D", "rise", "rise", ["GATE_N=0 D=0 RESET_B=1 Q=0"]),
+    ("sg13g2_dllrq_1", "Q", "D", "fall", "fall", ["GATE_N=0 D=1 RESET_B=1 Q=1"]),
+    ("sg13g2_dllrq_1", "Q", "GATE_N", "rise", "fall", ["GATE_N=1 D=1 RESET_B=1 Q=0"]),
+    ("sg13g2_dllrq_1", "Q", "GATE_N", "fall", "fall", ["GATE_N=1 D=0 RESET_B=1 Q=1"]),
+    ("sg13g2_dllrq_1", "Q", "RESET_B", "fall", "fall",
+     ["GATE_N=0 D=1 RESET_B=1 Q=1", "GATE_N=1 D=0 RESET_B=1 Q=1", "GATE_N=1 D=1 RESET_B=1 Q=1"]),
+    ("sg13g2_dllrq_1", "Q", "RESET_B", "rise", "rise", ["GATE_N=0 D=1 RESET_B=0 Q=0"]),
+    ("sg13g2_dlhq_1", "Q", "D", "rise", "rise", ["GATE=1 D=0 Q=0"]),
+    ("sg13g2_dlhq_1", "Q", "D", "fall", "fall", ["GATE=1 D=1 Q=1"]),
+    ("sg13g2_dlhq_1", "Q", "GATE", "rise", "rise", ["GATE=0 D=1 Q=0"]),
+    ("sg13g2_dlhq_1", "Q", "GATE", "fall", "rise", ["GATE=0 D=0 Q=1"]),
+]
+
+
+def arc_of(cell, pin, related, edge):
+    found, = [arc for arc in cell.delay_arcs if arc.pin == pin and arc.related_pin == related and edge in arc.edges]
+    return found
+
+
+@pytest.mark.parametrize("name, pin, related, edge, input_edge, states", EVENTS)
+def test_event_states(name, pin, related, edge, input_edge, states):
+    cell = cells.get_cell(name)
+    arc = arc_of(cell, pin, related, edge)
+    assert cells.input_edge(arc, edge) == input_edge
+    assert cells.event_states(cell, arc, edge) == [levels(state) for state in states]
+
+
+def test_every_described_arc_has_an_event():
+    described = {(cell.name, arc.pin, arc.related_pin, edge)
+                 for cell in cells.CELLS.values() for arc in cell.delay_arcs for edge in arc.edges}
+    assert described == {event[:4] for event in EVENTS}
+
+
+@pytest.mark.parametrize("sense, rise, fall", [("positive_unate", "rise", "fall"), ("negative_unate", "fall", "rise")])
+def test_input_edge_by_sense(sense, rise, fall):
+    arc = DelayArc("Q", "D", "combinational", sense, ("rise", "fall"))
+    assert (cells.input_edge(arc, "rise"), cells.input_edge(arc, "fall")) == (rise, fall)
+
+
+def test_swapped_sense_contradicts_state():
+    latch = cells.get_cell(LATCH)
+    arc = DelayArc("Q", "D", "combinational", "negative_unate", ("rise", "fall"))
+    for edge in ("rise", "fall"):
+        with pytest.raises(ValueError, match="cannot start from"):
+            cells.event_states(replace(latch, delay_arcs=(arc,)), arc, edge)
+
+
+def test_unknown_arcs_raise():
+    latch = cells.get_cell(LATCH)
+    extra = replace(latch, pins=latch.pins + (Pin("SCE", "input"),))
+    arc = DelayArc("Q", "SCE", "combinational", "positive_unate", ("rise",))
+    with pytest.raises(KeyError, match="no role"):
+        cells.role(extra, "SCE")
+    with pytest.raises(KeyError, match="no role"):
+        cells.event_states(extra, arc, "rise")
+
+    flop = cells.get_cell(CELL)
+    data = DelayArc("Q", "D", "combinational", "positive_unate", ("rise",))
+    with pytest.raises(KeyError, match="no event rule"):
+        cells.event_states(flop, data, "rise")
+    with pytest.raises(KeyError, match="no fall edge"):
+        cells.event_states(flop, data, "fall")
+    with pytest.raises(KeyError, match="no input edge"):
+        cells.input_edge(DelayArc("Q", "D", "combinational", "non_unate", ("rise",)), "rise")
+    with pytest.raises(KeyError, match="no output edge"):
+        cells.input_edge(flop.delay_arcs[0], "high")
+
+
+def test_role_still_in_stimuli():
+    from plovt import stimuli
+    assert stimuli.role is cells.role
+    assert [cells.role(cells.get_cell("sg13g2_dllrq_1"), pin) for pin in ("D", "GATE_N", "RESET_B")] == \
+        ["data", "enable", "clear"]
+    assert cells.role(cells.get_cell(CELL), "CLK") == "clock"

@@ -516,3 +516,23 @@ def test_unwritable_report_fails(tmp_path, capsys):
 
     assert status == 2
     assert "cannot write" in capsys.readouterr().err
+
+
+# LEAST CHANGE
+
+@pytest.mark.parametrize("order", [(1, 0), (0, 1)])
+def test_least_change_over_a_shifted_table(tmp_path, order):
+    # every point moves, by 9 ps at most and 3 ps at least, in either order of the two points
+    base = _results()
+    changed = copy.deepcopy(base)
+    values = _arc_table(changed, "Q", "CLK", "rising_edge", "cell_rise")["values"]
+    for row in values:
+        for j in range(len(row)):
+            row[j] += 5 * PS
+    values[0][order[0]] += 4 * PS
+    values[0][order[1]] -= 2 * PS
+    status, text = _run(tmp_path, base, changed)
+    assert status == 0
+    row = _row(text, "Q", "CLK", "delay", "cell_rise")
+    assert (row["Change"], row["Least"]) == ("+9 ps", "3 ps")
+    assert _row(text, "Q", "CLK", "delay", "cell_fall")["Least"] == "0 ps"

@@ -37,11 +37,12 @@ def caps():
 # HELPERS
 
 def _plan(tmp_path, cells=None, **changed):
+    """The default plan with changed plan-wide caps and no cell of its own caps."""
     raw = json.loads(DEFAULT.read_text())
     raw["refine"].update(changed)
+    del raw["refine"]["cells"]
     if cells is not None:
         raw["cells"] = cells
-        raw["refine"]["cells"] = {name: caps for name, caps in raw["refine"]["cells"].items() if name in cells}
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(raw))
     return path

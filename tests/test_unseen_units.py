@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from plovt import measure, unseen
-from plovt.cells import DFRBP_1, DLHQ_1, get_cell
+from plovt.cells import DFRBP_1, DLHQ_1, get_cell, leakage_states
 from plovt.measure import MeasureError
 
 ROWS = [1.0, 2.0, 4.0]
@@ -308,6 +308,21 @@ def test_spec_counts_every_point():
         assert rows[f"{bench['name']}.fixed_misses"]["max"] == 0
         own = sum(item["cell"] == cell.name for item in cases)
         assert rows.get(f"{bench['name']}.fixed_points", {"min": 0})["min"] == own
+
+
+def test_spec_counts_every_power_table_and_state():
+    benches, rows = unseen_benches()
+    for bench in benches:
+        words = shlex.split(bench["command"])
+        plan = json.loads((ROOT / words[words.index("--plan") + 1]).read_text())
+        cell = get_cell(bench["cell"])
+        missing = unseen.left_out(ROOT / words[words.index("--pending") + 1], cell.name, plan["nominal"])
+        output = sum(len(arc.edges) for arc in cell.delay_arcs if f"delay_{arc.related_pin}" not in missing)
+        passive = sum(2 * len(states) for pin, states in cell.passive.items() if f"passive_{pin}" not in missing)
+        assert rows[f"{bench['name']}.power_points"]["min"] == output + passive, cell.name
+        assert rows[f"{bench['name']}.leakage_points"]["min"] == len(leakage_states(cell)), cell.name
+        assert rows[f"{bench['name']}.power_misses"]["max"] == 0
+        assert rows[f"{bench['name']}.leakage_misses"]["max"] == 0
 
 
 # LEFT-OUT TABLES

@@ -9,3 +9,7 @@ R2 Q_N VDD 1k
 R1 Q VSS 1k
 R2 Q_N VDD 1k
 .ends
+
+.subckt sg13g2_dlhq_1 D GATE Q VDD VSS
+R1 Q VSS 1k
+.ends

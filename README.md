@@ -99,7 +99,14 @@ Every constraint point prints its two slews, the library value, `works` and `dis
 
 A bench that skips a point therefore fails its count, and `tests/test_unseen_units.py` keeps the minimums equal to the plan and the file. A table that the refinement left out of the library stands in `signoff/pending` as a `miss:` row, and the bench (option `--pending`) prints it and draws no point on it. A table that is listed but present, or absent but not listed, stops the bench.
 
-Beside each interpolated energy the bench prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries before comparing, names the table, and prints the raw median beside the gated one. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
+Beside each interpolated energy the bench prints the grid-only value (the nearest grid point, no interpolation), after the comparison in "ASCLIC: a Software-as-a-Service tool for standard cell library characterization" (section V.A, Characterization Accuracy Comparison). It also prints how many power tables and leakage states it checked (`power_points`, `leakage_points`), and spec rows hold both at every table and every reachable state of the cell.
+
+The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Two conventions of the kit differ from ours, and the bench puts both libraries on the same footing before comparing:
+
+- Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries, names the table, and prints the raw median beside the gated one.
+- We put the whole energy of a switching event into the output's group from the related pin. The kit splits some events between that group and a when-less group of the input pin (sg13g2_dllrq_1 gives the D-to-Q rise 6.3 fJ on Q and 11.8 fJ on D's default group). So the bench compares switching events as a power tool sums them: the output's group plus the group of the related pin that applies in the event's state, by Liberty's rule (a when-group that holds decides, else the when-less group). The state and input edge of each event come from `plovt/cells.py`. The old pairing of output groups alone is printed as `output_only_median_error_pct`.
+
+Input-pin groups with a state in which no output moves are paired by their state as before. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
 The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The sweep of both cells at typ_1p20V_25C in `reports/sweep_typ_1p20V_25C.md` bisected 522 points in 2,686 transients, and none lies more than 8 ps off the library (the worst is 4.5 ps).
 
