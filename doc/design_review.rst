@@ -8,7 +8,10 @@ cells, held by a reviewer who had no part in them, before they were built. Rows 
 from a second review of the plan, which read the plan and simulated nothing. Rows T1 to T3 are
 weaknesses that our own tests and benches of the power part found while it was built. Rows 10 and
 14 come from the second round of the design review of the plan (refinement and file size), and
-rows U1 to U7 are what the measured refinement found while it was built and run.
+rows U1 to U7 are what the measured refinement found while it was built and run. Row 13 comes from
+the same second round (CI time of the latch-feedback fault). Rows V1 to V11 are what building
+sg13g2_dfrbpq_2 and sg13g2_dllrq_1 found; rows V4 to V8 come from a reviewer who had no part in the
+per-cell caps and read the change, the plan and the code before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -263,13 +266,14 @@ rows U1 to U7 are what the measured refinement found while it was built and run.
      - sg13g2_sdfbbp_1 cannot stay under 50 KB at the plan's refinement caps.
      - serious
      - The plan reader writes, for every cell in ``plovt/cells.py``, the largest results that
-       the caps allow with the project's own writer, every number at its widest text (the
+       its caps allow with the project's own writer, every number at its widest text (the
        writer keeps magnitudes between 1e-30 and 1e30, so an exponent has two digits) and every
-       table with its own index lines, and refuses caps past 51,200 bytes. With the default caps
-       (5 constraint, 5 pulse, 0 delay slew, 3 delay load) sg13g2_dfrbp_1 could reach 50,258
-       bytes. sg13g2_sdfbbp_1 is checked once it is described.
+       table with its own index lines, and refuses caps past 51,200 bytes. A cell may carry caps
+       of its own (row V3). With the default plan sg13g2_dfrbp_1 could reach 50,442 bytes and
+       sg13g2_dllrq_1 49,703. sg13g2_sdfbbp_1 is checked once it is described; row V6 says why
+       that will need a decision first.
      - ``tests/test_size.py`` (caps just past and just under the threshold of a described cell,
-       through the plan reader and the writer).
+       through the plan reader and the writer; each cell at its own caps, in both orders).
    * - U1
      - The kit's 4 by 4 constraint grid holds no table of either cell to half the bound at its
        cell centres. Every table took 4 to 6 lines, most of them in the first interval of each
@@ -338,3 +342,116 @@ rows U1 to U7 are what the measured refinement found while it was built and run.
      - Every row key belongs to one class (README, Sign-off), and a key that names an accuracy
        gate fails unless it is a part of the plan whose reason starts with "not built yet".
      - ``tests/test_pending.py``, run on the real list.
+   * - 13
+     - CI cannot hold the sg13g2_dllrq_1 fault build: the patch changes every cache key of the
+       cell, and its whole rebuild takes 11 to 18 minutes on two cores against 10 for all fault
+       builds.
+     - serious
+     - The shift of every table was measured once with the patch (run 20261221T002626-cd68ae6
+       against 20261221T002620-cd68ae6, ``reports/fault_dllrq_feedback.md``). Only recovery and
+       removal move past the unseen bench's 8 ps at its drawn points (+12.2 to +31.3 ps and -6.7
+       to -28.4 ps). The fault's build is a table slice of those two tables
+       (``plovt characterise --tables``), and the spec row ``dllrq_1_constraint_misses`` must
+       fail.
+     - ``[[fault]]`` ``dllrq_feedback`` in ``signoff/plovt.toml``; ``tests/test_slice.py``; the
+       fault step's wall time in CI.
+   * - V1
+     - A passive-power transient of sg13g2_dllrq_1 D at a refinement slew (3.142 ns ramp) stopped
+       with "Timestep too small" on ``vvss#branch`` at a source breakpoint, with a largest step
+       of 2 ps. The retries at 1 ps and at 4 ps stopped at other breakpoints (11.69 ns, 41.58 ns),
+       while 0.7, 1.3, 1.5, 1.7, 2.5 and 3 ps all ran, with the same final Q to 1e-6.
+     - serious
+     - A retry takes 7/10 of the largest step instead of half, so no retry lands on the step
+       lattice of a power of two times the first.
+     - ``tests/test_deck.py``
+       (``test_commands_finer_shrinks_the_step_off_powers_of_two_and_keeps_the_stop``).
+   * - V2
+     - The delay decks' largest step was a sixth of the faster edge, up to 20 ps. At a CLK slew of
+       174 ps and 23.4 fF it was 18.9 ps, and sg13g2_dfrbpq_2's Q rise transition came out
+       61.06 ps where a 1 ps step gives 56.75 ps (+7.6%); signoff's ``arcs`` failed it. The same
+       point of sg13g2_dfrbp_1 was 2.4 ps high, within the bound.
+     - serious
+     - The largest step is a twentieth of the faster of the input ramp and the estimated output
+       edge, within 2 to 10 ps. At that point the delay is within 0.3 ps and the transition
+       within 0.3 ps of the 1 ps run. A cell now costs up to 1.8 times the CPU time.
+     - ``tests/test_step.py`` (both flip-flops at that point against a second simulation at
+       1 ps); signoff ``arcs``.
+   * - V3
+     - The delay grids of the new cells stop at a slew cap of 0: sg13g2_dllrq_1 from RESET_B
+       misses its clear fall_transition by -2.6% at 1.885 ns and 9.4 fF. A plan-wide slew cap of
+       1 lets sg13g2_dfrbp_1 reach 53,920 bytes by the size rule.
+     - serious
+     - A cell may carry caps of its own under ``refine.cells``, which replace the plan-wide ones
+       key by key, and each cell is sized at its own caps. The reader refuses an override for a
+       cell outside the plan, an unknown key, a value outside 0 to 8 and an empty override, and a
+       size refusal names ``refine.cells.CELL``. The run record gives each cell's caps.
+     - ``tests/test_size.py``, ``tests/test_plan.py``; ``refine`` in the run record of run
+       20261221T002620-cd68ae6.
+   * - V4
+     - The sizes first quoted for the overrides used a one-character command. With the reader's
+       own command sg13g2_dllrq_1 at a delay slew cap of 1 reaches 51,317 bytes, 117 over.
+     - serious
+     - sg13g2_dllrq_1 trades a constraint line for the slew line (constraint cap 4, 49,703
+       bytes). Its constraint tables use at most 4 lines on an axis, and so do the tables of the
+       fault build.
+     - ``tests/test_size.py``
+       (``test_override_that_passes_the_size_names_its_cell``); run 20261221T002620-cd68ae6.
+   * - V5
+     - At typ_1p20V_25C some tables use every line their caps allow, so another corner, where
+       tables bend more, can stop at its caps.
+     - serious
+     - sg13g2_dfrbpq_2 gets 3 slew lines and 6 pulse lines (44,096 bytes), sg13g2_dfrbp_1 6 pulse
+       lines (50,442 bytes). sg13g2_dllrq_1 has no room left. The target and fit-grid corners
+       are not built yet; a table that stops there will stand as a ``miss:`` row.
+     - Run 20261221T002620-cd68ae6 (lines per table in its record).
+   * - V6
+     - By the size rule sg13g2_sdfbbp_1 passes 50 KB at every cap: scaled from the kit's own cell
+       text, its bound at caps of zero is about 55 to 77 KB, because the rule counts about 32 bytes
+       a number at its widest text.
+     - serious
+     - None in this work, which does not describe that cell. It must be settled before the
+       cell is described, because the reader sizes every described cell.
+     - Open; named in ``signoff/pending`` by the cell's ``present`` row.
+   * - V7
+     - The size rule sizes the reader's own command line, which is shorter than a table
+       slice's first line by about 150 bytes.
+     - minor
+     - None. Every cell has at least 758 bytes of room at its caps.
+     - ``tests/test_size.py``.
+   * - V8
+     - A table slice can splice a table built under other caps into a library built under the
+       plan's, and a fault build can stop at its caps and then fail as a crash.
+     - minor
+     - The run record now gives each cell's caps. The fault build's tables use 2 and 3 lines of
+       4 in the measured fault run.
+     - Run 20261221T002626-cd68ae6.
+   * - V9
+     - kit_power paired our output groups with the kit's alone. The kit splits some switching
+       events between the output's group and a when-less group of the input pin (sg13g2_dllrq_1
+       D-to-Q rise: 6.3 fJ on Q and 11.8 fJ on D), so sg13g2_dllrq_1 stood at a 156% median
+       while its event totals agree within 14%.
+     - serious
+     - The bench compares switching events as a power tool sums them: the output's group plus
+       the related pin's group that applies in the event's state by Liberty's rule, for both
+       libraries. The old figure stays printed as ``output_only_median_error_pct``. The medians
+       of the four cells move to 14.4%, 32.9%, 13.7% and 13.3%.
+     - ``tests/test_kit_power.py`` (a hand calculation of a split event, the group rule, every
+       arc's event state and input edge).
+   * - V10
+     - A latch with clear: ``reachable`` took no clear for a latch, the clear and preset arcs of
+       one pin pair gave two internal power groups with no ``when``, and the clear arc saw the
+       preset event of the same deck and stopped at an edge it has no table for.
+     - serious
+     - ``reachable`` honours clear for every cell (sg13g2_dllrq_1 has 10 states), the groups are
+       joined (``merged_groups``), and an event feeds an arc only where its input edge can move
+       the output by the arc's sense (``follows``). The writer refuses a clear arc with a rise
+       table and a preset arc with a fall table.
+     - ``tests/test_new_cells.py``, ``tests/test_characterise_units.py``,
+       ``tests/test_liberty.py``.
+   * - V11
+     - The latch-feedback fault moves the leakage of the states with Q low by 52.5 pW (43.7 pA,
+       15 to 17%) and the RESET_B pulse width by up to 67.8 ps, and neither is caught: the
+       leakage stays under the bench's 50 pA floor, and the bench draws no pulse-width point.
+     - minor
+     - None; the bound is not eased. The fault is caught by recovery and removal (row 13).
+     - ``reports/fault_dllrq_feedback.md``.

@@ -2,16 +2,19 @@
 
 PLOVT measures how far voltage and temperature scaling of SG13G2 flip-flop and latch timing can be trusted. For a corner that the kit does not ship, the library is written three ways: by direct characterisation, by k-factor scaling and by a per-entry fit over a grid of VDD and temperature. The error of each one against fresh ngspice runs is then printed.
 
-So far we have built sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C. This covers the following:
+So far we have built four cells at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear) and sg13g2_dlhq_1. This covers the following:
 
-- delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q and of GATE-to-Q
+- delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q and of GATE-to-Q or GATE_N-to-Q
+- the preset arc of sg13g2_dllrq_1: RESET_B released while the latch is open with D high makes Q rise
 - setup, hold, recovery and removal, found by bisection
-- min_pulse_width of CLK (high and low) and RESET_B (low) of sg13g2_dfrbp_1 and of GATE (high) of sg13g2_dlhq_1
+- min_pulse_width of CLK (high and low) and RESET_B (low) of both flip-flops, of GATE (high) of sg13g2_dlhq_1, and of GATE_N and RESET_B (low) of sg13g2_dllrq_1
 - internal power wherever an output switches, input-pin power where none does, and state-dependent leakage
 - input pin capacitance
 - measured refinement of every table between the kit's grid points (see Refinement)
 
 The hold_rising rise_constraint of sg13g2_dfrbp_1 is left out of the library, because it does not hold 4 ps at every cell centre within the plan's caps. It stands in `signoff/pending` with its measured error.
+
+Each cell is described once in `plovt/cells.py`. The decks take the role of each pin from the description: the latch's enable and its level come from the group's `enable` (`!GATE_N` opens the latch at GATE_N low), and the clear pin from `clear`. An event of a deck feeds an arc only where its input edge can move the output by the arc's sense, so the release of RESET_B feeds the preset arc and not the clear arc.
 
 The scaled corners, the three methods and the rest of the plan are not built yet. They are listed in `signoff/pending`.
 
@@ -126,22 +129,48 @@ After a table is solved on the kit's grid, every grid cell is probed at its cent
 | delay, transition, output power | 2.5% or 1 ps, 4% or 1 fJ | one transient of the related pin's deck, which measures every table of the pin | none on the slew axis, 3 on the load axis |
 | input-pin power | 4% or 1 fJ | one transient of the pin's passive deck | none |
 
+A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives three cells their own:
+
+| cell | caps of its own | why |
+|---|---|---|
+| sg13g2_dfrbp_1 | 6 pulse lines | its RESET_B min_pulse_width needs 6 lines, and it could reach 50,442 bytes |
+| sg13g2_dfrbpq_2 | 3 slew lines on the delay grids, 6 pulse lines | room for other corners, at 44,096 bytes |
+| sg13g2_dllrq_1 | 1 slew line on the delay grids, 4 lines on each constraint axis | its RESET_B grid needs the slew line; with 5 constraint lines it could reach 51,317 bytes, with 4 it reaches 49,703, and its constraint tables use at most 4 |
+
 A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. The run then names it on standard error and in the run record's `left_out`, and ends with exit status 1. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
 
-The plan reader refuses caps with which any cell described in `plovt/cells.py` could pass 50 KB. It writes the largest results that the caps allow for every cell with the project's own writer, with every number at its widest text and every table carrying its own index, and measures the file. The writer prints a magnitude below 1e-30 in the library's units as 0, so that no exponent has three digits.
+The plan reader refuses caps with which any cell described in `plovt/cells.py` could pass 50 KB, each cell at its own caps. It writes the largest results that the caps allow for every cell with the project's own writer, with every number at its widest text and every table carrying its own index, and measures the file. The writer prints a magnitude below 1e-30 in the library's units as 0, so that no exponent has three digits.
 
 ## Budget
 
 Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
 
-Run 20261220T231332-70bfa93 built the committed libraries on 8 cores in 545 s, with no cache.
+Run 20261221T002620-cd68ae6 built the committed libraries of all four cells on 8 cores in 1,226 s, with no cache. It left the RESET_B min_pulse_width of sg13g2_dfrbp_1 out at a pulse cap of 5, and the table slice of run 20261221T005200-32c6ab5 rebuilt that table alone at a cap of 6 (119 transients, 139 CPU s) into the same file.
 
 | cell | transients | CPU (ngspice) | constraint and pulse tables | delay and power probes and lines |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 3,242 | 1,596 s | 2,932 | 187 |
-| sg13g2_dlhq_1 | 1,759 | 325 s | 1,483 | 160 |
+| sg13g2_dfrbp_1 | 3,281 | 2,809 s | 2,925 | 202 |
+| sg13g2_dfrbpq_2 | 2,934 | 1,648 s | 2,685 | 101 |
+| sg13g2_dllrq_1 | 2,702 | 847 s | 2,293 | 219 |
+| sg13g2_dlhq_1 | 1,741 | 357 s | 1,483 | 137 |
 
-Both are over the budget, and both stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 4 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients (700 for the one left out), and its probes about 80 of them.
+All four are over the budget, and all four stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 4 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients (700 for the one left out), and its probes about 80 of them. The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points; this made sg13g2_dfrbp_1 cost 2,809 CPU s where it cost 1,596 s with a sixth of the edge up to 20 ps (run 20261220T231332-70bfa93).
+
+## Table slices
+
+`plovt characterise PLAN --cells CELL --corners CORNER --tables NAME,...` rebuilds only the named tables of one cell and corner and writes them into the cell's library already in `--lib`, whose other tables stay as they are. The names are the job names of the run record (`setup_rising_D_fall`, `pulse_RESET_B_fall_constraint`, `delay_RESET_B` for every table from that related pin, `passive_D`, `capacitance`, `leakage`). The file is read back into results and written again by the same writer, and its first line names the tables rebuilt, the run and the base file. A slice's run record names its tables, so its count is not a whole cell's.
+
+## Planted faults
+
+Each `[[fault]]` of `signoff/plovt.toml` is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. Signoff applies it to a copy of the project, runs its build or command there, and expects a check that passes here to fail.
+
+| patch | what it does | caught by |
+|---|---|---|
+| `qn_for_q.patch` | the reader takes Q_N for Q | `tests/test_clock_to_q_read.py`, which simulates one CLK-to-Q rise afresh |
+| `vdd_in_mv.patch` | VDD read in mV from the kit's header | `tests/test_kit.py`, against a hand value |
+| `dllrq_feedback.patch` | XN6 in the sg13g2_dllrq_1 latch feedback gets a channel length of 260 nm for 130 nm | `make fault-dllrq-feedback` rebuilds recovery_rising and removal_rising of the cell with the patch (a table slice), and the spec row `dllrq_1_constraint_misses` of the unseen bench, which simulates the kit's cell, must fail |
+
+The shift of every table of sg13g2_dllrq_1 under the feedback fault was measured once, and `reports/fault_dllrq_feedback.md` gives it with both run ids. Recovery and removal move by up to 38 and 35 ps, the RESET_B pulse width by up to 68 ps and the leakage of the states with Q low by 52.5 pW. The fault build in a copy runs `python -m plovt` and not the `plovt` script, because the script imports the editable install's sources and not the copy's patched ones.
 
 ## Layout
 
