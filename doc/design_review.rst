@@ -9,7 +9,7 @@ from a second review of the plan, which read the plan and simulated nothing. Row
 weaknesses that our own tests and benches of the power part found while it was built. Rows 10 and
 14 come from the second round of the design review of the plan (refinement and file size), and
 rows U1 to U7 are what the measured refinement found while it was built and run. Row 13 comes from
-the same second round (CI time of the latch-feedback fault). Rows V1 to V11 are what building
+the same second round (CI time of the latch-feedback fault). Rows V1 to V12 are what building
 sg13g2_dfrbpq_2 and sg13g2_dllrq_1 found; rows V4 to V8 come from a reviewer who had no part in the
 per-cell caps and read the change, the plan and the code before it was built.
 
@@ -455,3 +455,12 @@ per-cell caps and read the change, the plan and the code before it was built.
      - minor
      - None; the bound is not eased. The fault is caught by recovery and removal (row 13).
      - ``reports/fault_dllrq_feedback.md``.
+   * - V12
+     - The sweep of the new cells finds sg13g2_dfrbpq_2 hold_rising rise_constraint 8.0 ps
+       optimistic at a D slew of 2,352 ps and a CLK slew of 50 ps, a quarter of the way into a
+       grid cell of the last D interval whose centre held 4 ps. That is the kink the half bound
+       at the centre leaves room for, and it is at the bound, not past it.
+     - minor
+     - None; the bound is not eased and the table stays. A later sweep that finds a point past
+       8 ps adds it to ``tests/cases/unseen_fixed.json``.
+     - ``reports/sweep_typ_1p20V_25C_dfrbpq_2_dllrq_1.md`` (722 points, none past 8 ps).
