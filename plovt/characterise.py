@@ -11,7 +11,10 @@ from plovt import kit as kits
 from plovt import measure, stimuli
 from plovt.cells import get_cell, leakage_states, when
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
-from plovt.liberty import merged_groups
+from plovt.liberty import (
+    DELAY_TYPES, PULSE_TYPE, LibertyError, library_text, merged_groups, read_results, splice_results,
+    write_cell_library,
+)
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
 from plovt.refine import Grid, RefineError, interval_probe, refine, within_half
@@ -72,6 +75,11 @@ def make_context(plan, cell_name, corner, folder, cache):
         raise kits.KitError(f"{corner}: constrained and related slew axes differ")
     if kits.power_grid(header) != (slews, loads) or kits.passive_power_grid(header) != slews:
         raise kits.KitError(f"{corner}: power tables are measured on the delay grid, which differs from the power grid")
+    # the cell's own loads, which the kit doubles for a cell of twice the drive; the size rule counts
+    # the template's points and the trials take its first load, so both must stay
+    template_loads, loads = loads, kits.cell_load_axis(header, cell_name)
+    if len(loads) != len(template_loads) or loads[0] != template_loads[0]:
+        raise kits.KitError(f"{corner}: {cell_name} loads {loads} do not keep the template's count and first point")
     thresholds = {
         "input_rise": header.input_threshold_pct_rise, "input_fall": header.input_threshold_pct_fall,
         "output_rise": header.output_threshold_pct_rise, "output_fall": header.output_threshold_pct_fall,
@@ -704,8 +712,6 @@ def check_slice(context, names):
 
 def open_base(plan, context, lib_dir):
     """(path, results) of the cell's library in lib_dir, which a slice starts from."""
-    from plovt.liberty import LibertyError, library_text, read_results
-
     path = Path(lib_dir) / context.corner / f"{context.cell}.lib"
     if not path.is_file():
         raise SliceError(f"{path}: no library of {context.cell} to start the slice from")
@@ -715,6 +721,10 @@ def open_base(plan, context, lib_dir):
         lines = path.read_text().splitlines()
     except (LibertyError, OSError) as error:
         raise SliceError(f"{path}: cannot start a slice from it: {error}") from error
+    if "slice" in base:
+        # its first line can name one base run only, so a slice of a slice would lose where tables came from
+        raise SliceError(f"{path}: is itself a slice (run {base['run_id']}, from run {base['slice']['base_run_id']}); "
+                         "rebuild the cell whole before slicing it again")
 
     # Kept tables are written again from the figures read back, so the base must come out line for line
     for number, (ours, theirs) in enumerate(zip(written + [None], lines + [None]), start=1):
@@ -735,13 +745,22 @@ def open_base(plan, context, lib_dir):
              for pin in base["pins"]]
     if pins != found:
         raise SliceError(f"{path}: pins {found} are not those of the cell description {pins}")
+
+    # Output tables on the cell's loads, so that no rebuilt table stands beside kept ones of another range
+    tables = [(arc["pin"], arc["related_pin"], table) for arc in base["arcs"] if arc["timing_type"] in DELAY_TYPES
+              for table in arc["tables"]]
+    tables += [(entry["pin"], entry["related_pin"], table) for entry in base.get("internal_power", [])
+               if entry["related_pin"] is not None for table in entry["tables"]]
+    for pin, related_pin, table in tables:
+        if not all(any(math.isclose(load, point, rel_tol=1e-9) for point in table["index"][1])
+                   for load in context.delay_loads):
+            raise SliceError(f"{path}: {pin} from {related_pin} {table['name']} is not on the cell's loads; "
+                             "rebuild the cell whole")
     return path, base
 
 
 def slice_claims(cell, names):
     """(timing, power): whether a table of a timing or internal_power group is one the named tables rebuild."""
-    from plovt.liberty import DELAY_TYPES, PULSE_TYPE
-
     claimed = {(constraint.pin, constraint.related_pin, constraint.timing_type, constraint.table)
                for constraint in cell.constraints if constraint.key in names}
     claimed |= {(pin, pin, PULSE_TYPE, table) for pin, table, *_ in cell.pulses if f"pulse_{pin}_{table}" in names}
@@ -763,8 +782,6 @@ def slice_claims(cell, names):
 
 def sliced_results(context, base_path, base, fresh, names):
     """The base with the named tables replaced by the fresh pieces of this run."""
-    from plovt.liberty import splice_results
-
     timing, power = slice_claims(get_cell(context.cell), names)
     results = splice_results(base, fresh, timing, power, "capacitance" in names, "leakage" in names)
     results.update(run_id=fresh["run_id"], command=fresh["command"],
@@ -795,8 +812,6 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     With tables, one cell at one corner is run for those tables only, and its library in lib_dir
     is written back with them replaced.
     """
-    from plovt.liberty import write_cell_library
-
     started = time.time()
     commit = git_commit()  # before this run writes its own outputs into the tree
     run_id = run_id or run_id_now()

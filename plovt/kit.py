@@ -416,6 +416,79 @@ def passive_power_grid(header: Header) -> tuple[float, ...]:
     return _scaled(template.indices[0], header.time_unit)
 
 
+# LOAD AXIS OF ONE CELL
+
+_FIRST_CELL = re.compile(r"^[ \t]*cell\s*\(", re.MULTILINE)
+_BRACES = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]', re.DOTALL)
+_LOAD = "total_output_net_capacitance"
+_OUTPUT_TABLES = {"timing": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                  "internal_power": ("rise_power", "fall_power")}
+
+
+def cell_text(text: str, cell: str) -> str:
+    """The cell's group out of a whole library's text, braces in comments and strings skipped."""
+    pattern = re.compile(r'^[ \t]*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', re.MULTILINE)
+    starts = list(pattern.finditer(text))
+    if len(starts) != 1:
+        raise KitError(f"expected one cell {cell}, found {len(starts)}")
+
+    depth = 0
+    for match in _BRACES.finditer(text, starts[0].end() - 1):
+        if match.group() == "{":
+            depth += 1
+        elif match.group() == "}":
+            depth -= 1
+            if depth == 0:
+                return text[starts[0].start():match.end()]
+    raise KitError(f"cell {cell} is never closed")
+
+
+def cell_load_axis(header: Header, cell: str) -> tuple[float, ...]:
+    """Output load axis (F) of the cell's delay, transition and power tables in the Liberty the header came from.
+
+    The kit gives a cell of twice the drive twice the loads, so this axis is the cell's own and
+    not the template's. Only the index is read, never a table value.
+    """
+    from liberty.parser import parse_liberty
+
+    if header.path is None:
+        raise KitError(f"{header.library}: the header names no Liberty file to read {cell} from")
+    text = Path(header.path).read_text(encoding="utf-8")
+    first = _FIRST_CELL.search(text)
+    try:
+        body = cell_text(text, cell)
+    except KitError as error:
+        raise KitError(f"{header.path}: {error}") from None
+    library = parse_liberty(text[:first.start()] + body + "\n}\n")
+    templates = {str(template.args[0]).strip('"'): template
+                 for kind in ("lu_table_template", "power_lut_template") for template in library.get_groups(kind)}
+
+    axes = set()
+    (cell_group,) = library.get_groups("cell")
+    for pin in cell_group.get_groups("pin"):
+        for kind, names in _OUTPUT_TABLES.items():
+            for group in pin.get_groups(kind):
+                for table in group.groups:
+                    if table.group_name not in names:
+                        continue
+                    name = str(table.args[0]).strip('"')
+                    if name == "scalar":
+                        continue  # Liberty's built-in template of one value, with no axis
+                    template = templates.get(name)
+                    if template is None:
+                        raise KitError(f"{header.path}: {cell} {table.group_name} names no template of the file")
+                    variables = [str(template[f"variable_{number}"]).strip('"') for number in (1, 2)
+                                 if template[f"variable_{number}"] is not None]
+                    if len(variables) != 2 or variables[1] != _LOAD:
+                        continue
+                    index = table["index_2"] if table["index_2"] is not None else template["index_2"]
+                    values = str(index[0] if isinstance(index, list) else index).strip('"')
+                    axes.add(tuple(float(value) for value in values.split(",")))
+    if len(axes) != 1:
+        raise KitError(f"{header.path}: {cell} has {len(axes)} load axes in its output tables, expected one")
+    return _scaled(axes.pop(), header.capacitive_load_unit)
+
+
 def full_ramp(header: Header, slew: float, edge: str) -> float:
     if edge == "rise":
         lower, upper = header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise

@@ -60,24 +60,13 @@ class Pair:
 # CELL TEXT
 
 _FIRST_CELL = re.compile(r"^[ \t]*cell\s*\(", re.MULTILINE)
-_BRACES = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]', re.DOTALL)
 
 
 def cell_text(text: str, cell: str) -> str:
-    pattern = re.compile(r'^[ \t]*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', re.MULTILINE)
-    starts = list(pattern.finditer(text))
-    if len(starts) != 1:
-        raise PowerError(f"expected one cell {cell}, found {len(starts)}")
-
-    depth = 0
-    for match in _BRACES.finditer(text, starts[0].end() - 1):
-        if match.group() == "{":
-            depth += 1
-        elif match.group() == "}":
-            depth -= 1
-            if depth == 0:
-                return text[starts[0].start():match.end()]
-    raise PowerError(f"cell {cell} is never closed")
+    try:
+        return kits.cell_text(text, cell)
+    except kits.KitError as error:
+        raise PowerError(str(error)) from None
 
 
 def _library(path, cell, extract):
@@ -551,8 +540,9 @@ def figures(found: list[Pair]) -> tuple[dict[str, float], Pair]:
         raise PowerError("no pair of our tables with the kit's")
     internal = [pair.error_pct for pair in found if pair.kind == "internal_power"]
     leakage = [pair.error_pct for pair in found if pair.kind == "leakage"]
-    events = [pair for pair in found if pair.event]
-    for kind, errors in (("switching event", events), ("internal power", internal), ("leakage", leakage)):
+    events = [pair.error_pct for pair in found if pair.event]
+    passive = [pair.error_pct for pair in found if pair.kind == "internal_power" and not pair.event]
+    for kind, errors in (("switching event", events), ("leakage", leakage)):
         if not errors:
             raise PowerError(f"no {kind} pair of our tables with the kit's")
 
@@ -560,14 +550,17 @@ def figures(found: list[Pair]) -> tuple[dict[str, float], Pair]:
     values = {
         "internal_power_median_error_pct": statistics.median(internal),
         "internal_power_pairs": len(internal),
+        "event_median_error_pct": statistics.median(events),
         "event_pairs": len(events),
-        "passive_pairs": len(internal) - len(events),
+        "passive_pairs": len(passive),
         "leakage_median_error_pct": statistics.median(leakage),
         "leakage_pairs": len(leakage),
         "median_error_pct": statistics.median(internal + leakage),
         "pairs": len(found),
         "worst_error_pct": worst.error_pct,
     }
+    if passive:
+        values["passive_median_error_pct"] = statistics.median(passive)
     return values, worst
 
 

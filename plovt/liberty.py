@@ -986,8 +986,6 @@ def _generated(path, line):
     if match["tables"] is not None:
         found["slice"] = {"tables": match["tables"].split(", "), "base": match["base"],
                           "base_run_id": match["base_run_id"]}
-    if _generated_line(found) != line:
-        raise LibertyError(f"{path}: line 1: cannot tell the command from the run in {line!r}")
     return found
 
 

@@ -241,10 +241,10 @@ def trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast):
         time = 0.5 * NS
     else:
         # the clear pin is released around the closing edge, and the open latch passes D high
-        clear, active = asserted(cell, "clear")
-        if pin != clear:
+        clear = asserted(cell, "clear")
+        if clear is None or pin != clear[0]:
             raise ValueError(f"{cell.name}: no latch trial for {pin}")
-        stimulus.initial.update(latch_start(cell, D=1, **{clear: active}))
+        stimulus.initial.update(latch_start(cell, D=1, **{clear[0]: clear[1]}))
         time = 0.5 * NS
     # the earlier edge starts right after the set-up, so the quiet time does not grow with the bound
     before = constraint.timing_type.startswith(("setup", "recovery"))

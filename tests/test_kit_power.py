@@ -1,10 +1,12 @@
 import itertools
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from plovt import cells, kit_power
+from plovt import kit as kits
 from plovt.cells import DelayArc, Pin
 from plovt.kit_power import Pair, PowerError
 
@@ -138,7 +140,9 @@ def test_figures(capsys):
     assert figures == {
         "internal_power_median_error_pct": pytest.approx(median, abs=1e-4),
         "internal_power_pairs": 11,
+        "event_median_error_pct": pytest.approx(100 * (0.02 / 4.2 + 0.5 / 5.3) / 2, abs=1e-4),
         "event_pairs": 4,
+        "passive_median_error_pct": pytest.approx(10),
         "passive_pairs": 7,
         "leakage_median_error_pct": pytest.approx(5),
         "leakage_pairs": 2,
@@ -533,3 +537,20 @@ def test_role_still_in_stimuli():
     assert [cells.role(cells.get_cell("sg13g2_dllrq_1"), pin) for pin in ("D", "GATE_N", "RESET_B")] == \
         ["data", "enable", "clear"]
     assert cells.role(cells.get_cell(CELL), "CLK") == "clock"
+
+
+# SPEC ROWS AGAINST THE CELL DESCRIPTIONS
+
+def test_event_pair_rows_count_every_kit_point():
+    root = Path(__file__).parents[1]
+    config = tomllib.loads((root / "signoff" / "plovt.toml").read_text())
+    rows = {row["figure"]: row for row in config["spec"]}
+    benches = [bench for bench in config["bench"] if bench["name"].startswith("kit_power_")]
+    assert benches
+    for bench in benches:
+        cell = cells.get_cell(bench["cell"])
+        header = kits.read_header(kits.shipped_liberty(kits.get_kit("ihp-sg13g2"), "typ_1p20V_25C"))
+        slews, loads = kits.delay_grid(header)
+        expected = sum(len(arc.edges) for arc in cell.delay_arcs) * len(slews) * len(loads)
+        assert rows[f"{bench['name']}.event_pairs"]["min"] == expected, cell.name
+        assert rows[f"{bench['name']}.median_error_pct"]["max"] == kit_power.LIMIT_PCT

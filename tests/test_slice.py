@@ -9,6 +9,7 @@ import pytest
 
 from plovt import characterise as runner
 from plovt import cli
+from plovt import kit as kits
 from plovt.characterise import SliceError, make_context, open_base, sliced_results
 from plovt.liberty import (
     DELAY_TYPES, LibertyError, _fmt, _written_room, check_results, library_text, read_results, write_cell_library,
@@ -362,6 +363,27 @@ def test_base_of_another_cell_fails(tmp_path, plan, monkeypatch, offline):
     base_copy(tmp_path, FLOP, source=LATCH)
     monkeypatch.setattr(runner, "run_jobs", no_jobs)
     with pytest.raises(SliceError, match="expected one cell sg13g2_dfrbp_1, found 0"):
+        slice_run(plan, tmp_path, [SETUP])
+
+
+def test_base_on_other_loads_fails(tmp_path, plan, monkeypatch, offline):
+    # the kit gives a cell of twice the drive twice the loads; a base built on the template's must not be kept
+    base_copy(tmp_path, LATCH)
+    loads = kits.cell_load_axis(plan.header(CORNER), LATCH)
+    monkeypatch.setattr(kits, "cell_load_axis", lambda header, cell: (loads[0],) + tuple(2 * load for load in loads[1:]))
+    monkeypatch.setattr(runner, "run_jobs", no_jobs)
+    with pytest.raises(SliceError, match="is not on the cell's loads; rebuild the cell whole"):
+        slice_run(plan, tmp_path, ["leakage"], cells=(LATCH,))
+
+
+def test_base_that_is_a_slice_fails(tmp_path, plan, header, monkeypatch, offline):
+    path = base_copy(tmp_path, FLOP)
+    results = read_results(path, FLOP)
+    results["slice"] = {"tables": [SETUP], "base": str(path), "base_run_id": results["run_id"]}
+    results["run_id"] = "slice-run"
+    write_cell_library(results, header, path)
+    monkeypatch.setattr(runner, "run_jobs", no_jobs)
+    with pytest.raises(SliceError, match=r"is itself a slice \(run slice-run, from run "):
         slice_run(plan, tmp_path, [SETUP])
 
 
