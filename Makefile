@@ -58,7 +58,7 @@ test: $(VENV)
 # FAULT BUILDS
 # Run by signoff in a copy of the project with the fault's patch applied. python -m plovt, not the
 # plovt script, so that the copy's own (patched) sources are imported and not the editable install's.
-# The tables are those whose shift reports/fault_dllrq_feedback.md names past the unseen bench's 8 ps.
+# The two tables that move past 8 ps at the unseen bench's drawn points (reports/fault_dllrq_feedback.md).
 DLLRQ_FAULT_TABLES := recovery_rising_RESET_B_rise,removal_rising_RESET_B_rise
 
 fault-dllrq-feedback:

@@ -9,9 +9,10 @@ from a second review of the plan, which read the plan and simulated nothing. Row
 weaknesses that our own tests and benches of the power part found while it was built. Rows 10 and
 14 come from the second round of the design review of the plan (refinement and file size), and
 rows U1 to U7 are what the measured refinement found while it was built and run. Row 13 comes from
-the same second round (CI time of the latch-feedback fault). Rows V1 to V12 are what building
+the same second round (CI time of the latch-feedback fault). Rows V1 to V16 are what building
 sg13g2_dfrbpq_2 and sg13g2_dllrq_1 found; rows V4 to V8 come from a reviewer who had no part in the
-per-cell caps and read the change, the plan and the code before it was built.
+per-cell caps and read the change, the plan and the code before it was built, and row V13 from
+another such reviewer of the per-cell load axis.
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +348,8 @@ per-cell caps and read the change, the plan and the code before it was built.
        cell, and its whole rebuild takes 11 to 18 minutes on two cores against 10 for all fault
        builds.
      - serious
-     - The shift of every table was measured once with the patch (run 20261221T002626-cd68ae6
-       against 20261221T002620-cd68ae6, ``reports/fault_dllrq_feedback.md``). Only recovery and
+     - The shift of every table was measured with the patch (run 20261221T012757-95599ee
+       against 20261221T012755-95599ee, ``reports/fault_dllrq_feedback.md``). Only recovery and
        removal move past the unseen bench's 8 ps at its drawn points (+12.2 to +31.3 ps and -6.7
        to -28.4 ps). The fault's build is a table slice of those two tables
        (``plovt characterise --tables``), and the spec row ``dllrq_1_constraint_misses`` must
@@ -373,13 +374,15 @@ per-cell caps and read the change, the plan and the code before it was built.
      - serious
      - The largest step is a twentieth of the faster of the input ramp and the estimated output
        edge, within 2 to 10 ps. At that point the delay is within 0.3 ps and the transition
-       within 0.3 ps of the 1 ps run. A cell now costs up to 1.8 times the CPU time.
+       within 0.3 ps of the 1 ps run. sg13g2_dfrbp_1 took 1.6 times the CPU time (2,526 s against
+       1,596 s, runs 20261221T002620-cd68ae6 and 20261220T231332-70bfa93, both without the
+       hold_rising_D_rise table, whose CPU time the earlier run did not record).
      - ``tests/test_step.py`` (both flip-flops at that point against a second simulation at
        1 ps); signoff ``arcs``.
    * - V3
      - The delay grids of the new cells stop at a slew cap of 0: sg13g2_dllrq_1 from RESET_B
        misses its clear fall_transition by -2.6% at 1.885 ns and 9.4 fF. A plan-wide slew cap of
-       1 lets sg13g2_dfrbp_1 reach 53,920 bytes by the size rule.
+       1 lets sg13g2_dfrbp_1 reach 54,062 bytes by the size rule.
      - serious
      - A cell may carry caps of its own under ``refine.cells``, which replace the plan-wide ones
        key by key, and each cell is sized at its own caps. The reader refuses an override for a
@@ -414,7 +417,7 @@ per-cell caps and read the change, the plan and the code before it was built.
      - Open; named in ``signoff/pending`` by the cell's ``present`` row.
    * - V7
      - The size rule sizes the reader's own command line, which is shorter than a table
-       slice's first line by about 150 bytes.
+       slice's first line by about 205 bytes.
      - minor
      - None. Every cell has at least 758 bytes of room at its caps.
      - ``tests/test_size.py``.
@@ -433,8 +436,10 @@ per-cell caps and read the change, the plan and the code before it was built.
      - serious
      - The bench compares switching events as a power tool sums them: the output's group plus
        the related pin's group that applies in the event's state by Liberty's rule, for both
-       libraries. The old figure stays printed as ``output_only_median_error_pct``. The medians
-       of the four cells move to 14.4%, 32.9%, 13.7% and 13.3%.
+       libraries. The old figure stays printed as ``output_only_median_error_pct``. On the
+       libraries of run 20261221T012755-95599ee the medians of sg13g2_dfrbp_1, sg13g2_dfrbpq_2,
+       sg13g2_dllrq_1 and sg13g2_dlhq_1 are 14.4%, 15.8%, 13.7% and 13.5% (16.8%, 21.7%, 156.2% and
+       35.7% the old way).
      - ``tests/test_kit_power.py`` (a hand calculation of a split event, the group rule, every
        arc's event state and input edge).
    * - V10
@@ -464,3 +469,42 @@ per-cell caps and read the change, the plan and the code before it was built.
      - None; the bound is not eased and the table stays. A later sweep that finds a point past
        8 ps adds it to ``tests/cases/unseen_fixed.json``.
      - ``reports/sweep_typ_1p20V_25C_dfrbpq_2_dllrq_1.md`` (722 points, none past 8 ps).
+   * - V13
+     - The kit gives sg13g2_dfrbpq_2 (Q at twice the drive) loads of 1 to 600 fF in all nine of
+       its output tables, while every cell took the template's 1 to 300 fF. Our library covered
+       half the cell's range, STA extrapolated past 300 fF, and kit_power found 21 event pairs
+       for the cell against 294 for sg13g2_dfrbp_1.
+     - serious
+     - The load axis of a cell's delay, transition and power tables is read from the kit's own
+       tables of that cell in the Liberty the corner's header comes from (a target takes the
+       nominal's), and only their index. All such tables must agree, Liberty's ``scalar`` tables
+       and the constraint and passive tables are not read, and the axis must keep the template's
+       count and first load, which the size rule and the trial load take. The template stays the
+       header's, so the merge of the corner's cells still finds one template per name. A fresh
+       reviewer read the change first and found no serious problem; the minor findings are built
+       (the axis comes from the header's own file, the reader takes only pin-level output
+       tables, the count and first point are checked, slices refuse a base on other loads, the
+       event and passive medians are printed).
+     - ``plovt/kit.py`` ``cell_load_axis`` on all six cells at all six shipped corners (600 fF
+       for sg13g2_dfrbpq_2 only); ``tests/test_slice.py`` (``test_base_on_other_loads_fails``);
+       run of the committed libraries.
+   * - V14
+     - A table slice of a library that is itself a slice names the earlier slice's run as the
+       base of every kept table, though most came from the whole-cell run before it.
+     - minor
+     - A base that is a slice is refused: the cell is rebuilt whole before it is sliced again.
+     - ``tests/test_slice.py`` (``test_base_that_is_a_slice_fails``).
+   * - V15
+     - kit_power skipped an event or table point it could not pair without a count, so a bench
+       with a handful of pairs could pass.
+     - minor
+     - Spec rows hold ``event_pairs`` of each cell at its output tables times the kit's 7 by 7
+       points, and the event and input-pin medians are printed beside the gated one.
+     - ``tests/test_kit_power.py`` (``test_event_pair_rows_count_every_kit_point``); signoff
+       ``spec``.
+   * - V16
+     - A latch trial on the clear pin of a latch with no clear raised a TypeError, not its own
+       error.
+     - minor
+     - The trial checks that the cell has a clear and that the pin is it.
+     - ``tests/test_new_cells.py`` (``test_latch_trial_on_a_pin_that_is_no_clear_raises``).

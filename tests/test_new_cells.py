@@ -318,3 +318,12 @@ def test_reset_release_is_the_preset_arc(latch, tmp_path):
     state, delay, _, _ = by_type["preset"]["rise"]
     assert state == (0, 1)
     assert delay == pytest.approx(rise_delay, rel=1e-9)
+
+
+def test_latch_trial_on_a_pin_that_is_no_clear_raises():
+    group = {**DLLRQ_1.group, "attributes": {key: value for key, value in DLLRQ_1.group["attributes"].items()
+                                             if key != "clear"}}
+    cell = dataclasses.replace(DLLRQ_1, group=group)
+    recovery = next(item for item in cell.constraints if item.timing_type == "recovery_rising")
+    with pytest.raises(ValueError, match="no latch trial for RESET_B"):
+        stimuli.trial(cell, recovery, 0.0, 31e-12, 31e-12, 1e-15, 31e-12)

@@ -16,6 +16,8 @@ The hold_rising rise_constraint of sg13g2_dfrbp_1 is left out of the library, be
 
 Each cell is described once in `plovt/cells.py`. The decks take the role of each pin from the description: the latch's enable and its level come from the group's `enable` (`!GATE_N` opens the latch at GATE_N low), and the clear pin from `clear`. An event of a deck feeds an arc only where its input edge can move the output by the arc's sense, so the release of RESET_B feeds the preset arc and not the clear arc.
 
+The slew axes and the constraint, pulse and passive-power grids are the templates of the kit's Liberty header of the corner. The load axis of a cell's delay, transition and power tables is read from the kit's own tables of that cell, because the kit gives a cell of twice the drive twice the loads (sg13g2_dfrbpq_2 runs to 600 fF, the other cells to 300 fF). Only the index is read, never a value, and it must keep the template's number of points and first load (the trial load of 1 fF).
+
 The scaled corners, the three methods and the rest of the plan are not built yet. They are listed in `signoff/pending`.
 
 ## Tools
@@ -107,11 +109,11 @@ Beside each interpolated energy the bench prints the grid-only value (the neares
 The bench `kit_power` gives the median error of internal power and leakage against the kit's tables of the same corner, at most 40%. It reads the kit's tables and copies none of them. Two conventions of the kit differ from ours, and the bench puts both libraries on the same footing before comparing:
 
 - Some of the kit's output tables carry half of the load's C·V² in every edge, which our definition and signoff's energy check leave out: their energy grows with the load at V²/2 per farad in every slew row. Where a table's median slope lies within 10% of V²/2, the bench takes C·V²/2 off each of its entries, names the table, and prints the raw median beside the gated one.
-- We put the whole energy of a switching event into the output's group from the related pin. The kit splits some events between that group and a when-less group of the input pin (sg13g2_dllrq_1 gives the D-to-Q rise 6.3 fJ on Q and 11.8 fJ on D's default group). So the bench compares switching events as a power tool sums them: the output's group plus the group of the related pin that applies in the event's state, by Liberty's rule (a when-group that holds decides, else the when-less group). The state and input edge of each event come from `plovt/cells.py`. The old pairing of output groups alone is printed as `output_only_median_error_pct`.
+- We put the whole energy of a switching event into the output's group from the related pin. The kit splits some events between that group and a when-less group of the input pin (sg13g2_dllrq_1 gives the D-to-Q rise 6.3 fJ on Q and 11.8 fJ on D's default group). So the bench compares switching events as a power tool sums them: the output's group plus the group of the related pin that applies in the event's state, by Liberty's rule (a when-group that holds decides, else the when-less group). The state and input edge of each event come from `plovt/cells.py`. The median of the old pairing, in which output groups stand alone in place of events (input-pin groups and leakage as before), is printed as `output_only_median_error_pct`, and the medians of the events and of the input-pin groups are printed beside the gated one. A spec row holds the count of event pairs at every point of the kit's grid, so that no event is skipped unseen.
 
 Input-pin groups with a state in which no output moves are paired by their state as before. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
-The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The sweep of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C in `reports/sweep_typ_1p20V_25C.md` bisected 522 points in 2,686 transients, and none lies more than 8 ps off the library (the worst is 4.5 ps). Their constraint tables have not changed since. The sweep of sg13g2_dfrbpq_2 and sg13g2_dllrq_1 in `reports/sweep_typ_1p20V_25C_dfrbpq_2_dllrq_1.md` bisected 722 points in 3,752 transients, and none lies more than 8 ps off. The worst is -8.0 ps, on sg13g2_dfrbpq_2 hold_rising_D_rise at a D slew of 2,352 ps and a CLK slew of 50 ps, in the last D interval, where the cell centre held 4 ps.
+The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The sweep of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C in `reports/sweep_typ_1p20V_25C.md` bisected 522 points, and none lies more than 8 ps off the library (the worst is 4.5 ps). Their constraint tables have not changed since. The sweep of sg13g2_dfrbpq_2 and sg13g2_dllrq_1 in `reports/sweep_typ_1p20V_25C_dfrbpq_2_dllrq_1.md` (libraries of run 20261221T002620-cd68ae6, whose constraint tables run 20261221T012755-95599ee gives again unchanged) bisected 722 points, and none lies more than 8 ps off. The worst is -8.0 ps, on sg13g2_dfrbpq_2 hold_rising_D_rise at a D slew of 2,352 ps and a CLK slew of 50 ps, in the last D interval, where the cell centre held 4 ps.
 
 ```
 .venv/bin/python -m plovt.sweep --plan plans/default.json --corner typ_1p20V_25C \
@@ -135,7 +137,7 @@ A cell may carry its own caps under `refine.cells` in the plan, which replace th
 |---|---|---|
 | sg13g2_dfrbp_1 | 6 pulse lines | its RESET_B min_pulse_width needs 6 lines, and it could reach 50,442 bytes |
 | sg13g2_dfrbpq_2 | 3 slew lines on the delay grids, 6 pulse lines | room for other corners, at 44,096 bytes |
-| sg13g2_dllrq_1 | 1 slew line on the delay grids, 4 lines on each constraint axis | its RESET_B grid needs the slew line; with 5 constraint lines it could reach 51,317 bytes, with 4 it reaches 49,703, and its constraint tables use at most 4 |
+| sg13g2_dllrq_1 | 1 slew line on the delay grids, 4 lines on each constraint axis | its RESET_B grid needs the slew line; with 5 constraint lines it could reach 51,317 bytes, with 4 it reaches 49,703, and its constraint tables use at most 3 lines on an axis (4 with the planted fault) |
 
 A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. The run then names it on standard error and in the run record's `left_out`, and ends with exit status 1. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
 
@@ -143,22 +145,24 @@ The plan reader refuses caps with which any cell described in `plovt/cells.py` c
 
 ## Budget
 
-Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
+Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck of sg13g2_dfrbp_1 holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
 
-Run 20261221T002620-cd68ae6 built the committed libraries of all four cells on 8 cores in 1,226 s, with no cache. It left the RESET_B min_pulse_width of sg13g2_dfrbp_1 out at a pulse cap of 5, and the table slice of run 20261221T005200-32c6ab5 rebuilt that table alone at a cap of 6 (119 transients, 139 CPU s) into the same file.
+Run 20261221T012755-95599ee built the committed libraries of all four cells on 8 cores in 1,585 s, with no cache. The 4-job run of the planted fault shared the machine with it, so its CPU times are higher than a run alone gives.
 
 | cell | transients | CPU (ngspice) | constraint and pulse tables | delay and power probes and lines |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 3,281 | 2,809 s | 2,925 | 202 |
-| sg13g2_dfrbpq_2 | 2,934 | 1,648 s | 2,685 | 101 |
-| sg13g2_dllrq_1 | 2,702 | 847 s | 2,293 | 219 |
-| sg13g2_dlhq_1 | 1,741 | 357 s | 1,483 | 137 |
+| sg13g2_dfrbp_1 | 3,299 | 3,516 s | 2,943 | 202 |
+| sg13g2_dfrbpq_2 | 2,972 | 2,134 s | 2,685 | 138 |
+| sg13g2_dllrq_1 | 2,702 | 1,107 s | 2,293 | 219 |
+| sg13g2_dlhq_1 | 1,741 | 449 s | 1,483 | 137 |
 
-All four are over the budget, and all four stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 4 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients (700 for the one left out), and its probes about 80 of them. The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points; this made sg13g2_dfrbp_1 cost 2,809 CPU s where it cost 1,596 s with a sixth of the edge up to 20 ps (run 20261220T231332-70bfa93).
+All four are over the budget, and all four stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 4 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients (700 for the one left out), and its probes about 80 of them.
+
+The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points. Alone on the machine (run 20261221T002620-cd68ae6), sg13g2_dfrbp_1 took 2,526 CPU s without its hold_rising_D_rise table, where it took 1,596 s with a sixth of the edge up to 20 ps (run 20261220T231332-70bfa93, which recorded no CPU time for that table).
 
 ## Table slices
 
-`plovt characterise PLAN --cells CELL --corners CORNER --tables NAME,...` rebuilds only the named tables of one cell and corner and writes them into the cell's library already in `--lib`, whose other tables stay as they are. The names are the job names of the run record (`setup_rising_D_fall`, `pulse_RESET_B_fall_constraint`, `delay_RESET_B` for every table from that related pin, `passive_D`, `capacitance`, `leakage`). The file is read back into results and written again by the same writer, and its first line names the tables rebuilt, the run and the base file. A slice's run record names its tables, so its count is not a whole cell's.
+`plovt characterise PLAN --cells CELL --corners CORNER --tables NAME,...` rebuilds only the named tables of one cell and corner and writes them into the cell's library already in `--lib`, whose other tables stay as they are. The names are those of the run record's jobs (`setup_rising_D_fall`, `pulse_RESET_B_fall_constraint`, `passive_D`, `capacitance`, `leakage`), and `delay_RESET_B` stands for every delay, transition and power table from that related pin. A base that is itself a slice is refused, because its first line can name one base run only, and so is a base whose output tables are not on the cell's loads. The file is read back into results and written again by the same writer, and its first line names the tables rebuilt, the run and the base file. A slice's run record names its tables, so its count is not a whole cell's.
 
 ## Planted faults
 

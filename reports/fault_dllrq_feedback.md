@@ -3,11 +3,12 @@
 The planted fault `tests/faults/dllrq_feedback.patch` makes `plovt/kit.py` hand the decks a copy of the
 cell netlist in which XN6 of sg13g2_dllrq_1 has a channel length of 260 nm for 130 nm. XN6 is the NMOS of the
 feedback inverter that drives `qint` from `qint_b` while the latch is closed, in series with XN5. The changed
-library below was built once with the patch applied to commit cd68ae6, by
-`plovt characterise plans/default.json --cells sg13g2_dllrq_1 --corners typ_1p20V_25C --fresh --jobs 8`
-(run 20261221T002626-cd68ae6, 2,786 transients, 423 s on 8 cores; its record gives the commit as
-cd68ae6 with a modified tree, which is the patch). The base is the committed library of run
-20261221T002620-cd68ae6, built from the same commit without the patch.
+library was built once with the patch applied to commit 95599ee, by
+`plovt characterise plans/default.json --cells sg13g2_dllrq_1 --corners typ_1p20V_25C --fresh --jobs 4`
+(run 20261221T012757-95599ee, 2,786 transients, 581 s on 8 cores beside another run; its record gives the
+commit as 95599ee with a modified tree, which is the patch). The base is the committed library of run
+20261221T012755-95599ee, built from the same commit without the patch. The same pair of builds from commit
+cd68ae6 (runs 20261221T002626 and 20261221T002620) gave the same shifts to the last digit.
 
 The weaker pull-down of the feedback moves the tables that depend on `qint` being held low while RESET_B
 is released around the closing GATE_N edge:
@@ -18,18 +19,20 @@ is released around the closing GATE_N edge:
 - delays move by at most 16.5 ps (4.7%), setup and hold by at most 5.1 ps.
 
 At the three points per table that the unseen bench draws (plan seed 7), recovery_rising moves by +28.1,
-+31.3 and +12.2 ps and removal_rising by -6.7, -27.0 and -28.4 ps, so at least five of those points lie
-more than 8 ps from the kit's cell. That is the check the fault is held to: its `[[fault]]` entry in
++31.3 and +12.2 ps and removal_rising by -6.7, -27.0 and -28.4 ps, so five of those points lie more than
+8 ps from the kit's cell. That is the check the fault is held to: its `[[fault]]` entry in
 `signoff/plovt.toml` rebuilds only these two tables with the patch (`make fault-dllrq-feedback`), merges them
 into the committed library and expects the spec row `dllrq_1_constraint_misses` to fail. The leakage shift
 stays under the bench's 50 pA floor, and the bench draws no pulse-width point yet, so neither would catch
 the fault on its own.
 
+The section below is the output of the command it names, unedited except for its heading levels.
+
 ## Table shift
 
-- Base: `lib/typ_1p20V_25C/sg13g2_dllrq_1.lib`, run 20261221T002620-cd68ae6
-- Changed: `build/fault_measure/sg13g2_dllrq_1.lib`, run 20261221T002626-cd68ae6
-- Written by `python -m plovt.shift --cell sg13g2_dllrq_1 --base lib/typ_1p20V_25C/sg13g2_dllrq_1.lib --base-run 20261221T002620-cd68ae6 --changed build/fault_measure/sg13g2_dllrq_1.lib --changed-run 20261221T002626-cd68ae6 --out reports/fault_dllrq_feedback.md`
+- Base: `lib/typ_1p20V_25C/sg13g2_dllrq_1.lib`, run 20261221T012755-95599ee
+- Changed: `build/fault_measure/sg13g2_dllrq_1.lib`, run 20261221T012757-95599ee
+- Written by `python -m plovt.shift --cell sg13g2_dllrq_1 --base lib/typ_1p20V_25C/sg13g2_dllrq_1.lib --base-run 20261221T012755-95599ee --changed build/fault_measure/sg13g2_dllrq_1.lib --changed-run 20261221T012757-95599ee --out reports/fault_dllrq_feedback.md`
 
 A change is the changed value less the base value, at the index points that both tables hold. Least is the smallest magnitude of the change over those points. A relative change is in percent of the magnitude of the base value.
 
