@@ -485,9 +485,9 @@ another such reviewer of the per-cell load axis.
        (the axis comes from the header's own file, the reader takes only pin-level output
        tables, the count and first point are checked, slices refuse a base on other loads, the
        event and passive medians are printed).
-     - ``plovt/kit.py`` ``cell_load_axis`` on all six cells at all six shipped corners (600 fF
-       for sg13g2_dfrbpq_2 only); ``tests/test_slice.py`` (``test_base_on_other_loads_fails``);
-       run of the committed libraries.
+     - ``tests/test_kit.py`` (``test_cell_load_axis`` on all six cells at typ_1p20V_25C, two
+       axes in one cell, a missing cell); ``tests/test_slice.py``
+       (``test_base_on_other_loads_fails``); run 20261221T012755-95599ee.
    * - V14
      - A table slice of a library that is itself a slice names the earlier slice's run as the
        base of every kept table, though most came from the whole-cell run before it.

@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -449,16 +450,22 @@ def cell_load_axis(header: Header, cell: str) -> tuple[float, ...]:
     The kit gives a cell of twice the drive twice the loads, so this axis is the cell's own and
     not the template's. Only the index is read, never a table value.
     """
-    from liberty.parser import parse_liberty
-
     if header.path is None:
         raise KitError(f"{header.library}: the header names no Liberty file to read {cell} from")
-    text = Path(header.path).read_text(encoding="utf-8")
+    return _scaled(_cell_load_axis(str(header.path), cell), header.capacitive_load_unit)
+
+
+@functools.lru_cache(maxsize=64)
+def _cell_load_axis(path: str, cell: str) -> tuple[float, ...]:
+    # parsing the kit's cell takes about half a second, and every context of the cell asks again
+    from liberty.parser import parse_liberty
+
+    text = Path(path).read_text(encoding="utf-8")
     first = _FIRST_CELL.search(text)
     try:
         body = cell_text(text, cell)
     except KitError as error:
-        raise KitError(f"{header.path}: {error}") from None
+        raise KitError(f"{path}: {error}") from None
     library = parse_liberty(text[:first.start()] + body + "\n}\n")
     templates = {str(template.args[0]).strip('"'): template
                  for kind in ("lu_table_template", "power_lut_template") for template in library.get_groups(kind)}
@@ -476,7 +483,7 @@ def cell_load_axis(header: Header, cell: str) -> tuple[float, ...]:
                         continue  # Liberty's built-in template of one value, with no axis
                     template = templates.get(name)
                     if template is None:
-                        raise KitError(f"{header.path}: {cell} {table.group_name} names no template of the file")
+                        raise KitError(f"{path}: {cell} {table.group_name} names no template of the file")
                     variables = [str(template[f"variable_{number}"]).strip('"') for number in (1, 2)
                                  if template[f"variable_{number}"] is not None]
                     if len(variables) != 2 or variables[1] != _LOAD:
@@ -485,8 +492,8 @@ def cell_load_axis(header: Header, cell: str) -> tuple[float, ...]:
                     values = str(index[0] if isinstance(index, list) else index).strip('"')
                     axes.add(tuple(float(value) for value in values.split(",")))
     if len(axes) != 1:
-        raise KitError(f"{header.path}: {cell} has {len(axes)} load axes in its output tables, expected one")
-    return _scaled(axes.pop(), header.capacitive_load_unit)
+        raise KitError(f"{path}: {cell} has {len(axes)} load axes in its output tables, expected one")
+    return axes.pop()
 
 
 def full_ramp(header: Header, slew: float, edge: str) -> float:

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 
 import pytest
 
@@ -204,3 +205,50 @@ def test_cell_area(sg13g2):
     assert kit.cell_area(sg13g2, "sg13g2_dlhq_1") == pytest.approx(8.16 * 3.78)
     with pytest.raises(KitError, match="sg13g2_nocell"):
         kit.cell_area(sg13g2, "sg13g2_nocell")
+
+
+# LOAD AXIS OF ONE CELL
+
+def _kit_header():
+    return kit.read_header(kit.shipped_liberty(kit.get_kit("ihp-sg13g2"), "typ_1p20V_25C"))
+
+
+@pytest.mark.parametrize("cell, last", [
+    ("sg13g2_dfrbpq_2", 600e-15), ("sg13g2_dfrbp_1", 300e-15), ("sg13g2_dllrq_1", 300e-15),
+    ("sg13g2_dlhq_1", 300e-15), ("sg13g2_sdfbbp_1", 300e-15), ("sg13g2_slgcp_1", 300e-15),
+])
+def test_cell_load_axis(cell, last):
+    header = _kit_header()
+    loads = kit.cell_load_axis(header, cell)
+    template = kit.delay_grid(header)[1]
+    assert len(loads) == len(template) and loads[0] == template[0] == pytest.approx(1e-15)
+    assert loads[-1] == pytest.approx(last)
+
+
+def _kit_copy(tmp_path, cell, old=None, new=None):
+    text = _kit_header().path.read_text()
+    first = re.search(r"^[ \t]*cell\s*\(", text, re.MULTILINE).start()
+    body = kit.cell_text(text, cell)
+    if old is not None:
+        assert old in body
+        body = body.replace(old, new, 1)
+    path = tmp_path / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    path.write_text(text[:first] + body + "\n}\n")
+    return kit.read_header(path)
+
+
+def test_cell_load_axis_of_a_copy_agrees(tmp_path):
+    assert kit.cell_load_axis(_kit_copy(tmp_path, "sg13g2_dfrbpq_2"), "sg13g2_dfrbpq_2")[-1] == pytest.approx(600e-15)
+
+
+def test_two_load_axes_in_one_cell_fail(tmp_path):
+    header = _kit_copy(tmp_path, "sg13g2_dfrbpq_2", '"0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6"',
+                       '"0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.7"')
+    with pytest.raises(kit.KitError, match="2 load axes"):
+        kit.cell_load_axis(header, "sg13g2_dfrbpq_2")
+
+
+def test_missing_cell_has_no_load_axis(tmp_path):
+    header = _kit_copy(tmp_path, "sg13g2_dfrbp_1")
+    with pytest.raises(kit.KitError, match="expected one cell sg13g2_dfrbpq_2, found 0"):
+        kit.cell_load_axis(header, "sg13g2_dfrbpq_2")
