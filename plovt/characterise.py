@@ -9,7 +9,7 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import get_cell, leakage_states, when
+from plovt.cells import get_cell, input_edge, leakage_states, when
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.liberty import (
     DELAY_TYPES, PULSE_TYPE, LibertyError, library_text, merged_groups, read_results, splice_results,
@@ -318,12 +318,9 @@ def measure_arc(context, cell, arc, sequence, vectors, load):
     return found
 
 
-def follows(arc, input_edge):
-    """True when an input edge can move the arc's output by the arc's sense."""
-    if arc.timing_sense == "non_unate":
-        return True
-    same = arc.timing_sense == "positive_unate"
-    return any((edge == input_edge) == same for edge in arc.edges)
+def follows(arc, related_edge):
+    """True when an edge of the related pin is one that moves the arc's output to one of its edges."""
+    return any(input_edge(arc, edge) == related_edge for edge in arc.edges)
 
 
 # CAPACITANCE JOB
@@ -867,7 +864,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
                          if name.startswith(prefix) and "probes" in output},
         }
     # each left-out piece is named as in signoff/pending: miss:CELL/CORNER/JOB
-    left_out = [{"key": "miss:" + name.replace("/refine_", "/"), "reason": output["left_out"]}
+    left_out = [{"key": "miss:" + "/".join(name.split("/")[:2] + [piece(name)]), "reason": output["left_out"]}
                 for name, output in outputs.items() if "left_out" in output]
     sliced = {} if tables is None else {"tables": tables, "base": str(base_path)}
     return {

@@ -444,6 +444,14 @@ def cell_text(text: str, cell: str) -> str:
     raise KitError(f"cell {cell} is never closed")
 
 
+def one_cell_library(text: str, cell: str) -> str:
+    """The library's text cut down to its header and one cell, which parses in a fraction of the whole."""
+    first = _FIRST_CELL.search(text)
+    if first is None:
+        raise KitError("the library holds no cell")
+    return text[:first.start()] + cell_text(text, cell) + "\n}\n"
+
+
 def cell_load_axis(header: Header, cell: str) -> tuple[float, ...]:
     """Output load axis (F) of the cell's delay, transition and power tables in the Liberty the header came from.
 
@@ -460,13 +468,11 @@ def _cell_load_axis(path: str, cell: str) -> tuple[float, ...]:
     # parsing the kit's cell takes about half a second, and every context of the cell asks again
     from liberty.parser import parse_liberty
 
-    text = Path(path).read_text(encoding="utf-8")
-    first = _FIRST_CELL.search(text)
     try:
-        body = cell_text(text, cell)
+        text = one_cell_library(Path(path).read_text(encoding="utf-8"), cell)
     except KitError as error:
         raise KitError(f"{path}: {error}") from None
-    library = parse_liberty(text[:first.start()] + body + "\n}\n")
+    library = parse_liberty(text)
     templates = {str(template.args[0]).strip('"'): template
                  for kind in ("lu_table_template", "power_lut_template") for template in library.get_groups(kind)}
 

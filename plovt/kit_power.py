@@ -59,16 +59,6 @@ class Pair:
 
 # CELL TEXT
 
-_FIRST_CELL = re.compile(r"^[ \t]*cell\s*\(", re.MULTILINE)
-
-
-def cell_text(text: str, cell: str) -> str:
-    try:
-        return kits.cell_text(text, cell)
-    except kits.KitError as error:
-        raise PowerError(str(error)) from None
-
-
 def _library(path, cell, extract):
     path = Path(path)
     try:
@@ -78,12 +68,10 @@ def _library(path, cell, extract):
 
     # Only the header and the one cell are parsed out of the kit file, which holds every cell of the library.
     if extract:
-        first = _FIRST_CELL.search(text)
         try:
-            body = cell_text(text, cell)
-        except PowerError as error:
+            text = kits.one_cell_library(text, cell)
+        except kits.KitError as error:
             raise PowerError(f"{path}: {error}") from None
-        text = text[:first.start()] + body + "\n}\n"
 
     try:
         library = parse_liberty(text)

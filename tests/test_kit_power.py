@@ -59,13 +59,15 @@ def variant(tmp_path, name, old, new):
 
 def test_cell_text_skips_braces_in_comments():
     text = REFERENCE.read_text()
-    body = kit_power.cell_text(text, CELL)
+    body = kits.cell_text(text, CELL)
     assert body.startswith("  cell (sg13g2_dfrbp_1) {")
     assert body.endswith("}") and "sg13g2_dlhq_1" not in body and "900" not in body
-    with pytest.raises(PowerError, match="never closed"):
-        kit_power.cell_text(text[:text.index("cell (sg13g2_dlhq_1)")].rstrip().rstrip("}"), CELL)
-    with pytest.raises(PowerError, match="found 0"):
-        kit_power.cell_text(text, "sg13g2_dfrbp")
+    with pytest.raises(kits.KitError, match="never closed"):
+        kits.cell_text(text[:text.index("cell (sg13g2_dlhq_1)")].rstrip().rstrip("}"), CELL)
+    with pytest.raises(kits.KitError, match="found 0"):
+        kits.cell_text(text, "sg13g2_dfrbp")
+    with pytest.raises(kits.KitError, match="holds no cell"):
+        kits.one_cell_library(text[:text.index("cell (")], CELL)
 
 
 # PAIRING

@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 from plovt import measure, stimuli
-from plovt.cells import DFRBP_1, DFRBPQ_2, DLHQ_1, DLLRQ_1, DelayArc, asserted, leakage_states, reachable, released
+from plovt.cells import (
+    DFRBP_1, DFRBPQ_2, DLHQ_1, DLLRQ_1, DelayArc, all_states, asserted, leakage_states, reachable, released,
+)
 from plovt.characterise import delay_deck, delay_point, follows, make_context, measure_arc
 from plovt.deck import Deck, end_of
 from plovt.liberty import LibertyError, merged_groups
@@ -105,9 +107,8 @@ def test_released(cell, levels):
 
 @pytest.mark.parametrize("cell, count", [(DLLRQ_1, 10), (DFRBPQ_2, 12)])
 def test_reachable_count(cell, count):
-    names = cell.inputs + ["Q"]
-    states = [dict(zip(names, ((number >> bit) & 1 for bit in range(len(names)))))
-              for number in range(2 ** len(names))]
+    states = all_states(cell)
+    assert len(states) == 2 ** (len(cell.inputs) + 1)
     assert sum(reachable(cell, state) for state in states) == count
     assert len(leakage_states(cell)) == count
 
@@ -139,7 +140,8 @@ NEGATIVE_FALL = DelayArc("Q_N", "RESET_B", "clear", "negative_unate", ("fall",))
     (DLLRQ_1.delay_arcs[2], False, True),  # clear, positive_unate, fall
     (DFRBP_1.delay_arcs[3], False, True),  # preset, negative_unate, rise
     (NEGATIVE_FALL, True, False),
-    (DLLRQ_1.delay_arcs[1], True, True),  # non_unate
+    (DLLRQ_1.delay_arcs[1], False, True),  # falling_edge, non_unate: only the opening GATE_N fall
+    (DFRBP_1.delay_arcs[0], True, False),  # rising_edge, non_unate: only the CLK rise
     (DLLRQ_1.delay_arcs[0], True, True),  # positive_unate, rise and fall
 ])
 def test_follows(arc, rise, fall):

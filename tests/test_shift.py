@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from result_cases import PULSE_SLEWS, TYPICAL
+
 from plovt import shift
-from plovt.kit import Header, Template
 from plovt.liberty import CONSTRAINT_TYPES, library_text
 from plovt.shift import ShiftError, Table, common_points, compare_libraries, compare_tables, main
 
@@ -19,31 +20,6 @@ FLOP = CASES / f"sg13g2_dfrbp_1.{CORNER}.power.json"
 FLOP_TIMING = CASES / f"sg13g2_dfrbp_1.{CORNER}.json"
 LATCH = CASES / f"sg13g2_dlhq_1.{CORNER}.json"
 CELL = "sg13g2_dfrbp_1"
-
-# Grids of the result cases
-SLEWS = (0.0186, 0.0966, 0.1740, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-PULSE_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
-TEMPLATES = {
-    template.name: template for template in (
-        Template("TIMING_DELAY_3x3", "lu_table_template", ("input_net_transition", "total_output_net_capacitance"),
-                 ((0.0186, 0.0966, 0.3294), (0.001, 0.0234, 0.0648))),
-        Template("CONSTRAINT_2x2", "lu_table_template", ("constrained_pin_transition", "related_pin_transition"),
-                 ((0.0186, 0.51636), (0.0186, 0.3294))),
-        Template("mpw_CONSTRAINT_4", "lu_table_template", ("constrained_pin_transition",), (PULSE_SLEWS,)),
-        Template("POWER_7x7", "power_lut_template", ("input_transition_time", "total_output_net_capacitance"),
-                 (SLEWS, LOADS)),
-        Template("passive_POWER_7", "power_lut_template", ("input_transition_time",), (SLEWS,)),
-    )
-}
-HEADER = Header(
-    library="sg13g2_stdcell_typ_1p20V_25C", corner=CORNER, process="tt", nom_process=1, nom_voltage=1.2,
-    nom_temperature=25, time_unit=1e-9, capacitive_load_unit=1e-12, voltage_unit=1.0, current_unit=1e-6,
-    leakage_power_unit=1e-12, input_threshold_pct_rise=50, input_threshold_pct_fall=50,
-    output_threshold_pct_rise=50, output_threshold_pct_fall=50, slew_lower_threshold_pct_rise=20,
-    slew_lower_threshold_pct_fall=20, slew_upper_threshold_pct_rise=80, slew_upper_threshold_pct_fall=80,
-    slew_derate_from_library=1, templates=TEMPLATES,
-)
 PS, FJ = 1e-12, 1e-15
 
 
@@ -68,7 +44,7 @@ def _power_table(results, pin, related_pin, when, name):
 
 
 def _library(results, path):
-    path.write_text(library_text(results, HEADER))
+    path.write_text(library_text(results, TYPICAL))
     return path
 
 
@@ -396,7 +372,7 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("share", [0.3, 0.6, 0.95])
 def test_truncated_file_fails(tmp_path, capsys, share):
-    whole = library_text(_results(), HEADER)
+    whole = library_text(_results(), TYPICAL)
     truncated = tmp_path / "truncated.lib"
     truncated.write_text(whole[:int(len(whole) * share)])
     status, text = _run(tmp_path, _results(), truncated)
