@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from plovt.when import evaluate
+from plovt.when import evaluate, names
 
 
 @dataclass(frozen=True)
@@ -18,6 +18,7 @@ class DelayArc:
     timing_type: str
     timing_sense: str
     edges: tuple[str, ...]  # output edges measured: rise, fall
+    when: str | None = None  # Liberty condition; the arc is measured in the slowest state it allows
 
 
 @dataclass(frozen=True)
@@ -28,8 +29,9 @@ class Constraint:
     table: str  # rise_constraint or fall_constraint
     outcome: str  # edge, steady or transparent
     output: str  # pin judged
-    old: int  # output level before the trial
-    new: int  # output level a passing trial ends at
+    old: int | None  # output level before the trial
+    new: int | None  # output level a passing trial ends at
+    sides: tuple = ()  # (levels, old, new) blocks of one trial, each of which must pass; replaces old and new
 
     @property
     def key(self):
@@ -46,7 +48,7 @@ class Cell:
     delay_arcs: tuple[DelayArc, ...]
     constraints: tuple[Constraint, ...]
     side_states: dict = field(default_factory=dict)
-    passive: dict = field(default_factory=dict)  # input pin: states in which its toggling moves no output
+    passive: dict = field(default_factory=dict)  # input pin: conditions in which its toggling moves no output
     pulses: tuple = ()  # (pin, table, output, old, new): min_pulse_width searches
 
     def pin(self, name):
@@ -200,12 +202,112 @@ DLLRQ_1 = Cell(
     pulses=(("GATE_N", "fall_constraint", "Q", 0, 1), ("RESET_B", "fall_constraint", "Q", 1, 0)),
 )
 
-CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, DLLRQ_1, DLHQ_1)}
+
+# SCAN FLIP-FLOP WITH ACTIVE-LOW SET AND CLEAR
+# With both SET_B and RESET_B low, Q is high and Q_N low, so SET_B released alone leaves a clear.
+# Across all 16 levels of CLK, D, SCD and SCE the clear delay moved with CLK and the selected data
+# alone (within 0.1 ps at the first grid point), so D stands for the selected data with SCE low.
+ASYNC_SIDES = (("CLK", "D", "SCD", "SCE"), tuple((clock, data, 0, 0) for clock in (0, 1) for data in (0, 1)))
+# SET_B also sets Q while RESET_B is held low, because both asserted give Q high
+SET_SIDES = (ASYNC_SIDES[0] + ("RESET_B",), tuple(side + (clear,) for clear in (1, 0) for side in ASYNC_SIDES[1]))
+
+
+def _scan_constraints():
+    constraints = []
+    for pin, select, other in (("D", 0, "SCD"), ("SCD", 1, "D")):
+        sides = ({"SCE": select, other: 0}, {"SCE": select, other: 1})
+        for timing_type, table, new in (("setup_rising", "rise_constraint", 1), ("setup_rising", "fall_constraint", 0),
+                                        ("hold_rising", "rise_constraint", 0), ("hold_rising", "fall_constraint", 1)):
+            constraints.append(Constraint(pin, "CLK", timing_type, table, "edge", "Q", None, None,
+                                          tuple((levels, 1 - new, new) for levels in sides)))
+    # SCE moves the captured value only with D and SCD apart; a rising SCE selects SCD
+    for timing_type in ("setup_rising", "hold_rising"):
+        for table, rising in (("rise_constraint", 1), ("fall_constraint", 0)):
+            sides = []
+            for data in (0, 1):
+                scan = 1 - data
+                after = scan if rising else data
+                before = data if rising else scan
+                new = after if timing_type.startswith("setup") else before
+                sides.append(({"D": data, "SCD": scan}, 1 - new, new))
+            constraints.append(Constraint("SCE", "CLK", timing_type, table, "edge", "Q", None, None, tuple(sides)))
+    quiet = {"SCE": 0, "SCD": 0}
+    constraints += [
+        Constraint("RESET_B", "CLK", "recovery_rising", "rise_constraint", "edge", "Q", None, None,
+                   (({**quiet, "D": 1}, 0, 1),)),
+        Constraint("RESET_B", "CLK", "removal_rising", "rise_constraint", "steady", "Q", None, None,
+                   (({**quiet, "D": 1}, 0, 0),)),
+        Constraint("SET_B", "CLK", "recovery_rising", "rise_constraint", "edge", "Q", None, None,
+                   (({**quiet, "D": 0}, 1, 0),)),
+        Constraint("SET_B", "CLK", "removal_rising", "rise_constraint", "steady", "Q", None, None,
+                   (({**quiet, "D": 0}, 1, 1),)),
+    ]
+    # both asserted, then released apart: SET_B first leaves a clear, RESET_B first a set; the race
+    # runs through the master or the slave by CLK and the selected data, so each takes all four
+    races = tuple({**quiet, "CLK": clock, "D": data} for clock in (0, 1) for data in (0, 1))
+    constraints += [
+        Constraint("SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint", "level", "Q", None, None,
+                   tuple((levels, 1, 0) for levels in races)),
+        Constraint("SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint", "level", "Q", None, None,
+                   tuple((levels, 1, 1) for levels in races)),
+    ]
+    return tuple(constraints)
+
+
+SDFBBP_1 = Cell(
+    name="sg13g2_sdfbbp_1",
+    kind="ff",
+    ports=("Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"),
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("RESET_B", "input"),
+        Pin("SCD", "input"),
+        Pin("SCE", "input"),
+        Pin("SET_B", "input"),
+        Pin("Q", "output", function="IQ"),
+        Pin("Q_N", "output", function="IQN"),
+    ),
+    group={"kind": "ff", "variables": ["IQ", "IQN"],
+           "attributes": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B",
+                          "preset": "!SET_B", "clear_preset_var1": "H", "clear_preset_var2": "L"}},
+    delay_arcs=(
+        DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "SCE"),
+        DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
+        DelayArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "SCE"),
+        DelayArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
+        DelayArc("Q", "RESET_B", "clear", "positive_unate", ("fall",)),
+        DelayArc("Q_N", "RESET_B", "preset", "negative_unate", ("rise",)),
+        DelayArc("Q", "SET_B", "preset", "negative_unate", ("rise",)),
+        DelayArc("Q_N", "SET_B", "clear", "positive_unate", ("fall",)),
+    ),
+    constraints=_scan_constraints(),
+    # clear and preset are taken at the slowest of these states
+    side_states={"RESET_B": ASYNC_SIDES, "SET_B": SET_SIDES},
+    # A condition covers several states: all are simulated at the first slew, and the one of the
+    # greatest energy stands for the condition, whose states must agree to half the energy bound.
+    # The D, SCD and SCE conditions do not: their states differ with the asserted pins and the
+    # selected data, and conditions that agree would not fit the 50 KB file.
+    passive={
+        # the clock costs more where the master must take a value other than the one Q holds
+        "CLK": ("(RESET_B|SET_B)&!(Q^((SCE&SCD)|(!SCE&D)))", "!RESET_B&!SET_B&((SCE&SCD)|(!SCE&D))",
+                "!SET_B&!((SCE&SCD)|(!SCE&D))", "!RESET_B&SET_B&((SCE&SCD)|(!SCE&D))"),
+        "D": ({"CLK": 0, "SCE": 0}, {"CLK": 1, "SCE": 0}, {"SCE": 1}),
+        "SCD": ({"CLK": 0, "SCE": 1}, {"CLK": 1, "SCE": 1}, {"SCE": 0}),
+        "SCE": ("!CLK&(D^SCD)", "!CLK&!(D^SCD)", {"CLK": 1}),
+        "RESET_B": ("SET_B&!Q&!CLK&((SCE&SCD)|(!SCE&D))", "SET_B&!Q&(CLK|!((SCE&SCD)|(!SCE&D)))", {"SET_B": 0}),
+        "SET_B": ("RESET_B&Q&!CLK&!((SCE&SCD)|(!SCE&D))", "RESET_B&Q&(CLK|(SCE&SCD)|(!SCE&D))"),
+    },
+    pulses=(("CLK", "rise_constraint", "Q", 0, 1), ("CLK", "fall_constraint", "Q", 0, 1),
+            ("RESET_B", "fall_constraint", "Q", 1, 0), ("SET_B", "fall_constraint", "Q", 0, 1)),
+)
+
+CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, SDFBBP_1, DLLRQ_1, DLHQ_1)}
 
 
 def when(state):
-    """Liberty condition of a state, for example !D & RESET_B & !Q."""
-    return " & ".join(name if level else f"!{name}" for name, level in state.items())
+    """Liberty condition of a state, written as the kit writes it: !CLK&!D&RESET_B&!Q."""
+    return "&".join(name if level else f"!{name}" for name, level in state.items())
 
 
 def asserted(cell, attribute):
@@ -237,20 +339,28 @@ def role(cell, pin):
             return attribute
     if cell.pin(pin).clock:
         return "clock"
-    if pin == cell.group["attributes"].get("data_in") or pin == cell.group["attributes"].get("next_state"):
+    data = cell.group["attributes"].get("data_in") or cell.group["attributes"].get("next_state")
+    if data and pin in names(data):
         return "data"
     raise KeyError(f"{cell.name} pin {pin} has no role in the storage group")
 
 
 def reachable(cell, state):
-    """False where the function forbids the stored value: Q while clear acts, or Q != D while open."""
+    """False where the function forbids the stored value: Q while clear or preset acts, or Q != D while open."""
     attributes = cell.group["attributes"]
     level = dict(state)
     if "Q" not in level:
         raise KeyError(f"{cell.name} state {state} names no stored value Q")
-    clear = attributes.get("clear")
-    if clear and evaluate(clear, level):
-        return level["Q"] == 0
+    clear = bool(attributes.get("clear")) and evaluate(attributes["clear"], level)
+    preset = bool(attributes.get("preset")) and evaluate(attributes["preset"], level)
+    if clear and preset:
+        # clear_preset_var1 gives IQ while both act: H or L (X, N and T are not described)
+        both = attributes.get("clear_preset_var1")
+        if both not in ("H", "L"):
+            raise KeyError(f"{cell.name}: clear and preset both act, and clear_preset_var1 is {both!r}")
+        return level["Q"] == (both == "H")
+    if clear or preset:
+        return level["Q"] == int(preset)
     if cell.kind == "ff":
         return True
     if evaluate(attributes["enable"], level):
@@ -303,9 +413,18 @@ def event_states(cell, arc, edge):
 
     # Rules by role of the related pin
     if cell.kind == "ff" and duty == "clock" and arc.timing_type == "rising_edge":
-        states = [{**before, related: 0, "D": stored}]
-    elif duty == "clear" and stored == 0 and (arc.timing_type == "clear" or
-                                             cell.kind == "ff" and arc.timing_type == "preset"):
+        # every level of the data pins that captures the new value and meets the arc's when
+        data = [name for name in cell.inputs if name != related and name not in before]
+        states = []
+        for number in range(2 ** len(data)):
+            levels = {name: (number >> (len(data) - 1 - bit)) & 1 for bit, name in enumerate(data)}
+            state = {**before, related: 0, **levels}
+            if evaluate(cell.group["attributes"]["next_state"], {**state, related: 1}) != stored:
+                continue
+            if arc.when is None or evaluate(arc.when, state):
+                states.append(state)
+    elif duty in ("clear", "preset") and stored == int(duty == "preset") and (
+            arc.timing_type in ("clear", "preset") if cell.kind == "ff" else arc.timing_type == "clear"):
         if related not in cell.side_states:
             raise KeyError(f"{cell.name} gives no side states for {related}")
         names, sides = cell.side_states[related]
@@ -324,6 +443,9 @@ def event_states(cell, arc, edge):
         raise KeyError(f"{cell.name}: no event rule for the {arc.timing_type} arc {related} to {arc.pin} {edge}")
 
     # Check every state
+    if not states:
+        raise ValueError(f"{cell.name}: no state moves {arc.pin} to {edge} from {related}"
+                         + (f" when {arc.when}" if arc.when else ""))
     start = 0 if input_edge(arc, edge) == "rise" else 1
     for state in states:
         if set(state) != set(cell.inputs) | {"Q"}:
@@ -337,3 +459,90 @@ def get_cell(name):
     if name not in CELLS:
         raise KeyError(f"cell {name} is not described in plovt.cells")
     return CELLS[name]
+
+
+def forced(cell, levels):
+    """(IQ, IQN) while clear or preset acts, else None."""
+    attributes = cell.group["attributes"]
+    clear = bool(attributes.get("clear")) and evaluate(attributes["clear"], levels)
+    preset = bool(attributes.get("preset")) and evaluate(attributes["preset"], levels)
+    if clear and preset:
+        both = [attributes.get(f"clear_preset_var{number}") for number in (1, 2)]
+        if any(value not in ("H", "L") for value in both):
+            raise KeyError(f"{cell.name}: clear and preset both act, and clear_preset_var1/2 are {both}")
+        return tuple(int(value == "H") for value in both)
+    if clear or preset:
+        return int(preset), int(clear)
+    return None
+
+
+def flip_flop_outputs(cell, levels, stored):
+    """(Q, Q_N) levels of a flip-flop and its stored value, with the inputs at levels.
+
+    A clock edge is not applied here; the caller captures next_state first.
+    """
+    found = forced(cell, levels)
+    if found is not None:
+        return found, found[0]
+    return (stored, 1 - stored), stored
+
+
+def toggle_moves(cell, state, pin):
+    """True when the pin leaving its level in state and coming back moves an output of a flip-flop."""
+    if cell.kind != "ff":
+        raise KeyError(f"{cell.name}: toggles are judged for flip-flops only")
+    levels = {name: level for name, level in state.items() if name != "Q"}
+    start = {**levels, pin: state.get(pin, 0)}
+    other = {**levels, pin: 1 - start[pin]}
+    before, stored = flip_flop_outputs(cell, start, state["Q"])
+    if role(cell, pin) == "clock" and other[pin] == 1 and forced(cell, other) is None:
+        stored = evaluate(cell.group["attributes"]["next_state"], other)
+    moved, stored = flip_flop_outputs(cell, other, stored)
+    if role(cell, pin) == "clock" and start[pin] == 1 and forced(cell, start) is None:
+        stored = evaluate(cell.group["attributes"]["next_state"], start)
+    back, _ = flip_flop_outputs(cell, start, stored)
+    return not before == moved == back
+
+
+def condition_text(condition):
+    """Liberty when of a passive condition: a state's literals, or an expression kept as written."""
+    return condition if isinstance(condition, str) else when(condition)
+
+
+def passive_states(cell, pin, condition):
+    """Every reachable state that the condition covers, with the pin at 0 before its toggle.
+
+    A condition that names every other input and Q is its own one state. A condition must not
+    cover a state in which the pin's toggle moves an output, because a power tool would add its
+    energy to the output's internal power there.
+    """
+    others = [name for name in cell.inputs if name != pin] + ["Q"]
+    if isinstance(condition, dict):
+        unknown = set(condition) - set(others)
+        if unknown:
+            raise KeyError(f"{cell.name} {pin}: condition {condition} names {sorted(unknown)}")
+        if set(condition) == set(others):
+            return [dict(condition)]
+        fixed = condition
+    else:
+        unknown = names(condition) - set(others)
+        if unknown:
+            raise KeyError(f"{cell.name} {pin}: condition {condition!r} names {sorted(unknown)}")
+        fixed = {}
+    free = [name for name in others if name not in fixed]
+    states = []
+    for number in range(2 ** len(free)):
+        levels = {name: (number >> (len(free) - 1 - bit)) & 1 for bit, name in enumerate(free)}
+        state = {name: {**fixed, **levels}[name] for name in others}
+        if isinstance(condition, str) and not evaluate(condition, state):
+            continue
+        # the condition holds at either level of the pin, so both starting levels must stay quiet
+        for level in (1, 0):
+            if reachable(cell, {**state, pin: level}) and toggle_moves(cell, {**state, pin: level}, pin):
+                raise ValueError(f"{cell.name} {pin}: condition {condition_text(condition)} covers "
+                                 f"{when({**state, pin: level})}, where the toggle moves an output")
+        if reachable(cell, {**state, pin: 0}):
+            states.append(state)
+    if not states:
+        raise ValueError(f"{cell.name} {pin}: condition {condition_text(condition)} covers no reachable state")
+    return states

@@ -9,16 +9,17 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import get_cell, input_edge, leakage_states, when
+from plovt.cells import condition_text, get_cell, input_edge, leakage_states, passive_states, when
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.liberty import (
-    DELAY_TYPES, PULSE_TYPE, LibertyError, library_text, merged_groups, read_results, splice_results,
-    write_cell_library,
+    DELAY_TYPES, PULSE_TYPE, LibertyError, library_text, merged_groups, read_results, sdf_condition,
+    splice_results, write_cell_library,
 )
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
 from plovt.refine import Grid, RefineError, interval_probe, refine, within_half
 from plovt.search import PS, SearchError, along, first_step, seed_from, solve
+from plovt.when import evaluate
 
 LATE = 1.10  # an edge or transparent trial passes up to 10% above the long-skew delay
 FIRST_STEP = 64 * PS  # first bracket step at a point with no solved neighbour
@@ -144,18 +145,23 @@ def run_delays(context, related_pin, rows):
                                     f"p{i}_{j}")
                 for arc, edges in found.items():
                     for edge, (state, delay, slew_out, energy) in edges.items():
-                        measured[(arc.pin, arc.timing_type, f"cell_{edge}", i, j)] = delay
-                        measured[(arc.pin, arc.timing_type, f"{edge}_transition", i, j)] = slew_out
-                        measured[(arc.pin, arc.timing_type, f"{edge}_power", i, j)] = energy
+                        measured[arc_key(arc, f"cell_{edge}") + (i, j)] = delay
+                        measured[arc_key(arc, f"{edge}_transition") + (i, j)] = slew_out
+                        measured[arc_key(arc, f"{edge}_power") + (i, j)] = energy
                         if state:
                             counts = states.setdefault(f"{arc.pin}/{arc.timing_type}", {})
                             counts[str(state)] = counts.get(str(state), 0) + 1
     return {"measured": measured, "stats": session_stats(session), "slowest_states": states}
 
 
+def arc_key(arc, name):
+    """Key of one table of an arc in a grid: arcs of one pin pair differ by their when."""
+    return arc.pin, arc.timing_type, arc.when or "", name
+
+
 def grid_table(refined, arc, name, variables):
     """One 2-D table of the arc out of the refined grid of its related pin."""
-    key = (arc.pin, arc.timing_type, name)
+    key = arc_key(arc, name)
     if key not in refined["keys"]:
         raise RuntimeError(f"{arc.pin} from {arc.related_pin}: no {name} was measured")
     position = refined["keys"].index(key)
@@ -163,18 +169,37 @@ def grid_table(refined, arc, name, variables):
     return table_entry(name, variables, refined["axes"], values)
 
 
+def left_out_keys(refined):
+    return {tuple(key) for key, _ in refined.get("left_out_tables", [])}
+
+
 def delay_arcs(context, related_pin, refined):
-    """The arcs and output internal power from related_pin, out of its refined grid."""
+    """The arcs and output internal power from related_pin, out of its refined grid.
+
+    A delay goes out with its transition where either is left out, because OpenSTA warns on
+    one without the other; an arc with no table left is not written.
+    """
     cell = get_cell(context.cell)
+    out = left_out_keys(refined)
     arcs, groups = [], []
     for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+        names = [name for edge in arc.edges
+                 if arc_key(arc, f"cell_{edge}") not in out and arc_key(arc, f"{edge}_transition") not in out
+                 for name in (f"cell_{edge}", f"{edge}_transition")]
+        power_names = [f"{edge}_power" for edge in arc.edges if arc_key(arc, f"{edge}_power") not in out]
+        if power_names:
+            power = [grid_table(refined, arc, name, ["input_transition_time", "total_output_net_capacitance"])
+                     for name in power_names]
+            groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": arc.when, "tables": power})
+        if not names:
+            continue
         tables = [grid_table(refined, arc, name, ["input_net_transition", "total_output_net_capacitance"])
-                  for name in table_names(arc)]
-        arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                     "timing_sense": arc.timing_sense, "when": None, "tables": tables})
-        power = [grid_table(refined, arc, f"{edge}_power", ["input_transition_time", "total_output_net_capacitance"])
-                 for edge in arc.edges]
-        groups.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power})
+                  for name in names]
+        entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                 "timing_sense": arc.timing_sense, "when": arc.when, "tables": tables}
+        if arc.when:
+            entry["sdf_cond"] = sdf_condition(arc.when)
+        arcs.append(entry)
     return arcs, merged_groups(groups)
 
 
@@ -186,13 +211,13 @@ class MeasuredProbe:
     """A probe that measures every table at the point, keeping the worst miss for the record."""
 
     def __init__(self, measure_at, miss):
-        self.measure_at, self.miss, self.found = measure_at, miss, {}
+        self.measure_at, self.miss, self.found, self.vectors = measure_at, miss, {}, {}
 
     def __call__(self, point, predicted):
         measured = self.measure_at(point)
         worst = self.miss(measured, predicted)
         self.found[point] = worst
-        self.last = (measured, predicted)
+        self.vectors[point] = (measured, predicted)
         return worst <= 1
 
 
@@ -203,18 +228,27 @@ def measured_summary(record, probe):
     return summary
 
 
-def left_out_grid(error, keys, tolerances, probe, session):
-    """A grid whose refinement stopped at its caps, with the table that missed most at the last probe."""
-    measured, predicted = probe.last
-    shares = [abs(guess - value) / max(share * abs(value), floor)
-              for value, guess, (share, floor) in zip(measured, predicted, tolerances)]
-    worst = int(np.argmax(shares))
-    name = " ".join(str(part) for part in keys[worst])
-    message = (f"{error}; worst is {name}, whose table gives {predicted[worst]:.4g} there against "
-               f"{measured[worst]:.4g} measured ({100 * (predicted[worst] - measured[worst]) / abs(measured[worst]):+.1f}%)")
-    return {"axes": None, "keys": keys, "values": None, "left_out": message,
-            "probes": {"transients": len(probe.found), "held": [], "lines": [], "held_misses": []},
-            "stats": session_stats(session)}
+def table_misses(keys, tolerances, probe, record):
+    """{key: (point, predicted, measured)} of each table that misses half its bound at a probe that added no line.
+
+    Each table is judged alone at every such probe, and keeps the probe where it misses most.
+    """
+    worst = {}
+    for entry in record:
+        if entry.holds or entry.line is not None:
+            continue
+        measured, predicted = probe.vectors[entry.point]
+        for key, value, guess, (share, floor) in zip(keys, measured, predicted, tolerances):
+            miss = abs(guess - value) / max(share * abs(value), floor)
+            if miss > 1 and (key not in worst or miss > worst[key][0]):
+                worst[key] = (miss, entry.point, guess, value)
+    return {key: found[1:] for key, found in worst.items()}
+
+
+def miss_text(name, point, predicted, measured):
+    where = ", ".join(f"{value:.4g}" for value in point)
+    return (f"{name} at ({where}) gives {predicted:.4g} against {measured:.4g} measured "
+            f"({100 * (predicted - measured) / abs(measured):+.1f}%), past half the bound with every axis at its cap")
 
 
 def run_delay_refinement(context, related_pin, parts):
@@ -226,7 +260,7 @@ def run_delay_refinement(context, related_pin, parts):
     measured = {}
     for part in parts:
         measured.update(part["measured"])
-    keys = sorted({key[:3] for key in measured})
+    keys = sorted({key[:4] for key in measured})
     slews, loads = list(context.delay_slews), list(context.delay_loads)
     grid = Grid([slews, loads], {(x, y): np.array([measured[key + (i, j)] for key in keys])
                                  for i, x in enumerate(slews) for j, y in enumerate(loads)})
@@ -238,30 +272,41 @@ def run_delay_refinement(context, related_pin, parts):
         flat = {}
         for arc, edges in found.items():
             for edge, (_, delay, slew_out, energy) in edges.items():
-                flat[(arc.pin, arc.timing_type, f"cell_{edge}")] = delay
-                flat[(arc.pin, arc.timing_type, f"{edge}_transition")] = slew_out
-                flat[(arc.pin, arc.timing_type, f"{edge}_power")] = energy
+                flat[arc_key(arc, f"cell_{edge}")] = delay
+                flat[arc_key(arc, f"{edge}_transition")] = slew_out
+                flat[arc_key(arc, f"{edge}_power")] = energy
         if sorted(flat) != keys:
             raise RuntimeError(f"{deck.title}: the point {point} measures other tables than the grid")
         return np.array([flat[key] for key in keys])
 
     return refine_measured(context, f"delay_{related_pin}_refine", deck, grid, keys,
-                           half_bounds([key[2] for key in keys]), measure_at,
+                           half_bounds([key[3] for key in keys]), measure_at,
                            (cap(context, "delay_slew"), cap(context, "delay_load")),
                            f"{cell.name} tables from {related_pin}")
 
 
 def refine_measured(context, folder, deck, grid, keys, tolerances, measure_at, caps, name):
-    """Refines a grid whose every point is one transient that measures all its tables."""
+    """Refines a grid whose every point is one transient that measures all its tables.
+
+    At the caps the remaining cells are still probed, and each table that misses at one of them
+    is left out alone with its error; the grid is left out whole only when every table misses.
+    """
     miss = within_half(tolerances)
     with Session(deck_folder(context, folder), deck, Cache(context.cache)) as session:
         probe = MeasuredProbe(lambda point: measure_at(session, point), miss)
-        try:
-            record = refine(grid, lambda point, guesses: probe.measure_at(point), probe, miss, caps, name)
-        except RefineError as error:
-            return left_out_grid(error, keys, tolerances, probe, session)
-    return {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": np.asarray(grid.table()).tolist(),
-            "probes": measured_summary(record, probe), "stats": session_stats(session)}
+        record = refine(grid, lambda point, guesses: probe.measure_at(point), probe, miss, caps, name,
+                        stop_at_caps=False)
+    misses = table_misses(keys, tolerances, probe, record)
+    left_out = {key: miss_text(" ".join(str(part) for part in key if part != ""), *found)
+                for key, found in misses.items()}
+    result = {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": np.asarray(grid.table()).tolist(),
+              "probes": measured_summary(record, probe), "stats": session_stats(session)}
+    if len(left_out) == len(keys):
+        return {**result, "axes": None, "values": None,
+                "left_out": f"{name}: every table misses with every axis at its cap; " + "; ".join(left_out.values())}
+    if left_out:
+        result["left_out_tables"] = [[list(key), reason] for key, reason in left_out.items()]
+    return result
 
 
 def table_names(arc):
@@ -290,6 +335,8 @@ def measure_arc(context, cell, arc, sequence, vectors, load):
     found = {}
     for event in sequence.events:
         if not follows(arc, event.edge):
+            continue
+        if arc.when is not None and not evaluate(arc.when, dict(event.state)):
             continue
         wave = vectors[f"v({event.pin.lower()})"]
         t_in = measure.crossing(time_axis, wave, context.level("input", event.edge), event.edge, event.start)
@@ -390,6 +437,8 @@ class Trials:
     def outcome(self, skew, constrained_slew, related_slew, reference):
         """(passed, delay): judged by the final value, then by the constraint's outcome rule."""
         context, constraint = self.context, self.constraint
+        if constraint.sides:
+            return self.block_outcome(skew, constrained_slew, related_slew, reference)
         sequence, vectors = self.simulate(skew, constrained_slew, related_slew)
         time_axis = vectors["time"]
         output = vectors[stimuli.output_node(self.instances[0], constraint.output)]
@@ -416,11 +465,35 @@ class Trials:
             return False, delay
         return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
 
+    def block_outcome(self, skew, constrained_slew, related_slew, references):
+        """(passed, delays): every side block must pass; delays are the edge delays of the blocks."""
+        context, constraint = self.context, self.constraint
+        sequence, vectors = self.simulate(skew, constrained_slew, related_slew)
+        time_axis = vectors["time"]
+        output = vectors[stimuli.output_node(self.instances[0], constraint.output)]
+        delays = []
+        for number, ((_, old, new), (start, end)) in enumerate(zip(constraint.sides, sequence.windows)):
+            related, constrained = sequence.events[2 * number:2 * number + 2]
+            inside = (time_axis >= start) & (time_axis <= end)
+            times, wave = time_axis[inside], output[inside]
+            t_related = measure.crossing(time_axis, vectors[f"v({related.pin.lower()})"],
+                                         context.level("input", related.edge), related.edge, related.start)
+            t_constrained = measure.crossing(time_axis, vectors[f"v({constrained.pin.lower()})"],
+                                             context.level("input", constrained.edge), constrained.edge,
+                                             constrained.start)
+            reference = None if references is None else references[number]
+            passed, delay = judge(context, constraint.outcome, times, wave, old, new, t_related, t_constrained,
+                                  reference)
+            delays.append(delay)
+            if not passed:
+                return False, None
+        return True, tuple(delays)
+
     def passes(self, skew, constrained_slew, related_slew, reference):
         return self.outcome(skew, constrained_slew, related_slew, reference)[0]
 
     def reference(self, constrained_slew, related_slew):
-        """Delay at the long skew, where the constrained edge is far from the related one."""
+        """Delay at the long skew, where the constrained edge is far from the related one (one per side block)."""
         bound = stimuli.search_bound(self.context.ramp(constrained_slew), self.context.ramp(related_slew))
         passed, delay = self.outcome(bound, constrained_slew, related_slew, None)
         if not passed:
@@ -429,6 +502,30 @@ class Trials:
 
     def close(self):
         self.session.close()
+
+
+def judge(context, outcome, time_axis, output, old, new, t_related, t_constrained, reference):
+    """(passed, delay) of one block: the output's final value, then the outcome rule.
+
+    level: the output must end at new, and where it moves it must not come back; where it
+    stays it must stay within 10% of VDD from the first of the two edges.
+    """
+    if not measure.final_value_ok(output, new * context.vdd, context.vdd):
+        return False, None
+    first = min(t_related, t_constrained)
+    if outcome == "steady" or outcome == "level" and old == new:
+        return measure.stays_near(time_axis, output, old * context.vdd, context.vdd, first), None
+    edge = stimuli.rail(new)
+    level = context.level("output", edge)
+    start = {"edge": t_related, "transparent": t_constrained, "level": first}[outcome]
+    try:
+        t_output = measure.crossing(time_axis, output, level, edge, start)
+    except measure.MeasureError:
+        return False, None
+    delay = t_output - start
+    if reference is not None and delay > LATE * reference:
+        return False, delay
+    return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
 
 
 def run_constraint(context, position):
@@ -442,7 +539,7 @@ def run_constraint(context, position):
     side = "early" if constraint.timing_type.startswith(("setup", "recovery")) else "late"
 
     def reference(constrained_slew, related_slew):
-        if constraint.outcome == "steady":
+        if constraint.outcome in ("steady", "level"):
             return None
         # edge delays follow the related slew, transparent ones the constrained slew
         key = related_slew if constraint.outcome == "edge" else constrained_slew
@@ -537,7 +634,8 @@ def probe_summary(record, probes):
     return {"transients": probes.transients if probes else None,
             "held": [list(probe.point) for probe in record if probe.holds],
             "lines": [{"at": list(probe.point), "axis": probe.line[0], "position": probe.line[1],
-                       "midpoint_misses": list(probe.misses)} for probe in record if not probe.holds]}
+                       "midpoint_misses": list(probe.misses)} for probe in record if probe.line is not None],
+            "missed_at_caps": [list(probe.point) for probe in record if not probe.holds and probe.line is None]}
 
 
 def search_record(output):
@@ -598,7 +696,7 @@ def refinement_jobs(context, outputs, names=None):
         if names is not None and f"passive_{pin}" not in names:
             continue
         jobs.append((f"{prefix}/refine_passive_{pin}", run_passive_refinement,
-                     (context, pin, outputs[f"{prefix}/passive_{pin}"]["measured"])))
+                     (context, pin, outputs[f"{prefix}/passive_{pin}"])))
     return jobs
 
 
@@ -635,9 +733,10 @@ def assemble(plan, context, outputs, run_id, command, names=None):
         timing, power = delay_arcs(context, related_pin, refined)
         arcs += timing
         internal_power += power
-    internal_power += passive_groups(context, {pin: outputs[f"{prefix}/refine_passive_{pin}"]
-                                               for pin in cell.passive if wanted(f"passive_{pin}")
-                                               and "left_out" not in outputs[f"{prefix}/refine_passive_{pin}"]})
+    passive_pins = [pin for pin in cell.passive if wanted(f"passive_{pin}")
+                    and "left_out" not in outputs[f"{prefix}/refine_passive_{pin}"]]
+    internal_power += passive_groups(context, {pin: outputs[f"{prefix}/refine_passive_{pin}"] for pin in passive_pins},
+                                     {pin: outputs[f"{prefix}/passive_{pin}"] for pin in passive_pins})
     grouped = {}
     for position, constraint in enumerate(cell.constraints):
         if not wanted(constraint.key):
@@ -688,6 +787,15 @@ class SliceError(Exception):
 def piece(job_name):
     """Table name of a job, as --tables and the pending list give it (delay_CLK for .../refine_delay_CLK)."""
     return job_name.split("/")[2].removeprefix("refine_")
+
+
+def table_piece(key):
+    """Name of one table of a shared grid in a miss row: Q.SCE.rise_transition, or a passive when and edge."""
+    if isinstance(key[0], str):
+        pin, _, when_text, name = key
+        return ".".join(part for part in (pin, when_text, name) if part)
+    state, edge = key
+    return f"{when(dict(state))}.{edge}_power"
 
 
 def slice_names(context):
@@ -849,6 +957,12 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         results_path.write_text(json.dumps(results, indent=1))
         (results_path.with_suffix(".search.json")).write_text(json.dumps(detail, indent=1))
         lib_path = Path(lib_dir) / context.corner / f"{context.cell}.lib"
+        missing = missing_timing(get_cell(context.cell), results)
+        if missing:
+            # a cell with a check or delay table missing would time as unconstrained with no warning
+            if lib_path.exists():
+                lib_path.unlink()
+            lib_path = build_dir / "kept_out" / context.corner / f"{context.cell}.lib"
         lib_path.parent.mkdir(parents=True, exist_ok=True)
         write_cell_library(results, plan.header(context.corner), lib_path)
         stats = [output["stats"] for name, output in outputs.items() if name.startswith(prefix)]
@@ -863,9 +977,18 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             "searches": {name[len(prefix):]: search_record(output) for name, output in outputs.items()
                          if name.startswith(prefix) and "probes" in output},
         }
+        if missing:
+            record_cells[context.cell][context.corner]["kept_out"] = {"library": str(lib_path), "missing": missing}
     # each left-out piece is named as in signoff/pending: miss:CELL/CORNER/JOB
     left_out = [{"key": "miss:" + "/".join(name.split("/")[:2] + [piece(name)]), "reason": output["left_out"]}
                 for name, output in outputs.items() if "left_out" in output]
+    for name, output in outputs.items():
+        head = "miss:" + "/".join(name.split("/")[:2] + [piece(name)])
+        for key, reason in output.get("left_out_tables", []):
+            left_out.append({"key": f"{head}.{table_piece(key)}", "reason": reason})
+        for entry in output.get("census") or []:
+            if "left_out" in entry:
+                left_out.append({"key": f"{head}.{entry['when']}", "reason": entry["left_out"]})
     sliced = {} if tables is None else {"tables": tables, "base": str(base_path)}
     return {
         "run_id": run_id,
@@ -885,6 +1008,19 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     }
 
 
+def missing_timing(cell, results):
+    """Delay, transition, constraint and pulse tables of the description that the results lack."""
+    written = {(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"), table["name"])
+               for arc in results["arcs"] for table in arc["tables"]}
+    wanted = [(arc.pin, arc.related_pin, arc.timing_type, arc.when, name)
+              for arc in cell.delay_arcs for name in table_names(arc)]
+    wanted += [(item.pin, item.related_pin, item.timing_type, None, item.table) for item in cell.constraints]
+    wanted += [(pin, pin, PULSE_TYPE, None, table) for pin, table, *_ in cell.pulses]
+    return [" ".join(part for part in (pin, "from", related, timing_type, when and f"when {when}", name) if part)
+            for pin, related, timing_type, when, name in wanted
+            if (pin, related, timing_type, when, name) not in written]
+
+
 # PASSIVE INPUT POWER
 
 def window_steady(time_axis, wave, start, stop, vdd):
@@ -894,20 +1030,20 @@ def window_steady(time_axis, wave, start, stop, vdd):
     return bool(np.all(np.abs(wave[inside] - level) <= 0.1 * vdd))
 
 
-def passive_deck(context, pin):
+def passive_deck(context, pin, states=None):
     cell = get_cell(context.cell)
     load = context.delay_loads[0]
-    first = stimuli.passive(cell, pin, context.ramp(context.delay_slews[0]), load, context.fast)
+    first = stimuli.passive(cell, pin, context.ramp(context.delay_slews[0]), load, context.fast, states)
     return Deck(f"{cell.name} {pin} passive power {context.corner}", cell, context.prelude(),
                 first.stimulus.structure(), [stimuli.Instance(f"X{cell.outputs[0]}", cell.outputs[0])],
                 {**first.stimulus.params(), "cload": load})
 
 
-def passive_point(context, deck, session, pin, slew, name):
-    """{(state, edge): energy} of every passive state of the pin at one slew."""
+def passive_point(context, deck, session, pin, slew, name, states=None):
+    """{(state, edge): energy} of the pin's passive states at one slew."""
     cell = get_cell(context.cell)
     load = context.delay_loads[0]
-    sequence = stimuli.passive(cell, pin, context.ramp(slew), load, context.fast)
+    sequence = stimuli.passive(cell, pin, context.ramp(slew), load, context.fast, states)
     if sequence.stimulus.structure() != deck.structure:
         raise RuntimeError(f"{deck.title}: slew {slew:.4g} s changes the deck's structure")
     raw = session.run({**sequence.stimulus.params(), "cload": load}, sequence.tstop, sequence.tmax,
@@ -917,15 +1053,52 @@ def passive_point(context, deck, session, pin, slew, name):
             for event in sequence.events}
 
 
+def passive_census(context, pin):
+    """(one state per condition, census record): each condition's state of the greatest energy.
+
+    Where a condition covers several states, all are simulated at the first slew, and they must
+    agree to half the energy bound on each edge, or the condition is left out.
+    """
+    cell = get_cell(context.cell)
+    covered = [passive_states(cell, pin, condition) for condition in cell.passive[pin]]
+    if all(len(states) == 1 for states in covered):
+        return [states[0] for states in covered], [], None
+    everything = [state for states in covered for state in states]
+    deck = passive_deck(context, pin, everything)
+    with Session(deck_folder(context, f"passive_{pin}_census"), deck, Cache(context.cache)) as session:
+        found = passive_point(context, deck, session, pin, context.delay_slews[0], "census", everything)
+    chosen, census = [], []
+    share, floor = ENERGY_HALF_BOUND
+    for condition, states in zip(cell.passive[pin], covered):
+        energies = [{edge: found[(tuple(state.items()), edge)] for edge in ("rise", "fall")} for state in states]
+        totals = [energy["rise"] + energy["fall"] for energy in energies]
+        greatest = int(np.argmax(totals))
+        spread = {edge: (min(energy[edge] for energy in energies), max(energy[edge] for energy in energies))
+                  for edge in ("rise", "fall")}
+        apart = [edge for edge, (least, most) in spread.items() if most - least > max(share * abs(most), floor)]
+        entry = {"when": condition_text(condition), "states": len(states), "state": when(states[greatest]),
+                 "least_fJ": {edge: round(least / 1e-15, 4) for edge, (least, _) in spread.items()},
+                 "greatest_fJ": {edge: round(most / 1e-15, 4) for edge, (_, most) in spread.items()}}
+        if apart:
+            ranges = ", ".join(f"{edge} {entry['least_fJ'][edge]} to {entry['greatest_fJ'][edge]} fJ" for edge in apart)
+            entry["left_out"] = (f"passive power of {pin} when {condition_text(condition)}: its {len(states)} states "
+                                 f"differ by more than half the energy bound at the first slew ({ranges})")
+        census.append(entry)
+        chosen.append(states[greatest])
+    return chosen, census, session_stats(session)
+
+
 def run_passive(context, pin):
-    """Rise and fall energy of an input pin in each state where its toggling moves no output."""
-    deck = passive_deck(context, pin)
+    """Rise and fall energy of an input pin, one state per condition in which its toggling moves no output."""
+    states, census, census_stats = passive_census(context, pin)
+    deck = passive_deck(context, pin, states)
     measured = {}
     with Session(deck_folder(context, f"passive_{pin}"), deck, Cache(context.cache)) as session:
         for i, slew in enumerate(context.delay_slews):
-            for (state, edge), energy in passive_point(context, deck, session, pin, slew, f"p{i}").items():
+            for (state, edge), energy in passive_point(context, deck, session, pin, slew, f"p{i}", states).items():
                 measured[(state, edge, i)] = energy
-    return {"measured": measured, "stats": session_stats(session)}
+    stats = session_stats(session) if census_stats is None else merge_stats([census_stats, session_stats(session)])
+    return {"measured": measured, "states": states, "census": census, "stats": stats}
 
 
 def passive_energy(context, cell, instance, event, vectors):
@@ -939,16 +1112,18 @@ def passive_energy(context, cell, instance, event, vectors):
                                 event.start, event.stop)
 
 
-def run_passive_refinement(context, pin, measured):
+def run_passive_refinement(context, pin, passive):
     """Probes the passive power of the pin between its slews, and adds slews where it bends."""
     cell = get_cell(context.cell)
+    measured, states = passive["measured"], passive["states"]
     keys = sorted({key[:2] for key in measured})
     slews = list(context.delay_slews)
     grid = Grid([slews], {(x,): np.array([measured[key + (i,)] for key in keys]) for i, x in enumerate(slews)})
-    deck = passive_deck(context, pin)
+    deck = passive_deck(context, pin, states)
 
     def measure_at(session, point):
-        found = passive_point(context, deck, session, pin, point[0], f"r{session.transients + session.cached}")
+        found = passive_point(context, deck, session, pin, point[0], f"r{session.transients + session.cached}",
+                              states)
         if sorted(found) != keys:
             raise RuntimeError(f"{deck.title}: the slew {point[0]:.4g} s measures other states than the grid")
         return np.array([found[key] for key in keys])
@@ -957,18 +1132,24 @@ def run_passive_refinement(context, pin, measured):
                            measure_at, (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
 
 
-def passive_groups(context, refined_by_pin):
+def passive_groups(context, refined_by_pin, passive_by_pin):
+    """Input pin power groups, one per condition, from the state that stands for it."""
     cell = get_cell(context.cell)
     groups = []
     for pin, refined in refined_by_pin.items():
-        for state in cell.passive[pin]:
+        passive = passive_by_pin[pin]
+        census = passive.get("census") or [{}] * len(cell.passive[pin])
+        out = left_out_keys(refined)
+        for condition, state, entry in zip(cell.passive[pin], passive["states"], census):
             key = tuple(state.items())
+            if "left_out" in entry or any((key, edge) in out for edge in ("rise", "fall")):
+                continue
             tables = []
             for edge in ("rise", "fall"):
                 position = refined["keys"].index((key, edge))
                 tables.append({"name": f"{edge}_power", "variables": ["input_transition_time"],
                                "index": refined["axes"], "values": [row[position] for row in refined["values"]]})
-            groups.append({"pin": pin, "related_pin": None, "when": when(state), "tables": tables})
+            groups.append({"pin": pin, "related_pin": None, "when": condition_text(condition), "tables": tables})
     return groups
 
 

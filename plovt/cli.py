@@ -47,9 +47,29 @@ def unlisted(record, cells, corners, pending, tables=None):
     except OSError as error:
         print(f"plovt: cannot read the pending list {pending}: {error.strerror or error}", file=sys.stderr)
         return True
+    present = set()
     for line in lines:
         if line.startswith("miss:"):
             listed.add(line.split()[0])
+        elif line.startswith("plovt:liberty:") and line.split()[0].endswith("/present"):
+            present.add(line.split()[0].removeprefix("plovt:liberty:").removesuffix("/present"))
+    # the pieces of a cell kept out of the library stand under the cell's present row
+    for cell, corners_done in record.get("cells", {}).items():
+        for corner, figures in corners_done.items():
+            if "kept_out" in figures:
+                state = "listed" if f"{cell}/{corner}" in present else "NOT LISTED"
+                print(f"plovt: {cell} {corner} kept out of the library ({state} as present in {pending}), "
+                      f"written to {figures['kept_out']['library']}: "
+                      f"{len(figures['kept_out']['missing'])} timing tables missing", file=sys.stderr)
+                if f"{cell}/{corner}" in present:
+                    listed |= {item["key"] for item in record["left_out"]
+                               if item["key"].startswith(f"miss:{cell}/{corner}/")}
+            elif f"{cell}/{corner}" in present:
+                print(f"plovt: {cell} {corner} stands as present in {pending}, but this run wrote it", file=sys.stderr)
+    kept = {f"{cell}/{corner}" for cell, corners_done in record.get("cells", {}).items()
+            for corner, figures in corners_done.items() if "kept_out" in figures}
+    written = {f"{cell}/{corner}" for cell, corners_done in record.get("cells", {}).items()
+               for corner in corners_done} - kept
     found = {item["key"] for item in record["left_out"]}
     for item in record["left_out"]:
         state = "listed" if item["key"] in listed else "NOT LISTED"
@@ -58,10 +78,11 @@ def unlisted(record, cells, corners, pending, tables=None):
     ours = {key for key in listed
             if any(key.startswith(f"miss:{cell}/{corner}/") for cell in cells for corner in corners)}
     if tables is not None:
-        ours &= {f"miss:{cell}/{corner}/{name}" for cell in cells for corner in corners for name in tables}
+        ours = {key for key in ours if any(key.split("/", 3)[-1] == name or key.split("/", 3)[-1].startswith(f"{name}.")
+                                           for name in tables)}
     for key in sorted(ours - found):
         print(f"plovt: {key} is listed in {pending}, but this run wrote it", file=sys.stderr)
-    return bool(found - listed or ours - found)
+    return bool(found - listed or ours - found or kept - present or written & present)
 
 
 def merge_command(arguments):

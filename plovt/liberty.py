@@ -53,11 +53,13 @@ TEMPLATE_GROUPS = {
     "passive_power": "power_lut_template",
 }
 ENERGY_KINDS = {"power", "passive_power"}
+UNSIGNED_KINDS = {"delay", "pulse"}  # written without a sign, so a negative value is refused
 POWER_TABLES = {"rise_power", "fall_power"}
 
 CONSTRAINT_TYPES = {
     "setup_rising", "setup_falling", "hold_rising", "hold_falling",
     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
 }
 PULSE_TYPE = "min_pulse_width"
 DELAY_TYPES = {
@@ -73,7 +75,7 @@ GROUP_ATTRIBUTES = {
 GROUP_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-WHEN_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01!&|()])")
+WHEN_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01!&|^()])")
 LEAKAGE_TOLERANCE = 1e-9  # relative, cell_leakage_power against the mean of the states
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -154,16 +156,16 @@ def _check_table(table, source, place):
     values = _list(_get(table, "values", source, place), source, f"{place}.values")
     if len(values) != len(index[0]):
         _fail(source, f"{place}.values", f"{len(values)} entries for {len(index[0])} index_1 points")
-    if len(index) == 1:
-        for value in values:
-            _number(value, source, f"{place}.values")
-        return kind
-    for row_number, row in enumerate(values):
+    rows = [(f"{place}.values", values)] if len(index) == 1 else []
+    for row_number, row in enumerate(values if len(index) == 2 else []):
         where = f"{place}.values[{row_number}]"
         if not isinstance(row, list) or len(row) != len(index[1]):
             _fail(source, where, f"row does not have {len(index[1])} values")
+        rows.append((where, row))
+    for where, row in rows:
         for value in row:
-            _number(value, source, where)
+            if _number(value, source, where) < 0 and kind in UNSIGNED_KINDS:
+                _fail(source, where, f"{name} value {value} is negative")
     return kind
 
 
@@ -191,11 +193,11 @@ def _check_when(when, pin_names, source, place):
             continue
         if wants_operand and token == "(":
             depth += 1
-        elif wants_operand and token not in ("&", "|", ")"):
+        elif wants_operand and token not in ("&", "|", "^", ")"):
             if token not in ("0", "1") and token not in pin_names:
                 _fail(source, place, f"no pin '{token}' in this cell")
             wants_operand = False
-        elif not wants_operand and token in ("&", "|"):
+        elif not wants_operand and token in ("&", "|", "^"):
             wants_operand = True
         elif not wants_operand and token == ")" and depth > 0:
             depth -= 1
@@ -281,6 +283,10 @@ def check_results(results, source):
             _fail(source, f"{place}.timing_sense", f"a {timing_type} arc has no timing_sense")
         if _get(arc, "when", source, place) is not None:
             _check_when(arc["when"], directions, source, f"{place}.when")
+        if arc.get("sdf_cond") is not None:
+            if arc["when"] is None:
+                _fail(source, f"{place}.sdf_cond", "an sdf_cond needs a when on its arc")
+            _text(arc["sdf_cond"], source, f"{place}.sdf_cond")
 
         if timing_type == PULSE_TYPE:
             expected = "pulse"
@@ -387,15 +393,84 @@ def load_results(path):
 # NUMBER AND UNIT TEXT
 
 SMALLEST, LARGEST = 1e-30, 1e30  # magnitudes in the library's units: below SMALLEST is written as 0
+STEPS = {"time": 1e-13, "energy": 1e-18, "capacitance": 1e-18, "leakage": 1e-14}
+BOUNDS = {"time": 100e-9, "energy": 10e-12, "capacitance": 10e-12, "leakage": 1e-5}  # refused at or past
+SI_UNITS = {"time": "s", "energy": "J", "capacitance": "F", "leakage": "W"}
 
 
 def _fmt(value):
-    # The bounds keep every exponent to two digits, which the plan's size rule counts on.
+    # Header figures and index points. The bounds keep every exponent to two digits, which the
+    # plan's size rule counts on.
     if not math.isfinite(value) or abs(value) >= LARGEST:
         raise LibertyError(f"{value!r} is no value for a library")
     if abs(value) < SMALLEST:
         return "0"
     return f"{value:.5g}"
+
+
+def quantity_unit(quantity, header):
+    """Library unit of a written quantity. Energy is capacitance times voltage squared."""
+    units = {
+        "time": header.time_unit,
+        "energy": header.capacitive_load_unit * header.voltage_unit ** 2,
+        "capacitance": header.capacitive_load_unit,
+        "leakage": header.leakage_power_unit,
+    }
+    return units[quantity]
+
+
+def decimal_places(quantity, unit):
+    """Decimals that resolve the quantity's step in this unit."""
+    return max(0, math.ceil(round(math.log10(unit / STEPS[quantity]), 9)))
+
+
+def _bound_in(quantity, unit):
+    return float(f"{BOUNDS[quantity] / unit:.12g}")
+
+
+def _decimal_text(value, decimals):
+    text = f"{value:.{decimals}f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def _value_text(value, quantity, unit, signed=True):
+    """Text of an SI value in the library unit, at the quantity's fixed step."""
+    if not math.isfinite(value):
+        raise LibertyError(f"{value!r} is no value for a library")
+    if value < 0 and not signed:
+        raise LibertyError(f"{quantity} {value!r} is negative")
+    text = _decimal_text(value / unit, decimal_places(quantity, unit))
+
+    # Judged on the rounded figure, so a value read back from its own text is never refused
+    if abs(float(text)) >= _bound_in(quantity, unit):
+        si = SI_UNITS[quantity]
+        raise LibertyError(f"{quantity} {value:g} {si} is at or past {BOUNDS[quantity]:g} {si}")
+    return text
+
+
+def widest_value(quantity, header, signed):
+    """The SI value whose text is the widest the writer gives the quantity, negative where it is signed."""
+    unit = quantity_unit(quantity, header)
+    decimals = decimal_places(quantity, unit)
+    largest = _bound_in(quantity, unit) - 10.0 ** -decimals
+    if largest <= 0:
+        raise LibertyError(f"{quantity} bound {BOUNDS[quantity]:g} is within one step in {unit:g}")
+    value = float(_decimal_text(largest, decimals)) * unit
+    return -value if signed else value
+
+
+def sdf_condition(when):
+    """SDF condition of a when of pin literals joined by "&", as the kit writes it ("SCE" gives "SCE == 1'b1")."""
+    parts = []
+    for literal in when.split("&"):
+        literal = literal.strip()
+        name = literal.removeprefix("!")
+        if not NAME_PATTERN.fullmatch(name):
+            raise LibertyError(f"when {when!r} is not a conjunction of pin literals")
+        parts.append(f"{name} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(parts)
 
 
 def _unit_text(value, suffix, what):
@@ -427,11 +502,9 @@ def _axis_scale(variable, header):
     return header.capacitive_load_unit
 
 
-def _value_scale(kind, header):
-    # Internal power tables hold energy per transition, which Liberty gives in capacitance times voltage squared.
-    if kind in ENERGY_KINDS:
-        return header.capacitive_load_unit * header.voltage_unit ** 2
-    return header.time_unit
+def _quantity(kind):
+    # Internal power tables hold energy per transition
+    return "energy" if kind in ENERGY_KINDS else "time"
 
 
 # WRITER
@@ -478,11 +551,13 @@ def _all_tables(results):
         yield from entry["tables"]
 
 
+def axis_text(variable, points, header):
+    """Text of one index line: the points in the library unit of the variable."""
+    return ", ".join(_fmt(point / _axis_scale(variable, header)) for point in points)
+
+
 def _index_texts(variables, index, header):
-    return tuple(
-        ", ".join(_fmt(point / _axis_scale(variable, header)) for point in points)
-        for variable, points in zip(variables, index)
-    )
+    return tuple(axis_text(variable, points, header) for variable, points in zip(variables, index))
 
 
 def _kit_index(kind, variables, header, source):
@@ -533,17 +608,19 @@ def _table_lines(table, templates, header):
     name, template_indices = templates[(kind, tuple(table["variables"]))]
     lines = [f"{table['name']} ({name}) {{"]
 
-    # Own index lines only where the table leaves its template's grid
+    # Own index line only on an axis that leaves the template's
     indices = _index_texts(table["variables"], table["index"], header)
-    if indices != template_indices:
-        lines += [f'  index_{number} ("{points}");' for number, points in enumerate(indices, start=1)]
+    for number, (points, template_points) in enumerate(zip(indices, template_indices), start=1):
+        if points != template_points:
+            lines.append(f'  index_{number} ("{points}");')
 
-    scale = _value_scale(kind, header)
+    quantity = _quantity(kind)
+    unit = quantity_unit(quantity, header)
+    signed = kind not in UNSIGNED_KINDS
     values = table["values"] if len(table["index"]) == 2 else [table["values"]]
-    rows = ['"' + ", ".join(_fmt(value / scale) for value in row) + '"' for row in values]
-    lead = "values ("
+    rows = ['"' + ",".join(_value_text(value, quantity, unit, signed) for value in row) + '"' for row in values]
     for number, row in enumerate(rows):
-        prefix = lead if number == 0 else " " * len(lead)
+        prefix = "values (" if number == 0 else "  "
         ending = ");" if number == len(rows) - 1 else ", \\"
         lines.append(f"  {prefix}{row}{ending}")
     lines.append("}")
@@ -565,6 +642,8 @@ def _arc_lines(arc, templates, header):
         attributes.append(f"timing_sense : {arc['timing_sense']};")
     if arc["when"] is not None:
         attributes.append(f'when : "{arc["when"]}";')
+    if arc.get("sdf_cond") is not None:
+        attributes.append(f'sdf_cond : "{arc["sdf_cond"]}";')
     return _group_lines("timing", attributes, arc["tables"], templates, header)
 
 
@@ -595,12 +674,13 @@ def _largest_index(results, header, word):
 def _leakage_lines(results, header):
     if "leakage" not in results:
         return []
-    lines = [f"  cell_leakage_power : {_fmt(results['cell_leakage_power'] / header.leakage_power_unit)};"]
+    unit = header.leakage_power_unit
+    lines = [f"  cell_leakage_power : {_value_text(results['cell_leakage_power'], 'leakage', unit, False)};"]
     for state in results["leakage"]:
         lines += [
             "  leakage_power () {",
             f'    when : "{state["when"]}";',
-            f"    value : {_fmt(state['value'] / header.leakage_power_unit)};",
+            f"    value : {_value_text(state['value'], 'leakage', unit, False)};",
             "  }",
         ]
     return lines
@@ -630,16 +710,16 @@ def _cell_lines(results, templates, header):
     for pin in results["pins"]:
         lines += [f"  pin ({pin['name']}) {{", f"    direction : {pin['direction']};"]
         if pin["direction"] == "input":
-            rise = pin["rise_capacitance"] / header.capacitive_load_unit
-            fall = pin["fall_capacitance"] / header.capacitive_load_unit
+            rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
+            unit = header.capacitive_load_unit
             if pin["clock"]:
                 lines.append("    clock : true;")
             lines += [
                 "    related_power_pin : VDD;",
                 "    related_ground_pin : VSS;",
-                f"    capacitance : {_fmt(max(rise, fall))};",
-                f"    rise_capacitance : {_fmt(rise)};",
-                f"    fall_capacitance : {_fmt(fall)};",
+                f"    capacitance : {_value_text(max(rise, fall), 'capacitance', unit, False)};",
+                f"    rise_capacitance : {_value_text(rise, 'capacitance', unit, False)};",
+                f"    fall_capacitance : {_value_text(fall, 'capacitance', unit, False)};",
                 f"    max_transition : {_largest_index(results, header, 'transition')};",
             ]
         else:
@@ -660,6 +740,32 @@ def _cell_lines(results, templates, header):
     return lines
 
 
+def _check_magnitudes(results, header, source):
+    """Refuses a value that has no text at its quantity's step inside the quantity's bound."""
+    def check(value, quantity, signed, place):
+        try:
+            _value_text(value, quantity, quantity_unit(quantity, header), signed)
+        except LibertyError as error:
+            _fail(source, place, error)
+
+    for group in ("arcs", "internal_power"):
+        for number, entry in enumerate(results.get(group, [])):
+            for table_number, table in enumerate(entry["tables"]):
+                kind = _table_kind(table["name"], table["variables"])
+                rows = table["values"] if len(table["index"]) == 2 else [table["values"]]
+                for value in (value for row in rows for value in row):
+                    check(value, _quantity(kind), kind not in UNSIGNED_KINDS,
+                          f"{group}[{number}].tables[{table_number}].values")
+    for number, pin in enumerate(results["pins"]):
+        if pin["direction"] == "input":
+            for key in ("rise_capacitance", "fall_capacitance"):
+                check(pin[key], "capacitance", False, f"pins[{number}].{key}")
+    for number, state in enumerate(results.get("leakage", [])):
+        check(state["value"], "leakage", False, f"leakage[{number}].value")
+    if "cell_leakage_power" in results:
+        check(results["cell_leakage_power"], "leakage", False, "cell_leakage_power")
+
+
 def _generated_line(results):
     line = f"Generated by plovt from {results['command']}, run {results['run_id']}"
     part = results.get("slice")
@@ -674,6 +780,7 @@ def library_text(results, header: Header, source="<results>"):
     check_results(results, source)
     if results["corner"] != header.corner:
         _fail(source, "corner", f"results are for {results['corner']}, header is for {header.corner}")
+    _check_magnitudes(results, header, source)
 
     templates = _templates(results, header, source)
     body = _header_lines(header, results.get("comment")) + _template_lines(templates)
@@ -842,9 +949,11 @@ def _read_templates(library):
 
 def _template_of(table, templates, path, place):
     """(template, variables) of a table group."""
-    template = templates.get(table.args[0] if table.args else None)
+    if not table.args:
+        raise LibertyError(f"{path}: {place}: the table names no template")
+    template = templates.get(table.args[0])
     if template is None:
-        raise LibertyError(f"{path}: {place}: no template {table.args}")
+        raise LibertyError(f"{path}: {place}: template {table.args[0]} is not in the file")
     variables = [template.get(f"variable_{number}") for number in (1, 2, 3)]
     if variables[0] is None or variables[2] is not None:
         raise LibertyError(f"{path}: {place}: only one- and two-variable tables are read")
@@ -854,11 +963,12 @@ def _template_of(table, templates, path, place):
 def _read_table(table, templates, units, path, place):
     template, variables = _template_of(table, templates, path, place)
 
+    # A table without its own index line takes the template's
     index = []
     for number, variable in enumerate(variables, start=1):
         text = table.get(f"index_{number}") or template.get(f"index_{number}")
         if not text:
-            raise LibertyError(f"{path}: {place}: no index_{number}")
+            raise LibertyError(f"{path}: {place}: no index_{number} in the table or in its template {table.args[0]}")
         scale = units["time"] if "transition" in variable else units["capacitance"]
         index.append([point * scale for point in _numbers(text[0], path, place)])
 
@@ -901,6 +1011,7 @@ def read_tables(path, cell) -> list[dict]:
                     "timing_type": _optional_text(arc.get("timing_type")),
                     "timing_sense": _optional_text(arc.get("timing_sense")),
                     "when": _optional_text(arc.get("when")),
+                    "sdf_cond": _optional_text(arc.get("sdf_cond")),
                     "table": table.group_name,
                     "index": index,
                     "values": values,
@@ -989,36 +1100,37 @@ def _generated(path, line):
     return found
 
 
-def _written_room(value, direction):
-    """How far a value in library units can move up (1) or down (-1) and still be written the same."""
-    if abs(value) < SMALLEST:
-        return 0.0
-    exponent = math.floor(math.log10(abs(value)))
-    step = 10.0 ** (exponent - 4)
-    if direction * value < 0 and math.isclose(abs(value), 10.0 ** exponent, rel_tol=1e-12):
-        step /= 10  # below a power of ten the last digit is ten times finer
-    return ROOM_SHARE * step
+def _written_room(value, decimals, direction):
+    """How far a leakage figure in library units can move up (1) or down (-1) and still be written the same.
+
+    A figure is never moved below zero, because check_results refuses negative leakage.
+    """
+    room = ROOM_SHARE * 10.0 ** -decimals
+    return room if direction > 0 else min(room, max(value, 0.0))
 
 
-def _leakage_at_mean(total, values, path, cell):
+def _leakage_at_mean(total, values, decimals, path, cell):
     """(total, states) in library units whose mean is the total, each written as it was read.
 
-    Every figure is written to five digits, so the mean of the states read back can miss the
-    total read back in its last digit. The total and then the states are moved inside their last
-    digit until the mean holds, as check_results wants it to 1e-9.
+    Every figure is written to a fixed number of decimals, so the mean of the states read back
+    can miss the total read back in its last decimal. The total and then the states are moved
+    inside their last decimal until the mean holds, as check_results wants it to 1e-9.
     """
     mean = sum(values) / len(values)
     direction = 1 if mean > total else -1
-    moved_total = total + direction * min(abs(mean - total), _written_room(total, direction))
+    moved_total = total + direction * min(abs(mean - total), _written_room(total, decimals, direction))
     gap = len(values) * (moved_total - mean)
-    rooms = [_written_room(value, -direction) for value in values]
+    rooms = [_written_room(value, decimals, -direction) for value in values]
     if abs(gap) > sum(rooms):
-        raise LibertyError(f"{path}: cell {cell}: cell_leakage_power {_fmt(total)} is not the mean "
-                           f"{_fmt(mean)} of the leakage states")
+        raise LibertyError(f"{path}: cell {cell}: cell_leakage_power {_decimal_text(total, decimals)} is not "
+                           f"the mean {_decimal_text(mean, decimals)} of the leakage states")
     share = abs(gap) / sum(rooms) if gap else 0.0
     moved = [value - direction * share * room for value, room in zip(values, rooms)]
 
-    if _fmt(moved_total) != _fmt(total) or any(_fmt(new) != _fmt(old) for new, old in zip(moved, values)):
+    def text(value):
+        return _decimal_text(value, decimals)
+
+    if text(moved_total) != text(total) or any(text(new) != text(old) for new, old in zip(moved, values)):
         raise LibertyError(f"{path}: cell {cell}: the leakage figures cannot be matched to their mean")
     return moved_total, moved
 
@@ -1100,14 +1212,17 @@ def read_results(path, cell) -> dict:
         for arc in pin.get_groups("timing"):
             place = f"cell {cell} pin {pin_name} timing"
             tables, names = _read_group_tables(arc, templates, units, path, place, set(TABLE_KINDS) - POWER_TABLES)
-            arcs[-1].append(({
+            entry = {
                 "pin": pin_name,
                 "related_pin": _optional_text(arc.get("related_pin")),
                 "timing_type": _optional_text(arc.get("timing_type")),
                 "timing_sense": _optional_text(arc.get("timing_sense")),
                 "when": _optional_text(arc.get("when")),
                 "tables": tables,
-            }, names))
+            }
+            if arc.get("sdf_cond") is not None:
+                entry["sdf_cond"] = _optional_text(arc.get("sdf_cond"))
+            arcs[-1].append((entry, names))
         for power in pin.get_groups("internal_power"):
             place = f"cell {cell} pin {pin_name} internal_power"
             tables, names = _read_group_tables(power, templates, units, path, place, POWER_TABLES)
@@ -1146,7 +1261,8 @@ def read_results(path, cell) -> dict:
         total, states = read_leakage(path, cell)
         if not states:
             raise LibertyError(f"{path}: cell {cell}: cell_leakage_power without leakage states")
-        total, values = _leakage_at_mean(total / unit, [state["value"] / unit for state in states], path, cell)
+        total, values = _leakage_at_mean(total / unit, [state["value"] / unit for state in states],
+                                         decimal_places("leakage", unit), path, cell)
         results["leakage"] = [{"when": state["when"], "value": value * unit} for state, value in zip(states, values)]
         results["cell_leakage_power"] = total * unit
     return check_results(results, str(path))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from plovt import kit as kits
 from plovt import liberty
-from plovt.cells import CELLS, Cell, leakage_states, when
+from plovt.cells import CELLS, Cell, condition_text, leakage_states, when
 from plovt.kit import Header, Kit, KitError
 
 VDD_MIN = 0.6  # V
@@ -186,42 +186,76 @@ def _increasing(path, values, key):
 
 # LARGEST LIBRARY
 
-# Widest texts of the writer's number formats, five significant digits with a two-digit exponent
-# (-1.2346e-30, the writer's smallest magnitude) and ten for the area. Index points step by ten in
-# the fifth digit, so every point ends in 5, keeps all five digits and the axis stays increasing.
-WIDEST_VALUE = -1.2345678e-30
-WIDEST_POSITIVE = 1.2345678e-30
+# Index points are written to five significant digits. The widest text is -1.2346e-30 (the
+# writer's smallest magnitude), and the points step by ten in the fifth digit, so every point
+# ends in 5, keeps all five digits and the axis stays increasing. Ten digits for the area.
 WIDEST_AREA = 1.2345678912e-100
 FIRST_POINT, POINT_STEP = -9.8765e-30, 1e-33
 WIDEST_RUN_ID = "00000000T000000-0000000"
 EXTRAPOLATION_COMMENT = "model extrapolation"
+LIB_FOLDER = "lib"  # the --lib default, which a slice names as its base
 
 
-def _axis(count, scale):
+def slice_tables(cell: Cell) -> list[str]:
+    """Every name that --tables takes for the cell, in the order characterise lists them."""
+    names = ["capacitance"]
+    names += [f"delay_{pin}" for pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs)]
+    names += [constraint.key for constraint in cell.constraints]
+    names += [f"passive_{pin}" for pin in cell.passive]
+    names += ["leakage"]
+    names += [f"pulse_{pin}_{table}" for pin, table, *_ in cell.pulses]
+    return list(dict.fromkeys(names))
+
+
+def _widest_axis(count, scale):
     return [(FIRST_POINT + number * POINT_STEP) * scale for number in range(count)]
 
 
-def _table(name, variables, sizes, header, energy=False):
-    scales = [header.time_unit if "transition" in variable else header.capacitive_load_unit
-              for variable in variables]
-    value = WIDEST_VALUE * (header.capacitive_load_unit * header.voltage_unit ** 2 if energy else header.time_unit)
-    index = [_axis(size, scale) for size, scale in zip(sizes, scales)]
-    values = [value] * sizes[0] if len(sizes) == 1 else [[value] * sizes[1] for _ in range(sizes[0])]
+def _shape(kind, caps, loads, header):
+    """(variables, index) of a kind of table: each axis the template's where it cannot leave it, else the widest."""
+    variables = liberty.KIT_VARIABLES[kind]
+    grid = liberty.KIT_GRIDS[kind](header)
+    grid = [grid] if len(variables) == 1 else list(grid)
+    index = []
+    for variable, points, cap in zip(variables, grid, caps):
+        differs = cap > 0
+        if variable == "total_output_net_capacitance":
+            differs |= liberty.axis_text(variable, loads, header) != liberty.axis_text(variable, points, header)
+        scale = header.time_unit if "transition" in variable else header.capacitive_load_unit
+        index.append(_widest_axis(len(points) + cap, scale) if differs else list(points))
+    return variables, index
+
+
+def _table(name, shape, value):
+    variables, index = shape
+    if len(index) == 1:
+        values = [value] * len(index[0])
+    else:
+        values = [[value] * len(index[1]) for _ in index[0]]
     return {"name": name, "variables": list(variables), "index": index, "values": values}
 
 
 def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dict:
-    """Results of the largest shape the cell can take at these caps, every number at its widest text."""
-    delay_slews, delay_loads = (len(axis) for axis in kits.delay_grid(header))
-    power_slews, power_loads = (len(axis) for axis in kits.power_grid(header))
-    constrained, related = (len(axis) + caps["constraint_slew"] for axis in kits.constraint_grid(header))
-    delay = (delay_slews + caps["delay_slew"], delay_loads + caps["delay_load"])
-    power = (power_slews + caps["delay_slew"], power_loads + caps["delay_load"])
-    passive = (len(kits.passive_power_grid(header)) + caps["delay_slew"],)
-    pulse = (len(kits.pulse_grid(header)) + caps["pulse_slew"],)
-    kinds = liberty.KIT_VARIABLES
-    capacitance = WIDEST_POSITIVE * header.capacitive_load_unit
-    leakage = WIDEST_POSITIVE * header.leakage_power_unit
+    """Results of the largest file the writer can give the cell at these caps, written as its longest table slice.
+
+    Every number is at the widest text of its quantity and sign. An index line is counted only on
+    an axis that can leave its template: one with a cap above zero, or the delay and power load
+    axis where the cell's own loads are not the template's.
+    """
+    loads = kits.cell_load_axis(header, cell.name)
+    output_caps = (caps["delay_slew"], caps["delay_load"])
+    shapes = {
+        "delay": _shape("delay", output_caps, loads, header),
+        "power": _shape("power", output_caps, loads, header),
+        "passive_power": _shape("passive_power", (caps["delay_slew"],), loads, header),
+        "constraint": _shape("constraint", (caps["constraint_slew"],) * 2, loads, header),
+        "pulse": _shape("pulse", (caps["pulse_slew"],), loads, header),
+    }
+    delay = liberty.widest_value("time", header, signed=False)
+    constraint = liberty.widest_value("time", header, signed=True)
+    energy = liberty.widest_value("energy", header, signed=True)
+    capacitance = liberty.widest_value("capacitance", header, signed=False)
+    leakage = liberty.widest_value("leakage", header, signed=False)
 
     # Pins
     pins = []
@@ -237,27 +271,28 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
         for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
             names = [name for edge in arc.edges for name in (f"cell_{edge}", f"{edge}_transition")]
-            arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                         "timing_sense": arc.timing_sense, "when": None,
-                         "tables": [_table(name, kinds["delay"], delay, header) for name in names]})
-            internal_power.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": [
-                _table(f"{edge}_power", kinds["power"], power, header, energy=True) for edge in arc.edges]})
+            entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                     "timing_sense": arc.timing_sense, "when": arc.when,
+                     "tables": [_table(name, shapes["delay"], delay) for name in names]}
+            if arc.when is not None:
+                entry["sdf_cond"] = liberty.sdf_condition(arc.when)
+            arcs.append(entry)
+            internal_power.append({"pin": arc.pin, "related_pin": arc.related_pin, "when": arc.when, "tables": [
+                _table(f"{edge}_power", shapes["power"], energy) for edge in arc.edges]})
 
     internal_power = liberty.merged_groups(internal_power)
 
-    # Passive power per state
-    for pin, states in cell.passive.items():
-        for state in states:
-            internal_power.append({"pin": pin, "related_pin": None, "when": when(state), "tables": [
-                _table(f"{edge}_power", kinds["passive_power"], passive, header, energy=True)
-                for edge in ("rise", "fall")]})
+    # Passive power, one group per condition
+    for pin, conditions in cell.passive.items():
+        for condition in conditions:
+            internal_power.append({"pin": pin, "related_pin": None, "when": condition_text(condition), "tables": [
+                _table(f"{edge}_power", shapes["passive_power"], energy) for edge in ("rise", "fall")]})
 
     # Constraints and pulse widths
     grouped = {}
-    for constraint in cell.constraints:
-        key = (constraint.pin, constraint.related_pin, constraint.timing_type)
-        grouped.setdefault(key, []).append(
-            _table(constraint.table, kinds["constraint"], (constrained, related), header))
+    for item in cell.constraints:
+        key = (item.pin, item.related_pin, item.timing_type)
+        grouped.setdefault(key, []).append(_table(item.table, shapes["constraint"], constraint))
     for (pin, related_pin, timing_type), tables in grouped.items():
         arcs.append({"pin": pin, "related_pin": related_pin, "timing_type": timing_type,
                      "timing_sense": None, "when": None, "tables": tables})
@@ -265,16 +300,20 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
     for pin, table, *_ in cell.pulses:
         arc = pulses.setdefault(pin, {"pin": pin, "related_pin": pin, "timing_type": liberty.PULSE_TYPE,
                                       "timing_sense": None, "when": None, "tables": []})
-        arc["tables"].append(_table(table, kinds["pulse"], pulse, header))
+        arc["tables"].append(_table(table, shapes["pulse"], delay))
     arcs += list(pulses.values())
 
+    # A slice that names every table has the longest first line
+    tables = slice_tables(cell)
     states = leakage_states(cell)
     return {
         "format": liberty.RESULTS_FORMAT,
         "cell": cell.name,
         "corner": header.corner,
         "run_id": WIDEST_RUN_ID,
-        "command": command,
+        "command": f"{command} --tables {','.join(tables)}",
+        "slice": {"tables": tables, "base": f"{LIB_FOLDER}/{header.corner}/{cell.name}.lib",
+                  "base_run_id": WIDEST_RUN_ID},
         "comment": EXTRAPOLATION_COMMENT,
         "area_um2": WIDEST_AREA,
         "group": cell.group,

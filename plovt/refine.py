@@ -146,7 +146,7 @@ def add_line(grid, axis, position, solve):
     grid_axis.sort()
 
 
-def refine(grid, solve, probe, miss, caps, name="table"):
+def refine(grid, solve, probe, miss, caps, name="table", stop_at_caps=True):
     """Splits every cell whose centre misses the interpolated value until all hold.
 
     solve(point, predictions) gives the value at a point, probe(point, predicted) says whether
@@ -154,8 +154,9 @@ def refine(grid, solve, probe, miss, caps, name="table"):
     miss(measured, predicted) gives a difference in half bounds. A cell that misses is split
     on the axis whose own midpoints miss more (the other one once that axis has its cap of
     lines), by a line solved across the whole table, and the cells that the line makes are
-    probed in turn. A miss with every axis at its cap stops the run. Returns the probes in
-    the order run.
+    probed in turn. A miss with every axis at its cap stops the run, or with stop_at_caps
+    false is recorded as a probe that holds not and added no line, and the other cells are
+    still probed. Returns the probes in the order run.
     """
     inserted = [0] * len(grid.axes)
     record = []
@@ -170,6 +171,9 @@ def refine(grid, solve, probe, miss, caps, name="table"):
             record.append(Probe(point, predicted, True))
             continue
         if all(inserted[axis] >= caps[axis] for axis in range(len(cell))):
+            if not stop_at_caps:
+                record.append(Probe(point, predicted, False))
+                continue
             where = ", ".join(f"{value:.4g}" for value in point)
             raise RefineError(f"{name}: the centre of the cell at ({where}) misses the interpolated value "
                               f"by more than half the bound, and every axis has its cap of "

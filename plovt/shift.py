@@ -26,6 +26,7 @@ SCALES = {"ps": 1e12, "fJ": 1e15, "fF": 1e15, "pW": 1e12}
 CONSTRAINT_ORDER = (
     "setup_rising", "setup_falling", "hold_rising", "hold_falling",
     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
 )
 OUTPUT_POWER, INPUT_POWER = "output internal power", "input power"
 KINDS = ("delay", "transition", *CONSTRAINT_ORDER, PULSE_TYPE, OUTPUT_POWER, INPUT_POWER, "capacitance", "leakage")

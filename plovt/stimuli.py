@@ -1,6 +1,7 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from plovt.cells import asserted, reachable, released, role, when
+from plovt.cells import asserted, event_states, passive_states, reachable, released, role, when
+from plovt.when import evaluate
 from plovt.deck import Instance, Stimulus, node
 
 NS = 1e-9
@@ -43,6 +44,7 @@ class Sequence:
     tstop: float
     events: list
     tmax: float
+    windows: list = field(default_factory=list)  # (start, end) of each block of a trial with side blocks
 
     def __post_init__(self):
         starts = self.stimulus.starts()
@@ -174,6 +176,10 @@ DELAY_DECKS = {
 
 
 def delay_sequence(cell, related_pin):
+    if cell.kind == "ff" and not plain_ff(cell):
+        if role(cell, related_pin) == "clock":
+            return clock_states
+        return lambda cell, ramp, load, fast: asynchronous_states(cell, related_pin, ramp, load, fast)
     key = (cell.kind, role(cell, related_pin))
     if key not in DELAY_DECKS:
         raise KeyError(f"{cell.name}: no delay deck for a {key[1]} pin of a {cell.kind}")
@@ -218,6 +224,8 @@ def search_bound(constrained_ramp, related_ramp):
 
 def trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast):
     """One constraint trial, its earlier edge starting right after the set-up."""
+    if constraint.sides:
+        return block_trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast)
     stimulus = Stimulus(cell.inputs)
     pin, related = constraint.pin, constraint.related_pin
     rising = constraint.table == "rise_constraint"
@@ -279,6 +287,8 @@ def load_state(cell, stimulus, time, state, load, fast, free=None):
     free is a pin left at 0 for a later toggle. A flip-flop is clocked to Q first and its other
     inputs are set while the clock cannot capture; a latch is loaded open and then closed.
     """
+    if cell.kind == "ff" and not plain_ff(cell):
+        return load_flip_flop(cell, stimulus, time, state, load, fast, free)
     levels = {name: level for name, level in state.items() if name != "Q"}
     if free:
         levels[free] = 0
@@ -317,16 +327,20 @@ def load_state(cell, stimulus, time, state, load, fast, free=None):
 
 
 def state_start(cell):
-    """Initial levels of a state-setting sequence: a flip-flop held clear, a latch open."""
-    return {"RESET_B": 0} if cell.kind == "ff" else latch_start(cell)
+    """Initial levels of a state-setting sequence: a flip-flop held clear (released where it has a preset), a latch open."""
+    if cell.kind == "ff":
+        return {"RESET_B": 0} if plain_ff(cell) else released(cell)
+    return latch_start(cell)
 
 
-def passive(cell, pin, ramp, load, fast):
-    """The pin rises and falls once in each state that cell.passive lists for it."""
+def passive(cell, pin, ramp, load, fast, states=None):
+    """The pin rises and falls once in each of states, by default every state its conditions cover."""
     stimulus = Stimulus(cell.inputs, state_start(cell))
     time = 0.3 * NS
     events = []
-    for number, state in enumerate(cell.passive[pin]):
+    if states is None:
+        states = [state for condition in cell.passive[pin] for state in passive_states(cell, pin, condition)]
+    for number, state in enumerate(states):
         time = load_state(cell, stimulus, time, state, load, fast, free=pin)
         for level in (1, 0):
             t50 = stimulus.edge(pin, time + ramp / 2, ramp, level)
@@ -359,6 +373,8 @@ def pulse_trial(cell, pin, table, width, ramp, load, fast):
     during the pulse.
     """
     high = table == "rise_constraint"
+    if cell.kind == "ff" and not plain_ff(cell):
+        return flip_flop_pulse(cell, pin, table, width, ramp, load, fast)
     if cell.kind == "ff":
         stimulus = Stimulus(cell.inputs, {"RESET_B": 0, "D": 0, "CLK": 0})
         stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
@@ -387,6 +403,153 @@ def pulse_trial(cell, pin, table, width, ramp, load, fast):
             time = stimulus.edge(gate, time, fast, 1 - opened) + GAP
         else:
             raise ValueError(f"{cell.name}: no pulse trial for {pin}")
+    if stimulus.level(pin) != (0 if high else 1):
+        raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
+    first = stimulus.pulse(pin, time + GAP, width, ramp)
+    end = time + GAP + ramp + width
+    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
+    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+
+
+# FLIP-FLOPS WITH PRESET OR SCAN
+
+STAGGER = 0.05 * NS  # between data edges of one step
+
+def plain_ff(cell):
+    """A flip-flop with next_state D and no preset: its decks load state through D and RESET_B alone."""
+    attributes = cell.group["attributes"]
+    return cell.kind == "ff" and attributes["next_state"] == "D" and "preset" not in attributes
+
+
+def clock_pin(cell):
+    return cell.group["attributes"]["clocked_on"]
+
+
+def data_pins(cell):
+    return [name for name in cell.inputs if name != clock_pin(cell) and name not in released(cell)]
+
+
+def capture_levels(cell, value):
+    """First levels of the data pins, in pin order, whose next state is value."""
+    pins = data_pins(cell)
+    for number in range(2 ** len(pins)):
+        levels = {name: (number >> (len(pins) - 1 - bit)) & 1 for bit, name in enumerate(pins)}
+        if evaluate(cell.group["attributes"]["next_state"], levels) == value:
+            return levels
+    raise ValueError(f"{cell.name}: no data levels capture {value}")
+
+
+def load_flip_flop(cell, stimulus, time, state, load, fast, free=None):
+    """Drives a flip-flop into state (Q included); returns the time after.
+
+    Q is clocked in with clear and preset released, the data pins are set while the clock is
+    high so that nothing is captured, and clear or preset asserts last. free is left at 0.
+    """
+    clock = clock_pin(cell)
+    levels = {name: level for name, level in state.items() if name != "Q"}
+    if free:
+        levels[free] = 0
+    for pin, level in released(cell).items():
+        if stimulus.level(pin) != level:
+            time = stimulus.edge(pin, time, fast, level) + GAP
+    if stimulus.level(clock) == 1:
+        time = stimulus.edge(clock, time, fast, 0) + GAP
+    # data edges are staggered: ngspice stopped with "Timestep too small" where three moved at once
+    for number, (pin, level) in enumerate(capture_levels(cell, state["Q"]).items()):
+        stimulus.set(pin, time + number * STAGGER, fast, level)
+    spread = (len(data_pins(cell)) - 1) * STAGGER
+    time = stimulus.edge(clock, time + GAP + spread, fast, 1) + settle(load)
+    for number, pin in enumerate(data_pins(cell)):
+        stimulus.set(pin, time + number * STAGGER, fast, levels[pin])
+    time += GAP + spread
+    if levels[clock] == 0:
+        time = stimulus.edge(clock, time, fast, 0) + GAP
+    for pin, level in released(cell).items():
+        if levels[pin] != level:
+            time = stimulus.edge(pin, time, fast, 1 - level) + settle(load)
+    return time
+
+
+def clock_states(cell, ramp, load, fast):
+    """Flip-flop: the clock rises once in every state that an arc from it is measured in."""
+    clock = clock_pin(cell)
+    states = []
+    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == clock):
+        for edge in arc.edges:
+            for state in event_states(cell, arc, edge):
+                if state not in states:
+                    states.append(state)
+    stimulus = Stimulus(cell.inputs, released(cell))
+    time = 0.3 * NS
+    events = []
+    for number, state in enumerate(states):
+        time = load_flip_flop(cell, stimulus, time, state, load, fast)
+        t50 = stimulus.edge(clock, time + ramp / 2, ramp, 1)
+        events.append(Event(f"state_{number}", clock, "rise", t50 - ramp / 2, tuple(state.items())))
+        time = t50 + ramp / 2 + settle(load)
+    return Sequence(stimulus, time, events, step_limit([ramp], load))
+
+
+def asynchronous_states(cell, pin, ramp, load, fast):
+    """Flip-flop: a clear or preset pin asserts once in each of its side states, from the other Q."""
+    duty = role(cell, pin)
+    _, active = asserted(cell, duty)
+    names, sides = cell.side_states[pin]
+    stimulus = Stimulus(cell.inputs, released(cell))
+    time = 0.3 * NS
+    events = []
+    for side in sides:
+        levels = dict(zip(names, side))
+        state = {**released(cell), **levels, "Q": int(duty == "clear")}
+        time = load_flip_flop(cell, stimulus, time, state, load, fast)
+        t50 = stimulus.edge(pin, time + ramp / 2, ramp, active)
+        name = "_".join(f"{key.lower()}{level}" for key, level in levels.items())
+        events.append(Event(name, pin, rail(active), t50 - ramp / 2, tuple(levels.items())))
+        time = stimulus.edge(pin, t50 + ramp / 2 + settle(load) + ramp, fast, 1 - active) + GAP
+    return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
+
+
+def block_trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast):
+    """A flip-flop constraint trial of one block per side state, each from its own loaded Q."""
+    pin, related = constraint.pin, constraint.related_pin
+    rising = constraint.table == "rise_constraint"
+    related_level = 1 if constraint.timing_type.endswith("rising") else 0
+    before = "setup" in constraint.timing_type or "recovery" in constraint.timing_type
+    offset = -skew if before else skew  # constrained minus related 50% time
+    stimulus = Stimulus(cell.inputs, released(cell))
+    time = 0.3 * NS
+    events, windows = [], []
+    for levels, old, _ in constraint.sides:
+        state = {**released(cell), **levels, pin: 1 - int(rising), related: 1 - related_level, "Q": old}
+        if set(state) != set(cell.inputs) | {"Q"} or not reachable(cell, state):
+            raise ValueError(f"{cell.name} {constraint.key}: block {levels} gives no reachable state {state}")
+        time = load_flip_flop(cell, stimulus, time, state, load, fast)
+        start = time + GAP
+        related_time = max(start + related_ramp / 2, start + constrained_ramp / 2 - offset)
+        pin_time = related_time + offset
+        edges = [(related_time, related, related_ramp, related_level), (pin_time, pin, constrained_ramp, int(rising))]
+        for t50, name, ramp, level in sorted(edges):
+            stimulus.edge(name, t50, ramp, level)
+        events += [Event("related", related, rail(related_level), related_time - related_ramp / 2),
+                   Event("constrained", pin, rail(int(rising)), pin_time - constrained_ramp / 2)]
+        time = max(related_time + related_ramp / 2, pin_time + constrained_ramp / 2) + settle(load)
+        windows.append((start, time))
+    return Sequence(stimulus, time, events, TRIAL_STEP, windows)
+
+
+def flip_flop_pulse(cell, pin, table, width, ramp, load, fast):
+    """A pulse on pin of a flip-flop loaded so that the pulse must move Q.
+
+    A clock pulse captures data opposite to Q; a low clock pulse starts with the clock high,
+    so the master must capture during the pulse. A clear or preset pulse starts from the other Q.
+    """
+    high = table == "rise_constraint"
+    clock = clock_pin(cell)
+    old, new = next((old, new) for name, kind, _, old, new in cell.pulses if (name, kind) == (pin, table))
+    data = capture_levels(cell, new if pin == clock else old)
+    state = {**released(cell), **data, clock: 0 if pin == clock and high else 1, "Q": old}
+    stimulus = Stimulus(cell.inputs, released(cell))
+    time = load_flip_flop(cell, stimulus, 0.3 * NS, state, load, fast)
     if stimulus.level(pin) != (0 if high else 1):
         raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
     first = stimulus.pulse(pin, time + GAP, width, ramp)

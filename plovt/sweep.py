@@ -61,7 +61,7 @@ def sweep_table(context, position, index, values, folder):
         for _, _, constrained, related in probe_points(*index):
             library = measure.lookup(index[0], index[1], values, constrained, related)
             reference = None
-            if constraint.outcome != "steady":
+            if constraint.outcome in ("edge", "transparent"):
                 reference = trials.reference(constrained, related)
             bound = stimuli.search_bound(context.ramp(constrained), context.ramp(related))
             result = solve(lambda skew: trials.passes(skew, constrained, related, reference),

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import zlib
 from dataclasses import replace
@@ -11,7 +12,7 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import all_states, get_cell, when
+from plovt.cells import all_states, condition_text, get_cell, passive_states, when
 from plovt.characterise import Trials, delay_deck, delay_point, make_context, passive_deck, passive_point
 from plovt.deck import Deck, supply
 from plovt.liberty import read_leakage, read_power, read_tables
@@ -178,7 +179,7 @@ def fixed_for(cases, cell, tables):
 def check_point(trials, context, constraint, name, constrained, related, value, always_bisect):
     """Prints one point's lines; True when it works at value + MARGIN and is disturbed at value - MARGIN."""
     reference = None
-    if constraint.outcome != "steady":
+    if constraint.outcome in ("edge", "transparent"):
         reference = trials.reference(constrained, related)
     works = trials.passes(value + MARGIN, constrained, related, reference)
     disturbed = not trials.passes(value - MARGIN, constrained, related, reference)
@@ -319,22 +320,27 @@ def power_rows(context, cell, lib, folder, seed):
             deck, build = delay_deck(context, pin)
             with Session(session_folder, deck, Cache(None)) as session:
                 found = delay_point(context, deck, build, session, pin, point[0], point[1], "point")
-            fresh_of = {(arc.pin, edge): values[3] for arc, edges in found.items() for edge, values in edges.items()}
+            fresh_of = {(arc.pin, arc.when, edge): values[3] for arc, edges in found.items()
+                        for edge, values in edges.items()}
         else:
-            deck = passive_deck(context, pin)
+            # a condition that covers several states is checked in one of them, drawn
+            members_of = member_states(cell, pin, generator)
+            states = list(members_of.values())
+            deck = passive_deck(context, pin, states)
             with Session(session_folder, deck, Cache(None)) as session:
-                found = passive_point(context, deck, session, pin, point[0], "point")
-            fresh_of = {(when(dict(state)), edge): energy for (state, edge), energy in found.items()}
+                found = passive_point(context, deck, session, pin, point[0], "point", states)
+            condition_of = {tuple(state.items()): text for text, state in members_of.items()}
+            fresh_of = {(condition_of[state], edge): energy for (state, edge), energy in found.items()}
         print(f"# power from {kind} pin {pin} at {', '.join(f'{value:.4g}' for value in point)}")
         for table in members:
             edge = table["table"].split("_")[0]
-            key = (table["pin"], edge) if kind == "output" else (table["when"], edge)
+            key = (table["pin"], table["when"], edge) if kind == "output" else (table["when"], edge)
             if key not in fresh_of:
                 raise SystemExit(f"unseen: no fresh energy for {table['pin']} {table['table']} {table['when'] or ''}")
             fresh = fresh_of[key]
             name = f"power_{table['pin']}_{kind}_{pin}_{table['table']}"
             if table["when"]:
-                name += "_" + "".join(part.replace("!", "n").strip() for part in table["when"].split("&"))
+                name += "_" + re.sub(r"[^A-Za-z0-9_]", "", table["when"].replace("!", "n"))
             library, nearest_value = interpolated(table, point), grid_only(table, point)
             error = 100 * (library - fresh) / abs(fresh) if fresh else float("inf")
             error_grid = 100 * (nearest_value - fresh) / abs(fresh) if fresh else float("inf")
@@ -356,6 +362,15 @@ def power_rows(context, cell, lib, folder, seed):
     print(f"power_worst_grid_only_error_pct = {worst_grid:.2f}")
     print(f"power_worst_error_fj = {worst_fj / 1e-15:.4f}")
     print(f"power_worst_grid_only_error_fj = {worst_grid_fj / 1e-15:.4f}")
+
+
+def member_states(cell, pin, generator):
+    """{when: state} of the pin's passive conditions, each state drawn from those its condition covers."""
+    found = {}
+    for condition in cell.passive[pin]:
+        states = passive_states(cell, pin, condition)
+        found[condition_text(condition)] = states[int(generator.integers(len(states)))] if len(states) > 1 else states[0]
+    return found
 
 
 # LEAKAGE

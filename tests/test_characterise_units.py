@@ -3,9 +3,9 @@ import pytest
 
 from plovt import stimuli
 from plovt.cells import DFRBP_1, DLLRQ_1
-from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Trials, left_out_grid,
+from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Trials, table_misses,
                                  measure_arc, search_record)
-from plovt.refine import RefineError
+from plovt.refine import Probe
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
 
@@ -241,23 +241,41 @@ def test_search_record_mean_trials():
     assert record["probes_without_line"] == [[1e-10, 2e-10]]
 
 
-class LastProbe:
-    def __init__(self, measured, predicted):
-        self.last, self.found = (np.array(measured), np.array(predicted)), {(1.0, 2.0): 3.0}
+class VectorProbe:
+    def __init__(self, vectors):
+        self.vectors = vectors
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_left_out_grid_names_the_worst_table(order):
-    # a delay 3 ps off at 100 ps (1.2 half bounds) and an energy 3 fJ off at 20 fJ (3 half bounds)
-    keys = [("Q", "clear", "cell_fall"), ("Q", "clear", "fall_power")]
-    measured, predicted = [100e-12, 20e-15], [103e-12, 23e-15]
+def test_table_misses_names_each_table_alone(order):
+    # at the first probe a delay is 3 ps off at 100 ps (1.2 half bounds) and an energy 0.5 fJ off at
+    # 20 fJ (0.5); at the second the energy is 3 fJ off (3 half bounds) and the delay 0.9 ps (0.36)
+    keys = [("Q", "clear", "", "cell_fall"), ("Q", "clear", "", "fall_power")]
+    first = ([100e-12, 20e-15], [103e-12, 20.5e-15])
+    second = ([100e-12, 20e-15], [100.9e-12, 23e-15])
     if order:
-        keys, measured, predicted = keys[::-1], measured[::-1], predicted[::-1]
-    bounds = [ENERGY_HALF_BOUND if key[2].endswith("_power") else DELAY_HALF_BOUND for key in keys]
-    found = left_out_grid(RefineError("grid: cap"), keys, bounds, LastProbe(measured, predicted), FakeSession())
-    assert "worst is Q clear fall_power" in found["left_out"]
-    assert "(+15.0%)" in found["left_out"]
-    assert found["values"] is None
+        keys = keys[::-1]
+        first = tuple(pair[::-1] for pair in first)
+        second = tuple(pair[::-1] for pair in second)
+    bounds = [ENERGY_HALF_BOUND if key[3].endswith("_power") else DELAY_HALF_BOUND for key in keys]
+    probe = VectorProbe({(1.0, 2.0): tuple(np.array(part) for part in first),
+                         (3.0, 4.0): tuple(np.array(part) for part in second),
+                         (5.0, 6.0): (np.array([1.0, 1.0]), np.array([9.0, 9.0]))})
+    record = [Probe((1.0, 2.0), None, False), Probe((3.0, 4.0), None, False),
+              Probe((5.0, 6.0), None, False, (0, 5.0))]  # the last added a line, so it is not judged
+    found = table_misses(keys, bounds, probe, record)
+    delay, energy = ("Q", "clear", "", "cell_fall"), ("Q", "clear", "", "fall_power")
+    assert set(found) == {delay, energy}
+    assert found[delay][0] == (1.0, 2.0) and found[delay][1] == pytest.approx(103e-12)
+    assert found[energy][0] == (3.0, 4.0) and found[energy][1] == pytest.approx(23e-15)
+
+
+def test_table_misses_just_inside_half_the_bound():
+    keys = [("Q", "clear", "", "cell_fall")]
+    probe = VectorProbe({(1.0, 2.0): (np.array([100e-12]), np.array([102.49e-12]))})
+    assert table_misses(keys, [DELAY_HALF_BOUND], probe, [Probe((1.0, 2.0), None, False)]) == {}
+    probe = VectorProbe({(1.0, 2.0): (np.array([100e-12]), np.array([102.51e-12]))})
+    assert list(table_misses(keys, [DELAY_HALF_BOUND], probe, [Probe((1.0, 2.0), None, False)])) == keys
 
 
 class FakeSession:

@@ -52,3 +52,36 @@ def test_slice_answers_for_its_own_rows(pending):
 def test_slice_that_writes_a_listed_table_fails(pending, capsys):
     assert unlisted(record(), CELLS, CORNERS, pending, tables=["setup_rising_D_fall", "hold_rising_D_rise"])
     assert "but this run wrote it" in capsys.readouterr().err
+
+
+SCAN = "sg13g2_sdfbbp_1"
+SCAN_HOLD = f"miss:{SCAN}/typ_1p20V_25C/hold_rising_D_rise"
+
+
+def scan_record(kept):
+    figures = {"transients": 1}
+    if kept:
+        figures["kept_out"] = {"library": "build/kept_out/typ_1p20V_25C/sg13g2_sdfbbp_1.lib",
+                               "missing": ["D from CLK hold_rising rise_constraint"]}
+    return {**record(SCAN_HOLD), "cells": {SCAN: {"typ_1p20V_25C": figures}}}
+
+
+def test_kept_out_cell_stands_under_its_present_row(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text(f"plovt:liberty:{SCAN}/typ_1p20V_25C/present   kept out\n")
+    assert not unlisted(scan_record(True), [SCAN], CORNERS, path)
+    assert "kept out of the library (listed as present" in capsys.readouterr().err
+
+
+def test_kept_out_cell_without_a_present_row_fails(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text(f"{SCAN_HOLD}   listed alone\n")
+    assert unlisted(scan_record(True), [SCAN], CORNERS, path)
+    assert "NOT LISTED as present" in capsys.readouterr().err
+
+
+def test_written_cell_with_a_present_row_fails(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text(f"plovt:liberty:{SCAN}/typ_1p20V_25C/present   kept out\n{SCAN_HOLD}   listed\n")
+    assert unlisted(scan_record(False), [SCAN], CORNERS, path)
+    assert "stands as present" in capsys.readouterr().err

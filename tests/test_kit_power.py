@@ -453,6 +453,13 @@ def levels(text):
     return {name: int(level) for name, level in (item.split("=") for item in text.split())}
 
 
+SCAN_CAPTURE_1 = ["CLK=0 D=0 SCD=1 SCE=1 RESET_B=1 SET_B=1 Q=0", "CLK=0 D=1 SCD=0 SCE=0 RESET_B=1 SET_B=1 Q=0",
+                  "CLK=0 D=1 SCD=1 SCE=0 RESET_B=1 SET_B=1 Q=0", "CLK=0 D=1 SCD=1 SCE=1 RESET_B=1 SET_B=1 Q=0"]
+SCAN_CAPTURE_0 = ["CLK=0 D=0 SCD=0 SCE=0 RESET_B=1 SET_B=1 Q=1", "CLK=0 D=0 SCD=0 SCE=1 RESET_B=1 SET_B=1 Q=1",
+                  "CLK=0 D=0 SCD=1 SCE=0 RESET_B=1 SET_B=1 Q=1", "CLK=0 D=1 SCD=0 SCE=1 RESET_B=1 SET_B=1 Q=1"]
+SIDES_SCAN = [f"CLK={clock} D={data} SCD=0 SCE=0 RESET_B=1 SET_B=1 Q=1" for clock in (0, 1) for data in (0, 1)]
+SIDES_SET = [f"CLK={clock} D={data} SCD=0 SCE=0 RESET_B={clear} SET_B=1 Q=0"
+             for clear in (1, 0) for clock in (0, 1) for data in (0, 1)]
 SIDES_FF = [f"CLK={clock} D={data} RESET_B=1 Q=1" for clock in (0, 1) for data in (0, 1)]
 EVENTS = [
     # cell, output, related pin, output edge, input edge, states before the input edge
@@ -476,12 +483,29 @@ EVENTS = [
     ("sg13g2_dlhq_1", "Q", "D", "fall", "fall", ["GATE=1 D=1 Q=1"]),
     ("sg13g2_dlhq_1", "Q", "GATE", "rise", "rise", ["GATE=0 D=1 Q=0"]),
     ("sg13g2_dlhq_1", "Q", "GATE", "fall", "rise", ["GATE=0 D=0 Q=1"]),
+    # sg13g2_sdfbbp_1, the arcs without a when: every selected-data level that captures the new value
+    ("sg13g2_sdfbbp_1", "Q", "CLK", "rise", "rise", SCAN_CAPTURE_1),
+    ("sg13g2_sdfbbp_1", "Q", "CLK", "fall", "rise", SCAN_CAPTURE_0),
+    ("sg13g2_sdfbbp_1", "Q_N", "CLK", "rise", "rise", SCAN_CAPTURE_0),
+    ("sg13g2_sdfbbp_1", "Q_N", "CLK", "fall", "rise", SCAN_CAPTURE_1),
+    ("sg13g2_sdfbbp_1", "Q", "RESET_B", "fall", "fall", SIDES_SCAN),
+    ("sg13g2_sdfbbp_1", "Q_N", "RESET_B", "rise", "fall", SIDES_SCAN),
+    ("sg13g2_sdfbbp_1", "Q", "SET_B", "rise", "fall", SIDES_SET),
+    ("sg13g2_sdfbbp_1", "Q_N", "SET_B", "fall", "fall", SIDES_SET),
 ]
 
 
-def arc_of(cell, pin, related, edge):
-    found, = [arc for arc in cell.delay_arcs if arc.pin == pin and arc.related_pin == related and edge in arc.edges]
+def arc_of(cell, pin, related, edge, when=None):
+    found, = [arc for arc in cell.delay_arcs if arc.pin == pin and arc.related_pin == related and edge in arc.edges
+              and arc.when == when]
     return found
+
+
+@pytest.mark.parametrize("edge, states", [("rise", SCAN_CAPTURE_1), ("fall", SCAN_CAPTURE_0)])
+def test_scan_events_with_select_high(edge, states):
+    cell = cells.get_cell("sg13g2_sdfbbp_1")
+    arc = arc_of(cell, "Q", "CLK", edge, "SCE")
+    assert cells.event_states(cell, arc, edge) == [levels(state) for state in states if "SCE=1" in state]
 
 
 @pytest.mark.parametrize("name, pin, related, edge, input_edge, states", EVENTS)

@@ -119,7 +119,7 @@ def test_transient_start_matches_operating_point(latch, settled):
     first_edge = sequence.stimulus.starts()[0]
     assert first_edge > 1e-9
     fresh = float(np.interp(first_edge / 2, time, current))
-    library = leakage_of(result, "!D & GATE & !Q") / context.vdd
+    library = leakage_of(result, "!D&GATE&!Q") / context.vdd
     assert unseen.within(library, fresh, unseen.LEAKAGE_SHARE, unseen.LEAKAGE_FLOOR), \
         f"operating point {library / PA:.1f} pA, transient {fresh / PA:.1f} pA"
 
@@ -189,6 +189,11 @@ def test_nan_never_within(library, fresh):
 def test_state_of_every_leakage_state(cell):
     for state in leakage_states(cell):
         assert unseen.state_of(cell, when(state)) == state
+
+
+def test_when_joins_literals_as_the_kit_writes_them():
+    assert when({"CLK": 0, "D": 0, "RESET_B": 1, "Q": 0}) == "!CLK&!D&RESET_B&!Q"
+    assert when({"GATE": 1}) == "GATE"
 
 
 def test_state_of_reordered_when():

@@ -2,6 +2,8 @@ import copy
 import dataclasses
 import json
 import math
+import random
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,7 +15,8 @@ from plovt import kit as kits
 from result_cases import CASE_TEMPLATES, TYPICAL
 
 from plovt.liberty import (
-    LibertyError, load_results, merge, read_leakage, read_pins, read_power, read_tables, write_cell_library,
+    BOUNDS, LibertyError, _value_text, library_text, load_results, merge, quantity_unit, read_leakage, read_pins,
+    read_power, read_results, read_tables, sdf_condition, write_cell_library,
 )
 
 CASES = Path(__file__).parent / "cases" / "results"
@@ -166,7 +169,7 @@ def test_units_in_written_text(tmp_path):
 
     assert 'index_1 ("0.0186, 0.0966, 0.3294");' in text
     assert 'index_2 ("0.001, 0.0234, 0.0648");' in text
-    assert 'values ("0.1812, 0.2431, 0.3127", \\' in text
+    assert 'values ("0.1812,0.2431,0.3127", \\' in text
     for line in (
         'time_unit : "1ns";',
         'voltage_unit : "1V";',
@@ -184,7 +187,7 @@ def test_units_in_written_text(tmp_path):
 
 def test_power_values_in_picojoules(tmp_path):
     text = _write(LATCH_RESULTS, tmp_path).read_text()
-    assert 'values ("0.00412, 0.00431, 0.00456", \\' in text
+    assert 'values ("0.00412,0.00431,0.00456", \\' in text
 
 
 def test_input_capacitance_is_larger_of_rise_and_fall(tmp_path):
@@ -219,9 +222,8 @@ def test_table_off_the_template_grid_carries_its_own_index(tmp_path):
     names = [group.args[0] for group in library.get_groups("lu_table_template")]
     assert names == ["delay_template_3x3", "constraint_template_2x2"]
     text = lib_path.read_text()
-    assert text.count('          index_1 ("0.0186, 0.0966, 0.3294");') == 4
     assert text.count('          index_2 ("0.001, 0.039, 0.108");') == 4
-    assert text.split("cell (")[1].count("index_") == 8
+    assert text.split("cell (")[1].count("index_") == 4
     _check_round_trip(results, lib_path)
 
 
@@ -329,6 +331,27 @@ def _wrong_format(results):
     results["format"] = "plovt-cell-results-0"
 
 
+def _negative_delay(results):
+    results["arcs"][0]["tables"][0]["values"][1][1] = -1e-13
+
+
+def _negative_transition(results):
+    results["arcs"][2]["tables"][1]["values"][0][2] = -1e-13
+
+
+def _capacitance_at_bound(results):
+    results["pins"][1]["rise_capacitance"] = 1e-11
+
+
+def _sdf_cond_without_when(results):
+    results["arcs"][0]["sdf_cond"] = "D == 1'b1"
+
+
+def _sdf_cond_quoted(results):
+    results["arcs"][1]["when"] = "D"
+    results["arcs"][1]["sdf_cond"] = 'D == "1"'
+
+
 @pytest.mark.parametrize(
     "change, place",
     [
@@ -348,6 +371,11 @@ def _wrong_format(results):
         (_constraint_in_delay_arc, "arcs[0].tables[4]"),
         (_wrong_corner, "corner"),
         (_wrong_format, "format"),
+        (_negative_delay, "arcs[0].tables[0].values[1]"),
+        (_negative_transition, "arcs[2].tables[1].values[0]"),
+        (_capacitance_at_bound, "pins[1].rise_capacitance"),
+        (_sdf_cond_without_when, "arcs[0].sdf_cond"),
+        (_sdf_cond_quoted, "arcs[1].sdf_cond"),
     ],
 )
 def test_bad_results_raise(tmp_path, change, place):
@@ -483,8 +511,8 @@ def test_power_round_trip(tmp_path):
     assert by_group == {
         ("Q", "CLK", None): ["rise_power", "fall_power"],
         ("Q", "RESET_B", None): ["fall_power"],
-        ("CLK", None, "!D & RESET_B & !Q"): ["rise_power", "fall_power"],
-        ("CLK", None, "D & RESET_B & Q"): ["rise_power", "fall_power"],
+        ("CLK", None, "!D&RESET_B&!Q"): ["rise_power", "fall_power"],
+        ("CLK", None, "D&RESET_B&Q"): ["rise_power", "fall_power"],
         ("D", None, None): ["rise_power", "fall_power"],
     }
     negative = next(entry for entry in power if entry["pin"] == "D" and entry["table"] == "fall_power")
@@ -496,8 +524,8 @@ def test_power_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("header, energy, leakage", [
-    (TYPICAL, 'values ("0.01, 0.0103, 0.0107,', "value : 500;"),
-    (SCALED, 'values ("10000, 10300, 10700,', "value : 0.5;"),
+    (TYPICAL, 'values ("0.01,0.0103,0.0107,', "value : 500;"),
+    (SCALED, 'values ("10000,10300,10700,', "value : 0.5;"),
 ])
 def test_power_and_leakage_units(tmp_path, header, energy, leakage):
     lib_path = _write(POWER_RESULTS, tmp_path, header)
@@ -549,8 +577,8 @@ def test_read_leakage_without_leakage_raises(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, reader, message", [
-    ('values ("0.11, 0.27, 0.4, 0.52");', 'values ("0.11, 0.27, 0.4");', read_tables, "do not match the index"),
-    ('values ("0.0019, 0.00195,', 'values ("0.0019, x,', read_power, "cannot read numbers"),
+    ('values ("0.11,0.27,0.4,0.52");', 'values ("0.11,0.27,0.4");', read_tables, "do not match the index"),
+    ('values ("0.0019,0.00195,', 'values ("0.0019,x,', read_power, "cannot read numbers"),
     ("      value : 640;\n", "", read_leakage, "leakage_power 1: expected one number"),
     ("    cell_leakage_power : 540;\n", "", read_leakage, "cell_leakage_power: expected one number"),
 ])
@@ -681,6 +709,24 @@ def _pulse_index_two_lists(results):
     table["index"].append(table["index"][0])
 
 
+def _pulse_negative(results):
+    results["arcs"][7]["tables"][0]["values"][3] = -1e-13
+
+
+def _energy_at_bound(results):
+    results["internal_power"][0]["tables"][1]["values"][2][1] = -1e-11
+
+
+def _leakage_at_bound(results):
+    for state in results["leakage"]:
+        state["value"] = 1e-5
+    results["cell_leakage_power"] = 1e-5
+
+
+def _when_dangling_xor(results):
+    results["internal_power"][2]["when"] = "!D&RESET_B^"
+
+
 @pytest.mark.parametrize(
     "change, place",
     [
@@ -712,6 +758,10 @@ def _pulse_index_two_lists(results):
         (_pulse_two_variables, "arcs[6].tables[0]"),
         (_pulse_with_sense, "arcs[6].timing_sense"),
         (_pulse_index_two_lists, "arcs[7].tables[0].index"),
+        (_pulse_negative, "arcs[7].tables[0].values"),
+        (_when_dangling_xor, "internal_power[2].when"),
+        (_energy_at_bound, "internal_power[0].tables[1].values"),
+        (_leakage_at_bound, "leakage[0].value"),
     ],
 )
 def test_bad_power_results_raise(tmp_path, change, place):
@@ -815,6 +865,226 @@ def test_merge_keeps_own_indices(tmp_path):
     assert text.count("lu_table_template (constraint_template_2x2)") == 1
     _check_round_trip(results, merged)
     _check_round_trip(_results(LATCH_RESULTS), merged)
+
+
+# FIXED NUMBER TEXT
+
+@pytest.mark.parametrize("quantity, signed, inside, text, past", [
+    ("time", False, 99.9999e-9, "99.9999", 99.99996e-9),
+    ("time", True, 99.9999e-9, "99.9999", 99.99996e-9),
+    ("time", True, -99.9999e-9, "-99.9999", -99.99996e-9),
+    ("energy", True, 9.999999e-12, "9.999999", 9.9999996e-12),
+    ("energy", True, -9.999999e-12, "-9.999999", -9.9999996e-12),
+    ("capacitance", False, 9.999999e-12, "9.999999", 9.9999996e-12),
+    ("leakage", False, 9999999.99e-12, "9999999.99", 9999999.996e-12),
+])
+def test_magnitude_bounds(quantity, signed, inside, text, past):
+    unit = quantity_unit(quantity, TYPICAL)
+    assert _value_text(inside, quantity, unit, signed) == text
+    for value in (past, math.copysign(BOUNDS[quantity], past)):
+        with pytest.raises(LibertyError, match="at or past"):
+            _value_text(value, quantity, unit, signed)
+
+
+@pytest.mark.parametrize("quantity", ["time", "capacitance", "leakage"])
+def test_unsigned_value_refuses_negative(quantity):
+    with pytest.raises(LibertyError, match="negative"):
+        _value_text(-1e-20, quantity, quantity_unit(quantity, TYPICAL), signed=False)
+    assert _value_text(0.0, quantity, quantity_unit(quantity, TYPICAL), signed=False) == "0"
+
+
+@pytest.mark.parametrize("header, quantity, value, text", [
+    (TYPICAL, "time", 1.5e-10, "0.15"),
+    (TYPICAL, "time", 2e-9, "2"),
+    (TYPICAL, "time", 1.23456e-10, "0.1235"),
+    (TYPICAL, "time", -4.9e-14, "0"),
+    (TYPICAL, "energy", 1.23456789e-14, "0.012346"),
+    (TYPICAL, "energy", -4.9e-19, "0"),
+    (TYPICAL, "capacitance", 1.7004e-15, "0.0017"),
+    (TYPICAL, "leakage", 1.23456e-9, "1234.56"),
+    (SCALED, "time", 1.23456e-10, "123.5"),
+    (SCALED, "energy", 1.2345e-14, "12345"),
+    (SCALED, "leakage", 1.2345678e-9, "1.23457"),
+])
+def test_value_text_at_the_step(header, quantity, value, text):
+    assert _value_text(value, quantity, quantity_unit(quantity, header)) == text
+
+
+def test_negative_zero_never_written(tmp_path):
+    results = _results(POWER_RESULTS)
+    results["arcs"][3]["tables"][0]["values"][0] = [-4e-14, -0.0]
+    results["internal_power"][0]["tables"][0]["values"][0][:3] = [-4e-19, -1e-25, -0.0]
+    lib_path = _write(results, tmp_path)
+    text = lib_path.read_text()
+    assert 'values ("0,0", \\' in text and 'values ("0,0,0,' in text
+    assert re.search(r"-0(?![.\d])", text) is None
+
+
+def test_delay_past_its_bound_refused(tmp_path):
+    results = _results(FF_RESULTS)
+    results["arcs"][0]["tables"][0]["values"][2][2] = 1e-7
+    with pytest.raises(LibertyError, match=r"arcs\[0\].tables\[0\].values: time 1e-07 s is at or past 1e-07 s"):
+        _write(results, tmp_path)
+    assert not (tmp_path / CORNER / "sg13g2_dfrbp_1.lib").exists()
+
+
+def test_largest_constraint_written(tmp_path):
+    results = _results(FF_RESULTS)
+    results["arcs"][3]["tables"][0]["values"][1][0] = -99.9999e-9
+    text = _write(results, tmp_path).read_text()
+    assert '"-99.9999,' in text
+
+
+def test_value_rows_layout(tmp_path):
+    lines = _write(FF_RESULTS, tmp_path).read_text().splitlines()
+    start = lines.index('        cell_rise (delay_template_3x3) {')
+    assert lines[start + 1:start + 5] == [
+        '          values ("0.1812,0.2431,0.3127", \\',
+        '            "0.1953,0.2574,0.3286", \\',
+        '            "0.2461,0.3095,0.3817");',
+        "        }",
+    ]
+
+
+# INDEX FROM THE TEMPLATE
+
+def test_table_off_the_template_in_its_first_axis_only(tmp_path):
+    results = _results(FF_RESULTS)
+    for table in results["arcs"][0]["tables"]:
+        table["index"][0] = [1.86e-11, 1.74e-10, 3.294e-10]
+    lib_path = _write(results, tmp_path)
+
+    cell_text = lib_path.read_text().split("cell (")[1]
+    assert cell_text.count('          index_1 ("0.0186, 0.174, 0.3294");') == 4
+    assert cell_text.count("index_") == 4
+    _check_round_trip(results, lib_path)
+
+
+def test_round_trip_with_omitted_and_own_index_lines(tmp_path):
+    results = _own_index_results()
+    for table in results["arcs"][1]["tables"]:
+        table["index"][1] = [1e-15, 3.9e-14, 1.08e-13]
+    lib_path = _write(results, tmp_path)
+    cell_text = lib_path.read_text().split("cell (")[1]
+    assert cell_text.count("index_1") == 2 and cell_text.count("index_2") == 5
+
+    read = read_results(lib_path, "sg13g2_dfrbp_1")
+    assert library_text(read, TYPICAL) == lib_path.read_text()
+
+
+@pytest.mark.parametrize("reader", [read_tables, read_power, read_results])
+def test_missing_template_refused(tmp_path, reader):
+    lib_path = _write(POWER_RESULTS, tmp_path)
+    text = lib_path.read_text()
+    name = "delay_template_3x3" if reader is not read_power else "passive_power_template_7"
+    block = re.search(rf"  (?:lu_table_template|power_lut_template) \({name}\) \{{\n.*?\n  \}}\n", text, re.S)[0]
+    lib_path.write_text(text.replace(block, ""))
+    with pytest.raises(LibertyError, match=f"template {name} is not in the file"):
+        reader(lib_path, "sg13g2_dfrbp_1")
+
+
+def test_table_without_a_template_name_refused(tmp_path):
+    lib_path = _write(FF_RESULTS, tmp_path)
+    text = lib_path.read_text()
+    lib_path.write_text(text.replace("cell_fall (delay_template_3x3) {", "cell_fall () {", 1))
+    with pytest.raises(LibertyError, match="cell_fall: the table names no template"):
+        read_tables(lib_path, "sg13g2_dfrbp_1")
+
+
+@pytest.mark.parametrize("reader", [read_tables, read_results])
+def test_template_without_its_index_refused(tmp_path, reader):
+    lib_path = _write(FF_RESULTS, tmp_path)
+    text = lib_path.read_text()
+    line = '    index_2 ("0.001, 0.0234, 0.0648");\n'
+    assert text.count(line) == 1
+    lib_path.write_text(text.replace(line, ""))
+    with pytest.raises(LibertyError, match="no index_2 in the table or in its template delay_template_3x3"):
+        reader(lib_path, "sg13g2_dfrbp_1")
+
+
+# LEAKAGE READ BACK
+
+def _leakage_results(values):
+    results = _results(POWER_RESULTS)
+    names = ("CLK", "D", "RESET_B", "Q", "Q_N")
+    states = [{name: (number >> bit) & 1 for bit, name in enumerate(names)} for number in range(len(values))]
+    results["leakage"] = [{"when": "&".join(name if level else f"!{name}" for name, level in state.items()),
+                           "value": value} for state, value in zip(states, values)]
+    results["cell_leakage_power"] = sum(values) / len(values)
+    return results
+
+
+@pytest.mark.parametrize("values", [
+    [1234.56e-12, 1234.57e-12],
+    [1234.564999e-12] * 31 + [1234.575001e-12],
+    [1234.555001e-12] * 31 + [1234.545e-12],
+])
+def test_leakage_near_1234_pw_reads_back(tmp_path, values):
+    results = _leakage_results(values)
+    lib_path = _write(results, tmp_path)
+    assert library_text(read_results(lib_path, "sg13g2_dfrbp_1"), TYPICAL) == lib_path.read_text()
+
+
+@pytest.mark.parametrize("seed", range(8))
+def test_leakage_of_many_states_reads_back(tmp_path, seed):
+    generator = random.Random(seed)
+    values = [generator.uniform(1234.5, 1234.6) * 1e-12 for _ in range(32)]
+    lib_path = _write(_leakage_results(values), tmp_path)
+    text = lib_path.read_text()
+    assert "value : 1234.5" in text
+    assert library_text(read_results(lib_path, "sg13g2_dfrbp_1"), TYPICAL) == text
+
+
+@pytest.mark.parametrize("total", ["1234.58", "1234.55"])
+def test_leakage_total_a_step_off_the_mean_refused(tmp_path, total):
+    lib_path = _write(_leakage_results([1234.56e-12, 1234.57e-12]), tmp_path)
+    text = lib_path.read_text()
+    lib_path.write_text(re.sub(r"cell_leakage_power : [^;]*;", f"cell_leakage_power : {total};", text))
+    with pytest.raises(LibertyError, match="is not the mean"):
+        read_results(lib_path, "sg13g2_dfrbp_1")
+
+
+# SDF CONDITION
+
+def test_sdf_cond_written_after_when_and_read_back(tmp_path):
+    results = _results(FF_RESULTS)
+    results["arcs"][1]["when"] = "D&!RESET_B"
+    results["arcs"][1]["sdf_cond"] = sdf_condition("D&!RESET_B")
+    lib_path = _write(results, tmp_path)
+
+    lines = lib_path.read_text().splitlines()
+    at = lines.index('        when : "D&!RESET_B";')
+    assert lines[at + 1] == """        sdf_cond : "D == 1'b1 && RESET_B == 1'b0";"""
+    entries = [entry for entry in read_tables(lib_path, "sg13g2_dfrbp_1") if entry["pin"] == "Q_N"]
+    assert {entry["sdf_cond"] for entry in entries} == {"D == 1'b1 && RESET_B == 1'b0"}
+    read = {arc["pin"]: arc for arc in read_results(lib_path, "sg13g2_dfrbp_1")["arcs"]
+            if arc["related_pin"] == "CLK" and arc["timing_type"] == "rising_edge"}
+    assert read["Q_N"]["sdf_cond"] == results["arcs"][1]["sdf_cond"]
+    assert "sdf_cond" not in read["Q"]
+    assert library_text(read_results(lib_path, "sg13g2_dfrbp_1"), TYPICAL) == lib_path.read_text()
+
+
+@pytest.mark.parametrize("when, condition", [
+    ("SCE", "SCE == 1'b1"),
+    ("!SCE", "SCE == 1'b0"),
+    ("A1 & !A2", "A1 == 1'b1 && A2 == 1'b0"),
+])
+def test_sdf_condition_of_literals(when, condition):
+    assert sdf_condition(when) == condition
+
+
+@pytest.mark.parametrize("when", ["A|B", "!(A&B)", "A&&B", "!!A"])
+def test_sdf_condition_of_other_expressions_refused(when):
+    with pytest.raises(LibertyError, match="not a conjunction"):
+        sdf_condition(when)
+
+
+def test_when_with_exclusive_or_written(tmp_path):
+    results = _results(POWER_RESULTS)
+    results["internal_power"][2]["when"] = "RESET_B&!(Q^D)"
+    lib_path = _write(results, tmp_path)
+    assert 'when : "RESET_B&!(Q^D)";' in lib_path.read_text()
+    _check_round_trip(results, lib_path)
 
 
 # MERGE

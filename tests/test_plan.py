@@ -50,14 +50,15 @@ def rejected(path, key):
 def test_default_plan_loads():
     plan = load_plan(DEFAULT)
     assert plan.kit == plan.pdk.name == "ihp-sg13g2"
-    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1")
+    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_dlhq_1")
     assert plan.nominal == "typ_1p20V_25C"
     assert plan.sha256 == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
     assert plan.raw == json.loads(DEFAULT.read_text())
-    assert plan.refine == {"constraint_slew": 5, "pulse_slew": 5, "delay_slew": 0, "delay_load": 3}
-    assert plan.caps("sg13g2_dlhq_1") == plan.refine
-    assert plan.caps("sg13g2_dllrq_1") == {"constraint_slew": 4, "pulse_slew": 5, "delay_slew": 1, "delay_load": 3}
-    assert plan.caps("sg13g2_dfrbpq_2") == {"constraint_slew": 5, "pulse_slew": 6, "delay_slew": 3, "delay_load": 3}
+    assert plan.refine == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 0, "delay_load": 3}
+    assert plan.caps("sg13g2_dlhq_1") == plan.caps("sg13g2_dfrbp_1") == plan.refine
+    assert plan.caps("sg13g2_dllrq_1") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 1, "delay_load": 3}
+    assert plan.caps("sg13g2_dfrbpq_2") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 3, "delay_load": 3}
+    assert plan.caps("sg13g2_sdfbbp_1") == {"constraint_slew": 0, "pulse_slew": 0, "delay_slew": 0, "delay_load": 0}
     assert (plan.per_table, plan.seed, plan.pool_limit) == (3, 7, "cores")
 
 

@@ -439,7 +439,7 @@ def test_every_kind_in_its_unit(tmp_path):
     changed = copy.deepcopy(base)
     _arc_table(changed, "RESET_B", "CLK", "recovery_rising", "rise_constraint")["values"][1][1] += 6 * PS
     _arc_table(changed, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")["values"][2] -= 7 * PS
-    _power_table(changed, "CLK", None, "D & RESET_B & Q", "fall_power")["values"][3] += 0.5 * FJ
+    _power_table(changed, "CLK", None, "D&RESET_B&Q", "fall_power")["values"][3] += 0.5 * FJ
     next(pin for pin in changed["pins"] if pin["name"] == "D")["fall_capacitance"] += 0.2 * FJ
     changed["leakage"][1]["value"] += 30e-12
     changed["cell_leakage_power"] += 10e-12
@@ -449,13 +449,13 @@ def test_every_kind_in_its_unit(tmp_path):
     assert summary["recovery_rising"]["Largest change"] == "+6 ps"
     pulse = _row(text, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")
     assert (pulse["Change"], pulse["At"]) == ("-7 ps", "RESET_B slew 1263 ps")
-    power = _row(text, "CLK", "", "input power", "fall_power", "power, when D & RESET_B & Q")
+    power = _row(text, "CLK", "", "input power", "fall_power", "power, when D&RESET_B&Q")
     assert (power["Change"], power["At"], power["Points"]) == ("+0.5 fJ", "slew 329.4 ps", "7")
     assert summary["capacitance"]["Largest change"] == "+0.2 fF"
     assert summary["capacitance"]["Change in"] == "D fall_capacitance"
     assert _row(text, "D", "", "capacitance", "capacitance")["Change"] == "0 fF"
     assert summary["leakage"]["Largest change"] == "+30 pW"
-    assert summary["leakage"]["Change in"] == "leakage_power when !CLK & D & RESET_B & Q"
+    assert summary["leakage"]["Change in"] == "leakage_power when !CLK&D&RESET_B&Q"
     assert _row(text, "", "", "leakage", "cell_leakage_power")["Change"] == "+10 pW"
 
 

@@ -1,8 +1,11 @@
+import copy
 import dataclasses
 import json
 import random
 import re
+import shlex
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -21,7 +24,17 @@ COMMITTED = ROOT / "lib" / "typ_1p20V_25C"
 CORNER = "typ_1p20V_25C"
 COMMAND = "plovt characterise plans/default.json --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corners typ_1p20V_25C"
 ZERO = dict.fromkeys(REFINE_KEYS, 0)
-FLOP, LATCH = CELLS["sg13g2_dfrbp_1"], CELLS["sg13g2_dlhq_1"]
+FLOP, LATCH, SCAN = CELLS["sg13g2_dfrbp_1"], CELLS["sg13g2_dlhq_1"], CELLS["sg13g2_sdfbbp_1"]
+WIDEST = {  # in ns, pJ, pF and pW
+    ("time", False): "99.9999",
+    ("time", True): "-99.9999",
+    ("energy", True): "-9.999999",
+    ("capacitance", False): "9.999999",
+    ("leakage", False): "9999999.99",
+}
+WIDEST_OF_TEMPLATE = {"delay": WIDEST[("time", False)], "constraint": WIDEST[("time", True)],
+                      "pulse": WIDEST[("time", False)], "power": WIDEST[("energy", True)],
+                      "passive_power": WIDEST[("energy", True)]}
 
 
 @pytest.fixture(scope="module")
@@ -36,22 +49,35 @@ def caps():
 
 # HELPERS
 
-def _plan(tmp_path, cells=None, **changed):
-    """The default plan with changed plan-wide caps and no cell of its own caps."""
+def _plan(tmp_path, cells=None, overrides=None, **changed):
+    """The default plan with changed plan-wide caps.
+
+    The scan flip-flop is in the plan at caps of zero, the only caps at which it fits. No other
+    cell has caps of its own unless overrides gives them.
+    """
     raw = json.loads(DEFAULT.read_text())
     raw["refine"].update(changed)
-    del raw["refine"]["cells"]
-    if cells is not None:
-        raw["cells"] = cells
+    raw["cells"] = list(cells) if cells is not None else list(dict.fromkeys(raw["cells"] + [SCAN.name]))
+    own = {SCAN.name: dict(ZERO)} if SCAN.name in raw["cells"] else {}
+    if overrides is None or isinstance(overrides, dict):
+        overrides = {**own, **(overrides or {})}
+    raw["refine"]["cells"] = overrides
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(raw))
     return path
 
 
-def _refused(path):
+def _reader_command(path):
+    raw = json.loads(path.read_text())
+    corners = raw["shipped"] + [kits.corner_name(target["process"], target["vdd"], target["temp"])
+                                for target in raw["targets"]]
+    return f"plovt characterise {path} --cells {','.join(raw['cells'])} --corners {','.join(corners)}"
+
+
+def _refused(path, key="refine"):
     with pytest.raises(PlanError) as caught:
         load_plan(path)
-    assert caught.value.key == "refine", str(caught.value)
+    assert caught.value.key == key, str(caught.value)
     return str(caught.value)
 
 
@@ -69,68 +95,172 @@ def _reader_threshold(tmp_path, key):
     return REFINE_MAX
 
 
-def _table_numbers(text):
-    cell_text = text.split("  cell (")[1]
-    rows = re.findall(r'(?:values \(|index_\d \(|^ +)"([^"]*)"', cell_text, re.MULTILINE)
-    return [number for row in rows for number in row.split(", ")]
+def _tables(text):
+    """(template kind, index lines, values numbers) of every table in the cell."""
+    found = []
+    for match in re.finditer(r"^ +\w+ \((\w+?)_template_[\dx]+(?:_\d+)?\) \{\n(.*?)\n +\}$",
+                             text.split("  cell (")[1], re.M | re.S):
+        body = match[2]
+        index = {int(number): points.split(", ") for number, points in re.findall(r'index_(\d) \("([^"]*)"\)', body)}
+        values = [number for row in re.findall(r'"([^"]*)"', body.split("values (")[1]) for number in row.split(",")]
+        found.append((match[1], index, values))
+    return found
 
 
-# WIDEST NUMBERS
+def _index_lines(text):
+    """{template kind: set of the index lines its tables carry}."""
+    found = {}
+    for kind, index, _ in _tables(text):
+        found.setdefault(kind, set()).add(tuple(sorted(index)))
+    return found
+
+
+# NUMBER TEXT
 
 @pytest.mark.parametrize("value, text", [(0.99e-30, "0"), (-0.99e-30, "0"), (1.01e-30, "1.01e-30"),
                                          (-1.01e-30, "-1.01e-30"), (0.0, "0"), (-0.0, "0")])
-def test_smallest_magnitude_is_written_as_zero(value, text):
+def test_smallest_index_magnitude_is_written_as_zero(value, text):
     assert liberty._fmt(value) == text
 
 
 @pytest.mark.parametrize("value", [1e30, -1e30, 1.2e31, float("inf"), float("nan")])
-def test_largest_magnitude_is_refused(value):
+def test_largest_index_magnitude_is_refused(value):
     with pytest.raises(liberty.LibertyError, match="no value"):
         liberty._fmt(value)
 
 
-def test_just_below_largest_magnitude_is_written():
+def test_just_below_largest_index_magnitude_is_written():
     assert liberty._fmt(9.9999e29) == "9.9999e+29"
 
 
-def test_widest_number_texts():
+def test_widest_index_and_area_texts():
     generator = random.Random(11)
     magnitudes = [generator.uniform(1, 10) * 10.0 ** exponent for exponent in range(-320, 30)]
     magnitudes += [9.99995 * 10.0 ** exponent for exponent in range(-320, 29)]
-
-    assert len(liberty._fmt(plan.WIDEST_VALUE)) == 11
     assert max(len(liberty._fmt(sign * value)) for value in magnitudes for sign in (1, -1)) == 11
-    assert len(liberty._fmt(plan.WIDEST_POSITIVE)) == max(len(liberty._fmt(value)) for value in magnitudes) == 10
+    assert {len(liberty._fmt(point)) for point in plan._widest_axis(REFINE_MAX + 7, 1.0)} == {11}
     assert len(f"{plan.WIDEST_AREA:.10g}") == max(len(f"{value:.10g}") for value in magnitudes) == 16
 
 
-def test_every_table_number_is_widest(tmp_path, header, caps):
-    for cell in CELLS.values():
-        text = liberty.library_text(largest_results(cell, header, caps, COMMAND), header)
-        numbers = _table_numbers(text)
-        assert len(numbers) > 1000
-        assert {len(number) for number in numbers} == {11}, cell.name
+@pytest.mark.parametrize("quantity, signed", list(WIDEST))
+def test_widest_value_texts(header, quantity, signed):
+    unit = liberty.quantity_unit(quantity, header)
+    widest = liberty.widest_value(quantity, header, signed)
+    assert liberty._value_text(widest, quantity, unit, signed) == WIDEST[(quantity, signed)]
+
+    # Every magnitude that the writer takes, in every decade down to the step
+    generator = random.Random(11)
+    largest = abs(widest)
+    magnitudes = [largest * generator.random() * 10.0 ** -decade for decade in range(12) for _ in range(40)]
+    magnitudes += [largest * 10.0 ** -decade for decade in range(12)]
+    texts = [liberty._value_text(sign * value, quantity, unit, signed)
+             for value in magnitudes for sign in ((1, -1) if signed else (1,))]
+    assert max(len(text) for text in texts) == len(WIDEST[(quantity, signed)])
+    assert "-0" not in texts
 
 
 # LARGEST FILE
 
-@pytest.mark.parametrize("name", ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
-def test_caps_zero_not_below_committed_library(header, name):
-    committed = (COMMITTED / f"{name}.lib").stat().st_size
-    assert largest_size(CELLS[name], header, ZERO, COMMAND) >= committed
+def test_every_number_is_widest(header, caps):
+    for cell in CELLS.values():
+        text = liberty.library_text(largest_results(cell, header, caps, COMMAND), header)
+        tables = _tables(text)
+        assert len(tables) > 20, cell.name
+        for kind, index, values in tables:
+            assert set(values) == {WIDEST_OF_TEMPLATE[kind]}, (cell.name, kind)
+            assert {len(point) for points in index.values() for point in points} <= {11}
+        inputs = len(cell.inputs)
+        assert text.count(f"capacitance : {WIDEST[('capacitance', False)]};") == 3 * inputs
+        assert text.count(f"value : {WIDEST[('leakage', False)]};") == len(leakage_states(cell))
+        assert f"cell_leakage_power : {WIDEST[('leakage', False)]};" in text
+
+
+def test_index_lines_only_on_axes_that_can_leave_the_template(header):
+    def lines(cell, **changed):
+        return _index_lines(liberty.library_text(largest_results(cell, header, dict(ZERO, **changed), COMMAND),
+                                                 header))
+
+    assert lines(FLOP) == {kind: {()} for kind in ("delay", "constraint", "pulse", "power", "passive_power")}
+    assert lines(FLOP, delay_load=1) == {"delay": {(2,)}, "power": {(2,)}, "constraint": {()}, "pulse": {()},
+                                         "passive_power": {()}}
+    assert lines(FLOP, delay_slew=1) == {"delay": {(1,)}, "power": {(1,)}, "constraint": {()}, "pulse": {()},
+                                         "passive_power": {(1,)}}
+    assert lines(FLOP, constraint_slew=1) == {"delay": {()}, "power": {()}, "constraint": {(1, 2)}, "pulse": {()},
+                                              "passive_power": {()}}
+    assert lines(FLOP, pulse_slew=1) == {"delay": {()}, "power": {()}, "constraint": {()}, "pulse": {(1,)},
+                                         "passive_power": {()}}
+
+    # sg13g2_dfrbpq_2 has loads of its own, so every output table carries them at any cap
+    assert lines(CELLS["sg13g2_dfrbpq_2"]) == {"delay": {(2,)}, "power": {(2,)}, "constraint": {()},
+                                               "pulse": {()}, "passive_power": {()}}
+
+
+@pytest.mark.parametrize("name, expected", [("sg13g2_dfrbp_1", 1), ("sg13g2_dfrbpq_2", -1)])
+def test_cell_load_axis_decides_the_load_index(monkeypatch, header, name, expected):
+    # dfrbp_1 made to take loads of its own, dfrbpq_2 made to take the template's
+    cell = CELLS[name]
+    size = largest_size(cell, header, ZERO, COMMAND)
+    template = kits.delay_grid(header)[1]
+    changed = template if expected < 0 else tuple(2 * load for load in template)
+    monkeypatch.setattr(kits, "cell_load_axis", lambda header, name: changed)
+    assert (largest_size(cell, header, ZERO, COMMAND) - size) * expected > 0
+
+
+def test_unknown_cell_cannot_be_sized(header):
+    with pytest.raises(KitError):
+        largest_size(dataclasses.replace(LATCH, name="nokit_dlhq_1"), header, ZERO, COMMAND)
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_slice_tables_agree_with_characterise(header, name):
+    from plovt import characterise
+
+    context = SimpleNamespace(cell=name, corner=CORNER, delay_slews=kits.delay_grid(header)[0])
+    assert plan.slice_tables(CELLS[name]) == characterise.slice_names(context)
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_first_line_is_the_longest_slice(header, name):
+    names = plan.slice_tables(CELLS[name])
+    results = largest_results(CELLS[name], header, ZERO, COMMAND)
+    assert results["slice"]["tables"] == names
+    words = ["plans/default.json", "--cells", name, "--corners", CORNER, "--tables", ",".join(names)]
+    command = "plovt characterise " + " ".join(shlex.quote(word) for word in words)
+    sliced = dict(results, command=command, slice={"tables": names, "base": f"lib/{CORNER}/{name}.lib",
+                                                   "base_run_id": "20261221T012755-95599ee"})
+    first = liberty.library_text(results, header).splitlines()[0]
+    assert len(first) >= len(liberty.library_text(sliced, header).splitlines()[0])
+    assert len(first) > len(liberty.library_text(dict(results, command=COMMAND, slice=None), header).splitlines()[0])
+
+
+def test_sdf_cond_of_when_arcs_counted(header):
+    results = largest_results(SCAN, header, ZERO, COMMAND)
+    conditions = [(arc["pin"], arc.get("sdf_cond")) for arc in results["arcs"] if arc["when"] is not None]
+    assert conditions == [("Q", "SCE == 1'b1"), ("Q_N", "SCE == 1'b1")]
+    assert liberty.library_text(results, header).count("""sdf_cond : "SCE == 1'b1";""") == 2
+
+
+@pytest.mark.parametrize("name", [path.stem for path in sorted(COMMITTED.glob("sg13g2_*.lib"))])
+def test_largest_not_below_committed_library(header, name):
+    raw = json.loads(DEFAULT.read_text())
+    cell_caps = {key: raw["refine"][key] for key in REFINE_KEYS} | raw["refine"].get("cells", {}).get(name, {})
+    written = liberty.library_text(liberty.read_results(COMMITTED / f"{name}.lib", name), header)
+    assert largest_size(CELLS[name], header, cell_caps, COMMAND) >= len(written.encode())
 
 
 def test_largest_file_reads_back(tmp_path, header, caps):
-    delay = (7 + caps["delay_slew"], 7 + caps["delay_load"])
-    constraint = (4 + caps["constraint_slew"],) * 2
-    pulse = (4 + caps["pulse_slew"],)
-    passive = (7 + caps["delay_slew"],)
     for cell in CELLS.values():
-        results = largest_results(cell, header, caps, COMMAND)
+        cell_caps = ZERO if cell is SCAN else caps
+        delay = (7 + cell_caps["delay_slew"], 7 + cell_caps["delay_load"])
+        constraint = (4 + cell_caps["constraint_slew"],) * 2
+        pulse = (4 + cell_caps["pulse_slew"],)
+        passive = (7 + cell_caps["delay_slew"],)
+        results = largest_results(cell, header, cell_caps, COMMAND)
         path = write_cell_library(results, header, tmp_path / CORNER / f"{cell.name}.lib")
-        assert path.stat().st_size == largest_size(cell, header, caps, COMMAND)
+        assert path.stat().st_size == largest_size(cell, header, cell_caps, COMMAND)
+        assert liberty.library_text(liberty.read_results(path, cell.name), header) == path.read_text()
 
-        # Every table carries its own index at the capped size
+        # Every table at its capped size, from its own index or the template's
         timing = read_tables(path, cell.name)
         assert len(timing) == sum(len(arc["tables"]) for arc in results["arcs"])
         for entry in timing:
@@ -152,68 +282,156 @@ def test_largest_file_reads_back(tmp_path, header, caps):
         assert set(read_pins(path, cell.name)) == {pin.name for pin in cell.pins}
 
 
+def _random_results(largest, header, generator):
+    """Results of the largest's shape with random figures: axes that can leave the template at any count up to
+    the largest's, every value of any magnitude the writer takes, and a shorter first line."""
+    results = copy.deepcopy(largest)
+    for entry in results["arcs"] + results["internal_power"]:
+        shapes = {}
+        for table in entry["tables"]:
+            kind = liberty._table_kind(table["name"], table["variables"])
+            key = (kind, tuple(table["variables"]))
+            if key not in shapes:
+                index = []
+                for points in table["index"]:
+                    if points[0] < 0:  # an axis that can leave its template
+                        count = generator.randint(2, len(points))
+                        points = sorted(generator.sample(range(1, 300000), count))
+                        points = [point * 1e-14 for point in points]
+                    index.append(points)
+                shapes[key] = index
+            table["index"] = shapes[key]
+            quantity = "energy" if kind in liberty.ENERGY_KINDS else "time"
+            signed = kind not in liberty.UNSIGNED_KINDS
+            largest_value = abs(liberty.widest_value(quantity, header, signed))
+
+            def value():
+                magnitude = largest_value * generator.random() * 10.0 ** -generator.randint(0, 6)
+                return magnitude * generator.choice((1, -1) if signed else (1,))
+
+            if len(table["index"]) == 1:
+                table["values"] = [value() for _ in table["index"][0]]
+            else:
+                table["values"] = [[value() for _ in table["index"][1]] for _ in table["index"][0]]
+    for pin in results["pins"]:
+        if pin["direction"] == "input":
+            pin["rise_capacitance"] = generator.uniform(1e-16, 1e-11)
+            pin["fall_capacitance"] = generator.uniform(1e-16, 1e-11)
+    for state in results["leakage"]:
+        state["value"] = generator.uniform(0, 1e-5)
+    results["cell_leakage_power"] = sum(state["value"] for state in results["leakage"]) / len(results["leakage"])
+    results["area_um2"] = generator.uniform(1, 1000)
+    results["run_id"] = "20261221T012755-95599ee"
+    results["command"] = COMMAND
+    if generator.random() < 0.5:
+        results["slice"] = None
+    else:
+        results["slice"]["tables"] = results["slice"]["tables"][:3]
+    return results
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_random_results_within_the_largest(header, caps, seed):
+    generator = random.Random(seed)
+    for cell in CELLS.values():
+        cell_caps = ZERO if cell is SCAN else caps
+        largest = largest_results(cell, header, cell_caps, COMMAND)
+        size = len(liberty.library_text(largest, header).encode())
+        results = _random_results(largest, header, generator)
+        assert len(liberty.library_text(results, header).encode()) <= size, cell.name
+
+
 # SIZE RULE IN THE PLAN READER
 
 def test_default_plan_fits(header, caps):
-    assert oversized_cell(header, caps, COMMAND) is None
+    overrides = json.loads(DEFAULT.read_text())["refine"].get("cells", {})
+    assert oversized_cell(header, caps, COMMAND, overrides=overrides) is None
     load_plan(DEFAULT)
 
 
+def test_scan_flip_flop_fits_at_caps_of_zero(tmp_path, header):
+    path = _plan(tmp_path)
+    load_plan(path)
+    size = largest_size(SCAN, header, ZERO, _reader_command(path))
+    print(f"{SCAN.name} at caps of zero: {size} bytes")
+    assert size <= liberty.MAX_CELL_BYTES
+
+
 @pytest.mark.parametrize("key", ["constraint_slew", "delay_slew", "delay_load"])
-def test_caps_just_past_the_limit_refused(tmp_path, key):
-    threshold = _reader_threshold(tmp_path, key)
+def test_scan_flip_flop_one_line_past_zero_refused(tmp_path, header, key):
+    path = _plan(tmp_path, overrides={SCAN.name: dict(ZERO, **{key: 1})})
+    message = _refused(path, f"refine.cells.{SCAN.name}")
+    assert f"{SCAN.name} could reach" in message
+    size = largest_size(SCAN, header, dict(ZERO, **{key: 1}), _reader_command(path))
+    assert _bytes_in(message) == size > liberty.MAX_CELL_BYTES
+
+
+def test_delay_slew_cap_just_past_the_limit_refused(tmp_path):
+    threshold = _reader_threshold(tmp_path, "delay_slew")
     assert 0 <= threshold < REFINE_MAX
 
-    load_plan(_plan(tmp_path, **{key: threshold}))
-    message = _refused(_plan(tmp_path, **{key: threshold + 1}))
+    load_plan(_plan(tmp_path, delay_slew=threshold))
+    message = _refused(_plan(tmp_path, delay_slew=threshold + 1))
     assert "sg13g2_dfrbp_1" in message
     assert _bytes_in(message) > liberty.MAX_CELL_BYTES
 
 
-@pytest.mark.parametrize("key", ["constraint_slew", "delay_slew", "delay_load"])
-def test_threshold_agrees_with_the_writer(tmp_path, header, caps, key):
-    sizes = [largest_size(FLOP, header, dict(caps, **{key: cap}), COMMAND) for cap in range(REFINE_MAX + 1)]
+@pytest.mark.parametrize("key", ["constraint_slew", "delay_load", "pulse_slew"])
+def test_caps_that_fit_up_to_the_largest(tmp_path, key):
+    load_plan(_plan(tmp_path, **{key: REFINE_MAX}))
+
+
+@pytest.mark.parametrize("name, key", [("sg13g2_dfrbp_1", "delay_slew"), ("sg13g2_sdfbbp_1", "constraint_slew"),
+                                       ("sg13g2_sdfbbp_1", "delay_slew"), ("sg13g2_sdfbbp_1", "delay_load")])
+def test_threshold_agrees_with_the_writer(tmp_path, header, caps, name, key):
+    base = ZERO if name == SCAN.name else caps
+    sizes = [largest_size(CELLS[name], header, dict(base, **{key: cap}), COMMAND) for cap in range(REFINE_MAX + 1)]
     threshold = max(cap for cap, size in enumerate(sizes) if size <= liberty.MAX_CELL_BYTES)
     assert threshold < REFINE_MAX
 
-    write_cell_library(largest_results(FLOP, header, dict(caps, **{key: threshold}), COMMAND), header,
+    write_cell_library(largest_results(CELLS[name], header, dict(base, **{key: threshold}), COMMAND), header,
                        tmp_path / "under.lib")
     with pytest.raises(LibertyError, match=f"{sizes[threshold + 1]} bytes is over the 51200 byte limit"):
-        write_cell_library(largest_results(FLOP, header, dict(caps, **{key: threshold + 1}), COMMAND), header,
+        write_cell_library(largest_results(CELLS[name], header, dict(base, **{key: threshold + 1}), COMMAND), header,
                            tmp_path / "over.lib")
     assert not (tmp_path / "over.lib").exists()
 
 
 def test_cells_outside_the_plan_are_sized(tmp_path):
-    threshold = _reader_threshold(tmp_path, "constraint_slew")
-    path = _plan(tmp_path, cells=["sg13g2_dlhq_1"], constraint_slew=threshold + 1)
-    assert "sg13g2_dfrbp_1" in _refused(path)
+    # the scan flip-flop, out of the plan, is sized at the plan-wide caps
+    message = _refused(_plan(tmp_path, cells=["sg13g2_dlhq_1"]))
+    assert f"{SCAN.name} could reach" in message
 
 
 def test_limit_constant_applies_to_the_reader(tmp_path, monkeypatch):
     path = _plan(tmp_path)
     monkeypatch.setattr(liberty, "MAX_CELL_BYTES", 0)
-    size = _bytes_in(_refused(path))
+    with pytest.raises(PlanError) as caught:
+        load_plan(path)
+    name, size = re.search(r"(\w+) could reach (\d+) bytes", str(caught.value)).groups()
 
-    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", size)
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", int(size))
     load_plan(path)
-    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", size - 1)
-    message = _refused(path)
-    assert f"sg13g2_dfrbp_1 could reach {size} bytes" in message and f"over the {size - 1} byte" in message
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", int(size) - 1)
+    with pytest.raises(PlanError) as caught:
+        load_plan(path)
+    message = str(caught.value)
+    assert f"{name} could reach {size} bytes" in message and f"over the {int(size) - 1} byte" in message
 
 
-def test_pulse_cap_against_a_lowered_limit(header, caps):
-    # No pulse cap up to the largest allowed reaches 50 KB with today's cells, so the limit is lowered.
-    size = largest_size(FLOP, header, dict(caps, pulse_slew=3), COMMAND)
-    assert oversized_cell(header, dict(caps, pulse_slew=3), COMMAND, limit=size) is None
-    name, larger = oversized_cell(header, dict(caps, pulse_slew=4), COMMAND, limit=size)
+@pytest.mark.parametrize("key", REFINE_KEYS)
+def test_cap_against_a_lowered_limit(monkeypatch, header, caps, key):
+    monkeypatch.setattr(plan, "CELLS", {cell.name: cell for cell in (FLOP, LATCH)})
+    size = largest_size(FLOP, header, dict(caps, **{key: 3}), COMMAND)
+    assert oversized_cell(header, dict(caps, **{key: 3}), COMMAND, limit=size) is None
+    name, larger = oversized_cell(header, dict(caps, **{key: 4}), COMMAND, limit=size)
     assert name == "sg13g2_dfrbp_1" and larger > size
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_largest_cell_named_in_either_order(monkeypatch, header, caps, reverse):
-    cells = dict(reversed(CELLS.items())) if reverse else dict(CELLS)
-    monkeypatch.setattr(plan, "CELLS", cells)
+    cells = {cell.name: cell for cell in (FLOP, LATCH)}
+    monkeypatch.setattr(plan, "CELLS", dict(reversed(cells.items())) if reverse else cells)
     flop = largest_size(FLOP, header, caps, COMMAND)
     latch = largest_size(LATCH, header, caps, COMMAND)
     assert latch < flop
@@ -257,11 +475,7 @@ def test_nominal_header_without_a_grid_refuses_the_plan(tmp_path, monkeypatch):
 # CAPS OF ONE CELL
 
 def _plan_with_overrides(tmp_path, overrides):
-    raw = json.loads(DEFAULT.read_text())
-    raw["refine"]["cells"] = overrides
-    path = tmp_path / "plan.json"
-    path.write_text(json.dumps(raw))
-    return path
+    return _plan(tmp_path, overrides=overrides)
 
 
 def test_override_replaces_only_its_keys(tmp_path):
@@ -294,8 +508,8 @@ def test_override_at_the_cap_limit_is_read(tmp_path):
 
 
 def test_override_that_passes_the_size_names_its_cell(tmp_path):
-    # sg13g2_dllrq_1 at delay_slew 1 with the plan-wide constraint cap of 5 passes 51,200 bytes
-    path = _plan_with_overrides(tmp_path, {"sg13g2_dllrq_1": {"delay_slew": 1}})
+    # sg13g2_dllrq_1 at delay_slew 5 with the plan-wide constraint cap of 5 passes 51,200 bytes
+    path = _plan_with_overrides(tmp_path, {"sg13g2_dllrq_1": {"delay_slew": 5}})
     with pytest.raises(PlanError) as caught:
         load_plan(path)
     assert caught.value.key == "refine.cells.sg13g2_dllrq_1", str(caught.value)

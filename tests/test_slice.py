@@ -12,7 +12,8 @@ from plovt import cli
 from plovt import kit as kits
 from plovt.characterise import SliceError, make_context, open_base, sliced_results
 from plovt.liberty import (
-    DELAY_TYPES, LibertyError, _fmt, _written_room, check_results, library_text, read_results, write_cell_library,
+    DELAY_TYPES, LibertyError, _decimal_text, _written_room, check_results, library_text, read_results,
+    write_cell_library,
 )
 from plovt.plan import load_plan
 
@@ -123,8 +124,8 @@ def test_templates_in_no_writable_order_fail(tmp_path):
 
 # LEAKAGE READ BACK
 
-def with_leakage(tmp_path, states, total):
-    text = (ROOT / "lib" / CORNER / f"{LATCH}.lib").read_text()
+def with_leakage(tmp_path, header, states, total):
+    text = library_text(read_results(ROOT / "lib" / CORNER / f"{LATCH}.lib", LATCH), header)
     assert text.count("leakage_power () {") == len(states)
     values = iter(states)
     text = re.sub(r"(leakage_power \(\) \{\n\s+when : \"[^\"]*\";\n\s+value : )[^;]*;",
@@ -140,9 +141,9 @@ def with_leakage(tmp_path, states, total):
     (["100.01"] * 5 + ["100"], "100"),
 ])
 def test_leakage_total_within_the_last_digit(tmp_path, header, states, total):
-    path = with_leakage(tmp_path, states, total)
+    path = with_leakage(tmp_path, header, states, total)
     results = read_results(path, LATCH)
-    assert [_fmt(state["value"] / 1e-12) for state in results["leakage"]] == states
+    assert [_decimal_text(state["value"] / 1e-12, 2) for state in results["leakage"]] == states
     assert library_text(results, header) == path.read_text()
 
 
@@ -150,22 +151,28 @@ def test_leakage_total_within_the_last_digit(tmp_path, header, states, total):
     (["100"] * 6, "100.01"),
     (["100.01"] * 6, "100"),
 ])
-def test_leakage_total_past_the_last_digit_fails(tmp_path, states, total):
+def test_leakage_total_past_the_last_digit_fails(tmp_path, header, states, total):
     with pytest.raises(LibertyError, match="is not the mean"):
-        read_results(with_leakage(tmp_path, states, total), LATCH)
+        read_results(with_leakage(tmp_path, header, states, total), LATCH)
 
 
 @pytest.mark.parametrize("value, direction, inside, outside", [
     (123.45, 1, 0.0049, 0.0051),
     (123.45, -1, 0.0049, 0.0051),
-    (100.0, -1, 0.00049, 0.00051),  # below a power of ten the last digit is finer
-    (100.0, 1, 0.0049, 0.0051),
+    (100.0, -1, 0.0049, 0.0051),
+    (1234.56, -1, 0.0049, 0.0051),
+    (0.0, 1, 0.0049, 0.0051),
 ])
 def test_written_room(value, direction, inside, outside):
-    room = _written_room(value, direction)
+    room = _written_room(value, 2, direction)
     assert inside <= room < outside
-    assert _fmt(value + direction * room) == _fmt(value)
-    assert _fmt(value + direction * outside) != _fmt(value)
+    assert _decimal_text(value + direction * room, 2) == _decimal_text(value, 2)
+    assert _decimal_text(value + direction * outside, 2) != _decimal_text(value, 2)
+
+
+def test_no_room_below_zero():
+    assert _written_room(0.0, 2, -1) == 0.0
+    assert _written_room(0.01, 2, -1) == pytest.approx(0.0049)
 
 
 # SPLICE

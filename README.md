@@ -122,7 +122,7 @@ The sweep report is no gate. For every constraint table of the plan's cells at o
 
 ## Refinement
 
-After a table is solved on the kit's grid, every grid cell is probed at its centre, which lies off the grid in both axes. Where the bilinear value misses the probe by more than half the table's bound, the cell is split. The line is placed on the axis whose own midpoints (the midpoints of the cell's two edges along that axis) miss more, and it is solved across the whole table. The cells that it makes are probed in turn. The kit's points always stay, so tables of one kind can carry different indices, and such a table writes its own `index_1` and `index_2`.
+After a table is solved on the kit's grid, every grid cell is probed at its centre, which lies off the grid in both axes. Where the bilinear value misses the probe by more than half the table's bound, the cell is split. The line is placed on the axis whose own midpoints (the midpoints of the cell's two edges along that axis) miss more, and it is solved across the whole table. The cells that it makes are probed in turn. The kit's points always stay, so tables of one kind can carry different indices, and such a table writes its own index line for each axis that differs from its template's.
 
 | table | half the bound | probe | cap in the default plan |
 |---|---|---|---|
@@ -141,7 +141,7 @@ A cell may carry its own caps under `refine.cells` in the plan, which replace th
 
 A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. The run then names it on standard error and in the run record's `left_out`, and ends with exit status 1. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
 
-The plan reader refuses caps with which any cell described in `plovt/cells.py` could pass 50 KB, each cell at its own caps. It writes the largest results that the caps allow for every cell with the project's own writer, with every number at its widest text and every table carrying its own index, and measures the file. The writer prints a magnitude below 1e-30 in the library's units as 0, so that no exponent has three digits.
+The plan reader refuses caps with which any cell described in `plovt/cells.py` could pass 50 KB, each cell at its own caps. It writes the largest results that the caps allow for every cell with the project's own writer and measures the file. In those results every number has the widest text of its quantity and sign (see Outputs), and an index line is counted only on an axis that can leave its template: one with a cap above zero, or a delay and power load axis where the cell's own loads differ from the template's (sg13g2_dfrbpq_2). The first line is that of a table slice which names every table of the cell. Index points are printed as 0 below 1e-30 in the library's units, so that no exponent has three digits.
 
 ## Budget
 
@@ -201,6 +201,18 @@ The shift of every table of sg13g2_dllrq_1 under the feedback fault was measured
 | `runs/<run-id>.json` | plan hash, commit, ngspice version, cores, wall and CPU time, transients per cell |
 
 Decks, raw files and the cache are build products. They stay in `build/` and are never committed.
+
+Values are written to a fixed step in the library's units, with trailing zeros dropped, and the writer refuses a value that rounds to its bound or past it:
+
+| quantity | step | refused at | widest text (ns, pJ, pF, pW) |
+|---|---|---|---|
+| delay, transition, min_pulse_width | 0.1 ps | 100 ns | 99.9999 |
+| setup, hold, recovery, removal, non_seq | 0.1 ps | 100 ns | -99.9999 |
+| internal energy | 1 aJ | 10 pJ | -9.999999 |
+| pin capacitance | 1 aF | 10 pF | 9.999999 |
+| leakage | 0.01 pW | 10 µW | 9999999.99 |
+
+A negative delay, transition or pulse width is refused, so these carry no sign. Index points keep five significant digits, because added lines lie at midpoints (0.034155 ns) where they were simulated. A table writes `index_1` or `index_2` only where that axis differs from its template's, and the readers take the template's index otherwise. Literals of a `when` are joined by `&` without spaces, as the kit writes them, and an arc may carry an `sdf_cond` after its `when`.
 
 ## Method
 
