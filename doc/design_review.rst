@@ -12,7 +12,11 @@ rows U1 to U7 are what the measured refinement found while it was built and run.
 the same second round (CI time of the latch-feedback fault). Rows V1 to V16 are what building
 sg13g2_dfrbpq_2 and sg13g2_dllrq_1 found; rows V4 to V8 come from a reviewer who had no part in the
 per-cell caps and read the change, the plan and the code before it was built, and row V13 from
-another such reviewer of the per-cell load axis.
+another such reviewer of the per-cell load axis. Rows 11 and 14 come from the second round of the
+design review (non_seq race and file size), and rows W1 to W15 are what building sg13g2_sdfbbp_1
+found. Rows W3 and W5 to W8 come from a reviewer who had no part in the work and read the proposal
+before it was built, and rows W4, W9 and W12 to W14 from a second such reviewer who read the whole
+diff.
 
 .. list-table::
    :header-rows: 1
@@ -405,16 +409,18 @@ another such reviewer of the per-cell load axis.
      - serious
      - sg13g2_dfrbpq_2 gets 3 slew lines and 6 pulse lines (44,096 bytes), sg13g2_dfrbp_1 6 pulse
        lines (50,442 bytes). sg13g2_dllrq_1 has no room left. The target and fit-grid corners
-       are not built yet; a table that stops there will stand as a ``miss:`` row.
+       are not built yet; a table that stops there will stand as a ``miss:`` row. With the
+       compact text of row W1 every cell of the default plan takes 8 constraint and 6 pulse
+       lines, and the largest, sg13g2_dllrq_1, could reach 46,506 bytes.
      - Run 20261221T002620-cd68ae6 (lines per table in its record).
    * - V6
      - By the size rule sg13g2_sdfbbp_1 passes 50 KB at every cap: scaled from the kit's own cell
        text, its bound at caps of zero is about 55 to 77 KB, because the rule counts about 32 bytes
        a number at its widest text.
      - serious
-     - None in this work, which does not describe that cell. It must be settled before the
-       cell is described, because the reader sizes every described cell.
-     - Open; named in ``signoff/pending`` by the cell's ``present`` row.
+     - Settled by rows W1 (compact text, counted at its widest) and W4 (only the plan's cells
+       are sized).
+     - Rows W1, W4 and 14.
    * - V7
      - The size rule sizes the reader's own command line, which is shorter than a table
        slice's first line by about 205 bytes.
@@ -508,3 +514,156 @@ another such reviewer of the per-cell load axis.
      - minor
      - The trial checks that the cell has a clear and that the pin is it.
      - ``tests/test_new_cells.py`` (``test_latch_trial_on_a_pin_that_is_no_clear_raises``).
+   * - 11
+     - Design review, second round, finding 11: the expected level of a non_seq trial was taken
+       from each trial's own release order, so a bracket never straddled or landed on the hold
+       edge, and on the set-wins side Q never moves, so a crossing-based test raised.
+     - serious
+     - The outcome ``level`` fixes the expected level per search. For non_seq_setup_rising SET_B
+       is released first and Q must end low, falling and never coming back by more than 10% of
+       VDD. For non_seq_hold_rising RESET_B is released first and Q must stay within 10% of VDD
+       of high from the earlier release. The skew spans both release orders, and each search
+       takes four blocks (CLK and the selected data at 0 and 1), because the race runs through
+       the master or the slave. The unseen bench carries no non_seq row yet, because the cell is
+       kept out of the library (row W3).
+     - ``tests/test_scan_decks.py`` (each table passes and fails once; hold passes at -5 ps);
+       run 20261221T034835-3d96d24 (both tables on the kit's grid).
+   * - 14
+     - Design review, second round, finding 14: sg13g2_sdfbbp_1 at the kit's grids is near 50 KB
+       before any refinement.
+     - serious
+     - The plan reader sizes the cell from ``plovt/cells.py`` and the caps. With the compact
+       text of row W1 it fits only at caps of zero (51,085 bytes); one line on a constraint,
+       delay-slew or delay-load axis gives 55,981, 63,313 and 57,821 bytes. At caps of
+       zero 36 of its 46 delay, transition, constraint and pulse tables miss half their bound
+       at a probe (run 20261221T034835-3d96d24), so the cell is kept out (row W3). The caps the
+       other cells use would give 80,989 bytes. The conflict between the 50 KB limit and the
+       bounds for this cell is open for the plan owner.
+     - ``tests/test_size.py`` (``test_scan_flip_flop_fits_at_caps_of_zero``,
+       ``test_scan_flip_flop_one_line_past_zero_refused``); ``plans/sdfbbp_1.json``;
+       ``reports/sdfbbp_1_typ_1p20V_25C.md``.
+   * - W1
+     - Row V6: the size rule counted every number at 11 characters and every table's index,
+       so sg13g2_sdfbbp_1 came to 83 KB at caps of zero.
+     - serious
+     - Values are written to a fixed step per quantity (0.1 ps, 1 aJ, 1 aF, 0.01 pW) below a
+       stated magnitude, delays, transitions and pulse widths unsigned, a table writes an index
+       line only where its axis leaves the template, ``when`` literals join with ``&`` and no
+       spaces, and value rows are joined by ``,`` and indented two spaces past ``values``. The
+       rule counts the widest text of each quantity and the longest slice line. The committed
+       libraries are 13 to 16% smaller, and every cell was rebuilt in run 20261221T034835-3d96d24.
+     - ``tests/test_liberty.py`` (bounds, steps, index lines, round trip byte for byte);
+       ``tests/test_size.py``.
+   * - W2
+     - A shared grid (every table from one related pin) that reached its caps with a probe
+       missing was left out whole, so one transition table that missed took every arc of the
+       pin with it.
+     - minor
+     - At the caps the other cells are still probed, each table is judged alone at every probe
+       that added no line, and only the tables that miss are left out, each named in the run
+       record with its worst error. A delay goes out with its transition.
+     - ``tests/test_refine.py``; ``tests/test_characterise_units.py``
+       (``test_table_misses_names_each_table_alone`` in both orders, just inside half the bound).
+   * - W3
+     - A reviewer who had no part in the work found that at caps of zero the scan flip-flop
+       would go into the library with most of its checks missing, and OpenSTA would time it as
+       unconstrained with no warning.
+     - serious
+     - A cell whose delay, transition, constraint or pulse table is missing is kept out of
+       ``lib/`` and written to ``build/kept_out/``, an earlier file of it in ``lib/`` is removed,
+       and the run fails unless the cell stands as a ``present`` row in ``signoff/pending``. The
+       default plan raises its constraint caps to 8 lines so that sg13g2_dfrbp_1 hold_rising
+       rise_constraint can be written (it took 8 lines on the D axis and 6 on the CLK axis and is now in the library).
+     - ``tests/test_characterise_units.py`` (``missing_timing`` with one table missing of each
+       kind, garbled results); ``tests/test_cli.py`` (kept-out rows); run 20261221T034835-3d96d24.
+   * - W4
+     - The reader found 56 bytes of room for sg13g2_sdfbbp_1 in the default plan, so the plan's
+       next shipped corner (a longer command) would be refused, and the reader sized every
+       described cell, in or out of the plan.
+     - serious
+     - The scan flip-flop has a plan of its own, ``plans/sdfbbp_1.json`` (caps of zero), and the
+       reader sizes only the plan's cells, because a cell out of the plan writes no file.
+     - ``tests/test_size.py`` (``test_cells_outside_the_plan_are_not_sized``);
+       ``tests/test_plan.py`` (``test_scan_plan_loads_at_caps_of_zero``).
+   * - W5
+     - Input-pin power in every state where no output moves would be about 200 groups for
+       sg13g2_sdfbbp_1. A condition that covers several states can also cover one where the
+       pin's edge moves Q, where a power tool would add its energy to Q's.
+     - serious
+     - A condition may cover several states. It must cover no state, at either level of the pin,
+       where the toggle moves an output. All its states are simulated at the first slew, the
+       state of the greatest energy stands for it, and it is left out where its states differ by
+       more than half the energy bound. The census runs at the first slew only, which a
+       reviewer named an easing of the agreed fix; the gate at every slew is not built, and no
+       written library rests on it while the cell is kept out. In run 20261221T034835-3d96d24 six of the 18 conditions were left out, their states 1.3 to 8.5 fJ apart.
+     - ``tests/test_scan_cell.py`` (conditions split the quiet states exactly);
+       ``tests/test_scan_decks.py`` (census against a second simulation within 1%).
+   * - W6
+     - The ``when : "SCE"`` arcs collided with the when-less ones of the same pins in the grid
+       keys, the power groups and the unseen bench's keys.
+     - serious
+     - Every key carries the arc's ``when``, the writer refuses two arcs of one pin pair, type
+       and ``when``, and an arc with a ``when`` carries the kit's ``sdf_cond``. kit_power still
+       pairs one arc per pin pair and cannot read this cell; it has no bench while the cell is
+       kept out.
+     - ``tests/test_liberty.py`` (a second arc refused, one with its own ``when`` kept);
+       ``tests/test_kit_power.py`` (``test_scan_events_with_select_high``).
+   * - W7
+     - The two SCE blocks capture a rise and a fall, whose clock-to-Q delays differ by 45 ps.
+       One long-skew reference for both would judge the fall block against the rise delay.
+     - serious
+     - Each block has its own reference delay and its own window.
+     - ``tests/test_scan_decks.py`` (the references differ: 280.5 and 235.2 ps).
+   * - W8
+     - With RESET_B low, releasing SET_B makes Q fall and Q_N rise. No Liberty arc of the plan
+       describes it; a clear arc from SET_B with ``when : "!RESET_B"`` would cost about 1.5 KB.
+     - minor
+     - Named here and in the cell's notes. SET_B falling with RESET_B low is in the preset arcs'
+       side states.
+     - ``tests/test_kit_power.py`` (eight SET_B side states).
+   * - W9
+     - Rounding to the 0.1 ps step can write a constraint or pulse value up to 0.05 ps below the
+       simulated passing end.
+     - minor
+     - None. The search closes its bracket to 0.5 ps, ten times the rounding.
+     - ``tests/test_liberty.py`` (``test_value_text_at_the_step``).
+   * - W10
+     - The clear delay of sg13g2_sdfbbp_1 in all 16 levels of CLK, D, SCD and SCE would make its
+       RESET_B and SET_B transients four times as long.
+     - minor
+     - A transient of all 16 states at the first grid point (a probe outside the run records)
+       gave 190.3 to 193.0 ps, moving with CLK and the selected data only, within 0.1 ps. The
+       side states are CLK and D with SCE and SCD low.
+     - Run 20261221T034835-3d96d24 (the slowest state of each point in the record).
+   * - W11
+     - ngspice stopped with "Timestep too small" where D, SCD and SCE moved at once while a
+       state was set, and the retry cost a second transient.
+     - minor
+     - The data edges of one step are 50 ps apart.
+     - ``tests/test_scan_decks.py``.
+   * - W12
+     - No CLK passive group covers a CLK fall with the clear and preset released and Q unlike
+       the next state, where the master opens and no output moves. The same holds for
+       sg13g2_dfrbp_1 and sg13g2_dfrbpq_2.
+     - minor
+     - None yet: a group with only fall_power, measured from CLK high, is needed in all three
+       flip-flops.
+     - Open.
+   * - W13
+     - The written cell carries no ``test_cell`` with the scan pins' ``signal_type``, so a scan
+       insertion tool cannot recognise the flip-flop.
+     - minor
+     - None yet; the cell is kept out of the library.
+     - Open.
+   * - W14
+     - A clock-to-Q table is the slowest of its side states, and OpenSTA also takes it for the
+       shortest path, so a hold check on a path through the faster state is optimistic by the
+       spread, which the run record does not keep.
+     - minor
+     - None yet; the kit writes one table too.
+     - Open.
+   * - W15
+     - sg13g2_sdfbbp_1 took 3,399 transients at caps of zero, against a budget of 2,400.
+     - serious
+     - Stands as a ``budget:`` row.
+     - Run 20261221T034835-3d96d24.

@@ -536,7 +536,7 @@ def run_constraint(context, position):
     trials = Trials(context, constraint)
     references = {}
     points = []
-    side = "early" if constraint.timing_type.startswith(("setup", "recovery")) else "late"
+    side = "early" if "setup" in constraint.timing_type or "recovery" in constraint.timing_type else "late"
 
     def reference(constrained_slew, related_slew):
         if constraint.outcome in ("steady", "level"):
@@ -642,7 +642,7 @@ def search_record(output):
     """Trials per solved point and the probes of one searched table, for the run record."""
     probes = output["probes"]
     record = {"probe_transients": probes["transients"], "probes_without_line": probes["held"],
-              "lines": probes["lines"]}
+              "lines": probes["lines"], "missed_at_caps": probes.get("missed_at_caps", [])}
     if "points" in output:
         points = output["points"]
         record = {"points": len(points),
@@ -789,13 +789,14 @@ def piece(job_name):
     return job_name.split("/")[2].removeprefix("refine_")
 
 
-def table_piece(key):
-    """Name of one table of a shared grid in a miss row: Q.SCE.rise_transition, or a passive when and edge."""
+def table_piece(key, conditions=None):
+    """Name of one table of a shared grid in a miss row: Q.SCE.rise_transition, or a passive condition and edge."""
     if isinstance(key[0], str):
         pin, _, when_text, name = key
         return ".".join(part for part in (pin, when_text, name) if part)
     state, edge = key
-    return f"{when(dict(state))}.{edge}_power"
+    state = tuple(tuple(pair) for pair in state)
+    return f"{(conditions or {}).get(state) or when(dict(state))}.{edge}_power"
 
 
 def slice_names(context):
@@ -984,8 +985,15 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
                 for name, output in outputs.items() if "left_out" in output]
     for name, output in outputs.items():
         head = "miss:" + "/".join(name.split("/")[:2] + [piece(name)])
+        conditions = {}
+        if piece(name).startswith("passive_") and name.split("/")[2].startswith("refine_"):
+            cell = get_cell(name.split("/")[0])
+            pin = piece(name).removeprefix("passive_")
+            passive = outputs[name.replace("refine_passive_", "passive_")]
+            conditions = {tuple(state.items()): condition_text(condition)
+                          for condition, state in zip(cell.passive[pin], passive["states"])}
         for key, reason in output.get("left_out_tables", []):
-            left_out.append({"key": f"{head}.{table_piece(key)}", "reason": reason})
+            left_out.append({"key": f"{head}.{table_piece(key, conditions)}", "reason": reason})
         for entry in output.get("census") or []:
             if "left_out" in entry:
                 left_out.append({"key": f"{head}.{entry['when']}", "reason": entry["left_out"]})

@@ -268,12 +268,18 @@ def check_results(results, source):
         directions[name] = direction
 
     # Arcs
+    arcs_seen = set()
     for number, arc in enumerate(_list(_get(results, "arcs", source, "top"), source, "arcs")):
         place = f"arcs[{number}]"
         for key in ("pin", "related_pin"):
             if _get(arc, key, source, place) not in directions:
                 _fail(source, f"{place}.{key}", f"no pin {arc[key]!r} in this cell")
         timing_type = _get(arc, "timing_type", source, place)
+        identity = (arc["pin"], arc["related_pin"], timing_type, arc.get("when"))
+        if identity in arcs_seen:
+            _fail(source, place, f"a second {timing_type} arc of {arc['pin']} from {arc['related_pin']}"
+                                 + (f" when {arc['when']}" if arc.get("when") else ""))
+        arcs_seen.add(identity)
         if timing_type not in CONSTRAINT_TYPES | DELAY_TYPES | {PULSE_TYPE}:
             _fail(source, f"{place}.timing_type", f"unknown timing_type {timing_type!r}")
         sense = _get(arc, "timing_sense", source, place)

@@ -331,15 +331,16 @@ def largest_size(cell: Cell, header: Header, caps: dict, command: str) -> int:
     return len(text.encode())
 
 
-def oversized_cell(header: Header, caps: dict, command: str, limit: int | None = None, overrides=None):
-    """(cell, bytes) of the largest library of any described cell where it passes the limit, else None.
+def oversized_cell(header: Header, caps: dict, command: str, limit: int | None = None, overrides=None, cells=None):
+    """(cell, bytes) of the largest library of the cells (default: every described one) past the limit, else None.
 
     Each cell is sized at its own caps: the plan-wide ones with its override, if any, on top.
     """
     limit = liberty.MAX_CELL_BYTES if limit is None else limit
     overrides = overrides or {}
-    sizes = {name: largest_size(cell, header, {**caps, **overrides.get(name, {})}, command)
-             for name, cell in CELLS.items()}
+    names = CELLS if cells is None else cells
+    sizes = {name: largest_size(CELLS[name], header, {**caps, **overrides.get(name, {})}, command)
+             for name in names}
     name = max(sizes, key=sizes.get)
     return (name, sizes[name]) if sizes[name] > limit else None
 
@@ -528,7 +529,8 @@ def load_plan(path) -> Plan:
     command = (f"plovt characterise {path} --cells {','.join(cells)} "
                f"--corners {','.join(list(shipped) + targets)}")
     try:
-        found = oversized_cell(headers[nominal], caps, command, overrides=cell_refine)
+        # a cell outside the plan writes no file, so only the plan's own cells are sized
+        found = oversized_cell(headers[nominal], caps, command, overrides=cell_refine, cells=cells)
     except KitError as error:
         raise PlanError(path, "nominal", error) from None
     except liberty.LibertyError as error:

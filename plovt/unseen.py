@@ -340,7 +340,7 @@ def power_rows(context, cell, lib, folder, seed):
             fresh = fresh_of[key]
             name = f"power_{table['pin']}_{kind}_{pin}_{table['table']}"
             if table["when"]:
-                name += "_" + re.sub(r"[^A-Za-z0-9_]", "", table["when"].replace("!", "n"))
+                name += "_" + figure_text(table["when"])
             library, nearest_value = interpolated(table, point), grid_only(table, point)
             error = 100 * (library - fresh) / abs(fresh) if fresh else float("inf")
             error_grid = 100 * (nearest_value - fresh) / abs(fresh) if fresh else float("inf")
@@ -362,6 +362,17 @@ def power_rows(context, cell, lib, folder, seed):
     print(f"power_worst_grid_only_error_pct = {worst_grid:.2f}")
     print(f"power_worst_error_fj = {worst_fj / 1e-15:.4f}")
     print(f"power_worst_grid_only_error_fj = {worst_grid_fj / 1e-15:.4f}")
+
+
+WHEN_WORDS = {"!": "n", "&": "", " ": "", "|": "_or_", "^": "_xor_", "(": "_l_", ")": "_r_"}
+
+
+def figure_text(when_text):
+    """A when as part of a figure name: literals run together, other operators spelled out (!CLK&D gives nCLKD)."""
+    text = "".join(WHEN_WORDS.get(character, character) for character in when_text)
+    if not re.fullmatch(r"[A-Za-z0-9_]+", text):
+        raise SystemExit(f"unseen: when {when_text!r} gives no figure name")
+    return text
 
 
 def member_states(cell, pin, generator):

@@ -1,10 +1,12 @@
+import copy
+
 import numpy as np
 import pytest
 
 from plovt import stimuli
 from plovt.cells import DFRBP_1, DLLRQ_1
-from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Trials, table_misses,
-                                 measure_arc, search_record)
+from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Trials, measure_arc,
+                                 missing_timing, search_record, table_misses)
 from plovt.refine import Probe
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
@@ -280,3 +282,60 @@ def test_table_misses_just_inside_half_the_bound():
 
 class FakeSession:
     transients, operating_points, cached, cpu_seconds = 5, 0, 0, 1.0
+
+
+# CELLS KEPT OUT OF THE LIBRARY
+
+@pytest.fixture(scope="module")
+def scan_results():
+    from plovt.cells import SDFBBP_1
+    from plovt.plan import largest_results, load_plan
+
+    plan = load_plan("plans/default.json")
+    caps = {"constraint_slew": 0, "pulse_slew": 0, "delay_slew": 0, "delay_load": 0}
+    return SDFBBP_1, largest_results(SDFBBP_1, plan.header("typ_1p20V_25C"), caps, "plovt characterise")
+
+
+def without(results, keep):
+    found = copy.deepcopy(results)
+    for arc in found["arcs"]:
+        arc["tables"] = [table for table in arc["tables"] if keep(arc, table)]
+    found["arcs"] = [arc for arc in found["arcs"] if arc["tables"]]
+    return found
+
+
+def test_whole_results_miss_nothing(scan_results):
+    cell, results = scan_results
+    assert missing_timing(cell, results) == []
+
+
+@pytest.mark.parametrize("pin, related, timing_type, when, name, text", [
+    ("Q", "CLK", "rising_edge", "SCE", "rise_transition", "Q from CLK rising_edge when SCE rise_transition"),
+    ("Q", "CLK", "rising_edge", None, "cell_fall", "Q from CLK rising_edge cell_fall"),
+    ("Q_N", "SET_B", "clear", None, "cell_fall", "Q_N from SET_B clear cell_fall"),
+    ("SCE", "CLK", "hold_rising", None, "fall_constraint", "SCE from CLK hold_rising fall_constraint"),
+    ("SET_B", "RESET_B", "non_seq_setup_rising", None, "rise_constraint",
+     "SET_B from RESET_B non_seq_setup_rising rise_constraint"),
+    ("SET_B", "SET_B", "min_pulse_width", None, "fall_constraint", "SET_B from SET_B min_pulse_width fall_constraint"),
+])
+def test_one_missing_timing_table_is_named(scan_results, pin, related, timing_type, when, name, text):
+    cell, results = scan_results
+    dropped = without(results, lambda arc, table: (arc["pin"], arc["related_pin"], arc["timing_type"],
+                                                   arc.get("when"), table["name"]) != (pin, related, timing_type,
+                                                                                        when, name))
+    assert missing_timing(cell, dropped) == [text]
+
+
+def test_missing_power_keeps_the_cell(scan_results):
+    cell, results = scan_results
+    found = copy.deepcopy(results)
+    found["internal_power"] = found["internal_power"][1:]
+    assert missing_timing(cell, found) == []
+
+
+def test_garbled_results_raise(scan_results):
+    cell, results = scan_results
+    found = copy.deepcopy(results)
+    del found["arcs"][0]["tables"][0]["name"]
+    with pytest.raises(KeyError):
+        missing_timing(cell, found)

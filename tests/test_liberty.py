@@ -352,9 +352,22 @@ def _sdf_cond_quoted(results):
     results["arcs"][1]["sdf_cond"] = 'D == "1"'
 
 
+def _second_arc(results):
+    results["arcs"].append(copy.deepcopy(results["arcs"][0]))
+
+
+def _second_arc_when_apart(results):
+    # an arc of the same pins and type with a when of its own is no second arc, until its when is copied too
+    twin = copy.deepcopy(results["arcs"][0])
+    twin["when"] = "D"
+    results["arcs"] += [twin, copy.deepcopy(twin)]
+
+
 @pytest.mark.parametrize(
     "change, place",
     [
+        (_second_arc, "arcs[6]"),  # the case holds six arcs
+        (_second_arc_when_apart, "arcs[7]"),
         (_drop_top_key, "top"),
         (_drop_values, "arcs[0].tables[0]"),
         (_drop_pin_capacitance, "pins[1]"),

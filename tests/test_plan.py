@@ -50,7 +50,7 @@ def rejected(path, key):
 def test_default_plan_loads():
     plan = load_plan(DEFAULT)
     assert plan.kit == plan.pdk.name == "ihp-sg13g2"
-    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_dlhq_1")
+    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1")
     assert plan.nominal == "typ_1p20V_25C"
     assert plan.sha256 == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
     assert plan.raw == json.loads(DEFAULT.read_text())
@@ -58,8 +58,17 @@ def test_default_plan_loads():
     assert plan.caps("sg13g2_dlhq_1") == plan.caps("sg13g2_dfrbp_1") == plan.refine
     assert plan.caps("sg13g2_dllrq_1") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 1, "delay_load": 3}
     assert plan.caps("sg13g2_dfrbpq_2") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 3, "delay_load": 3}
-    assert plan.caps("sg13g2_sdfbbp_1") == {"constraint_slew": 0, "pulse_slew": 0, "delay_slew": 0, "delay_load": 0}
     assert (plan.per_table, plan.seed, plan.pool_limit) == (3, 7, "cores")
+
+
+def test_scan_plan_loads_at_caps_of_zero():
+    # the only caps at which sg13g2_sdfbbp_1 fits 50 KB
+    plan = load_plan(DEFAULT.parent / "sdfbbp_1.json")
+    assert plan.cells == ("sg13g2_sdfbbp_1",)
+    assert plan.caps("sg13g2_sdfbbp_1") == {"constraint_slew": 0, "pulse_slew": 0, "delay_slew": 0, "delay_load": 0}
+    raw = json.loads(DEFAULT.read_text())
+    assert {key: value for key, value in plan.raw.items() if key not in ("cells", "refine")} == {
+        key: value for key, value in raw.items() if key not in ("cells", "refine")}
 
 
 def test_corner_lists():

@@ -399,12 +399,16 @@ def test_other_cell_fails(tmp_path, capsys, side):
 
 
 def test_table_given_twice_fails(tmp_path, capsys):
-    changed = _results()
-    changed["arcs"].append(copy.deepcopy(changed["arcs"][0]))
+    # the writer refuses a second arc, so the file is given one by hand: the first timing group again
+    changed = _library(_results(), tmp_path / "changed.lib")
+    text = changed.read_text()
+    start = text.index("      timing () {")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    changed.write_text(text[:end] + text[start:end] + text[end:])
     status, text = _run(tmp_path, _results(), changed)
 
     assert status == 2 and text is None
-    assert "Q CLK rising_edge cell_rise appears twice" in capsys.readouterr().err
+    assert "CLK CLK min_pulse_width rise_constraint appears twice" in capsys.readouterr().err
 
 
 # HAND CALCULATION

@@ -344,9 +344,12 @@ def test_random_results_within_the_largest(header, caps, seed):
 # SIZE RULE IN THE PLAN READER
 
 def test_default_plan_fits(header, caps):
-    overrides = json.loads(DEFAULT.read_text())["refine"].get("cells", {})
-    assert oversized_cell(header, caps, COMMAND, overrides=overrides) is None
+    raw = json.loads(DEFAULT.read_text())
+    overrides = raw["refine"].get("cells", {})
+    assert oversized_cell(header, caps, COMMAND, overrides=overrides, cells=raw["cells"]) is None
+    assert oversized_cell(header, caps, COMMAND, overrides=overrides)[0] == SCAN.name
     load_plan(DEFAULT)
+    load_plan(DEFAULT.parent / "sdfbbp_1.json")
 
 
 def test_scan_flip_flop_fits_at_caps_of_zero(tmp_path, header):
@@ -397,10 +400,14 @@ def test_threshold_agrees_with_the_writer(tmp_path, header, caps, name, key):
     assert not (tmp_path / "over.lib").exists()
 
 
-def test_cells_outside_the_plan_are_sized(tmp_path):
-    # the scan flip-flop, out of the plan, is sized at the plan-wide caps
-    message = _refused(_plan(tmp_path, cells=["sg13g2_dlhq_1"]))
-    assert f"{SCAN.name} could reach" in message
+def test_cells_outside_the_plan_are_not_sized(tmp_path):
+    # the scan flip-flop could pass 50 KB at the plan-wide caps, but a plan without it writes no file of it
+    load_plan(_plan(tmp_path, cells=["sg13g2_dlhq_1"]))
+    raw = json.loads(_plan(tmp_path, cells=["sg13g2_dlhq_1", SCAN.name]).read_text())
+    raw["refine"]["cells"] = {}
+    path = tmp_path / "plan_with_scan.json"
+    path.write_text(json.dumps(raw))
+    assert f"{SCAN.name} could reach" in _refused(path)
 
 
 def test_limit_constant_applies_to_the_reader(tmp_path, monkeypatch):

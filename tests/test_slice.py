@@ -22,6 +22,7 @@ PLAN = ROOT / "plans" / "default.json"
 CORNER = "typ_1p20V_25C"
 COMMITTED = sorted((ROOT / "lib" / CORNER).glob("sg13g2_*.lib"))
 FLOP = "sg13g2_dfrbp_1"
+HALF_STEP = 0.05e-12  # values are written to 0.1 ps
 LATCH = "sg13g2_dlhq_1"
 SETUP = "setup_rising_D_fall"
 STATS = {"transients": 3, "operating_points": 0, "cached": 0, "cpu_seconds": 1.0}
@@ -207,9 +208,9 @@ def test_splice_changes_the_named_tables_only(tmp_path, plan, header):
 
     # The new tables hold the made-up values, and the sliced file reads back as written
     again = read_results(path, FLOP)
-    np.testing.assert_allclose(setup_fall(again)["values"], setup["values"], rtol=1e-4)
+    np.testing.assert_allclose(setup_fall(again)["values"], setup["values"], rtol=1e-4, atol=HALF_STEP)
     np.testing.assert_allclose(from_reset(again)[0][0]["tables"][0]["values"],
-                               changed(arcs[0]["tables"][0], 1.5)["values"], rtol=1e-4)
+                               changed(arcs[0]["tables"][0], 1.5)["values"], rtol=1e-4, atol=HALF_STEP)
     assert again["slice"] == {"tables": [SETUP, "delay_RESET_B"], "base": str(base_path),
                               "base_run_id": committed_run(base_path)}
     assert library_text(again, header) == path.read_text()
@@ -307,12 +308,17 @@ def test_characterise_slice(tmp_path, plan, header, monkeypatch, offline):
     assert record["left_out"] == [{"key": f"miss:{prefix}delay_RESET_B", "reason": "made-up miss at the caps"}]
     assert record["cells"][FLOP][CORNER]["transients"] == 3 * 9
 
-    # The left-out delay tables are gone, not taken from the base
-    results = read_results(path, FLOP)
-    np.testing.assert_allclose(setup_fall(results)["values"], setup["values"], rtol=1e-4)
+    # The left-out delay tables are gone, not taken from the base, so the cell is kept out of the library
+    kept = tmp_path / "build" / "kept_out" / CORNER / f"{FLOP}.lib"
+    assert not path.exists()
+    assert record["cells"][FLOP][CORNER]["kept_out"] == {
+        "library": str(kept), "missing": ["Q from RESET_B clear cell_fall", "Q from RESET_B clear fall_transition",
+                                          "Q_N from RESET_B preset cell_rise", "Q_N from RESET_B preset rise_transition"]}
+    results = read_results(kept, FLOP)
+    np.testing.assert_allclose(setup_fall(results)["values"], setup["values"], rtol=1e-4, atol=HALF_STEP)
     assert not any(arc["related_pin"] == "RESET_B" and arc["timing_type"] in DELAY_TYPES for arc in results["arcs"])
-    assert "which rebuilt only setup_rising_D_fall, delay_RESET_B" in path.read_text().splitlines()[0]
-    removed = [line for line in difflib.ndiff(before.splitlines(), path.read_text().splitlines())
+    assert "which rebuilt only setup_rising_D_fall, delay_RESET_B" in kept.read_text().splitlines()[0]
+    removed = [line for line in difflib.ndiff(before.splitlines(), kept.read_text().splitlines())
                if line.startswith("- ")]
     assert any('related_pin : "RESET_B";' in line for line in removed)
 

@@ -2,7 +2,7 @@
 
 PLOVT measures how far voltage and temperature scaling of SG13G2 flip-flop and latch timing can be trusted. For a corner that the kit does not ship, the library is written three ways: by direct characterisation, by k-factor scaling and by a per-entry fit over a grid of VDD and temperature. The error of each one against fresh ngspice runs is then printed.
 
-So far we have built four cells at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear) and sg13g2_dlhq_1. This covers the following:
+So far four cells are in the library at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear) and sg13g2_dlhq_1. This covers the following:
 
 - delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q and of GATE-to-Q or GATE_N-to-Q
 - the preset arc of sg13g2_dllrq_1: RESET_B released while the latch is open with D high makes Q rise
@@ -12,7 +12,7 @@ So far we have built four cells at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_
 - input pin capacitance
 - measured refinement of every table between the kit's grid points (see Refinement)
 
-The hold_rising rise_constraint of sg13g2_dfrbp_1 is left out of the library, because it does not hold 4 ps at every cell centre within the plan's caps. It stands in `signoff/pending` with its measured error.
+sg13g2_sdfbbp_1 (the scan flip-flop with set and clear) is described and characterised, but it is kept out of the library. It fits the 50 KB limit on a cell's file only at caps of zero, and there 36 of its 46 delay, transition, constraint and pulse tables miss half their bound between the kit's grid points (see The scan flip-flop).
 
 Each cell is described once in `plovt/cells.py`. The decks take the role of each pin from the description: the latch's enable and its level come from the group's `enable` (`!GATE_N` opens the latch at GATE_N low), and the clear pin from `clear`. An event of a deck feeds an arc only where its input edge can move the output by the arc's sense, so the release of RESET_B feeds the preset arc and not the clear arc.
 
@@ -66,7 +66,7 @@ No accuracy gate may stand in `signoff/pending`. The unseen points, the median a
 Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. The leakage is the mean of the settled supply currents at the two ends of the window. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
 
 - Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the greatest energy of the side states.
-- Input-pin power comes from transients in which the pin rises and falls once in every state that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each state gets its own `internal_power` group with its `when`.
+- Input-pin power comes from transients in which the pin rises and falls once in each condition that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each condition gets its own `internal_power` group with its `when`. For the four cells in the library a condition names every other input and Q. A condition of sg13g2_sdfbbp_1 covers several states, and none where the pin's toggle moves an output. All of its states are simulated at the first slew (the census), the state of the greatest energy stands for the condition at every slew, and a condition whose states differ by more than half the energy bound (4% or 1 fJ) on either edge is left out.
 - Leakage is the supply current times VDD at the DC operating point of each reachable state of the inputs and Q. A transient sets each state through the inputs, and its node voltages become the operating point's nodesets, so the stored value is the one the state names. `cell_leakage_power` is the mean of the states. A state that the cell's function forbids (Q=1 while RESET_B is low, Q different from D while GATE is high) is refused.
 - min_pulse_width comes from bisection on the pulse width, measured between the pulse's 50% points. A pulse works when the output makes its full change and keeps it to the end of the window. A pulse narrower than the ramp is a triangle with the ramp's slopes, so its 50% points still lie the width apart.
 
@@ -126,39 +126,58 @@ After a table is solved on the kit's grid, every grid cell is probed at its cent
 
 | table | half the bound | probe | cap in the default plan |
 |---|---|---|---|
-| setup, hold, recovery, removal | 4 ps | two trials, at the bilinear value plus and minus 4 ps | 5 lines on each axis |
-| min_pulse_width | 4 ps | the same, on the pulse width | 5 lines |
+| setup, hold, recovery, removal, non_seq | 4 ps | two trials, at the bilinear value plus and minus 4 ps | 8 lines on each axis |
+| min_pulse_width | 4 ps | the same, on the pulse width | 6 lines |
 | delay, transition, output power | 2.5% or 1 ps, 4% or 1 fJ | one transient of the related pin's deck, which measures every table of the pin | none on the slew axis, 3 on the load axis |
 | input-pin power | 4% or 1 fJ | one transient of the pin's passive deck | none |
 
-A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives three cells their own:
+A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives sg13g2_dfrbpq_2 3 slew lines on its delay grids (room for other corners) and sg13g2_dllrq_1 1 slew line (its RESET_B grid needs it). By the size rule the four cells could reach 41,127, 41,429, 46,506 and 25,416 bytes (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_dllrq_1, sg13g2_dlhq_1).
 
-| cell | caps of its own | why |
-|---|---|---|
-| sg13g2_dfrbp_1 | 6 pulse lines | its RESET_B min_pulse_width needs 6 lines, and it could reach 50,442 bytes |
-| sg13g2_dfrbpq_2 | 3 slew lines on the delay grids, 6 pulse lines | room for other corners, at 44,096 bytes |
-| sg13g2_dllrq_1 | 1 slew line on the delay grids, 4 lines on each constraint axis | its RESET_B grid needs the slew line; with 5 constraint lines it could reach 51,317 bytes, with 4 it reaches 49,703, and its constraint tables use at most 3 lines on an axis (4 with the planted fault) |
+sg13g2_sdfbbp_1 has a plan of its own, `plans/sdfbbp_1.json`, at caps of zero, the only caps at which it fits 50 KB (51,085 bytes by the rule). One line on a constraint, delay-slew or delay-load axis gives 55,981, 63,313 or 57,821 bytes, and the caps the other cells use would give 80,989.
 
-A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. The run then names it on standard error and in the run record's `left_out`, and ends with exit status 1. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
+A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. Where one transient measures several tables (every table from one related pin, every condition of one input pin), the grid's other cells are still probed at the caps, each table is judged alone at every probe that added no line, and only the tables that miss are left out. A delay goes out with its transition, because OpenSTA warns on one without the other.
 
-The plan reader refuses caps with which any cell described in `plovt/cells.py` could pass 50 KB, each cell at its own caps. It writes the largest results that the caps allow for every cell with the project's own writer and measures the file. In those results every number has the widest text of its quantity and sign (see Outputs), and an index line is counted only on an axis that can leave its template: one with a cap above zero, or a delay and power load axis where the cell's own loads differ from the template's (sg13g2_dfrbpq_2). The first line is that of a table slice which names every table of the cell. Index points are printed as 0 below 1e-30 in the library's units, so that no exponent has three digits.
+A table left out is named on standard error and in the run record's `left_out`, and the run ends with exit status 1 unless it stands in `signoff/pending`. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
+
+A cell with a delay, transition, constraint or pulse table left out is kept out of `lib/` whole, because OpenSTA would time it as unconstrained where a check is missing, with no warning. Its library is written to `build/kept_out/CORNER/CELL.lib`, an earlier file of it in `lib/` is removed, and the run fails unless the cell stands as a `present` row in `signoff/pending`, under which its left-out tables then stand. Power tables that miss leave the cell in `lib/` and stand as `miss:` rows.
+
+The plan reader refuses caps with which any cell of the plan could pass 50 KB, each cell at its own caps. It writes the largest results that the caps allow for every cell with the project's own writer and measures the file. In those results every number has the widest text of its quantity and sign (see Outputs), and an index line is counted only on an axis that can leave its template: one with a cap above zero, or a delay and power load axis where the cell's own loads differ from the template's (sg13g2_dfrbpq_2). The first line is that of a table slice which names every table of the cell. Index points are printed as 0 below 1e-30 in the library's units, so that no exponent has three digits.
 
 ## Budget
 
 Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck of sg13g2_dfrbp_1 holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
 
-Run 20261221T012755-95599ee built the committed libraries of all four cells on 8 cores in 1,585 s, with no cache. The 4-job run of the planted fault shared the machine with it, so its CPU times are higher than a run alone gives.
+Run 20261221T034835-3d96d24 built the committed libraries of all four cells and the kept-out sg13g2_sdfbbp_1 on 8 cores in 2,379 s, with no cache.
 
 | cell | transients | CPU (ngspice) | constraint and pulse tables | delay and power probes and lines |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 3,299 | 3,516 s | 2,943 | 202 |
-| sg13g2_dfrbpq_2 | 2,972 | 2,134 s | 2,685 | 138 |
-| sg13g2_dllrq_1 | 2,702 | 1,107 s | 2,293 | 219 |
-| sg13g2_dlhq_1 | 1,741 | 449 s | 1,483 | 137 |
+| sg13g2_dfrbp_1 | 3,615 | 3,382 s | 3,259 | 202 |
+| sg13g2_dfrbpq_2 | 2,972 | 2,044 s | 2,685 | 138 |
+| sg13g2_dllrq_1 | 2,702 | 966 s | 2,293 | 219 |
+| sg13g2_dlhq_1 | 1,741 | 400 s | 1,483 | 137 |
+| sg13g2_sdfbbp_1 (caps of zero, budget 2,400) | 3,399 | 10,129 s | 2,922 | 183 |
 
-All four are over the budget, and all four stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 4 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients (700 for the one left out), and its probes about 80 of them.
+All five are over their budgets, and all five stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 3 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients. sg13g2_dfrbp_1 hold_rising rise_constraint needs 8 lines on the D axis and 6 on the CLK axis and took 1,014 transients. sg13g2_dfrbpq_2, sg13g2_dllrq_1 and sg13g2_dlhq_1 took the same transients as in run 20261221T012755-95599ee, and sg13g2_dfrbp_1 took 316 more for the 14 lines of that table, which its earlier caps of 5 did not allow.
+
+A transient of sg13g2_sdfbbp_1 cost 2.98 CPU s on average in that run, against 0.94 s for sg13g2_dfrbp_1, because each state of its decks is set through the scan mux with the clock, and each constraint trial holds one to four blocks.
 
 The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points. Alone on the machine (run 20261221T002620-cd68ae6), sg13g2_dfrbp_1 took 2,526 CPU s without its hold_rising_D_rise table, where it took 1,596 s with a sixth of the edge up to 20 ps (run 20261220T231332-70bfa93, which recorded no CPU time for that table).
+
+## The scan flip-flop
+
+sg13g2_sdfbbp_1 is described in `plovt/cells.py` with every arc of the plan: CLK to Q and Q_N with `when : "SCE"` (and the kit's `sdf_cond`) and without, RESET_B and SET_B clear and preset on both outputs, setup and hold of D, SCD and SCE, recovery and removal of RESET_B and SET_B, SET_B non_seq setup and hold against RESET_B, and the CLK, RESET_B and SET_B pulse widths. Its group is `ff (IQ, IQN)` with `next_state : "(SCE&SCD)|(!SCE&D)"`, `clear_preset_var1 : H` and `clear_preset_var2 : L`. A state is set by clocking Q in through the mux with the clear and preset released, then setting the data pins while the clock is high, then asserting clear or preset. Its 80 reachable states each get a leakage value.
+
+It is built by its own plan, `plans/sdfbbp_1.json`, at caps of zero, and kept out of the library. Run 20261221T034835-3d96d24 built it with the default plan of that commit, which still listed it, and `reports/sdfbbp_1_typ_1p20V_25C.md` gives every table's result:
+
+| tables | missed half the bound at a probe | worst miss |
+|---|---|---|
+| setup, hold, recovery, removal, non_seq (18) | 18 | 16.5 ps (setup_rising_SCE_fall) |
+| min_pulse_width (4) | 4 | 33.5 ps (SET_B low) |
+| delay and transition (24) | 14 | 6.2% (Q_N fall transition from SET_B) |
+| output power (12) | 4 | 4.9% |
+| input-pin power conditions (18) | 6 (states of a condition apart) | 3.6 to 12.1 fJ over the states of SCE when !CLK&(D^SCD) |
+
+Every constraint, pulse, delay and transition table misses in the first interval of one of its axes, where the other cells take their added lines, and the power tables at the heaviest loads. One line on any constraint or delay axis would take the file past 50 KB. The cell stays out until the plan settles the file size or the bounds for it (review row 14).
 
 ## Table slices
 
@@ -219,10 +238,12 @@ A negative delay, transition or pulse width is refused, so these carry no sign. 
 - Decks are made from templates. Each deck runs in its own ngspice process in pipe mode, so the models are loaded once and every further point of that deck is another `tran` on the same process.
 - Raw files are cached under `build/`. The key covers the deck text and its commands, the digest of every file the deck loads and the ngspice version. `--fresh` runs without the cache.
 - An input is a straight ramp whose 20-80% part equals the index slew, by the thresholds of the kit's Liberty header.
-- Each constraint trial expects one of three outcomes: edge (the output changes at the related edge), steady (the output keeps its state) or transparent (the latch output follows D). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
+- Each constraint trial expects one of four outcomes: edge (the output changes at the related edge), steady (the output keeps its state), transparent (the latch output follows D) or level (a non_seq race, below). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
+- A constraint of sg13g2_sdfbbp_1 runs one block per side state in one transient, and the trial passes only when every block passes, so the value is the worst over the side states at the cost of one transient. D takes SCD at 0 and 1 with SCE low, SCD takes D at 0 and 1 with SCE high, and SCE takes D and SCD apart both ways. Each block loads Q opposite to the value it must capture, and has its own long-skew delay.
+- The non_seq setup and hold of SET_B against RESET_B start with both asserted (Q high, Q_N low). The expected level is fixed per search, so that each predicate is monotonic in the skew. For setup SET_B is released first and Q must end low, falling and never coming back by more than 10% of VDD. For hold RESET_B is released first and Q must stay within 10% of VDD of high from the earlier release to the end. The race runs through the master or the slave, so each takes four blocks, CLK and the selected data each at 0 and 1.
 - An edge trial also fails when the output, once past its 50% threshold, moves back towards the old rail by more than 10% of VDD before the window ends. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
 - Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The first step is as wide as the neighbours' predictions disagree (the bilinear value against the extrapolations along the row and the column), at least 1 ps. A point with one solved neighbour on its line takes 1.5 times the last miss of such a seed. The passing end, itself a simulated pass, is written.
-- Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
+- Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The clock-to-Q arcs of sg13g2_sdfbbp_1 take the slowest of every state of D, SCD and SCE that captures the new value and meets the arc's `when` (two states with `when : "SCE"`, four without), and its SET_B arcs also take the states with RESET_B held low, because both asserted give Q high. The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
 - Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
 - Every table is first solved on the kit's grid, and then refined where a measurement says it must be (see Refinement).
 - Every finished job prints one line on standard error with its cell, corner and job, the jobs done of all, and the transients so far.
