@@ -6,9 +6,10 @@ from plovt.when import evaluate, names
 @dataclass(frozen=True)
 class Pin:
     name: str
-    direction: str  # input or output
+    direction: str  # input, output or internal
     clock: bool = False
     function: str | None = None
+    state_function: str | None = None  # an output of a statetable cell, in place of function
 
 
 @dataclass(frozen=True)
@@ -50,6 +51,7 @@ class Cell:
     side_states: dict = field(default_factory=dict)
     passive: dict = field(default_factory=dict)  # input pin: conditions in which its toggling moves no output
     pulses: tuple = ()  # (pin, table, output, old, new): min_pulse_width searches
+    clock_gating: dict = field(default_factory=dict)  # integrated cell kind and the pin of each role
 
     def pin(self, name):
         for pin in self.pins:
@@ -302,7 +304,42 @@ SDFBBP_1 = Cell(
             ("RESET_B", "fall_constraint", "Q", 1, 0), ("SET_B", "fall_constraint", "Q", 0, 1)),
 )
 
-CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, SDFBBP_1, DLLRQ_1, DLHQ_1)}
+
+# INTEGRATED CLOCK GATE
+# The latch is open while CLK is low, and GCLK is CLK gated by what it holds.
+SLGCP_1 = Cell(
+    name="sg13g2_slgcp_1",
+    kind="clock_gate",
+    ports=("GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"),
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("GATE", "input"),
+        Pin("SCE", "input"),
+        Pin("GCLK", "output", state_function="CLK&int_GATE"),
+        Pin("int_GATE", "internal"),
+    ),
+    group={"kind": "statetable", "inputs": ["CLK", "GATE", "SCE"], "variables": ["int_GATE"],
+           "table": ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"]},
+    delay_arcs=(DelayArc("GCLK", "CLK", "combinational", "positive_unate", ("rise", "fall")),),
+    constraints=tuple(
+        Constraint(pin, "CLK", timing_type, table, outcome, "GCLK", None, None, (({other: 0}, 0, new),))
+        for pin, other in (("GATE", "SCE"), ("SCE", "GATE"))
+        for timing_type, table, outcome, new in (
+            ("setup_rising", "rise_constraint", "edge", 1), ("setup_rising", "fall_constraint", "steady", 0),
+            ("hold_rising", "rise_constraint", "steady", 0), ("hold_rising", "fall_constraint", "edge", 1))),
+    passive={
+        "CLK": ({"GATE": 0, "SCE": 0, "Q": 0},),
+        "GATE": tuple({"CLK": clock, "SCE": test, "Q": held} for clock in (0, 1) for test in (0, 1)
+                      for held in (0, 1) if clock or held == test),
+        "SCE": tuple({"CLK": clock, "GATE": enable, "Q": held} for clock in (0, 1) for enable in (0, 1)
+                     for held in (0, 1) if clock or held == enable),
+    },
+    pulses=(("CLK", "rise_constraint", "GCLK", 0, 1), ("CLK", "fall_constraint", "GCLK", 1, 0)),
+    clock_gating={"cell": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
+                  "out": "GCLK"},
+)
+
+CELLS = {cell.name: cell for cell in (DFRBP_1, DFRBPQ_2, SDFBBP_1, DLLRQ_1, DLHQ_1, SLGCP_1)}
 
 
 def when(state):
@@ -312,7 +349,7 @@ def when(state):
 
 def asserted(cell, attribute):
     """(pin, level) at which the group's clear, preset or enable acts, or None; "!RESET_B" gives ("RESET_B", 0)."""
-    text = cell.group["attributes"].get(attribute)
+    text = cell.group.get("attributes", {}).get(attribute)
     if text is None:
         return None
     name = text[1:] if text.startswith("!") else text
@@ -339,18 +376,27 @@ def role(cell, pin):
             return attribute
     if cell.pin(pin).clock:
         return "clock"
-    data = cell.group["attributes"].get("data_in") or cell.group["attributes"].get("next_state")
+    attributes = cell.group.get("attributes", {})
+    data = attributes.get("data_in") or attributes.get("next_state")
     if data and pin in names(data):
+        return "data"
+    if cell.kind == "clock_gate" and pin in cell.group["inputs"]:
         return "data"
     raise KeyError(f"{cell.name} pin {pin} has no role in the storage group")
 
 
 def reachable(cell, state):
-    """False where the function forbids the stored value: Q while clear or preset acts, or Q != D while open."""
-    attributes = cell.group["attributes"]
+    """False where the function forbids the stored value: Q while clear or preset acts, or Q != D while open.
+
+    The stored value of a clock gate (its statetable's internal node) is named Q as well.
+    """
     level = dict(state)
     if "Q" not in level:
         raise KeyError(f"{cell.name} state {state} names no stored value Q")
+    if cell.kind == "clock_gate":
+        found = table_next(cell, level)
+        return found is None or level["Q"] == found
+    attributes = cell.group["attributes"]
     clear = bool(attributes.get("clear")) and evaluate(attributes["clear"], level)
     preset = bool(attributes.get("preset")) and evaluate(attributes["preset"], level)
     if clear and preset:
@@ -402,6 +448,8 @@ def event_states(cell, arc, edge):
     """
     if edge not in arc.edges:
         raise KeyError(f"{cell.name} {arc.related_pin} to {arc.pin} has no {edge} edge")
+    if cell.kind == "clock_gate":
+        return gate_events(cell, arc, edge)
     function = cell.pin(arc.pin).function
     if function not in ("IQ", "IQN"):
         raise KeyError(f"{cell.name} output {arc.pin} is neither IQ nor IQN")
@@ -504,9 +552,11 @@ def toggle_moves(cell, state, pin):
     return not before == moved == back
 
 
-def condition_text(condition):
+def condition_text(condition, cell=None):
     """Liberty when of a passive condition: a state's literals, or an expression kept as written."""
-    return condition if isinstance(condition, str) else when(condition)
+    if isinstance(condition, str):
+        return condition
+    return when(condition) if cell is None else state_when(cell, condition)
 
 
 def passive_states(cell, pin, condition):
@@ -546,3 +596,58 @@ def passive_states(cell, pin, condition):
     if not states:
         raise ValueError(f"{cell.name} {pin}: condition {condition_text(condition)} covers no reachable state")
     return states
+
+
+def table_next(cell, levels):
+    """Next state of a statetable cell at the input levels: 0 or 1, or None where it keeps its value."""
+    inputs = cell.group["inputs"]
+    for row in cell.group["table"]:
+        fields = [part.split() for part in row.split(":")]
+        if len(fields) != 3 or len(fields[0]) != len(inputs) or len(fields[2]) != 1:
+            raise KeyError(f"{cell.name}: statetable row {row!r} is garbled")
+        if all(want == "-" or levels[name] == (want == "H") for name, want in zip(inputs, fields[0])):
+            found = fields[2][0]
+            if found not in ("L", "H", "N"):
+                raise KeyError(f"{cell.name}: statetable row {row!r} gives {found!r}")
+            return None if found == "N" else int(found == "H")
+    raise KeyError(f"{cell.name}: no statetable row matches {levels}")
+
+
+def gate_output(cell, levels):
+    """GCLK of a clock gate at the levels of its inputs and stored value Q."""
+    pin = next(pin for pin in cell.pins if pin.state_function)
+    internal = cell.group["variables"][0]
+    return int(evaluate(pin.state_function, {**levels, internal: levels["Q"]}))
+
+
+def gate_events(cell, arc, edge):
+    """States before a clock edge that moves GCLK to edge: every reachable level of the other inputs."""
+    related = arc.related_pin
+    start = 0 if input_edge(arc, edge) == "rise" else 1
+    new = 1 if edge == "rise" else 0
+    others = [name for name in cell.inputs if name != related]
+    states = []
+    for number in range(2 ** (len(others) + 1)):
+        bits = [(number >> (len(others) - bit)) & 1 for bit in range(len(others) + 1)]
+        state = {**dict(zip(others, bits)), related: start, "Q": bits[-1]}
+        if not reachable(cell, state):
+            continue
+        after = {**state, related: 1 - start}
+        stored = table_next(cell, after)
+        after["Q"] = state["Q"] if stored is None else stored
+        if gate_output(cell, state) == 1 - new and gate_output(cell, after) == new:
+            states.append(state)
+    return states
+
+
+def state_when(cell, state):
+    """Liberty when of a state; a clock gate's stored value is read as GCLK while CLK is high, and
+    left out while CLK is low, where the open latch sets it."""
+    if cell.kind != "clock_gate":
+        return when(state)
+    clock = cell.clock_gating["clock"]
+    levels = {name: level for name, level in state.items() if name != "Q"}
+    # a condition of CLK's own toggle names no CLK, and the latch then takes what its inputs give
+    if state.get(clock):
+        levels[cell.clock_gating["out"]] = state["Q"]
+    return when(levels)

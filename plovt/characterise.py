@@ -9,7 +9,9 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import condition_text, get_cell, input_edge, leakage_states, passive_states, when
+from plovt.cells import (
+    condition_text, gate_output, get_cell, input_edge, leakage_states, passive_states, state_when, when,
+)
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.liberty import (
     DELAY_TYPES, PULSE_TYPE, LibertyError, library_text, merged_groups, read_results, sdf_condition,
@@ -717,11 +719,19 @@ def assemble(plan, context, outputs, run_id, command, names=None):
         capacitance = {pin["name"]: pin for pin in outputs[f"{prefix}/capacitance"]["pins"]}
         for pin in cell.pins:
             if pin.direction == "input":
-                pins.append({"name": pin.name, "direction": "input", "clock": pin.clock,
-                             "rise_capacitance": capacitance[pin.name]["rise_capacitance"],
-                             "fall_capacitance": capacitance[pin.name]["fall_capacitance"]})
+                entry = {"name": pin.name, "direction": "input", "clock": pin.clock,
+                         "rise_capacitance": capacitance[pin.name]["rise_capacitance"],
+                         "fall_capacitance": capacitance[pin.name]["fall_capacitance"]}
+            elif pin.direction == "internal":
+                entry = {"name": pin.name, "direction": "internal", "internal_node": pin.name}
+            elif pin.state_function:
+                entry = {"name": pin.name, "direction": "output", "state_function": pin.state_function}
             else:
-                pins.append({"name": pin.name, "direction": "output", "function": pin.function})
+                entry = {"name": pin.name, "direction": "output", "function": pin.function}
+            for role in ("clock", "enable", "test", "out"):
+                if cell.clock_gating.get(role) == pin.name:
+                    entry[f"clock_gate_{role}_pin"] = True
+            pins.append(entry)
     arcs = []
     internal_power = []
     for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
@@ -771,6 +781,8 @@ def assemble(plan, context, outputs, run_id, command, names=None):
         "arcs": arcs,
         "internal_power": internal_power,
     }
+    if cell.clock_gating:
+        results["clock_gating_integrated_cell"] = cell.clock_gating["cell"]
     if wanted("leakage"):
         leakage = outputs[f"{prefix}/leakage"]["leakage"]
         results["leakage"] = leakage
@@ -990,7 +1002,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             cell = get_cell(name.split("/")[0])
             pin = piece(name).removeprefix("passive_")
             passive = outputs[name.replace("refine_passive_", "passive_")]
-            conditions = {tuple(state.items()): condition_text(condition)
+            conditions = {tuple(state.items()): condition_text(condition, cell)
                           for condition, state in zip(cell.passive[pin], passive["states"])}
         for key, reason in output.get("left_out_tables", []):
             left_out.append({"key": f"{head}.{table_piece(key, conditions)}", "reason": reason})
@@ -1084,12 +1096,12 @@ def passive_census(context, pin):
         spread = {edge: (min(energy[edge] for energy in energies), max(energy[edge] for energy in energies))
                   for edge in ("rise", "fall")}
         apart = [edge for edge, (least, most) in spread.items() if most - least > max(share * abs(most), floor)]
-        entry = {"when": condition_text(condition), "states": len(states), "state": when(states[greatest]),
+        entry = {"when": condition_text(condition, cell), "states": len(states), "state": when(states[greatest]),
                  "least_fJ": {edge: round(least / 1e-15, 4) for edge, (least, _) in spread.items()},
                  "greatest_fJ": {edge: round(most / 1e-15, 4) for edge, (_, most) in spread.items()}}
         if apart:
             ranges = ", ".join(f"{edge} {entry['least_fJ'][edge]} to {entry['greatest_fJ'][edge]} fJ" for edge in apart)
-            entry["left_out"] = (f"passive power of {pin} when {condition_text(condition)}: its {len(states)} states "
+            entry["left_out"] = (f"passive power of {pin} when {condition_text(condition, cell)}: its {len(states)} states "
                                  f"differ by more than half the energy bound at the first slew ({ranges})")
         census.append(entry)
         chosen.append(states[greatest])
@@ -1157,11 +1169,16 @@ def passive_groups(context, refined_by_pin, passive_by_pin):
                 position = refined["keys"].index((key, edge))
                 tables.append({"name": f"{edge}_power", "variables": ["input_transition_time"],
                                "index": refined["axes"], "values": [row[position] for row in refined["values"]]})
-            groups.append({"pin": pin, "related_pin": None, "when": condition_text(condition), "tables": tables})
+            groups.append({"pin": pin, "related_pin": None, "when": condition_text(condition, cell), "tables": tables})
     return groups
 
 
 # LEAKAGE
+
+def output_level(cell, state):
+    """Level of the cell's first output in a state: Q itself, or GCLK of a clock gate."""
+    return gate_output(cell, state) if cell.kind == "clock_gate" else state["Q"]
+
 
 LEAKAGE_HOLD = 2e-9  # a state is held this long before its node voltages seed the operating point
 
@@ -1189,13 +1206,13 @@ def run_leakage(context):
     time_axis = plot["time"]
     prefix = f"v({instance.name.lower()}."
     internal = [name for name, _ in plot.variables if name.lower().startswith(prefix) and "#" not in name]
-    output = stimuli.output_node(instance, "Q")
+    output = stimuli.output_node(instance, cell.outputs[0])
     nodes = [name[2:-1] for name in internal] + [output[2:-1]]
     vectors = [output, f"i(v{supply(instance.name)})"]
     points = []
     for state, event in zip(states, sequence.events):
         q = float(np.interp(event.start, time_axis, plot[output]))
-        if abs(q - state["Q"] * context.vdd) > 0.1 * context.vdd:
+        if abs(q - output_level(cell, state) * context.vdd) > 0.1 * context.vdd:
             raise measure.MeasureError(f"{cell.name}: state {when(state)} left Q at {q:.3g} V")
         params = {level_param(pin): state[pin] for pin in cell.inputs}
         params.update({nodeset_param(number): float(np.interp(event.start, time_axis, plot[f"v({name})"]))
@@ -1207,12 +1224,12 @@ def run_leakage(context):
     with Session(deck_folder(context, "operating_points"), deck, Cache(context.cache)) as session:
         for number, (state, params) in enumerate(zip(states, points)):
             found = read_vectors(session.operating_point(params, vectors, f"state_{number}"), vectors)
-            if abs(found[output][0] - state["Q"] * context.vdd) > 0.1 * context.vdd:
+            if abs(found[output][0] - output_level(cell, state) * context.vdd) > 0.1 * context.vdd:
                 raise measure.MeasureError(f"{cell.name}: the operating point of {when(state)} left its state")
             current = -float(found[f"i(v{supply(instance.name)})"][0])
             if not math.isfinite(current) or current < 0:
                 raise measure.MeasureError(f"{cell.name}: supply current {current:.3g} A in {when(state)}")
-            results.append({"when": when(state), "value": current * context.vdd})
+            results.append({"when": state_when(cell, state), "value": current * context.vdd})
     stats.append(session_stats(session))
     return {"leakage": results, "stats": merge_stats(stats)}
 
@@ -1225,7 +1242,11 @@ PULSE_SLOPE = 0.3  # width gained per second of input slew, for the second grid 
 
 
 def pulse_passes(context, session, deck, cell, pin, table, output, new, width, slew):
-    """A pulse works when the output makes its full change and keeps it to the end."""
+    """A pulse works when the output makes its full change and keeps it to the end.
+
+    A clock gate passes the pulse through instead: GCLK must reach within 10% of VDD of its new
+    rail before CLK's closing edge, and afterwards return to its old rail with no reversal.
+    """
     if width <= 0:
         return False  # no pulse moves nothing
     load = context.trial_load
@@ -1236,6 +1257,8 @@ def pulse_passes(context, session, deck, cell, pin, table, output, new, width, s
                       deck.vectors(), f"w{session.transients + session.cached}")
     vectors = read_vectors(raw, ["time"] + deck.vectors())
     wave = vectors[stimuli.output_node(deck.instances[0], output)]
+    if cell.kind == "clock_gate":
+        return passes_through(context, vectors["time"], vectors[f"v({pin.lower()})"], wave, sequence.events[0], new)
     if not measure.final_value_ok(wave, new * context.vdd, context.vdd):
         return False
     edge = stimuli.rail(new)
@@ -1245,6 +1268,27 @@ def pulse_passes(context, session, deck, cell, pin, table, output, new, width, s
     except measure.MeasureError:
         return False
     return measure.no_reversal(vectors["time"], wave, edge, level, context.vdd, sequence.events[0].start)
+
+
+def passes_through(context, time_axis, pulse_wave, output, event, new):
+    """The pass-through rule of a clock gate's pulse, judged on the pulse pin's and GCLK's waves."""
+    closing = "fall" if event.edge == "rise" else "rise"
+    try:
+        opened = measure.crossing(time_axis, pulse_wave, context.level("input", event.edge), event.edge, event.start)
+        closed = measure.crossing(time_axis, pulse_wave, context.level("input", closing), closing, opened)
+    except measure.MeasureError:
+        return False
+    inside = (time_axis >= opened) & (time_axis <= closed)
+    if not np.any(np.abs(output[inside] - new * context.vdd) <= 0.1 * context.vdd):
+        return False
+    old = 1 - new
+    if not measure.final_value_ok(output, old * context.vdd, context.vdd):
+        return False
+    back = stimuli.rail(old)
+    try:
+        return measure.no_reversal(time_axis, output, back, context.level("output", back), context.vdd, closed)
+    except measure.MeasureError:
+        return False
 
 
 def run_pulse(context, position):

@@ -73,6 +73,13 @@ GROUP_ATTRIBUTES = {
     "latch": ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2"),
 }
 GROUP_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+STATETABLE = "statetable"
+TABLE_LEVELS = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N", "-"})  # inputs, current state, next state
+
+# Each kind of integrated clock gate and the pin roles it needs
+GATING_CELLS = {"latch_posedge_precontrol": ("clock", "enable", "test", "out")}
+GATE_ROLES = ("clock", "enable", "test", "out")
+ROLE_DIRECTIONS = {"clock": "input", "enable": "input", "test": "input", "out": "output"}
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 WHEN_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01!&|^()])")
@@ -208,6 +215,54 @@ def _check_when(when, pin_names, source, place):
     return "".join(WHEN_TOKEN.findall(when))
 
 
+def clock_gate_key(role):
+    return f"clock_gate_{role}_pin"
+
+
+def _table_row(row, inputs, variables, source, place):
+    """(input levels, current states, next states) of a statetable row written as "L H : - : N"."""
+    if not isinstance(row, str):
+        _fail(source, place, f"expected a string, got {row!r}")
+    fields = [part.split() for part in row.split(":")]
+    sizes = (len(inputs), len(variables), len(variables))
+    if len(fields) != 3 or tuple(len(field) for field in fields) != sizes:
+        _fail(source, place, f"row {row!r} does not have {sizes[0]} input levels, "
+                             f"{sizes[1]} current and {sizes[2]} next states")
+    for field, levels in zip(fields, TABLE_LEVELS):
+        for level in field:
+            if level not in levels:
+                _fail(source, place, f"row {row!r} has the level {level!r}, not one of {' '.join(sorted(levels))}")
+    if " : ".join(" ".join(field) for field in fields) != row:
+        _fail(source, place, f"row {row!r} is not spaced as 'L H : - : N'")
+    return fields
+
+
+def _check_statetable(group, source):
+    inputs = _list(_get(group, "inputs", source, "group"), source, "group.inputs")
+    variables = _list(_get(group, "variables", source, "group"), source, "group.variables")
+    for key, names in (("inputs", inputs), ("variables", variables)):
+        for number, name in enumerate(names):
+            _name(name, source, f"group.{key}[{number}]")
+    if len(set(inputs + variables)) != len(inputs) + len(variables):
+        _fail(source, "group", "a name appears twice among the inputs and variables")
+    rows = [_table_row(row, inputs, variables, source, f"group.table[{number}]")
+            for number, row in enumerate(_list(_get(group, "table", source, "group"), source, "group.table"))]
+
+    # Two rows that cover one assignment must agree on the next state
+    size = len(inputs) + len(variables)
+    for number in range(2 ** size):
+        levels = ["H" if (number >> (size - 1 - bit)) & 1 else "L" for bit in range(size)]
+        found = {}
+        held = levels[len(inputs):]
+        for row_number, (given, current, following) in enumerate(rows):
+            if all(want in ("-", level) for want, level in zip(given + current, levels)):
+                outcome = tuple(level if state == "N" else state for state, level in zip(following, held))
+                found.setdefault(outcome, row_number)
+        if len(found) > 1:
+            first, second = sorted(found.values())[:2]
+            _fail(source, f"group.table[{second}]", f"row disagrees with row {first} at {' '.join(levels)}")
+
+
 def check_results(results, source):
     _get(results, "format", source, "top")
     if results["format"] != RESULTS_FORMAT:
@@ -230,26 +285,30 @@ def check_results(results, source):
     # Storage group
     group = _get(results, "group", source, "top")
     kind = _get(group, "kind", source, "group")
-    if kind not in GROUP_ATTRIBUTES:
+    if kind == STATETABLE:
+        _check_statetable(group, source)
+    elif kind not in GROUP_ATTRIBUTES:
         _fail(source, "group.kind", f"unknown group kind {kind!r}")
-    group_variables = _list(_get(group, "variables", source, "group"), source, "group.variables")
-    if len(group_variables) != 2:
-        _fail(source, "group.variables", "expected two state variables")
-    for variable in group_variables:
-        _name(variable, source, "group.variables")
-    attributes = _get(group, "attributes", source, "group")
-    if not isinstance(attributes, dict):
-        _fail(source, "group.attributes", "expected an object")
-    for key, value in attributes.items():
-        if key not in GROUP_ATTRIBUTES[kind]:
-            _fail(source, "group.attributes", f"unknown {kind} attribute '{key}'")
-        _text(value, source, f"group.attributes.{key}")
-    for key in GROUP_REQUIRED[kind]:
-        _get(attributes, key, source, "group.attributes")
+    else:
+        group_variables = _list(_get(group, "variables", source, "group"), source, "group.variables")
+        if len(group_variables) != 2:
+            _fail(source, "group.variables", "expected two state variables")
+        for variable in group_variables:
+            _name(variable, source, "group.variables")
+        attributes = _get(group, "attributes", source, "group")
+        if not isinstance(attributes, dict):
+            _fail(source, "group.attributes", "expected an object")
+        for key, value in attributes.items():
+            if key not in GROUP_ATTRIBUTES[kind]:
+                _fail(source, "group.attributes", f"unknown {kind} attribute '{key}'")
+            _text(value, source, f"group.attributes.{key}")
+        for key in GROUP_REQUIRED[kind]:
+            _get(attributes, key, source, "group.attributes")
 
     # Pins
     directions = {}
-    for number, pin in enumerate(_list(_get(results, "pins", source, "top"), source, "pins")):
+    pins = _list(_get(results, "pins", source, "top"), source, "pins")
+    for number, pin in enumerate(pins):
         place = f"pins[{number}]"
         name = _name(_get(pin, "name", source, place), source, f"{place}.name")
         if name in directions:
@@ -262,10 +321,67 @@ def check_results(results, source):
             if not isinstance(_get(pin, "clock", source, place), bool):
                 _fail(source, f"{place}.clock", "expected true or false")
         elif direction == "output":
-            _text(_get(pin, "function", source, place), source, f"{place}.function")
+            given = [key for key in ("function", "state_function") if pin.get(key) is not None]
+            if len(given) != 1:
+                _fail(source, place, "an output has either a function or a state_function")
+            _text(pin[given[0]], source, f"{place}.{given[0]}")
+        elif direction == "internal":
+            for key in pin:
+                if key not in ("name", "direction", "internal_node"):
+                    _fail(source, f"{place}.{key}", "an internal pin has only its internal_node")
+            node = _name(_get(pin, "internal_node", source, place), source, f"{place}.internal_node")
+            if kind != STATETABLE or node not in group["variables"]:
+                _fail(source, f"{place}.internal_node", f"'{node}' is not a variable of a statetable group")
         else:
             _fail(source, f"{place}.direction", f"unknown direction {direction!r}")
+        for role in GATE_ROLES:
+            if not isinstance(pin.get(clock_gate_key(role), False), bool):
+                _fail(source, f"{place}.{clock_gate_key(role)}", "expected true or false")
         directions[name] = direction
+    if kind == STATETABLE:
+        for number, name in enumerate(group["inputs"]):
+            if directions.get(name) != "input":
+                _fail(source, f"group.inputs[{number}]", f"no input pin {name!r} in this cell")
+
+    # A state_function reads inputs and internal pins only
+    for number, pin in enumerate(pins):
+        if pin.get("state_function") is not None:
+            place = f"pins[{number}].state_function"
+            _check_when(pin["state_function"], directions, source, place)
+            for token in WHEN_TOKEN.findall(pin["state_function"]):
+                if token in directions and directions[token] == "output":
+                    _fail(source, place, f"'{token}' is an output, not an input or internal pin")
+
+    # Clock gating
+    holders = {role: [pin["name"] for pin in pins if pin.get(clock_gate_key(role))] for role in GATE_ROLES}
+    gating = results.get("clock_gating_integrated_cell")
+    if gating is None:
+        for role, names in holders.items():
+            if names:
+                _fail(source, "clock_gating_integrated_cell",
+                      f"pin {names[0]} is a {clock_gate_key(role)} of a cell that is no integrated clock gate")
+    else:
+        if gating not in GATING_CELLS:
+            _fail(source, "clock_gating_integrated_cell", f"unknown integrated clock gate {gating!r}")
+        for role in GATE_ROLES:
+            names = holders[role]
+            if role not in GATING_CELLS[gating]:
+                if names:
+                    _fail(source, "clock_gating_integrated_cell", f"a {gating} cell has no {clock_gate_key(role)}")
+                continue
+            if len(names) != 1:
+                _fail(source, "clock_gating_integrated_cell",
+                      f"expected one {clock_gate_key(role)}, found {len(names)} ({', '.join(names) or 'none'})")
+            pin = next(pin for pin in pins if pin["name"] == names[0])
+            holder = f"the {clock_gate_key(role)} {pin['name']}"
+            if pin["direction"] != ROLE_DIRECTIONS[role]:
+                _fail(source, "clock_gating_integrated_cell",
+                      f"{holder} is an {pin['direction']}, not an {ROLE_DIRECTIONS[role]}")
+            if role == "clock" and not pin["clock"]:
+                _fail(source, "clock_gating_integrated_cell", f"{holder} is not a clock")
+        shared = [name for name in directions if sum(name in names for names in holders.values()) > 1]
+        if shared:
+            _fail(source, "clock_gating_integrated_cell", f"pin {shared[0]} holds more than one role")
 
     # Arcs
     arcs_seen = set()
@@ -274,6 +390,8 @@ def check_results(results, source):
         for key in ("pin", "related_pin"):
             if _get(arc, key, source, place) not in directions:
                 _fail(source, f"{place}.{key}", f"no pin {arc[key]!r} in this cell")
+            if directions[arc[key]] == "internal":
+                _fail(source, f"{place}.{key}", f"internal pin {arc[key]!r} has no timing")
         timing_type = _get(arc, "timing_type", source, place)
         identity = (arc["pin"], arc["related_pin"], timing_type, arc.get("when"))
         if identity in arcs_seen:
@@ -326,6 +444,8 @@ def check_results(results, source):
         pin = _get(entry, "pin", source, place)
         if pin not in directions:
             _fail(source, f"{place}.pin", f"no pin {pin!r} in this cell")
+        if directions[pin] == "internal":
+            _fail(source, f"{place}.pin", f"internal pin {pin!r} has no internal power")
         related = _get(entry, "related_pin", source, place)
         if related is None:
             expected, owner = "passive_power", "input pin power"
@@ -692,11 +812,27 @@ def _leakage_lines(results, header):
     return lines
 
 
+def _storage_lines(group):
+    if group["kind"] == STATETABLE:
+        # One table attribute, its rows continued under the first
+        head = '    table : "'
+        lines = [f'  statetable ("{" ".join(group["inputs"])}", "{" ".join(group["variables"])}") {{']
+        for number, row in enumerate(group["table"]):
+            ending = '";' if number == len(group["table"]) - 1 else ",\\"
+            lines.append(f"{head if number == 0 else ' ' * len(head)}{row}{ending}")
+    else:
+        lines = [f"  {group['kind']} ({', '.join(group['variables'])}) {{"]
+        for key in GROUP_ATTRIBUTES[group["kind"]]:
+            if key in group["attributes"]:
+                lines.append(f'    {key} : "{group["attributes"][key]}";')
+    return lines + ["  }"]
+
+
 def _cell_lines(results, templates, header):
-    group = results["group"]
-    lines = [
-        f"cell ({results['cell']}) {{",
-        f"  area : {results['area_um2']:.10g};",
+    lines = [f"cell ({results['cell']}) {{", f"  area : {results['area_um2']:.10g};"]
+    if results.get("clock_gating_integrated_cell") is not None:
+        lines.append(f"  clock_gating_integrated_cell : {results['clock_gating_integrated_cell']};")
+    lines += [
         *_leakage_lines(results, header),
         "  pg_pin (VDD) {",
         "    pg_type : primary_power;",
@@ -706,20 +842,20 @@ def _cell_lines(results, templates, header):
         "    pg_type : primary_ground;",
         "    voltage_name : VSS;",
         "  }",
-        f"  {group['kind']} ({', '.join(group['variables'])}) {{",
+        *_storage_lines(results["group"]),
     ]
-    for key in GROUP_ATTRIBUTES[group["kind"]]:
-        if key in group["attributes"]:
-            lines.append(f'    {key} : "{group["attributes"][key]}";')
-    lines.append("  }")
 
     for pin in results["pins"]:
         lines += [f"  pin ({pin['name']}) {{", f"    direction : {pin['direction']};"]
+        if pin["direction"] == "internal":
+            lines += [f'    internal_node : "{pin["internal_node"]}";', "  }"]
+            continue
+        if pin["direction"] == "input" and pin["clock"]:
+            lines.append("    clock : true;")
+        lines += [f"    {clock_gate_key(role)} : true;" for role in GATE_ROLES if pin.get(clock_gate_key(role))]
         if pin["direction"] == "input":
             rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
             unit = header.capacitive_load_unit
-            if pin["clock"]:
-                lines.append("    clock : true;")
             lines += [
                 "    related_power_pin : VDD;",
                 "    related_ground_pin : VSS;",
@@ -729,8 +865,9 @@ def _cell_lines(results, templates, header):
                 f"    max_transition : {_largest_index(results, header, 'transition')};",
             ]
         else:
+            key = "function" if pin.get("function") is not None else "state_function"
             lines += [
-                f'    function : "{pin["function"]}";',
+                f'    {key} : "{pin[key]}";',
                 "    related_power_pin : VDD;",
                 "    related_ground_pin : VSS;",
                 f"    max_capacitance : {_largest_index(results, header, 'capacitance')};",
@@ -1079,9 +1216,13 @@ def read_pins(path, cell) -> dict[str, dict]:
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             value = pin.get(key)
             record[key] = None if value is None else float(value) * units["capacitance"]
-        function = pin.get("function")
-        record["function"] = None if function is None else str(_plain(function))
+        for key in ("function", "state_function", "internal_node"):
+            record[key] = _optional_text(pin.get(key))
         record["clock"] = str(_plain(pin.get("clock"))) == "true"
+        roles = [role for role in GATE_ROLES if str(_plain(pin.get(clock_gate_key(role)))) == "true"]
+        if len(roles) > 1:
+            raise LibertyError(f"{path}: cell {cell} pin {pin.args[0]}: more than one clock_gate role")
+        record["clock_gate"] = roles[0] if roles else None
         pins[str(pin.args[0])] = record
     return pins
 
@@ -1178,6 +1319,17 @@ def _in_template_order(per_pin, pending, path):
     return merged
 
 
+def _read_statetable(group, path, cell):
+    if len(group.args) != 2:
+        raise LibertyError(f"{path}: cell {cell}: a statetable names its inputs and its variables")
+    table = group.get("table")
+    if table is None:
+        raise LibertyError(f"{path}: cell {cell}: the statetable has no table")
+    rows = str(_plain(table)).replace("\\\n", "").split(",")
+    return {"kind": STATETABLE, "inputs": str(_plain(group.args[0])).split(),
+            "variables": str(_plain(group.args[1])).split(), "table": [row.strip() for row in rows]}
+
+
 def read_results(path, cell) -> dict:
     """The results of a cell library that this writer wrote, such that library_text gives the file back."""
     path, library, cell_group, units = _open_cell(path, cell)
@@ -1193,11 +1345,16 @@ def read_results(path, cell) -> dict:
         raise LibertyError(f"{path}: cell {cell}: no area")
 
     # Storage group
-    groups = [(kind, group) for kind in GROUP_ATTRIBUTES for group in cell_group.get_groups(kind)]
+    groups = [(kind, group) for kind in (*GROUP_ATTRIBUTES, STATETABLE) for group in cell_group.get_groups(kind)]
     if len(groups) != 1:
-        raise LibertyError(f"{path}: cell {cell}: expected one ff or latch group, found {len(groups)}")
+        raise LibertyError(f"{path}: cell {cell}: expected one ff, latch or statetable group, found {len(groups)}")
     kind, group = groups[0]
-    attributes = {key: str(_plain(group.get(key))) for key in GROUP_ATTRIBUTES[kind] if group.get(key) is not None}
+    if kind == STATETABLE:
+        storage = _read_statetable(group, path, cell)
+    else:
+        attributes = {key: str(_plain(group.get(key))) for key in GROUP_ATTRIBUTES[kind]
+                      if group.get(key) is not None}
+        storage = {"kind": kind, "variables": [str(variable) for variable in group.args], "attributes": attributes}
 
     # Pins, arcs and power
     pins, arcs, internal_power = [], [], []
@@ -1206,13 +1363,29 @@ def read_results(path, cell) -> dict:
         internal_power.append([])
         pin_name = str(pin.args[0])
         direction = str(_plain(pin.get("direction")))
+        record = {"name": pin_name, "direction": direction}
         if direction == "input":
-            record = {"name": pin_name, "direction": direction, "clock": str(_plain(pin.get("clock"))) == "true"}
+            record["clock"] = str(_plain(pin.get("clock"))) == "true"
             for key in ("rise_capacitance", "fall_capacitance"):
                 value = _one_number(pin.get(key), path, f"cell {cell} pin {pin_name} {key}")
                 record[key] = value * units["capacitance"]
+        elif direction == "internal":
+            # Any other attribute or group would be lost on the way back, so it is refused
+            others = [attribute.name for attribute in pin.attributes
+                      if attribute.name not in ("direction", "internal_node")]
+            others += [child.group_name for child in pin.groups]
+            if others:
+                raise LibertyError(f"{path}: cell {cell} pin {pin_name}: an internal pin has only its internal_node, "
+                                   f"not {', '.join(others)}")
+            record["internal_node"] = _optional_text(pin.get("internal_node"))
         else:
-            record = {"name": pin_name, "direction": direction, "function": _optional_text(pin.get("function"))}
+            if pin.get("function") is not None or pin.get("state_function") is None:
+                record["function"] = _optional_text(pin.get("function"))
+            if pin.get("state_function") is not None:
+                record["state_function"] = _optional_text(pin.get("state_function"))
+        for role in GATE_ROLES:
+            if pin.get(clock_gate_key(role)) is not None:
+                record[clock_gate_key(role)] = str(_plain(pin.get(clock_gate_key(role)))) == "true"
         pins.append(record)
 
         for arc in pin.get_groups("timing"):
@@ -1254,10 +1427,12 @@ def read_results(path, cell) -> dict:
         **found,
         "comment": _optional_text(comment),
         "area_um2": float(area),
-        "group": {"kind": kind, "variables": [str(variable) for variable in group.args], "attributes": attributes},
+        "group": storage,
         "pins": pins,
         "arcs": arcs,
     }
+    if cell_group.get("clock_gating_integrated_cell") is not None:
+        results["clock_gating_integrated_cell"] = _optional_text(cell_group.get("clock_gating_integrated_cell"))
     if internal_power:
         results["internal_power"] = internal_power
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from plovt import kit as kits
 from plovt import liberty
-from plovt.cells import CELLS, Cell, condition_text, leakage_states, when
+from plovt.cells import CELLS, Cell, condition_text, leakage_states, state_when
 from plovt.kit import Header, Kit, KitError
 
 VDD_MIN = 0.6  # V
@@ -261,10 +261,18 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
     pins = []
     for pin in cell.pins:
         if pin.direction == "input":
-            pins.append({"name": pin.name, "direction": "input", "clock": pin.clock,
-                         "rise_capacitance": capacitance, "fall_capacitance": capacitance})
+            entry = {"name": pin.name, "direction": "input", "clock": pin.clock,
+                     "rise_capacitance": capacitance, "fall_capacitance": capacitance}
+        elif pin.direction == "internal":
+            entry = {"name": pin.name, "direction": "internal", "internal_node": pin.name}
+        elif pin.state_function is not None:
+            entry = {"name": pin.name, "direction": "output", "state_function": pin.state_function}
         else:
-            pins.append({"name": pin.name, "direction": "output", "function": pin.function})
+            entry = {"name": pin.name, "direction": "output", "function": pin.function}
+        for role in liberty.GATE_ROLES:
+            if cell.clock_gating.get(role) == pin.name:
+                entry[liberty.clock_gate_key(role)] = True
+        pins.append(entry)
 
     # Delay arcs and their internal power
     arcs, internal_power = [], []
@@ -285,7 +293,7 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
     # Passive power, one group per condition
     for pin, conditions in cell.passive.items():
         for condition in conditions:
-            internal_power.append({"pin": pin, "related_pin": None, "when": condition_text(condition), "tables": [
+            internal_power.append({"pin": pin, "related_pin": None, "when": condition_text(condition, cell), "tables": [
                 _table(f"{edge}_power", shapes["passive_power"], energy) for edge in ("rise", "fall")]})
 
     # Constraints and pulse widths
@@ -306,7 +314,7 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
     # A slice that names every table has the longest first line
     tables = slice_tables(cell)
     states = leakage_states(cell)
-    return {
+    results = {
         "format": liberty.RESULTS_FORMAT,
         "cell": cell.name,
         "corner": header.corner,
@@ -320,9 +328,12 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
         "pins": pins,
         "arcs": arcs,
         "internal_power": internal_power,
-        "leakage": [{"when": when(state), "value": leakage} for state in states],
+        "leakage": [{"when": state_when(cell, state), "value": leakage} for state in states],
         "cell_leakage_power": leakage,
     }
+    if cell.clock_gating:
+        results["clock_gating_integrated_cell"] = cell.clock_gating["cell"]
+    return results
 
 
 def largest_size(cell: Cell, header: Header, caps: dict, command: str) -> int:

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from plovt.cells import asserted, event_states, passive_states, reachable, released, role, when
+from plovt.cells import asserted, event_states, passive_states, reachable, released, role, table_next, when
 from plovt.when import evaluate
 from plovt.deck import Instance, Stimulus, node
 
@@ -176,6 +176,8 @@ DELAY_DECKS = {
 
 
 def delay_sequence(cell, related_pin):
+    if cell.kind == "clock_gate":
+        return gate_clock_states
     if cell.kind == "ff" and not plain_ff(cell):
         if role(cell, related_pin) == "clock":
             return clock_states
@@ -289,6 +291,8 @@ def load_state(cell, stimulus, time, state, load, fast, free=None):
     """
     if cell.kind == "ff" and not plain_ff(cell):
         return load_flip_flop(cell, stimulus, time, state, load, fast, free)
+    if cell.kind == "clock_gate":
+        return load_gate(cell, stimulus, time, state, load, fast, free)
     levels = {name: level for name, level in state.items() if name != "Q"}
     if free:
         levels[free] = 0
@@ -330,6 +334,8 @@ def state_start(cell):
     """Initial levels of a state-setting sequence: a flip-flop held clear (released where it has a preset), a latch open."""
     if cell.kind == "ff":
         return {"RESET_B": 0} if plain_ff(cell) else released(cell)
+    if cell.kind == "clock_gate":
+        return {}
     return latch_start(cell)
 
 
@@ -375,6 +381,8 @@ def pulse_trial(cell, pin, table, width, ramp, load, fast):
     high = table == "rise_constraint"
     if cell.kind == "ff" and not plain_ff(cell):
         return flip_flop_pulse(cell, pin, table, width, ramp, load, fast)
+    if cell.kind == "clock_gate":
+        return gate_pulse(cell, pin, table, width, ramp, load, fast)
     if cell.kind == "ff":
         stimulus = Stimulus(cell.inputs, {"RESET_B": 0, "D": 0, "CLK": 0})
         stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
@@ -510,7 +518,7 @@ def asynchronous_states(cell, pin, ramp, load, fast):
 
 
 def block_trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fast):
-    """A flip-flop constraint trial of one block per side state, each from its own loaded Q."""
+    """A constraint trial of one block per side state, each from its own loaded state."""
     pin, related = constraint.pin, constraint.related_pin
     rising = constraint.table == "rise_constraint"
     related_level = 1 if constraint.timing_type.endswith("rising") else 0
@@ -521,9 +529,13 @@ def block_trial(cell, constraint, skew, constrained_ramp, related_ramp, load, fa
     events, windows = [], []
     for levels, old, _ in constraint.sides:
         state = {**released(cell), **levels, pin: 1 - int(rising), related: 1 - related_level, "Q": old}
+        if cell.kind == "clock_gate":
+            # old is GCLK's level; the open latch holds what its inputs give
+            stored = table_next(cell, state)
+            state["Q"] = old if stored is None else stored
         if set(state) != set(cell.inputs) | {"Q"} or not reachable(cell, state):
             raise ValueError(f"{cell.name} {constraint.key}: block {levels} gives no reachable state {state}")
-        time = load_flip_flop(cell, stimulus, time, state, load, fast)
+        time = load_state(cell, stimulus, time, state, load, fast)
         start = time + GAP
         related_time = max(start + related_ramp / 2, start + constrained_ramp / 2 - offset)
         pin_time = related_time + offset
@@ -552,6 +564,68 @@ def flip_flop_pulse(cell, pin, table, width, ramp, load, fast):
     time = load_flip_flop(cell, stimulus, 0.3 * NS, state, load, fast)
     if stimulus.level(pin) != (0 if high else 1):
         raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
+    first = stimulus.pulse(pin, time + GAP, width, ramp)
+    end = time + GAP + ramp + width
+    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
+    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+
+
+# INTEGRATED CLOCK GATE
+
+def load_gate(cell, stimulus, time, state, load, fast, free=None):
+    """Drives a clock gate into state: the latch is loaded open, then closed where CLK is high."""
+    clock = cell.clock_gating["clock"]
+    levels = {name: level for name, level in state.items() if name != "Q"}
+    if free:
+        levels[free] = 0
+    data = [name for name in cell.inputs if name != clock]
+    if stimulus.level(clock) == 1:
+        time = stimulus.edge(clock, time, fast, 0) + GAP
+    capture = next(candidate for candidate in ({name: (number >> bit) & 1 for bit, name in enumerate(data)}
+                                               for number in range(2 ** len(data)))
+                   if table_next(cell, {**candidate, clock: 0}) == state["Q"])
+    for number, name in enumerate(data):
+        stimulus.set(name, time + number * STAGGER, fast, capture[name])
+    time += GAP + (len(data) - 1) * STAGGER + settle(load)
+    if levels[clock] == 1:
+        time = stimulus.edge(clock, time, fast, 1) + settle(load)
+    for number, name in enumerate(data):
+        stimulus.set(name, time + number * STAGGER, fast, levels[name])
+    return time + GAP + (len(data) - 1) * STAGGER
+
+
+def gate_clock_states(cell, ramp, load, fast):
+    """Clock gate: CLK moves once in every state in which it moves GCLK."""
+    clock = cell.clock_gating["clock"]
+    states = []
+    for arc in cell.delay_arcs:
+        for edge in arc.edges:
+            for state in event_states(cell, arc, edge):
+                if state not in states:
+                    states.append(state)
+    stimulus = Stimulus(cell.inputs)
+    time = 0.3 * NS
+    events = []
+    for number, state in enumerate(states):
+        time = load_gate(cell, stimulus, time, state, load, fast)
+        level = 1 - state[clock]
+        t50 = stimulus.edge(clock, time + ramp / 2, ramp, level)
+        events.append(Event(f"state_{number}", clock, rail(level), t50 - ramp / 2, tuple(state.items())))
+        time = t50 + ramp / 2 + settle(load)
+    return Sequence(stimulus, time, events, step_limit([ramp], load))
+
+
+def gate_pulse(cell, pin, table, width, ramp, load, fast):
+    """A CLK pulse through an enabled gate: high from CLK low, low from CLK high; GCLK passes it."""
+    high = table == "rise_constraint"
+    clock = cell.clock_gating["clock"]
+    enable = cell.clock_gating["enable"]
+    if pin != clock:
+        raise ValueError(f"{cell.name}: no pulse trial for {pin}")
+    state = {name: 0 for name in cell.inputs}
+    state.update({enable: 1, clock: 0 if high else 1, "Q": 1})
+    stimulus = Stimulus(cell.inputs)
+    time = load_gate(cell, stimulus, 0.3 * NS, state, load, fast)
     first = stimulus.pulse(pin, time + GAP, width, ramp)
     end = time + GAP + ramp + width
     events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]

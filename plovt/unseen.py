@@ -12,8 +12,10 @@ import numpy as np
 
 from plovt import kit as kits
 from plovt import measure, stimuli
-from plovt.cells import all_states, condition_text, get_cell, passive_states, when
-from plovt.characterise import Trials, delay_deck, delay_point, make_context, passive_deck, passive_point
+from plovt.cells import all_states, condition_text, gate_output, get_cell, passive_states, reachable, when
+from plovt.characterise import (
+    Trials, delay_deck, delay_point, make_context, passive_deck, passive_point, pulse_passes,
+)
 from plovt.deck import Deck, supply
 from plovt.liberty import read_leakage, read_power, read_tables
 from plovt.plan import load_plan
@@ -203,6 +205,8 @@ def main(argv=None):
     parser.add_argument("--fixed", required=True, help="JSON file of fixed cases, run besides the drawn points")
     parser.add_argument("--pending", required=True,
                         help="the pending list, whose miss rows name the tables left out of the library")
+    parser.add_argument("--pulses", help="min_pulse_width tables to draw points on, as PIN:TABLE,... "
+                                         "(CLK:rise_constraint)")
     parser.add_argument("--always-bisect", action="store_true",
                         help="print the measured error at every point, not only after a miss")
     arguments = parser.parse_args(argv)
@@ -266,10 +270,49 @@ def main(argv=None):
     print(f"constraint_misses = {misses}")
     print(f"fixed_points = {fixed_points}")
     print(f"fixed_misses = {fixed_misses}")
+    if arguments.pulses:
+        pulse_rows(context, cell, tables, arguments.pulses.split(","), folder, plan.seed, plan.per_table)
     power_rows(context, cell, arguments.lib.format(corner=corner), folder, plan.seed)
     leakage_rows(context, cell, arguments.lib.format(corner=corner), folder)
     sys.stdout.flush()
     return 0
+
+
+# PULSE WIDTHS
+
+def pulse_rows(context, cell, tables, names, folder, seed, per_table):
+    """Drawn slews of min_pulse_width tables: a pulse at the library value + MARGIN works, one MARGIN short does not."""
+    points, misses = 0, 0
+    for name in names:
+        pin, _, kind = name.partition(":")
+        found = [position for position, pulse in enumerate(cell.pulses) if pulse[:2] == (pin, kind)]
+        if not found:
+            raise SystemExit(f"unseen: {cell.name} has no min_pulse_width {kind!r} of {pin!r}")
+        _, _, output, _, new = cell.pulses[found[0]]
+        table = next((table for table in tables if table_key(table) == (pin, pin, "min_pulse_width", kind)), None)
+        if table is None:
+            raise SystemExit(f"unseen: the library has no min_pulse_width {kind} of {pin}")
+        first = stimuli.pulse_trial(cell, pin, kind, 100 * PS, context.ramp(table["index"][0][0]),
+                                    context.trial_load, context.fast)
+        deck = Deck(f"{cell.name} {pin} pulse {kind} {context.corner}", cell, context.prelude(),
+                    first.stimulus.structure(), [stimuli.Instance(f"X{output}", output)],
+                    {**first.stimulus.params(), "cload": context.trial_load})
+        generator = np.random.default_rng([seed, zlib.crc32(f"pulse_{pin}_{kind}".encode())])
+        with Session(Path(folder) / "run" / f"pulse_{pin}_{kind}", deck, Cache(None)) as session:
+            for number in range(per_table):
+                row = f"pulse_{pin}_{kind}_{number}"
+                slew = draw(table["index"][0], generator)
+                value = measure.lookup1(table["index"][0], table["values"], slew)
+                works = pulse_passes(context, session, deck, cell, pin, kind, output, new, value + MARGIN, slew)
+                disturbed = not pulse_passes(context, session, deck, cell, pin, kind, output, new, value - MARGIN, slew)
+                print(f"{row}_slew_ps = {slew / PS:.2f}")
+                print(f"{row}_library_ps = {value / PS:.2f}")
+                print(f"{row}_works = {int(works)}")
+                print(f"{row}_disturbed = {int(disturbed)}")
+                points += 1
+                misses += not (works and disturbed)
+    print(f"pulse_points = {points}")
+    print(f"pulse_misses = {misses}")
 
 
 # INTERNAL POWER
@@ -380,7 +423,7 @@ def member_states(cell, pin, generator):
     found = {}
     for condition in cell.passive[pin]:
         states = passive_states(cell, pin, condition)
-        found[condition_text(condition)] = states[int(generator.integers(len(states)))] if len(states) > 1 else states[0]
+        found[condition_text(condition, cell)] = states[int(generator.integers(len(states)))] if len(states) > 1 else states[0]
     return found
 
 
@@ -432,9 +475,18 @@ def leakage_rows(context, cell, lib, folder):
     print(f"leakage_worst_error_pct = {worst:.2f}")
 
 
+def named_levels(cell, state):
+    """Levels a when may name in a state: the inputs, Q, and a clock gate's GCLK."""
+    if cell.kind == "clock_gate":
+        return {**state, cell.clock_gating["out"]: gate_output(cell, state)}
+    return state
+
+
 def state_of(cell, text):
     """The one state of inputs and Q that a leakage when names."""
-    found = [state for state in all_states(cell) if evaluate(text, state)]
+    # a clock gate's when leaves out the value its open latch sets, so only reachable states may match
+    found = [state for state in all_states(cell) if (cell.kind != "clock_gate" or reachable(cell, state))
+             and evaluate(text, named_levels(cell, state))]
     if len(found) != 1:
         raise SystemExit(f"unseen: leakage when {text!r} names {len(found)} states of {cell.name}, not one")
     return found[0]

@@ -492,6 +492,11 @@ EVENTS = [
     ("sg13g2_sdfbbp_1", "Q_N", "RESET_B", "rise", "fall", SIDES_SCAN),
     ("sg13g2_sdfbbp_1", "Q", "SET_B", "rise", "fall", SIDES_SET),
     ("sg13g2_sdfbbp_1", "Q_N", "SET_B", "fall", "fall", SIDES_SET),
+    # sg13g2_slgcp_1: CLK moves GCLK only where the latch holds 1
+    ("sg13g2_slgcp_1", "GCLK", "CLK", "rise", "rise",
+     ["GATE=0 SCE=1 CLK=0 Q=1", "GATE=1 SCE=0 CLK=0 Q=1", "GATE=1 SCE=1 CLK=0 Q=1"]),
+    ("sg13g2_slgcp_1", "GCLK", "CLK", "fall", "fall",
+     [f"GATE={enable} SCE={test} CLK=1 Q=1" for enable in (0, 1) for test in (0, 1)]),
 ]
 
 

@@ -50,7 +50,7 @@ def rejected(path, key):
 def test_default_plan_loads():
     plan = load_plan(DEFAULT)
     assert plan.kit == plan.pdk.name == "ihp-sg13g2"
-    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1")
+    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1")
     assert plan.nominal == "typ_1p20V_25C"
     assert plan.sha256 == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
     assert plan.raw == json.loads(DEFAULT.read_text())

@@ -57,7 +57,9 @@ def _plan(tmp_path, cells=None, overrides=None, **changed):
     """
     raw = json.loads(DEFAULT.read_text())
     raw["refine"].update(changed)
-    raw["cells"] = list(cells) if cells is not None else list(dict.fromkeys(raw["cells"] + [SCAN.name]))
+    # the clock gate stays out: with six cells the reader's command leaves the scan flip-flop no room
+    default = [name for name in raw["cells"] if name != "sg13g2_slgcp_1"]
+    raw["cells"] = list(cells) if cells is not None else list(dict.fromkeys(default + [SCAN.name]))
     own = {SCAN.name: dict(ZERO)} if SCAN.name in raw["cells"] else {}
     if overrides is None or isinstance(overrides, dict):
         overrides = {**own, **(overrides or {})}
