@@ -50,7 +50,7 @@ class Cell:
     constraints: tuple[Constraint, ...]
     side_states: dict = field(default_factory=dict)
     passive: dict = field(default_factory=dict)  # input pin: conditions in which its toggling moves no output
-    pulses: tuple = ()  # (pin, table, output, old, new): min_pulse_width searches
+    pulses: tuple = ()  # (pin, table, output, old, new[, "through"]): min_pulse_width searches
     clock_gating: dict = field(default_factory=dict)  # integrated cell kind and the pin of each role
 
     def pin(self, name):
@@ -334,7 +334,9 @@ SLGCP_1 = Cell(
         "SCE": tuple({"CLK": clock, "GATE": enable, "Q": held} for clock in (0, 1) for enable in (0, 1)
                      for held in (0, 1) if clock or held == enable),
     },
-    pulses=(("CLK", "rise_constraint", "GCLK", 0, 1), ("CLK", "fall_constraint", "GCLK", 1, 0)),
+    # A high CLK pulse passes through to GCLK and back. A low one is set like a flip-flop's: the
+    # latch, loaded with 0, must take the enable during the pulse, so GCLK rises after it and stays.
+    pulses=(("CLK", "rise_constraint", "GCLK", 0, 1, "through"), ("CLK", "fall_constraint", "GCLK", 0, 1)),
     clock_gating={"cell": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
                   "out": "GCLK"},
 )

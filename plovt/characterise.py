@@ -858,9 +858,13 @@ def open_base(plan, context, lib_dir):
         raise SliceError(f"{path}: comment {base['comment']!r}, this run writes {described['comment']!r}")
     if described["group"] != base["group"]:
         raise SliceError(f"{path}: the {base['group']['kind']} group is not the one of the cell description")
-    pins = [(pin.name, pin.direction, pin.clock if pin.direction == "input" else pin.function) for pin in cell.pins]
-    found = [(pin["name"], pin["direction"], pin["clock"] if pin["direction"] == "input" else pin["function"])
-             for pin in base["pins"]]
+    def pin_kind(name, direction, clock, function, state_function, node):
+        return name, direction, {"input": clock, "internal": node}.get(direction, function or state_function)
+
+    pins = [pin_kind(pin.name, pin.direction, pin.clock, pin.function, pin.state_function, pin.name)
+            for pin in cell.pins]
+    found = [pin_kind(pin["name"], pin["direction"], pin.get("clock"), pin.get("function"), pin.get("state_function"),
+                      pin.get("internal_node")) for pin in base["pins"]]
     if pins != found:
         raise SliceError(f"{path}: pins {found} are not those of the cell description {pins}")
 
@@ -1244,8 +1248,9 @@ PULSE_SLOPE = 0.3  # width gained per second of input slew, for the second grid 
 def pulse_passes(context, session, deck, cell, pin, table, output, new, width, slew):
     """A pulse works when the output makes its full change and keeps it to the end.
 
-    A clock gate passes the pulse through instead: GCLK must reach within 10% of VDD of its new
-    rail before CLK's closing edge, and afterwards return to its old rail with no reversal.
+    A pulse that a clock gate passes through ("through" in its description) has its own rule: GCLK
+    must reach within 10% of VDD of its new rail before CLK's closing edge, and afterwards return
+    to its old rail with no reversal.
     """
     if width <= 0:
         return False  # no pulse moves nothing
@@ -1257,7 +1262,7 @@ def pulse_passes(context, session, deck, cell, pin, table, output, new, width, s
                       deck.vectors(), f"w{session.transients + session.cached}")
     vectors = read_vectors(raw, ["time"] + deck.vectors())
     wave = vectors[stimuli.output_node(deck.instances[0], output)]
-    if cell.kind == "clock_gate":
+    if any(entry[:2] == (pin, table) and entry[5:] == ("through",) for entry in cell.pulses):
         return passes_through(context, vectors["time"], vectors[f"v({pin.lower()})"], wave, sequence.events[0], new)
     if not measure.final_value_ok(wave, new * context.vdd, context.vdd):
         return False
@@ -1294,7 +1299,7 @@ def passes_through(context, time_axis, pulse_wave, output, event, new):
 def run_pulse(context, position):
     """One min_pulse_width table: bisection on the kit's grid, then measured refinement."""
     cell = get_cell(context.cell)
-    pin, table, output, old, new = cell.pulses[position]
+    pin, table, output, old, new, *_ = cell.pulses[position]
     slews = list(context.pulse_slews)
     instance = stimuli.Instance(f"X{output}", output)
     first = stimuli.pulse_trial(cell, pin, table, PULSE_SEED, context.ramp(slews[0]), context.trial_load,

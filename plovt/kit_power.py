@@ -42,6 +42,8 @@ class Cell:
     tables: dict  # (pin, related_pin, table, states) -> (when, {point: J})
     leakage: dict  # states -> (when, W)
     inputs: dict = field(default_factory=dict)  # (input pin, states) -> (when, {table: {point: J} or J})
+    variables: tuple[str, ...] = ()  # statetable variables
+    steady: frozenset = frozenset()  # pin then variable values a statetable cell can hold
 
 
 @dataclass(frozen=True)
@@ -176,8 +178,6 @@ def _scalar(table, units, place):
 # are compared, so a when that leaves Q_N out still pairs with the kit's, which names it.
 def _held(cell_group, pins, outputs, place):
     storage = cell_group.get_groups("ff") + cell_group.get_groups("latch")
-    if len(storage) > 1:
-        raise PowerError(f"{place}: more than one ff or latch group")
     variables = [str(_plain(name)) for name in storage[0].args] if storage else []
     choices = [dict(zip(variables, (bit, 1 - bit))) for bit in (0, 1)]
 
@@ -195,6 +195,80 @@ def _held(cell_group, pins, outputs, place):
     return frozenset(held)
 
 
+# STATETABLE
+
+TABLE_LEVELS = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N"})  # inputs, current state, next state
+
+
+def _statetable(group, directions, place):
+    """Inputs, variables and rows of a statetable group, each row as (input levels, current, next)."""
+    if len(group.args) != 2:
+        raise PowerError(f"{place}: a statetable names its inputs and its variables")
+    inputs, variables = (tuple(str(_plain(names)).split()) for names in group.args)
+    for name in inputs:
+        if directions.get(name) != "input":
+            raise PowerError(f"{place}: statetable input {name} is not an input pin")
+    names = inputs + variables
+    if not variables or len(set(names)) != len(names) or set(variables) & set(directions):
+        raise PowerError(f"{place}: statetable variables {' '.join(variables) or 'none'} clash or are missing")
+    table = group.get("table")
+    if table is None:
+        raise PowerError(f"{place}: the statetable has no table")
+
+    rows = []
+    for row in str(_plain(table)).replace("\\\n", "").split(","):
+        fields = tuple(tuple(part.split()) for part in row.split(":"))
+        sizes = (len(inputs), len(variables), len(variables))
+        if len(fields) != 3 or tuple(len(levels) for levels in fields) != sizes or \
+                any(level not in allowed for levels, allowed in zip(fields, TABLE_LEVELS) for level in levels):
+            raise PowerError(f"{place}: statetable row {row.strip()!r} is not {sizes[0]} levels of L, H or -, "
+                             f"{sizes[1]} of L, H or - and {sizes[2]} of L, H or N")
+        rows.append(fields)
+    return inputs, variables, rows
+
+
+def _keeps(table, levels, place):
+    """True where the statetable leaves the variables at the values they have in levels."""
+    inputs, variables, rows = table
+    current = tuple(levels[name] for name in variables)
+    outcomes = set()
+    for given, now, following in rows:
+        if all(want == "-" or levels[name] == (want == "H") for name, want in zip(inputs + variables, given + now)):
+            outcomes.add(tuple(level if state == "N" else int(state == "H")
+                               for state, level in zip(following, current)))
+    shown = " ".join(f"{name}={levels[name]}" for name in inputs + variables)
+    if not outcomes:
+        raise PowerError(f"{place}: no statetable row covers {shown}")
+    if len(outcomes) > 1:
+        raise PowerError(f"{place}: statetable rows disagree at {shown}")
+    return outcomes.pop() == current
+
+
+# The statetable fixes a variable where its row gives L or H and leaves it free where the row gives N.
+# Outputs follow their state_function, with each internal pin read at its internal_node.
+def _steady(group, pins, directions, outputs, nodes, place):
+    table = _statetable(group, directions, place)
+    variables = table[1]
+    for pin, node in nodes.items():
+        if node not in variables:
+            raise PowerError(f"{place}: internal pin {pin} has the internal_node {node}, "
+                             f"which is no statetable variable")
+    free = [pin for pin in pins if pin not in outputs]
+
+    steady = set()
+    for values in itertools.product((0, 1), repeat=len(free) + len(variables)):
+        levels = dict(zip(free + list(variables), values))
+        if not _keeps(table, levels, place):
+            continue
+        readable = {**levels, **{pin: levels[node] for pin, node in nodes.items()}}
+        try:
+            levels.update({pin: int(when.evaluate(function, readable)) for pin, function in outputs.items()})
+        except WhenError as error:
+            raise PowerError(f"{place}: state_function: {error}") from None
+        steady.add(tuple(levels[name] for name in pins + variables))
+    return variables, frozenset(steady)
+
+
 def read_cell(path, cell: str, extract: bool = False) -> Cell:
     path, library, cell_group = _library(path, cell, extract)
     units = _units(library, path)
@@ -204,7 +278,7 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
             templates[str(_plain(template.args[0]))] = template
 
     # Pins and the states they can take
-    directions, outputs = {}, {}
+    directions, outputs, nodes = {}, {}, {}
     for pin in cell_group.get_groups("pin"):
         name = str(_plain(pin.args[0]))
         direction = pin.get("direction")
@@ -213,13 +287,28 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
         direction = str(_plain(direction))
         if direction in ("input", "output", "inout"):
             directions[name] = direction
-        function = pin.get("function")
-        if direction in ("output", "inout") and function is not None:
-            outputs[name] = str(_plain(function))
+        functions = [pin.get(key) for key in ("function", "state_function") if pin.get(key) is not None]
+        if len(functions) > 1:
+            raise PowerError(f"{path}: cell {cell} pin {name} has both a function and a state_function")
+        if direction in ("output", "inout") and functions:
+            outputs[name] = str(_plain(functions[0]))
+        if direction == "internal":
+            node = pin.get("internal_node")
+            nodes[name] = name if node is None else str(_plain(node))
     pins = tuple(sorted(directions))
     if not pins:
         raise PowerError(f"{path}: cell {cell} has no input or output pin")
-    held = _held(cell_group, pins, outputs, f"{path}: cell {cell}")
+
+    place = f"{path}: cell {cell}"
+    statetables = cell_group.get_groups("statetable")
+    if len(statetables) + len(cell_group.get_groups("ff")) + len(cell_group.get_groups("latch")) > 1:
+        raise PowerError(f"{place}: more than one ff, latch or statetable group")
+    variables, steady = (), frozenset()
+    if statetables:
+        variables, steady = _steady(statetables[0], pins, directions, outputs, nodes, place)
+        held = frozenset(values[:len(pins)] for values in steady)
+    else:
+        held = _held(cell_group, pins, outputs, place)
 
     def states(text, place):
         if text is None:
@@ -279,7 +368,8 @@ def read_cell(path, cell: str, extract: bool = False) -> Cell:
         leakage[group_states] = (None if condition is None else str(_plain(condition)),
                                  _numbers(value, place)[0] * units["leakage"])
 
-    return Cell(path=path, name=cell, pins=pins, held=held, tables=tables, leakage=leakage, inputs=inputs)
+    return Cell(path=path, name=cell, pins=pins, held=held, tables=tables, leakage=leakage, inputs=inputs,
+                variables=variables, steady=steady)
 
 
 # PAIRS
@@ -303,6 +393,8 @@ def _comparable(ours, kit):
                          f"but {', '.join(kit.pins)} in {kit.path}")
     if ours.held != kit.held:
         raise PowerError(f"cell {ours.name}: the output functions in {ours.path} and {kit.path} disagree")
+    if ours.steady != kit.steady:
+        raise PowerError(f"cell {ours.name}: the statetables in {ours.path} and {kit.path} disagree")
 
 
 def _key_pairs(ours, kit, inputs_only):
@@ -374,15 +466,18 @@ def input_energy(cell: Cell, pin: str, edge: str, state: dict, slew: float) -> t
     A when-group that holds decides, and gives zero if it has no table for the edge. Only where
     none holds does the default group apply. The name is the group's when, "default" or "none".
     """
-    levels = dict(state)
-    if "Q_N" in cell.pins:
-        levels["Q_N"] = 1 - levels["Q"]
-    missing = [name for name in cell.pins if name not in levels]
-    if missing:
-        raise PowerError(f"cell {cell.name}: the state {state} does not give {', '.join(missing)}")
-    full = tuple(levels[name] for name in cell.pins)
-    if full not in cell.held:
-        raise PowerError(f"cell {cell.name}: the outputs in {state} contradict their functions")
+    if cell.variables:
+        full = _statetable_levels(cell, state)
+    else:
+        levels = dict(state)
+        if "Q_N" in cell.pins:
+            levels["Q_N"] = 1 - levels["Q"]
+        missing = [name for name in cell.pins if name not in levels]
+        if missing:
+            raise PowerError(f"cell {cell.name}: the state {state} does not give {', '.join(missing)}")
+        full = tuple(levels[name] for name in cell.pins)
+        if full not in cell.held:
+            raise PowerError(f"cell {cell.name}: the outputs in {state} contradict their functions")
 
     matched = [(condition, tables) for (name, states), (condition, tables) in cell.inputs.items()
                if name == pin and states is not None and full in states]
@@ -406,6 +501,30 @@ def input_energy(cell: Cell, pin: str, edge: str, state: dict, slew: float) -> t
     return _at_slew(table, slew, f"{cell.path}: cell {cell.name} pin {pin} {edge}_power {group}"), group
 
 
+def _statetable_levels(cell, state):
+    """Pin values of a statetable cell in a state of its inputs and stored value Q, outputs included."""
+    if len(cell.variables) != 1:
+        raise PowerError(f"cell {cell.name}: the statetable holds {', '.join(cell.variables)}, "
+                         f"and a state gives one stored value Q")
+    if "Q" not in state:
+        raise PowerError(f"cell {cell.name}: the state {state} does not give Q")
+    given = {name: level for name, level in state.items() if name != "Q"}
+    given[cell.variables[0]] = state["Q"]
+    names = cell.pins + cell.variables
+    unknown = sorted(set(given) - set(names))
+    if unknown:
+        raise PowerError(f"cell {cell.name}: the state {state} names {', '.join(unknown)}, which is no pin")
+
+    found = {values[:len(cell.pins)] for values in cell.steady
+             if all(values[names.index(name)] == level for name, level in given.items())}
+    if not found:
+        raise PowerError(f"cell {cell.name}: the statetable does not hold {state}")
+    if len(found) > 1:
+        missing = [name for number, name in enumerate(cell.pins) if len({values[number] for values in found}) > 1]
+        raise PowerError(f"cell {cell.name}: the state {state} does not give {', '.join(missing)}")
+    return found.pop()
+
+
 def greatest_input_energy(cell: Cell, pin: str, edge: str, states: list, slew: float) -> tuple[float, str]:
     return max((input_energy(cell, pin, edge, state, slew) for state in states), key=lambda found: found[0])
 
@@ -425,7 +544,7 @@ def _event(description, pin, related, edge):
 def event_pairs(ours: Cell, kit: Cell, description) -> list[Pair]:
     """Each switching event's energy as a power tool sums it: the output table plus the input group that applies."""
     _comparable(ours, kit)
-    described = tuple(sorted(pin.name for pin in description.pins))
+    described = tuple(sorted(pin.name for pin in description.pins if pin.direction != "internal"))
     if described != ours.pins:
         raise PowerError(f"cell {ours.name} has pins {', '.join(ours.pins)} in {ours.path} "
                          f"but {', '.join(described)} in plovt.cells")

@@ -557,7 +557,7 @@ def flip_flop_pulse(cell, pin, table, width, ramp, load, fast):
     """
     high = table == "rise_constraint"
     clock = clock_pin(cell)
-    old, new = next((old, new) for name, kind, _, old, new in cell.pulses if (name, kind) == (pin, table))
+    old, new = next((old, new) for name, kind, _, old, new, *_ in cell.pulses if (name, kind) == (pin, table))
     data = capture_levels(cell, new if pin == clock else old)
     state = {**released(cell), **data, clock: 0 if pin == clock and high else 1, "Q": old}
     stimulus = Stimulus(cell.inputs, released(cell))
@@ -616,14 +616,15 @@ def gate_clock_states(cell, ramp, load, fast):
 
 
 def gate_pulse(cell, pin, table, width, ramp, load, fast):
-    """A CLK pulse through an enabled gate: high from CLK low, low from CLK high; GCLK passes it."""
+    """A CLK pulse of a clock gate: a high one through the enabled gate, a low one that the latch,
+    loaded with 0, must take the test enable in."""
     high = table == "rise_constraint"
     clock = cell.clock_gating["clock"]
-    enable = cell.clock_gating["enable"]
+    enable = cell.clock_gating["enable"] if high else cell.clock_gating["test"]
     if pin != clock:
         raise ValueError(f"{cell.name}: no pulse trial for {pin}")
     state = {name: 0 for name in cell.inputs}
-    state.update({enable: 1, clock: 0 if high else 1, "Q": 1})
+    state.update({enable: 1, clock: 0 if high else 1, "Q": 1 if high else 0})
     stimulus = Stimulus(cell.inputs)
     time = load_gate(cell, stimulus, 0.3 * NS, state, load, fast)
     first = stimulus.pulse(pin, time + GAP, width, ramp)

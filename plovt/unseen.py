@@ -288,7 +288,7 @@ def pulse_rows(context, cell, tables, names, folder, seed, per_table):
         found = [position for position, pulse in enumerate(cell.pulses) if pulse[:2] == (pin, kind)]
         if not found:
             raise SystemExit(f"unseen: {cell.name} has no min_pulse_width {kind!r} of {pin!r}")
-        _, _, output, _, new = cell.pulses[found[0]]
+        _, _, output, _, new, *_ = cell.pulses[found[0]]
         table = next((table for table in tables if table_key(table) == (pin, pin, "min_pulse_width", kind)), None)
         if table is None:
             raise SystemExit(f"unseen: the library has no min_pulse_width {kind} of {pin}")

@@ -42,3 +42,43 @@ def test_missing_library_fails(tmp_path):
                            timeout=120, env={k: v for k, v in os.environ.items() if k != "LIB"}, check=False)
     assert found.returncode != 0
     assert "set LIB" in found.stdout + found.stderr
+
+
+# ROLES OF THE GATE'S PINS
+
+def roles_of(description):
+    return {role: pin for role, pin in description.clock_gating.items() if role != "cell"}
+
+
+def kit_roles(tmp_path):
+    from plovt import kit as kits
+    from plovt.liberty import read_pins
+
+    path = kits.shipped_liberty(kits.get_kit("ihp-sg13g2"), "typ_1p20V_25C")
+    cut = tmp_path / "kit_gate.lib"
+    cut.write_text(kits.one_cell_library(path.read_text(), "sg13g2_slgcp_1"))
+    return {pin["clock_gate"]: name for name, pin in read_pins(cut, "sg13g2_slgcp_1").items() if pin["clock_gate"]}
+
+
+def test_roles_agree_with_the_kit(tmp_path):
+    # GATE|SCE makes the two pins alike to a simulation and to OpenSTA, so only the kit's roles tell them apart
+    from plovt.cells import SLGCP_1
+
+    assert roles_of(SLGCP_1) == kit_roles(tmp_path)
+    written = {pin["clock_gate"]: name for name, pin in read_merged_pins().items() if pin["clock_gate"]}
+    assert written == roles_of(SLGCP_1)
+
+
+def test_gate_and_test_pin_swapped_fails(tmp_path):
+    import dataclasses
+
+    from plovt.cells import SLGCP_1
+
+    swapped = dataclasses.replace(SLGCP_1, clock_gating={**SLGCP_1.clock_gating, "enable": "SCE", "test": "GATE"})
+    assert roles_of(swapped) != kit_roles(tmp_path)
+
+
+def read_merged_pins():
+    from plovt.liberty import read_pins
+
+    return read_pins(MERGED, "sg13g2_slgcp_1")

@@ -1,4 +1,5 @@
 import itertools
+import statistics
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -585,3 +586,133 @@ def test_event_pair_rows_count_every_kit_point():
         expected = sum(len(arc.edges) for arc in cell.delay_arcs) * len(slews) * len(loads)
         assert rows[f"{bench['name']}.event_pairs"]["min"] == expected, cell.name
         assert rows[f"{bench['name']}.median_error_pct"]["max"] == kit_power.LIMIT_PCT
+
+
+# STATETABLE CELLS
+
+GATE = "sg13g2_slgcp_1"
+GATE_CASES = {"ours": CASES / "gate_ours.lib", "kit": CASES / "gate_kit.lib"}
+
+
+def gate_cells(ours=GATE_CASES["ours"], kit=GATE_CASES["kit"]):
+    return kit_power.read_cell(ours, GATE), kit_power.read_cell(kit, GATE, extract=True)
+
+
+def test_statetable_held_states():
+    ours, kit = gate_cells()
+    assert ours.pins == kit.pins == ("CLK", "GATE", "GCLK", "SCE")
+    assert ours.variables == kit.variables == ("int_GATE",)
+
+    # int_GATE is free while CLK is high and set by GATE|SCE while CLK is low
+    levels = list(itertools.product((0, 1), repeat=4))
+    steady = {(clock, enable, clock & held, test, held) for clock, enable, test, held in levels
+              if clock or held == enable | test}
+    assert ours.steady == kit.steady == steady
+    assert ours.held == kit.held == {state[:4] for state in steady}
+    assert len(kit.held) == 12 and (0, 1, 1, 0) not in kit.held
+
+
+def test_state_the_statetable_forbids_is_not_held(tmp_path):
+    # With GCLK on int_GATE alone the latch shows at the pins: while CLK is low GCLK must equal GATE|SCE
+    path = variant(tmp_path, "gate_ours.lib", 'state_function : "CLK & int_GATE";', 'state_function : "int_GATE";')
+    cell = kit_power.read_cell(path, GATE)
+    assert {(0, 0, 0, 0), (0, 0, 1, 1), (0, 1, 1, 0), (1, 0, 0, 0), (1, 0, 1, 0)} <= cell.held
+    assert not {(0, 0, 1, 0), (0, 0, 0, 1), (0, 1, 0, 0)} & cell.held
+    assert len(cell.held) == 12
+
+    path.write_text(path.read_text().replace('when : "!CLK&!GATE&SCE";', 'when : "!CLK&!GATE&!SCE&GCLK";'))
+    with pytest.raises(PowerError, match="holds in no state the cell can take"):
+        kit_power.read_cell(path, GATE)
+
+
+def test_statetables_that_disagree_fail(tmp_path):
+    # int_GATE differs while CLK is low, where GCLK is low whatever it holds, so only the statetables tell
+    kit = variant(tmp_path, "gate_kit.lib", '"L L L : - : L,', '"L L L : - : H,')
+    ours, changed = gate_cells(kit=kit)
+    assert ours.held == changed.held
+    with pytest.raises(PowerError, match="statetables"):
+        kit_power.compared(ours, changed, cells.get_cell(GATE))
+
+
+def test_gate_state_levels():
+    ours, kit = gate_cells()
+    held_high = {"CLK": 1, "GATE": 0, "SCE": 0, "Q": 1}
+    assert kit_power.input_energy(kit, "CLK", "fall", held_high, 1e-10) == (pytest.approx(0.1e-12), "default")
+    assert kit_power.input_energy(ours, "CLK", "fall", held_high, 1e-10) == \
+        (pytest.approx(150e-15), "when !GATE&!SCE")
+    assert kit_power.input_energy(ours, "CLK", "fall", {**held_high, "SCE": 1}, 1e-10) == (0.0, "none")
+
+    with pytest.raises(PowerError, match="statetable does not hold"):
+        kit_power.input_energy(kit, "CLK", "rise", {"CLK": 0, "GATE": 0, "SCE": 0, "Q": 1}, 1e-10)
+    with pytest.raises(PowerError, match="does not give GATE"):
+        kit_power.input_energy(kit, "CLK", "fall", {"CLK": 1, "SCE": 0, "Q": 1}, 1e-10)
+    with pytest.raises(PowerError, match="does not give Q"):
+        kit_power.input_energy(kit, "CLK", "fall", {"CLK": 1, "GATE": 0, "SCE": 0}, 1e-10)
+    with pytest.raises(PowerError, match="TE, which is no pin"):
+        kit_power.input_energy(kit, "CLK", "fall", {**held_high, "TE": 0}, 1e-10)
+    with pytest.raises(PowerError, match="one stored value Q"):
+        kit_power.input_energy(replace(kit, variables=("int_GATE", "int_SCE")), "CLK", "fall", held_high, 1e-10)
+
+
+def test_gate_event_both_edges():
+    ours, kit = gate_cells()
+    found = {pair.label: pair for pair in kit_power.event_pairs(ours, kit, cells.get_cell(GATE))}
+    assert len(found) == 8 and all(pair.event for pair in found.values())
+    assert len([label for label in found if label.startswith("GCLK rise_power from CLK on CLK rise")]) == 4
+    assert len([label for label in found if label.startswith("GCLK fall_power from CLK on CLK fall")]) == 4
+
+    # CLK rises into GCLK only where GATE or SCE has set the latch, so our !GATE&!SCE group never holds
+    rise = found["GCLK rise_power from CLK on CLK rise, kit CLK default, ours CLK none at "
+                 "input_transition_time 0.4 ns, total_output_net_capacitance 0.01 pF"]
+    assert (rise.ours, rise.kit) == (pytest.approx(1.5e-12), pytest.approx(1.4e-12 + 0.5e-12))
+
+    # CLK falls out of GCLK at every level of GATE and SCE, and GATE and SCE low gives the greatest input energy
+    fall = found["GCLK fall_power from CLK on CLK fall, kit CLK default, ours CLK when !GATE&!SCE at "
+                 "input_transition_time 0.1 ns, total_output_net_capacitance 0.01 pF"]
+    assert (fall.ours, fall.kit) == (pytest.approx(0.9e-12 + 150e-15), pytest.approx(0.8e-12 + 0.1e-12))
+
+
+def test_gate_bench(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "gate_netlist.sp"))
+    figures, comments = bench(capsys, GATE_CASES["ours"], GATE_CASES["kit"], GATE)
+    events = [0.1 / 1.2, 0.1 / 1.4, 0.4 / 1.9, 0.4 / 2.1, 0.15 / 0.9, 0.05 / 1.1, 0, 0]
+    passive = [0.1, 0.1, 0, 0]  # GATE when !CLK, the one input state set both give
+    leakage = [0.1, 0]  # the kit's !GATE&SCE&!GCLK spans two of our states and pairs with neither
+    assert (figures["event_pairs"], figures["passive_pairs"], figures["leakage_pairs"]) == (8, 4, 2)
+    assert figures["event_median_error_pct"] == pytest.approx(statistics.median(events) * 100, abs=1e-4)
+    assert figures["median_error_pct"] == pytest.approx(statistics.median(events + passive + leakage) * 100,
+                                                        abs=1e-4)
+    assert figures["worst_error_pct"] == pytest.approx(0.4 / 1.9 * 100, abs=1e-4)
+    assert comments == ["# worst: internal_power GCLK rise_power from CLK on CLK rise, kit CLK default, ours CLK none "
+                        "at input_transition_time 0.4 ns, total_output_net_capacitance 0.01 pF, 21.0526 %"]
+
+
+def test_gate_described_pins_still_checked():
+    ours, kit = gate_cells()
+    described = cells.get_cell(GATE)
+    extra = replace(described, pins=described.pins + (Pin("TE", "input"),))
+    with pytest.raises(PowerError, match="CLK, GATE, GCLK, SCE, TE in plovt.cells"):
+        kit_power.event_pairs(ours, kit, extra)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("L L H : - : H,", "L L : - : H,", "statetable row 'L L : - : H'"),
+    ("H - - : - : N", "H - - : - : X", "statetable row 'H - - : - : X'"),
+    ("L H H : - : H,\\\n               H - - : - : N", "L H H : - : H", "no statetable row covers CLK=1"),
+    ("H - - : - : N", "H - - : - : N,\\\n               H H - : - : L",
+     "rows disagree at CLK=1 GATE=1 SCE=0 int_GATE=1"),
+    ('("CLK GATE SCE", "int_GATE")', '("CLK GATE TE", "int_GATE")', "TE is not an input pin"),
+    ('("CLK GATE SCE", "int_GATE")', '("CLK GATE SCE", "GCLK")', "clash"),
+    ('("CLK GATE SCE", "int_GATE")', '("CLK GATE SCE")', "names its inputs and its variables"),
+    ('table : "L L L', 'tables : "L L L', "no table"),
+    ('internal_node : "int_GATE";', 'internal_node : "int_G";', "no statetable variable"),
+    ('state_function : "CLK & int_GATE";', 'state_function : "CLK & int_G";', "state_function"),
+    ('state_function : "CLK & int_GATE";', 'function : "CLK";\n      state_function : "CLK & int_GATE";',
+     "both a function and a state_function"),
+    ("    pin (CLK) {", "    latch (IQ, IQN) {\n      enable : \"CLK\";\n      data_in : \"GATE\";\n    }\n"
+                        "    pin (CLK) {", "more than one ff, latch or statetable group"),
+])
+def test_garbled_statetable(tmp_path, monkeypatch, old, new, match):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "gate_netlist.sp"))
+    path = variant(tmp_path, "gate_ours.lib", old, new)
+    fails("--cell", GATE, "--lib", path, "--kit-lib", GATE_CASES["kit"], match=match)

@@ -308,6 +308,12 @@ def test_spec_counts_every_point():
         assert rows[f"{bench['name']}.fixed_misses"]["max"] == 0
         own = sum(item["cell"] == cell.name for item in cases)
         assert rows.get(f"{bench['name']}.fixed_points", {"min": 0})["min"] == own
+        pulses = words[words.index("--pulses") + 1].split(",") if "--pulses" in words else []
+        if pulses:
+            assert rows[f"{bench['name']}.pulse_points"]["min"] == plan["unseen"]["per_table"] * len(pulses)
+            assert rows[f"{bench['name']}.pulse_misses"]["max"] == 0
+        else:
+            assert f"{bench['name']}.pulse_points" not in rows
 
 
 def test_spec_counts_every_power_table_and_state():
