@@ -649,7 +649,8 @@ def state_when(cell, state):
         return when(state)
     clock = cell.clock_gating["clock"]
     levels = {name: level for name, level in state.items() if name != "Q"}
-    # a condition of CLK's own toggle names no CLK, and the latch then takes what its inputs give
-    if state.get(clock):
+    # A condition of CLK's own toggle names no CLK; GCLK then names the stored value, because the
+    # condition must leave out CLK high with the latch at 1, where CLK falling moves GCLK.
+    if state.get(clock, 1):
         levels[cell.clock_gating["out"]] = state["Q"]
     return when(levels)

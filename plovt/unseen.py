@@ -14,7 +14,7 @@ from plovt import kit as kits
 from plovt import measure, stimuli
 from plovt.cells import all_states, condition_text, gate_output, get_cell, passive_states, reachable, when
 from plovt.characterise import (
-    Trials, delay_deck, delay_point, make_context, passive_deck, passive_point, pulse_passes,
+    Trials, delay_deck, delay_point, make_context, output_level, passive_deck, passive_point, pulse_passes,
 )
 from plovt.deck import Deck, supply
 from plovt.liberty import read_leakage, read_power, read_tables
@@ -442,11 +442,11 @@ def settled_currents(context, cell, states, folder):
     vectors = read_vectors(raw, ["time"] + deck.vectors())
     time_axis = vectors["time"]
     current = vectors[f"i(v{supply(instance.name)})"]
-    output = vectors[stimuli.output_node(instance, "Q")]
+    output = vectors[stimuli.output_node(instance, cell.outputs[0])]
     found = []
     for state, event in zip(states, sequence.events):
         level = float(np.interp(event.start, time_axis, output))
-        if abs(level - state["Q"] * context.vdd) > 0.1 * context.vdd:
+        if abs(level - output_level(cell, state) * context.vdd) > 0.1 * context.vdd:
             raise SystemExit(f"unseen: the settled transient left {when(state)} with Q at {level:.3g} V")
         start = event.start - LEAKAGE_WINDOW
         found.append(-measure.charge(time_axis, current, start, event.start) / LEAKAGE_WINDOW)
