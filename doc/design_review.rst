@@ -16,7 +16,8 @@ another such reviewer of the per-cell load axis. Rows 11 and 14 come from the se
 design review (non_seq race and file size), and rows W1 to W15 are what building sg13g2_sdfbbp_1
 found. Rows W3 and W5 to W8 come from a reviewer who had no part in the work and read the proposal
 before it was built, and rows W4, W9 and W12 to W14 from a second such reviewer who read the whole
-diff.
+diff. Row 12 comes from the second round of the design review (the clock gate's pulse), and rows X1
+to X6 are what building sg13g2_slgcp_1 found.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +412,7 @@ diff.
        lines (50,442 bytes). sg13g2_dllrq_1 has no room left. The target and fit-grid corners
        are not built yet; a table that stops there will stand as a ``miss:`` row. With the
        compact text of row W1 every cell of the default plan takes 8 constraint and 6 pulse
-       lines, and the largest, sg13g2_dllrq_1, could reach 46,506 bytes.
+       lines, and the largest, sg13g2_dllrq_1, could reach 46,521 bytes.
      - Run 20261221T002620-cd68ae6 (lines per table in its record).
    * - V6
      - By the size rule sg13g2_sdfbbp_1 passes 50 KB at every cap: scaled from the kit's own cell
@@ -667,3 +668,65 @@ diff.
      - serious
      - Stands as a ``budget:`` row.
      - Run 20261221T034835-3d96d24.
+   * - 12
+     - Design review, second round, finding 12: a CLK-high pulse through sg13g2_slgcp_1 with the
+       latch at 1 makes GCLK rise and fall again, so "full change kept to the end" fails at
+       every width and the bracket never straddles.
+     - serious
+     - The high pulse has its own outcome: GCLK must reach within 10% of VDD of high before
+       CLK's closing edge, and afterwards return low with no reversal past 10% of VDD. Signoff
+       cannot simulate this pulse, so the unseen bench draws three slews of it.
+     - ``tests/test_clock_gate_decks.py`` (the rule just inside and past each 10% limit on
+       made-up waves; the pulse passes at 200 ps and not at 30 ps in ngspice); signoff ``spec``
+       (``slgcp_1_pulse_points``, ``slgcp_1_pulse_misses``).
+   * - X1
+     - Signoff ``arcs`` found the gate's low CLK pulse 3.6 ps short: our first trial passed a
+       low pulse through a latch already at 1 (71.5 ps at 18.6 ps, run
+       20261221T050211-3466497), while signoff loads the
+       latch with 0, sets SCE high with CLK high, and needs 75.08 ps for the latch to take it.
+     - serious
+     - The low pulse is set like a flip-flop's low clock pulse: the latch holds 0, SCE rises
+       while CLK is high, and GCLK must rise after the pulse and stay high (76.0 ps at 18.6 ps).
+       Only the high pulse passes through.
+     - Signoff ``arcs`` (``pulse/CLK-CLK/fall``); ``tests/test_clock_gate_decks.py``.
+   * - X2
+     - The gate's stored value (int_GATE) is no pin, so a ``when`` that names Q cannot be
+       read by a power tool, and while CLK is low GCLK does not show it.
+     - minor
+     - The description names the stored value Q as for the other cells, and its ``when`` reads
+       it as GCLK where CLK is high and leaves it out where CLK is low, where the open latch sets
+       it from GATE and SCE. The CLK passive condition, which names no CLK, reads it as GCLK low,
+       so that it leaves out CLK high with the latch at 1, where CLK falling moves GCLK (found
+       by the helper that built the gate's kit_power).
+     - ``tests/test_clock_gate_decks.py`` (twelve states, twelve ``when`` texts).
+   * - X3
+     - GATE and SCE act alike (the latch takes GATE or SCE), so neither a simulation nor
+       OpenSTA tells them apart: OpenSTA infers the gating check on GATE with the two roles
+       swapped as well.
+     - minor
+     - The roles are checked against the kit's own Liberty of the cell (only its
+       ``clock_gate_*_pin`` attributes are read), and a description with the two swapped fails.
+     - ``tests/test_clock_gating.py`` (``test_gate_and_test_pin_swapped_fails``).
+   * - X4
+     - OpenSTA must infer the clock-gating checks from the written cell.
+     - serious
+     - ``sta/clock_gating.tcl`` reads the library and ``sta/clock_gating.v`` (the gate clocking
+       two sg13g2_dfrbp_1) and reports the setup and hold from ``en`` to ``gate/GATE``. OpenSTA
+       names the endpoint a clock gating-check end-point only where it inferred the check;
+       without ``clock_gating_integrated_cell`` it times the gate as a flip-flop.
+     - ``tests/test_clock_gating.py`` (both checks on the merged library, none without the
+       attribute, a missing library fails).
+   * - X5
+     - kit_power finds the gate's GCLK fall events 125 to 206% above the kit's: the greatest
+       energy over the side states is taken where the latch flips from 1 to 0 as CLK falls,
+       which the kit's single value does not include. The median of 31.7% passes the 40% bound
+       only because the leakage pairs are close.
+     - minor
+     - None; the greatest over the side states is the rule of every clear and clock arc. The
+       event median (78.4%) is printed beside the gated one.
+     - signoff ``spec`` (``slgcp_1_kit_power_median``).
+   * - X6
+     - sg13g2_slgcp_1 took 3,635 transients against a budget of 1,000.
+     - serious
+     - Stands as a ``budget:`` row. Its eight constraint tables took 4 to 7 lines and 330 to 459 transients each.
+     - Run 20261221T051535-b5c9eac.

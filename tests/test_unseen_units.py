@@ -355,3 +355,33 @@ def test_left_out_row_without_reason_fails(tmp_path):
     path.write_text("miss:sg13g2_dfrbp_1/typ_1p20V_25C/hold_rising_D_rise\n")
     with pytest.raises(SystemExit, match="gives no reason"):
         unseen.left_out(path, "sg13g2_dfrbp_1", "typ_1p20V_25C")
+
+
+# PULSE ROWS
+
+def pulse_table(values):
+    return {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": "rise_constraint",
+            "index": [[0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9]], "values": values}
+
+
+@pytest.mark.parametrize("limit, misses", [(80e-12, 0), (95e-12, 3), (65e-12, 3)])
+def test_pulse_rows_work_and_disturbed(monkeypatch, tmp_path, capsys, limit, misses):
+    # the made-up cell passes every pulse of at least limit; the library says 80 ps everywhere
+    from plovt.cells import SLGCP_1
+    from plovt.characterise import make_context
+    from plovt.plan import load_plan
+
+    context = make_context(load_plan(ROOT / "plans" / "default.json"), SLGCP_1.name, "typ_1p20V_25C", tmp_path, None)
+    monkeypatch.setattr(unseen, "pulse_passes", lambda *arguments: arguments[-2] >= limit)
+    unseen.pulse_rows(context, SLGCP_1, [pulse_table([80e-12] * 4)], ["CLK:rise_constraint"], tmp_path, 7, 3)
+    text = capsys.readouterr().out
+    assert "pulse_points = 3" in text and f"pulse_misses = {misses}" in text
+
+
+def test_pulse_rows_unknown_table_fails(tmp_path):
+    from plovt.cells import SLGCP_1
+
+    with pytest.raises(SystemExit, match="has no min_pulse_width"):
+        unseen.pulse_rows(None, SLGCP_1, [], ["CLK:high"], tmp_path, 7, 3)
+    with pytest.raises(SystemExit, match="the library has no min_pulse_width"):
+        unseen.pulse_rows(None, SLGCP_1, [], ["CLK:rise_constraint"], tmp_path, 7, 3)

@@ -2,12 +2,13 @@
 
 PLOVT measures how far voltage and temperature scaling of SG13G2 flip-flop and latch timing can be trusted. For a corner that the kit does not ship, the library is written three ways: by direct characterisation, by k-factor scaling and by a per-entry fit over a grid of VDD and temperature. The error of each one against fresh ngspice runs is then printed.
 
-So far four cells are in the library at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear) and sg13g2_dlhq_1. This covers the following:
+So far five cells are in the library at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear), sg13g2_dlhq_1 and sg13g2_slgcp_1 (the integrated clock gate). This covers the following:
 
-- delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q and of GATE-to-Q or GATE_N-to-Q
+- delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q, of GATE-to-Q or GATE_N-to-Q, and of CLK to GCLK
 - the preset arc of sg13g2_dllrq_1: RESET_B released while the latch is open with D high makes Q rise
-- setup, hold, recovery and removal, found by bisection
-- min_pulse_width of CLK (high and low) and RESET_B (low) of both flip-flops, of GATE (high) of sg13g2_dlhq_1, and of GATE_N and RESET_B (low) of sg13g2_dllrq_1
+- setup, hold, recovery and removal, found by bisection, and the clock gate's GATE and SCE setup and hold to CLK
+- min_pulse_width of CLK (high and low) and RESET_B (low) of both flip-flops, of GATE (high) of sg13g2_dlhq_1, of GATE_N and RESET_B (low) of sg13g2_dllrq_1, and of CLK (high and low) of sg13g2_slgcp_1
+- the clock gate's `statetable` with its internal pin int_GATE, GCLK's `state_function`, and `clock_gating_integrated_cell : latch_posedge_precontrol` with the four pin roles, from which OpenSTA infers its clock-gating checks (`sta/clock_gating.tcl`)
 - internal power wherever an output switches, input-pin power where none does, and state-dependent leakage
 - input pin capacitance
 - measured refinement of every table between the kit's grid points (see Refinement)
@@ -69,10 +70,12 @@ Internal energy is defined once, in `plovt.measure.event_energy`, and every powe
 - Input-pin power comes from transients in which the pin rises and falls once in each condition that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each condition gets its own `internal_power` group with its `when`. For the four cells in the library a condition names every other input and Q. A condition of sg13g2_sdfbbp_1 covers several states, and none where the pin's toggle moves an output. All of its states are simulated at the first slew (the census), the state of the greatest energy stands for the condition at every slew, and a condition whose states differ by more than half the energy bound (4% or 1 fJ) on either edge is left out.
 - Leakage is the supply current times VDD at the DC operating point of each reachable state of the inputs and Q. A transient sets each state through the inputs, and its node voltages become the operating point's nodesets, so the stored value is the one the state names. `cell_leakage_power` is the mean of the states. A state that the cell's function forbids (Q=1 while RESET_B is low, Q different from D while GATE is high) is refused.
 - min_pulse_width comes from bisection on the pulse width, measured between the pulse's 50% points. A pulse works when the output makes its full change and keeps it to the end of the window. A pulse narrower than the ramp is a triangle with the ramp's slopes, so its 50% points still lie the width apart.
+- A high CLK pulse of the clock gate, with its latch at 1, passes through to GCLK, so it has its own rule: GCLK must reach within 10% of VDD of high before CLK's closing edge, and then return low with no reversal past 10% of VDD. The low CLK pulse is set like a flip-flop's: the latch holds 0, SCE rises while CLK is high, and GCLK must rise after the pulse and stay high, because the latch must take the enable while CLK is low.
+- The clock gate's stored value (int_GATE) is no pin, so its `when` reads it as GCLK where CLK is high and leaves it out where CLK is low, where the open latch sets it from GATE and SCE.
 
 ## Unseen points
 
-The bench `unseen`, run by the sign-off once per cell, draws three points per constraint table (the plan's `unseen.per_table`) and one point per internal power group, off the grid in every axis, with the plan's fixed seed. It reads the library value there as OpenSTA does (bilinear interpolation), and it checks every leakage state.
+The bench `unseen`, run by the sign-off once per cell, draws three points per constraint table (the plan's `unseen.per_table`) and one point per internal power group, off the grid in every axis, with the plan's fixed seed. With `--pulses` it also draws three slews of each named min_pulse_width table, where a pulse at the library width plus 8 ps must work and one at the width minus 8 ps must not; the sign-off passes it for the clock gate's high CLK pulse, which signoff cannot simulate (no allowed input sequence shows it). It reads the library value there as OpenSTA does (bilinear interpolation), and it checks every leakage state.
 
 | table | fresh run | bound |
 |---|---|---|
@@ -131,7 +134,7 @@ After a table is solved on the kit's grid, every grid cell is probed at its cent
 | delay, transition, output power | 2.5% or 1 ps, 4% or 1 fJ | one transient of the related pin's deck, which measures every table of the pin | none on the slew axis, 3 on the load axis |
 | input-pin power | 4% or 1 fJ | one transient of the pin's passive deck | none |
 
-A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives sg13g2_dfrbpq_2 3 slew lines on its delay grids (room for other corners) and sg13g2_dllrq_1 1 slew line (its RESET_B grid needs it). By the size rule the four cells could reach 41,127, 41,429, 46,506 and 25,416 bytes (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_dllrq_1, sg13g2_dlhq_1).
+A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives sg13g2_dfrbpq_2 3 slew lines on its delay grids (room for other corners) and sg13g2_dllrq_1 1 slew line (its RESET_B grid needs it). By the size rule the five cells could reach 41,142, 41,444, 46,521, 25,431 and 32,639 bytes (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1).
 
 sg13g2_sdfbbp_1 has a plan of its own, `plans/sdfbbp_1.json`, at caps of zero, the only caps at which it fits 50 KB (51,085 bytes by the rule). One line on a constraint, delay-slew or delay-load axis gives 55,981, 63,313 or 57,821 bytes, and the caps the other cells use would give 80,989.
 
@@ -147,7 +150,7 @@ The plan reader refuses caps with which any cell of the plan could pass 50 KB, e
 
 Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck of sg13g2_dfrbp_1 holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
 
-Run 20261221T034835-3d96d24 built the committed libraries of all four cells and the kept-out sg13g2_sdfbbp_1 on 8 cores in 2,379 s, with no cache.
+Run 20261221T034835-3d96d24 built the committed libraries of four cells and the kept-out sg13g2_sdfbbp_1 on 8 cores in 2,379 s, with no cache.
 
 | cell | transients | CPU (ngspice) | constraint and pulse tables | delay and power probes and lines |
 |---|---|---|---|---|
@@ -157,7 +160,9 @@ Run 20261221T034835-3d96d24 built the committed libraries of all four cells and 
 | sg13g2_dlhq_1 | 1,741 | 400 s | 1,483 | 137 |
 | sg13g2_sdfbbp_1 (caps of zero, budget 2,400) | 3,399 | 10,129 s | 2,922 | 183 |
 
-All five are over their budgets, and all five stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 3 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients. sg13g2_dfrbp_1 hold_rising rise_constraint needs 8 lines on the D axis and 6 on the CLK axis and took 1,014 transients. sg13g2_dfrbpq_2, sg13g2_dllrq_1 and sg13g2_dlhq_1 took the same transients as in run 20261221T012755-95599ee, and sg13g2_dfrbp_1 took 316 more for the 14 lines of that table, which its earlier caps of 5 did not allow.
+sg13g2_slgcp_1 was built later, alone, by run 20261221T051535-b5c9eac (8 cores, 472 s): 3,632 transients and 1,552 CPU s, of which its constraint and pulse tables took 3,404 and its delay and power probes 127.
+
+All six are over their budgets, and all six stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 3 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients. sg13g2_dfrbp_1 hold_rising rise_constraint needs 8 lines on the D axis and 6 on the CLK axis and took 1,014 transients. sg13g2_dfrbpq_2, sg13g2_dllrq_1 and sg13g2_dlhq_1 took the same transients as in run 20261221T012755-95599ee, and sg13g2_dfrbp_1 took 316 more for the 14 lines of that table, which its earlier caps of 5 did not allow.
 
 A transient of sg13g2_sdfbbp_1 cost 2.98 CPU s on average in that run, against 0.94 s for sg13g2_dfrbp_1, because each state of its decks is set through the scan mux with the clock, and each constraint trial holds one to four blocks.
 
