@@ -334,8 +334,8 @@ SLGCP_1 = Cell(
         "SCE": tuple({"CLK": clock, "GATE": enable, "Q": held} for clock in (0, 1) for enable in (0, 1)
                      for held in (0, 1) if clock or held == enable),
     },
-    # A high CLK pulse passes through to GCLK and back. A low one is set like a flip-flop's: the
-    # latch, loaded with 0, must take the enable during the pulse, so GCLK rises after it and stays.
+    # A high CLK pulse passes through to GCLK and back. In a low one the latch must take the enable,
+    # so it runs every case of stimuli.gate_low_cases, and its own old and new are not used.
     pulses=(("CLK", "rise_constraint", "GCLK", 0, 1, "through"), ("CLK", "fall_constraint", "GCLK", 0, 1)),
     clock_gating={"cell": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
                   "out": "GCLK"},

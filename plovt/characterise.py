@@ -485,7 +485,7 @@ class Trials:
                                              constrained.start)
             reference = None if references is None else references[number]
             passed, delay = judge(context, constraint.outcome, times, wave, old, new, t_related, t_constrained,
-                                  reference)
+                                  reference, from_start=self.cell.kind == "clock_gate")
             delays.append(delay)
             if not passed:
                 return False, None
@@ -506,11 +506,13 @@ class Trials:
         self.session.close()
 
 
-def judge(context, outcome, time_axis, output, old, new, t_related, t_constrained, reference):
+def judge(context, outcome, time_axis, output, old, new, t_related, t_constrained, reference, from_start=False):
     """(passed, delay) of one block: the output's final value, then the outcome rule.
 
     level: the output must end at new, and where it moves it must not come back; where it
-    stays it must stay within 10% of VDD from the first of the two edges.
+    stays it must stay within 10% of VDD from the first of the two edges. With from_start, a
+    moving output may not come back by more than 10% of VDD from the rule's start on, so a runt
+    before the full change fails too.
     """
     if not measure.final_value_ok(output, new * context.vdd, context.vdd):
         return False, None
@@ -527,6 +529,11 @@ def judge(context, outcome, time_axis, output, old, new, t_related, t_constraine
     delay = t_output - start
     if reference is not None and delay > LATE * reference:
         return False, delay
+    if from_start:
+        after = output[time_axis >= start]
+        retreat = np.maximum.accumulate(after) - after if new else after - np.minimum.accumulate(after)
+        if np.any(retreat > 0.1 * context.vdd):
+            return False, delay
     return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
 
 
@@ -1262,29 +1269,59 @@ def pulse_passes(context, session, deck, cell, pin, table, output, new, width, s
                       deck.vectors(), f"w{session.transients + session.cached}")
     vectors = read_vectors(raw, ["time"] + deck.vectors())
     wave = vectors[stimuli.output_node(deck.instances[0], output)]
+    time_axis, pulse_wave = vectors["time"], vectors[f"v({pin.lower()})"]
+    if sequence.windows:
+        # one block per case of the gate's low pulse, each judged in its own window, and all must pass
+        for (rule, block_new), (start, end), event in zip(stimuli.gate_low_rules(cell), sequence.windows,
+                                                           sequence.events):
+            inside = (time_axis >= start) & (time_axis <= end)
+            found = (passes_through(context, time_axis[inside], pulse_wave[inside], wave[inside], event, block_new)
+                     if rule == "through" else keeps_change(context, time_axis[inside], wave[inside], event, block_new))
+            if not found:
+                return False
+        return True
     if any(entry[:2] == (pin, table) and entry[5:] == ("through",) for entry in cell.pulses):
-        return passes_through(context, vectors["time"], vectors[f"v({pin.lower()})"], wave, sequence.events[0], new)
-    if not measure.final_value_ok(wave, new * context.vdd, context.vdd):
+        return passes_through(context, time_axis, pulse_wave, wave, sequence.events[0], new)
+    return keeps_change(context, time_axis, wave, sequence.events[0], new)
+
+
+def keeps_change(context, time_axis, output, event, new):
+    """The output makes its full change to new after the event and keeps it to the end."""
+    if not measure.final_value_ok(output, new * context.vdd, context.vdd):
         return False
     edge = stimuli.rail(new)
     level = context.level("output", edge)
     try:
-        measure.crossing(vectors["time"], wave, level, edge, sequence.events[0].start)
+        measure.crossing(time_axis, output, level, edge, event.start)
     except measure.MeasureError:
         return False
-    return measure.no_reversal(vectors["time"], wave, edge, level, context.vdd, sequence.events[0].start)
+    return measure.no_reversal(time_axis, output, edge, level, context.vdd, event.start)
 
 
 def passes_through(context, time_axis, pulse_wave, output, event, new):
-    """The pass-through rule of a clock gate's pulse, judged on the pulse pin's and GCLK's waves."""
+    """The pass-through rule of a clock gate's pulse, judged on the pulse pin's and GCLK's waves.
+
+    GCLK must be at its old rail when the pulse opens, reach within 10% of VDD of the new rail
+    and hold it to the closing edge, and then return to the old rail with no reversal.
+    """
     closing = "fall" if event.edge == "rise" else "rise"
     try:
         opened = measure.crossing(time_axis, pulse_wave, context.level("input", event.edge), event.edge, event.start)
         closed = measure.crossing(time_axis, pulse_wave, context.level("input", closing), closing, opened)
     except measure.MeasureError:
         return False
+    old_level, new_level, limit = (1 - new) * context.vdd, new * context.vdd, 0.1 * context.vdd
+    if abs(np.interp(opened, time_axis, output) - old_level) > limit:
+        return False
     inside = (time_axis >= opened) & (time_axis <= closed)
-    if not np.any(np.abs(output[inside] - new * context.vdd) <= 0.1 * context.vdd):
+    reached = np.flatnonzero(inside & (np.abs(output - new_level) <= limit))
+    if reached.size == 0:
+        return False
+
+    # once at the new rail, GCLK holds it to the closing edge: no dip and second rise inside the pulse
+    held = output[reached[0]:np.flatnonzero(inside)[-1] + 1]
+    retreat = np.maximum.accumulate(held) - held if new else held - np.minimum.accumulate(held)
+    if np.any(retreat > limit):
         return False
     old = 1 - new
     if not measure.final_value_ok(output, old * context.vdd, context.vdd):

@@ -1,4 +1,5 @@
 import copy
+import itertools
 import json
 import math
 import re
@@ -9,6 +10,7 @@ from liberty.types import EscapedString
 
 from plovt import kit as kits
 from plovt.kit import Header, KitError
+from plovt.when import evaluate
 
 
 class LibertyError(Exception):
@@ -74,7 +76,7 @@ GROUP_ATTRIBUTES = {
 }
 GROUP_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 STATETABLE = "statetable"
-TABLE_LEVELS = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N", "-"})  # inputs, current state, next state
+TABLE_LEVELS = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N"})  # inputs, current state, next state
 
 # Each kind of integrated clock gate and the pin roles it needs
 GATING_CELLS = {"latch_posedge_precontrol": ("clock", "enable", "test", "out")}
@@ -248,19 +250,53 @@ def _check_statetable(group, source):
     rows = [_table_row(row, inputs, variables, source, f"group.table[{number}]")
             for number, row in enumerate(_list(_get(group, "table", source, "group"), source, "group.table"))]
 
-    # Two rows that cover one assignment must agree on the next state
-    size = len(inputs) + len(variables)
-    for number in range(2 ** size):
-        levels = ["H" if (number >> (size - 1 - bit)) & 1 else "L" for bit in range(size)]
+    # Every assignment needs a row, and rows that share one must agree on the next state
+    next_states = {}
+    for values in itertools.product((0, 1), repeat=len(inputs) + len(variables)):
+        levels = ["H" if value else "L" for value in values]
         found = {}
         held = levels[len(inputs):]
         for row_number, (given, current, following) in enumerate(rows):
             if all(want in ("-", level) for want, level in zip(given + current, levels)):
                 outcome = tuple(level if state == "N" else state for state, level in zip(following, held))
                 found.setdefault(outcome, row_number)
+        if not found:
+            shown = " ".join(f"{name}={level}" for name, level in zip(inputs + variables, levels))
+            _fail(source, "group.table", f"no row covers {shown}")
         if len(found) > 1:
             first, second = sorted(found.values())[:2]
             _fail(source, f"group.table[{second}]", f"row disagrees with row {first} at {' '.join(levels)}")
+        next_states[values] = tuple(int(level == "H") for level in next(iter(found)))
+    return next_states
+
+
+# The latch is open while the clock is low and takes enable|test, and out is clock & latch. Both are
+# judged on the truth table, so any spelling of the rows or the state_function with that logic passes.
+def _check_precontrol(group, next_states, pins, roles, source):
+    place = "clock_gating_integrated_cell"
+    if group["kind"] != STATETABLE or len(group["variables"]) != 1:
+        _fail(source, place, "a latch_posedge_precontrol cell keeps its latch as the one variable of a statetable")
+    variable = group["variables"][0]
+    clock, enable, test, out = (roles[role] for role in GATE_ROLES)
+    function = next(pin for pin in pins if pin["name"] == out).get("state_function")
+    if function is None:
+        _fail(source, place, f"the clock_gate_out_pin {out} has no state_function")
+    inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
+    nodes = {pin["name"]: pin["internal_node"] for pin in pins if pin["direction"] == "internal"}
+
+    for values in itertools.product((0, 1), repeat=len(inputs) + 1):
+        levels = dict(zip(inputs + [variable], values))
+        shown = " ".join(f"{name}={level}" for name, level in levels.items())
+        following = next_states[tuple(levels[name] for name in group["inputs"] + [variable])][0]
+        if levels[clock] and following != levels[variable]:
+            _fail(source, place, f"the latch must hold while {clock} is high, but {shown} gives {variable}={following}")
+        if not levels[clock] and following != levels[enable] | levels[test]:
+            _fail(source, place, f"the latch must take {enable}|{test} while {clock} is low, "
+                                 f"but {shown} gives {variable}={following}")
+        gated = evaluate(function, {**levels, **{pin: levels[node] for pin, node in nodes.items()}})
+        if gated != bool(levels[clock] & levels[variable]):
+            _fail(source, place, f"the state_function {function!r} of {out} is not {clock}&{variable}, "
+                                 f"{shown} gives {int(gated)}")
 
 
 def check_results(results, source):
@@ -285,8 +321,9 @@ def check_results(results, source):
     # Storage group
     group = _get(results, "group", source, "top")
     kind = _get(group, "kind", source, "group")
+    next_states = None
     if kind == STATETABLE:
-        _check_statetable(group, source)
+        next_states = _check_statetable(group, source)
     elif kind not in GROUP_ATTRIBUTES:
         _fail(source, "group.kind", f"unknown group kind {kind!r}")
     else:
@@ -342,6 +379,9 @@ def check_results(results, source):
         for number, name in enumerate(group["inputs"]):
             if directions.get(name) != "input":
                 _fail(source, f"group.inputs[{number}]", f"no input pin {name!r} in this cell")
+        for number, name in enumerate(group["variables"]):
+            if directions.get(name, "internal") != "internal":
+                _fail(source, f"group.variables[{number}]", f"{name!r} is an {directions[name]} pin of this cell")
 
     # A state_function reads inputs and internal pins only
     for number, pin in enumerate(pins):
@@ -382,6 +422,8 @@ def check_results(results, source):
         shared = [name for name in directions if sum(name in names for names in holders.values()) > 1]
         if shared:
             _fail(source, "clock_gating_integrated_cell", f"pin {shared[0]} holds more than one role")
+        if gating == "latch_posedge_precontrol":
+            _check_precontrol(group, next_states, pins, {role: holders[role][0] for role in GATE_ROLES}, source)
 
     # Arcs
     arcs_seen = set()

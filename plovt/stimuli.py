@@ -615,19 +615,44 @@ def gate_clock_states(cell, ramp, load, fast):
     return Sequence(stimulus, time, events, step_limit([ramp], load))
 
 
+def gate_low_cases(cell):
+    """(levels of enable and test, latch before, rule, GCLK after) of each case of a low CLK pulse.
+
+    The latch must take the enable while CLK is low: from 0 through test or enable, and back to 0
+    when both drop; with the enable kept high GCLK passes the pulse through.
+    """
+    enable, test = cell.clock_gating["enable"], cell.clock_gating["test"]
+    return (({enable: 0, test: 1}, 0, "kept", 1), ({enable: 1, test: 0}, 0, "kept", 1),
+            ({enable: 0, test: 0}, 1, "kept", 0), ({enable: 1, test: 0}, 1, "through", 0))
+
+
+def gate_low_rules(cell):
+    return [(rule, after) for _, _, rule, after in gate_low_cases(cell)]
+
+
 def gate_pulse(cell, pin, table, width, ramp, load, fast):
-    """A CLK pulse of a clock gate: a high one through the enabled gate, a low one that the latch,
-    loaded with 0, must take the test enable in."""
+    """A CLK pulse of a clock gate: a high one through the enabled gate from CLK low, a low one in
+    one block per case of gate_low_cases from CLK high."""
     high = table == "rise_constraint"
     clock = cell.clock_gating["clock"]
-    enable = cell.clock_gating["enable"] if high else cell.clock_gating["test"]
     if pin != clock:
         raise ValueError(f"{cell.name}: no pulse trial for {pin}")
-    state = {name: 0 for name in cell.inputs}
-    state.update({enable: 1, clock: 0 if high else 1, "Q": 1 if high else 0})
     stimulus = Stimulus(cell.inputs)
-    time = load_gate(cell, stimulus, 0.3 * NS, state, load, fast)
-    first = stimulus.pulse(pin, time + GAP, width, ramp)
-    end = time + GAP + ramp + width
-    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
-    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+    if high:
+        state = {name: 0 for name in cell.inputs}
+        state.update({cell.clock_gating["enable"]: 1, clock: 0, "Q": 1})
+        time = load_gate(cell, stimulus, 0.3 * NS, state, load, fast)
+        first = stimulus.pulse(pin, time + GAP, width, ramp)
+        end = time + GAP + ramp + width
+        events = [Event("pulse", pin, "rise", first - ramp / 2)]
+        return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+    time = 0.3 * NS
+    events, windows = [], []
+    for number, (levels, held, _, _) in enumerate(gate_low_cases(cell)):
+        start = time
+        time = load_gate(cell, stimulus, time, {**levels, clock: 1, "Q": held}, load, fast)
+        first = stimulus.pulse(pin, time + GAP, width, ramp)
+        events.append(Event(f"pulse_{number}", pin, "fall", first - ramp / 2))
+        time = time + GAP + ramp + width + settle(load)
+        windows.append((start, time))
+    return Sequence(stimulus, time, events, step_limit([ramp], load), windows)

@@ -148,3 +148,33 @@ def test_gate_trials_pass_once_and_fail_once(gate, tmp_path, key, passing, faili
         assert not trials.passes(failing * PS, slew, slew, reference)
     finally:
         trials.close()
+
+
+@pytest.mark.parametrize("runt, passed", [(0.0999, True), (0.45, False)])
+def test_edge_trial_runt_before_the_rise(runt, passed):
+    # from the CLK edge on, a gate's GCLK may not fall back by more than 10% of VDD before its full rise
+    output = wave((0, 0), (150, 0), (200, runt * VDD), (260, 0), (400, 0), (450, VDD), (2000, VDD))
+    found, _ = judge(synthetic_context(), "edge", TIME, output, 0, 1, 100 * PS, 300 * PS, None, from_start=True)
+    assert found is passed
+    assert judge(synthetic_context(), "edge", TIME, output, 0, 1, 100 * PS, 300 * PS, None)[0]
+
+
+@pytest.mark.parametrize("dip, passed", [(0.0999, True), (0.1001, False)])
+def test_pass_through_split_pulse(dip, passed):
+    # GCLK reaches VDD, dips, and rises again before CLK falls
+    output = wave((0, 0), (150, 0), (200, VDD), (250, VDD), (280, (1 - dip) * VDD), (310, VDD), (420, VDD), (500, 0),
+                  (2000, 0))
+    event = Event("pulse", "CLK", "rise", 95 * PS)
+    assert passes_through(synthetic_context(), TIME, CLK_PULSE, output, event, 1) is passed
+
+
+def test_pass_through_not_at_its_old_rail_when_the_pulse_opens():
+    output = wave((0, 0.2 * VDD), (150, 0.2 * VDD), (200, VDD), (420, VDD), (500, 0), (2000, 0))
+    assert not passes_through(synthetic_context(), TIME, CLK_PULSE, output, Event("pulse", "CLK", "rise", 95 * PS), 1)
+
+
+def test_low_pulse_runs_every_case(gate):
+    sequence = stimuli.pulse_trial(SLGCP_1, "CLK", "fall_constraint", 200 * PS, gate.ramp(gate.pulse_slews[0]),
+                                   gate.trial_load, gate.fast)
+    assert len(sequence.windows) == len(sequence.events) == 4
+    assert [rule for rule, _ in stimuli.gate_low_rules(SLGCP_1)] == ["kept", "kept", "kept", "through"]

@@ -23,6 +23,7 @@ CELL = "sg13g2_slgcp_1"
 GATE_RESULTS = CASES / f"{CELL}.{CORNER}.json"
 FF_RESULTS = CASES / f"sg13g2_dfrbp_1.{CORNER}.power.json"
 ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "lib" / CORNER / f"{CELL}.lib"
 ZERO = dict.fromkeys(REFINE_KEYS, 0)
 COMMAND = f"plovt characterise plans/default.json --cells {CELL} --corners {CORNER}"
 
@@ -105,6 +106,11 @@ def test_clock_gate_written_text(tmp_path):
     assert "    function :" not in "\n".join(block)
 
 
+def test_committed_clock_gate_reads_back_byte_for_byte(header):
+    text = COMMITTED.read_text()
+    assert library_text(read_results(COMMITTED, CELL), header) == text
+
+
 def test_clock_gate_readers(tmp_path):
     lib_path = _write(GATE_RESULTS, tmp_path)
     results = _results()
@@ -148,6 +154,16 @@ def _row(number, row):
     return _set(("group", "table", number), row)
 
 
+def _rows(*rows):
+    return _set(("group", "table"), list(rows))
+
+
+def _drop_row(number):
+    def change(results):
+        del results["group"]["table"][number]
+    return change
+
+
 def _add_row(row, first=False):
     def change(results):
         rows = results["group"]["table"]
@@ -187,6 +203,29 @@ def _power_on(pin):
     return change
 
 
+def _gate_on_a_latch_group(results):
+    results["group"] = {"kind": "latch", "variables": ["IQ", "IQN"],
+                        "attributes": {"enable": "!CLK", "data_in": "GATE|SCE"}}
+    results["pins"] = [pin for pin in results["pins"] if pin["name"] != "int_GATE"]
+    _pin(results, "GCLK")["state_function"] = "CLK & GATE"
+
+
+def _gate_with_two_variables(results):
+    results["group"].update(variables=["int_GATE", "int_SCE"], table=["L - - : - - : H H", "H - - : - - : N N"])
+
+
+def _gate_with_function(results):
+    gclk = _pin(results, "GCLK")
+    del gclk["state_function"]
+    gclk["function"] = "CLK & GATE"
+
+
+def _variable_named_gclk(results):
+    results["group"]["variables"] = ["GCLK"]
+    _pin(results, "int_GATE")["internal_node"] = "GCLK"
+    _pin(results, "GCLK")["state_function"] = "CLK & int_GATE"
+
+
 def _ff_with_internal_pin(results):
     ff = json.loads(FF_RESULTS.read_text())
     ff["pins"].append({"name": "int_GATE", "direction": "internal", "internal_node": "int_GATE"})
@@ -210,12 +249,18 @@ def _ff_with_internal_pin(results):
     (_add_row("L L L : - : H"), "group.table[5]", "disagrees with row 0 at L L L L"),
     (_add_row("L L L : - : H", first=True), "group.table[1]", "disagrees with row 0 at L L L L"),
     (_add_row("- - H : - : L"), "group.table[5]", "disagrees with row 1"),
+    (_drop_row(3), "group.table", "no row covers CLK=L GATE=H SCE=H int_GATE=L"),
+    (_drop_row(4), "group.table", "no row covers CLK=H GATE=L SCE=L int_GATE=L"),
+    (_row(4, "H - - : L : L"), "group.table", "no row covers CLK=H GATE=L SCE=L int_GATE=H"),
+    (_row(4, "H - - : - : -"), "group.table[4]", "level '-'"),
+    (_row(0, "L L L : - : -"), "group.table[0]", "level '-'"),
     # statetable names
     (_set(("group", "inputs"), ["CLK", "GATE", "TE"]), "group.inputs[2]", "no input pin 'TE'"),
     (_set(("group", "inputs"), ["CLK", "GATE", "GCLK"]), "group.inputs[2]", "no input pin 'GCLK'"),
     (_set(("group", "inputs"), ["CLK", "GATE", "SCE", "SCE"]), "group", "appears twice"),
     (_set(("group", "variables"), ["CLK"]), "group", "appears twice"),
     (_set(("group", "variables"), ["int GATE"]), "group.variables[0]", "bad name"),
+    (_variable_named_gclk, "group.variables[0]", "'GCLK' is an output pin"),
     (_drop_key("group"), "top", "missing key 'group'"),
     (_set(("group", "kind"), "state_table"), "group.kind", "unknown group kind"),
     # output functions
@@ -257,6 +302,31 @@ def _ff_with_internal_pin(results):
      "unknown integrated clock gate"),
     (_drop_key("clock_gating_integrated_cell"), "clock_gating_integrated_cell",
      "pin CLK is a clock_gate_clock_pin of a cell that is no integrated clock gate"),
+    # precontrol latch and output
+    (_rows("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H L - : - : N", "H H - : - : H"),
+     "clock_gating_integrated_cell", "must hold while CLK is high, but CLK=1 GATE=1 SCE=0 int_GATE=0 gives int_GATE=1"),
+    (_rows("H L L : - : L", "H L H : - : H", "H H L : - : H", "H H H : - : H", "L - - : - : N"),
+     "clock_gating_integrated_cell",
+     "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=0 int_GATE=1 gives int_GATE=1"),
+    (_row(1, "L L H : - : L"), "clock_gating_integrated_cell",
+     "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=1 int_GATE=0 gives int_GATE=0"),
+    (lambda results: (_row(1, "L L H : - : L")(results), _row(2, "L H L : - : L")(results)),
+     "clock_gating_integrated_cell",
+     "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=1 int_GATE=0 gives int_GATE=0"),
+    (_rows("L L L : - : N", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"),
+     "clock_gating_integrated_cell",
+     "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=0 int_GATE=1 gives int_GATE=1"),
+    (_pin_key("GCLK", "state_function", "CLK | int_GATE"), "clock_gating_integrated_cell",
+     "the state_function 'CLK | int_GATE' of GCLK is not CLK&int_GATE, CLK=0 GATE=0 SCE=0 int_GATE=1 gives 1"),
+    (_pin_key("GCLK", "state_function", "int_GATE"), "clock_gating_integrated_cell",
+     "CLK=0 GATE=0 SCE=0 int_GATE=1 gives 1"),
+    (_pin_key("GCLK", "state_function", "CLK & GATE"), "clock_gating_integrated_cell",
+     "CLK=1 GATE=0 SCE=0 int_GATE=1 gives 0"),
+    (_pin_key("GCLK", "state_function", "CLK & !int_GATE"), "clock_gating_integrated_cell",
+     "CLK=1 GATE=0 SCE=0 int_GATE=0 gives 1"),
+    (_gate_with_function, "clock_gating_integrated_cell", "the clock_gate_out_pin GCLK has no state_function"),
+    (_gate_on_a_latch_group, "clock_gating_integrated_cell", "keeps its latch as the one variable of a statetable"),
+    (_gate_with_two_variables, "clock_gating_integrated_cell", "keeps its latch as the one variable of a statetable"),
 ])
 def test_bad_clock_gate_results_raise(tmp_path, change, place, words):
     results = _results()
@@ -270,6 +340,28 @@ def test_bad_clock_gate_results_raise(tmp_path, change, place, words):
 
 def test_clock_gate_case_passes_check():
     check_results(_results(), str(GATE_RESULTS))
+
+
+def _inputs(*names):
+    return _set(("group", "inputs"), list(names))
+
+
+@pytest.mark.parametrize("changes", [
+    [_rows("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : L : L", "H - - : H : H")],
+    [_rows("L - H : - : H", "L H - : - : H", "L L L : - : L", "H - - : - : N")],
+    [_inputs("SCE", "CLK", "GATE"),
+     _rows("L L L : - : L", "H L L : - : H", "L L H : - : H", "H L H : - : H", "- H - : - : N")],
+    [_pin_key("GCLK", "state_function", "int_GATE & CLK")],
+    [_pin_key("GCLK", "state_function", "!(!CLK | !int_GATE)")],
+    [_pin_key("GCLK", "state_function", "CLK & int_GATE & (SCE | !SCE)")],
+])
+def test_clock_gate_logic_judged_by_truth_table(tmp_path, changes):
+    results = _results()
+    for change in changes:
+        change(results)
+    check_results(results, "<results>")
+    lib_path = _write(results, tmp_path)
+    assert library_text(read_results(lib_path, CELL), TYPICAL) == lib_path.read_text()
 
 
 def test_gate_roles_need_no_cell_attribute_when_absent():
@@ -292,6 +384,11 @@ def test_function_none_beside_state_function_is_read_as_absent(tmp_path):
 
 @pytest.mark.parametrize("old, new, words", [
     ("             L H L : - : H,\\", "             L H X : - : H,\\", "level 'X'"),
+    ("             L H H : - : H,\\\n", "", "no row covers CLK=L GATE=H SCE=H int_GATE=L"),
+    ('             H - - : - : N";', '             H - - : - : -";', "level '-'"),
+    ('             H - - : - : N";', '             H L - : - : N,\\\n             H H - : - : H";',
+     "must hold while CLK is high"),
+    ('      state_function : "CLK & int_GATE";', '      state_function : "CLK | int_GATE";', "is not CLK&int_GATE"),
     ('  statetable ("CLK GATE SCE", "int_GATE") {', '  statetable ("CLK GATE TE", "int_GATE") {', "no input pin 'TE'"),
     ('  statetable ("CLK GATE SCE", "int_GATE") {', '  statetable ("CLK GATE SCE") {', "names its inputs and"),
     ('    table : "L L L : - : L,\\', '    tables : "L L L : - : L,\\', "the statetable has no table"),

@@ -638,8 +638,9 @@ def test_gate_state_levels():
     ours, kit = gate_cells()
     held_high = {"CLK": 1, "GATE": 0, "SCE": 0, "Q": 1}
     assert kit_power.input_energy(kit, "CLK", "fall", held_high, 1e-10) == (pytest.approx(0.1e-12), "default")
-    assert kit_power.input_energy(ours, "CLK", "fall", held_high, 1e-10) == \
-        (pytest.approx(150e-15), "when !GATE&!SCE")
+    assert kit_power.input_energy(ours, "CLK", "fall", held_high, 1e-10) == (0.0, "none")
+    assert kit_power.input_energy(ours, "CLK", "fall", {**held_high, "Q": 0}, 1e-10) == \
+        (pytest.approx(150e-15), "when !GATE&!SCE&!GCLK")
     assert kit_power.input_energy(ours, "CLK", "fall", {**held_high, "SCE": 1}, 1e-10) == (0.0, "none")
 
     with pytest.raises(PowerError, match="statetable does not hold"):
@@ -661,12 +662,30 @@ def test_gate_event_both_edges():
     assert len([label for label in found if label.startswith("GCLK rise_power from CLK on CLK rise")]) == 4
     assert len([label for label in found if label.startswith("GCLK fall_power from CLK on CLK fall")]) == 4
 
-    # CLK rises into GCLK only where GATE or SCE has set the latch, so our !GATE&!SCE group never holds
+    # CLK rises into GCLK only where GATE or SCE has set the latch, so our !GATE&!SCE&!GCLK group never holds
     rise = found["GCLK rise_power from CLK on CLK rise, kit CLK default, ours CLK none at "
                  "input_transition_time 0.4 ns, total_output_net_capacitance 0.01 pF"]
     assert (rise.ours, rise.kit) == (pytest.approx(1.5e-12), pytest.approx(1.4e-12 + 0.5e-12))
 
-    # CLK falls out of GCLK at every level of GATE and SCE, and GATE and SCE low gives the greatest input energy
+    # CLK falls out of GCLK with the latch at 1, where our CLK group needs GCLK low
+    falls = [label for label in found if label.startswith("GCLK fall_power from CLK on CLK fall")]
+    assert all(", ours CLK none at " in label for label in falls)
+    fall = found["GCLK fall_power from CLK on CLK fall, kit CLK default, ours CLK none at "
+                 "input_transition_time 0.1 ns, total_output_net_capacitance 0.01 pF"]
+    assert (fall.ours, fall.kit) == (pytest.approx(0.9e-12), pytest.approx(0.8e-12 + 0.1e-12))
+
+
+def test_gate_clock_group_without_gclk_charged_on_the_fall(tmp_path):
+    # Without GCLK the condition holds with the latch at 1, so every CLK fall is charged
+    path = variant(tmp_path, "gate_ours.lib", 'when : "!GATE&!SCE&!GCLK";', 'when : "!GATE&!SCE";')
+    ours, kit = gate_cells(ours=path)
+    held_high = {"CLK": 1, "GATE": 0, "SCE": 0, "Q": 1}
+    assert kit_power.input_energy(ours, "CLK", "fall", held_high, 1e-10) == \
+        (pytest.approx(150e-15), "when !GATE&!SCE")
+
+    found = {pair.label: pair for pair in kit_power.event_pairs(ours, kit, cells.get_cell(GATE))}
+    falls = [label for label in found if label.startswith("GCLK fall_power from CLK on CLK fall")]
+    assert len(falls) == 4 and all(", ours CLK when !GATE&!SCE at " in label for label in falls)
     fall = found["GCLK fall_power from CLK on CLK fall, kit CLK default, ours CLK when !GATE&!SCE at "
                  "input_transition_time 0.1 ns, total_output_net_capacitance 0.01 pF"]
     assert (fall.ours, fall.kit) == (pytest.approx(0.9e-12 + 150e-15), pytest.approx(0.8e-12 + 0.1e-12))
@@ -675,7 +694,7 @@ def test_gate_event_both_edges():
 def test_gate_bench(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "gate_netlist.sp"))
     figures, comments = bench(capsys, GATE_CASES["ours"], GATE_CASES["kit"], GATE)
-    events = [0.1 / 1.2, 0.1 / 1.4, 0.4 / 1.9, 0.4 / 2.1, 0.15 / 0.9, 0.05 / 1.1, 0, 0]
+    events = [0.1 / 1.2, 0.1 / 1.4, 0.4 / 1.9, 0.4 / 2.1, 0, 0.1 / 1.1, 0.3 / 1.6, 0.3 / 1.8]
     passive = [0.1, 0.1, 0, 0]  # GATE when !CLK, the one input state set both give
     leakage = [0.1, 0]  # the kit's !GATE&SCE&!GCLK spans two of our states and pairs with neither
     assert (figures["event_pairs"], figures["passive_pairs"], figures["leakage_pairs"]) == (8, 4, 2)

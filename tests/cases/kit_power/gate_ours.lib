@@ -40,7 +40,7 @@ library (plovt_typ_1p20V_25C) {
       direction : input;
       clock : true;
       internal_power () {
-        when : "!GATE&!SCE";
+        when : "!GATE&!SCE&!GCLK";
         rise_power (passive_power_template_2) {
           values ("100, 200");
         }
