@@ -17,7 +17,8 @@ design review (non_seq race and file size), and rows W1 to W15 are what building
 found. Rows W3 and W5 to W8 come from a reviewer who had no part in the work and read the proposal
 before it was built, and rows W4, W9 and W12 to W14 from a second such reviewer who read the whole
 diff. Row 12 comes from the second round of the design review (the clock gate's pulse), and rows X1
-to X6 are what building sg13g2_slgcp_1 found.
+to X10 are what building sg13g2_slgcp_1 found; rows X7 to X9 come from a reviewer who had no part in
+the work and read its whole diff after it was built.
 
 .. list-table::
    :header-rows: 1
@@ -686,8 +687,9 @@ to X6 are what building sg13g2_slgcp_1 found.
        latch with 0, sets SCE high with CLK high, and needs 75.08 ps for the latch to take it.
      - serious
      - The low pulse is set like a flip-flop's low clock pulse: the latch holds 0, SCE rises
-       while CLK is high, and GCLK must rise after the pulse and stay high (76.0 ps at 18.6 ps).
-       Only the high pulse passes through.
+       while CLK is high, and GCLK must rise after the pulse and stay high (76.0 ps at 18.6 ps,
+       run 20261221T051535-b5c9eac). Only the high pulse passes through. Row X7 widened the low
+       pulse to four cases.
      - Signoff ``arcs`` (``pulse/CLK-CLK/fall``); ``tests/test_clock_gate_decks.py``.
    * - X2
      - The gate's stored value (int_GATE) is no pin, so a ``when`` that names Q cannot be
@@ -717,16 +719,58 @@ to X6 are what building sg13g2_slgcp_1 found.
      - ``tests/test_clock_gating.py`` (both checks on the merged library, none without the
        attribute, a missing library fails).
    * - X5
-     - kit_power finds the gate's GCLK fall events 125 to 206% above the kit's: the greatest
-       energy over the side states is taken where the latch flips from 1 to 0 as CLK falls,
-       which the kit's single value does not include. The median of 31.7% passes the 40% bound
-       only because the leakage pairs are close.
+     - kit_power finds the gate's GCLK fall events up to 118.8% above the kit's (run
+       20261221T053755-ad469f8): the greatest energy over the side states is taken where the
+       latch flips from 1 to 0 as CLK falls, which the kit's single value does not include. The
+       event median is 43.2%, and the median of 31.7% passes the 40% bound only because the
+       leakage pairs are close.
      - minor
      - None; the greatest over the side states is the rule of every clear and clock arc. The
-       event median (78.4%) is printed beside the gated one.
+       event median is printed beside the gated one.
      - signoff ``spec`` (``slgcp_1_kit_power_median``).
    * - X6
-     - sg13g2_slgcp_1 took 3,635 transients against a budget of 1,000.
+     - sg13g2_slgcp_1 took 3,772 transients against a budget of 1,000.
      - serious
-     - Stands as a ``budget:`` row. Its eight constraint tables took 4 to 7 lines and 330 to 459 transients each.
-     - Run 20261221T051535-b5c9eac.
+     - Stands as a ``budget:`` row. Its eight constraint tables took 4 to 7 lines and 330 to 459
+       transients each, and its low pulse, with four cases in each trial, 237.
+     - Run 20261221T053755-ad469f8.
+   * - X7
+     - A reviewer who had no part in the work found that the capture rule of row X1 replaced
+       the pass-through rule of the low pulse instead of adding to it: at slews of 143 and 267 ps
+       the committed table fell below the earlier pass-through widths (144.7 against 145.4 ps,
+       191.0 against 191.4 ps), and capture through GATE and the release to 0 were not tried.
+     - serious
+     - One transient runs four cases of the low pulse and all must pass: the latch at 0 takes
+       SCE or GATE, the latch at 1 drops to 0 with both low, and with GATE kept high GCLK passes
+       the pulse through. The cell was rebuilt whole (run 20261221T053755-ad469f8).
+     - ``tests/test_clock_gate_decks.py`` (``test_low_pulse_runs_every_case``, the pulse works at
+       200 ps and not at 30 ps); signoff ``arcs`` (``pulse/CLK-CLK/fall``).
+   * - X8
+     - The same reviewer found that the pass-through rule accepted a GCLK that reached the rail,
+       dropped to 5% and rose again inside the pulse, and never checked GCLK at the pulse's
+       opening; and that an edge trial accepted a runt to 45% of VDD before the full rise,
+       because the glitch rule starts at the 50% crossing.
+     - serious
+     - A pass-through needs the old rail at the opening edge and no retreat of more than 10% of
+       VDD from the first point within 10% of the new rail to the closing edge. A clock gate's
+       edge trial fails a retreat of more than 10% of VDD from the CLK edge on. The edge rule of
+       the flip-flops and latches still starts at the 50% crossing; their trials were not run
+       again.
+     - ``tests/test_clock_gate_decks.py`` (split pulse and runt just inside and past 10%, the
+       old rail at opening).
+   * - X9
+     - The reviewer found that check_results accepted a statetable with a row dropped, a
+       next state of ``-``, and a latch open while the clock is high under
+       ``latch_posedge_precontrol``.
+     - minor
+     - Every combination must be covered, ``-`` is refused as a next state, and a precontrol gate
+       is checked by truth table: the latch holds while the clock is high, takes enable or test
+       while it is low, and the out pin is the clock and the variable.
+     - ``tests/test_clock_gate_liberty.py`` (18 refusals, 6 equivalent tables accepted).
+   * - X10
+     - With the latch at 0 and GATE or SCE high, CLK falling loads the latch and moves no GCLK,
+       and no power group covers that edge, where the kit charges its default CLK group. The
+       flip-flops' CLK fall with Q unlike the next state has the same gap (row W12).
+     - minor
+     - None yet.
+     - Open.

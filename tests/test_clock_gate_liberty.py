@@ -310,7 +310,7 @@ def _ff_with_internal_pin(results):
      "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=0 int_GATE=1 gives int_GATE=1"),
     (_row(1, "L L H : - : L"), "clock_gating_integrated_cell",
      "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=1 int_GATE=0 gives int_GATE=0"),
-    (lambda results: (_row(1, "L L H : - : L")(results), _row(2, "L H L : - : L")(results)),
+    (lambda results: (_row(1, "L L H : - : L")(results), _row(2, "L H L : - : L")(results)),  # GATE & SCE
      "clock_gating_integrated_cell",
      "must take GATE|SCE while CLK is low, but CLK=0 GATE=0 SCE=1 int_GATE=0 gives int_GATE=0"),
     (_rows("L L L : - : N", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"),

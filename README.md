@@ -67,10 +67,10 @@ No accuracy gate may stand in `signoff/pending`. The unseen points, the median a
 Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. The leakage is the mean of the settled supply currents at the two ends of the window. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
 
 - Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the greatest energy of the side states.
-- Input-pin power comes from transients in which the pin rises and falls once in each condition that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each condition gets its own `internal_power` group with its `when`. For the four cells in the library a condition names every other input and Q. A condition of sg13g2_sdfbbp_1 covers several states, and none where the pin's toggle moves an output. All of its states are simulated at the first slew (the census), the state of the greatest energy stands for the condition at every slew, and a condition whose states differ by more than half the energy bound (4% or 1 fJ) on either edge is left out.
+- Input-pin power comes from transients in which the pin rises and falls once in each condition that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each condition gets its own `internal_power` group with its `when`. For the flip-flops and latches in the library a condition names every other input and Q, and for the clock gate every other input and its stored value read as GCLK. A condition of sg13g2_sdfbbp_1 covers several states, and none where the pin's toggle moves an output. All of its states are simulated at the first slew (the census), the state of the greatest energy stands for the condition at every slew, and a condition whose states differ by more than half the energy bound (4% or 1 fJ) on either edge is left out.
 - Leakage is the supply current times VDD at the DC operating point of each reachable state of the inputs and Q. A transient sets each state through the inputs, and its node voltages become the operating point's nodesets, so the stored value is the one the state names. `cell_leakage_power` is the mean of the states. A state that the cell's function forbids (Q=1 while RESET_B is low, Q different from D while GATE is high) is refused.
 - min_pulse_width comes from bisection on the pulse width, measured between the pulse's 50% points. A pulse works when the output makes its full change and keeps it to the end of the window. A pulse narrower than the ramp is a triangle with the ramp's slopes, so its 50% points still lie the width apart.
-- A high CLK pulse of the clock gate, with its latch at 1, passes through to GCLK, so it has its own rule: GCLK must reach within 10% of VDD of high before CLK's closing edge, and then return low with no reversal past 10% of VDD. The low CLK pulse is set like a flip-flop's: the latch holds 0, SCE rises while CLK is high, and GCLK must rise after the pulse and stay high, because the latch must take the enable while CLK is low.
+- A high CLK pulse of the clock gate, with its latch at 1, passes through to GCLK, so it has its own rule: GCLK must reach within 10% of VDD of high before CLK's closing edge, and then return low with no reversal past 10% of VDD. In a low CLK pulse the latch must take the enable while CLK is low, so one transient runs four cases and all must pass: the latch at 0 takes SCE or GATE (GCLK must rise after the pulse and stay high), the latch at 1 drops to 0 with both low (GCLK must stay low), and with GATE kept high GCLK passes the pulse through. The pass-through rule also needs GCLK at its old rail when the pulse opens and no dip of more than 10% of VDD once it has reached the new rail. The gate's edge trials fail a dip of more than 10% of VDD from the CLK edge on, so a runt before the full rise fails too.
 - The clock gate's stored value (int_GATE) is no pin, so its `when` reads it as GCLK where CLK is high and leaves it out where CLK is low, where the open latch sets it from GATE and SCE.
 
 ## Unseen points
@@ -160,7 +160,7 @@ Run 20261221T034835-3d96d24 built the committed libraries of four cells and the 
 | sg13g2_dlhq_1 | 1,741 | 400 s | 1,483 | 137 |
 | sg13g2_sdfbbp_1 (caps of zero, budget 2,400) | 3,399 | 10,129 s | 2,922 | 183 |
 
-sg13g2_slgcp_1 was built later, alone, by run 20261221T051535-b5c9eac (8 cores, 472 s): 3,632 transients and 1,552 CPU s, of which its constraint and pulse tables took 3,404 and its delay and power probes 127.
+sg13g2_slgcp_1 was built later, alone, by run 20261221T053755-ad469f8 (8 cores, 1,431 s): 3,772 transients and 2,727 CPU s, of which its constraint and pulse tables took 3,544 and its delay and power probes 127.
 
 All six are over their budgets, and all six stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 3 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients. sg13g2_dfrbp_1 hold_rising rise_constraint needs 8 lines on the D axis and 6 on the CLK axis and took 1,014 transients. sg13g2_dfrbpq_2, sg13g2_dllrq_1 and sg13g2_dlhq_1 took the same transients as in run 20261221T012755-95599ee, and sg13g2_dfrbp_1 took 316 more for the 14 lines of that table, which its earlier caps of 5 did not allow.
 
