@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from plovt import statetable
 from plovt.when import evaluate, names
 
 
@@ -602,15 +603,15 @@ def passive_states(cell, pin, condition):
 
 def table_next(cell, levels):
     """Next state of a statetable cell at the input levels: 0 or 1, or None where it keeps its value."""
-    inputs = cell.group["inputs"]
+    inputs, variables = cell.group["inputs"], cell.group["variables"]
     for row in cell.group["table"]:
-        fields = [part.split() for part in row.split(":")]
-        if len(fields) != 3 or len(fields[0]) != len(inputs) or len(fields[2]) != 1:
-            raise KeyError(f"{cell.name}: statetable row {row!r} is garbled")
-        if all(want == "-" or levels[name] == (want == "H") for name, want in zip(inputs, fields[0])):
-            found = fields[2][0]
-            if found not in ("L", "H", "N"):
-                raise KeyError(f"{cell.name}: statetable row {row!r} gives {found!r}")
+        try:
+            given, current, (found,) = statetable.parse_row(row, inputs, variables)
+        except ValueError as error:  # a garbled row, or more than one variable
+            raise KeyError(f"{cell.name}: statetable {error}") from None
+        if current != ("-",):
+            raise KeyError(f"{cell.name}: statetable row {row!r} names the current state, which descriptions leave as -")
+        if statetable.covers(given, inputs, levels):
             return None if found == "N" else int(found == "H")
     raise KeyError(f"{cell.name}: no statetable row matches {levels}")
 

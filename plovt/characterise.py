@@ -340,8 +340,7 @@ def measure_arc(context, cell, arc, sequence, vectors, load):
             continue
         if arc.when is not None and not evaluate(arc.when, dict(event.state)):
             continue
-        wave = vectors[f"v({event.pin.lower()})"]
-        t_in = measure.crossing(time_axis, wave, context.level("input", event.edge), event.edge, event.start)
+        t_in = input_time(context, vectors, event)
         before = np.interp(t_in, time_axis, output)
         edge = "rise" if before < context.vdd / 2 else "fall"
         if edge not in arc.edges:
@@ -444,28 +443,9 @@ class Trials:
         sequence, vectors = self.simulate(skew, constrained_slew, related_slew)
         time_axis = vectors["time"]
         output = vectors[stimuli.output_node(self.instances[0], constraint.output)]
-        related, constrained = sequence.events
-        t_related = measure.crossing(time_axis, vectors[f"v({related.pin.lower()})"],
-                                     context.level("input", related.edge), related.edge, related.start)
-        t_constrained = measure.crossing(time_axis, vectors[f"v({constrained.pin.lower()})"],
-                                         context.level("input", constrained.edge), constrained.edge,
-                                         constrained.start)
-        if not measure.final_value_ok(output, constraint.new * context.vdd, context.vdd):
-            return False, None
-        if constraint.outcome == "steady":
-            start = min(t_related, t_constrained)
-            return measure.stays_near(time_axis, output, constraint.old * context.vdd, context.vdd, start), None
-        edge = stimuli.rail(constraint.new)
-        start = t_related if constraint.outcome == "edge" else t_constrained
-        level = context.level("output", edge)
-        try:
-            t_output = measure.crossing(time_axis, output, level, edge, start)
-        except measure.MeasureError:
-            return False, None
-        delay = t_output - start
-        if reference is not None and delay > LATE * reference:
-            return False, delay
-        return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
+        t_related, t_constrained = (input_time(context, vectors, event) for event in sequence.events)
+        return judge(context, constraint.outcome, time_axis, output, constraint.old, constraint.new, t_related,
+                     t_constrained, reference)
 
     def block_outcome(self, skew, constrained_slew, related_slew, references):
         """(passed, delays): every side block must pass; delays are the edge delays of the blocks."""
@@ -475,14 +455,10 @@ class Trials:
         output = vectors[stimuli.output_node(self.instances[0], constraint.output)]
         delays = []
         for number, ((_, old, new), (start, end)) in enumerate(zip(constraint.sides, sequence.windows)):
-            related, constrained = sequence.events[2 * number:2 * number + 2]
+            t_related, t_constrained = (input_time(context, vectors, event)
+                                        for event in sequence.events[2 * number:2 * number + 2])
             inside = (time_axis >= start) & (time_axis <= end)
             times, wave = time_axis[inside], output[inside]
-            t_related = measure.crossing(time_axis, vectors[f"v({related.pin.lower()})"],
-                                         context.level("input", related.edge), related.edge, related.start)
-            t_constrained = measure.crossing(time_axis, vectors[f"v({constrained.pin.lower()})"],
-                                             context.level("input", constrained.edge), constrained.edge,
-                                             constrained.start)
             reference = None if references is None else references[number]
             passed, delay = judge(context, constraint.outcome, times, wave, old, new, t_related, t_constrained,
                                   reference, from_start=self.cell.kind == "clock_gate")
@@ -504,6 +480,12 @@ class Trials:
 
     def close(self):
         self.session.close()
+
+
+def input_time(context, vectors, event):
+    """50% time of the input edge that starts an event."""
+    return measure.crossing(vectors["time"], vectors[f"v({event.pin.lower()})"], context.level("input", event.edge),
+                            event.edge, event.start)
 
 
 def judge(context, outcome, time_axis, output, old, new, t_related, t_constrained, reference, from_start=False):
@@ -529,11 +511,8 @@ def judge(context, outcome, time_axis, output, old, new, t_related, t_constraine
     delay = t_output - start
     if reference is not None and delay > LATE * reference:
         return False, delay
-    if from_start:
-        after = output[time_axis >= start]
-        retreat = np.maximum.accumulate(after) - after if new else after - np.minimum.accumulate(after)
-        if np.any(retreat > 0.1 * context.vdd):
-            return False, delay
+    if from_start and not measure.no_retreat(time_axis, output, edge, context.vdd, start):
+        return False, delay
     return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
 
 
@@ -1319,9 +1298,7 @@ def passes_through(context, time_axis, pulse_wave, output, event, new):
         return False
 
     # once at the new rail, GCLK holds it to the closing edge: no dip and second rise inside the pulse
-    held = output[reached[0]:np.flatnonzero(inside)[-1] + 1]
-    retreat = np.maximum.accumulate(held) - held if new else held - np.minimum.accumulate(held)
-    if np.any(retreat > limit):
+    if not measure.no_retreat(time_axis, output, stimuli.rail(new), context.vdd, time_axis[reached[0]], closed):
         return False
     old = 1 - new
     if not measure.final_value_ok(output, old * context.vdd, context.vdd):

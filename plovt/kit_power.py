@@ -13,6 +13,7 @@ from liberty.types import EscapedString
 
 from plovt import cells
 from plovt import kit as kits
+from plovt import statetable
 from plovt import when
 from plovt.when import WhenError
 
@@ -197,9 +198,6 @@ def _held(cell_group, pins, outputs, place):
 
 # STATETABLE
 
-TABLE_LEVELS = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N"})  # inputs, current state, next state
-
-
 def _statetable(group, directions, place):
     """Inputs, variables and rows of a statetable group, each row as (input levels, current, next)."""
     if len(group.args) != 2:
@@ -217,13 +215,11 @@ def _statetable(group, directions, place):
 
     rows = []
     for row in str(_plain(table)).replace("\\\n", "").split(","):
-        fields = tuple(tuple(part.split()) for part in row.split(":"))
-        sizes = (len(inputs), len(variables), len(variables))
-        if len(fields) != 3 or tuple(len(levels) for levels in fields) != sizes or \
-                any(level not in allowed for levels, allowed in zip(fields, TABLE_LEVELS) for level in levels):
-            raise PowerError(f"{place}: statetable row {row.strip()!r} is not {sizes[0]} levels of L, H or -, "
-                             f"{sizes[1]} of L, H or - and {sizes[2]} of L, H or N")
-        rows.append(fields)
+        try:
+            rows.append(statetable.parse_row(row, inputs, variables))
+        except statetable.StatetableError:
+            raise PowerError(f"{place}: statetable row {row.strip()!r} is not {len(inputs)} levels of L, H or -, "
+                             f"{len(variables)} of L, H or - and {len(variables)} of L, H or N") from None
     return inputs, variables, rows
 
 
@@ -231,11 +227,7 @@ def _keeps(table, levels, place):
     """True where the statetable leaves the variables at the values they have in levels."""
     inputs, variables, rows = table
     current = tuple(levels[name] for name in variables)
-    outcomes = set()
-    for given, now, following in rows:
-        if all(want == "-" or levels[name] == (want == "H") for name, want in zip(inputs + variables, given + now)):
-            outcomes.add(tuple(level if state == "N" else int(state == "H")
-                               for state, level in zip(following, current)))
+    outcomes = set(statetable.outcomes(rows, inputs, variables, levels))
     shown = " ".join(f"{name}={levels[name]}" for name in inputs + variables)
     if not outcomes:
         raise PowerError(f"{place}: no statetable row covers {shown}")

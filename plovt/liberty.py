@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from plovt import kit as kits
+from plovt import statetable
 from plovt.kit import Header, KitError
 from plovt.when import evaluate
 
@@ -76,7 +77,6 @@ GROUP_ATTRIBUTES = {
 }
 GROUP_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 STATETABLE = "statetable"
-TABLE_LEVELS = ({"L", "H", "-"}, {"L", "H", "-"}, {"L", "H", "N"})  # inputs, current state, next state
 
 # Each kind of integrated clock gate and the pin roles it needs
 GATING_CELLS = {"latch_posedge_precontrol": ("clock", "enable", "test", "out")}
@@ -225,15 +225,10 @@ def _table_row(row, inputs, variables, source, place):
     """(input levels, current states, next states) of a statetable row written as "L H : - : N"."""
     if not isinstance(row, str):
         _fail(source, place, f"expected a string, got {row!r}")
-    fields = [part.split() for part in row.split(":")]
-    sizes = (len(inputs), len(variables), len(variables))
-    if len(fields) != 3 or tuple(len(field) for field in fields) != sizes:
-        _fail(source, place, f"row {row!r} does not have {sizes[0]} input levels, "
-                             f"{sizes[1]} current and {sizes[2]} next states")
-    for field, levels in zip(fields, TABLE_LEVELS):
-        for level in field:
-            if level not in levels:
-                _fail(source, place, f"row {row!r} has the level {level!r}, not one of {' '.join(sorted(levels))}")
+    try:
+        fields = statetable.parse_row(row, inputs, variables)
+    except statetable.StatetableError as error:
+        _fail(source, place, error)
     if " : ".join(" ".join(field) for field in fields) != row:
         _fail(source, place, f"row {row!r} is not spaced as 'L H : - : N'")
     return fields
@@ -254,19 +249,14 @@ def _check_statetable(group, source):
     next_states = {}
     for values in itertools.product((0, 1), repeat=len(inputs) + len(variables)):
         levels = ["H" if value else "L" for value in values]
-        found = {}
-        held = levels[len(inputs):]
-        for row_number, (given, current, following) in enumerate(rows):
-            if all(want in ("-", level) for want, level in zip(given + current, levels)):
-                outcome = tuple(level if state == "N" else state for state, level in zip(following, held))
-                found.setdefault(outcome, row_number)
+        found = statetable.outcomes(rows, inputs, variables, dict(zip(inputs + variables, values)))
         if not found:
             shown = " ".join(f"{name}={level}" for name, level in zip(inputs + variables, levels))
             _fail(source, "group.table", f"no row covers {shown}")
         if len(found) > 1:
             first, second = sorted(found.values())[:2]
             _fail(source, f"group.table[{second}]", f"row disagrees with row {first} at {' '.join(levels)}")
-        next_states[values] = tuple(int(level == "H") for level in next(iter(found)))
+        next_states[values] = next(iter(found))
     return next_states
 
 

@@ -164,10 +164,15 @@ def stays_near(time, wave, rail, vdd, start, pct=10) -> bool:
 
 
 def no_reversal(time, wave, edge, level, vdd, start, pct=10) -> bool:
+    """No retreat past pct of VDD once the wave has crossed level after start."""
+    return no_retreat(time, wave, edge, vdd, crossing(time, wave, level, edge, start), pct=pct)
+
+
+def no_retreat(time, wave, edge, vdd, start, stop=None, pct=10) -> bool:
+    """True when a wave moving towards edge never falls back from its furthest point by more than pct of VDD."""
     limit = _tolerance(vdd, pct)
-    cross = crossing(time, wave, level, edge, start)
     time, wave = _trace(time, wave)
-    _, w = _window(time, wave, cross)
+    _, w = _window(time, wave, start, stop)
     if edge == "rise":
         retreat = np.maximum.accumulate(w) - w
     else:

@@ -371,6 +371,16 @@ def held_states(cell, states, load, fast, hold, tmax=20e-12):
 
 # PULSE WIDTH TRIALS
 
+def pulse_sequence(cell, stimulus, pin, time, width, ramp, load, high):
+    """The pulse on pin a gap after time, once the state is set, and its window to the output's settling."""
+    if stimulus.level(pin) != (0 if high else 1):
+        raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
+    first = stimulus.pulse(pin, time + GAP, width, ramp)
+    end = time + GAP + ramp + width
+    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
+    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+
+
 def pulse_trial(cell, pin, table, width, ramp, load, fast):
     """A pulse on pin after the state in which it must move the output; its 50% points width apart.
 
@@ -411,12 +421,7 @@ def pulse_trial(cell, pin, table, width, ramp, load, fast):
             time = stimulus.edge(gate, time, fast, 1 - opened) + GAP
         else:
             raise ValueError(f"{cell.name}: no pulse trial for {pin}")
-    if stimulus.level(pin) != (0 if high else 1):
-        raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
-    first = stimulus.pulse(pin, time + GAP, width, ramp)
-    end = time + GAP + ramp + width
-    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
-    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+    return pulse_sequence(cell, stimulus, pin, time, width, ramp, load, high)
 
 
 # FLIP-FLOPS WITH PRESET OR SCAN
@@ -478,15 +483,19 @@ def load_flip_flop(cell, stimulus, time, state, load, fast, free=None):
     return time
 
 
+def related_states(cell, related_pin):
+    """Every state, once, in which an edge of related_pin moves an output of one of its arcs."""
+    states = []
+    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+        for edge in arc.edges:
+            states += [state for state in event_states(cell, arc, edge) if state not in states]
+    return states
+
+
 def clock_states(cell, ramp, load, fast):
     """Flip-flop: the clock rises once in every state that an arc from it is measured in."""
     clock = clock_pin(cell)
-    states = []
-    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == clock):
-        for edge in arc.edges:
-            for state in event_states(cell, arc, edge):
-                if state not in states:
-                    states.append(state)
+    states = related_states(cell, clock)
     stimulus = Stimulus(cell.inputs, released(cell))
     time = 0.3 * NS
     events = []
@@ -562,12 +571,7 @@ def flip_flop_pulse(cell, pin, table, width, ramp, load, fast):
     state = {**released(cell), **data, clock: 0 if pin == clock and high else 1, "Q": old}
     stimulus = Stimulus(cell.inputs, released(cell))
     time = load_flip_flop(cell, stimulus, 0.3 * NS, state, load, fast)
-    if stimulus.level(pin) != (0 if high else 1):
-        raise ValueError(f"{cell.name} {pin} is not at the pulse's base level")
-    first = stimulus.pulse(pin, time + GAP, width, ramp)
-    end = time + GAP + ramp + width
-    events = [Event("pulse", pin, "rise" if high else "fall", first - ramp / 2)]
-    return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+    return pulse_sequence(cell, stimulus, pin, time, width, ramp, load, high)
 
 
 # INTEGRATED CLOCK GATE
@@ -597,12 +601,7 @@ def load_gate(cell, stimulus, time, state, load, fast, free=None):
 def gate_clock_states(cell, ramp, load, fast):
     """Clock gate: CLK moves once in every state in which it moves GCLK."""
     clock = cell.clock_gating["clock"]
-    states = []
-    for arc in cell.delay_arcs:
-        for edge in arc.edges:
-            for state in event_states(cell, arc, edge):
-                if state not in states:
-                    states.append(state)
+    states = related_states(cell, clock)
     stimulus = Stimulus(cell.inputs)
     time = 0.3 * NS
     events = []
@@ -642,10 +641,7 @@ def gate_pulse(cell, pin, table, width, ramp, load, fast):
         state = {name: 0 for name in cell.inputs}
         state.update({cell.clock_gating["enable"]: 1, clock: 0, "Q": 1})
         time = load_gate(cell, stimulus, 0.3 * NS, state, load, fast)
-        first = stimulus.pulse(pin, time + GAP, width, ramp)
-        end = time + GAP + ramp + width
-        events = [Event("pulse", pin, "rise", first - ramp / 2)]
-        return Sequence(stimulus, end + settle(load), events, step_limit([ramp], load))
+        return pulse_sequence(cell, stimulus, pin, time, width, ramp, load, high)
     time = 0.3 * NS
     events, windows = [], []
     for number, (levels, held, _, _) in enumerate(gate_low_cases(cell)):

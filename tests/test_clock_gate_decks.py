@@ -1,22 +1,17 @@
 import dataclasses
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from plovt import stimuli
 from plovt.cells import SLGCP_1, event_states, gate_output, leakage_states, reachable, state_when, table_next
-from plovt.characterise import PULSE_SEED, Context, Trials, judge, make_context, passes_through, pulse_passes
+from plovt.characterise import PULSE_SEED, Trials, judge, make_context, passes_through, pulse_passes
 from plovt.deck import Deck
 from plovt.plan import load_plan
 from plovt.pool import Cache, Session
 from plovt.stimuli import Event
-
-PLAN = Path(__file__).parents[1] / "plans" / "default.json"
-CORNER = "typ_1p20V_25C"
-PS = 1e-12
-NS = 1e-9
-VDD = 1.2
+from made_up_waves import CORNER, PLAN, PS, VDD, piecewise
+from made_up_waves import synthetic_context as made_up_context
 
 
 @pytest.fixture(scope="module")
@@ -51,19 +46,14 @@ def test_gclk_moves_only_where_the_latch_holds_one():
 
 def test_garbled_statetable_row_raises():
     broken = dataclasses.replace(SLGCP_1, group={**SLGCP_1.group, "table": ["L L : - : L"]})
-    with pytest.raises(KeyError, match="garbled"):
+    with pytest.raises(KeyError, match="statetable row .* does not have 3 input levels"):
         table_next(broken, {"CLK": 0, "GATE": 0, "SCE": 0})
 
 
 # PASS-THROUGH RULE ON MADE-UP WAVES
 
 def synthetic_context():
-    thresholds = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
-                  "slew_lower": 20.0, "slew_upper": 80.0, "derate": 1.0}
-    return Context(cell=SLGCP_1.name, corner=CORNER, kit="ihp-sg13g2", process="typ", vdd=VDD, temp=25.0,
-                   thresholds=thresholds, delay_slews=(0.01 * NS,), delay_loads=(1e-15,),
-                   constraint_slews=(0.01 * NS,), pulse_slews=(0.01 * NS,), fast=0.0125 * NS, trial_load=1e-15,
-                   folder="unused", cache=None)
+    return made_up_context(SLGCP_1.name)
 
 
 TIME = np.arange(2001) * PS
@@ -71,8 +61,7 @@ CLK_PULSE = np.interp(TIME, np.array([0, 100, 110, 400, 410, 2000]) * PS, [0, 0,
 
 
 def wave(*corners):
-    times, volts = zip(*corners)
-    return np.interp(TIME, np.array(times) * PS, volts)
+    return piecewise(TIME, *corners)
 
 
 @pytest.mark.parametrize("peak, passed", [(0.9001, True), (0.8999, False)])

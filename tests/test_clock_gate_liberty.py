@@ -9,7 +9,7 @@ import pytest
 
 from plovt import kit as kits
 from plovt import liberty
-from plovt.cells import Cell, Constraint, DelayArc, Pin
+from plovt.cells import SLGCP_1
 from plovt.liberty import (
     LibertyError, check_results, library_text, merge, read_leakage, read_pins, read_power, read_results, read_tables,
     write_cell_library,
@@ -499,45 +499,16 @@ def test_yosys_reads_clock_gate(tmp_path):
 
 # SIZE RULE
 
-def _clock_gate_cell():
-    group = {"kind": "statetable", "inputs": ["CLK", "GATE", "SCE"], "variables": ["int_GATE"],
-             "table": ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"]}
-    constraints = tuple(
-        Constraint(pin, "CLK", timing_type, table, "edge", "GCLK", 0, 1)
-        for pin in ("GATE", "SCE")
-        for timing_type in ("setup_rising", "hold_rising")
-        for table in ("rise_constraint", "fall_constraint"))
-    return Cell(
-        name=CELL,
-        kind="clock_gate",
-        ports=("GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"),
-        pins=(
-            Pin("CLK", "input", clock=True),
-            Pin("GATE", "input"),
-            Pin("SCE", "input"),
-            Pin("GCLK", "output", state_function="CLK & int_GATE"),
-            Pin("int_GATE", "internal"),
-        ),
-        group=group,
-        delay_arcs=(DelayArc("GCLK", "CLK", "combinational", "positive_unate", ("rise", "fall")),),
-        constraints=constraints,
-        passive={"CLK": ("!GATE&!SCE",), "GATE": ("!CLK", "CLK"), "SCE": ("!CLK", "CLK")},
-        pulses=(("CLK", "rise_constraint", "GCLK", 0, 1), ("CLK", "fall_constraint", "GCLK", 1, 0)),
-        clock_gating={"cell": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
-                      "out": "GCLK"},
-    )
-
-
 def test_largest_clock_gate_not_below_the_case(header):
     written = library_text(_results(), header)
     caps = {key: value for key, value in json.loads((ROOT / "plans" / "default.json").read_text())["refine"].items()
             if key != "cells"}
     for cell_caps in (ZERO, caps):
-        assert largest_size(_clock_gate_cell(), header, cell_caps, COMMAND) >= len(written.encode())
+        assert largest_size(SLGCP_1, header, cell_caps, COMMAND) >= len(written.encode())
 
 
 def test_largest_clock_gate_carries_the_new_lines(tmp_path, header):
-    cell = _clock_gate_cell()
+    cell = SLGCP_1
     results = largest_results(cell, header, ZERO, COMMAND)
     path = write_cell_library(results, header, tmp_path / f"{CELL}.lib")
     text = path.read_text()
@@ -550,7 +521,7 @@ def test_largest_clock_gate_carries_the_new_lines(tmp_path, header):
     for role, pin in (("clock", "CLK"), ("enable", "GATE"), ("test", "SCE"), ("out", "GCLK")):
         at = block.index(f"  pin ({pin}) {{")
         assert f"    clock_gate_{role}_pin : true;" in block[at:at + 4], role
-    assert '    state_function : "CLK & int_GATE";' in block
+    assert f'    state_function : "{SLGCP_1.pin("GCLK").state_function}";' in block
     assert '    internal_node : "int_GATE";' in block
 
     # The cell attribute and the four role lines are counted

@@ -1,5 +1,4 @@
 import dataclasses
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,19 +6,15 @@ import pytest
 from plovt import characterise, stimuli
 from plovt.cells import CELLS, SDFBBP_1, forced, passive_states, when
 from plovt.characterise import (
-    LATE, PULSE_SEED, Context, Trials, judge, make_context, passive_census, passive_deck, pulse_passes,
+    LATE, PULSE_SEED, Trials, judge, make_context, passive_census, passive_deck, pulse_passes,
 )
 from plovt.deck import Deck
 from plovt.plan import load_plan
 from plovt.pool import Cache, Session
 from plovt.raw import read_vectors
 from plovt.search import SearchError
-
-PLAN = Path(__file__).parents[1] / "plans" / "default.json"
-CORNER = "typ_1p20V_25C"
-PS = 1e-12
-NS = 1e-9
-VDD = 1.2
+from made_up_waves import CORNER, NS, PLAN, PS, VDD, piecewise
+from made_up_waves import synthetic_context as made_up_context
 
 
 @pytest.fixture(scope="module")
@@ -39,21 +34,14 @@ SET_CLEAR_SWAPPED = with_attributes(SDFBBP_1, clear="!SET_B", preset="!RESET_B")
 # JUDGE ON MADE-UP WAVES
 
 def synthetic_context():
-    thresholds = {"input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0,
-                  "slew_lower": 20.0, "slew_upper": 80.0, "derate": 1.0}
-    return Context(cell=SDFBBP_1.name, corner=CORNER, kit="ihp-sg13g2", process="typ", vdd=VDD, temp=25.0,
-                   thresholds=thresholds, delay_slews=(0.01 * NS,), delay_loads=(1e-15,),
-                   constraint_slews=(0.01 * NS,), pulse_slews=(0.01 * NS,), fast=0.0125 * NS, trial_load=1e-15,
-                   folder="unused", cache=None)
+    return made_up_context(SDFBBP_1.name)
 
 
 TIME = np.arange(3001) * PS
 
 
 def wave(*corners):
-    """Piecewise-linear output over TIME through (ps, volts) corners."""
-    times, volts = zip(*corners)
-    return np.interp(TIME, np.array(times) * PS, volts)
+    return piecewise(TIME, *corners)
 
 
 @pytest.mark.parametrize("share, passed", [(0.0999, True), (0.1001, False)])
