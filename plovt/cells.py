@@ -21,6 +21,7 @@ class DelayArc:
     timing_sense: str
     edges: tuple[str, ...]  # output edges measured: rise, fall
     when: str | None = None  # Liberty condition; the arc is measured in the slowest state it allows
+    copy: bool = False  # a when copy of the unconditional arc: measured and checked against it, never written
 
 
 @dataclass(frozen=True)
@@ -275,9 +276,9 @@ SDFBBP_1 = Cell(
            "attributes": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B",
                           "preset": "!SET_B", "clear_preset_var1": "H", "clear_preset_var2": "L"}},
     delay_arcs=(
-        DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "SCE"),
+        DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "SCE", copy=True),
         DelayArc("Q", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
-        DelayArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "SCE"),
+        DelayArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall"), "SCE", copy=True),
         DelayArc("Q_N", "CLK", "rising_edge", "non_unate", ("rise", "fall")),
         DelayArc("Q", "RESET_B", "clear", "positive_unate", ("fall",)),
         DelayArc("Q_N", "RESET_B", "preset", "negative_unate", ("rise",)),

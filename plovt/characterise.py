@@ -1,6 +1,10 @@
+import bisect
+import copy
 import json
 import math
+import shutil
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,12 +18,13 @@ from plovt.cells import (
 )
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.liberty import (
-    DELAY_TYPES, PULSE_TYPE, LibertyError, library_text, merged_groups, read_results, sdf_condition,
-    splice_results, write_cell_library,
+    DELAY_TYPES, MAX_CELL_BYTES, PULSE_TYPE, UNSIGNED_KINDS, LibertyError, library_text, merged_groups, read_results,
+    sdf_condition, splice_results, table_kind, table_quantity, widest_value, write_cell_library,
 )
+from plovt.plan import BUDGET_FORMAT, check_cached_budget
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
-from plovt.refine import Grid, RefineError, interval_probe, refine, within_half
+from plovt.refine import Grid, Refinement, interval_probe, table_misses
 from plovt.search import PS, SearchError, along, first_step, seed_from, solve
 from plovt.when import evaluate
 
@@ -33,6 +38,8 @@ SEED_SLOPES = {"early": (0.33, -0.25), "late": (-0.33, 0.25)}
 CONSTRAINT_HALF_BOUND = 4 * PS  # half the 8 ps bound: a cell centre that misses by more is split
 DELAY_HALF_BOUND = (0.025, 1 * PS)  # half of 5% or 2 ps, for delay and transition
 ENERGY_HALF_BOUND = (0.04, 1e-15)  # half of 8% or 2 fJ
+COPY_SHARE = 0.25  # a when copy may differ from its unconditional arc by this share of the bound
+PREFETCH_CHUNK = 6  # probe points of a delay grid per prefetch job
 
 
 @dataclass(frozen=True)
@@ -184,7 +191,7 @@ def delay_arcs(context, related_pin, refined):
     cell = get_cell(context.cell)
     out = left_out_keys(refined)
     arcs, groups = [], []
-    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+    for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin and not arc.copy):
         names = [name for edge in arc.edges
                  if arc_key(arc, f"cell_{edge}") not in out and arc_key(arc, f"{edge}_transition") not in out
                  for name in (f"cell_{edge}", f"{edge}_transition")]
@@ -209,63 +216,78 @@ def half_bounds(names):
     return [ENERGY_HALF_BOUND if name.endswith("_power") else DELAY_HALF_BOUND for name in names]
 
 
-class MeasuredProbe:
-    """A probe that measures every table at the point, keeping the worst miss for the record."""
+def measured_refinement(grid, tolerances, measure_at, caps, name, judged=None):
+    """Refinement of a grid whose every point is one transient that measures all its tables."""
+    miss = table_misses(tolerances, judged)
 
-    def __init__(self, measure_at, miss):
-        self.measure_at, self.miss, self.found, self.vectors = measure_at, miss, {}, {}
+    def centre(point, predicted):
+        measured = measure_at(point)
+        return measured, miss(measured, predicted)
 
-    def __call__(self, point, predicted):
-        measured = self.measure_at(point)
-        worst = self.miss(measured, predicted)
-        self.found[point] = worst
-        self.vectors[point] = (measured, predicted)
-        return worst <= 1
+    return Refinement(grid, lambda point, guesses: measure_at(point), centre, miss, caps, name)
 
 
-def measured_summary(record, probe):
-    summary = probe_summary(record, None)
-    summary["transients"] = len(probe.found)  # one transient a probe
-    summary["held_misses"] = [round(probe.found[tuple(point)], 3) for point in summary["held"]]
+def measured_result(grid, keys, refinement, stats):
+    return {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": np.asarray(grid.table()).tolist(),
+            "refinement": refinement_record(refinement), "stats": stats}
+
+
+def refinement_record(refinement):
+    """The refinement's summary, with the figures of every cell that still misses for its reason."""
+    summary = refinement.summary()
+    for entry, (probe, _) in zip(summary["missing"], refinement.missing()):
+        entry["centre"] = probe.centre.tolist()
+        entry["midpoints"] = [midpoint.tolist() for midpoint in probe.midpoints]
+        entry["predicted"] = None if probe.predicted is None else np.atleast_1d(probe.predicted).tolist()
+        entry["measured"] = None if probe.measured is None else np.atleast_1d(probe.measured).tolist()
     return summary
 
 
-def table_misses(keys, tolerances, probe, record):
-    """{key: (point, predicted, measured)} of each table that misses half its bound at a probe that added no line.
-
-    Each table is judged alone at every such probe, and keeps the probe where it misses most.
-    """
-    worst = {}
-    for entry in record:
-        if entry.holds or entry.line is not None:
+def copy_pairs(cell, keys):
+    """(copy key, unconditional key) of every table of a when copy among the grid's keys."""
+    pairs = []
+    for arc in cell.delay_arcs:
+        if not arc.copy:
             continue
-        measured, predicted = probe.vectors[entry.point]
-        for key, value, guess, (share, floor) in zip(keys, measured, predicted, tolerances):
-            miss = abs(guess - value) / max(share * abs(value), floor)
-            if miss > 1 and (key not in worst or miss > worst[key][0]):
-                worst[key] = (miss, entry.point, guess, value)
-    return {key: found[1:] for key, found in worst.items()}
+        base = [other for other in cell.delay_arcs if not other.copy and other.when is None
+                and (other.pin, other.related_pin, other.timing_type, other.edges)
+                == (arc.pin, arc.related_pin, arc.timing_type, arc.edges)]
+        if len(base) != 1:
+            raise RuntimeError(f"{cell.name} {arc.pin} from {arc.related_pin} when {arc.when}: "
+                               f"{len(base)} unconditional arcs to copy")
+        for key in keys:
+            if key[:3] == arc_key(arc, "")[:3]:
+                pairs.append((key, arc_key(base[0], key[3])))
+    return pairs
 
 
-def miss_text(name, point, predicted, measured):
-    where = ", ".join(f"{value:.4g}" for value in point)
-    return (f"{name} at ({where}) gives {predicted:.4g} against {measured:.4g} measured "
-            f"({100 * (predicted - measured) / abs(measured):+.1f}%), past half the bound with every axis at its cap")
+def copy_differences(cell, keys, points):
+    """{copy table: (share of the bound, point)}: the largest difference of each when copy from its arc.
 
-
-def run_delay_refinement(context, related_pin, parts):
-    """Probes every cell of the delay, transition and power grid of related_pin, and splits those that miss.
-
-    One transient measures every table of the pin at a point, so the tables share their lines.
+    points maps each measured point to its vector over keys. A copy that differs by more than
+    COPY_SHARE of its table's bound anywhere stops the run, because the copy is never written
+    and the unconditional table stands for it.
     """
-    cell = get_cell(context.cell)
-    measured = {}
-    for part in parts:
-        measured.update(part["measured"])
-    keys = sorted({key[:4] for key in measured})
-    slews, loads = list(context.delay_slews), list(context.delay_loads)
-    grid = Grid([slews, loads], {(x, y): np.array([measured[key + (i, j)] for key in keys])
-                                 for i, x in enumerate(slews) for j, y in enumerate(loads)})
+    found = {}
+    for copy_key, base_key in copy_pairs(cell, keys):
+        share, floor = half_bounds([copy_key[3]])[0]
+        worst = (0.0, None)
+        for point, vector in points.items():
+            copied, base = vector[keys.index(copy_key)], vector[keys.index(base_key)]
+            difference = abs(copied - base) / (2 * max(share * abs(base), floor))
+            if difference > worst[0] or worst[1] is None:
+                worst = (difference, point)
+        name = " ".join(part for part in copy_key if part)
+        found[name] = worst
+        if worst[0] > COPY_SHARE:
+            where = ", ".join(f"{value:.4g}" for value in worst[1])
+            raise RuntimeError(f"{cell.name} {name} differs from its unconditional arc by {100 * worst[0]:.1f}% "
+                               f"of the table's bound at ({where}), over the {100 * COPY_SHARE:.0f}% that lets "
+                               f"the copy go unwritten")
+    return {name: {"share": round(share, 4), "at": list(point)} for name, (share, point) in found.items()}
+
+
+def delay_measure(context, related_pin, keys):
     deck, build = delay_deck(context, related_pin)
 
     def measure_at(session, point):
@@ -277,37 +299,81 @@ def run_delay_refinement(context, related_pin, parts):
                 flat[arc_key(arc, f"cell_{edge}")] = delay
                 flat[arc_key(arc, f"{edge}_transition")] = slew_out
                 flat[arc_key(arc, f"{edge}_power")] = energy
-        if sorted(flat) != keys:
+        if keys is not None and sorted(flat) != keys:
             raise RuntimeError(f"{deck.title}: the point {point} measures other tables than the grid")
-        return np.array([flat[key] for key in keys])
+        return np.array([flat[key] for key in sorted(flat)])
 
-    return refine_measured(context, f"delay_{related_pin}_refine", deck, grid, keys,
-                           half_bounds([key[3] for key in keys]), measure_at,
-                           (cap(context, "delay_slew"), cap(context, "delay_load")),
-                           f"{cell.name} tables from {related_pin}")
+    return deck, measure_at
 
 
-def refine_measured(context, folder, deck, grid, keys, tolerances, measure_at, caps, name):
-    """Refines a grid whose every point is one transient that measures all its tables.
+def grown_axes(axes, lines):
+    axes = [list(axis) for axis in axes]
+    for granted in lines:
+        for axis, position in granted:
+            axes[axis] = sorted(axes[axis] + [position])
+    return axes
 
-    At the caps the remaining cells are still probed, and each table that misses at one of them
-    is left out alone with its error; the grid is left out whole only when every table misses.
+
+def probe_points(axes):
+    """Points that a measured grid on these axes solves: every grid point, cell centre and first-line midpoint."""
+    points = [(x, y) for x in axes[0] for y in axes[1]]
+    points += [((x0 + x1) / 2, (y0 + y1) / 2) for x0, x1 in zip(axes[0], axes[0][1:])
+               for y0, y1 in zip(axes[1], axes[1][1:])]
+    points += [((x0 + x1) / 2, axes[1][0]) for x0, x1 in zip(axes[0], axes[0][1:])]
+    points += [(axes[0][0], (y0 + y1) / 2) for y0, y1 in zip(axes[1], axes[1][1:])]
+    return list(dict.fromkeys(points))
+
+
+def run_prefetch(context, related_pin, points):
+    """Measures delay grid points into the cache, so that the grid's own job replays them at once."""
+    deck, measure_at = delay_measure(context, related_pin, None)
+    folder = deck_folder(context, f"prefetch_{related_pin}_{points[0][0]:.4g}_{points[0][1]:.4g}")
+    with Session(folder, deck, Cache(context.cache)) as session:
+        for point in points:
+            measure_at(session, point)
+    return {"stats": session_stats(session)}
+
+
+def prefetch_jobs(context, related_pin, lines, round_number):
+    """Jobs that measure, side by side, every point the delay grid of related_pin will solve after lines."""
+    axes = grown_axes([context.delay_slews, context.delay_loads], lines)
+    points = [point for point in probe_points(axes)
+              if not (point[0] in context.delay_slews and point[1] in context.delay_loads)]
+    prefix = f"{context.cell}/{context.corner}/prefetch_delay_{related_pin}"
+    return [(f"{prefix}/{round_number}/{start // PREFETCH_CHUNK}", run_prefetch,
+             (context, related_pin, points[start:start + PREFETCH_CHUNK]))
+            for start in range(0, len(points), PREFETCH_CHUNK)]
+
+
+def run_delay_refinement(context, related_pin, parts, lines=()):
+    """Probes every cell of the delay, transition and power grid of related_pin, and adds the lines given.
+
+    One transient measures every table of the pin at a point, so the tables share their lines.
+    lines holds one list of (axis, position) a round; the grid replays the earlier rounds from
+    the cache, in the same order, before it adds the last one.
     """
-    miss = within_half(tolerances)
-    with Session(deck_folder(context, folder), deck, Cache(context.cache)) as session:
-        probe = MeasuredProbe(lambda point: measure_at(session, point), miss)
-        record = refine(grid, lambda point, guesses: probe.measure_at(point), probe, miss, caps, name,
-                        stop_at_caps=False)
-    misses = table_misses(keys, tolerances, probe, record)
-    left_out = {key: miss_text(" ".join(str(part) for part in key if part != ""), *found)
-                for key, found in misses.items()}
-    result = {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": np.asarray(grid.table()).tolist(),
-              "probes": measured_summary(record, probe), "stats": session_stats(session)}
-    if len(left_out) == len(keys):
-        return {**result, "axes": None, "values": None,
-                "left_out": f"{name}: every table misses with every axis at its cap; " + "; ".join(left_out.values())}
-    if left_out:
-        result["left_out_tables"] = [[list(key), reason] for key, reason in left_out.items()]
+    cell = get_cell(context.cell)
+    measured = {}
+    for part in parts:
+        measured.update(part["measured"])
+    keys = sorted({key[:4] for key in measured})
+    slews, loads = list(context.delay_slews), list(context.delay_loads)
+    grid = Grid([slews, loads], {(x, y): np.array([measured[key + (i, j)] for key in keys])
+                                 for i, x in enumerate(slews) for j, y in enumerate(loads)})
+    deck, measure_at = delay_measure(context, related_pin, keys)
+    copies = {key for pair in copy_pairs(cell, keys) for key in pair[:1]}
+    with Session(deck_folder(context, f"delay_{related_pin}_refine"), deck, Cache(context.cache)) as session:
+        refinement = measured_refinement(grid, half_bounds([key[3] for key in keys]),
+                                         lambda point: measure_at(session, point),
+                                         (cap(context, "delay_slew"), cap(context, "delay_load")),
+                                         f"{cell.name} tables from {related_pin}",
+                                         [key not in copies for key in keys])
+        refinement.probe()
+        for granted in lines:
+            refinement.add(granted)
+    result = measured_result(grid, keys, refinement, session_stats(session))
+    if copies:
+        result["copies"] = copy_differences(cell, keys, {**grid.values, **grid.extra})
     return result
 
 
@@ -492,9 +558,9 @@ def judge(context, outcome, time_axis, output, old, new, t_related, t_constraine
     """(passed, delay) of one block: the output's final value, then the outcome rule.
 
     level: the output must end at new, and where it moves it must not come back; where it
-    stays it must stay within 10% of VDD from the first of the two edges. With from_start, a
-    moving output may not come back by more than 10% of VDD from the rule's start on, so a runt
-    before the full change fails too.
+    stays it must stay within 10% of VDD from the first of the two edges. An edge trial, or any
+    moving trial with from_start, may not come back by more than 10% of VDD from the rule's
+    start on, so a runt before the full change fails too.
     """
     if not measure.final_value_ok(output, new * context.vdd, context.vdd):
         return False, None
@@ -511,13 +577,13 @@ def judge(context, outcome, time_axis, output, old, new, t_related, t_constraine
     delay = t_output - start
     if reference is not None and delay > LATE * reference:
         return False, delay
-    if from_start and not measure.no_retreat(time_axis, output, edge, context.vdd, start):
+    if (from_start or outcome == "edge") and not measure.no_retreat(time_axis, output, edge, context.vdd, start):
         return False, delay
     return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
 
 
-def run_constraint(context, position):
-    """One constraint table: bisection on the kit's grid, then measured refinement."""
+def run_constraint(context, position, lines=()):
+    """One constraint table: bisection on the kit's grid, its probes, then the lines of each round given."""
     cell = get_cell(context.cell)
     constraint = cell.constraints[position]
     slews = list(context.constraint_slews)
@@ -561,18 +627,20 @@ def run_constraint(context, position):
         grid = Grid([slews, slews], {(x, y): values[i][j] for i, x in enumerate(slews)
                                      for j, y in enumerate(slews)})
 
-        # REFINEMENT
-        probes, left_out = refine_searched(grid, search, passes, trials.session,
-                                           (cap(context, "constraint_slew"),) * 2, f"{cell.name} {constraint.key}")
+        # PROBES AND LINES
+        refinement, counter = searched_refinement(grid, search, passes, trials.session,
+                                                  (cap(context, "constraint_slew"),) * 2,
+                                                  f"{cell.name} {constraint.key}")
+        refinement.probe()
+        for granted in lines:
+            refinement.add(granted)
     finally:
         trials.close()
-    found = {"constraint": position, "table": None, "points": points, "probes": probes,
-             "references": len(references), "stats": session_stats(trials.session)}
-    if left_out:
-        return {**found, "left_out": left_out}
     entry = table_entry(constraint.table, ["constrained_pin_transition", "related_pin_transition"], grid.axes,
                         grid.table())
-    return {**found, "table": entry}
+    return {"constraint": position, "table": entry, "points": points, "refinement": refinement_record(refinement),
+            "probe_transients": counter.transients, "references": len(references),
+            "stats": session_stats(trials.session)}
 
 
 def searcher(points, passes, bound_of):
@@ -586,22 +654,26 @@ def searcher(points, passes, bound_of):
     return search
 
 
-def refine_searched(grid, search, passes, session, caps, name):
-    """Measured refinement of a table solved by bisection: (probe summary, left-out reason or None).
+def searched_refinement(grid, search, passes, session, caps, name):
+    """(refinement, probe counter) of a table solved by bisection, in half the 8 ps bound.
 
-    A table that reaches its caps is bisected at the centre that missed, so its reason gives the error.
+    A centre is probed by two trials at the interpolated value plus and minus half the bound,
+    and searched only where the probe misses, so its reason gives the error. Midpoints and new
+    lines are searched, seeded by the interpolations.
     """
-    probes = CountedProbe(session, interval_probe(passes, CONSTRAINT_HALF_BOUND))
-    try:
-        record = refine(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
-                        probes, lambda measured, predicted: abs(measured - predicted) / CONSTRAINT_HALF_BOUND,
-                        caps, name)
-    except RefineError as error:
-        measured = search(error.point, error.predicted, CONSTRAINT_HALF_BOUND, "left out")
-        return ({"transients": probes.transients, "held": [], "lines": []},
-                f"{error}; there the table gives {error.predicted / PS:.1f} ps and the cell needs "
-                f"{measured / PS:.1f} ps")
-    return probe_summary(record, probes), None
+    half = CONSTRAINT_HALF_BOUND
+    probe = interval_probe(passes, half)
+    counter = CountedProbe(session, probe)
+
+    def centre(point, predicted):
+        if counter(point, predicted):
+            return None, 0.0
+        measured = search(point, predicted, half, "centre")
+        return measured, abs(measured - predicted) / half
+
+    refinement = Refinement(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
+                            centre, lambda measured, predicted: abs(measured - predicted) / half, caps, name)
+    return refinement, counter
 
 
 class CountedProbe:
@@ -618,26 +690,22 @@ class CountedProbe:
             self.transients += self.session.transients + self.session.cached - before
 
 
-def probe_summary(record, probes):
-    return {"transients": probes.transients if probes else None,
-            "held": [list(probe.point) for probe in record if probe.holds],
-            "lines": [{"at": list(probe.point), "axis": probe.line[0], "position": probe.line[1],
-                       "midpoint_misses": list(probe.misses)} for probe in record if probe.line is not None],
-            "missed_at_caps": [list(probe.point) for probe in record if not probe.holds and probe.line is None]}
-
-
 def search_record(output):
-    """Trials per solved point and the probes of one searched table, for the run record."""
-    probes = output["probes"]
-    record = {"probe_transients": probes["transients"], "probes_without_line": probes["held"],
-              "lines": probes["lines"], "missed_at_caps": probes.get("missed_at_caps", [])}
+    """Trials per solved point and the probes of one refined table, for the run record."""
+    summary = output["refinement"]
+    record = {"probe_transients": output.get("probe_transients", summary["probes"]),
+              "probes": summary["probes"], "midpoints": summary["midpoints"],
+              "probes_without_line": summary["held"], "lines": summary["lines"],
+              "missing": [{key: entry[key] for key in ("point", "misses", "at_caps")} for entry in summary["missing"]]}
     if "points" in output:
         points = output["points"]
         record = {"points": len(points),
                   "mean_trials_per_point": round(sum(point["trials"] for point in points) / len(points), 2),
                   **record}
     else:
-        record["probe_misses_without_line"] = probes["held_misses"]
+        record["probe_misses_without_line"] = summary["held_misses"]
+    if "copies" in output:
+        record["copies"] = output["copies"]
     return record
 
 
@@ -774,6 +842,171 @@ def assemble(plan, context, outputs, run_id, command, names=None):
         results["leakage"] = leakage
         results["cell_leakage_power"] = sum(entry["value"] for entry in leakage) / len(leakage)
     return results
+
+
+# BYTES
+
+class Ledger:
+    """The bytes of one cell's file: lines given out with what they cost, and lines refused."""
+
+    def __init__(self):
+        self.lines = []  # {"table", "axis", "position", "bytes", "round"}
+        self.refused = {}  # (job, axis, position) -> {"bytes", "left"}
+
+
+def text_bytes(results, header):
+    return len(library_text(results, header).encode())
+
+
+def reserve_bytes(results):
+    """Room kept for the slower corners: one more character (a digit or a sign) on every number written."""
+    count = len(results.get("leakage", [])) + ("cell_leakage_power" in results)
+    for entry in results["arcs"] + results.get("internal_power", []):
+        for table in entry["tables"]:
+            count += int(np.asarray(table["values"], dtype=float).size)
+    return count
+
+
+def insert_widest(table, axis, position, header):
+    """Adds a line at position to a table entry, its values at the widest text of the table's quantity."""
+    kind = table_kind(table["name"], table["variables"])
+    value = widest_value(table_quantity(kind), header, signed=kind not in UNSIGNED_KINDS)
+    index = [list(points) for points in table["index"]]
+    place = bisect.bisect(index[axis], position)
+    index[axis].insert(place, position)
+    values = table["values"]
+    if len(index) == 1:
+        values.insert(place, value)
+    elif axis == 0:
+        values.insert(place, [value] * len(index[1]))
+    else:
+        for row in values:
+            row.insert(place, value)
+    table["index"] = index
+
+
+def with_line(results, cell, job, axis, position, header):
+    """A copy of the results with a widest line at position on axis of every table the job builds."""
+    timing, power = slice_claims(cell, [piece(job)])
+    trial = copy.deepcopy(results)
+    found = 0
+    for arc in trial["arcs"]:
+        for table in arc["tables"]:
+            if timing(arc, table["name"]):
+                insert_widest(table, axis, position, header)
+                found += 1
+    for group in trial.get("internal_power", []):
+        for table in group["tables"]:
+            if power(group, table["name"]):
+                insert_widest(table, axis, position, header)
+                found += 1
+    if not found:
+        raise RuntimeError(f"{job}: no written table takes the line at {position:.4g} on axis {axis}")
+    return trial
+
+
+def allocate(results, cell, header, requests, caps_left, ledger, round_number, limit=MAX_CELL_BYTES):
+    """{job: [(axis, position)]}: the lines given out this round, worst miss per byte first.
+
+    requests holds (job, axis, position, miss) with the miss in half bounds; caps_left maps
+    (job, axis) to the lines that axis may still take. A line is given where the cell's text,
+    the real text of the solved tables with the widest text of the lines given so far, stays
+    at or under the limit less the reserve. A line refused for bytes is kept in the ledger with
+    what it needed.
+    """
+    spent = text_bytes(results, header)
+    priced = []
+    for job, axis, position, miss in requests:
+        added = text_bytes(with_line(results, cell, job, axis, position, header), header) - spent
+        if added <= 0:
+            raise RuntimeError(f"{job}: a line at {position:.4g} on axis {axis} adds {added} bytes")
+        priced.append((-miss / added, job, axis, position, miss, added))
+    priced.sort()
+    given = {}
+    working, left = results, dict(caps_left)
+    text, reserve = spent, reserve_bytes(results)
+    for _, job, axis, position, miss, _ in priced:
+        if left.get((job, axis), 0) <= 0:
+            continue
+        trial = with_line(working, cell, job, axis, position, header)
+        trial_text, trial_reserve = text_bytes(trial, header), reserve_bytes(trial)
+        if trial_text + trial_reserve > limit:
+            # what the line needs counts its reserve too, as the bytes left do
+            ledger.refused[(job, axis, position)] = {"bytes": trial_text + trial_reserve - text - reserve,
+                                                     "left": limit - text - reserve}
+            continue
+        # a second line of one table in a round costs more than its price, where it crosses the first
+        ledger.lines.append({"table": piece(job), "axis": axis, "position": position, "bytes": trial_text - text,
+                             "miss": round(miss, 4), "round": round_number})
+        working, text, reserve = trial, trial_text, trial_reserve
+        left[(job, axis)] -= 1
+        given.setdefault(job, []).append((axis, position))
+        ledger.refused.pop((job, axis, position), None)
+    return given
+
+
+def why_missing(job, entry, ledger):
+    if entry["at_caps"]:
+        return "with every axis at its cap"
+    refused = ledger.refused.get((job, *entry["line"])) if entry.get("line") else None
+    if refused is None:
+        raise RuntimeError(f"{job}: a cell at {entry['point']} still misses, neither at its caps nor refused")
+    return f"when the cell's bytes ran out (its line needs {refused['bytes']} bytes, {refused['left']} are left)"
+
+
+def point_text(point):
+    return ", ".join(f"{value:.4g}" for value in point)
+
+
+def searched_reason(name, entry, why):
+    """Why a table solved by bisection is left out, in ps."""
+    half = CONSTRAINT_HALF_BOUND / PS
+    centre, midpoints = entry["centre"][0], [midpoint[0] for midpoint in entry["midpoints"]]
+    if entry["measured"] is not None and centre >= sum(midpoints):
+        return (f"{name}: at ({point_text(entry['point'])}) the table gives {entry['predicted'][0] / PS:.1f} ps "
+                f"and the cell needs {entry['measured'][0] / PS:.1f} ps, past half the bound {why}")
+    return (f"{name}: the axis midpoints of the cell centred at ({point_text(entry['point'])}) miss by "
+            f"{midpoints[0] * half:.1f} and {midpoints[1] * half:.1f} ps, together past half the bound {why}")
+
+
+def measured_reason(name, entry, position, why):
+    """Why one table of a measured grid is left out."""
+    centre = entry["centre"][position]
+    midpoints = [midpoint[position] for midpoint in entry["midpoints"]]
+    if centre >= sum(midpoints):
+        predicted, measured = entry["predicted"][position], entry["measured"][position]
+        return (f"{name} at ({point_text(entry['point'])}) gives {predicted:.4g} against {measured:.4g} measured "
+                f"({100 * (predicted - measured) / abs(measured):+.1f}%), past half the bound {why}")
+    return (f"{name}: the axis midpoints of the cell centred at ({point_text(entry['point'])}) miss by "
+            f"{midpoints[0] / 2:.1%} and {midpoints[1] / 2:.1%} of the bound, together past half of it {why}")
+
+
+def settle(job, output, ledger):
+    """Leaves out each table of a refined job that still misses, with its reason."""
+    missing = output["refinement"]["missing"]
+    if not missing:
+        return
+    cell = job.split("/")[0]
+    if "points" in output:
+        worst = max(missing, key=lambda entry: max(entry["misses"]))
+        output["left_out"] = searched_reason(f"{cell} {piece(job)}", worst, why_missing(job, worst, ledger))
+        output["table" if "table" in output else "arc"] = None
+        return
+    keys = output["keys"]
+    left_out = {}
+    for position, key in enumerate(keys):
+        failing = [entry for entry in missing if entry["misses"][position] > 1]
+        if not failing:
+            continue
+        worst = max(failing, key=lambda entry: entry["misses"][position])
+        name = " ".join(str(part) for part in key if part != "")
+        left_out[tuple(key)] = measured_reason(name, worst, position, why_missing(job, worst, ledger))
+    # copies are never judged, so a grid is left out whole when every other table misses
+    if len(left_out) == len(keys) - len(output.get("copies", {})):
+        output["left_out"] = f"{cell} {piece(job)}: every table misses; " + "; ".join(left_out.values())
+        output["axes"] = output["values"] = None
+    elif left_out:
+        output["left_out_tables"] = [[list(key), reason] for key, reason in left_out.items()]
 
 
 # TABLE SLICE
@@ -924,10 +1157,15 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     commit = git_commit()  # before this run writes its own outputs into the tree
     run_id = run_id or run_id_now()
     build_dir = Path(build_dir)
-    cache_dir = build_dir / "cache" if cache else None
+    # A fresh run still needs a cache, because every round of refinement replays a table's earlier
+    # rounds from it; it starts empty and goes with the run.
+    cache_dir = build_dir / "cache" if cache else build_dir / "fresh" / run_id
+    if not cache and cache_dir.exists():
+        shutil.rmtree(cache_dir)
     contexts = [make_context(plan, cell, corner, build_dir / "run", cache_dir)
                 for corner in corners for cell in cells]
     jobs = [job for context in contexts for job in jobs_for(context)]
+    check_cached_budget(plan, build_dir, cells, corners)
 
     # Slice checks before any job runs
     if tables is not None:
@@ -940,22 +1178,72 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         jobs = [job for job in jobs if piece(job[0]) in tables]
 
     # searches are the longest jobs, so they start first and the short ones fill the gaps
+    workers = limit or pool_limit(plan.pool_limit)
     jobs.sort(key=lambda job: 0 if job[1] in (run_constraint, run_pulse) else 1)
-    outputs = run_jobs(jobs, limit or pool_limit(plan.pool_limit))
-    outputs.update(run_jobs([job for context in contexts for job in refinement_jobs(context, outputs, tables)],
-                            limit or pool_limit(plan.pool_limit)))
+    outputs = run_jobs(jobs, workers)
+    refined = {name: (function, arguments) for name, function, arguments in jobs
+               if function in (run_constraint, run_pulse)}
+    later = [job for context in contexts for job in refinement_jobs(context, outputs, tables)]
+    outputs.update(run_jobs(later, workers))
+    refined.update({name: (function, arguments) for name, function, arguments in later})
 
-    record_cells = {}
-    for context in contexts:
+    def results_of(context):
         results = assemble(plan, context, outputs, run_id, command, tables)
         if tables is not None:
             results = sliced_results(context, base_path, base, results, tables)
+        return results
+
+    # ROUNDS OF LINES
+    ledgers = {(context.cell, context.corner): Ledger() for context in contexts}
+    granted = {name: [] for name in refined}
+    round_number = 0
+    while True:
+        round_number += 1
+        given = {}
+        for context in contexts:
+            prefix = f"{context.cell}/{context.corner}/"
+            names = [name for name in refined if name.startswith(prefix)]
+            requests = [(name, entry["axis"], entry["position"], entry["miss"])
+                        for name in names for entry in outputs[name]["refinement"]["requests"]]
+            if not requests:
+                continue
+            caps_left = {}
+            for name in names:
+                summary = outputs[name]["refinement"]
+                axis_caps = job_caps(context, name)
+                for axis, inserted in enumerate(summary["inserted"]):
+                    caps_left[(name, axis)] = axis_caps[axis] - inserted
+            given.update(allocate(results_of(context), get_cell(context.cell), plan.header(context.corner), requests,
+                                  caps_left, ledgers[(context.cell, context.corner)], round_number))
+        if not given:
+            break
+        print(f"plovt: round {round_number} gives {sum(len(lines) for lines in given.values())} lines "
+              f"to {len(given)} tables", file=sys.stderr, flush=True)
+        for name, lines in given.items():
+            granted[name].append([list(line) for line in lines])
+        fetch = []
+        for name in given:
+            if piece(name).startswith("delay_") and name.split("/")[2].startswith("refine_"):
+                context = next(context for context in contexts if name.startswith(f"{context.cell}/{context.corner}/"))
+                fetch += prefetch_jobs(context, piece(name).removeprefix("delay_"), granted[name], round_number)
+        outputs.update(run_jobs(fetch, workers))
+        again = run_jobs([(name, refined[name][0], (*refined[name][1], granted[name])) for name in given], workers)
+        for name, output in again.items():
+            output["stats"] = merge_stats([outputs[name]["stats"], output["stats"]])
+            outputs[name] = output
+    for name in refined:
+        context_key = tuple(name.split("/")[:2])
+        settle(name, outputs[name], ledgers[context_key])
+
+    record_cells = {}
+    for context in contexts:
+        results = results_of(context)
         results_path = build_dir / "char" / context.corner / f"{context.cell}.json"
         results_path.parent.mkdir(parents=True, exist_ok=True)
         prefix = f"{context.cell}/{context.corner}/"
         detail = {name[len(prefix):]: {key: value for key, value in output.items()
-                                       if key in ("stats", "points", "probes", "slowest_states", "leakage",
-                                                  "left_out")}
+                                       if key in ("stats", "points", "refinement", "slowest_states", "leakage",
+                                                  "left_out", "copies")}
                   for name, output in outputs.items() if name.startswith(prefix)}
         results_path.write_text(json.dumps(results, indent=1))
         (results_path.with_suffix(".search.json")).write_text(json.dumps(detail, indent=1))
@@ -968,6 +1256,14 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             lib_path = build_dir / "kept_out" / context.corner / f"{context.cell}.lib"
         lib_path.parent.mkdir(parents=True, exist_ok=True)
         write_cell_library(results, plan.header(context.corner), lib_path)
+        ledger = ledgers[(context.cell, context.corner)]
+        spent = text_bytes(results, plan.header(context.corner))
+        reserve = reserve_bytes(results)
+        budget = {"format": BUDGET_FORMAT, "run_id": run_id, "cell": context.cell, "corner": context.corner,
+                  "limit": MAX_CELL_BYTES, "reserve": reserve, "spent": spent,
+                  "left": MAX_CELL_BYTES - reserve - spent,
+                  "lines": [{key: line[key] for key in ("table", "axis", "position", "bytes")} for line in ledger.lines]}
+        results_path.with_suffix(".budget.json").write_text(json.dumps(budget, indent=1))
         stats = [output["stats"] for name, output in outputs.items() if name.startswith(prefix)]
         record_cells.setdefault(context.cell, {})[context.corner] = {
             "transients": sum(item["transients"] for item in stats),
@@ -978,8 +1274,18 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             "jobs": {name[len(prefix):]: output["stats"] for name, output in outputs.items()
                      if name.startswith(prefix)},
             "searches": {name[len(prefix):]: search_record(output) for name, output in outputs.items()
-                         if name.startswith(prefix) and "probes" in output},
+                         if name.startswith(prefix) and "refinement" in output},
+            "bytes": {"spent": spent, "left": MAX_CELL_BYTES - reserve - spent, "reserve": reserve,
+                      "lines": len(ledger.lines), "line_bytes": sum(line["bytes"] for line in ledger.lines),
+                      "refused": [{"table": piece(job), "axis": axis, "position": position, **figures}
+                                  for (job, axis, position), figures in ledger.refused.items()]},
+            "rounds": round_number - 1,
         }
+        copies = {name: figures for output_name, output in outputs.items() if output_name.startswith(prefix)
+                  for name, figures in output.get("copies", {}).items()}
+        if copies:
+            worst = max(copies, key=lambda name: copies[name]["share"])
+            record_cells[context.cell][context.corner]["copies"] = {"largest": worst, **copies[worst], "all": copies}
         if missing:
             record_cells[context.cell][context.corner]["kept_out"] = {"library": str(lib_path), "missing": missing}
     # each left-out piece is named as in signoff/pending: miss:CELL/CORNER/JOB
@@ -1018,12 +1324,24 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     }
 
 
+def job_caps(context, job):
+    """Line caps of each axis of the table a refined job builds."""
+    name = piece(job)
+    if name.startswith("delay_"):
+        return cap(context, "delay_slew"), cap(context, "delay_load")
+    if name.startswith("passive_"):
+        return (cap(context, "delay_slew"),)
+    if name.startswith("pulse_"):
+        return (cap(context, "pulse_slew"),)
+    return (cap(context, "constraint_slew"),) * 2
+
+
 def missing_timing(cell, results):
     """Delay, transition, constraint and pulse tables of the description that the results lack."""
     written = {(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"), table["name"])
                for arc in results["arcs"] for table in arc["tables"]}
     wanted = [(arc.pin, arc.related_pin, arc.timing_type, arc.when, name)
-              for arc in cell.delay_arcs for name in table_names(arc)]
+              for arc in cell.delay_arcs if not arc.copy for name in table_names(arc)]
     wanted += [(item.pin, item.related_pin, item.timing_type, None, item.table) for item in cell.constraints]
     wanted += [(pin, pin, PULSE_TYPE, None, table) for pin, table, *_ in cell.pulses]
     return [" ".join(part for part in (pin, "from", related, timing_type, when and f"when {when}", name) if part)
@@ -1122,8 +1440,8 @@ def passive_energy(context, cell, instance, event, vectors):
                                 event.start, event.stop)
 
 
-def run_passive_refinement(context, pin, passive):
-    """Probes the passive power of the pin between its slews, and adds slews where it bends."""
+def run_passive_refinement(context, pin, passive, lines=()):
+    """Probes the passive power of the pin between its slews, and adds the slews of each round given."""
     cell = get_cell(context.cell)
     measured, states = passive["measured"], passive["states"]
     keys = sorted({key[:2] for key in measured})
@@ -1138,8 +1456,13 @@ def run_passive_refinement(context, pin, passive):
             raise RuntimeError(f"{deck.title}: the slew {point[0]:.4g} s measures other states than the grid")
         return np.array([found[key] for key in keys])
 
-    return refine_measured(context, f"passive_{pin}_refine", deck, grid, keys, [ENERGY_HALF_BOUND] * len(keys),
-                           measure_at, (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
+    with Session(deck_folder(context, f"passive_{pin}_refine"), deck, Cache(context.cache)) as session:
+        refinement = measured_refinement(grid, [ENERGY_HALF_BOUND] * len(keys), lambda point: measure_at(session, point),
+                                         (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
+        refinement.probe()
+        for granted in lines:
+            refinement.add(granted)
+    return measured_result(grid, keys, refinement, session_stats(session))
 
 
 def passive_groups(context, refined_by_pin, passive_by_pin):
@@ -1310,8 +1633,8 @@ def passes_through(context, time_axis, pulse_wave, output, event, new):
         return False
 
 
-def run_pulse(context, position):
-    """One min_pulse_width table: bisection on the kit's grid, then measured refinement."""
+def run_pulse(context, position, lines=()):
+    """One min_pulse_width table: bisection on the kit's grid, its probes, then the lines of each round given."""
     cell = get_cell(context.cell)
     pin, table, output, old, new, *_ = cell.pulses[position]
     slews = list(context.pulse_slews)
@@ -1343,12 +1666,14 @@ def run_pulse(context, position):
                 values.append(search((slew,), PULSE_SEED, PULSE_FIRST_STEP, None))
         grid = Grid([slews], {(slew,): value for slew, value in zip(slews, values)})
 
-        # REFINEMENT
-        probes, left_out = refine_searched(grid, search, passes, session, (cap(context, "pulse_slew"),),
-                                           f"{cell.name} {pin} {table} min_pulse_width")
-    found = {"arc": None, "points": points, "probes": probes, "stats": session_stats(session)}
-    if left_out:
-        return {**found, "left_out": left_out}
+        # PROBES AND LINES
+        refinement, counter = searched_refinement(grid, search, passes, session, (cap(context, "pulse_slew"),),
+                                                  f"{cell.name} {pin} {table} min_pulse_width")
+        refinement.probe()
+        for granted in lines:
+            refinement.add(granted)
+    found = {"points": points, "refinement": refinement_record(refinement), "probe_transients": counter.transients,
+             "stats": session_stats(session)}
     arc = {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width", "timing_sense": None, "when": None,
            "tables": [{"name": table, "variables": ["constrained_pin_transition"], "index": list(grid.axes),
                        "values": grid.table()}]}

@@ -522,11 +522,16 @@ def greatest_input_energy(cell: Cell, pin: str, edge: str, states: list, slew: f
 
 
 def _event(description, pin, related, edge):
+    """(states before the input edge, input edge) of the one written arc from related to pin.
+
+    A when copy of an arc (sg13g2_sdfbbp_1 CLK to Q when SCE) is measured but never written, so
+    it is no event of ours; the kit's copies have a when and so never share a key with ours.
+    """
     arcs = [arc for arc in description.delay_arcs
-            if arc.pin == pin and arc.related_pin == related and edge in arc.edges]
+            if arc.pin == pin and arc.related_pin == related and edge in arc.edges and not arc.copy]
     if len(arcs) != 1:
         raise PowerError(f"cell {description.name}: {len(arcs)} delay arcs from {related} to {pin} {edge} "
-                         f"in plovt.cells, expected one")
+                         f"in plovt.cells that are written, expected one")
     try:
         return cells.event_states(description, arcs[0], edge), cells.input_edge(arcs[0], edge)
     except (KeyError, ValueError) as error:

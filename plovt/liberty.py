@@ -665,6 +665,17 @@ def _quantity(kind):
     return "energy" if kind in ENERGY_KINDS else "time"
 
 
+def table_kind(name, variables):
+    """Kind of a table (delay, constraint, pulse, power, passive_power) by its name and variables."""
+    kind = _table_kind(name, variables)
+    if kind is None:
+        raise LibertyError(f"table {name} over {', '.join(variables)} is of no kind")
+    return kind
+
+
+table_quantity = _quantity
+
+
 # WRITER
 
 def _header_lines(header, comment):

@@ -24,6 +24,7 @@ TOP_KEYS = ("kit", "cells", "nominal", "shipped", "targets", "fit_grid", "refine
 TARGET_KEYS = ("process", "vdd", "temp")
 FIT_GRID_KEYS = ("process", "vdd", "temp")
 REFINE_KEYS = ("constraint_slew", "pulse_slew", "delay_slew", "delay_load")
+KIT_GRID = dict.fromkeys(REFINE_KEYS, 0)  # caps that size a cell on the kit's grids alone
 UNSEEN_KEYS = ("per_table", "seed")
 POOL_KEYS = ("limit",)
 
@@ -57,22 +58,34 @@ def _pairs(pairs):
     return result
 
 
-def _scan(path, value, key):
+def _scan(path, value, key, empty_lists=False):
     # Duplicates and constants are flagged after parsing, so the error can give the full key.
     if isinstance(value, _Constant):
         raise PlanError(path, key, f"{value.text} is not allowed")
     if isinstance(value, float) and not math.isfinite(value):
         raise PlanError(path, key, "number is out of range")
     if isinstance(value, list):
-        if not value:
+        if not value and not empty_lists:
             raise PlanError(path, key, "empty list")
         for position, item in enumerate(value):
-            _scan(path, item, f"{key}[{position}]")
+            _scan(path, item, f"{key}[{position}]", empty_lists)
     if isinstance(value, dict):
         if getattr(value, "duplicates", ()):
             raise PlanError(path, _join(key, value.duplicates[0]), "duplicate key")
         for name, item in value.items():
-            _scan(path, item, _join(key, name))
+            _scan(path, item, _join(key, name), empty_lists)
+
+
+def _read_json(path):
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise PlanError(path, "(file)", f"cannot read: {error.strerror or error}") from None
+    try:
+        raw = json.loads(data.decode("utf-8"), object_pairs_hook=_pairs, parse_constant=_Constant)
+    except (UnicodeDecodeError, ValueError) as error:
+        raise PlanError(path, "(json)", f"not valid JSON: {error}") from None
+    return data, raw
 
 
 def _join(key, name):
@@ -276,8 +289,9 @@ def largest_results(cell: Cell, header: Header, caps: dict, command: str) -> dic
 
     # Delay arcs and their internal power
     arcs, internal_power = [], []
-    for related_pin in dict.fromkeys(arc.related_pin for arc in cell.delay_arcs):
-        for arc in (arc for arc in cell.delay_arcs if arc.related_pin == related_pin):
+    written = [arc for arc in cell.delay_arcs if not arc.copy]
+    for related_pin in dict.fromkeys(arc.related_pin for arc in written):
+        for arc in (arc for arc in written if arc.related_pin == related_pin):
             names = [name for edge in arc.edges for name in (f"cell_{edge}", f"{edge}_transition")]
             entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                      "timing_sense": arc.timing_sense, "when": arc.when,
@@ -342,16 +356,19 @@ def largest_size(cell: Cell, header: Header, caps: dict, command: str) -> int:
     return len(text.encode())
 
 
-def oversized_cell(header: Header, caps: dict, command: str, limit: int | None = None, overrides=None, cells=None):
-    """(cell, bytes) of the largest library of the cells (default: every described one) past the limit, else None.
+def reader_command(path, cells, corners) -> str:
+    """The longest command line that names only the plan's own cells and corners."""
+    return f"plovt characterise {path} --cells {','.join(cells)} --corners {','.join(corners)}"
 
-    Each cell is sized at its own caps: the plan-wide ones with its override, if any, on top.
+
+def oversized_cell(header: Header, command: str, limit: int | None = None, cells=None):
+    """(cell, bytes) of the largest kit-grid library of the cells past the limit, else None.
+
+    Every described cell is sized where cells is None.
     """
     limit = liberty.MAX_CELL_BYTES if limit is None else limit
-    overrides = overrides or {}
     names = CELLS if cells is None else cells
-    sizes = {name: largest_size(CELLS[name], header, {**caps, **overrides.get(name, {})}, command)
-             for name in names}
+    sizes = {name: largest_size(CELLS[name], header, KIT_GRID, command) for name in names}
     name = max(sizes, key=sizes.get)
     return (name, sizes[name]) if sizes[name] > limit else None
 
@@ -430,14 +447,7 @@ class Plan:
 
 def load_plan(path) -> Plan:
     path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise PlanError(path, "(file)", f"cannot read: {error.strerror or error}") from None
-    try:
-        raw = json.loads(data.decode("utf-8"), object_pairs_hook=_pairs, parse_constant=_Constant)
-    except (UnicodeDecodeError, ValueError) as error:
-        raise PlanError(path, "(json)", f"not valid JSON: {error}") from None
+    data, raw = _read_json(path)
     _scan(path, raw, "")
     top = _object(path, raw, "", TOP_KEYS)
 
@@ -511,7 +521,7 @@ def load_plan(path) -> Plan:
             raise PlanError(path, key, f"{name} is listed twice")
         targets.append(name)
 
-    # Refinement caps and the size rule
+    # Refinement caps
     refine = top["refine"]
     if isinstance(refine, dict) and "cells" in refine:
         refine = {name: value for name, value in refine.items() if name != "cells"}
@@ -536,20 +546,21 @@ def load_plan(path) -> Plan:
                 raise PlanError(path, f"{key}.{name}", "unknown key")
         cell_refine[cell] = {name: _integer(path, value, f"{key}.{name}", 0, REFINE_MAX)
                              for name, value in override.items()}
-    # The longest command line that names only the plan's own cells and corners
-    command = (f"plovt characterise {path} --cells {','.join(cells)} "
-               f"--corners {','.join(list(shipped) + targets)}")
+
+    # Size on the kit's grids
+    # The caps limit cost only, so they do not enter. A cell outside the plan writes no file and is not sized.
+    command = reader_command(path, cells, list(shipped) + targets)
     try:
-        # a cell outside the plan writes no file, so only the plan's own cells are sized
-        found = oversized_cell(headers[nominal], caps, command, overrides=cell_refine, cells=cells)
+        found = oversized_cell(headers[nominal], command, cells=cells)
     except KitError as error:
         raise PlanError(path, "nominal", error) from None
     except liberty.LibertyError as error:
-        raise PlanError(path, "refine", f"cannot size the largest libraries: {error}") from None
+        raise PlanError(path, "cells", f"cannot size the kit-grid libraries: {error}") from None
     if found is not None:
         cell, size = found
-        raise PlanError(path, f"refine.cells.{cell}" if cell in cell_refine else "refine",
-                        f"{cell} could reach {size} bytes at these caps, over the {liberty.MAX_CELL_BYTES} byte limit")
+        raise PlanError(path, f"cells[{cells.index(cell)}]",
+                        f"{cell} takes {size} bytes on the kit's grids at the widest numbers, over the "
+                        f"{liberty.MAX_CELL_BYTES} byte limit, so no refinement of it could be written")
 
     # Unseen points and pool
     unseen = _object(path, top["unseen"], "unseen", UNSEEN_KEYS)
@@ -580,3 +591,81 @@ def load_plan(path) -> Plan:
         pool_limit=limit,
         headers=headers,
     )
+
+
+# CACHED RUN
+
+BUDGET_FORMAT = "plovt-budget-1"
+BUDGET_KEYS = ("format", "run_id", "cell", "corner", "limit", "reserve", "spent", "left", "lines")
+BUDGET_COUNTS = ("limit", "reserve", "spent", "left")  # bytes
+LINE_KEYS = ("table", "axis", "position", "bytes")
+
+
+def budget_path(build_dir, cell: str, corner: str) -> Path:
+    return Path(build_dir) / "char" / corner / f"{cell}.budget.json"
+
+
+def read_budget(path, cell: str, corner: str) -> dict:
+    """The byte budget record of a cell's last run at a corner, read strictly."""
+    path = Path(path)
+    _, raw = _read_json(path)
+    _scan(path, raw, "", empty_lists=True)
+    if isinstance(raw, dict) and "format" in raw and raw["format"] != BUDGET_FORMAT:
+        raise PlanError(path, "format", f"{raw['format']!r} is not {BUDGET_FORMAT}")
+    record = _object(path, raw, "", BUDGET_KEYS)
+
+    # Identity
+    if not _string(path, record["run_id"], "run_id"):
+        raise PlanError(path, "run_id", "is empty")
+    for key, expected in (("cell", cell), ("corner", corner)):
+        if _string(path, record[key], key) != expected:
+            raise PlanError(path, key, f"{record[key]} is not the {expected} that the file name gives")
+
+    # Byte counts
+    for key in BUDGET_COUNTS:
+        # a run whose text and reserve pass the limit has bytes left below zero, which is no garbling
+        _integer(path, record[key], key, -liberty.MAX_CELL_BYTES if key == "left" else 0)
+    if record["limit"] != liberty.MAX_CELL_BYTES:
+        raise PlanError(path, "limit", f"{record['limit']} is not the writer's {liberty.MAX_CELL_BYTES} byte limit")
+    for number, line in enumerate(_list(path, record["lines"], "lines")):
+        key = f"lines[{number}]"
+        _object(path, line, key, LINE_KEYS)
+        if not _string(path, line["table"], f"{key}.table"):
+            raise PlanError(path, f"{key}.table", "is empty")
+        _integer(path, line["axis"], f"{key}.axis", 0, 1)
+        if not _is_number(line["position"]):
+            raise PlanError(path, f"{key}.position", "must be a number")
+        _integer(path, line["bytes"], f"{key}.bytes", 0)
+    return _plain(record)
+
+
+def check_cached_budget(plan: Plan, build_dir, cells, corners) -> None:
+    """Stops before any simulation where a cell's last run at a corner gave out more lines than its file can take.
+
+    The lines of that run are added at their widest text to the cell's kit-grid text at the widest
+    numbers, and the run's reserve on top. A cell with no run at a corner is held to the kit-grid
+    rule of the plan reader alone.
+    """
+    command = reader_command(plan.path, plan.cells, plan.output_corners())
+    for cell in cells:
+        for corner in corners:
+            path = budget_path(build_dir, cell, corner)
+            results = path.with_name(f"{cell}.json")
+            if not path.exists():
+                if results.exists():
+                    raise PlanError(path, "(file)", f"missing, but {results} holds a run of {cell} at {corner}")
+                continue
+            record = read_budget(path, cell, corner)
+            try:
+                kit_grid = largest_size(CELLS[cell], plan.header(corner), KIT_GRID, command)
+            except (KitError, liberty.LibertyError) as error:
+                raise PlanError(path, "(size)", f"cannot size {cell} on the kit's grids: {error}") from None
+            given = sum(line["bytes"] for line in record["lines"])
+            shortfall = kit_grid + given + record["reserve"] - liberty.MAX_CELL_BYTES
+            if shortfall > 0:
+                unit = "byte" if shortfall == 1 else "bytes"
+                raise PlanError(path, "lines",
+                                f"{cell} at {corner} is short by {shortfall} {unit}: run {record['run_id']} gave out "
+                                f"{len(record['lines'])} lines of {given} bytes, which with the kit-grid text of "
+                                f"{kit_grid} bytes and the reserve of {record['reserve']} bytes pass the "
+                                f"{liberty.MAX_CELL_BYTES} byte limit")

@@ -12,15 +12,6 @@ class RefineError(Exception):
 
 
 @dataclass
-class Probe:
-    point: tuple
-    predicted: object
-    holds: bool
-    line: tuple | None = None  # (axis, position) that the miss added
-    misses: tuple = ()  # worst midpoint miss of each axis, in half bounds
-
-
-@dataclass
 class Grid:
     """A table that grows by whole lines. Values may be numbers or arrays of several tables."""
     axes: list  # one or two sorted lists
@@ -118,22 +109,11 @@ def solve_on_line(grid, point, axis, low, high, solve):
     return value
 
 
-def midpoint_miss(grid, cell, axis, solve, miss):
-    """Worst miss, in half bounds, of the straight line at the midpoints of the cell's edges along axis."""
-    low, high = cell[axis]
-    worst = 0.0
-    for corner in grid.corners(cell):
-        if corner[axis] != low:
-            continue
-        point = moved(corner, axis, (low + high) / 2)
-        measured = solve_on_line(grid, point, axis, low, high, solve)
-        worst = max(worst, miss(measured, interpolations(grid, point, axis, low, high)[0]))
-    return worst
-
-
 def add_line(grid, axis, position, solve):
     """Solves a new line across the whole table and makes it part of the grid."""
     grid_axis = grid.axes[axis]
+    if position in grid_axis:
+        raise RefineError(f"a line at {position:.4g} on axis {axis} is already in the grid")
     high = min(value for value in grid_axis if value > position)
     low = max(value for value in grid_axis if value < position)
     for start in grid.points():
@@ -146,50 +126,136 @@ def add_line(grid, axis, position, solve):
     grid_axis.sort()
 
 
-def refine(grid, solve, probe, miss, caps, name="table", stop_at_caps=True):
-    """Splits every cell whose centre misses the interpolated value until all hold.
+@dataclass
+class CellProbe:
+    """What the probes of one grid cell found, each miss in half bounds, one per table of the grid."""
+    cell: tuple
+    point: tuple  # the cell's centre
+    predicted: object  # bilinear value there
+    measured: object  # value there, None where a pass or fail probe held and gave no figure
+    centre: np.ndarray  # misses at the centre, zero where the probe held
+    midpoints: tuple = ()  # misses of the axis midpoints of the cell, on the first line of the other axis
 
-    solve(point, predictions) gives the value at a point, probe(point, predicted) says whether
-    the value at the cell's centre lies within half the bound of the interpolated one, and
-    miss(measured, predicted) gives a difference in half bounds. A cell that misses is split
-    on the axis whose own midpoints miss more (the other one once that axis has its cap of
-    lines), by a line solved across the whole table, and the cells that the line makes are
-    probed in turn. A miss with every axis at its cap stops the run, or with stop_at_caps
-    false is recorded as a probe that holds not and added no line, and the other cells are
-    still probed. Returns the probes in the order run.
+    def misses(self):
+        """Per table, the centre's miss or the sum of the two midpoints' misses, whichever is larger."""
+        if not self.midpoints:
+            return self.centre
+        return np.maximum(self.centre, self.midpoints[0] + self.midpoints[1])
+
+    def splits(self):
+        return bool(np.any(self.misses() > 1))
+
+
+class Refinement:
+    """A grid that is probed cell by cell and grows by the lines that its misses ask for.
+
+    solve(point, predictions) gives the value at a point, centre(point, predicted) gives
+    (measured or None, misses) at a cell's centre, and miss(measured, predicted) the misses of
+    a value, both in half bounds and one per table. Every interval of each axis is also solved at
+    its midpoint on the first line of the other axis, where the bends are largest, because two
+    axes that bend in opposite senses can cancel at the centre. A cell asks for a line where its
+    centre misses or where its two midpoints' misses add up past half the bound. The line goes on
+    the axis whose midpoint misses more, or on the other once that axis has its cap, through the
+    cell's centre. Rounds of lines are given from outside, so the same calls in the same order
+    replay a grid from the cache.
     """
-    inserted = [0] * len(grid.axes)
-    record = []
-    queue = grid.cells()
-    while queue:
-        cell = queue.pop(0)
-        if not grid.is_cell(cell):
-            continue
-        point = centre(cell)
-        predicted = mean([grid.values[corner] for corner in grid.corners(cell)])
-        if probe(point, predicted):
-            record.append(Probe(point, predicted, True))
-            continue
-        if all(inserted[axis] >= caps[axis] for axis in range(len(cell))):
-            if not stop_at_caps:
-                record.append(Probe(point, predicted, False))
+
+    def __init__(self, grid, solve, centre, miss, caps, name="table"):
+        self.grid, self.solve, self.centre, self.miss = grid, solve, centre, miss
+        self.caps, self.name = tuple(caps), name
+        if len(self.caps) != len(grid.axes):
+            raise RefineError(f"{name}: {len(self.caps)} caps for {len(grid.axes)} axes")
+        self.inserted = [0] * len(grid.axes)
+        self.lines = []  # (axis, position) in the order added
+        self.probes = {}  # cell -> CellProbe
+        self.midpoint_misses = {}  # (axis, low, high) -> misses
+        self.order = []  # cells in the order probed
+
+    def midpoint(self, axis, low, high):
+        key = (axis, low, high)
+        if key not in self.midpoint_misses:
+            other = 1 - axis
+            start = tuple(low if k == axis else self.grid.axes[other][0] for k in range(2))
+            point = moved(start, axis, (low + high) / 2)
+            measured = solve_on_line(self.grid, point, axis, low, high, self.solve)
+            straight = interpolations(self.grid, point, axis, low, high)[0]
+            self.midpoint_misses[key] = np.atleast_1d(np.asarray(self.miss(measured, straight), dtype=float))
+        return self.midpoint_misses[key]
+
+    def probe(self):
+        """Probes every cell of the grid not probed before, in grid order."""
+        for cell in self.grid.cells():
+            if cell in self.probes:
                 continue
-            where = ", ".join(f"{value:.4g}" for value in point)
-            raise RefineError(f"{name}: the centre of the cell at ({where}) misses the interpolated value "
-                              f"by more than half the bound, and every axis has its cap of "
-                              f"{', '.join(str(cap) for cap in caps)} lines", point, predicted)
-        misses = ()
+            point = centre(cell)
+            predicted = mean([self.grid.values[corner] for corner in self.grid.corners(cell)])
+            midpoints = ()
+            if len(cell) == 2:
+                midpoints = tuple(self.midpoint(axis, *cell[axis]) for axis in range(2))
+            measured, misses = self.centre(point, predicted)
+            self.probes[cell] = CellProbe(cell, point, predicted, measured,
+                                          np.atleast_1d(np.asarray(misses, dtype=float)), midpoints)
+            self.order.append(cell)
+
+    def add(self, lines):
+        """Solves each (axis, position) line across the table, then probes the new cells."""
+        for axis, position in lines:
+            if self.inserted[axis] >= self.caps[axis]:
+                raise RefineError(f"{self.name}: a line at {position:.4g} on axis {axis} is past its cap "
+                                  f"of {self.caps[axis]}")
+            add_line(self.grid, axis, position, self.solve)
+            self.inserted[axis] += 1
+            self.lines.append((axis, position))
+        self.probe()
+
+    def current(self):
+        return [self.probes[cell] for cell in self.grid.cells()]
+
+    def axis_for(self, probe):
+        """Axis that a split of the cell goes on, or None with every axis at its cap."""
         order = [0]
-        if len(cell) > 1:
-            misses = tuple(midpoint_miss(grid, cell, axis, solve, miss) for axis in range(len(cell)))
-            order = sorted(range(len(cell)), key=lambda axis: (-misses[axis], axis))
-        axis = next(axis for axis in order if inserted[axis] < caps[axis])
-        position = point[axis]
-        add_line(grid, axis, position, solve)
-        inserted[axis] += 1
-        record.append(Probe(point, predicted, False, (axis, position), misses))
-        queue += [candidate for candidate in grid.cells() if position in candidate[axis]]
-    return record
+        if probe.midpoints:
+            failing = probe.misses() > 1
+            worst = [float(np.max(midpoint[failing])) for midpoint in probe.midpoints]
+            order = sorted(range(2), key=lambda axis: (-worst[axis], axis))
+        return next((axis for axis in order if self.inserted[axis] < self.caps[axis]), None)
+
+    def line_for(self, probe):
+        axis = self.axis_for(probe)
+        return None if axis is None else [axis, probe.point[axis]]
+
+    def requests(self):
+        """[(axis, position, miss)]: the lines that the cells which miss ask for, the largest miss of each."""
+        found = {}
+        for probe in self.current():
+            if not probe.splits():
+                continue
+            axis = self.axis_for(probe)
+            if axis is None:
+                continue
+            key = (axis, probe.point[axis])
+            found[key] = max(found.get(key, 0.0), float(np.max(probe.misses())))
+        return [(axis, position, miss) for (axis, position), miss in sorted(found.items())]
+
+    def missing(self):
+        """Cells of the grid that still miss, each with whether every axis has its cap."""
+        return [(probe, self.axis_for(probe) is None) for probe in self.current() if probe.splits()]
+
+    def summary(self):
+        """The run record's view: probes that held, lines added, cells that still miss."""
+        held = [probe for probe in (self.probes[cell] for cell in self.order) if not probe.splits()]
+        return {
+            "probes": len(self.order),
+            "midpoints": len(self.midpoint_misses),
+            "held": [list(probe.point) for probe in held],
+            "held_misses": [round(float(np.max(probe.misses())), 3) for probe in held],
+            "lines": [{"axis": axis, "position": position} for axis, position in self.lines],
+            "requests": [{"axis": axis, "position": position, "miss": round(miss, 4)}
+                         for axis, position, miss in self.requests()],
+            "inserted": list(self.inserted),
+            "missing": [{"point": list(probe.point), "misses": [round(float(value), 4) for value in probe.misses()],
+                         "at_caps": at_caps, "line": self.line_for(probe)} for probe, at_caps in self.missing()],
+        }
 
 
 def interval_probe(passes, half):
@@ -197,6 +263,25 @@ def interval_probe(passes, half):
     def probe(point, predicted):
         return passes(point, predicted + half) and not passes(point, predicted - half)
     return probe
+
+
+def table_misses(tolerances, judged=None):
+    """miss() for grids of several measured tables: each table's miss in its own half bound (share, floor).
+
+    A table that judged marks False is measured but never asks for a line, so its miss is zero.
+    """
+    judged = [True] * len(tolerances) if judged is None else list(judged)
+    if len(judged) != len(tolerances):
+        raise RefineError(f"{len(judged)} judged marks for {len(tolerances)} tables")
+
+    def miss(measured, predicted):
+        measured, predicted = np.atleast_1d(measured), np.atleast_1d(predicted)
+        if len(measured) != len(tolerances) or len(predicted) != len(tolerances):
+            raise RefineError(f"{len(measured)} measured and {len(predicted)} predicted values "
+                              f"for {len(tolerances)} tables")
+        return np.array([abs(value - guess) / max(share * abs(value), floor) if keep else 0.0
+                         for value, guess, (share, floor), keep in zip(measured, predicted, tolerances, judged)])
+    return miss
 
 
 def within_half(tolerances):

@@ -37,6 +37,7 @@ OFF_GRID = 0.05  # a drawn point keeps this share of its interval away from both
 FIXED_FORMAT = "plovt-unseen-fixed-1"
 FIXED_KEYS = ("cell", "constraint", "constrained_slew_ps", "related_slew_ps", "why")
 INDEX_SLACK = 1e-6 * PS  # the library gives ns and the fixed file ps, so an axis end may differ by rounding
+PULSE_SPAN = 2e-9  # a pulse width is bisected within this plus twice the ramp, as in the characteriser
 
 
 def draw(index, generator):
@@ -211,13 +212,18 @@ def main(argv=None):
                         help="print the measured error at every point, not only after a miss")
     arguments = parser.parse_args(argv)
     cases = read_fixed(arguments.fixed)
+    try:
+        cell = get_cell(arguments.cell)
+    except KeyError as error:
+        raise SystemExit(f"unseen: {error.args[0]}") from None
+    pulses = arguments.pulses.split(",") if arguments.pulses else []
+    pulse_names(cell, pulses)
 
     corner = environment("SIGNOFF_CORNER")
     header, netlist, folder = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("SIGNOFF_DIR")
     if arguments.cell not in Path(netlist).read_text():
         raise SystemExit(f"unseen: {netlist} does not hold {arguments.cell}")
     plan = load_plan(arguments.plan)
-    cell = get_cell(arguments.cell)
     context = make_context(plan, cell.name, corner, Path(folder) / "run", None)
     for name, value in (("SIGNOFF_VDD", context.vdd), ("SIGNOFF_TEMP", context.temp)):
         if abs(float(environment(name)) - value) > 1e-9:
@@ -233,6 +239,7 @@ def main(argv=None):
             if any(case["cell"] == cell.name and case["constraint"] == constraint.key for case in cases):
                 raise SystemExit(f"unseen: a fixed case names {constraint.key}, which is left out of the library")
     fixed = fixed_for(cases, cell, tables)
+    pulse_tables(cell, tables, pulses, missing)
 
     # POINTS AND TRIALS
     points, misses, fixed_points, fixed_misses = 0, 0, 0, 0
@@ -270,8 +277,8 @@ def main(argv=None):
     print(f"constraint_misses = {misses}")
     print(f"fixed_points = {fixed_points}")
     print(f"fixed_misses = {fixed_misses}")
-    if arguments.pulses:
-        pulse_rows(context, cell, tables, arguments.pulses.split(","), folder, plan.seed, plan.per_table)
+    if pulses:
+        pulse_rows(context, cell, tables, pulses, folder, plan.seed, plan.per_table, missing, arguments.always_bisect)
     power_rows(context, cell, arguments.lib.format(corner=corner), folder, plan.seed)
     leakage_rows(context, cell, arguments.lib.format(corner=corner), folder)
     sys.stdout.flush()
@@ -280,37 +287,85 @@ def main(argv=None):
 
 # PULSE WIDTHS
 
-def pulse_rows(context, cell, tables, names, folder, seed, per_table):
-    """Drawn slews of min_pulse_width tables: a pulse at the library value + MARGIN works, one MARGIN short does not."""
-    points, misses = 0, 0
+def pulse_names(cell, names):
+    """(pin, table) of each PIN:TABLE name, each a min_pulse_width search of the cell named once."""
+    found = []
     for name in names:
         pin, _, kind = name.partition(":")
-        found = [position for position, pulse in enumerate(cell.pulses) if pulse[:2] == (pin, kind)]
-        if not found:
-            raise SystemExit(f"unseen: {cell.name} has no min_pulse_width {kind!r} of {pin!r}")
-        _, _, output, _, new, *_ = cell.pulses[found[0]]
+        if not any(pulse[:2] == (pin, kind) for pulse in cell.pulses):
+            known = ", ".join(f"{pulse[0]}:{pulse[1]}" for pulse in cell.pulses) or "none"
+            raise SystemExit(f"unseen: {cell.name} has no min_pulse_width {kind!r} of {pin!r} (it has {known})")
+        if (pin, kind) in found:
+            raise SystemExit(f"unseen: --pulses names {name} twice")
+        found.append((pin, kind))
+    return found
+
+
+def pulse_tables(cell, tables, names, missing):
+    """(pulse, library table) of each named pulse; a left-out one has None, and the library must not have it."""
+    found = []
+    for pin, kind in pulse_names(cell, names):
+        pulse = next(pulse for pulse in cell.pulses if pulse[:2] == (pin, kind))
         table = next((table for table in tables if table_key(table) == (pin, pin, "min_pulse_width", kind)), None)
-        if table is None:
+        key = pulse_key(pulse)
+        if key in missing and table is not None:
+            raise SystemExit(f"unseen: {key} is listed as left out, but the library has it")
+        if key not in missing and table is None:
             raise SystemExit(f"unseen: the library has no min_pulse_width {kind} of {pin}")
+        found.append((pulse, table))
+    return found
+
+
+def pulse_key(pulse):
+    return f"pulse_{pulse[0]}_{pulse[1]}"
+
+
+def check_pulse(context, session, deck, cell, pulse, row, slew, value, always_bisect):
+    """Prints one pulse point's lines; True when a pulse of value + MARGIN works and one of value - MARGIN does not."""
+    pin, kind, output, _, new, *_ = pulse
+
+    def passes(width):
+        return pulse_passes(context, session, deck, cell, pin, kind, output, new, width, slew)
+
+    works = passes(value + MARGIN)
+    disturbed = not passes(value - MARGIN)
+    print(f"{row}_slew_ps = {slew / PS:.2f}")
+    print(f"{row}_library_ps = {value / PS:.2f}")
+    print(f"{row}_works = {int(works)}")
+    print(f"{row}_disturbed = {int(disturbed)}")
+    if always_bisect or not (works and disturbed):
+        result = solve(passes, value, MARGIN, PULSE_SPAN + 2 * context.ramp(slew))
+        print(f"{row}_error_ps = {(value - result.value) / PS:.2f}")
+    return works and disturbed
+
+
+def pulse_rows(context, cell, tables, names, folder, seed, per_table, missing=None, always_bisect=False):
+    """Drawn slews of min_pulse_width tables: a pulse at the library value + MARGIN works, one MARGIN short does not.
+
+    A table that the pending list names as left out draws no point.
+    """
+    missing = missing or {}
+    points, misses = 0, 0
+    for pulse, table in pulse_tables(cell, tables, names, missing):
+        pin, kind, output = pulse[:3]
+        key = pulse_key(pulse)
+        if table is None:
+            print(f"# {key}: left out of the library, {missing[key]}")
+            continue
         first = stimuli.pulse_trial(cell, pin, kind, 100 * PS, context.ramp(table["index"][0][0]),
                                     context.trial_load, context.fast)
         deck = Deck(f"{cell.name} {pin} pulse {kind} {context.corner}", cell, context.prelude(),
                     first.stimulus.structure(), [stimuli.Instance(f"X{output}", output)],
                     {**first.stimulus.params(), "cload": context.trial_load})
-        generator = np.random.default_rng([seed, zlib.crc32(f"pulse_{pin}_{kind}".encode())])
-        with Session(Path(folder) / "run" / f"pulse_{pin}_{kind}", deck, Cache(None)) as session:
+        generator = np.random.default_rng([seed, zlib.crc32(key.encode())])
+        with Session(Path(folder) / "run" / key, deck, Cache(None)) as session:
             for number in range(per_table):
-                row = f"pulse_{pin}_{kind}_{number}"
                 slew = draw(table["index"][0], generator)
                 value = measure.lookup1(table["index"][0], table["values"], slew)
-                works = pulse_passes(context, session, deck, cell, pin, kind, output, new, value + MARGIN, slew)
-                disturbed = not pulse_passes(context, session, deck, cell, pin, kind, output, new, value - MARGIN, slew)
-                print(f"{row}_slew_ps = {slew / PS:.2f}")
-                print(f"{row}_library_ps = {value / PS:.2f}")
-                print(f"{row}_works = {int(works)}")
-                print(f"{row}_disturbed = {int(disturbed)}")
+                passed = check_pulse(context, session, deck, cell, pulse, f"{key}_{number}", slew, value,
+                                     always_bisect)
                 points += 1
-                misses += not (works and disturbed)
+                misses += not passed
     print(f"pulse_points = {points}")
     print(f"pulse_misses = {misses}")
 
@@ -363,7 +418,8 @@ def power_rows(context, cell, lib, folder, seed):
             deck, build = delay_deck(context, pin)
             with Session(session_folder, deck, Cache(None)) as session:
                 found = delay_point(context, deck, build, session, pin, point[0], point[1], "point")
-            fresh_of = {(arc.pin, arc.when, edge): values[3] for arc, edges in found.items()
+            # a when copy is measured with its arc but never written, so a library group of it is refused
+            fresh_of = {(arc.pin, arc.when, edge): values[3] for arc, edges in found.items() if not arc.copy
                         for edge, values in edges.items()}
         else:
             # a condition that covers several states is checked in one of them, drawn

@@ -5,11 +5,11 @@ import pytest
 
 from plovt import stimuli
 from plovt.cells import DFRBP_1, DLLRQ_1
-from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Trials, measure_arc,
-                                 missing_timing, search_record, table_misses)
-from plovt.refine import Probe
+from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Ledger, Trials, measure_arc,
+                                 missing_timing, search_record, settle)
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
+from plovt.refine import table_misses
 
 PS = 1e-12
 NS = 1e-9
@@ -233,51 +233,192 @@ def test_recovery_final_value_limit(tmp_path, final, passed):
 
 # RUN RECORD OF A SEARCHED TABLE
 
+def summary(held=(), missing=()):
+    return {"probes": 9, "midpoints": 6, "held": list(held), "held_misses": [0.2] * len(held),
+            "lines": [{"axis": 0, "position": 2e-10}], "requests": [], "inserted": [1, 0], "missing": list(missing)}
+
+
 def test_search_record_mean_trials():
-    output = {"points": [{"trials": 3}, {"trials": 9}, {"trials": 4}],
-              "probes": {"transients": 7, "held": [[1e-10, 2e-10]], "lines": [{"axis": 0}]}}
+    output = {"points": [{"trials": 3}, {"trials": 9}, {"trials": 4}], "probe_transients": 7,
+              "refinement": summary(held=[[1e-10, 2e-10]])}
     record = search_record(output)
     assert record["points"] == 3
     assert record["mean_trials_per_point"] == pytest.approx(16 / 3, abs=0.005)
     assert record["probe_transients"] == 7
+    assert record["probes"] == 9 and record["midpoints"] == 6
     assert record["probes_without_line"] == [[1e-10, 2e-10]]
+    assert record["lines"] == [{"axis": 0, "position": 2e-10}]
+    assert "probe_misses_without_line" not in record
 
 
-class VectorProbe:
-    def __init__(self, vectors):
-        self.vectors = vectors
+def test_search_record_of_a_measured_grid():
+    entry = {"point": [1.0, 2.0], "misses": [1.3], "at_caps": True, "line": None, "centre": [1.3],
+             "midpoints": [[0.1], [0.2]], "predicted": [1.0], "measured": [2.0]}
+    output = {"refinement": summary(held=[[1.0, 1.0]], missing=[entry]), "keys": [], "copies": {"Q": {"share": 0.1}}}
+    record = search_record(output)
+    assert record["probe_transients"] == 9  # one transient a probe
+    assert record["probe_misses_without_line"] == [0.2]
+    assert record["missing"] == [{"point": [1.0, 2.0], "misses": [1.3], "at_caps": True}]
+    assert record["copies"] == {"Q": {"share": 0.1}}
+
+
+def test_search_record_without_its_refinement_fails():
+    with pytest.raises(KeyError):
+        search_record({"points": [{"trials": 3}]})
+
+
+# TABLES LEFT OUT
+
+JOB = "sg13g2_dfrbp_1/typ_1p20V_25C/refine_delay_RESET_B"
+DELAY, ENERGY = ("Q", "clear", "", "cell_fall"), ("Q", "clear", "", "fall_power")
+SLEW = ("Q", "clear", "", "fall_transition")  # holds throughout, so the grid stays
+
+
+def entry(point, misses, centre=None, midpoints=None, predicted=None, measured=None, at_caps=True, line=None):
+    """One cell that still misses, as the refinement records it."""
+    count = len(misses)
+    return {"point": list(point), "misses": list(misses), "at_caps": at_caps, "line": line,
+            "centre": list(misses if centre is None else centre),
+            "midpoints": midpoints if midpoints is not None else [[0.0] * count, [0.0] * count],
+            "predicted": predicted, "measured": measured}
+
+
+def measured_output(keys, missing):
+    return {"axes": [[1.0, 3.0], [2.0, 6.0]], "keys": [list(key) for key in keys], "values": [[[0.0]]],
+            "refinement": {"missing": missing}}
+
+
+def vector_entry(point, keys, measured, predicted, **kwargs):
+    bounds = [ENERGY_HALF_BOUND if key[3].endswith("_power") else DELAY_HALF_BOUND for key in keys]
+    misses = table_misses(bounds)(np.array(measured), np.array(predicted)).tolist()
+    return entry(point, misses, predicted=list(predicted), measured=list(measured), **kwargs)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_table_misses_names_each_table_alone(order):
-    # at the first probe a delay is 3 ps off at 100 ps (1.2 half bounds) and an energy 0.5 fJ off at
+def test_each_table_is_named_at_its_worst_cell(order):
+    # at the first cell a delay is 3 ps off at 100 ps (1.2 half bounds) and an energy 0.5 fJ off at
     # 20 fJ (0.5); at the second the energy is 3 fJ off (3 half bounds) and the delay 0.9 ps (0.36)
-    keys = [("Q", "clear", "", "cell_fall"), ("Q", "clear", "", "fall_power")]
-    first = ([100e-12, 20e-15], [103e-12, 20.5e-15])
-    second = ([100e-12, 20e-15], [100.9e-12, 23e-15])
+    keys = [DELAY, ENERGY, SLEW]
+    first = ([100e-12, 20e-15, 50e-12], [103e-12, 20.5e-15, 50e-12])
+    second = ([100e-12, 20e-15, 50e-12], [100.9e-12, 23e-15, 50e-12])
     if order:
         keys = keys[::-1]
-        first = tuple(pair[::-1] for pair in first)
-        second = tuple(pair[::-1] for pair in second)
-    bounds = [ENERGY_HALF_BOUND if key[3].endswith("_power") else DELAY_HALF_BOUND for key in keys]
-    probe = VectorProbe({(1.0, 2.0): tuple(np.array(part) for part in first),
-                         (3.0, 4.0): tuple(np.array(part) for part in second),
-                         (5.0, 6.0): (np.array([1.0, 1.0]), np.array([9.0, 9.0]))})
-    record = [Probe((1.0, 2.0), None, False), Probe((3.0, 4.0), None, False),
-              Probe((5.0, 6.0), None, False, (0, 5.0))]  # the last added a line, so it is not judged
-    found = table_misses(keys, bounds, probe, record)
-    delay, energy = ("Q", "clear", "", "cell_fall"), ("Q", "clear", "", "fall_power")
-    assert set(found) == {delay, energy}
-    assert found[delay][0] == (1.0, 2.0) and found[delay][1] == pytest.approx(103e-12)
-    assert found[energy][0] == (3.0, 4.0) and found[energy][1] == pytest.approx(23e-15)
+        first = tuple(vector[::-1] for vector in first)
+        second = tuple(vector[::-1] for vector in second)
+    missing = [vector_entry((1.0, 2.0), keys, *first), vector_entry((3.0, 4.0), keys, *second)]
+    output = measured_output(keys, missing[::-1] if order else missing)
+    settle(JOB, output, Ledger())
+    reasons = {tuple(key): reason for key, reason in output["left_out_tables"]}
+    assert set(reasons) == {DELAY, ENERGY}
+    assert reasons[DELAY].startswith("Q clear cell_fall at (1, 2) gives 1.03e-10 against 1e-10 measured (+3.0%)")
+    assert reasons[ENERGY].startswith("Q clear fall_power at (3, 4) gives 2.3e-14 against 2e-14 measured (+15.0%)")
+    assert all(reason.endswith("past half the bound with every axis at its cap") for reason in reasons.values())
 
 
-def test_table_misses_just_inside_half_the_bound():
-    keys = [("Q", "clear", "", "cell_fall")]
-    probe = VectorProbe({(1.0, 2.0): (np.array([100e-12]), np.array([102.49e-12]))})
-    assert table_misses(keys, [DELAY_HALF_BOUND], probe, [Probe((1.0, 2.0), None, False)]) == {}
-    probe = VectorProbe({(1.0, 2.0): (np.array([100e-12]), np.array([102.51e-12]))})
-    assert list(table_misses(keys, [DELAY_HALF_BOUND], probe, [Probe((1.0, 2.0), None, False)])) == keys
+@pytest.mark.parametrize("predicted, named", [(102.49e-12, False), (102.51e-12, True)])
+def test_table_just_past_half_the_bound_is_left_out(predicted, named):
+    keys = [DELAY, ENERGY, SLEW]
+    missing = [vector_entry((1.0, 2.0), keys, [100e-12, 20e-15, 50e-12], [predicted, 23e-15, 50e-12])]
+    output = measured_output(keys, missing)
+    settle(JOB, output, Ledger())
+    assert [tuple(key) for key, _ in output["left_out_tables"]] == ([DELAY, ENERGY] if named else [ENERGY])
+
+
+def test_only_the_tables_that_miss_are_left_out():
+    keys = [DELAY, SLEW, ENERGY]
+    missing = [entry((1.0, 2.0), [1.5, 0.2, 1.0], predicted=[1.0] * 3, measured=[2.0] * 3),
+               entry((3.0, 4.0), [0.3, 1.0001, 0.1], predicted=[1.0] * 3, measured=[2.0] * 3)]
+    output = measured_output(keys, missing)
+    settle(JOB, output, Ledger())
+    assert [tuple(key) for key, _ in output["left_out_tables"]] == keys[:2]
+    assert output["left_out_tables"][1][1].startswith("Q clear fall_transition at (3, 4) gives")
+    assert "left_out" not in output and output["axes"] is not None
+
+
+def test_every_table_missing_leaves_the_grid_out():
+    missing = [entry((1.0, 2.0), [1.5, 1.2], predicted=[1.0, 1.0], measured=[2.0, 2.0])]
+    output = measured_output([DELAY, ENERGY], missing)
+    settle(JOB, output, Ledger())
+    assert output["left_out"].startswith("sg13g2_dfrbp_1 delay_RESET_B: every table misses; Q clear cell_fall at")
+    assert output["axes"] is None and output["values"] is None
+    assert "left_out_tables" not in output
+
+
+def test_nothing_missing_leaves_the_output_alone():
+    output = measured_output([DELAY, ENERGY], [])
+    settle(JOB, output, Ledger())
+    assert output == measured_output([DELAY, ENERGY], [])
+
+
+def test_midpoints_give_the_reason_where_they_add_up_past_the_centre():
+    missing = [entry((1.0, 2.0), [1.3, 0.0], centre=[0.4, 0.0], midpoints=[[0.7, 0.0], [0.6, 0.0]],
+                     predicted=[1.0, 1.0], measured=[1.0, 1.0])]
+    output = measured_output([DELAY, ENERGY], missing)
+    settle(JOB, output, Ledger())
+    (key, reason), = output["left_out_tables"]
+    assert reason == ("Q clear cell_fall: the axis midpoints of the cell centred at (1, 2) miss by 35.0% and "
+                      "30.0% of the bound, together past half of it with every axis at its cap")
+
+
+def test_bytes_reason_names_the_refused_line():
+    ledger = Ledger()
+    ledger.refused[(JOB, 1, 4.0)] = {"bytes": 480, "left": 37}
+    missing = [entry((1.0, 4.0), [1.5, 0.2], at_caps=False, line=[1, 4.0], predicted=[1.0, 1.0],
+                     measured=[2.0, 2.0])]
+    output = measured_output([DELAY, ENERGY], missing)
+    settle(JOB, output, ledger)
+    (key, reason), = output["left_out_tables"]
+    assert reason.endswith("past half the bound when the cell's bytes ran out (its line needs 480 bytes, "
+                           "37 are left)")
+
+
+def test_cell_neither_at_its_caps_nor_refused_fails():
+    ledger = Ledger()
+    ledger.refused[(JOB, 0, 4.0)] = {"bytes": 480, "left": 37}  # another line than the cell's
+    missing = [entry((1.0, 4.0), [1.5, 0.2], at_caps=False, line=[1, 4.0], predicted=[1.0, 1.0],
+                     measured=[2.0, 2.0])]
+    with pytest.raises(RuntimeError, match="neither at its caps nor refused"):
+        settle(JOB, measured_output([DELAY, ENERGY], missing), ledger)
+
+
+SETUP = "sg13g2_dfrbp_1/typ_1p20V_25C/setup_rising_D_rise"
+PULSE = "sg13g2_dfrbp_1/typ_1p20V_25C/pulse_CLK_rise_constraint"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_searched_table_is_left_out_at_its_worst_cell(order):
+    # the second cell misses more, so its figures name the table whichever cell comes first
+    ps = 1e-12
+    missing = [entry((1e-10, 2e-10), [1.5], predicted=[20 * ps], measured=[26 * ps]),
+               entry((3e-10, 4e-10), [2.5], predicted=[30 * ps], measured=[40 * ps])]
+    output = {"table": {"name": "rise_constraint"}, "points": [], "refinement": {"missing": missing[::-1] if order
+                                                                               else missing}}
+    settle(SETUP, output, Ledger())
+    assert output["table"] is None
+    assert output["left_out"] == ("sg13g2_dfrbp_1 setup_rising_D_rise: at (3e-10, 4e-10) the table gives 30.0 ps "
+                                  "and the cell needs 40.0 ps, past half the bound with every axis at its cap")
+
+
+def test_searched_table_whose_centre_held_names_its_midpoints():
+    missing = [entry((1e-10, 2e-10), [1.25], centre=[0.0], midpoints=[[0.5], [0.75]], predicted=[20e-12])]
+    output = {"table": {}, "points": [], "refinement": {"missing": missing}}
+    settle(SETUP, output, Ledger())
+    assert output["left_out"] == ("sg13g2_dfrbp_1 setup_rising_D_rise: the axis midpoints of the cell centred at "
+                                  "(1e-10, 2e-10) miss by 2.0 and 3.0 ps, together past half the bound with every "
+                                  "axis at its cap")
+
+
+def test_pulse_table_loses_its_arc_for_bytes():
+    ledger = Ledger()
+    ledger.refused[(PULSE, 0, 5e-10)] = {"bytes": 12, "left": 3}
+    missing = [entry((5e-10,), [1.4], midpoints=[], at_caps=False, line=[0, 5e-10], predicted=[50e-12],
+                     measured=[55.6e-12])]
+    output = {"arc": {"pin": "CLK"}, "points": [], "refinement": {"missing": missing}}
+    settle(PULSE, output, ledger)
+    assert output["arc"] is None
+    assert output["left_out"] == ("sg13g2_dfrbp_1 pulse_CLK_rise_constraint: at (5e-10) the table gives 50.0 ps and "
+                                  "the cell needs 55.6 ps, past half the bound when the cell's bytes ran out "
+                                  "(its line needs 12 bytes, 3 are left)")
 
 
 class FakeSession:
@@ -310,7 +451,6 @@ def test_whole_results_miss_nothing(scan_results):
 
 
 @pytest.mark.parametrize("pin, related, timing_type, when, name, text", [
-    ("Q", "CLK", "rising_edge", "SCE", "rise_transition", "Q from CLK rising_edge when SCE rise_transition"),
     ("Q", "CLK", "rising_edge", None, "cell_fall", "Q from CLK rising_edge cell_fall"),
     ("Q_N", "SET_B", "clear", None, "cell_fall", "Q_N from SET_B clear cell_fall"),
     ("SCE", "CLK", "hold_rising", None, "fall_constraint", "SCE from CLK hold_rising fall_constraint"),

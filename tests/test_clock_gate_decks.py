@@ -139,13 +139,15 @@ def test_gate_trials_pass_once_and_fail_once(gate, tmp_path, key, passing, faili
         trials.close()
 
 
-@pytest.mark.parametrize("runt, passed", [(0.0999, True), (0.45, False)])
+@pytest.mark.parametrize("runt, passed", [(0.0999, True), (0.1001, False), (0.45, False)])
 def test_edge_trial_runt_before_the_rise(runt, passed):
-    # from the CLK edge on, a gate's GCLK may not fall back by more than 10% of VDD before its full rise
+    # from the clock edge on, an output may not fall back by more than 10% of VDD before its full rise,
+    # for a gate's GCLK and a flip-flop's Q alike
     output = wave((0, 0), (150, 0), (200, runt * VDD), (260, 0), (400, 0), (450, VDD), (2000, VDD))
     found, _ = judge(synthetic_context(), "edge", TIME, output, 0, 1, 100 * PS, 300 * PS, None, from_start=True)
     assert found is passed
-    assert judge(synthetic_context(), "edge", TIME, output, 0, 1, 100 * PS, 300 * PS, None)[0]
+    flip_flop = made_up_context("sg13g2_dfrbp_1")
+    assert judge(flip_flop, "edge", TIME, output, 0, 1, 100 * PS, 300 * PS, None)[0] is passed
 
 
 @pytest.mark.parametrize("dip, passed", [(0.0999, True), (0.1001, False)])

@@ -1,4 +1,5 @@
 import itertools
+import json
 import statistics
 import tomllib
 from dataclasses import replace
@@ -10,6 +11,8 @@ from plovt import cells, kit_power
 from plovt import kit as kits
 from plovt.cells import DelayArc, Pin
 from plovt.kit_power import Pair, PowerError
+from plovt.liberty import write_cell_library
+from result_cases import TYPICAL
 
 CASES = Path(__file__).parent / "cases" / "kit_power"
 REFERENCE = CASES / "reference.lib"
@@ -583,7 +586,7 @@ def test_event_pair_rows_count_every_kit_point():
         cell = cells.get_cell(bench["cell"])
         header = kits.read_header(kits.shipped_liberty(kits.get_kit("ihp-sg13g2"), "typ_1p20V_25C"))
         slews, loads = kits.delay_grid(header)
-        expected = sum(len(arc.edges) for arc in cell.delay_arcs) * len(slews) * len(loads)
+        expected = sum(len(arc.edges) for arc in cell.delay_arcs if not arc.copy) * len(slews) * len(loads)
         assert rows[f"{bench['name']}.event_pairs"]["min"] == expected, cell.name
         assert rows[f"{bench['name']}.median_error_pct"]["max"] == kit_power.LIMIT_PCT
 
@@ -735,3 +738,86 @@ def test_garbled_statetable(tmp_path, monkeypatch, old, new, match):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "gate_netlist.sp"))
     path = variant(tmp_path, "gate_ours.lib", old, new)
     fails("--cell", GATE, "--lib", path, "--kit-lib", GATE_CASES["kit"], match=match)
+
+
+# SCAN FLIP-FLOP
+
+SCAN = "sg13g2_sdfbbp_1"
+SHIPPED = kits.shipped_liberty(kits.get_kit("ihp-sg13g2"), "typ_1p20V_25C")
+UNSEEN_CASES = Path(__file__).parent / "cases" / "unseen"
+
+
+@pytest.fixture(scope="module")
+def scan_kit():
+    return kit_power.read_cell(SHIPPED, SCAN, extract=True)
+
+
+def without_copies(cell):
+    """The kit's cell as our writer gives it: no output group with a when, because the when SCE copies are never written."""
+    return replace(cell, tables={key: value for key, value in cell.tables.items() if key[1] is None or key[3] is None})
+
+
+def test_scan_event_takes_the_written_arc():
+    cell = cells.get_cell(SCAN)
+    states, edge = kit_power._event(cell, "Q", "CLK", "rise")
+    assert (states, edge) == ([levels(state) for state in SCAN_CAPTURE_1], "rise")
+    assert [arc.when for arc in cell.delay_arcs if arc.copy] == ["SCE", "SCE"]
+
+    # with the copy marked as a written arc, two arcs claim the event
+    uncopied = replace(cell, delay_arcs=tuple(replace(arc, copy=False) for arc in cell.delay_arcs))
+    with pytest.raises(PowerError, match="2 delay arcs from CLK to Q rise in plovt.cells that are written"):
+        kit_power._event(uncopied, "Q", "CLK", "rise")
+    alone = replace(cell, delay_arcs=tuple(arc for arc in cell.delay_arcs if arc.when != "SCE" and arc.pin != "Q_N"))
+    assert kit_power._event(alone, "Q", "CLK", "fall")[0] == [levels(state) for state in SCAN_CAPTURE_0]
+    with pytest.raises(PowerError, match="0 delay arcs from CLK to Q_N rise"):
+        kit_power._event(alone, "Q_N", "CLK", "rise")
+
+
+def test_scan_kit_against_itself(scan_kit):
+    copies = [key for key in scan_kit.tables if key[1] is not None and key[3] is not None]
+    assert sorted(key[:3] for key in copies) == [("Q", "CLK", "fall_power"), ("Q", "CLK", "rise_power"),
+                                                 ("Q_N", "CLK", "fall_power"), ("Q_N", "CLK", "rise_power")]
+    ours = without_copies(scan_kit)
+    found = kit_power.compared(ours, scan_kit, cells.get_cell(SCAN))
+    values, _ = kit_power.figures(found)
+    header = kits.read_header(SHIPPED)
+    slews, loads = kits.delay_grid(header)
+    assert values["event_pairs"] == 8 * len(slews) * len(loads) == 392
+    assert values["leakage_pairs"] == len(scan_kit.leakage) == 21
+    assert values["passive_pairs"] > 0
+    assert values["median_error_pct"] == values["worst_error_pct"] == 0
+    assert not [pair for pair in found if " when SCE" in pair.label]
+
+
+@pytest.mark.parametrize("scaled, errors", [("copies", False), ("unconditional", True)])
+def test_scan_events_pair_with_the_kit_unconditional_tables(scan_kit, scaled, errors):
+    def scale(key):
+        copy = key[1] is not None and key[3] is not None
+        return key[1] == "CLK" and copy == (scaled == "copies")
+
+    kit = replace(scan_kit, tables={key: (when, {point: 3 * value for point, value in points.items()})
+                                    if scale(key) else (when, points) for key, (when, points) in scan_kit.tables.items()})
+    found = [pair for pair in kit_power.event_pairs(without_copies(scan_kit), kit, cells.get_cell(SCAN))
+             if " from CLK " in pair.label]
+    assert len(found) == 4 * 49
+    assert all((pair.error_pct > 1) is errors for pair in found)
+
+
+def test_scan_library_of_ours_read(tmp_path, capsys, monkeypatch):
+    results = json.loads((UNSEEN_CASES / "sg13g2_sdfbbp_1.typ_1p20V_25C.json").read_text())
+    path = tmp_path / "sg13g2_sdfbbp_1.lib"
+    write_cell_library(results, TYPICAL, path)
+    ours = kit_power.read_cell(path, SCAN)
+    assert ours.pins == ("CLK", "D", "Q", "Q_N", "RESET_B", "SCD", "SCE", "SET_B")
+    assert len(ours.leakage) == 80 and all(len(states) == 1 for states in ours.leakage)
+    assert len(ours.inputs) == 18
+    assert sorted(key[:3] for key in ours.tables if key[1] is not None) == sorted(
+        (arc.pin, arc.related_pin, f"{edge}_power") for arc in cells.get_cell(SCAN).delay_arcs if not arc.copy
+        for edge in arc.edges)
+
+    # The made-up tables lie on three of the kit's slews and loads. Of the kit's 21 leakage states one,
+    # !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N, holds Q high while RESET_B clears it, so it pairs with none of ours.
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(kits.get_kit("ihp-sg13g2").netlist))
+    figures, comments = bench(capsys, path, SHIPPED, SCAN)
+    assert (figures["event_pairs"], figures["leakage_pairs"]) == (8 * 9, 20)
+    assert figures["median_error_pct"] >= 0 and comments[-1].startswith("# worst: ")

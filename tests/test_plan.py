@@ -1,17 +1,26 @@
 import copy
+import dataclasses
 import hashlib
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
+from plovt import kit as kits
+from plovt import liberty
+from plovt import plan as plan_module
+from plovt.cells import CELLS
 from plovt.plan import (
-    REFINE_MAX, TEMP_MAX, TEMP_MIN, TOP_KEYS, UNSEEN_MAX, VDD_MAX, VDD_MIN, PlanError, load_plan,
+    BUDGET_KEYS, LINE_KEYS, REFINE_KEYS, REFINE_MAX, TEMP_MAX, TEMP_MIN, TOP_KEYS, UNSEEN_MAX, VDD_MAX, VDD_MIN,
+    PlanError, check_cached_budget, largest_size, load_plan,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT = ROOT / "plans" / "default.json"
 CASES = Path(__file__).resolve().parent / "cases" / "plans"
+BUDGET_CASES = Path(__file__).resolve().parent / "cases" / "budget"
+SCAN, NOMINAL, TARGET = "sg13g2_sdfbbp_1", "typ_1p20V_25C", "typ_1p08V_85C"
 DELETE = object()
 
 
@@ -50,25 +59,16 @@ def rejected(path, key):
 def test_default_plan_loads():
     plan = load_plan(DEFAULT)
     assert plan.kit == plan.pdk.name == "ihp-sg13g2"
-    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1")
+    assert plan.cells == ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_dlhq_1",
+                          "sg13g2_slgcp_1")
     assert plan.nominal == "typ_1p20V_25C"
     assert plan.sha256 == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
     assert plan.raw == json.loads(DEFAULT.read_text())
     assert plan.refine == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 0, "delay_load": 3}
-    assert plan.caps("sg13g2_dlhq_1") == plan.caps("sg13g2_dfrbp_1") == plan.refine
+    assert plan.caps("sg13g2_dlhq_1") == plan.caps("sg13g2_dfrbp_1") == plan.caps(SCAN) == plan.refine
     assert plan.caps("sg13g2_dllrq_1") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 1, "delay_load": 3}
     assert plan.caps("sg13g2_dfrbpq_2") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 3, "delay_load": 3}
     assert (plan.per_table, plan.seed, plan.pool_limit) == (3, 7, "cores")
-
-
-def test_scan_plan_loads_at_caps_of_zero():
-    # the only caps at which sg13g2_sdfbbp_1 fits 50 KB
-    plan = load_plan(DEFAULT.parent / "sdfbbp_1.json")
-    assert plan.cells == ("sg13g2_sdfbbp_1",)
-    assert plan.caps("sg13g2_sdfbbp_1") == {"constraint_slew": 0, "pulse_slew": 0, "delay_slew": 0, "delay_load": 0}
-    raw = json.loads(DEFAULT.read_text())
-    assert {key: value for key, value in plan.raw.items() if key not in ("cells", "refine")} == {
-        key: value for key, value in raw.items() if key not in ("cells", "refine")}
 
 
 def test_corner_lists():
@@ -340,3 +340,234 @@ def test_slice_unknown_corner():
     plan = load_plan(DEFAULT)
     with pytest.raises(PlanError, match=r": --corners: .*typ_1p10V_25C"):
         plan.slice(None, ["typ_1p10V_25C"])
+
+
+# CACHED RUN BUDGET
+
+@pytest.fixture(scope="module")
+def plan():
+    return load_plan(DEFAULT)
+
+
+def kit_grid_size(plan, cell, corner):
+    """The cell's kit-grid text at the widest numbers, under the reader's longest command line."""
+    command = (f"plovt characterise {plan.path} --cells {','.join(plan.cells)} "
+               f"--corners {','.join(plan.output_corners())}")
+    return largest_size(CELLS[cell], plan.header(corner), dict.fromkeys(REFINE_KEYS, 0), command)
+
+
+def base_record(cell=SCAN, corner=NOMINAL):
+    record = json.loads((BUDGET_CASES / f"{SCAN}.{NOMINAL}.budget.json").read_text())
+    return {**record, "cell": cell, "corner": corner}
+
+
+def place(build, record, cell=SCAN, corner=NOMINAL, results=True):
+    """Writes the record where the cell's last run at the corner leaves it, with the run's results beside it."""
+    folder = build / "char" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.budget.json"
+    if isinstance(record, Path):
+        shutil.copyfile(record, path)
+    elif record is not None:
+        path.write_text(json.dumps(record))
+    if results:
+        (folder / f"{cell}.json").write_text("{}")
+    return path
+
+
+def filled(plan, room, cell=SCAN, corner=NOMINAL):
+    """A record whose lines, reserve and kit-grid text leave room bytes under the limit (below zero: past it)."""
+    record = base_record(cell, corner)
+    given = liberty.MAX_CELL_BYTES - kit_grid_size(plan, cell, corner) - record["reserve"] - room
+    assert given > 200
+    sizes = [97, given - 2 * 97 - 1, 98]  # unequal, so that only their sum can land on the limit
+    record["lines"] = [dict(line, bytes=size) for line, size in zip(record["lines"], sizes)]
+    return record
+
+
+def stopped(plan, build, key, cells=(SCAN,), corners=(NOMINAL,)):
+    with pytest.raises(PlanError) as caught:
+        check_cached_budget(plan, build, list(cells), list(corners))
+    message = str(caught.value)
+    assert "\n" not in message and caught.value.key == key, message
+    return message
+
+
+def test_case_record_fits(tmp_path, plan):
+    place(tmp_path, BUDGET_CASES / f"{SCAN}.{NOMINAL}.budget.json")
+    check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
+
+
+@pytest.mark.parametrize("corner", [NOMINAL, TARGET])
+def test_lines_one_byte_under_the_limit_pass(tmp_path, plan, corner):
+    place(tmp_path, filled(plan, 1, corner=corner), corner=corner)
+    check_cached_budget(plan, tmp_path, [SCAN], [corner])
+
+
+def test_lines_at_the_limit_pass(tmp_path, plan):
+    place(tmp_path, filled(plan, 0))
+    check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
+
+
+@pytest.mark.parametrize("corner", [NOMINAL, TARGET])
+def test_lines_one_byte_over_the_limit_stop(tmp_path, plan, corner):
+    record = filled(plan, -1, corner=corner)
+    path = place(tmp_path, record, corner=corner)
+    message = stopped(plan, tmp_path, "lines", corners=[corner])
+    assert message.startswith(f"{path}: lines: {SCAN} at {corner} is short by 1 byte: ")
+    assert f"run {record['run_id']}" in message
+
+
+def test_reserve_counts_against_the_limit(tmp_path, plan):
+    record = filled(plan, 0)
+    record["reserve"] += 1
+    place(tmp_path, record)
+    assert "is short by 1 byte:" in stopped(plan, tmp_path, "lines")
+
+
+def test_shortfall_in_bytes(tmp_path, plan):
+    place(tmp_path, filled(plan, -123))
+    assert "is short by 123 bytes:" in stopped(plan, tmp_path, "lines")
+
+
+def test_every_cell_and_corner_of_the_slice_checked(tmp_path, plan):
+    # the first cell and corner fit, so the check must go on to the later ones
+    place(tmp_path, filled(plan, 1, cell="sg13g2_dlhq_1"), cell="sg13g2_dlhq_1")
+    place(tmp_path, filled(plan, 1))
+    place(tmp_path, filled(plan, -2, corner=TARGET), corner=TARGET)
+    message = stopped(plan, tmp_path, "lines", cells=["sg13g2_dlhq_1", SCAN], corners=[NOMINAL, TARGET])
+    assert f"{SCAN} at {TARGET} is short by 2 bytes" in message
+
+
+def test_cells_outside_the_slice_not_read(tmp_path, plan):
+    place(tmp_path, "garbled", cell="sg13g2_dlhq_1")
+    place(tmp_path, filled(plan, -1, corner=TARGET), corner=TARGET)
+    check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
+
+
+def test_no_run_checks_nothing(tmp_path, plan):
+    check_cached_budget(plan, tmp_path, list(plan.cells), plan.output_corners())
+
+
+def test_record_without_results_is_checked(tmp_path, plan):
+    place(tmp_path, filled(plan, -1), results=False)
+    assert "is short by 1 byte" in stopped(plan, tmp_path, "lines")
+
+
+def test_results_without_record_stop(tmp_path, plan):
+    path = place(tmp_path, None)
+    message = stopped(plan, tmp_path, "(file)")
+    assert message.startswith(f"{path}: (file): missing") and f"{SCAN}.json" in message
+
+
+@pytest.mark.parametrize("name, key", [
+    ("not_json.budget.json", "(json)"),
+    ("duplicate_key.budget.json", "reserve"),
+    ("nan_bytes.budget.json", "lines[0].bytes"),
+])
+def test_garbled_record_files_stop(tmp_path, plan, name, key):
+    path = place(tmp_path, BUDGET_CASES / name)
+    assert stopped(plan, tmp_path, key).startswith(f"{path}: {key}: ")
+
+
+def test_unreadable_record_stops(tmp_path, plan):
+    path = place(tmp_path, None)
+    path.mkdir()
+    assert stopped(plan, tmp_path, "(file)").startswith(f"{path}: (file): cannot read")
+
+
+def edited(*edits):
+    record = base_record()
+    for where, value in edits:
+        parent = record
+        for step in where[:-1]:
+            parent = parent[step]
+        if value is DELETE:
+            del parent[where[-1]]
+        else:
+            parent[where[-1]] = value
+    return record
+
+
+@pytest.mark.parametrize("key", BUDGET_KEYS)
+def test_record_key_missing(tmp_path, plan, key):
+    place(tmp_path, edited(([key], DELETE)))
+    assert "missing" in stopped(plan, tmp_path, key)
+
+
+@pytest.mark.parametrize("key", LINE_KEYS)
+def test_line_key_missing(tmp_path, plan, key):
+    place(tmp_path, edited((["lines", 1, key], DELETE)))
+    assert "missing" in stopped(plan, tmp_path, f"lines[1].{key}")
+
+
+@pytest.mark.parametrize("where, value, key, words", [
+    (["format"], "plovt-budget-0", "format", "is not plovt-budget-1"),
+    (["format"], 1, "format", "is not plovt-budget-1"),
+    (["spare"], 0, "spare", "unknown key"),
+    (["lines", 0, "spare"], 0, "lines[0].spare", "unknown key"),
+    (["run_id"], 7, "run_id", "must be a string"),
+    (["run_id"], "", "run_id", "is empty"),
+    (["cell"], "sg13g2_dlhq_1", "cell", f"not the {SCAN}"),
+    (["cell"], None, "cell", "must be a string"),
+    (["corner"], TARGET, "corner", f"not the {NOMINAL}"),
+    (["limit"], liberty.MAX_CELL_BYTES - 1, "limit", "writer's 51200 byte limit"),
+    (["limit"], "51200", "limit", "must be an integer"),
+    (["reserve"], -1, "reserve", "below 0"),
+    (["reserve"], 640.5, "reserve", "must be an integer"),
+    (["spent"], True, "spent", "must be an integer"),
+    (["left"], -liberty.MAX_CELL_BYTES - 1, "left", "below -51200"),
+    (["left"], 1.5, "left", "must be an integer"),
+    (["lines"], {"table": "setup_rising_D_rise"}, "lines", "must be a list"),
+    (["lines", 2], 97, "lines[2]", "must be an object"),
+    (["lines", 0, "bytes"], -1, "lines[0].bytes", "below 0"),
+    (["lines", 0, "bytes"], 97.0, "lines[0].bytes", "must be an integer"),
+    (["lines", 0, "bytes"], "97", "lines[0].bytes", "must be an integer"),
+    (["lines", 0, "table"], "", "lines[0].table", "is empty"),
+    (["lines", 0, "table"], 3, "lines[0].table", "must be a string"),
+    (["lines", 0, "axis"], 2, "lines[0].axis", "outside 0 to 1"),
+    (["lines", 0, "axis"], -1, "lines[0].axis", "outside 0 to 1"),
+    (["lines", 0, "position"], "2.675e-10", "lines[0].position", "must be a number"),
+    (["lines", 0, "position"], None, "lines[0].position", "must be a number"),
+])
+def test_garbled_record_stops(tmp_path, plan, where, value, key, words):
+    path = place(tmp_path, edited((where, value)))
+    message = stopped(plan, tmp_path, key)
+    assert message.startswith(f"{path}: {key}: ") and words in message, message
+
+
+def test_record_of_another_cell_stops(tmp_path, plan):
+    # a record of sg13g2_dlhq_1 under the scan flip-flop's name, well inside the limit
+    path = place(tmp_path, base_record(cell="sg13g2_dlhq_1"))
+    message = stopped(plan, tmp_path, "cell")
+    assert message == f"{path}: cell: sg13g2_dlhq_1 is not the {SCAN} that the file name gives"
+
+
+def test_cell_that_cannot_be_sized_stops(tmp_path, monkeypatch, plan):
+    broken = dataclasses.replace(CELLS[SCAN], group=dict(CELLS[SCAN].group, kind="register"))
+    monkeypatch.setattr(plan_module, "CELLS", dict(CELLS, **{SCAN: broken}))
+    path = place(tmp_path, base_record())
+    message = stopped(plan, tmp_path, "(size)")
+    assert message.startswith(f"{path}: (size): cannot size {SCAN}") and "group.kind" in message
+
+
+def test_record_with_no_lines_fits(tmp_path, plan):
+    place(tmp_path, edited((["lines"], [])))
+    check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
+
+
+def test_kit_grid_size_follows_the_writer(plan):
+    header = kits.read_header(kits.shipped_liberty(plan.pdk, NOMINAL))
+    command = f"plovt characterise {DEFAULT} --cells {','.join(plan.cells)} --corners {NOMINAL},{TARGET}"
+    size = kit_grid_size(plan, SCAN, NOMINAL)
+    assert size == largest_size(CELLS[SCAN], header, dict.fromkeys(REFINE_KEYS, 0), command)
+    assert size <= liberty.MAX_CELL_BYTES
+
+
+def test_each_corner_sized_with_its_own_header(tmp_path, plan):
+    # The target's 1.08 V prints one digit longer than 1.2 V, so a record filled to the limit at the
+    # nominal is over at the target.
+    extra = kit_grid_size(plan, SCAN, TARGET) - kit_grid_size(plan, SCAN, NOMINAL)
+    assert extra > 0
+    place(tmp_path, filled(plan, 0, corner=NOMINAL) | {"corner": TARGET}, corner=TARGET)
+    assert f"{SCAN} at {TARGET} is short by {extra} bytes" in stopped(plan, tmp_path, "lines", corners=[TARGET])

@@ -50,33 +50,27 @@ def caps():
 # HELPERS
 
 def _plan(tmp_path, cells=None, overrides=None, **changed):
-    """The default plan with changed plan-wide caps.
-
-    The scan flip-flop is in the plan at caps of zero, the only caps at which it fits. No other
-    cell has caps of its own unless overrides gives them.
-    """
+    """The default plan with changed plan-wide caps, and its cells and their own caps where given."""
     raw = json.loads(DEFAULT.read_text())
     raw["refine"].update(changed)
-    # the clock gate stays out: with six cells the reader's command leaves the scan flip-flop no room
-    default = [name for name in raw["cells"] if name != "sg13g2_slgcp_1"]
-    raw["cells"] = list(cells) if cells is not None else list(dict.fromkeys(default + [SCAN.name]))
-    own = {SCAN.name: dict(ZERO)} if SCAN.name in raw["cells"] else {}
-    if overrides is None or isinstance(overrides, dict):
-        overrides = {**own, **(overrides or {})}
-    raw["refine"]["cells"] = overrides
+    if cells is not None:
+        raw["cells"] = list(cells)
+        raw["refine"]["cells"] = {name: value for name, value in raw["refine"]["cells"].items() if name in cells}
+    if overrides is not None:
+        raw["refine"]["cells"] = overrides
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(raw))
     return path
 
 
 def _reader_command(path):
-    raw = json.loads(path.read_text())
+    raw = json.loads(Path(path).read_text())
     corners = raw["shipped"] + [kits.corner_name(target["process"], target["vdd"], target["temp"])
                                 for target in raw["targets"]]
     return f"plovt characterise {path} --cells {','.join(raw['cells'])} --corners {','.join(corners)}"
 
 
-def _refused(path, key="refine"):
+def _refused(path, key):
     with pytest.raises(PlanError) as caught:
         load_plan(path)
     assert caught.value.key == key, str(caught.value)
@@ -84,17 +78,11 @@ def _refused(path, key="refine"):
 
 
 def _bytes_in(message):
-    return int(re.search(r"could reach (\d+) bytes", message)[1])
+    return int(re.search(r"takes (\d+) bytes on the kit's grids", message)[1])
 
 
-def _reader_threshold(tmp_path, key):
-    """The largest cap of key that the plan reader accepts, the other caps as in the default plan."""
-    for cap in range(REFINE_MAX + 1):
-        try:
-            load_plan(_plan(tmp_path, **{key: cap}))
-        except PlanError:
-            return cap - 1
-    return REFINE_MAX
+def _cell_key(path, name):
+    return f"cells[{json.loads(Path(path).read_text())['cells'].index(name)}]"
 
 
 def _tables(text):
@@ -235,8 +223,25 @@ def test_first_line_is_the_longest_slice(header, name):
     assert len(first) > len(liberty.library_text(dict(results, command=COMMAND, slice=None), header).splitlines()[0])
 
 
-def test_sdf_cond_of_when_arcs_counted(header):
+def _written_copies(cell):
+    return dataclasses.replace(cell, delay_arcs=tuple(dataclasses.replace(arc, copy=False) for arc in cell.delay_arcs))
+
+
+def test_when_copies_left_out_with_their_power(header):
     results = largest_results(SCAN, header, ZERO, COMMAND)
+    assert [arc for arc in results["arcs"] if arc["when"] is not None] == []
+    assert [group for group in results["internal_power"] if group["related_pin"] and group["when"]] == []
+    assert "SCE == 1'b1" not in liberty.library_text(results, header)
+
+    # Written, the copies add their two delay arcs and two power groups
+    written = largest_results(_written_copies(SCAN), header, ZERO, COMMAND)
+    assert len(written["arcs"]) == len(results["arcs"]) + 2
+    assert len(written["internal_power"]) == len(results["internal_power"]) + 2
+    assert largest_size(_written_copies(SCAN), header, ZERO, COMMAND) > largest_size(SCAN, header, ZERO, COMMAND)
+
+
+def test_sdf_cond_of_when_arcs_counted(header):
+    results = largest_results(_written_copies(SCAN), header, ZERO, COMMAND)
     conditions = [(arc["pin"], arc.get("sdf_cond")) for arc in results["arcs"] if arc["when"] is not None]
     assert conditions == [("Q", "SCE == 1'b1"), ("Q_N", "SCE == 1'b1")]
     assert liberty.library_text(results, header).count("""sdf_cond : "SCE == 1'b1";""") == 2
@@ -345,45 +350,61 @@ def test_random_results_within_the_largest(header, caps, seed):
 
 # SIZE RULE IN THE PLAN READER
 
-def test_default_plan_fits(header, caps):
-    raw = json.loads(DEFAULT.read_text())
-    overrides = raw["refine"].get("cells", {})
-    assert oversized_cell(header, caps, COMMAND, overrides=overrides, cells=raw["cells"]) is None
-    assert oversized_cell(header, caps, COMMAND, overrides=overrides)[0] == SCAN.name
+def test_default_plan_fits(header):
+    cells = json.loads(DEFAULT.read_text())["cells"]
+    assert SCAN.name in cells
+    assert oversized_cell(header, _reader_command(DEFAULT), cells=cells) is None
     load_plan(DEFAULT)
-    load_plan(DEFAULT.parent / "sdfbbp_1.json")
 
 
-def test_scan_flip_flop_fits_at_caps_of_zero(tmp_path, header):
-    path = _plan(tmp_path)
-    load_plan(path)
-    size = largest_size(SCAN, header, ZERO, _reader_command(path))
-    print(f"{SCAN.name} at caps of zero: {size} bytes")
+def test_scan_flip_flop_fits_on_the_kit_grids(header):
+    size = largest_size(SCAN, header, ZERO, _reader_command(DEFAULT))
+    print(f"{SCAN.name} on the kit's grids: {size} bytes")
     assert size <= liberty.MAX_CELL_BYTES
+    assert SCAN.name in load_plan(DEFAULT).cells
 
 
-@pytest.mark.parametrize("key", ["constraint_slew", "delay_slew", "delay_load"])
-def test_scan_flip_flop_one_line_past_zero_refused(tmp_path, header, key):
-    path = _plan(tmp_path, overrides={SCAN.name: dict(ZERO, **{key: 1})})
-    message = _refused(path, f"refine.cells.{SCAN.name}")
-    assert f"{SCAN.name} could reach" in message
-    size = largest_size(SCAN, header, dict(ZERO, **{key: 1}), _reader_command(path))
-    assert _bytes_in(message) == size > liberty.MAX_CELL_BYTES
+@pytest.mark.parametrize("key", REFINE_KEYS)
+def test_caps_do_not_enter_the_size_rule(tmp_path, header, caps, key):
+    # the scan flip-flop at the largest cap of any axis could pass 50 KB, and the plan is still read
+    path = _plan(tmp_path, overrides={SCAN.name: {key: REFINE_MAX}}, **{key: REFINE_MAX})
+    assert largest_size(SCAN, header, dict(caps, **{key: REFINE_MAX}), _reader_command(path)) > liberty.MAX_CELL_BYTES
+    assert load_plan(path).caps(SCAN.name)[key] == REFINE_MAX
 
 
-def test_delay_slew_cap_just_past_the_limit_refused(tmp_path):
-    threshold = _reader_threshold(tmp_path, "delay_slew")
-    assert 0 <= threshold < REFINE_MAX
+def test_overrides_do_not_enter_the_size_rule(tmp_path, monkeypatch, header):
+    plain = _plan(tmp_path)
+    size = largest_size(SCAN, header, ZERO, _reader_command(plain))
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", size - 1)
+    message = _refused(plain, _cell_key(plain, SCAN.name))
+    for overrides in ({SCAN.name: dict(ZERO)}, {SCAN.name: dict.fromkeys(REFINE_KEYS, REFINE_MAX)}):
+        path = _plan(tmp_path, overrides=overrides)
+        assert _refused(path, _cell_key(path, SCAN.name)) == message
+        assert _bytes_in(message) == size
 
-    load_plan(_plan(tmp_path, delay_slew=threshold))
-    message = _refused(_plan(tmp_path, delay_slew=threshold + 1))
-    assert "sg13g2_dfrbp_1" in message
-    assert _bytes_in(message) > liberty.MAX_CELL_BYTES
+
+def test_limit_constant_applies_to_the_reader(tmp_path, monkeypatch, header):
+    path = _plan(tmp_path)
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", 0)
+    with pytest.raises(PlanError) as caught:
+        load_plan(path)
+    name, size = re.search(r"(\w+) takes (\d+) bytes", str(caught.value)).groups()
+    assert (name, int(size)) == (SCAN.name, largest_size(SCAN, header, ZERO, _reader_command(path)))
+
+    # Just under and just over
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", int(size))
+    load_plan(path)
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", int(size) - 1)
+    message = _refused(path, _cell_key(path, name))
+    assert f"{name} takes {size} bytes on the kit's grids" in message and f"over the {int(size) - 1} byte" in message
 
 
-@pytest.mark.parametrize("key", ["constraint_slew", "delay_load", "pulse_slew"])
-def test_caps_that_fit_up_to_the_largest(tmp_path, key):
-    load_plan(_plan(tmp_path, **{key: REFINE_MAX}))
+def test_cells_outside_the_plan_are_not_sized(tmp_path, monkeypatch, header):
+    path = _plan(tmp_path, cells=["sg13g2_dlhq_1", SCAN.name])
+    size = largest_size(SCAN, header, ZERO, _reader_command(path))
+    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", size - 1)
+    assert f"{SCAN.name} takes {size} bytes" in _refused(path, "cells[1]")
+    load_plan(_plan(tmp_path, cells=["sg13g2_dlhq_1"]))
 
 
 @pytest.mark.parametrize("name, key", [("sg13g2_dfrbp_1", "delay_slew"), ("sg13g2_sdfbbp_1", "constraint_slew"),
@@ -402,67 +423,50 @@ def test_threshold_agrees_with_the_writer(tmp_path, header, caps, name, key):
     assert not (tmp_path / "over.lib").exists()
 
 
-def test_cells_outside_the_plan_are_not_sized(tmp_path):
-    # the scan flip-flop could pass 50 KB at the plan-wide caps, but a plan without it writes no file of it
-    load_plan(_plan(tmp_path, cells=["sg13g2_dlhq_1"]))
-    raw = json.loads(_plan(tmp_path, cells=["sg13g2_dlhq_1", SCAN.name]).read_text())
-    raw["refine"]["cells"] = {}
-    path = tmp_path / "plan_with_scan.json"
-    path.write_text(json.dumps(raw))
-    assert f"{SCAN.name} could reach" in _refused(path)
-
-
-def test_limit_constant_applies_to_the_reader(tmp_path, monkeypatch):
-    path = _plan(tmp_path)
-    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", 0)
-    with pytest.raises(PlanError) as caught:
-        load_plan(path)
-    name, size = re.search(r"(\w+) could reach (\d+) bytes", str(caught.value)).groups()
-
-    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", int(size))
-    load_plan(path)
-    monkeypatch.setattr(liberty, "MAX_CELL_BYTES", int(size) - 1)
-    with pytest.raises(PlanError) as caught:
-        load_plan(path)
-    message = str(caught.value)
-    assert f"{name} could reach {size} bytes" in message and f"over the {int(size) - 1} byte" in message
-
-
-@pytest.mark.parametrize("key", REFINE_KEYS)
-def test_cap_against_a_lowered_limit(monkeypatch, header, caps, key):
-    monkeypatch.setattr(plan, "CELLS", {cell.name: cell for cell in (FLOP, LATCH)})
-    size = largest_size(FLOP, header, dict(caps, **{key: 3}), COMMAND)
-    assert oversized_cell(header, dict(caps, **{key: 3}), COMMAND, limit=size) is None
-    name, larger = oversized_cell(header, dict(caps, **{key: 4}), COMMAND, limit=size)
-    assert name == "sg13g2_dfrbp_1" and larger > size
-
-
 @pytest.mark.parametrize("reverse", [False, True])
-def test_largest_cell_named_in_either_order(monkeypatch, header, caps, reverse):
+def test_largest_cell_named_in_either_order(monkeypatch, header, reverse):
     cells = {cell.name: cell for cell in (FLOP, LATCH)}
     monkeypatch.setattr(plan, "CELLS", dict(reversed(cells.items())) if reverse else cells)
-    flop = largest_size(FLOP, header, caps, COMMAND)
-    latch = largest_size(LATCH, header, caps, COMMAND)
+    flop = largest_size(FLOP, header, ZERO, COMMAND)
+    latch = largest_size(LATCH, header, ZERO, COMMAND)
     assert latch < flop
 
-    assert oversized_cell(header, caps, COMMAND, limit=latch - 1) == ("sg13g2_dfrbp_1", flop)
-    assert oversized_cell(header, caps, COMMAND, limit=latch) == ("sg13g2_dfrbp_1", flop)
-    assert oversized_cell(header, caps, COMMAND, limit=flop) is None
+    assert oversized_cell(header, COMMAND, limit=latch - 1) == ("sg13g2_dfrbp_1", flop)
+    assert oversized_cell(header, COMMAND, limit=latch) == ("sg13g2_dfrbp_1", flop)
+    assert oversized_cell(header, COMMAND, limit=flop - 1) == ("sg13g2_dfrbp_1", flop)
+    assert oversized_cell(header, COMMAND, limit=flop) is None
+
+
+# REAL SIZE OF THE COMMITTED LIBRARIES
+
+UNBUILT = {SCAN.name: "its library at typ_1p20V_25C is not committed until its run within the byte budget lands"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=FileNotFoundError, reason=UNBUILT[name]))
+    if name in UNBUILT else name for name in json.loads(DEFAULT.read_text())["cells"]])
+def test_committed_library_written_again_from_its_results(tmp_path, header, name):
+    path = COMMITTED / f"{name}.lib"
+    committed = path.read_bytes()
+    results = liberty.read_results(path, name)
+    assert liberty.library_text(results, header).encode() == committed
+    assert len(committed) <= liberty.MAX_CELL_BYTES
+    assert write_cell_library(results, header, tmp_path / f"{name}.lib").read_bytes() == committed
 
 
 # INPUTS THAT CANNOT BE SIZED
 
-def test_header_without_a_grid_raises(header, caps):
+def test_header_without_a_grid_raises(header):
     templates = {name: template for name, template in header.templates.items()
                  if template.variables != ("constrained_pin_transition",)}
     with pytest.raises(KitError, match="0 templates"):
-        oversized_cell(dataclasses.replace(header, templates=templates), caps, COMMAND)
+        oversized_cell(dataclasses.replace(header, templates=templates), COMMAND)
 
 
 def test_garbled_cell_description_refuses_the_plan(tmp_path, monkeypatch):
     broken = dataclasses.replace(LATCH, group=dict(LATCH.group, kind="register"))
     monkeypatch.setattr(plan, "CELLS", dict(CELLS, sg13g2_dlhq_1=broken))
-    message = _refused(_plan(tmp_path))
+    message = _refused(_plan(tmp_path), "cells")
     assert "cannot size" in message and "group.kind" in message
 
 
@@ -483,12 +487,8 @@ def test_nominal_header_without_a_grid_refuses_the_plan(tmp_path, monkeypatch):
 
 # CAPS OF ONE CELL
 
-def _plan_with_overrides(tmp_path, overrides):
-    return _plan(tmp_path, overrides=overrides)
-
-
 def test_override_replaces_only_its_keys(tmp_path):
-    loaded = load_plan(_plan_with_overrides(tmp_path, {"sg13g2_dlhq_1": {"delay_slew": 2}}))
+    loaded = load_plan(_plan(tmp_path, overrides={"sg13g2_dlhq_1": {"delay_slew": 2}}))
     assert loaded.caps("sg13g2_dlhq_1") == dict(loaded.refine, delay_slew=2)
     assert loaded.caps("sg13g2_dfrbp_1") == loaded.refine
     assert loaded.refine["delay_slew"] == 0
@@ -506,34 +506,12 @@ def test_override_replaces_only_its_keys(tmp_path):
     ([1, 2], "refine.cells", "must be an object"),
 ])
 def test_bad_override_refused(tmp_path, overrides, key, words):
+    cells = [name for name in json.loads(DEFAULT.read_text())["cells"] if name != "sg13g2_slgcp_1"]
     with pytest.raises(PlanError) as caught:
-        load_plan(_plan_with_overrides(tmp_path, overrides))
+        load_plan(_plan(tmp_path, cells=cells, overrides=overrides))
     assert caught.value.key == key and words in str(caught.value), str(caught.value)
 
 
 def test_override_at_the_cap_limit_is_read(tmp_path):
-    loaded = load_plan(_plan_with_overrides(tmp_path, {"sg13g2_dlhq_1": {"delay_load": 0, "pulse_slew": REFINE_MAX}}))
-    assert loaded.caps("sg13g2_dlhq_1")["pulse_slew"] == REFINE_MAX
-
-
-def test_override_that_passes_the_size_names_its_cell(tmp_path):
-    # sg13g2_dllrq_1 at delay_slew 5 with the plan-wide constraint cap of 5 passes 51,200 bytes
-    path = _plan_with_overrides(tmp_path, {"sg13g2_dllrq_1": {"delay_slew": 5}})
-    with pytest.raises(PlanError) as caught:
-        load_plan(path)
-    assert caught.value.key == "refine.cells.sg13g2_dllrq_1", str(caught.value)
-    assert "sg13g2_dllrq_1 could reach" in str(caught.value)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_each_cell_sized_at_its_own_caps(monkeypatch, header, caps, reverse):
-    # the latch's override makes it the largest file, past the flip-flop at the plan-wide caps
-    cells = {name: CELLS[name] for name in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")}
-    monkeypatch.setattr(plan, "CELLS", dict(reversed(cells.items())) if reverse else cells)
-    overrides = {"sg13g2_dlhq_1": {"delay_slew": 8, "delay_load": 8}}
-    latch = largest_size(LATCH, header, dict(caps, delay_slew=8, delay_load=8), COMMAND)
-    flop = largest_size(FLOP, header, caps, COMMAND)
-    assert latch > flop > largest_size(LATCH, header, caps, COMMAND)
-    assert oversized_cell(header, caps, COMMAND, limit=flop) is None
-    assert oversized_cell(header, caps, COMMAND, limit=flop, overrides=overrides) == ("sg13g2_dlhq_1", latch)
-    assert oversized_cell(header, caps, COMMAND, limit=latch, overrides=overrides) is None
+    path = _plan(tmp_path, overrides={"sg13g2_dlhq_1": {"delay_load": 0, "pulse_slew": REFINE_MAX}})
+    assert load_plan(path).caps("sg13g2_dlhq_1")["pulse_slew"] == REFINE_MAX

@@ -258,6 +258,11 @@ def test_splice_of_capacitance_and_leakage(tmp_path, plan):
 
 # A SLICE THROUGH characterise WITH MADE-UP JOBS
 
+# a refinement that asks for no line and has no cell left that misses
+SETTLED = {"probes": 0, "midpoints": 0, "held": [], "held_misses": [], "lines": [], "requests": [],
+           "inserted": [0, 0], "missing": []}
+
+
 class FakeJobs:
     """Stands in for the worker pool: a setup table one picosecond later, and delay_RESET_B left out."""
 
@@ -269,9 +274,10 @@ class FakeJobs:
         for name, _, _ in jobs:
             self.names.append(name)
             if name.endswith(f"/{SETUP}"):
-                outputs[name] = {"table": self.setup, "stats": STATS}
+                outputs[name] = {"table": self.setup, "points": [{"trials": 1}], "refinement": SETTLED,
+                                 "stats": STATS}
             elif "/refine_" in name:
-                outputs[name] = {"left_out": "made-up miss at the caps", "stats": STATS}
+                outputs[name] = {"left_out": "made-up miss at the caps", "refinement": SETTLED, "stats": STATS}
             else:
                 outputs[name] = {"measured": {}, "stats": STATS}
         return outputs

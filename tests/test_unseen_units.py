@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from plovt import measure, unseen
-from plovt.cells import DFRBP_1, DLHQ_1, get_cell, leakage_states
+from plovt.cells import DFRBP_1, DLHQ_1, SDFBBP_1, condition_text, get_cell, leakage_states
 from plovt.measure import MeasureError
 
 ROWS = [1.0, 2.0, 4.0]
@@ -310,10 +310,43 @@ def test_spec_counts_every_point():
         assert rows.get(f"{bench['name']}.fixed_points", {"min": 0})["min"] == own
         pulses = words[words.index("--pulses") + 1].split(",") if "--pulses" in words else []
         if pulses:
-            assert rows[f"{bench['name']}.pulse_points"]["min"] == plan["unseen"]["per_table"] * len(pulses)
+            drawn = [name for name in pulses if "pulse_" + name.replace(":", "_") not in missing]
+            assert rows[f"{bench['name']}.pulse_points"]["min"] == plan["unseen"]["per_table"] * len(drawn)
             assert rows[f"{bench['name']}.pulse_misses"]["max"] == 0
         else:
             assert f"{bench['name']}.pulse_points" not in rows
+
+
+def power_tables(cell, missing):
+    """Internal power tables the library carries: every written arc's and every passive condition's, less the
+    pieces that the pending list names as left out (a pin's whole grid, one table, or a condition)."""
+    found = []
+    for arc in cell.delay_arcs:
+        if arc.copy or f"delay_{arc.related_pin}" in missing:
+            continue
+        for edge in arc.edges:
+            piece = ".".join(part for part in (arc.pin, arc.when, f"{edge}_power") if part)
+            if f"delay_{arc.related_pin}.{piece}" not in missing:
+                found.append((arc.pin, arc.related_pin, arc.when, f"{edge}_power"))
+    for pin, conditions in cell.passive.items():
+        head = f"passive_{pin}"
+        for condition in conditions:
+            text = condition_text(condition, cell)
+            if head in missing or f"{head}.{text}" in missing:
+                continue
+            found += [(pin, None, text, f"{edge}_power") for edge in ("rise", "fall")
+                      if f"{head}.{text}.{edge}_power" not in missing]
+    return found
+
+
+def test_power_tables_of_the_scan_cell():
+    # the when copies of CLK to Q and Q_N carry no power group of their own
+    assert len(power_tables(SDFBBP_1, {})) == 8 + 2 * 18
+    assert not [table for table in power_tables(SDFBBP_1, {}) if table[1] == "CLK" and table[2]]
+    missing = {"delay_CLK.Q.rise_power": "a", "passive_SCE.CLK": "b", "passive_D.SCE.fall_power": "c",
+               "passive_SET_B": "d"}
+    assert len(power_tables(SDFBBP_1, missing)) == 7 + 2 * 15 - 1
+    assert len(power_tables(SDFBBP_1, {"delay_CLK": "e"})) == 4 + 2 * 18
 
 
 def test_spec_counts_every_power_table_and_state():
@@ -323,9 +356,7 @@ def test_spec_counts_every_power_table_and_state():
         plan = json.loads((ROOT / words[words.index("--plan") + 1]).read_text())
         cell = get_cell(bench["cell"])
         missing = unseen.left_out(ROOT / words[words.index("--pending") + 1], cell.name, plan["nominal"])
-        output = sum(len(arc.edges) for arc in cell.delay_arcs if f"delay_{arc.related_pin}" not in missing)
-        passive = sum(2 * len(states) for pin, states in cell.passive.items() if f"passive_{pin}" not in missing)
-        assert rows[f"{bench['name']}.power_points"]["min"] == output + passive, cell.name
+        assert rows[f"{bench['name']}.power_points"]["min"] == len(power_tables(cell, missing)), cell.name
         assert rows[f"{bench['name']}.leakage_points"]["min"] == len(leakage_states(cell)), cell.name
         assert rows[f"{bench['name']}.power_misses"]["max"] == 0
         assert rows[f"{bench['name']}.leakage_misses"]["max"] == 0
@@ -385,3 +416,96 @@ def test_pulse_rows_unknown_table_fails(tmp_path):
         unseen.pulse_rows(None, SLGCP_1, [], ["CLK:high"], tmp_path, 7, 3)
     with pytest.raises(SystemExit, match="the library has no min_pulse_width"):
         unseen.pulse_rows(None, SLGCP_1, [], ["CLK:rise_constraint"], tmp_path, 7, 3)
+
+
+def pulse_context(tmp_path, cell):
+    from plovt.characterise import make_context
+    from plovt.plan import load_plan
+
+    return make_context(load_plan(ROOT / "plans" / "default.json"), cell.name, "typ_1p20V_25C", tmp_path, None)
+
+
+def flip_flop_pulse_tables(values):
+    return [dict(pulse_table(values), pin=pin, related_pin=pin, table=kind)
+            for pin, kind in (("CLK", "rise_constraint"), ("CLK", "fall_constraint"), ("RESET_B", "fall_constraint"))]
+
+
+@pytest.mark.parametrize("limit_ps, misses", [(87.99, 0), (88.01, 3), (72.01, 0), (71.99, 3)])
+def test_pulse_rows_just_past_each_limit(monkeypatch, tmp_path, capsys, limit_ps, misses):
+    # works at 80 + 8 ps and is disturbed at 80 - 8 ps only while the made-up cell needs between the two
+    monkeypatch.setattr(unseen, "pulse_passes", lambda *arguments: arguments[-2] >= limit_ps * 1e-12)
+    unseen.pulse_rows(pulse_context(tmp_path, DFRBP_1), DFRBP_1, flip_flop_pulse_tables([80e-12] * 4),
+                      ["RESET_B:fall_constraint"], tmp_path, 7, 3)
+    text = capsys.readouterr().out
+    assert "pulse_points = 3" in text and f"pulse_misses = {misses}" in text
+    # a miss is bisected, and the error is the library value less the width the cell needs
+    errors = [float(line.split(" = ")[1]) for line in text.splitlines() if "_error_ps" in line]
+    assert errors == ([pytest.approx(80 - limit_ps, abs=0.5)] * 3 if misses else [])
+
+
+def test_pulse_rows_of_every_flip_flop_pulse(monkeypatch, tmp_path, capsys):
+    seen = []
+    monkeypatch.setattr(unseen, "pulse_passes", lambda *arguments: seen.append(arguments[4:8]) or
+                        arguments[-2] >= 80e-12)
+    names = ["CLK:rise_constraint", "CLK:fall_constraint", "RESET_B:fall_constraint"]
+    unseen.pulse_rows(pulse_context(tmp_path, DFRBP_1), DFRBP_1, flip_flop_pulse_tables([80e-12] * 4), names,
+                      tmp_path, 7, 3)
+    text = capsys.readouterr().out
+    assert "pulse_points = 9" in text and "pulse_misses = 0" in text
+    assert sorted(set(seen)) == [("CLK", "fall_constraint", "Q", 1), ("CLK", "rise_constraint", "Q", 1),
+                                 ("RESET_B", "fall_constraint", "Q", 0)]
+    for name in ("CLK_rise_constraint", "CLK_fall_constraint", "RESET_B_fall_constraint"):
+        assert [line.split(" = ")[0] for line in text.splitlines() if line.startswith(f"pulse_{name}_")] == [
+            f"pulse_{name}_{number}_{field}" for number in range(3)
+            for field in ("slew_ps", "library_ps", "works", "disturbed")]
+
+
+def test_pulse_rows_always_bisect(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(unseen, "pulse_passes", lambda *arguments: arguments[-2] >= 77e-12)
+    unseen.pulse_rows(pulse_context(tmp_path, DFRBP_1), DFRBP_1, flip_flop_pulse_tables([80e-12] * 4),
+                      ["CLK:rise_constraint"], tmp_path, 7, 2, always_bisect=True)
+    text = capsys.readouterr().out
+    assert "pulse_misses = 0" in text
+    errors = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if "_error_ps" in line}
+    assert errors == {f"pulse_CLK_rise_constraint_{number}_error_ps": pytest.approx(3.0, abs=0.5) for number in range(2)}
+
+
+def test_pulse_names():
+    assert unseen.pulse_names(DFRBP_1, ["RESET_B:fall_constraint", "CLK:rise_constraint"]) == [
+        ("RESET_B", "fall_constraint"), ("CLK", "rise_constraint")]
+    assert unseen.pulse_names(DFRBP_1, []) == []
+    with pytest.raises(SystemExit, match="names CLK:rise_constraint twice"):
+        unseen.pulse_names(DFRBP_1, ["CLK:rise_constraint", "RESET_B:fall_constraint", "CLK:rise_constraint"])
+    for name in ("CLK", "CLK:", "RESET_B:rise_constraint", "GATE:rise_constraint", ""):
+        with pytest.raises(SystemExit, match="has no min_pulse_width") as caught:
+            unseen.pulse_names(DFRBP_1, [name])
+        assert "CLK:rise_constraint, CLK:fall_constraint, RESET_B:fall_constraint" in str(caught.value.code)
+
+
+def test_pulse_rows_left_out(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(unseen, "pulse_passes", lambda *arguments: arguments[-2] >= 80e-12)
+    tables = [table for table in flip_flop_pulse_tables([80e-12] * 4) if table["pin"] != "RESET_B"]
+    missing = {"pulse_RESET_B_fall_constraint": "misses by 9 ps at its cap"}
+    names = ["CLK:rise_constraint", "RESET_B:fall_constraint"]
+    unseen.pulse_rows(pulse_context(tmp_path, DFRBP_1), DFRBP_1, tables, names, tmp_path, 7, 3, missing)
+    text = capsys.readouterr().out
+    assert "# pulse_RESET_B_fall_constraint: left out of the library, misses by 9 ps at its cap" in text
+    assert "pulse_points = 3" in text and "pulse_RESET_B_fall_constraint_0" not in text
+
+    # listed but present, or absent and not listed
+    with pytest.raises(SystemExit, match="listed as left out, but the library has it"):
+        unseen.pulse_tables(DFRBP_1, flip_flop_pulse_tables([80e-12] * 4), names, missing)
+    with pytest.raises(SystemExit, match="the library has no min_pulse_width fall_constraint of RESET_B"):
+        unseen.pulse_tables(DFRBP_1, tables, names, {})
+
+
+def test_pulses_checked_before_any_run(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    for pulses, match in (("CLK:rise_constraint,CLK:rise_constraint", "twice"), ("SET_B:fall_constraint", "SET_B")):
+        with pytest.raises(SystemExit, match=match):
+            unseen.main(["--plan", "plans/default.json", "--cell", "sg13g2_dfrbp_1", "--lib", "x.lib",
+                         "--fixed", str(FIXED), "--pending", "signoff/pending", "--pulses", pulses])
+    with pytest.raises(SystemExit, match="sg13g2_nocell_1"):
+        unseen.main(["--plan", "plans/default.json", "--cell", "sg13g2_nocell_1", "--lib", "x.lib",
+                     "--fixed", str(FIXED), "--pending", "signoff/pending"])
