@@ -227,9 +227,9 @@ def measured_refinement(grid, tolerances, measure_at, caps, name, judged=None):
     return Refinement(grid, lambda point, guesses: measure_at(point), centre, miss, caps, name)
 
 
-def measured_result(grid, keys, refinement, stats):
+def measured_result(grid, keys, refinement, stats, unjudged=0):
     return {"axes": [list(axis) for axis in grid.axes], "keys": keys, "values": np.asarray(grid.table()).tolist(),
-            "refinement": refinement_record(refinement), "stats": stats}
+            "refinement": refinement_record(refinement), "unjudged": unjudged, "stats": stats}
 
 
 def refinement_record(refinement):
@@ -371,7 +371,7 @@ def run_delay_refinement(context, related_pin, parts, lines=()):
         refinement.probe()
         for granted in lines:
             refinement.add(granted)
-    result = measured_result(grid, keys, refinement, session_stats(session))
+    result = measured_result(grid, keys, refinement, session_stats(session), len(copies))
     if copies:
         result["copies"] = copy_differences(cell, keys, {**grid.values, **grid.extra})
     return result
@@ -558,9 +558,10 @@ def judge(context, outcome, time_axis, output, old, new, t_related, t_constraine
     """(passed, delay) of one block: the output's final value, then the outcome rule.
 
     level: the output must end at new, and where it moves it must not come back; where it
-    stays it must stay within 10% of VDD from the first of the two edges. An edge trial, or any
-    moving trial with from_start, may not come back by more than 10% of VDD from the rule's
-    start on, so a runt before the full change fails too.
+    stays it must stay within 10% of VDD from the first of the two edges. An edge or transparent
+    trial, or any moving trial with from_start, may not come back by more than 10% of VDD from
+    the rule's start (the related edge, or the data edge through the open latch) on, so a runt
+    before the full change fails too.
     """
     if not measure.final_value_ok(output, new * context.vdd, context.vdd):
         return False, None
@@ -577,7 +578,8 @@ def judge(context, outcome, time_axis, output, old, new, t_related, t_constraine
     delay = t_output - start
     if reference is not None and delay > LATE * reference:
         return False, delay
-    if (from_start or outcome == "edge") and not measure.no_retreat(time_axis, output, edge, context.vdd, start):
+    if (from_start or outcome in ("edge", "transparent")) and not measure.no_retreat(time_axis, output, edge,
+                                                                                       context.vdd, start):
         return False, delay
     return measure.no_reversal(time_axis, output, edge, level, context.vdd, start), delay
 
@@ -852,6 +854,7 @@ class Ledger:
     def __init__(self):
         self.lines = []  # {"table", "axis", "position", "bytes", "round"}
         self.refused = {}  # (job, axis, position) -> {"bytes", "left"}
+        self.base = None  # real text before the first line was given
 
 
 def text_bytes(results, header):
@@ -915,6 +918,8 @@ def allocate(results, cell, header, requests, caps_left, ledger, round_number, l
     what it needed.
     """
     spent = text_bytes(results, header)
+    if ledger.base is None:
+        ledger.base = spent
     priced = []
     for job, axis, position, miss in requests:
         added = text_bytes(with_line(results, cell, job, axis, position, header), header) - spent
@@ -1001,8 +1006,9 @@ def settle(job, output, ledger):
         worst = max(failing, key=lambda entry: entry["misses"][position])
         name = " ".join(str(part) for part in key if part != "")
         left_out[tuple(key)] = measured_reason(name, worst, position, why_missing(job, worst, ledger))
-    # copies are never judged, so a grid is left out whole when every other table misses
-    if len(left_out) == len(keys) - len(output.get("copies", {})):
+    # copies and census-dropped conditions are never judged, so a grid is left out whole when
+    # every other table misses
+    if len(left_out) == len(keys) - output.get("unjudged", len(output.get("copies", {}))):
         output["left_out"] = f"{cell} {piece(job)}: every table misses; " + "; ".join(left_out.values())
         output["axes"] = output["values"] = None
     elif left_out:
@@ -1259,11 +1265,22 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         ledger = ledgers[(context.cell, context.corner)]
         spent = text_bytes(results, plan.header(context.corner))
         reserve = reserve_bytes(results)
+        lines = [{key: line[key] for key in ("table", "axis", "position", "bytes")} for line in ledger.lines]
+        base_bytes = spent if ledger.base is None else ledger.base
+        budget_path = results_path.with_suffix(".budget.json")
+        if tables is not None and budget_path.exists():
+            # a slice keeps the lines and base of the run whose other tables it keeps
+            earlier = json.loads(budget_path.read_text())
+            lines = [line for line in earlier["lines"] if line["table"] not in tables] + lines
+            base_bytes = earlier["base"]
         budget = {"format": BUDGET_FORMAT, "run_id": run_id, "cell": context.cell, "corner": context.corner,
-                  "limit": MAX_CELL_BYTES, "reserve": reserve, "spent": spent,
-                  "left": MAX_CELL_BYTES - reserve - spent,
-                  "lines": [{key: line[key] for key in ("table", "axis", "position", "bytes")} for line in ledger.lines]}
-        results_path.with_suffix(".budget.json").write_text(json.dumps(budget, indent=1))
+                  "limit": MAX_CELL_BYTES, "base": base_bytes, "reserve": reserve, "spent": spent,
+                  "left": MAX_CELL_BYTES - reserve - spent, "lines": lines}
+        budget_path.write_text(json.dumps(budget, indent=1))
+        # refusals whose cell was split later, or whose table went out at its caps, no longer stand
+        asked = {(name, *entry["line"]) for name, output in outputs.items() if name.startswith(prefix)
+                 and "refinement" in output for entry in output["refinement"]["missing"] if entry.get("line")}
+        refused = {key: figures for key, figures in ledger.refused.items() if key in asked}
         stats = [output["stats"] for name, output in outputs.items() if name.startswith(prefix)]
         record_cells.setdefault(context.cell, {})[context.corner] = {
             "transients": sum(item["transients"] for item in stats),
@@ -1276,9 +1293,10 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             "searches": {name[len(prefix):]: search_record(output) for name, output in outputs.items()
                          if name.startswith(prefix) and "refinement" in output},
             "bytes": {"spent": spent, "left": MAX_CELL_BYTES - reserve - spent, "reserve": reserve,
-                      "lines": len(ledger.lines), "line_bytes": sum(line["bytes"] for line in ledger.lines),
+                      "base": base_bytes, "lines": len(ledger.lines),
+                      "line_bytes": sum(line["bytes"] for line in ledger.lines),
                       "refused": [{"table": piece(job), "axis": axis, "position": position, **figures}
-                                  for (job, axis, position), figures in ledger.refused.items()]},
+                                  for (job, axis, position), figures in refused.items()]},
             "rounds": round_number - 1,
         }
         copies = {name: figures for output_name, output in outputs.items() if output_name.startswith(prefix)
@@ -1456,13 +1474,17 @@ def run_passive_refinement(context, pin, passive, lines=()):
             raise RuntimeError(f"{deck.title}: the slew {point[0]:.4g} s measures other states than the grid")
         return np.array([found[key] for key in keys])
 
+    # a condition that the census left out is never written, so it asks for no line
+    dropped = {tuple(state.items()) for state, entry in zip(states, passive.get("census") or [])
+               if "left_out" in entry}
     with Session(deck_folder(context, f"passive_{pin}_refine"), deck, Cache(context.cache)) as session:
         refinement = measured_refinement(grid, [ENERGY_HALF_BOUND] * len(keys), lambda point: measure_at(session, point),
-                                         (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}")
+                                         (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}",
+                                         [key[0] not in dropped for key in keys])
         refinement.probe()
         for granted in lines:
             refinement.add(granted)
-    return measured_result(grid, keys, refinement, session_stats(session))
+    return measured_result(grid, keys, refinement, session_stats(session), sum(key[0] in dropped for key in keys))
 
 
 def passive_groups(context, refined_by_pin, passive_by_pin):

@@ -596,8 +596,8 @@ def load_plan(path) -> Plan:
 # CACHED RUN
 
 BUDGET_FORMAT = "plovt-budget-1"
-BUDGET_KEYS = ("format", "run_id", "cell", "corner", "limit", "reserve", "spent", "left", "lines")
-BUDGET_COUNTS = ("limit", "reserve", "spent", "left")  # bytes
+BUDGET_KEYS = ("format", "run_id", "cell", "corner", "limit", "base", "reserve", "spent", "left", "lines")
+BUDGET_COUNTS = ("limit", "base", "reserve", "spent", "left")  # bytes
 LINE_KEYS = ("table", "axis", "position", "bytes")
 
 
@@ -642,30 +642,28 @@ def read_budget(path, cell: str, corner: str) -> dict:
 def check_cached_budget(plan: Plan, build_dir, cells, corners) -> None:
     """Stops before any simulation where a cell's last run at a corner gave out more lines than its file can take.
 
-    The lines of that run are added at their widest text to the cell's kit-grid text at the widest
-    numbers, and the run's reserve on top. A cell with no run at a corner is held to the kit-grid
-    rule of the plan reader alone.
+    The lines of that run, at their widest text, and its reserve are added to the real text that
+    the run's tables had before any line was given (its base). The base is the run's own,
+    because the kit-grid text at the widest numbers, which the plan reader holds to the limit,
+    is longer than any real text, and a run that spent its bytes on real text would otherwise
+    never be started again.
     """
-    command = reader_command(plan.path, plan.cells, plan.output_corners())
     for cell in cells:
         for corner in corners:
             path = budget_path(build_dir, cell, corner)
             results = path.with_name(f"{cell}.json")
             if not path.exists():
                 if results.exists():
-                    raise PlanError(path, "(file)", f"missing, but {results} holds a run of {cell} at {corner}")
+                    raise PlanError(path, "(file)", f"missing, but {results} holds a run of {cell} at {corner}; "
+                                                    "remove the results or run with another build folder")
                 continue
             record = read_budget(path, cell, corner)
-            try:
-                kit_grid = largest_size(CELLS[cell], plan.header(corner), KIT_GRID, command)
-            except (KitError, liberty.LibertyError) as error:
-                raise PlanError(path, "(size)", f"cannot size {cell} on the kit's grids: {error}") from None
             given = sum(line["bytes"] for line in record["lines"])
-            shortfall = kit_grid + given + record["reserve"] - liberty.MAX_CELL_BYTES
+            shortfall = record["base"] + given + record["reserve"] - liberty.MAX_CELL_BYTES
             if shortfall > 0:
                 unit = "byte" if shortfall == 1 else "bytes"
                 raise PlanError(path, "lines",
                                 f"{cell} at {corner} is short by {shortfall} {unit}: run {record['run_id']} gave out "
-                                f"{len(record['lines'])} lines of {given} bytes, which with the kit-grid text of "
-                                f"{kit_grid} bytes and the reserve of {record['reserve']} bytes pass the "
+                                f"{len(record['lines'])} lines of {given} bytes, which with its base text of "
+                                f"{record['base']} bytes and the reserve of {record['reserve']} bytes pass the "
                                 f"{liberty.MAX_CELL_BYTES} byte limit")

@@ -212,13 +212,21 @@ class Refinement:
         return [self.probes[cell] for cell in self.grid.cells()]
 
     def axis_for(self, probe):
-        """Axis that a split of the cell goes on, or None with every axis at its cap."""
-        order = [0]
-        if probe.midpoints:
-            failing = probe.misses() > 1
-            worst = [float(np.max(midpoint[failing])) for midpoint in probe.midpoints]
-            order = sorted(range(2), key=lambda axis: (-worst[axis], axis))
-        return next((axis for axis in order if self.inserted[axis] < self.caps[axis]), None)
+        """Axis that a split of the cell goes on, or None where no line can cure it within the caps.
+
+        The cell goes to the other axis only while the capped axis's own midpoint misses by at
+        most half the bound, because a capped bend past it is never cured by lines across it.
+        """
+        if not probe.midpoints:
+            return 0 if self.inserted[0] < self.caps[0] else None
+        failing = probe.misses() > 1
+        worst = [float(np.max(midpoint[failing])) for midpoint in probe.midpoints]
+        first, second = sorted(range(2), key=lambda axis: (-worst[axis], axis))
+        if self.inserted[first] < self.caps[first]:
+            return first
+        if self.inserted[second] < self.caps[second] and worst[first] <= 1:
+            return second
+        return None
 
     def line_for(self, probe):
         axis = self.axis_for(probe)

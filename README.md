@@ -125,26 +125,28 @@ The sweep report is no gate. For every constraint table of the plan's cells at o
 
 ## Refinement
 
-After a table is solved on the kit's grid, every grid cell is probed at its centre, which lies off the grid in both axes. Where the bilinear value misses the probe by more than half the table's bound, the cell is split. The line is placed on the axis whose own midpoints (the midpoints of the cell's two edges along that axis) miss more, and it is solved across the whole table. The cells that it makes are probed in turn. The kit's points always stay, so tables of one kind can carry different indices, and such a table writes its own index line for each axis that differs from its template's.
+After a table is solved on the kit's grid, every grid cell is probed at its centre, which lies off the grid in both axes, and every interval of each axis is solved at its midpoint on the first line of the other axis (the fastest slew, or the lightest load, where the bends are largest). A cell asks for a line where the bilinear value misses its centre by more than half the table's bound, or where the misses of its two axis midpoints add up to more than half the bound. The second rule is needed because the two axes of a constraint table often bend in opposite senses, and their errors then cancel at the centre (+12 ps and -9 ps read as 3 ps there and 10 ps near an edge). The line goes through the cell's centre on the axis whose midpoint misses more, or on the other once that axis has its cap, and it is solved across the whole table. The kit's points always stay, so tables of one kind can carry different indices, and such a table writes its own index line for each axis that differs from its template's.
 
-| table | half the bound | probe | cap in the default plan |
+| table | half the bound | centre probe | cap in the default plan |
 |---|---|---|---|
-| setup, hold, recovery, removal, non_seq | 4 ps | two trials, at the bilinear value plus and minus 4 ps | 8 lines on each axis |
+| setup, hold, recovery, removal, non_seq | 4 ps | two trials, at the bilinear value plus and minus 4 ps, and a search where they miss | 8 lines on each axis |
 | min_pulse_width | 4 ps | the same, on the pulse width | 6 lines |
 | delay, transition, output power | 2.5% or 1 ps, 4% or 1 fJ | one transient of the related pin's deck, which measures every table of the pin | none on the slew axis, 3 on the load axis |
 | input-pin power | 4% or 1 fJ | one transient of the pin's passive deck | none |
 
-A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives sg13g2_dfrbpq_2 3 slew lines on its delay grids (room for other corners) and sg13g2_dllrq_1 1 slew line (its RESET_B grid needs it). By the size rule the five cells could reach 41,142, 41,444, 46,521, 25,431 and 32,639 bytes (sg13g2_dfrbp_1, sg13g2_dfrbpq_2, sg13g2_dllrq_1, sg13g2_dlhq_1, sg13g2_slgcp_1).
+A cap limits cost only. A cell may carry its own caps under `refine.cells` in the plan, which replace the plan-wide ones key by key. The default plan gives sg13g2_dfrbpq_2 3 slew lines on its delay grids and sg13g2_dllrq_1 1 slew line (its RESET_B grid needs it).
 
-sg13g2_sdfbbp_1 has a plan of its own, `plans/sdfbbp_1.json`, at caps of zero, the only caps at which it fits 50 KB (51,085 bytes by the rule). One line on a constraint, delay-slew or delay-load axis gives 55,981, 63,313 or 57,821 bytes, and the caps the other cells use would give 80,989.
+The file's bytes limit size. Refinement works in rounds over the whole cell. Every table is solved and probed, and then the lines that the probes ask for are given out, worst miss per byte first (the miss in half bounds over the bytes that the line adds at the widest text of its quantity). A line is given while the cell's text stays within 51,200 bytes less the reserve, counting the real text of the tables solved so far and the widest text of the lines given in this round. The lines given are solved, their new cells are probed, and the next round starts. The rounds end when no line is given. The reserve keeps one character (a digit or a sign) for every number of the cell, because numbers at a slower corner can print longer. No other output corner is built yet, so the reserve is not yet measured from one.
 
-A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that reaches its cap with a probe still missing is left out of the written library. Where one transient measures several tables (every table from one related pin, every condition of one input pin), the grid's other cells are still probed at the caps, each table is judged alone at every probe that added no line, and only the tables that miss are left out. A delay goes out with its transition, because OpenSTA warns on one without the other.
+A table job replays its earlier rounds from the cache, in the same order, before it solves the lines of the new round, so every round costs only its new transients. A fresh run therefore still keeps a cache, which starts empty under `build/fresh/<run-id>/`. The points of a delay grid that a round needs are first measured side by side by short prefetch jobs, because a transient of sg13g2_sdfbbp_1's CLK deck takes up to a minute.
 
-A table left out is named on standard error and in the run record's `left_out`, and the run ends with exit status 1 unless it stands in `signoff/pending`. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes that added no line and the lines added.
+A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that still misses at its cap, or when the cell's bytes have run out, is left out of the written library with its error and the reason. Where one transient measures several tables (every table from one related pin, every condition of one input pin), each table is judged alone at every cell that still misses, and only the tables that miss are left out. A delay goes out with its transition, because OpenSTA warns on one without the other.
+
+A table left out is named on standard error and in the run record's `left_out`, and the run ends with exit status 1 unless it stands in `signoff/pending`. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes and midpoints, the probes that held, the lines added and any cell that still misses. Per cell it gives the rounds, the bytes spent, the bytes left and the reserve, the lines given with their bytes, and every line refused for bytes with what it needed. The same byte figures and lines go to `build/char/<corner>/<cell>.budget.json`.
 
 A cell with a delay, transition, constraint or pulse table left out is kept out of `lib/` whole, because OpenSTA would time it as unconstrained where a check is missing, with no warning. Its library is written to `build/kept_out/CORNER/CELL.lib`, an earlier file of it in `lib/` is removed, and the run fails unless the cell stands as a `present` row in `signoff/pending`, under which its left-out tables then stand. Power tables that miss leave the cell in `lib/` and stand as `miss:` rows.
 
-The plan reader refuses caps with which any cell of the plan could pass 50 KB, each cell at its own caps. It writes the largest results that the caps allow for every cell with the project's own writer and measures the file. In those results every number has the widest text of its quantity and sign (see Outputs), and an index line is counted only on an axis that can leave its template: one with a cap above zero, or a delay and power load axis where the cell's own loads differ from the template's (sg13g2_dfrbpq_2). The first line is that of a table slice which names every table of the cell. Index points are printed as 0 below 1e-30 in the library's units, so that no exponent has three digits.
+The plan reader refuses a cell whose text on the kit's grids, with every number at the widest text of its quantity and sign (see Outputs), already passes 51,200 bytes, because no refinement of it could then be written. The first line counted is that of a table slice which names every table of the cell. Before any simulation, `plovt characterise` also reads the budget record of each cell's last run at the corner in the build folder. It adds the bytes of the lines that run gave out, and its reserve, to the kit-grid text, and stops with the shortfall in bytes where the sum passes the limit. A run's results without their budget record, or a garbled record, stop it too. Index points are printed as 0 below 1e-30 in the library's units, so that no exponent has three digits.
 
 ## Budget
 
@@ -241,12 +243,12 @@ A negative delay, transition or pulse width is refused, so these carry no sign. 
 ## Method
 
 - Decks are made from templates. Each deck runs in its own ngspice process in pipe mode, so the models are loaded once and every further point of that deck is another `tran` on the same process.
-- Raw files are cached under `build/`. The key covers the deck text and its commands, the digest of every file the deck loads and the ngspice version. `--fresh` runs without the cache.
+- Raw files are cached under `build/`. The key covers the deck text and its commands, the digest of every file the deck loads and the ngspice version. `--fresh` runs without the cache of earlier runs, on an empty cache of its own that the rounds of refinement replay from.
 - An input is a straight ramp whose 20-80% part equals the index slew, by the thresholds of the kit's Liberty header.
 - Each constraint trial expects one of four outcomes: edge (the output changes at the related edge), steady (the output keeps its state), transparent (the latch output follows D) or level (a non_seq race, below). A trial is first judged by the final value of the output, which must lie within 10% of the expected rail. An edge or transparent trial also fails when its delay is more than 10% above the delay at a long skew.
 - A constraint of sg13g2_sdfbbp_1 runs one block per side state in one transient, and the trial passes only when every block passes, so the value is the worst over the side states at the cost of one transient. D takes SCD at 0 and 1 with SCE low, SCD takes D at 0 and 1 with SCE high, and SCE takes D and SCD apart both ways. Each block loads Q opposite to the value it must capture, and has its own long-skew delay.
 - The non_seq setup and hold of SET_B against RESET_B start with both asserted (Q high, Q_N low). The expected level is fixed per search, so that each predicate is monotonic in the skew. For setup SET_B is released first and Q must end low, falling and never coming back by more than 10% of VDD. For hold RESET_B is released first and Q must stay within 10% of VDD of high from the earlier release to the end. The race runs through the master or the slave, so each takes four blocks, CLK and the selected data each at 0 and 1.
-- An edge trial also fails when the output, once past its 50% threshold, moves back towards the old rail by more than 10% of VDD before the window ends. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
+- An edge trial also fails when the output moves back towards the old rail by more than 10% of VDD from the related edge on, so a runt before the full change fails as well as a reversal after it. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
 - Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The first step is as wide as the neighbours' predictions disagree (the bilinear value against the extrapolations along the row and the column), at least 1 ps. A point with one solved neighbour on its line takes 1.5 times the last miss of such a seed. The passing end, itself a simulated pass, is written.
 - Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The clock-to-Q arcs of sg13g2_sdfbbp_1 take the slowest of every state of D, SCD and SCE that captures the new value and meets the arc's `when` (two states with `when : "SCE"`, four without), and its SET_B arcs also take the states with RESET_B held low, because both asserted give Q high. The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
 - Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
