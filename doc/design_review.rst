@@ -18,7 +18,11 @@ found. Rows W3 and W5 to W8 come from a reviewer who had no part in the work and
 before it was built, and rows W4, W9 and W12 to W14 from a second such reviewer who read the whole
 diff. Row 12 comes from the second round of the design review (the clock gate's pulse), and rows X1
 to X10 are what building sg13g2_slgcp_1 found; rows X7 to X9 come from a reviewer who had no part in
-the work and read its whole diff after it was built.
+the work and read its whole diff after it was built. Rows 15, 17, 18 and 20 to 22 come from the
+third round of the design review (the byte budget, cancelling errors, caps and the scan flip-flop's
+repeated text), and rows Y1 to Y14 are what building them found. Rows Y1 to Y8 come from a reviewer
+who had no part in the work and read its whole diff before the libraries were rebuilt, and rows
+Y9, Y15 and Y16 from the tests written for it.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +144,12 @@ the work and read its whole diff after it was built.
      - The pulse shape is defined: both edges keep the ramp's slope and a pulse narrower than
        the ramp is a triangle, so its 50% points lie the width apart. Each pulse kind has its
        own input sequence (``stimuli.pulse_trial``); the low CLK pulse follows a change of D
-       while CLK is high. Unseen-bench rows for pulse width are not built yet. The width bends too much
+       while CLK is high. The unseen bench draws three slews of every pulse table of every cell
+       (``--pulses``), where the width plus 8 ps must work and the width minus 8 ps must not. The width bends too much
        between the kit's slews for a straight line to hold 8 ps, so the pulse tables are now
        refined until every interval's centre holds 4 ps (row U3).
-     - ``tests/test_pulse.py``; signoff ``arcs`` pulse items; ``signoff/pending`` row
-       ``plan:unseen_pulse_width``.
+     - ``tests/test_pulse.py``; signoff ``arcs`` pulse items; signoff ``spec`` rows
+       ``*_pulse_points`` and ``*_pulse_misses`` of every cell.
    * - R5
      - Keeping the slowest clear delay entry by entry could take the transition from another
        side state (at RESET_B slew 0.64 ns and 1 fF, 448.8 ps from CLK=1 but 17.4 ps from
@@ -195,11 +200,11 @@ the work and read its whole diff after it was built.
      - min_pulse_width has no pass rule and no accuracy check, so a reset pulse stated at half
        of what the cell needs passes every gate.
      - serious
-     - Partly built. min_pulse_width now has its pass rule (full output change, kept to the
-       end of the window) and signoff ``arcs`` simulates each pulse at one grid point. The
-       unseen rows (just above and just below the stated width) are not built yet, for R4's
-       reason.
-     - ``tests/test_pulse.py``; ``signoff/pending`` row ``plan:unseen_pulse_width``.
+     - min_pulse_width has its pass rule (full output change, kept to the end of the window),
+       signoff ``arcs`` simulates each pulse at one grid point, and the unseen bench holds three
+       drawn slews of every pulse table to 8 ps (row R4).
+     - ``tests/test_pulse.py``; ``tests/test_unseen_units.py`` (pulse limits just past 8 ps);
+       signoff ``spec`` rows ``*_pulse_misses``.
    * - S3
      - At shipped corners the path bench times kit tables against plain netlists, so the kit's
        own 20% can push a path with an exact flip-flop model 12.5% off against a 10% bound.
@@ -403,8 +408,8 @@ the work and read its whole diff after it was built.
      - sg13g2_dllrq_1 trades a constraint line for the slew line (constraint cap 4, 49,703
        bytes). Its constraint tables use at most 4 lines on an axis, and so do the tables of the
        fault build.
-     - ``tests/test_size.py``
-       (``test_override_that_passes_the_size_names_its_cell``); run 20261221T002620-cd68ae6.
+     - Run 20261221T002620-cd68ae6. The rule by caps is gone since row 15, and
+       ``tests/test_size.py`` (``test_overrides_do_not_enter_the_size_rule``) keeps it out.
    * - V5
      - At typ_1p20V_25C some tables use every line their caps allow, so another corner, where
        tables bend more, can stop at its caps.
@@ -526,8 +531,8 @@ the work and read its whole diff after it was built.
        VDD. For non_seq_hold_rising RESET_B is released first and Q must stay within 10% of VDD
        of high from the earlier release. The skew spans both release orders, and each search
        takes four blocks (CLK and the selected data at 0 and 1), because the race runs through
-       the master or the slave. The unseen bench carries no non_seq row yet, because the cell is
-       kept out of the library (row W3).
+       the master or the slave. The unseen bench draws three points of each non_seq table, which
+       must work at the library value + 8 ps and be disturbed at - 8 ps by the same level rule.
      - ``tests/test_scan_decks.py`` (each table passes and fails once; hold passes at -5 ps);
        run 20261221T034835-3d96d24 (both tables on the kit's grid).
    * - 14
@@ -539,10 +544,11 @@ the work and read its whole diff after it was built.
        delay-slew or delay-load axis gives 55,981, 63,313 and 57,821 bytes. At caps of
        zero 36 of its 46 delay, transition, constraint and pulse tables miss half their bound
        at a probe (run 20261221T034835-3d96d24), so the cell is kept out (row W3). The caps the
-       other cells use would give 80,989 bytes. The conflict between the 50 KB limit and the
-       bounds for this cell is open for the plan owner.
-     - ``tests/test_size.py`` (``test_scan_flip_flop_fits_at_caps_of_zero``,
-       ``test_scan_flip_flop_one_line_past_zero_refused``); ``plans/sdfbbp_1.json``;
+       other cells use would give 80,989 bytes. The plan settled the conflict between the 50 KB
+       limit and the bounds for this cell with the byte budget of row 15.
+     - Superseded by row 15: the plan reader sizes the kit's grids only, and refinement spends
+       the bytes that the written text leaves. ``tests/test_size.py``
+       (``test_scan_flip_flop_fits_on_the_kit_grids``, ``test_caps_do_not_enter_the_size_rule``);
        ``reports/sdfbbp_1_typ_1p20V_25C.md``.
    * - W1
      - Row V6: the size rule counted every number at 11 characters and every table's index,
@@ -583,10 +589,10 @@ the work and read its whole diff after it was built.
        next shipped corner (a longer command) would be refused, and the reader sized every
        described cell, in or out of the plan.
      - serious
-     - The scan flip-flop has a plan of its own, ``plans/sdfbbp_1.json`` (caps of zero), and the
-       reader sizes only the plan's cells, because a cell out of the plan writes no file.
-     - ``tests/test_size.py`` (``test_cells_outside_the_plan_are_not_sized``);
-       ``tests/test_plan.py`` (``test_scan_plan_loads_at_caps_of_zero``).
+     - The scan flip-flop had a plan of its own at caps of zero until row 15 put it back in the
+       default plan. The reader sizes only the plan's cells, because a cell out of the plan
+       writes no file.
+     - ``tests/test_size.py`` (``test_cells_outside_the_plan_are_not_sized``).
    * - W5
      - Input-pin power in every state where no output moves would be about 200 groups for
        sg13g2_sdfbbp_1. A condition that covers several states can also cover one where the
@@ -605,9 +611,10 @@ the work and read its whole diff after it was built.
        keys, the power groups and the unseen bench's keys.
      - serious
      - Every key carries the arc's ``when``, the writer refuses two arcs of one pin pair, type
-       and ``when``, and an arc with a ``when`` carries the kit's ``sdf_cond``. kit_power still
-       pairs one arc per pin pair and cannot read this cell; it has no bench while the cell is
-       kept out.
+       and ``when``, and an arc with a ``when`` carries the kit's ``sdf_cond``. The ``when :
+       "SCE"`` copies are no longer written (finding 22), and kit_power and the unseen bench
+       skip arcs marked as copies, so kit_power pairs the cell's written arcs with the kit's
+       unconditional ones.
      - ``tests/test_liberty.py`` (a second arc refused, one with its own ``when`` kept);
        ``tests/test_kit_power.py`` (``test_scan_events_with_select_high``).
    * - W7
@@ -753,9 +760,9 @@ the work and read its whole diff after it was built.
      - serious
      - A pass-through needs the old rail at the opening edge and no retreat of more than 10% of
        VDD from the first point within 10% of the new rail to the closing edge. A clock gate's
-       edge trial fails a retreat of more than 10% of VDD from the CLK edge on. The edge rule of
-       the flip-flops and latches still starts at the 50% crossing; their trials were not run
-       again.
+       edge trial fails a retreat of more than 10% of VDD from the CLK edge on. Every edge trial
+       of the flip-flops now does the same from the related edge, and every transparent trial
+       of the latches from the data edge, and every cell was rebuilt with the rule (row Y4).
      - ``tests/test_clock_gate_decks.py`` (split pulse and runt just inside and past 10%, the
        old rail at opening).
    * - X9
@@ -774,3 +781,197 @@ the work and read its whole diff after it was built.
      - minor
      - None yet.
      - Open.
+   * - 15
+     - Design review, third round, finding 15: sg13g2_sdfbbp_1 had about 214 guaranteed bytes for
+       its lines by the worst-case size rule, and a nominal file filled to the limit can pass it
+       at a slower corner.
+     - critical
+     - The limit is held on the text that the writer makes from the run's own results.
+       Refinement works in rounds over the whole cell and gives out lines worst miss per byte
+       first while the real text of the solved tables and the widest text of the lines given
+       stay within 51,200 bytes less a reserve. A table that still misses when its cap or the
+       bytes run out is left out with its error and the bytes its line needed. The plan reader
+       refuses a cell whose kit-grid text at the widest numbers passes the limit, and before
+       any simulation adds the bytes of the lines that the cell's last run gave out, and its
+       reserve, to that run's base text (row Y1). The run record gives the bytes spent, left and
+       reserved per cell. sg13g2_sdfbbp_1 joined the default plan at the plan's caps.
+     - ``tests/test_bytes.py`` (a line one byte past the limit refused and one at or under it
+       given, unequal misses per byte in both orders); ``tests/test_plan.py`` (cached run one
+       byte over and under, missing and garbled records); ``tests/test_size.py`` (every
+       committed cell written again from its read-back results, under the limit); run
+       RUN_FULL.
+   * - 17
+     - Design review, third round, finding 17: a probe at the cell centre alone lets two axes
+       that bend in opposite senses cancel (+12 ps and -9 ps read as 3 ps at the centre).
+     - serious
+     - Every interval of each axis is also solved at its midpoint on the first line of the other
+       axis, and a cell asks for a line where its centre misses half the bound or its two axis
+       midpoints' misses add up past it. The line goes on the axis whose midpoint misses more.
+     - ``tests/test_refine.py`` (the +12 and -9 ps table gets a line where its centre holds, a
+       table whose centre alone misses gets one); the sweep reports (points at a quarter and
+       three quarters of every cell).
+   * - 18
+     - Design review, third round, finding 18: the example caps were below the measured need,
+       and an output corner shared the nominal's caps.
+     - serious
+     - The default plan's caps are 8 constraint lines, 6 pulse lines and 3 delay-load lines per
+       axis, counted per corner. A cap limits cost only and no longer enters the size rule.
+     - ``tests/test_size.py`` (``test_caps_do_not_enter_the_size_rule``); run RUN_FULL (lines
+       per table in its record).
+   * - 20
+     - Design review, third round, finding 20: leakage groups merged by one corner's values
+       regroup at another, so the fit and the comparator lose states.
+     - serious
+     - Leakage states are never merged. sg13g2_sdfbbp_1 writes one value for each of its 80
+       reachable states.
+     - Signoff ``spec`` row ``sdfbbp_1_leakage_points`` (80 states against a settled transient).
+   * - 21
+     - Design review, third round, finding 21: bytes freed at the nominal are spent on lines that
+       a later corner must keep while it needs those bytes back.
+     - serious
+     - Partly met. The nominal spends only up to the limit less a reserve of one character for
+       every number of the cell, and the budget record of every run keeps its lines, so a
+       later corner can count them. The reserve is not yet measured from a slower corner,
+       because none is built (row Y3), and it holds no room for lines that another output
+       corner's probes will ask for.
+     - ``tests/test_bytes.py`` (the reserve counts every number); run RUN_FULL (bytes spent,
+       left and reserved per cell).
+   * - 22
+     - Design review, third round, finding 22: a ``when : "SCE"`` copy written at one corner and
+       not at another gives OpenSTA two arc sets.
+     - serious
+     - No copy is written at any corner. The CLK deck of sg13g2_sdfbbp_1 still measures the
+       copies (the slowest of the two states with SCE high), and the run stops, naming the arc
+       and the difference, if a copy differs from its arc by more than a quarter of the table's
+       bound at any measured point. The run record gives the largest difference.
+     - ``tests/test_copies.py`` (0.251 of the bound stops the run, 0.249 passes, side states in
+       both orders); run RUN_FULL (largest difference COPY_WORST).
+   * - Y1
+     - The plan reader added the last run's lines to the kit-grid text at the widest numbers,
+       while the run gave them out against its real text, which is narrower. A run of
+       sg13g2_sdfbbp_1 that spent its bytes would have been refused at its next start (made-up
+       numbers: short by 2,508 bytes).
+     - critical
+     - The budget record keeps the run's base text (its real text before any line was given),
+       and the reader adds the lines and the reserve to that. The kit-grid rule at the widest
+       numbers stays as the plan reader's own check.
+     - ``tests/test_bytes.py`` (records written from ``allocate`` filled to the limit in one and
+       in two rounds pass the check, where the kit-grid text would refuse them);
+       ``tests/test_plan.py`` (the base counts).
+   * - Y2
+     - A cell whose bend lies along a capped axis fell back to the other axis, so the delay
+       grids (no slew lines in the default plan) spent bytes on load lines that could not cure
+       a slew bend, about 1,664 bytes a line on sg13g2_sdfbbp_1's CLK grid.
+     - serious
+     - A cell goes to the other axis only while the capped axis's own midpoint misses by at most
+       half the bound; otherwise it stands at its caps.
+     - ``tests/test_refine.py`` (a capped bend of 1.5 half bounds gets no line, one of 0.7 falls
+       back).
+   * - Y3
+     - The reserve of one character a number is a guess: trailing zeros are dropped, so a
+       value can print two characters longer at another corner, and a sign change adds one.
+     - minor
+     - None yet. It is to be measured from the corners built once a second output corner
+       exists.
+     - Open.
+   * - Y4
+     - The runt rule reached no latch, because the latches' setup and recovery use the
+       transparent outcome.
+     - minor
+     - A transparent trial fails a retreat of more than 10% of VDD from the data edge on.
+     - ``tests/test_outcomes.py`` (a runt of sg13g2_dlhq_1 setup after the data edge at 0.0999,
+       0.1001 and 0.45 of VDD).
+   * - Y5
+     - A table slice wrote a budget record with its own lines only, so the next check counted
+       fewer lines than the file holds.
+     - minor
+     - A slice keeps the lines of the tables it does not rebuild, and the base, of the record it
+       finds.
+     - ``tests/test_slice.py``.
+   * - Y6
+     - A build folder from an earlier commit holds results without a budget record, and the
+       reader stops on it.
+     - minor
+     - None; a missing record stops the run as the plan asks. The message says to remove the
+       results or use another build folder.
+     - ``tests/test_plan.py`` (results without a record stop).
+   * - Y7
+     - A refused line stayed in the record after its cell was split, and rounds go on giving
+       lines to a cell that will be kept out for a timing table at its caps.
+     - minor
+     - Refusals that no cell still asks for are dropped from the record. The rounds of a cell
+       that will be kept out still run.
+     - Run RUN_FULL (refusals per cell).
+   * - Y8
+     - A passive condition that the census left out was still judged, so it could ask for lines
+       of a table that is never written.
+     - minor
+     - It is passed to the refinement as unjudged, like the copies.
+     - ``tests/test_characterise_units.py`` (``run_passive_refinement`` with a census-dropped
+       condition); ``tests/test_refine.py`` (``settle`` with unjudged tables).
+   * - Y9
+     - Each line was priced against the results before the round, so a second line of one table
+       in a round was recorded 9 bytes short; a refused line's need left out its reserve; a
+       judged list of another length was zipped short; the reserve left out
+       ``cell_leakage_power``.
+     - serious
+     - Each line given is recorded with the bytes it adds to the text already given, a refused
+       line's need counts its reserve as the bytes left do, a judged list of another length
+       fails, and ``cell_leakage_power`` counts in the reserve.
+     - ``tests/test_bytes.py``, ``tests/test_refine.py``.
+   * - Y10
+     - The midpoint rule of row 17 costs lines: in a trial run sg13g2_dlhq_1 took 3,486
+       transients and 1,067 CPU s, where it took 1,741 and 400 s before, so the CI slice takes
+       longer.
+     - serious
+     - None; the rule is the plan's. The budget rows carry the counts of run RUN_FULL, and the
+       CI slice's time is in the closing note.
+     - Run RUN_FULL.
+   * - Y11
+     - The kit lists a leakage state of sg13g2_sdfbbp_1 with Q high while RESET_B alone is
+       asserted, which the cell's function forbids, so 20 of the kit's 21 states pair with ours.
+     - minor
+     - None; kit_power pairs the 20.
+     - ``tests/test_kit_power.py``.
+   * - Y12
+     - The unseen bench and the sweep take an edge trial's long-skew reference at the drawn
+       point, the characteriser at the first constrained slew.
+     - minor
+     - None; at the long skew the constrained edge ends at least 1 ns before the related edge
+       starts, so the reference does not depend on its slew.
+     - ``tests/test_sdfbbp_benches.py`` (references asked for on the 14 edge tables).
+   * - Y13
+     - The cached-run check does not compare the budget record's run id with the results beside
+       it, so a stale record beside newer results is not caught.
+     - minor
+     - None yet; every run writes both.
+     - Open.
+   * - Y14
+     - A caps-based size rule refused the scan flip-flop's refinement outright; with the bytes
+       spent by measurement, the kit-grid text of sg13g2_sdfbbp_1 without its copies is 43,405
+       bytes at the widest numbers, under the limit.
+     - minor
+     - The plan reader holds the kit-grid rule only.
+     - ``tests/test_size.py`` (``test_scan_flip_flop_fits_on_the_kit_grids``).
+   * - Y15
+     - A cell whose capped axis misses by more than half the bound at its midpoint, under a free
+       axis that misses more, still gets a line on the free axis, and every cell of the table
+       still misses afterwards. Row Y2 stops the fallback only where the capped axis misses more.
+     - minor
+     - None yet. The libraries of run RUN_FULL were built with this rule, and the fix belongs
+       with the next rebuild of every cell.
+     - ``tests/test_refine.py``
+       (``test_capped_bend_past_half_the_bound_under_a_larger_free_bend_asks_for_no_line``, a
+       strict xfail); ``signoff/pending`` row ``test:capped_bend_under_a_larger_free_bend``.
+   * - Y16
+     - Lines given in one round were recorded at their widest text, but the next round prices
+       its lines on the real text of the earlier ones, so a run that spent its bytes over two
+       rounds passed the limit by the record's sum and was refused at its next start (short by
+       3,171 bytes in the test).
+     - serious
+     - Once a round's lines are solved, the real text they added is shared out among them in
+       proportion to their widest text, and the budget record keeps those real bytes. Run
+       RUN_FULL was started before this fix, so its own record in ``build/`` keeps the widest
+       bytes.
+     - ``tests/test_bytes.py`` (two rounds at the limit pass the check, the real bytes shared
+       out, growth past the widest text fails).

@@ -852,9 +852,31 @@ class Ledger:
     """The bytes of one cell's file: lines given out with what they cost, and lines refused."""
 
     def __init__(self):
-        self.lines = []  # {"table", "axis", "position", "bytes", "round"}
+        self.lines = []  # {"table", "axis", "position", "bytes", "widest", "round"}
         self.refused = {}  # (job, axis, position) -> {"bytes", "left"}
         self.base = None  # real text before the first line was given
+        self.text = None  # real text when the last lines were given
+        self.unsolved = []  # lines given and not yet solved
+
+    def solved(self, text):
+        """Puts the real text that the last lines given added, now solved, in place of their widest text.
+
+        The lines of one round are solved together, so their real bytes are shared out in
+        proportion to their widest text.
+        """
+        if not self.unsolved:
+            return
+        growth = text - self.text
+        widest = sum(line["widest"] for line in self.unsolved)
+        if not 0 <= growth <= widest:
+            raise RuntimeError(f"the lines of round {self.unsolved[0]['round']} added {growth} bytes, "
+                               f"where their widest text is {widest}")
+        shared = 0
+        for line in self.unsolved[:-1]:
+            line["bytes"] = growth * line["widest"] // widest
+            shared += line["bytes"]
+        self.unsolved[-1]["bytes"] = growth - shared
+        self.unsolved = []
 
 
 def text_bytes(results, header):
@@ -920,6 +942,7 @@ def allocate(results, cell, header, requests, caps_left, ledger, round_number, l
     spent = text_bytes(results, header)
     if ledger.base is None:
         ledger.base = spent
+    ledger.solved(spent)
     priced = []
     for job, axis, position, miss in requests:
         added = text_bytes(with_line(results, cell, job, axis, position, header), header) - spent
@@ -941,12 +964,15 @@ def allocate(results, cell, header, requests, caps_left, ledger, round_number, l
                                                      "left": limit - text - reserve}
             continue
         # a second line of one table in a round costs more than its price, where it crosses the first
-        ledger.lines.append({"table": piece(job), "axis": axis, "position": position, "bytes": trial_text - text,
-                             "miss": round(miss, 4), "round": round_number})
+        line = {"table": piece(job), "axis": axis, "position": position, "bytes": trial_text - text,
+                "widest": trial_text - text, "miss": round(miss, 4), "round": round_number}
+        ledger.lines.append(line)
+        ledger.unsolved.append(line)
         working, text, reserve = trial, trial_text, trial_reserve
         left[(job, axis)] -= 1
         given.setdefault(job, []).append((axis, position))
         ledger.refused.pop((job, axis, position), None)
+    ledger.text = spent
     return given
 
 
@@ -1237,6 +1263,8 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         for name, output in again.items():
             output["stats"] = merge_stats([outputs[name]["stats"], output["stats"]])
             outputs[name] = output
+    for context in contexts:
+        ledgers[(context.cell, context.corner)].solved(text_bytes(results_of(context), plan.header(context.corner)))
     for name in refined:
         context_key = tuple(name.split("/")[:2])
         settle(name, outputs[name], ledgers[context_key])

@@ -6,10 +6,13 @@ import pytest
 
 from plovt.cells import DFRBP_1
 from plovt.characterise import Ledger, allocate, insert_widest, reserve_bytes, text_bytes, with_line
-from plovt.liberty import LibertyError, widest_value
-from plovt.plan import load_plan
+from plovt.liberty import (MAX_CELL_BYTES, UNSIGNED_KINDS, LibertyError, table_kind, table_quantity,
+                           widest_value)
+from plovt.plan import (BUDGET_FORMAT, KIT_GRID, budget_path, check_cached_budget, largest_size, load_plan,
+                        reader_command)
 
 CASES = Path(__file__).parent / "cases"
+PLAN = Path(__file__).parents[1] / "plans" / "default.json"
 CORNER = "typ_1p20V_25C"
 PREFIX = f"{DFRBP_1.name}/{CORNER}/"
 DELAY = PREFIX + "refine_delay_CLK"
@@ -21,7 +24,7 @@ NS = 1e-9
 
 @pytest.fixture(scope="module")
 def header():
-    return load_plan("plans/default.json").header(CORNER)
+    return load_plan(PLAN).header(CORNER)
 
 
 @pytest.fixture
@@ -50,7 +53,7 @@ def test_line_within_the_limit(results, header, room, given):
     if given:
         assert found == {SETUP: [(0, 0.2 * NS)]}
         assert ledger.lines == [{"table": "setup_rising_D_rise", "axis": 0, "position": 0.2 * NS, "bytes": added,
-                                 "miss": 1.5, "round": 1}]
+                                 "widest": added, "miss": 1.5, "round": 1}]
         assert ledger.refused == {}
         return
     assert found == {}
@@ -227,3 +230,128 @@ def test_widest_point_of_a_one_axis_table(header, position, place):
     insert_widest(table, 0, position, header)
     assert table["index"][0][place] == position and len(table["index"][0]) == 5
     assert table["values"] == values[:place] + [widest_value("time", header, signed=False)] + values[place:]
+
+
+# BUDGET RECORD OF A RUN AT THE LIMIT
+
+FEMTOFARAD = 1e-15
+
+
+def test_base_is_the_text_before_the_first_line(results, header):
+    ledger = Ledger()
+    allocate(results, DFRBP_1, header, [(SETUP, 0, 0.2 * NS, 1.5)], {(SETUP, 0): 2}, ledger, 1)
+    grown = with_line(results, DFRBP_1, SETUP, 0, 0.2 * NS, header)
+    allocate(grown, DFRBP_1, header, [(SETUP, 0, 0.1 * NS, 1.5)], {(SETUP, 0): 1}, ledger, 2)
+    assert len(ledger.lines) == 2
+    assert ledger.base == text_bytes(results, header) < text_bytes(grown, header)
+
+
+def run_to_the_limit(results, header):
+    """One round of eighteen slew and eighteen load lines of the CLK grid asked for, more than the limit takes."""
+    requests = []
+    for number in range(18):
+        requests.append((DELAY, 0, (0.02 + 0.017 * number) * NS, 3.0 - 0.1 * number))
+        requests.append((DELAY, 1, (1.5 + 3.5 * number) * FEMTOFARAD, 2.95 - 0.1 * number))
+    caps_left = {(DELAY, 0): 18, (DELAY, 1): 18}
+    ledger = Ledger()
+    given = allocate(results, DFRBP_1, header, requests, caps_left, ledger, 1)
+    for axis, _ in given[DELAY]:
+        caps_left[(DELAY, axis)] -= 1
+    return ledger, given, caps_left
+
+
+def granted(results, given, header):
+    """The results with the lines given, as the rerun of their tables measures them.
+
+    A measured number is shorter than the widest text, so each widest number of a table becomes
+    the table's first value.
+    """
+    found = results
+    for job, lines in given.items():
+        for axis, position in lines:
+            found = with_line(found, DFRBP_1, job, axis, position, header)
+    found = copy.deepcopy(found)
+    for entry in found["arcs"] + found["internal_power"]:
+        for table in entry["tables"]:
+            kind = table_kind(table["name"], table["variables"])
+            widest = widest_value(table_quantity(kind), header, signed=kind not in UNSIGNED_KINDS)
+            rows = table["values"] if isinstance(table["values"][0], list) else [table["values"]]
+            first = rows[0][0]
+            for row in rows:
+                row[:] = [first if value == widest else value for value in row]
+    return found
+
+
+def budget_record(ledger, results, header):
+    """The budget record that characterise writes for a whole run, once the last lines are solved."""
+    spent, reserve = text_bytes(results, header), reserve_bytes(results)
+    ledger.solved(spent)
+    return {"format": BUDGET_FORMAT, "run_id": "00000000T000000-0000000", "cell": DFRBP_1.name, "corner": CORNER,
+            "limit": MAX_CELL_BYTES, "base": ledger.base, "reserve": reserve, "spent": spent,
+            "left": MAX_CELL_BYTES - reserve - spent,
+            "lines": [{key: line[key] for key in ("table", "axis", "position", "bytes")} for line in ledger.lines]}
+
+
+def checked(tmp_path, record):
+    path = budget_path(tmp_path, DFRBP_1.name, CORNER)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+    check_cached_budget(load_plan(PLAN), tmp_path, [DFRBP_1.name], [CORNER])
+
+
+def kit_grid_size(header):
+    plan = load_plan(PLAN)
+    return largest_size(DFRBP_1, header, KIT_GRID, reader_command(plan.path, plan.cells, plan.output_corners()))
+
+
+def test_record_of_a_run_at_the_limit_passes_the_check(tmp_path, results, header):
+    ledger, given, _ = run_to_the_limit(results, header)
+    assert ledger.base == text_bytes(results, header)
+    assert ledger.refused and all(figures["bytes"] > figures["left"] for figures in ledger.refused.values())
+    final = granted(results, given, header)
+    record = budget_record(ledger, final, header)
+    given_bytes = sum(line["bytes"] for line in record["lines"])
+    assert record["base"] + given_bytes + record["reserve"] <= MAX_CELL_BYTES
+    assert kit_grid_size(header) + given_bytes + record["reserve"] > MAX_CELL_BYTES
+    checked(tmp_path, record)
+
+
+def test_record_of_two_rounds_at_the_limit_passes_the_check(tmp_path, results, header):
+    ledger, given, caps_left = run_to_the_limit(results, header)
+    first = granted(results, given, header)
+    assert total(first, header) <= MAX_CELL_BYTES
+    refused = [(job, axis, position, 1.0) for job, axis, position in ledger.refused]
+    again = allocate(first, DFRBP_1, header, refused, caps_left, ledger, 2)
+    assert again, "the second round gives no line"
+    final = granted(first, again, header)
+    assert total(final, header) <= MAX_CELL_BYTES
+    checked(tmp_path, budget_record(ledger, final, header))
+
+
+# REAL BYTES OF SOLVED LINES
+
+@pytest.mark.parametrize("growth, shares", [(0, [0, 0]), (30, [10, 20]), (31, [10, 21]), (60, [20, 40])])
+def test_solved_lines_share_their_real_bytes(growth, shares):
+    ledger = Ledger()
+    ledger.text = 1000
+    ledger.unsolved = [{"widest": 20, "bytes": 20, "round": 1}, {"widest": 40, "bytes": 40, "round": 1}]
+    lines = list(ledger.unsolved)
+    ledger.solved(1000 + growth)
+    assert [line["bytes"] for line in lines] == shares
+    assert sum(shares) == growth
+    assert ledger.unsolved == []
+
+
+@pytest.mark.parametrize("growth", [-1, 61])
+def test_solved_lines_outside_their_widest_text_fail(growth):
+    ledger = Ledger()
+    ledger.text = 1000
+    ledger.unsolved = [{"widest": 20, "bytes": 20, "round": 1}, {"widest": 40, "bytes": 40, "round": 1}]
+    with pytest.raises(RuntimeError, match="added"):
+        ledger.solved(1000 + growth)
+
+
+def test_nothing_unsolved_is_left_alone():
+    ledger = Ledger()
+    ledger.solved(5)
+    assert ledger.lines == [] and ledger.text is None

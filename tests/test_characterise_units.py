@@ -1,12 +1,13 @@
 import copy
+import dataclasses
 
 import numpy as np
 import pytest
 
-from plovt import stimuli
-from plovt.cells import DFRBP_1, DLLRQ_1
+from plovt import characterise, stimuli
+from plovt.cells import DFRBP_1, DLLRQ_1, SDFBBP_1, passive_states
 from plovt.characterise import (DELAY_HALF_BOUND, ENERGY_HALF_BOUND, LATE, Context, Ledger, Trials, measure_arc,
-                                 missing_timing, search_record, settle)
+                                 missing_timing, run_passive_refinement, search_record, settle)
 from plovt.deck import Stimulus
 from plovt.measure import MeasureError
 from plovt.refine import table_misses
@@ -419,6 +420,72 @@ def test_pulse_table_loses_its_arc_for_bytes():
     assert output["left_out"] == ("sg13g2_dfrbp_1 pulse_CLK_rise_constraint: at (5e-10) the table gives 50.0 ps and "
                                   "the cell needs 55.6 ps, past half the bound when the cell's bytes ran out "
                                   "(its line needs 12 bytes, 3 are left)")
+
+
+# PASSIVE CONDITIONS THE CENSUS LEFT OUT
+
+SET_STATES = [passive_states(SDFBBP_1, "SET_B", condition)[0] for condition in SDFBBP_1.passive["SET_B"]]
+PASSIVE_SLEWS = (0.02 * NS, 0.5 * NS, 1.3 * NS)
+FJ = 1e-15
+
+
+def set_energy(state_number, slew, bent):
+    """10 fJ plus 5 fJ a nanosecond of slew, and 6 fJ more in the middle of the first interval where bent."""
+    low, high = PASSIVE_SLEWS[:2]
+    bend = np.sin(np.pi * (slew - low) / (high - low)) if bent and low < slew < high else 0.0
+    return (10 + 2 * state_number + 5 * slew / NS + 6 * bend) * FJ
+
+
+def refined_set(monkeypatch, tmp_path, bent, left_out, lines=2):
+    """run_passive_refinement of SET_B over made-up energies; bent and left_out are numbers of the two conditions."""
+    def point(context, deck, session, pin, slew, name, states=None):
+        return {(tuple(state.items()), edge): set_energy(number, slew, number in bent)
+                for number, state in enumerate(states) for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(characterise, "passive_point", point)
+    monkeypatch.setattr(characterise, "passive_deck", lambda context, pin, states=None: None)
+    made_up = dataclasses.replace(context(tmp_path), cell=SDFBBP_1.name, delay_slews=PASSIVE_SLEWS,
+                                  refine=(("delay_slew", lines),))
+    measured = {(tuple(state.items()), edge, i): set_energy(number, slew, number in bent)
+                for number, state in enumerate(SET_STATES) for edge in ("rise", "fall")
+                for i, slew in enumerate(PASSIVE_SLEWS)}
+    census = [{"when": f"condition {number}", **({"left_out": "made-up spread"} if number in left_out else {})}
+              for number in range(2)]
+    passive = {"measured": measured, "states": SET_STATES, "census": census}
+    return run_passive_refinement(made_up, "SET_B", passive)
+
+
+@pytest.mark.parametrize("dropped", [0, 1])
+def test_condition_left_out_by_the_census_asks_for_no_line(monkeypatch, tmp_path, dropped):
+    # the bend is 6 half bounds of the 1 fJ floor
+    output = refined_set(monkeypatch, tmp_path, {dropped}, {dropped})
+    assert output["unjudged"] == 2
+    assert output["refinement"]["requests"] == [] and output["refinement"]["missing"] == []
+    assert output["axes"] == [list(PASSIVE_SLEWS)]
+
+
+@pytest.mark.parametrize("dropped", [0, 1])
+def test_condition_kept_by_the_census_asks_for_its_line(monkeypatch, tmp_path, dropped):
+    output = refined_set(monkeypatch, tmp_path, {1 - dropped}, {dropped})
+    assert output["unjudged"] == 2
+    (request,) = output["refinement"]["requests"]
+    assert (request["axis"], request["position"]) == (0, sum(PASSIVE_SLEWS[:2]) / 2)
+    assert request["miss"] == pytest.approx(6.0)
+
+
+def test_census_that_left_nothing_out_judges_every_condition(monkeypatch, tmp_path):
+    output = refined_set(monkeypatch, tmp_path, {0}, set())
+    assert output["unjudged"] == 0
+    assert len(output["refinement"]["requests"]) == 1
+
+
+@pytest.mark.parametrize("dropped", [0, 1])
+def test_grid_whose_kept_condition_misses_at_its_cap_is_left_out_whole(monkeypatch, tmp_path, dropped):
+    output = refined_set(monkeypatch, tmp_path, {0, 1}, {dropped}, lines=0)
+    settle(f"{SDFBBP_1.name}/typ_1p20V_25C/refine_passive_SET_B", output, Ledger())
+    assert output["left_out"].startswith("sg13g2_sdfbbp_1 passive_SET_B: every table misses; ")
+    assert output["left_out"].count("with every axis at its cap") == 2
+    assert output["axes"] is None
 
 
 class FakeSession:

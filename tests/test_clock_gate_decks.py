@@ -141,8 +141,8 @@ def test_gate_trials_pass_once_and_fail_once(gate, tmp_path, key, passing, faili
 
 @pytest.mark.parametrize("runt, passed", [(0.0999, True), (0.1001, False), (0.45, False)])
 def test_edge_trial_runt_before_the_rise(runt, passed):
-    # from the clock edge on, an output may not fall back by more than 10% of VDD before its full rise,
-    # for a gate's GCLK and a flip-flop's Q alike
+    # from the clock edge on, an output may not fall back by more than 10% of VDD before its full rise:
+    # the gate's block trials ask for it with from_start, and an edge trial has it without
     output = wave((0, 0), (150, 0), (200, runt * VDD), (260, 0), (400, 0), (450, VDD), (2000, VDD))
     found, _ = judge(synthetic_context(), "edge", TIME, output, 0, 1, 100 * PS, 300 * PS, None, from_start=True)
     assert found is passed

@@ -140,13 +140,16 @@ GRID_KEYS = [("Q", "rising_edge", "", "cell_rise"), ("Q", "rising_edge", "", "ri
 
 @pytest.mark.parametrize("misses, whole", [([1.5, 1.2, 0.0, 0.0], True), ([1.5, 0.4, 0.0, 0.0], False),
                                            ([0.4, 1.5, 0.0, 0.0], False)])
-def test_grid_is_left_out_whole_when_every_table_but_the_copies_misses(misses, whole):
+@pytest.mark.parametrize("counted", [True, False])  # as the delay refinement records it, or by the copies alone
+def test_grid_is_left_out_whole_when_every_table_but_the_copies_misses(misses, whole, counted):
     entry = {"point": [1e-10, 1e-14], "misses": misses, "at_caps": True, "line": None, "centre": misses,
              "midpoints": [[0.0] * 4, [0.0] * 4], "predicted": [1e-10] * 4, "measured": [1.1e-10] * 4}
     output = {"axes": [[1e-11, 2e-10], [1e-15, 2e-14]], "keys": [list(key) for key in GRID_KEYS], "values": [],
               "refinement": {"missing": [entry]},
               "copies": {"Q rising_edge SCE cell_rise": {"share": 0.1, "at": [1e-10, 1e-14]},
                          "Q rising_edge SCE rise_transition": {"share": 0.0, "at": [1e-10, 1e-14]}}}
+    if counted:
+        output["unjudged"] = 2
     settle(f"{SDFBBP_1.name}/{CORNER}/refine_delay_CLK", output, Ledger())
     if whole:
         assert output["left_out"].startswith("sg13g2_sdfbbp_1 delay_CLK: every table misses; ")

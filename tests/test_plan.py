@@ -375,10 +375,10 @@ def place(build, record, cell=SCAN, corner=NOMINAL, results=True):
     return path
 
 
-def filled(plan, room, cell=SCAN, corner=NOMINAL):
-    """A record whose lines, reserve and kit-grid text leave room bytes under the limit (below zero: past it)."""
+def filled(room, cell=SCAN, corner=NOMINAL):
+    """A record whose base text, lines and reserve leave room bytes under the limit (below zero: past it)."""
     record = base_record(cell, corner)
-    given = liberty.MAX_CELL_BYTES - kit_grid_size(plan, cell, corner) - record["reserve"] - room
+    given = liberty.MAX_CELL_BYTES - record["base"] - record["reserve"] - room
     assert given > 200
     sizes = [97, given - 2 * 97 - 1, 98]  # unequal, so that only their sum can land on the limit
     record["lines"] = [dict(line, bytes=size) for line, size in zip(record["lines"], sizes)]
@@ -400,48 +400,59 @@ def test_case_record_fits(tmp_path, plan):
 
 @pytest.mark.parametrize("corner", [NOMINAL, TARGET])
 def test_lines_one_byte_under_the_limit_pass(tmp_path, plan, corner):
-    place(tmp_path, filled(plan, 1, corner=corner), corner=corner)
+    place(tmp_path, filled(1, corner=corner), corner=corner)
     check_cached_budget(plan, tmp_path, [SCAN], [corner])
 
 
 def test_lines_at_the_limit_pass(tmp_path, plan):
-    place(tmp_path, filled(plan, 0))
+    place(tmp_path, filled(0))
     check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
 
 
 @pytest.mark.parametrize("corner", [NOMINAL, TARGET])
 def test_lines_one_byte_over_the_limit_stop(tmp_path, plan, corner):
-    record = filled(plan, -1, corner=corner)
+    record = filled(-1, corner=corner)
     path = place(tmp_path, record, corner=corner)
     message = stopped(plan, tmp_path, "lines", corners=[corner])
     assert message.startswith(f"{path}: lines: {SCAN} at {corner} is short by 1 byte: ")
     assert f"run {record['run_id']}" in message
 
 
-def test_reserve_counts_against_the_limit(tmp_path, plan):
-    record = filled(plan, 0)
-    record["reserve"] += 1
+@pytest.mark.parametrize("key", ["base", "reserve"])
+def test_base_and_reserve_count_against_the_limit(tmp_path, plan, key):
+    record = filled(0)
+    record[key] += 1
     place(tmp_path, record)
     assert "is short by 1 byte:" in stopped(plan, tmp_path, "lines")
 
 
+def test_shortfall_message_gives_the_figures(tmp_path, plan):
+    record = filled(-2)
+    path = place(tmp_path, record)
+    given = sum(line["bytes"] for line in record["lines"])
+    assert stopped(plan, tmp_path, "lines") == (
+        f"{path}: lines: {SCAN} at {NOMINAL} is short by 2 bytes: run {record['run_id']} gave out 3 lines of "
+        f"{given} bytes, which with its base text of {record['base']} bytes and the reserve of "
+        f"{record['reserve']} bytes pass the 51200 byte limit")
+
+
 def test_shortfall_in_bytes(tmp_path, plan):
-    place(tmp_path, filled(plan, -123))
+    place(tmp_path, filled(-123))
     assert "is short by 123 bytes:" in stopped(plan, tmp_path, "lines")
 
 
 def test_every_cell_and_corner_of_the_slice_checked(tmp_path, plan):
     # the first cell and corner fit, so the check must go on to the later ones
-    place(tmp_path, filled(plan, 1, cell="sg13g2_dlhq_1"), cell="sg13g2_dlhq_1")
-    place(tmp_path, filled(plan, 1))
-    place(tmp_path, filled(plan, -2, corner=TARGET), corner=TARGET)
+    place(tmp_path, filled(1, cell="sg13g2_dlhq_1"), cell="sg13g2_dlhq_1")
+    place(tmp_path, filled(1))
+    place(tmp_path, filled(-2, corner=TARGET), corner=TARGET)
     message = stopped(plan, tmp_path, "lines", cells=["sg13g2_dlhq_1", SCAN], corners=[NOMINAL, TARGET])
     assert f"{SCAN} at {TARGET} is short by 2 bytes" in message
 
 
 def test_cells_outside_the_slice_not_read(tmp_path, plan):
     place(tmp_path, "garbled", cell="sg13g2_dlhq_1")
-    place(tmp_path, filled(plan, -1, corner=TARGET), corner=TARGET)
+    place(tmp_path, filled(-1, corner=TARGET), corner=TARGET)
     check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
 
 
@@ -450,7 +461,7 @@ def test_no_run_checks_nothing(tmp_path, plan):
 
 
 def test_record_without_results_is_checked(tmp_path, plan):
-    place(tmp_path, filled(plan, -1), results=False)
+    place(tmp_path, filled(-1), results=False)
     assert "is short by 1 byte" in stopped(plan, tmp_path, "lines")
 
 
@@ -462,6 +473,7 @@ def test_results_without_record_stop(tmp_path, plan):
 
 @pytest.mark.parametrize("name, key", [
     ("not_json.budget.json", "(json)"),
+    ("without_base.budget.json", "base"),
     ("duplicate_key.budget.json", "reserve"),
     ("nan_bytes.budget.json", "lines[0].bytes"),
 ])
@@ -513,6 +525,10 @@ def test_line_key_missing(tmp_path, plan, key):
     (["corner"], TARGET, "corner", f"not the {NOMINAL}"),
     (["limit"], liberty.MAX_CELL_BYTES - 1, "limit", "writer's 51200 byte limit"),
     (["limit"], "51200", "limit", "must be an integer"),
+    (["base"], -1, "base", "below 0"),
+    (["base"], 39872.0, "base", "must be an integer"),
+    (["base"], "39872", "base", "must be an integer"),
+    (["base"], None, "base", "must be an integer"),
     (["reserve"], -1, "reserve", "below 0"),
     (["reserve"], 640.5, "reserve", "must be an integer"),
     (["spent"], True, "spent", "must be an integer"),
@@ -543,16 +559,23 @@ def test_record_of_another_cell_stops(tmp_path, plan):
     assert message == f"{path}: cell: sg13g2_dlhq_1 is not the {SCAN} that the file name gives"
 
 
-def test_cell_that_cannot_be_sized_stops(tmp_path, monkeypatch, plan):
+def test_check_leaves_the_kit_grid_alone(tmp_path, monkeypatch, plan):
+    # the record's own base stands for the cell's text, so a cell the writer could not size is still judged
     broken = dataclasses.replace(CELLS[SCAN], group=dict(CELLS[SCAN].group, kind="register"))
     monkeypatch.setattr(plan_module, "CELLS", dict(CELLS, **{SCAN: broken}))
-    path = place(tmp_path, base_record())
-    message = stopped(plan, tmp_path, "(size)")
-    assert message.startswith(f"{path}: (size): cannot size {SCAN}") and "group.kind" in message
+    place(tmp_path, filled(0))
+    check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
+    place(tmp_path, filled(-1))
+    assert "is short by 1 byte" in stopped(plan, tmp_path, "lines")
 
 
 def test_record_with_no_lines_fits(tmp_path, plan):
     place(tmp_path, edited((["lines"], [])))
+    check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
+
+
+def test_base_of_nothing_is_read(tmp_path, plan):
+    place(tmp_path, edited((["base"], 0)))
     check_cached_budget(plan, tmp_path, [SCAN], [NOMINAL])
 
 
@@ -564,10 +587,11 @@ def test_kit_grid_size_follows_the_writer(plan):
     assert size <= liberty.MAX_CELL_BYTES
 
 
-def test_each_corner_sized_with_its_own_header(tmp_path, plan):
-    # The target's 1.08 V prints one digit longer than 1.2 V, so a record filled to the limit at the
-    # nominal is over at the target.
-    extra = kit_grid_size(plan, SCAN, TARGET) - kit_grid_size(plan, SCAN, NOMINAL)
-    assert extra > 0
-    place(tmp_path, filled(plan, 0, corner=NOMINAL) | {"corner": TARGET}, corner=TARGET)
-    assert f"{SCAN} at {TARGET} is short by {extra} bytes" in stopped(plan, tmp_path, "lines", corners=[TARGET])
+@pytest.mark.parametrize("corner", [NOMINAL, TARGET])
+def test_run_at_the_limit_of_its_base_passes_where_the_kit_grid_would_not(tmp_path, plan, corner):
+    # the kit-grid text at the widest numbers is longer than any real text of the cell
+    record = filled(0, corner=corner)
+    given = sum(line["bytes"] for line in record["lines"])
+    assert kit_grid_size(plan, SCAN, corner) + given + record["reserve"] > liberty.MAX_CELL_BYTES
+    place(tmp_path, record, corner=corner)
+    check_cached_budget(plan, tmp_path, [SCAN], [corner])

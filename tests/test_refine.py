@@ -1,10 +1,11 @@
+import copy
 import math
 
 import numpy as np
 import pytest
 
 from plovt.characterise import Ledger, measured_refinement, measured_result, settle
-from plovt.refine import (Grid, RefineError, Refinement, interpolations, interval_probe, table_misses,
+from plovt.refine import (CellProbe, Grid, RefineError, Refinement, interpolations, interval_probe, table_misses,
                           within_half)
 from plovt.search import along
 
@@ -58,7 +59,7 @@ def grid_of(function, xs=XS, ys=YS):
     return Grid([list(xs), list(ys)], {(x, y): function(x, y) for x in xs for y in ys})
 
 
-def refinement_of(function, caps=(3, 3), name="table", ys=YS):
+def refinement_of(function, caps=(3, 3), name="table", xs=XS, ys=YS):
     """A searched table as characterise builds one: the centre is searched only where its probe misses."""
     table = Table(function)
     probe = interval_probe(table.passes, HALF)
@@ -69,7 +70,7 @@ def refinement_of(function, caps=(3, 3), name="table", ys=YS):
         measured = function(*point)
         return measured, abs(measured - predicted) / HALF
 
-    refinement = Refinement(grid_of(function, ys=ys), table.solve, centre,
+    refinement = Refinement(grid_of(function, xs, ys), table.solve, centre,
                             lambda measured, predicted: abs(measured - predicted) / HALF, caps, name)
     refinement.probe()
     return table, refinement
@@ -172,19 +173,114 @@ def test_capped_axis_gives_way_to_the_other():
     assert refinement.grid.axes == [XS, sorted(YS + [middle(YS, 0)])]
 
 
-def test_miss_with_every_axis_at_its_cap_asks_for_no_line():
+def test_capped_bend_past_half_the_bound_asks_for_no_line_across_it():
+    # after its one line the first interval still bends by 2.07 half bounds at each new midpoint,
+    # which no line on the free y axis could cure
     def function(x, y):
         return base(x, y) + 10 * HALF * bump(x, *interval(XS, 0))
 
     _, refinement = refinement_of(function, caps=(1, 1), name="setup_rising_D_rise")
     run_rounds(refinement)
-    assert refinement.inserted == [1, 1]
+    assert refinement.inserted == [1, 0]
+    assert refinement.grid.axes == [sorted(XS + [middle(XS, 0)]), YS]
     assert refinement.requests() == []
     missing = refinement.missing()
-    assert missing and all(at_caps for _, at_caps in missing)
+    assert len(missing) == 6 and all(at_caps for _, at_caps in missing)
+    assert all(float(probe.midpoints[0][0]) == pytest.approx(2.0711, abs=1e-4) for probe, _ in missing)
     assert all(entry["line"] is None and entry["at_caps"] for entry in refinement.summary()["missing"])
     with pytest.raises(RefineError, match=r"setup_rising_D_rise: a line at 0\.1 on axis 0 is past its cap of 1"):
         refinement.add([(0, 0.1)])
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_capped_bend_of_one_and_a_half_half_bounds_gets_no_line_on_the_free_axis(axis):
+    index = (XS, YS)[axis]
+
+    def function(x, y):
+        return base(x, y) + 1.5 * HALF * bump((x, y)[axis], *interval(index, 1))
+
+    table, refinement = refinement_of(function, caps=(0, 3) if axis == 0 else (3, 0))
+    assert refinement.requests() == []
+    missing = refinement.missing()
+    assert len(missing) == 3 and all(at_caps for _, at_caps in missing)
+    assert all(float(probe.midpoints[axis][0]) == pytest.approx(1.5) for probe, _ in missing)
+    assert all(entry["line"] is None for entry in refinement.summary()["missing"])
+    solved = len(table.solved)
+    run_rounds(refinement)
+    assert refinement.inserted == [0, 0] and len(table.solved) == solved
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_capped_midpoint_inside_half_the_bound_gives_way_and_the_cell_holds(axis):
+    # the capped axis bends by 0.7 at its midpoint and the free one by 0.6, 1.3 together
+    shares = (0.7, 0.6) if axis == 0 else (0.6, 0.7)
+
+    def function(x, y):
+        return base(x, y) + HALF * (shares[0] * bump(x, *interval(XS, 0)) + shares[1] * bump(y, *interval(YS, 0)))
+
+    _, refinement = refinement_of(function, caps=(0, 1) if axis == 0 else (1, 0))
+    probe = refinement.probes[cell_at(0, 0)]
+    assert [float(midpoint[0]) for midpoint in probe.midpoints] == pytest.approx(shares)
+    free = 1 - axis
+    position = (middle(XS, 0), middle(YS, 0))[free]
+    assert refinement.requests() == [(free, position, pytest.approx(1.3))]
+    assert refinement.line_for(probe) == [free, position]
+    refinement.add([(free, position)])
+    assert refinement.missing() == [] and refinement.requests() == []
+
+
+@pytest.mark.xfail(strict=True, reason="product bug: axis_for weighs the capped axis only where its midpoint "
+                                       "misses more, so a capped bend of 1.1 half bounds under a free one of 1.5 "
+                                       "gets a line on the free axis, after which every cell of the table still "
+                                       "misses")
+@pytest.mark.parametrize("axis", [0, 1])
+def test_capped_bend_past_half_the_bound_under_a_larger_free_bend_asks_for_no_line(axis):
+    # one interval on the capped axis, so no other cell asks for the line on the free axis
+    shares = (1.1, 1.5) if axis == 0 else (1.5, 1.1)
+
+    def function(x, y):
+        return base(x, y) + HALF * (shares[0] * bump(x, *interval(XS, 0)) + shares[1] * bump(y, *interval(YS, 0)))
+
+    xs, ys = (XS[:2], YS) if axis == 0 else (XS, YS[:2])
+    _, refinement = refinement_of(function, caps=(0, 3) if axis == 0 else (3, 0), xs=xs, ys=ys)
+    probe = refinement.probes[cell_at(0, 0)]
+    assert [float(midpoint[0]) for midpoint in probe.midpoints] == pytest.approx(shares)
+    assert len(refinement.missing()) == 3
+    assert refinement.requests() == []
+
+
+def made_up_probe(x_misses, y_misses, centre=None):
+    """A probe of the first cell with the given midpoint misses, one per table, in half bounds."""
+    count = len(x_misses)
+    cell = cell_at(0, 0)
+    return CellProbe(cell, tuple(sum(pair) / 2 for pair in cell), None, None,
+                     np.zeros(count) if centre is None else np.array(centre, dtype=float),
+                     (np.array(x_misses, dtype=float), np.array(y_misses, dtype=float)))
+
+
+JUST_PAST_ONE = float(np.nextafter(1.0, 2.0))
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("capped, gives_way", [(1.0, True), (JUST_PAST_ONE, False), (1.01, False)])
+def test_capped_midpoint_at_half_the_bound_is_the_limit(axis, capped, gives_way):
+    _, refinement = refinement_of(base, caps=(0, 3) if axis == 0 else (3, 0))
+    pair = (capped, 0.5) if axis == 0 else (0.5, capped)
+    probe = made_up_probe([pair[0]], [pair[1]])
+    assert probe.splits()
+    assert refinement.axis_for(probe) == (1 - axis if gives_way else None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_capped_midpoint_is_the_worst_of_the_failing_tables(order):
+    # both tables fail: the first by 0.9 on x and 0.3 on y, the second by 1.2 on x alone
+    x_misses, y_misses = [0.9, 1.2], [0.3, 0.0]
+    if order:
+        x_misses, y_misses = x_misses[::-1], y_misses[::-1]
+    _, refinement = refinement_of(base, caps=(0, 3))
+    probe = made_up_probe(x_misses, y_misses)
+    assert probe.misses().tolist() == pytest.approx([1.2, 1.2])
+    assert refinement.axis_for(probe) is None
 
 
 def test_miss_with_no_line_allowed_solves_the_midpoints_alone():
@@ -497,3 +593,88 @@ def test_grid_is_left_out_whole_only_when_every_table_misses(bends, left_out):
         reason = output["left_out_tables"][0][1]
         assert reason.startswith(" ".join(part for part in KEYS[left_out[0]] if part) + " at (")
         assert reason.endswith("past half the bound with every axis at its cap")
+
+
+# CONDITIONS THE CENSUS LEFT OUT
+
+PASSIVE_JOB = "sg13g2_sdfbbp_1/typ_1p20V_25C/refine_passive_SET_B"
+KEPT_STATE = (("CLK", 0), ("D", 0), ("RESET_B", 1), ("Q", 1))
+DROPPED_STATE = (("CLK", 1), ("D", 1), ("RESET_B", 1), ("Q", 1))
+
+
+def passive_keys(dropped_first):
+    states = [DROPPED_STATE, KEPT_STATE] if dropped_first else [KEPT_STATE, DROPPED_STATE]
+    return [(state, edge) for state in states for edge in ("rise", "fall")]
+
+
+def passive_tables(x, keys, bends):
+    """Energies over the slew, straight but for a bend of 30 in the first interval of each key in bends."""
+    shape = bump(x, XS[0], XS[1])
+    return np.array([50 + 10 * x + 2 * number + 30 * bends.get(key, 0) * shape for number, key in enumerate(keys)])
+
+
+def passive_refinement(keys, bends, judged=None, caps=(0,)):
+    def measure_at(point):
+        return passive_tables(point[0], keys, bends)
+
+    grid = Grid([list(XS)], {(x,): measure_at((x,)) for x in XS})
+    refinement = measured_refinement(grid, [(0.04, 1.0)] * len(keys), measure_at, caps, "passive power of SET_B",
+                                     judged)
+    refinement.probe()
+    return refinement
+
+
+def passive_result(keys, bends):
+    judged = [key[0] != DROPPED_STATE for key in keys]
+    refinement = passive_refinement(keys, bends, judged)
+    return measured_result(refinement.grid, keys, refinement, {}, unjudged=judged.count(False))
+
+
+@pytest.mark.parametrize("dropped_first", [True, False])
+def test_unjudged_table_that_bends_asks_for_no_line(dropped_first):
+    # the dropped condition bends by 30 in the first interval, some 9 half bounds; the kept one is straight
+    keys = passive_keys(dropped_first)
+    bends = {key: 1 for key in keys if key[0] == DROPPED_STATE}
+    refinement = passive_refinement(keys, bends, [key[0] != DROPPED_STATE for key in keys], (1,))
+    assert refinement.requests() == [] and refinement.missing() == []
+    assert all(float(np.max(probe.misses())) == 0.0 for probe in refinement.current())
+
+    # the same grid with every table judged asks for the line
+    first = 0 if dropped_first else 2
+    assert passive_refinement(keys, bends, caps=(1,)).requests() == [
+        (0, middle(XS, 0), pytest.approx(30 / (0.04 * (82.6 + 2 * first))))]
+
+
+@pytest.mark.parametrize("dropped_first", [True, False])
+@pytest.mark.parametrize("bent", [{KEPT_STATE}, {KEPT_STATE, DROPPED_STATE}])
+def test_grid_whose_every_judged_table_misses_is_left_out_whole(dropped_first, bent):
+    keys = passive_keys(dropped_first)
+    output = passive_result(keys, {key: 1 for key in keys if key[0] in bent})
+    assert output["unjudged"] == 2
+    settle(PASSIVE_JOB, output, Ledger())
+    assert output["left_out"].startswith("sg13g2_sdfbbp_1 passive_SET_B: every table misses; ")
+    assert output["axes"] is None and output["values"] is None
+    assert output["left_out"].count("past half the bound with every axis at its cap") == 2
+    assert str(DROPPED_STATE) not in output["left_out"]
+    assert "left_out_tables" not in output
+
+
+@pytest.mark.parametrize("dropped_first", [True, False])
+@pytest.mark.parametrize("held", ["rise", "fall"])
+def test_grid_with_one_judged_table_in_is_kept(dropped_first, held):
+    keys = passive_keys(dropped_first)
+    missed = (KEPT_STATE, "fall" if held == "rise" else "rise")
+    output = passive_result(keys, {key: 1 for key in keys if key[0] == DROPPED_STATE or key == missed})
+    settle(PASSIVE_JOB, output, Ledger())
+    assert "left_out" not in output
+    assert output["axes"] == [XS]
+    assert [tuple(key) for key, _ in output["left_out_tables"]] == [missed]
+
+
+@pytest.mark.parametrize("dropped_first", [True, False])
+def test_grid_with_no_judged_table_missing_is_left_alone(dropped_first):
+    keys = passive_keys(dropped_first)
+    output = passive_result(keys, {key: 1 for key in keys if key[0] == DROPPED_STATE})
+    before = copy.deepcopy(output)
+    settle(PASSIVE_JOB, output, Ledger())
+    assert output == before

@@ -1,5 +1,6 @@
 import copy
 import difflib
+import json
 import re
 import shutil
 from pathlib import Path
@@ -404,6 +405,160 @@ def test_base_that_is_a_slice_fails(tmp_path, plan, header, monkeypatch, offline
     monkeypatch.setattr(runner, "run_jobs", no_jobs)
     with pytest.raises(SliceError, match=r"is itself a slice \(run slice-run, from run "):
         slice_run(plan, tmp_path, [SETUP])
+
+
+# BYTES OF A SLICE THROUGH characterise
+
+HOLD = "hold_rising_D_rise"
+FIRST_LINE, SECOND_LINE, HOLD_LINE = 1.4304e-10, 3.9192e-10, 1.1e-09  # constrained slews between grid points
+
+
+def constraint_table(results, timing_type, name):
+    arc = next(arc for arc in results["arcs"] if (arc["pin"], arc["related_pin"], arc["timing_type"]) ==
+               ("D", "CLK", timing_type))
+    return copy.deepcopy(next(table for table in arc["tables"] if table["name"] == name))
+
+
+def with_row(table, position):
+    """The table with a row at position on its first axis, each value the mean of its neighbours to 0.1 ps."""
+    table = copy.deepcopy(table)
+    place = next(number for number, value in enumerate(table["index"][0]) if value > position)
+    above, below = table["values"][place - 1], table["values"][place]
+    table["index"][0].insert(place, position)
+    table["values"].insert(place, [round((upper + lower) / 2 / 1e-13) * 1e-13 for upper, lower in zip(above, below)])
+    return table
+
+
+def searched(table, requests=(), missing=(), lines=()):
+    summary = dict(SETTLED, requests=[{"axis": axis, "position": position, "miss": miss}
+                                      for axis, position, miss in requests],
+                   missing=list(missing), lines=[{"axis": axis, "position": position} for axis, position in lines],
+                   inserted=[len(lines), 0])
+    return {"table": table, "points": [{"trials": 4}], "refinement": summary, "stats": STATS}
+
+
+def missing_cell(position, miss):
+    """A cell that still misses and asks for a line at position on the constrained slew axis."""
+    return {"point": [position, 1e-10], "misses": [miss], "at_caps": False, "line": [0, position],
+            "centre": [miss], "midpoints": [[0.0], [0.0]], "predicted": [40e-12], "measured": [50e-12]}
+
+
+class RefinedJobs:
+    """Stands in for the worker pool: each table runs its script, the lines granted so far or None first."""
+
+    def __init__(self, scripts):
+        self.scripts = scripts
+
+    def __call__(self, jobs, limit):
+        outputs = {}
+        for name, _, arguments in jobs:
+            granted = arguments[2] if len(arguments) == 3 else None
+            outputs[name] = self.scripts[name.split("/")[2]](granted)
+        return outputs
+
+
+def setup_script(base, asked):
+    """The setup table asks for the lines in asked, and holds once the first of them is in."""
+    table = constraint_table(base, "setup_rising", "fall_constraint")
+
+    def script(granted):
+        if granted is None:
+            return searched(table, asked, [missing_cell(position, miss) for _, position, miss in asked])
+        assert granted == [[[0, FIRST_LINE]]]
+        return searched(with_row(table, FIRST_LINE), lines=[(0, FIRST_LINE)])
+    return script
+
+
+def hold_script(base):
+    """The hold table asks for one line throughout and never gets it."""
+    table = constraint_table(base, "hold_rising", "rise_constraint")
+
+    def script(granted):
+        assert granted is None
+        return searched(table, [(0, HOLD_LINE, 1.1)], [missing_cell(HOLD_LINE, 1.1)])
+    return script
+
+
+def budget_of(tmp_path):
+    return json.loads((tmp_path / "build" / "char" / CORNER / f"{FLOP}.budget.json").read_text())
+
+
+def earlier_record(base_bytes):
+    lines = [{"table": SETUP, "axis": 0, "position": 2e-10, "bytes": 301},
+             {"table": "hold_rising_D_fall", "axis": 1, "position": 7e-10, "bytes": 45},
+             {"table": "delay_CLK", "axis": 0, "position": 5e-11, "bytes": 2210}]
+    return {"format": "plovt-budget-1", "run_id": "earlier-run", "cell": FLOP, "corner": CORNER, "limit": 51200,
+            "base": base_bytes, "reserve": 1500, "spent": base_bytes + 2400,
+            "left": 51200 - 1500 - base_bytes - 2400, "lines": lines}
+
+
+@pytest.mark.parametrize("earlier", [True, False])
+def test_slice_keeps_the_lines_and_base_of_the_tables_it_does_not_rebuild(tmp_path, plan, header, monkeypatch,
+                                                                         offline, earlier):
+    path = base_copy(tmp_path, FLOP)
+    base = read_results(path, FLOP)
+    folder = tmp_path / "build" / "char" / CORNER
+    folder.mkdir(parents=True)
+    if earlier:
+        (folder / f"{FLOP}.budget.json").write_text(json.dumps(earlier_record(29000)))
+        (folder / f"{FLOP}.json").write_text("{}")
+    monkeypatch.setattr(runner, "run_jobs", RefinedJobs({SETUP: setup_script(base, [(0, FIRST_LINE, 2.0)])}))
+    texts = []
+    allocate = runner.allocate
+
+    def watched(results, *arguments):
+        texts.append(runner.text_bytes(results, header))
+        return allocate(results, *arguments)
+
+    monkeypatch.setattr(runner, "allocate", watched)
+    record = slice_run(plan, tmp_path, [SETUP])
+
+    budget = budget_of(tmp_path)
+    given = [line for line in budget["lines"] if line["table"] == SETUP]
+    assert [(line["axis"], line["position"]) for line in given] == [(0, FIRST_LINE)]
+    assert given[0]["bytes"] > 0
+    if earlier:
+        assert budget["lines"] == earlier_record(29000)["lines"][1:] + given
+        assert budget["base"] == 29000
+    else:
+        assert budget["lines"] == given
+        assert budget["base"] == texts[0]
+    assert record["cells"][FLOP][CORNER]["bytes"]["base"] == budget["base"]
+    assert record["cells"][FLOP][CORNER]["bytes"]["lines"] == 1
+    assert budget["spent"] == runner.text_bytes(read_results(path, FLOP), header)
+
+
+def test_refusal_that_no_cell_still_asks_for_is_dropped(tmp_path, plan, monkeypatch, offline):
+    # The budget takes the setup table's first line alone. Its second line and the hold line are
+    # refused; the first line then settles the setup table, so its refusal no longer stands.
+    path = base_copy(tmp_path, FLOP)
+    base = read_results(path, FLOP)
+    asked = [(0, FIRST_LINE, 3.0), (0, SECOND_LINE, 1.2)]
+    monkeypatch.setattr(runner, "run_jobs", RefinedJobs({SETUP: setup_script(base, asked), HOLD: hold_script(base)}))
+    limits, ledgers = [], []
+    allocate = runner.allocate
+
+    def tight(results, cell, header, requests, caps_left, ledger, round_number):
+        if not limits:
+            trial = runner.with_line(results, cell, f"{FLOP}/{CORNER}/{SETUP}", 0, FIRST_LINE, header)
+            limits.append(runner.text_bytes(trial, header) + runner.reserve_bytes(trial))
+        ledgers.append(ledger)
+        return allocate(results, cell, header, requests, caps_left, ledger, round_number, limits[0])
+
+    monkeypatch.setattr(runner, "allocate", tight)
+    record = slice_run(plan, tmp_path, [SETUP, HOLD])
+
+    (ledger,) = set(ledgers)
+    assert sorted(ledger.refused) == [
+        (f"{FLOP}/{CORNER}/{HOLD}", 0, HOLD_LINE), (f"{FLOP}/{CORNER}/{SETUP}", 0, SECOND_LINE)]
+    refused = record["cells"][FLOP][CORNER]["bytes"]["refused"]
+    assert [(entry["table"], entry["axis"], entry["position"]) for entry in refused] == [(HOLD, 0, HOLD_LINE)]
+    assert refused[0]["bytes"] > refused[0]["left"]
+    assert [(line["table"], line["position"]) for line in budget_of(tmp_path)["lines"]] == [(SETUP, FIRST_LINE)]
+    (left_out,) = record["left_out"]
+    assert left_out["key"] == f"miss:{FLOP}/{CORNER}/{HOLD}"
+    assert left_out["reason"].endswith(f"when the cell's bytes ran out (its line needs {refused[0]['bytes']} bytes, "
+                                       f"{refused[0]['left']} are left)")
 
 
 # COMMAND LINE
