@@ -1216,6 +1216,10 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     refined = {name: (function, arguments) for name, function, arguments in jobs
                if function in (run_constraint, run_pulse)}
     later = [job for context in contexts for job in refinement_jobs(context, outputs, tables)]
+    fetch = [job for context in contexts for name, *_ in later if name.startswith(f"{context.cell}/{context.corner}/")
+             and piece(name).startswith("delay_")
+             for job in prefetch_jobs(context, piece(name).removeprefix("delay_"), [], 0)]
+    outputs.update(run_jobs(fetch, workers))
     outputs.update(run_jobs(later, workers))
     refined.update({name: (function, arguments) for name, function, arguments in later})
 

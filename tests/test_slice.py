@@ -309,11 +309,13 @@ def test_characterise_slice(tmp_path, plan, header, monkeypatch, offline):
     record = slice_run(plan, tmp_path, [SETUP, "delay_RESET_B"])
 
     prefix = f"{FLOP}/{CORNER}/"
+    # 36 cell centres and 12 axis midpoints of the 7x7 grid, prefetched six a job
     assert sorted(jobs.names) == sorted([prefix + SETUP, prefix + "refine_delay_RESET_B"]
-                                        + [f"{prefix}delay_RESET_B/{row}" for row in range(7)])
+                                        + [f"{prefix}delay_RESET_B/{row}" for row in range(7)]
+                                        + [f"{prefix}prefetch_delay_RESET_B/0/{chunk}" for chunk in range(8)])
     assert record["tables"] == [SETUP, "delay_RESET_B"]
     assert record["left_out"] == [{"key": f"miss:{prefix}delay_RESET_B", "reason": "made-up miss at the caps"}]
-    assert record["cells"][FLOP][CORNER]["transients"] == 3 * 9
+    assert record["cells"][FLOP][CORNER]["transients"] == 3 * 17
 
     # The left-out delay tables are gone, not taken from the base, so the cell is kept out of the library
     kept = tmp_path / "build" / "kept_out" / CORNER / f"{FLOP}.lib"
