@@ -799,7 +799,7 @@ Y9, Y15 and Y16 from the tests written for it.
        given, unequal misses per byte in both orders); ``tests/test_plan.py`` (cached run one
        byte over and under, missing and garbled records); ``tests/test_size.py`` (every
        committed cell written again from its read-back results, under the limit); run
-       RUN_FULL.
+       20261221T115158-d5eda1a.
    * - 17
      - Design review, third round, finding 17: a probe at the cell centre alone lets two axes
        that bend in opposite senses cancel (+12 ps and -9 ps read as 3 ps at the centre).
@@ -816,7 +816,7 @@ Y9, Y15 and Y16 from the tests written for it.
      - serious
      - The default plan's caps are 8 constraint lines, 6 pulse lines and 3 delay-load lines per
        axis, counted per corner. A cap limits cost only and no longer enters the size rule.
-     - ``tests/test_size.py`` (``test_caps_do_not_enter_the_size_rule``); run RUN_FULL (lines
+     - ``tests/test_size.py`` (``test_caps_do_not_enter_the_size_rule``); run 20261221T115158-d5eda1a (lines
        per table in its record).
    * - 20
      - Design review, third round, finding 20: leakage groups merged by one corner's values
@@ -834,7 +834,7 @@ Y9, Y15 and Y16 from the tests written for it.
        later corner can count them. The reserve is not yet measured from a slower corner,
        because none is built (row Y3), and it holds no room for lines that another output
        corner's probes will ask for.
-     - ``tests/test_bytes.py`` (the reserve counts every number); run RUN_FULL (bytes spent,
+     - ``tests/test_bytes.py`` (the reserve counts every number); run 20261221T115158-d5eda1a (bytes spent,
        left and reserved per cell).
    * - 22
      - Design review, third round, finding 22: a ``when : "SCE"`` copy written at one corner and
@@ -845,7 +845,7 @@ Y9, Y15 and Y16 from the tests written for it.
        and the difference, if a copy differs from its arc by more than a quarter of the table's
        bound at any measured point. The run record gives the largest difference.
      - ``tests/test_copies.py`` (0.251 of the bound stops the run, 0.249 passes, side states in
-       both orders); run RUN_FULL (largest difference COPY_WORST).
+       both orders); run 20261221T115158-d5eda1a (largest difference 5.4% of the bound, on Q_N rise_power).
    * - Y1
      - The plan reader added the last run's lines to the kit-grid text at the widest numbers,
        while the run gave them out against its real text, which is narrower. A run of
@@ -901,7 +901,7 @@ Y9, Y15 and Y16 from the tests written for it.
      - minor
      - Refusals that no cell still asks for are dropped from the record. The rounds of a cell
        that will be kept out still run.
-     - Run RUN_FULL (refusals per cell).
+     - Run 20261221T115158-d5eda1a (refusals per cell).
    * - Y8
      - A passive condition that the census left out was still judged, so it could ask for lines
        of a table that is never written.
@@ -924,9 +924,9 @@ Y9, Y15 and Y16 from the tests written for it.
        transients and 1,067 CPU s, where it took 1,741 and 400 s before, so the CI slice takes
        longer.
      - serious
-     - None; the rule is the plan's. The budget rows carry the counts of run RUN_FULL, and the
+     - None; the rule is the plan's. The budget rows carry the counts of run 20261221T115158-d5eda1a, and the
        CI slice's time is in the closing note.
-     - Run RUN_FULL.
+     - Run 20261221T115158-d5eda1a.
    * - Y11
      - The kit lists a leakage state of sg13g2_sdfbbp_1 with Q high while RESET_B alone is
        asserted, which the cell's function forbids, so 20 of the kit's 21 states pair with ours.
@@ -958,7 +958,7 @@ Y9, Y15 and Y16 from the tests written for it.
        axis that misses more, still gets a line on the free axis, and every cell of the table
        still misses afterwards. Row Y2 stops the fallback only where the capped axis misses more.
      - minor
-     - None yet. The libraries of run RUN_FULL were built with this rule, and the fix belongs
+     - None yet. The libraries of run 20261221T115158-d5eda1a were built with this rule, and the fix belongs
        with the next rebuild of every cell.
      - ``tests/test_refine.py``
        (``test_capped_bend_past_half_the_bound_under_a_larger_free_bend_asks_for_no_line``, a
@@ -971,7 +971,7 @@ Y9, Y15 and Y16 from the tests written for it.
      - serious
      - Once a round's lines are solved, the real text they added is shared out among them in
        proportion to their widest text, and the budget record keeps those real bytes. Run
-       RUN_FULL was started before this fix, so its own record in ``build/`` keeps the widest
+       20261221T115158-d5eda1a was started before this fix, so its own record in ``build/`` keeps the widest
        bytes.
      - ``tests/test_bytes.py`` (two rounds at the limit pass the check, the real bytes shared
        out, growth past the widest text fails).

@@ -250,7 +250,7 @@ A negative delay, transition or pulse width is refused, so these carry no sign. 
 - The non_seq setup and hold of SET_B against RESET_B start with both asserted (Q high, Q_N low). The expected level is fixed per search, so that each predicate is monotonic in the skew. For setup SET_B is released first and Q must end low, falling and never coming back by more than 10% of VDD. For hold RESET_B is released first and Q must stay within 10% of VDD of high from the earlier release to the end. The race runs through the master or the slave, so each takes four blocks, CLK and the selected data each at 0 and 1.
 - An edge trial also fails when the output moves back towards the old rail by more than 10% of VDD from the related edge on, so a runt before the full change fails as well as a reversal after it. A steady trial's window starts at the earlier of the constrained and related pins' 50% crossings.
 - Brackets are seeded from the solved neighbours in the table and bisected until they are closed to 0.5 ps. The first step is as wide as the neighbours' predictions disagree (the bilinear value against the extrapolations along the row and the column), at least 1 ps. A point with one solved neighbour on its line takes 1.5 times the last miss of such a seed. The passing end, itself a simulated pass, is written.
-- Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The clock-to-Q arcs of sg13g2_sdfbbp_1 take the slowest of every state of D, SCD and SCE that captures the new value and meets the arc's `when` (two states with `when : "SCE"`, four without), and its SET_B arcs also take the states with RESET_B held low, because both asserted give Q high. The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
+- Clear and preset are written without `when`, as the worst over their side states. One transient runs RESET_B low in each (CLK, D) state, every time from Q=1. The clock-to-Q arcs of sg13g2_sdfbbp_1 take the slowest of the four states of D, SCD and SCE that capture the new value, and its SET_B arcs also take the states with RESET_B held low, because both asserted give Q high. The same transient gives the `when : "SCE"` copies (the two states with SCE high), which are checked and never written (see The scan flip-flop). The delay, the transition and the energy are each the greatest over the states. They are taken separately, because the slowest state changes across the grid, and one state's slew and energy would jump where it does (at a slew of 251.7 ps and 86.4 fF the energy of the slowest state was 17% off the interpolated value).
 - Pin capacitance is the charge from the input's source over its ramp and the next 1 ns, divided by VDD, at the first grid slew in every state of the other inputs. The largest is written.
 - Every table is first solved on the kit's grid, and then refined where a measurement says it must be (see Refinement).
 - Every finished job prints one line on standard error with its cell, corner and job, the jobs done of all, and the transients so far.
