@@ -22,7 +22,7 @@ the work and read its whole diff after it was built. Rows 15, 17, 18 and 20 to 2
 third round of the design review (the byte budget, cancelling errors, caps and the scan flip-flop's
 repeated text), and rows Y1 to Y14 are what building them found. Rows Y1 to Y8 come from a reviewer
 who had no part in the work and read its whole diff before the libraries were rebuilt, and rows
-Y9, Y15 and Y16 from the tests written for it.
+Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for the scan flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -975,3 +975,17 @@ Y9, Y15 and Y16 from the tests written for it.
        bytes.
      - ``tests/test_bytes.py`` (two rounds at the limit pass the check, the real bytes shared
        out, growth past the widest text fails).
+   * - Y17
+     - sg13g2_sdfbbp_1 ran out of bytes with 30 tables past half their bound (run
+       20261221T115158-d5eda1a): every one of its 18 constraint tables and 12 delay and
+       transition tables. Its kit-grid text is 37,301 bytes, the 80 leakage states alone take
+       about 8 KB, a constraint line costs 79 to 145 bytes and a line of the CLK grid 908. The
+       rounds gave 113 lines and refused 87.
+     - serious
+     - None within the plan: the limit, the bounds and the unmerged leakage states are the
+       plan's own, so the cell stays out of the library, and its present row names each
+       missing table with its miss and the bytes its next line needed. The conflict is for the
+       plan owner. Its unseen and kit_power entries wait outside ``signoff/plovt.toml`` until
+       the cell is in the library.
+     - Run 20261221T115158-d5eda1a; ``reports/sdfbbp_1_typ_1p20V_25C_bytes.md``;
+       ``signoff/pending`` row ``plovt:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.

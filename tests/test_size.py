@@ -439,7 +439,8 @@ def test_largest_cell_named_in_either_order(monkeypatch, header, reverse):
 
 # REAL SIZE OF THE COMMITTED LIBRARIES
 
-UNBUILT = {SCAN.name: "its library at typ_1p20V_25C is not committed until its run within the byte budget lands"}
+UNBUILT = {SCAN.name: "run 20261221T115158-d5eda1a kept it out of the library when its bytes ran out, so no file "
+                      "of it is committed at typ_1p20V_25C"}
 
 
 @pytest.mark.parametrize("name", [

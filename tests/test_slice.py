@@ -412,7 +412,7 @@ def test_base_that_is_a_slice_fails(tmp_path, plan, header, monkeypatch, offline
 # BYTES OF A SLICE THROUGH characterise
 
 HOLD = "hold_rising_D_rise"
-FIRST_LINE, SECOND_LINE, HOLD_LINE = 1.4304e-10, 3.9192e-10, 1.1e-09  # constrained slews between grid points
+FIRST_LINE, SECOND_LINE, HOLD_LINE = 1.2345e-10, 3.3333e-10, 1.1111e-09  # constrained slews off every line of the base
 
 
 def constraint_table(results, timing_type, name):

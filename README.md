@@ -2,7 +2,7 @@
 
 PLOVT measures how far voltage and temperature scaling of SG13G2 flip-flop and latch timing can be trusted. For a corner that the kit does not ship, the library is written three ways: by direct characterisation, by k-factor scaling and by a per-entry fit over a grid of VDD and temperature. The error of each one against fresh ngspice runs is then printed.
 
-So far five cells are in the library at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear), sg13g2_dlhq_1 and sg13g2_slgcp_1 (the integrated clock gate). This covers the following:
+Five cells are in the library at typ_1p20V_25C, all built by run 20261221T115158-d5eda1a: sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (the single-output flip-flop at twice the drive), sg13g2_dllrq_1 (the latch open while GATE_N is low, with clear), sg13g2_dlhq_1 and sg13g2_slgcp_1 (the integrated clock gate). This covers the following:
 
 - delay and transition of clock-to-Q, of RESET_B to Q and Q_N (clear and preset), of D-to-Q, of GATE-to-Q or GATE_N-to-Q, and of CLK to GCLK
 - the preset arc of sg13g2_dllrq_1: RESET_B released while the latch is open with D high makes Q rise
@@ -13,7 +13,7 @@ So far five cells are in the library at typ_1p20V_25C: sg13g2_dfrbp_1, sg13g2_df
 - input pin capacitance
 - measured refinement of every table between the kit's grid points (see Refinement)
 
-sg13g2_sdfbbp_1 (the scan flip-flop with set and clear) is described and characterised, but it is kept out of the library. It fits the 50 KB limit on a cell's file only at caps of zero, and there 36 of its 46 delay, transition, constraint and pulse tables miss half their bound between the kit's grid points (see The scan flip-flop).
+sg13g2_sdfbbp_1 (the scan flip-flop with set and clear) is described and characterised in the same run, but it is kept out of the library. Its refinement spent every byte its file had, and 30 of its delay, transition and constraint tables still missed half their bound between grid points (see The scan flip-flop).
 
 Each cell is described once in `plovt/cells.py`. The decks take the role of each pin from the description: the latch's enable and its level come from the group's `enable` (`!GATE_N` opens the latch at GATE_N low), and the clear pin from `clear`. An event of a deck feeds an arc only where its input edge can move the output by the arc's sense, so the release of RESET_B feeds the preset arc and not the clear arc.
 
@@ -48,7 +48,7 @@ Each one installs what it needs on first use, the venv included. The venv is mad
 
 ## Sign-off
 
-`signoff run signoff/plovt.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints. The sign-off also checks that the committed `lib/typ_1p20V_25C/sg13g2_dlhq_1.lib` matches the one that `make test` has just rebuilt.
+`signoff run signoff/plovt.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints. The sign-off also checks that the committed `lib/typ_1p20V_25C/sg13g2_dlhq_1.lib` matches the one that `make test` has just rebuilt. The bench entries and spec rows of sg13g2_sdfbbp_1 (`unseen_sdfbbp_1` with its non_seq and pulse rows, and `kit_power_sdfbbp_1` with its median of at most 40%) stay out of `signoff/plovt.toml` while the cell is kept out, because a bench of a cell that is not in the library can only fail.
 
 No accuracy gate may stand in `signoff/pending`. The unseen points, the median against the kit, the accuracy between grid points and the timed paths must pass, and a cell or arc that misses is left out of `lib/` instead. Every row is a key, then white space, then the reason. `tests/test_pending.py` fails on a row without a reason, on a key of no class below, and on an accuracy row. The signoff items of `spec`, `reference` and `arcs` are accuracy rows, and so is an own key that names unseen, kit_power, median, refine, between-grid, interval, paths or timed.
 
@@ -75,7 +75,7 @@ Internal energy is defined once, in `plovt.measure.event_energy`, and every powe
 
 ## Unseen points
 
-The bench `unseen`, run by the sign-off once per cell, draws three points per constraint table (the plan's `unseen.per_table`) and one point per internal power group, off the grid in every axis, with the plan's fixed seed. With `--pulses` it also draws three slews of each named min_pulse_width table, where a pulse at the library width plus 8 ps must work and one at the width minus 8 ps must not; the sign-off passes it for the clock gate's high CLK pulse, which signoff cannot simulate (no allowed input sequence shows it). It reads the library value there as OpenSTA does (bilinear interpolation), and it checks every leakage state.
+The bench `unseen`, run by the sign-off once per cell, draws three points per constraint table (the plan's `unseen.per_table`) and one point per internal power group, off the grid in every axis, with the plan's fixed seed. With `--pulses` it also draws three slews of each named min_pulse_width table, where a pulse at the library width plus 8 ps must work and one at the width minus 8 ps must not, and after a miss it bisects and prints the error. The sign-off names every pulse table of every cell, the clock gate's high CLK pulse included, which signoff cannot simulate (no allowed input sequence shows it). A non_seq point is judged by the level rule of its search. It reads the library value there as OpenSTA does (bilinear interpolation), and it checks every leakage state.
 
 | table | fresh run | bound |
 |---|---|---|
@@ -150,41 +150,34 @@ The plan reader refuses a cell whose text on the kit's grids, with every number 
 
 ## Budget
 
-Every cell and corner should take at most 1,000 transients (goal 500). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck of sg13g2_dfrbp_1 holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
+Every cell and corner should take at most 1,000 transients (goal 500), and sg13g2_sdfbbp_1 at most 2,400 (goal 1,200). The count, the CPU time of the ngspice processes and the wall time are written to `runs/<run-id>.json`. A transient of the clear and preset deck of sg13g2_dfrbp_1 holds four side states, so its CPU time is about four times that of a clock-to-Q transient.
 
-Run 20261221T034835-3d96d24 built the committed libraries of four cells and the kept-out sg13g2_sdfbbp_1 on 8 cores in 2,379 s, with no cache.
+Run 20261221T115158-d5eda1a built every cell of the default plan on 8 cores in 8,123 s, with no cache of earlier runs.
 
-| cell | transients | CPU (ngspice) | constraint and pulse tables | delay and power probes and lines |
-|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 3,615 | 3,382 s | 3,259 | 202 |
-| sg13g2_dfrbpq_2 | 2,972 | 2,044 s | 2,685 | 138 |
-| sg13g2_dllrq_1 | 2,702 | 966 s | 2,293 | 219 |
-| sg13g2_dlhq_1 | 1,741 | 400 s | 1,483 | 137 |
-| sg13g2_sdfbbp_1 (caps of zero, budget 2,400) | 3,399 | 10,129 s | 2,922 | 183 |
+| cell | transients | CPU (ngspice) | constraint and pulse tables | delay probes, prefetches and lines | lines given | text before lines | bytes written | reserve |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 5,805 | 6,668 s | 5,387 | 234 | 83 | 22,422 | 32,376 | 2,025 |
+| sg13g2_dfrbpq_2 | 5,280 | 4,410 s | 4,934 | 168 | 75 | 17,603 | 23,438 | 1,255 |
+| sg13g2_sdfbbp_1 (kept out) | 10,836 | 30,695 s | 10,244 | 223 | 113 | 37,301 | 27,219 | 994 |
+| sg13g2_dllrq_1 | 5,094 | 2,183 s | 4,599 | 277 | 70 | 20,970 | 29,582 | 1,788 |
+| sg13g2_dlhq_1 | 3,486 | 1,033 s | 3,195 | 158 | 46 | 13,183 | 18,242 | 1,102 |
+| sg13g2_slgcp_1 | 6,522 | 5,357 s | 6,270 | 117 | 83 | 15,485 | 22,759 | 1,214 |
 
-sg13g2_slgcp_1 was built later, alone, by run 20261221T053755-ad469f8 (8 cores, 1,431 s): 3,772 transients and 2,727 CPU s, of which its constraint and pulse tables took 3,544 and its delay and power probes 127.
+The refinement took five rounds, which gave 259, 142, 48, 17 and 4 lines. The round-0 probes of sg13g2_sdfbbp_1's CLK and SET_B grids ran one transient at a time in that run, so 53 of them (1,458 CPU s) were measured beside it into the run's cache, and its record counts them as cached. Every round since prefetches its points side by side.
 
-All six are over their budgets, and all six stand in `signoff/pending`. A constraint point on the kit's grid takes 7 to 10 trials, and a point on an added line 3 to 4. Each table needs 3 to 6 lines before every cell centre holds 4 ps, so a constraint table costs 320 to 450 transients. sg13g2_dfrbp_1 hold_rising rise_constraint needs 8 lines on the D axis and 6 on the CLK axis and took 1,014 transients. sg13g2_dfrbpq_2, sg13g2_dllrq_1 and sg13g2_dlhq_1 took the same transients as in run 20261221T012755-95599ee, and sg13g2_dfrbp_1 took 316 more for the 14 lines of that table, which its earlier caps of 5 did not allow.
+All six cells are over their transient budgets, and all six stand in `signoff/pending`. The sum rule of the axis midpoints asks for lines in far more cells than the centre alone did, so each constraint table now takes 3 to 14 lines, and the constraint and pulse tables take 90% or more of each cell's transients. sg13g2_dlhq_1 took 3,486 transients against 1,741 before the rule.
 
-A transient of sg13g2_sdfbbp_1 cost 2.98 CPU s on average in that run, against 0.94 s for sg13g2_dfrbp_1, because each state of its decks is set through the scan mux with the clock, and each constraint trial holds one to four blocks.
+A transient of sg13g2_sdfbbp_1 cost 2.8 CPU s on average in that run, against 1.1 s for sg13g2_dfrbp_1, because each state of its decks is set through the scan mux with the clock, and each constraint trial holds one to four blocks.
 
-The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points. Alone on the machine (run 20261221T002620-cd68ae6), sg13g2_dfrbp_1 took 2,526 CPU s without its hold_rising_D_rise table, where it took 1,596 s with a sixth of the edge up to 20 ps (run 20261220T231332-70bfa93, which recorded no CPU time for that table).
+The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points.
 
 ## The scan flip-flop
 
-sg13g2_sdfbbp_1 is described in `plovt/cells.py` with every arc of the plan: CLK to Q and Q_N with `when : "SCE"` (and the kit's `sdf_cond`) and without, RESET_B and SET_B clear and preset on both outputs, setup and hold of D, SCD and SCE, recovery and removal of RESET_B and SET_B, SET_B non_seq setup and hold against RESET_B, and the CLK, RESET_B and SET_B pulse widths. Its group is `ff (IQ, IQN)` with `next_state : "(SCE&SCD)|(!SCE&D)"`, `clear_preset_var1 : H` and `clear_preset_var2 : L`. A state is set by clocking Q in through the mux with the clear and preset released, then setting the data pins while the clock is high, then asserting clear or preset. Its 80 reachable states each get a leakage value.
+sg13g2_sdfbbp_1 is described in `plovt/cells.py` with every arc of the plan: CLK to Q and Q_N, RESET_B and SET_B clear and preset on both outputs, setup and hold of D, SCD and SCE, recovery and removal of RESET_B and SET_B, SET_B non_seq setup and hold against RESET_B, and the CLK, RESET_B and SET_B pulse widths. Its group is `ff (IQ, IQN)` with `next_state : "(SCE&SCD)|(!SCE&D)"`, `clear_preset_var1 : H` and `clear_preset_var2 : L`. A state is set by clocking Q in through the mux with the clear and preset released, then setting the data pins while the clock is high, then asserting clear or preset. Its 80 reachable states each get a leakage value, and leakage states are never merged.
 
-It is built by its own plan, `plans/sdfbbp_1.json`, at caps of zero, and kept out of the library. Run 20261221T034835-3d96d24 built it with the default plan of that commit, which still listed it, and `reports/sdfbbp_1_typ_1p20V_25C.md` gives every table's result:
+The kit also carries `when : "SCE"` copies of CLK to Q and Q_N. We write no copy at any corner, and neither their power groups, because a copy written at one corner and not at another gives OpenSTA two arc sets. The CLK deck still measures each copy (the slowest of the two states with SCE high) beside its arc (the slowest of all four), and the run stops, naming the arc and the difference, where a copy differs from its arc by more than a quarter of the table's bound at any measured point. In run 20261221T115158-d5eda1a the largest difference was 5.4% of the bound, on Q_N rise_power.
 
-| tables | missed half the bound at a probe | worst miss |
-|---|---|---|
-| setup, hold, recovery, removal, non_seq (18) | 18 | 16.5 ps (setup_rising_SCE_fall) |
-| min_pulse_width (4) | 4 | 33.5 ps (SET_B low) |
-| delay and transition (24) | 14 | 6.2% (Q_N fall transition from SET_B) |
-| output power (12) | 4 | 4.9% |
-| input-pin power conditions (18) | 6 (states of a condition apart) | 3.6 to 12.1 fJ over the states of SCE when !CLK&(D^SCD) |
-
-Every constraint, pulse, delay and transition table misses in the first interval of one of its axes, where the other cells take their added lines, and the power tables at the heaviest loads. One line on any constraint or delay axis would take the file past 50 KB. The cell stays out until the plan settles the file size or the bounds for it (review row 14).
+It is in the default plan at the plan's caps, and run 20261221T115158-d5eda1a kept it out of the library. Its kit-grid text was 37,301 bytes. The rounds gave 113 lines, 12,496 bytes at their widest text, until 34 bytes were left under the limit less its reserve, and refused 87 for bytes. When the bytes ran out, all 18 constraint tables and 12 delay and transition tables (of CLK to Q rise and Q_N both edges, RESET_B to Q_N and SET_B to Q and Q_N) still missed half their bound, by up to 24.0 ps at a cell centre of recovery_rising SET_B and 6.0% on Q_N fall transition from SET_B. A constraint line costs 79 to 145 bytes, and a line of the CLK grid 908. `signoff/pending` names each missing table with its miss and the bytes its next line needed. The unseen and kit_power benches read the cell, and their entries go into `signoff/plovt.toml` once it is in the library. `reports/sdfbbp_1_typ_1p20V_25C_bytes.md` gives every table's result of that run, and `reports/sdfbbp_1_typ_1p20V_25C.md` the earlier run at caps of zero (run 20261221T034835-3d96d24).
 
 ## Table slices
 
