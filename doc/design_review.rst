@@ -481,7 +481,8 @@ Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for t
      - minor
      - None; the bound is not eased and the table stays. A later sweep that finds a point past
        8 ps adds it to ``tests/cases/unseen_fixed.json``.
-     - ``reports/sweep_typ_1p20V_25C_dfrbpq_2_dllrq_1.md`` (722 points, none past 8 ps).
+     - ``reports/sweep_typ_1p20V_25C.md`` (libraries of run 20261221T115158-d5eda1a, 3,722
+       points of five cells, none past 8 ps; the same point is still the worst at -8.0 ps).
    * - V13
      - The kit gives sg13g2_dfrbpq_2 (Q at twice the drive) loads of 1 to 600 fF in all nine of
        its output tables, while every cell took the template's 1 to 300 fF. Our library covered

@@ -116,11 +116,12 @@ The bench `kit_power` gives the median error of internal power and leakage again
 
 Input-pin groups with a state in which no output moves are paired by their state as before. Both benches are gated by `[[spec]]` rows in `signoff/plovt.toml`.
 
-The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The sweep of sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ_1p20V_25C in `reports/sweep_typ_1p20V_25C.md` bisected 522 points, and none lies more than 8 ps off the library (the worst is 4.5 ps). Their constraint tables have not changed since. The sweep of sg13g2_dfrbpq_2 and sg13g2_dllrq_1 in `reports/sweep_typ_1p20V_25C_dfrbpq_2_dllrq_1.md` (libraries of run 20261221T002620-cd68ae6, whose constraint tables run 20261221T012755-95599ee gives again unchanged) bisected 722 points, and none lies more than 8 ps off. The worst is -8.0 ps, on sg13g2_dfrbpq_2 hold_rising_D_rise at a D slew of 2,352 ps and a CLK slew of 50 ps, in the last D interval, where the cell centre held 4 ps.
+The sweep report is no gate. For every constraint table of the plan's cells at one corner it bisects two points in every grid cell of the table's own index, a quarter of the cell in from opposite corners, and prints the library value minus the measured one. It simulates the kit's netlist and models with the bench's trial judge, and each search starts at the library value with a 2 ps step. The Markdown names the command, the library's run id, and the sweep's own date and commit, and it holds a table per cell and the worst point per constraint. A merged library keeps no run id, so the id is read from each cell's own library beside it. Each table is one pool job with its own run folder under `build/sweep/`, and `--cells` and `--tables` limit the sweep to a slice. The sweep of the five cells in the library at typ_1p20V_25C, in `reports/sweep_typ_1p20V_25C.md` (libraries of run 20261221T115158-d5eda1a), bisected 3,722 points, and none lies more than 8 ps off the library. The worst is -8.0 ps, on sg13g2_dfrbpq_2 hold_rising_D_rise at a D slew of 2,352 ps and a CLK slew of 50 ps, in the last D interval. sg13g2_sdfbbp_1 has no sweep, because it has no library.
 
 ```
 .venv/bin/python -m plovt.sweep --plan plans/default.json --corner typ_1p20V_25C \
-    --lib 'lib/{corner}/plovt_{corner}.lib' --out reports/sweep_typ_1p20V_25C.md
+    --lib 'lib/{corner}/plovt_{corner}.lib' --out reports/sweep_typ_1p20V_25C.md \
+    --cells sg13g2_dfrbp_1,sg13g2_dfrbpq_2,sg13g2_dllrq_1,sg13g2_dlhq_1,sg13g2_slgcp_1
 ```
 
 ## Refinement
