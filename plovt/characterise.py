@@ -1215,11 +1215,19 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     outputs = run_jobs(jobs, workers)
     refined = {name: (function, arguments) for name, function, arguments in jobs
                if function in (run_constraint, run_pulse)}
+    by_prefix = {f"{context.cell}/{context.corner}/": context for context in contexts}
+
+    def prefetch(lines_of, round_number):
+        """Measures side by side the points that each delay grid named in lines_of solves next."""
+        fetch = []
+        for name, lines in lines_of.items():
+            if piece(name).startswith("delay_") and name.split("/")[2].startswith("refine_"):
+                context = by_prefix["/".join(name.split("/")[:2]) + "/"]
+                fetch += prefetch_jobs(context, piece(name).removeprefix("delay_"), lines, round_number)
+        outputs.update(run_jobs(fetch, workers))
+
     later = [job for context in contexts for job in refinement_jobs(context, outputs, tables)]
-    fetch = [job for context in contexts for name, *_ in later if name.startswith(f"{context.cell}/{context.corner}/")
-             and piece(name).startswith("delay_")
-             for job in prefetch_jobs(context, piece(name).removeprefix("delay_"), [], 0)]
-    outputs.update(run_jobs(fetch, workers))
+    prefetch({name: [] for name, *_ in later}, 0)
     outputs.update(run_jobs(later, workers))
     refined.update({name: (function, arguments) for name, function, arguments in later})
 
@@ -1237,8 +1245,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         round_number += 1
         given = {}
         for context in contexts:
-            prefix = f"{context.cell}/{context.corner}/"
-            names = [name for name in refined if name.startswith(prefix)]
+            names = [name for name in refined if name.startswith(f"{context.cell}/{context.corner}/")]
             requests = [(name, entry["axis"], entry["position"], entry["miss"])
                         for name in names for entry in outputs[name]["refinement"]["requests"]]
             if not requests:
@@ -1257,12 +1264,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
               f"to {len(given)} tables", file=sys.stderr, flush=True)
         for name, lines in given.items():
             granted[name].append([list(line) for line in lines])
-        fetch = []
-        for name in given:
-            if piece(name).startswith("delay_") and name.split("/")[2].startswith("refine_"):
-                context = next(context for context in contexts if name.startswith(f"{context.cell}/{context.corner}/"))
-                fetch += prefetch_jobs(context, piece(name).removeprefix("delay_"), granted[name], round_number)
-        outputs.update(run_jobs(fetch, workers))
+        prefetch({name: granted[name] for name in given}, round_number)
         again = run_jobs([(name, refined[name][0], (*refined[name][1], granted[name])) for name in given], workers)
         for name, output in again.items():
             output["stats"] = merge_stats([outputs[name]["stats"], output["stats"]])

@@ -12,6 +12,7 @@ from plovt import kit as kits
 from plovt.cells import DelayArc, Pin
 from plovt.kit_power import Pair, PowerError
 from plovt.liberty import write_cell_library
+from bench_output import bench_figures
 from result_cases import TYPICAL
 
 CASES = Path(__file__).parent / "cases" / "kit_power"
@@ -28,14 +29,7 @@ def signoff(monkeypatch):
 
 def bench(capsys, ours, kit=REFERENCE, cell=CELL):
     assert kit_power.main(["--cell", cell, "--lib", str(ours), "--kit-lib", str(kit)]) == 0
-    figures, comments = {}, []
-    for line in capsys.readouterr().out.splitlines():
-        if line.startswith("#"):
-            comments.append(line)
-        else:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return figures, comments
+    return bench_figures(capsys.readouterr().out)
 
 
 def fails(*argv, match):

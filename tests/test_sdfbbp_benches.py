@@ -10,6 +10,7 @@ from plovt import measure, sweep, unseen
 from plovt.cells import SDFBBP_1, condition_text, leakage_states, passive_states, state_when
 from plovt.liberty import read_tables, write_cell_library
 from plovt.search import PS
+from bench_output import bench_figures
 from result_cases import TYPICAL
 
 ROOT = Path(__file__).parents[1]
@@ -140,14 +141,7 @@ def run_bench(capsys, folder, pending, *extra, library=None):
                                                                                           "unseen_fixed.json"),
                         "--pending", str(pending), *extra])
     assert code == 0
-    figures, comments = {}, []
-    for line in capsys.readouterr().out.splitlines():
-        if line.startswith("#"):
-            comments.append(line)
-        else:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return figures, comments
+    return bench_figures(capsys.readouterr().out)
 
 
 # UNSEEN BENCH
