@@ -5,7 +5,7 @@ SHELL := bash
 VENV := .venv
 PLOVT := $(VENV)/bin/plovt
 PLAN := plans/default.json
-LIB_CORNERS := typ_1p20V_25C
+LIB_CORNERS := typ_1p20V_25C typ_1p50V_25C typ_1p08V_85C
 SLICE := build/slice
 
 .PHONY: lib merge test clean fault-dllrq-feedback
@@ -45,9 +45,10 @@ test: $(VENV)
 
 	status=0
 	rm -rf $(SLICE)
-	step pytest $(VENV)/bin/python -m pytest -q \
+	step pytest $(VENV)/bin/python -m pytest -q -n 2 \
 	&& step slice $(PLOVT) characterise $(PLAN) --cells sg13g2_dlhq_1 --corners typ_1p20V_25C --fresh \
-		--lib $(SLICE)/lib --build $(SLICE) --runs $(SLICE)/runs \
+		--lib $(SLICE)/lib --index lib/index --build $(SLICE) --runs $(SLICE)/runs \
+	&& step corners $(VENV)/bin/python -m plovt.corners $(foreach corner,$(LIB_CORNERS),lib/$(corner)/plovt_$(corner).lib) \
 	&& PATH="$$PWD/$(VENV)/bin:$$PATH" step signoff signoff run signoff/plovt.toml \
 	|| status=$$?
 

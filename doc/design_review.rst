@@ -22,7 +22,10 @@ the work and read its whole diff after it was built. Rows 15, 17, 18 and 20 to 2
 third round of the design review (the byte budget, cancelling errors, caps and the scan flip-flop's
 repeated text), and rows Y1 to Y14 are what building them found. Rows Y1 to Y8 come from a reviewer
 who had no part in the work and read its whole diff before the libraries were rebuilt, and rows
-Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for the scan flip-flop.
+Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for the scan flip-flop. Rows 16 and 19 come
+from the third round of the design review (shared references and budgets), and rows Z1 to Z13 are
+what building the corners after the nominal found. Rows Z3 to Z10 come from a reviewer who had no
+part in the work and read its whole diff before the corners' libraries were built.
 
 .. list-table::
    :header-rows: 1
@@ -801,6 +804,16 @@ Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for t
        byte over and under, missing and garbled records); ``tests/test_size.py`` (every
        committed cell written again from its read-back results, under the limit); run
        20261221T115158-d5eda1a.
+   * - 16
+     - Design review, third round, finding 16: a transparent-outcome reference shared per GATE
+       slew is too short or too long at a slow D ramp of sg13g2_dlhq_1.
+     - serious
+     - The long-skew reference is shared by the edge that starts the measured delay: per related
+       slew and side state for the edge outcome, per constrained slew and side state for the
+       transparent outcome. Every corner uses the same rule.
+     - ``tests/test_corner_seeds.py`` (a transparent reference follows the constrained slew, an
+       edge reference is shared across constrained slews); the unseen rows of sg13g2_dlhq_1 and
+       sg13g2_dllrq_1 at every output corner.
    * - 17
      - Design review, third round, finding 17: a probe at the cell centre alone lets two axes
        that bend in opposite senses cancel (+12 ps and -9 ps read as 3 ps at the centre).
@@ -819,6 +832,14 @@ Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for t
        axis, counted per corner. A cap limits cost only and no longer enters the size rule.
      - ``tests/test_size.py`` (``test_caps_do_not_enter_the_size_rule``); run 20261221T115158-d5eda1a (lines
        per table in its record).
+   * - 19
+     - Design review, third round, finding 19: the CI steps' budgets summed past 60 minutes, and
+       the study's corners cost about 30 CPU hours.
+     - serious
+     - pytest runs over both cores (pytest-xdist). Each step of ``make test`` prints its wall
+       time, and the closing note of each issue gives them pinned to two cores. The run record
+       of every corner gives transients, CPU seconds and mean trials a point per table.
+     - The closing note of this work; ``runs/`` (20261221T165005-19d0d21, 20261221T181210-19d0d21).
    * - 20
      - Design review, third round, finding 20: leakage groups merged by one corner's values
        regroup at another, so the fit and the comparator lose states.
@@ -830,13 +851,14 @@ Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for t
      - Design review, third round, finding 21: bytes freed at the nominal are spent on lines that
        a later corner must keep while it needs those bytes back.
      - serious
-     - Partly met. The nominal spends only up to the limit less a reserve of one character for
-       every number of the cell, and the budget record of every run keeps its lines, so a
-       later corner can count them. The reserve is not yet measured from a slower corner,
-       because none is built (row Y3), and it holds no room for lines that another output
-       corner's probes will ask for.
-     - ``tests/test_bytes.py`` (the reserve counts every number); run 20261221T115158-d5eda1a (bytes spent,
-       left and reserved per cell).
+     - The nominal spent its bytes up to the limit less a reserve of one character for every
+       number. Every output corner is now built in one run, which prices each line on the
+       longest of the cell's texts over the corners, each under its own header, and keeps no
+       reserve where every output corner is in the run (row Z5). A run without every output
+       corner still keeps the reserve.
+     - ``tests/test_bytes.py`` (the reserve counts every number); ``tests/test_plan_index.py``
+       (a line that fits under the shorter corner's text is refused under the longer one's, in
+       both orders); the budget records of every corner of the run that built them.
    * - 22
      - Design review, third round, finding 22: a ``when : "SCE"`` copy written at one corner and
        not at another gives OpenSTA two arc sets.
@@ -845,8 +867,13 @@ Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for t
        copies (the slowest of the two states with SCE high), and the run stops, naming the arc
        and the difference, if a copy differs from its arc by more than a quarter of the table's
        bound at any measured point. The run record gives the largest difference.
+       ``python -m plovt.corners`` reads every output corner's merged library in one OpenSTA
+       session under ``define_corners``, in both orders, fails on any warning, and compares
+       the groups, ``when`` conditions and table indices that OpenSTA does not.
      - ``tests/test_copies.py`` (0.251 of the bound stops the run, 0.249 passes, side states in
-       both orders); run 20261221T115158-d5eda1a (largest difference 5.4% of the bound, on Q_N rise_power).
+       both orders); run 20261221T115158-d5eda1a (largest difference 5.4% of the bound, on Q_N rise_power);
+       ``tests/test_corners.py`` (one arc more or fewer at one corner fails in either order, a
+       missing library fails, values alone pass); the ``corners`` step of ``make test``.
    * - Y1
      - The plan reader added the last run's lines to the kit-grid text at the widest numbers,
        while the run gave them out against its real text, which is narrower. A run of
@@ -990,3 +1017,135 @@ Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for t
        the cell is in the library.
      - Run 20261221T115158-d5eda1a; ``reports/sdfbbp_1_typ_1p20V_25C_bytes.md``;
        ``signoff/pending`` row ``plovt:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
+   * - Z1
+     - Characterising typ_1p50V_25C stopped at sg13g2_dlhq_1 GATE min_pulse_width ("no
+       straddling bracket within +-2062.0 ps"). The pulse deck tied D high with the latch closed
+       and left Q to ngspice's DC solution, which holds Q high at 0.9 V and 1.5 V and low only at
+       1.2 V, so no width could make Q rise.
+     - critical
+     - The deck loads Q low through the open latch, closes it, then raises D before the pulse.
+       The nominal's table moved by 3 ps at its first point (73 ps against 70 ps), which the old
+       deck's DC state had hidden. Every other deck was read and simulated at 0.9 V and 1.5 V
+       and already drives its state through its inputs.
+     - ``tests/test_deck_states.py`` (every pulse deck and one delay and one constraint deck of
+       each cell at 0.9 V and 1.5 V, read from the waveform; the old deck misses at both).
+   * - Z2
+     - Seeding a search away from the nominal by the nominal times the corner's clock-to-output
+       ratio took more trials than the nominal (7.0 against 5.2 a point on sg13g2_dfrbpq_2
+       setup_rising_D_rise at typ_1p50V_25C), because constraints do not scale like the delay
+       (ratio 0.67, constraints 0.57 to 0.74), and the wide first steps that the two predictions
+       gave cost bisections.
+     - minor
+     - The nominal's value is moved by the corner's difference at the solved neighbours, and by
+       the ratio only where none is solved. The corner's bilinear value seeds once it exists,
+       with a first step as wide as it and the moved nominal disagree. On the same table this
+       took 4.6 trials a point. This departs from the plan's wording, which names the
+       delay-scaled nominal.
+     - ``tests/test_corner_seeds.py`` (the first point takes the scaled nominal and a 1 ps step,
+       two predictions 3 ps apart give a 3 ps step in both orders, a missing nominal value
+       fails); ``tests/test_target_search.py`` (a seeded and an unseeded search at the target
+       agree within 0.5 ps); run 20261221T165005-19d0d21 (mean trials a point per table).
+   * - Z3
+     - A corner's searched tables were first solved on the nominal's whole index at once. A
+       line given in a later round then joins the index, and a rerun solves it in the first grid
+       with other seeds, so 16 of 20 points of a made-up table took other trials and values on
+       rerun: the corner's libraries could not be rebuilt from the cache.
+     - critical
+     - Every corner solves the kit's grid, then replays the index rounds with their probes, as
+       the nominal does. The nominal's jobs of a round run before the other corners', so a line
+       point is seeded by the nominal's value there, moved by the corner's difference at the
+       line's two neighbours, and a rerun finds the same value.
+     - ``tests/test_corner_seeds.py`` (a line at the target is seeded by the carried nominal);
+       run 20261221T165005-19d0d21 replayed from the cache.
+   * - Z4
+     - The caps were counted over the whole index, so a table that had used its lines at the
+       nominal could add none at another corner.
+     - serious
+     - Each line of the index keeps the corners whose probes asked for it, and counts against
+       their caps only. A corner's refinement takes the plan's caps plus the lines that other
+       corners alone asked for.
+     - ``tests/test_plan_index.py`` (own lines per corner, caps widened by foreign lines).
+   * - Z5
+     - Bytes were priced on a composite of the corners under the nominal's header, the reserve
+       was dropped for cells not run at every corner, and the index was written before the
+       libraries.
+     - serious
+     - A line is priced on the longest of the cell's texts over the corners of the run, each
+       under its own header. The reserve is dropped only for cells run at every output corner.
+       The index is written after the libraries.
+     - ``tests/test_plan_index.py`` (the longer corner's text refuses a line in both orders).
+   * - Z6
+     - The index was written beside the plan whatever ``--lib`` was, a corner with a library and
+       no results in the build folder did not join the run, and a table slice could give lines
+       at the nominal alone.
+     - serious
+     - The index is written to ``lib/index`` beside the libraries and read from ``--index``.
+       Every output corner with a library or results of the cells joins the run. A table slice
+       works at the nominal only and never writes the index.
+     - ``tests/test_plan_index.py`` (joined corners, a corner with a library joins, a table slice
+       away from the nominal is refused).
+   * - Z7
+     - A table left out at one corner is left out at all, but a run at the nominal alone (the CI
+       slice) could not know it and would write the table, so ``[[rebuilt]]`` would fail.
+     - serious
+     - A run at every output corner records in the index what it left out, and a run without
+       every corner leaves those tables out too.
+     - ``tests/test_plan_index.py`` (the index leaves a table out at a corner run alone);
+       ``[[rebuilt]]`` of the CI slice.
+   * - Z8
+     - A condition of input-pin power that a census left out at one corner stayed at another,
+       so the corners would write other power groups, which OpenSTA does not warn about.
+     - serious
+     - A census left-out at one corner is applied at every corner of the run.
+     - ``tests/test_plan_index.py`` (in both orders); ``tests/test_corners.py`` (a power group of
+       another ``when`` at one corner fails).
+   * - Z9
+     - A cell kept out at one corner could be written at another, and one skipped at the other
+       corners because its last nominal run kept it out could be written at the nominal alone.
+     - serious
+     - A cell kept out at any corner of the run is kept out at every corner, and a cell skipped
+       away from the nominal is kept out there too, with the reason.
+     - Run 20261221T165005-19d0d21 (sg13g2_sdfbbp_1 is not in the run).
+   * - Z10
+     - kit_power printed no figure at any corner the kit does not ship, so a misspelt corner
+       passed.
+     - minor
+     - It prints none only at a target of the plan given by ``--plan``, and fails elsewhere.
+     - ``tests/test_kit_power.py`` (the target prints none, another unshipped corner fails, a
+       garbled plan fails).
+   * - Z11
+     - OpenSTA reads two corners whose ``internal_power`` or ``leakage_power`` groups differ in
+       their ``when``, or whose table has another index, with no warning, so the side-by-side
+       session alone cannot show that the corners pair every entry.
+     - serious
+     - ``python -m plovt.corners`` compares, before the OpenSTA session, every cell's pins,
+       timing groups, power groups with their ``when``, leakage states and table indices
+       between the libraries, and fails on the first difference, naming the cell, the group and
+       both corners.
+     - ``tests/test_corners.py`` (a leakage state, a power group or an index at one corner only
+       fails in both orders; a template's index against the same points written out passes).
+   * - Z12
+     - At typ_1p50V_25C the GCLK cell_fall of sg13g2_slgcp_1 missed by 50.2% of the bound at a
+       slew midpoint, and at the target the Q rise_power of sg13g2_dfrbp_1 by 19.8% at a cell
+       centre (run 20261221T165005-19d0d21). Both grids had no slew lines to give, so the clock
+       gate was kept out at every corner and the flip-flop lost the table at every corner.
+     - serious
+     - The default plan gives both cells 2 slew lines on their delay grids. Run
+       20261221T181210-19d0d21 replayed the index and gave them 3 lines, after which every
+       table of every cell passes at all three corners. The same rerun showed that a cell kept
+       out at the nominal only because another corner left a table out was skipped at the other
+       corners, so a cell with results at another corner is now always run again.
+     - Runs 20261221T165005-19d0d21 and 20261221T181210-19d0d21; ``tests/test_plan_index.py``
+       (a cell with results at another corner is run again).
+   * - Z13
+     - Signoff's arcs item reads the RESET_B rise plus fall energy of sg13g2_dfrbp_1 and
+       sg13g2_dfrbpq_2 when CLK&D&!Q at typ_1p08V_85C as 3.48 fJ, where the library gives 16.33
+       fJ (run 20261221T165005-19d0d21). At 1.2 V and 1.5 V the same item agreed within its
+       factor of 1.35, and our value follows VDD squared between the corners.
+     - serious
+     - None in the library: a second simulation of the toggle, alone in its deck at a fifth of
+       the table's time step, gives 16.40 fJ. The two signoff items stand open as ``tool:`` rows
+       of ``signoff/pending``, which only an arcs item of energy may be, and the cause in
+       signoff's own deck was not found.
+     - ``tests/test_passive_target.py``; ``tests/test_pending.py`` (an arcs energy item with a
+       ``tool:`` reason is a tool row, without it or on a delay it is refused).

@@ -1,5 +1,6 @@
 import bisect
 import copy
+import dataclasses
 import json
 import math
 import shutil
@@ -14,7 +15,8 @@ import numpy as np
 from plovt import kit as kits
 from plovt import measure, stimuli
 from plovt.cells import (
-    condition_text, gate_output, get_cell, input_edge, leakage_states, passive_states, state_when, when,
+    asserted, condition_text, gate_output, get_cell, input_edge, leakage_states, passive_states, state_when,
+    when,
 )
 from plovt.deck import Deck, bench_prelude, kit_prelude, level_param, nodeset_param, supply
 from plovt.liberty import (
@@ -24,8 +26,8 @@ from plovt.liberty import (
 from plovt.plan import BUDGET_FORMAT, check_cached_budget
 from plovt.pool import Cache, Session, cores, ngspice_version, pool_limit, run_jobs
 from plovt.raw import read_raw, read_vectors
-from plovt.refine import Grid, Refinement, interval_probe, table_misses
-from plovt.search import PS, SearchError, along, first_step, seed_from, solve
+from plovt.refine import Grid, Refinement, interval_probe, moved, table_misses
+from plovt.search import PS, SearchError, along, first_step, seed_at_corner, seed_from, solve
 from plovt.when import evaluate
 
 LATE = 1.10  # an edge or transparent trial passes up to 10% above the long-skew delay
@@ -62,6 +64,9 @@ class Context:
     cache: str | None
     refine: tuple = ()  # (kind, cap) pairs: most lines a refinement may add to one axis of a table
     bench: tuple | None = None  # signoff's header, netlist and OSDI files
+    ratio: float | None = None  # clock-to-output delay against the nominal's, away from the nominal
+    nominal: tuple = ()  # (table, axes, values) of the nominal's searched tables, away from the nominal
+    foreign: tuple = ()  # (table, lines per axis) that only other corners asked for, beyond this corner's caps
 
     def prelude(self):
         if self.bench:
@@ -112,8 +117,28 @@ def cap(context, kind):
     return dict(context.refine)[kind]
 
 
+def corner_caps(context, table, caps):
+    """Caps of a table at this corner: the plan's, plus the lines of the index that only other corners asked for."""
+    foreign = dict(context.foreign).get(table, (0,) * len(caps))
+    return tuple(axis_cap + extra for axis_cap, extra in zip(caps, foreign))
+
+
 def deck_folder(context, name):
     return Path(context.folder) / context.corner / context.cell / name
+
+
+# SEEDS AWAY FROM THE NOMINAL
+
+def away(context):
+    return context.ratio is not None
+
+
+def nominal_table(context, table):
+    """(axes, values) of the nominal's searched table, whose index the corner starts from."""
+    found = {name: (axes, values) for name, axes, values in context.nominal}
+    if table not in found:
+        raise SearchError(f"{context.cell} {table}: no nominal table to seed {context.corner} from")
+    return found[table]
 
 
 # DELAY JOBS
@@ -365,7 +390,8 @@ def run_delay_refinement(context, related_pin, parts, lines=()):
     with Session(deck_folder(context, f"delay_{related_pin}_refine"), deck, Cache(context.cache)) as session:
         refinement = measured_refinement(grid, half_bounds([key[3] for key in keys]),
                                          lambda point: measure_at(session, point),
-                                         (cap(context, "delay_slew"), cap(context, "delay_load")),
+                                         corner_caps(context, f"delay_{related_pin}",
+                                                     (cap(context, "delay_slew"), cap(context, "delay_load"))),
                                          f"{cell.name} tables from {related_pin}",
                                          [key not in copies for key in keys])
         refinement.probe()
@@ -612,27 +638,17 @@ def run_constraint(context, position, lines=()):
 
     try:
         # KIT GRID
-        values = [[math.nan] * len(slews) for _ in slews]
-        slope_miss = STEP_MAX
-        for i, constrained_slew in enumerate(slews):
-            for j, related_slew in enumerate(slews):
-                seed, kind, predictions = seed_from(values, i, j, slews, slews, SEED_SLOPES[side])
-                if predictions:
-                    step = first_step(predictions)
-                elif kind == "slope":
-                    step = min(max(1.5 * slope_miss, STEP_MIN), STEP_MAX)
-                else:
-                    seed, step = 0.0, FIRST_STEP
-                values[i][j] = search((constrained_slew, related_slew), seed, step, kind)
-                if kind == "slope":
-                    slope_miss = abs(values[i][j] - seed)
-        grid = Grid([slews, slews], {(x, y): values[i][j] for i, x in enumerate(slews)
-                                     for j, y in enumerate(slews)})
+        carry = None
+        if away(context):
+            grid, carry = nominal_grid(context, constraint.key, [slews, slews], search)
+        else:
+            grid = kit_grid(slews, search, side)
 
         # PROBES AND LINES
         refinement, counter = searched_refinement(grid, search, passes, trials.session,
-                                                  (cap(context, "constraint_slew"),) * 2,
-                                                  f"{cell.name} {constraint.key}")
+                                                  corner_caps(context, constraint.key,
+                                                              (cap(context, "constraint_slew"),) * 2),
+                                                  f"{cell.name} {constraint.key}", carry)
         refinement.probe()
         for granted in lines:
             refinement.add(granted)
@@ -643,6 +659,73 @@ def run_constraint(context, position, lines=()):
     return {"constraint": position, "table": entry, "points": points, "refinement": refinement_record(refinement),
             "probe_transients": counter.transients, "references": len(references),
             "stats": session_stats(trials.session)}
+
+
+def nominal_grid(context, table, kit_axes, search):
+    """(grid, carry) of a table away from the nominal: the kit's grid, each point seeded from the nominal.
+
+    carry(grid, point) is the nominal's value at a point of a new line, moved by the corner's
+    difference from the nominal interpolated between the line's two neighbours, or None where
+    the nominal has no value there.
+    """
+    axes, nominal = nominal_table(context, table)
+    known = {}
+    if len(axes) == 1:
+        known = {(x,): value for x, value in zip(axes[0], nominal)}
+    else:
+        known = {(x, y): nominal[i][j] for i, x in enumerate(axes[0]) for j, y in enumerate(axes[1])}
+    rows = list(kit_axes[0])
+    columns = list(kit_axes[1]) if len(kit_axes) == 2 else [None]
+    values = [[math.nan] * len(columns) for _ in rows]
+    differences = [[math.nan] * len(columns) for _ in rows]
+    found = {}
+    for i, row in enumerate(rows):
+        for j, column in enumerate(columns):
+            point = (row,) if column is None else (row, column)
+            if point not in known:
+                raise SearchError(f"{context.cell} {table}: no nominal value at ({point_text(point)}) "
+                                  f"to seed {context.corner} from")
+            seed, kind, predictions = seed_at_corner(values, differences, i, j, rows, columns
+                                                     if column is not None else [0.0], known[point], context.ratio)
+            values[i][j] = found[point] = search(point, seed, first_step(predictions), kind)
+            differences[i][j] = values[i][j] - known[point]
+
+    def carry(grid, point):
+        if point not in known:
+            return None
+        off = [axis for axis, coordinate in enumerate(point) if coordinate not in grid.axes[axis]]
+        if len(off) != 1:
+            return None
+        axis = off[0]
+        low = max(value for value in grid.axes[axis] if value < point[axis])
+        high = min(value for value in grid.axes[axis] if value > point[axis])
+        ends = [moved(point, axis, end) for end in (low, high)]
+        if any(end not in known or end not in grid.values for end in ends):
+            return None
+        share = (point[axis] - low) / (high - low)
+        low_shift, high_shift = (grid.values[end] - known[end] for end in ends)
+        return known[point] + low_shift + (high_shift - low_shift) * share
+
+    return Grid([list(axis) for axis in kit_axes], found), carry
+
+
+def kit_grid(slews, search, side):
+    """A constraint table solved on the kit's grid, seeded from its solved neighbours."""
+    values = [[math.nan] * len(slews) for _ in slews]
+    slope_miss = STEP_MAX
+    for i, constrained_slew in enumerate(slews):
+        for j, related_slew in enumerate(slews):
+            seed, kind, predictions = seed_from(values, i, j, slews, slews, SEED_SLOPES[side])
+            if predictions:
+                step = first_step(predictions)
+            elif kind == "slope":
+                step = min(max(1.5 * slope_miss, STEP_MIN), STEP_MAX)
+            else:
+                seed, step = 0.0, FIRST_STEP
+            values[i][j] = search((constrained_slew, related_slew), seed, step, kind)
+            if kind == "slope":
+                slope_miss = abs(values[i][j] - seed)
+    return Grid([slews, slews], {(x, y): values[i][j] for i, x in enumerate(slews) for j, y in enumerate(slews)})
 
 
 def searcher(points, passes, bound_of):
@@ -656,12 +739,14 @@ def searcher(points, passes, bound_of):
     return search
 
 
-def searched_refinement(grid, search, passes, session, caps, name):
+def searched_refinement(grid, search, passes, session, caps, name, carry=None):
     """(refinement, probe counter) of a table solved by bisection, in half the 8 ps bound.
 
     A centre is probed by two trials at the interpolated value plus and minus half the bound,
     and searched only where the probe misses, so its reason gives the error. Midpoints and new
-    lines are searched, seeded by the interpolations.
+    lines are searched, seeded by the interpolations. Away from the nominal, a point of a line
+    that the nominal has is seeded by carry (the nominal moved by the corner's difference), with
+    a first step as wide as it and the interpolation disagree.
     """
     half = CONSTRAINT_HALF_BOUND
     probe = interval_probe(passes, half)
@@ -673,7 +758,13 @@ def searched_refinement(grid, search, passes, session, caps, name):
         measured = search(point, predicted, half, "centre")
         return measured, abs(measured - predicted) / half
 
-    refinement = Refinement(grid, lambda point, guesses: search(point, guesses[0], first_step(guesses), "line"),
+    def solve(point, guesses):
+        carried = carry(grid, point) if carry else None
+        if carried is None:
+            return search(point, guesses[0], first_step(guesses), "line")
+        return search(point, carried, first_step([carried, guesses[0]]), "carried")
+
+    refinement = Refinement(grid, solve,
                             centre, lambda measured, predicted: abs(measured - predicted) / half, caps, name)
     return refinement, counter
 
@@ -930,34 +1021,48 @@ def with_line(results, cell, job, axis, position, header):
     return trial
 
 
-def allocate(results, cell, header, requests, caps_left, ledger, round_number, limit=MAX_CELL_BYTES):
+def allocate(results, cell, header, requests, caps_left, ledger, round_number, limit=MAX_CELL_BYTES, reserve=True,
+             others=()):
     """{job: [(axis, position)]}: the lines given out this round, worst miss per byte first.
 
     requests holds (job, axis, position, miss) with the miss in half bounds; caps_left maps
     (job, axis) to the lines that axis may still take. A line is given where the cell's text,
     the real text of the solved tables with the widest text of the lines given so far, stays
     at or under the limit less the reserve. A line refused for bytes is kept in the ledger with
-    what it needed.
+    what it needed. Without reserve, every output corner is in the run and its text is measured.
+    others holds (results, header) of the cell at the other corners of the run, which take every
+    line too; the text counted is the longest of the corners'.
     """
-    spent = text_bytes(results, header)
+    reserved = reserve_bytes if reserve else (lambda results: 0)
+    corners = [(results, header), *others]
+
+    def longest(trials):
+        return max(text_bytes(trial, corner_header) for trial, (_, corner_header) in zip(trials, corners))
+
+    def lined(trials, job, axis, position):
+        return [with_line(trial, cell, job, axis, position, corner_header)
+                for trial, (_, corner_header) in zip(trials, corners)]
+
+    working = [corner_results for corner_results, _ in corners]
+    spent = longest(working)
     if ledger.base is None:
         ledger.base = spent
     ledger.solved(spent)
     priced = []
     for job, axis, position, miss in requests:
-        added = text_bytes(with_line(results, cell, job, axis, position, header), header) - spent
+        added = longest(lined(working, job, axis, position)) - spent
         if added <= 0:
             raise RuntimeError(f"{job}: a line at {position:.4g} on axis {axis} adds {added} bytes")
         priced.append((-miss / added, job, axis, position, miss, added))
     priced.sort()
     given = {}
-    working, left = results, dict(caps_left)
-    text, reserve = spent, reserve_bytes(results)
+    left = dict(caps_left)
+    text, reserve = spent, reserved(results)
     for _, job, axis, position, miss, _ in priced:
         if left.get((job, axis), 0) <= 0:
             continue
-        trial = with_line(working, cell, job, axis, position, header)
-        trial_text, trial_reserve = text_bytes(trial, header), reserve_bytes(trial)
+        trial = lined(working, job, axis, position)
+        trial_text, trial_reserve = longest(trial), reserved(trial[0])
         if trial_text + trial_reserve > limit:
             # what the line needs counts its reserve too, as the bytes left do
             ledger.refused[(job, axis, position)] = {"bytes": trial_text + trial_reserve - text - reserve,
@@ -1012,15 +1117,20 @@ def measured_reason(name, entry, position, why):
             f"{midpoints[0] / 2:.1%} and {midpoints[1] / 2:.1%} of the bound, together past half of it {why}")
 
 
-def settle(job, output, ledger):
-    """Leaves out each table of a refined job that still misses, with its reason."""
+def settle(job, output, ledger, asked_as=None):
+    """Leaves out each table of a refined job that still misses, with its reason.
+
+    asked_as names the job under which the cell's ledger holds its refusals (the job at the
+    first corner of the run, where the lines of every corner were priced).
+    """
     missing = output["refinement"]["missing"]
     if not missing:
         return
     cell = job.split("/")[0]
+    asked_as = asked_as or job
     if "points" in output:
         worst = max(missing, key=lambda entry: max(entry["misses"]))
-        output["left_out"] = searched_reason(f"{cell} {piece(job)}", worst, why_missing(job, worst, ledger))
+        output["left_out"] = searched_reason(f"{cell} {piece(job)}", worst, why_missing(asked_as, worst, ledger))
         output["table" if "table" in output else "arc"] = None
         return
     keys = output["keys"]
@@ -1031,7 +1141,7 @@ def settle(job, output, ledger):
             continue
         worst = max(failing, key=lambda entry: entry["misses"][position])
         name = " ".join(str(part) for part in key if part != "")
-        left_out[tuple(key)] = measured_reason(name, worst, position, why_missing(job, worst, ledger))
+        left_out[tuple(key)] = measured_reason(name, worst, position, why_missing(asked_as, worst, ledger))
     # copies and census-dropped conditions are never judged, so a grid is left out whole when
     # every other table misses
     if len(left_out) == len(keys) - output.get("unjudged", len(output.get("copies", {}))):
@@ -1162,6 +1272,262 @@ def sliced_results(context, base_path, base, fresh, names):
     return results
 
 
+# CORNERS AND THE PLAN INDEX
+
+INDEX_FORMAT = "plovt-index-1"
+
+
+@dataclass
+class Index:
+    """One cell's lines of every table for the whole plan, by round, with the corners that asked for each."""
+    rounds: dict  # table: [[(axis, position), ...] per round]
+    asked: dict  # table: [[corners of each line] per round]
+    left_out: dict  # table: {"job": reason or None, "tables": [[key, reason], ...]}, decided over every corner
+
+
+def refined_functions():
+    return (run_constraint, run_pulse, run_delay_refinement, run_passive_refinement)
+
+
+def joined_corners(plan, cells, corners, build_dir, lib_dir, tables=None):
+    """The corners a run builds: the nominal first, with every output corner built before.
+
+    A corner away from the nominal is seeded from the nominal's tables, and a line that any
+    corner asks for joins every table's one index, so the nominal and every corner with a
+    library or results of these cells are solved again (from the cache) with the ones named.
+    """
+    if tables is not None:
+        if list(corners) != [plan.nominal]:
+            raise SliceError(f"a table slice is of the nominal corner {plan.nominal}, because every other "
+                             f"corner is seeded from the nominal's tables")
+        return list(corners)
+    built = [corner for corner in plan.output_corners()
+             if any((Path(build_dir) / "char" / corner / f"{cell}.json").exists()
+                    or (Path(lib_dir) / corner / f"{cell}.lib").exists() for cell in cells)]
+    wanted = set(corners) | set(built)
+    if wanted != {plan.nominal}:
+        wanted.add(plan.nominal)
+    joined = [corner for corner in plan.output_corners() if corner in wanted]
+    added = [corner for corner in joined if corner not in corners]
+    if added:
+        print(f"plovt: {', '.join(added)} joined the run, because every output corner keeps one index "
+              f"per table", file=sys.stderr, flush=True)
+    return joined
+
+
+def kept_out_at_nominal(plan, cells, build_dir):
+    """Cells kept out at the nominal by a run of the nominal alone; no other corner runs them.
+
+    A cell with results at another corner in the folder is run again, because a table left out
+    there is left out at the nominal too.
+    """
+    found = set()
+    for cell in cells:
+        path = Path(build_dir) / "char" / plan.nominal / f"{cell}.json"
+        others = [corner for corner in plan.output_corners() if corner != plan.nominal
+                  and (Path(build_dir) / "char" / corner / f"{cell}.json").exists()]
+        if not path.exists() or others:
+            continue
+        try:
+            missing = missing_timing(get_cell(cell), json.loads(path.read_text()))
+        except (ValueError, KeyError, TypeError) as error:
+            raise SliceError(f"{path}: garbled results ({error})") from None
+        if missing:
+            found.add(cell)
+    if found:
+        print(f"plovt: {', '.join(sorted(found))} kept out at {plan.nominal}, so no other corner runs it",
+              file=sys.stderr, flush=True)
+    return found
+
+
+def timing_pin(cell):
+    """The pin whose edge starts the clock-to-output delays: clock, enable or the gate's clock."""
+    if cell.kind == "clock_gate":
+        return cell.clock_gating["clock"]
+    if cell.kind == "latch":
+        return asserted(cell, "enable")[0]
+    return stimuli.clock_pin(cell)
+
+
+def ratio_job_names(context):
+    cell = get_cell(context.cell)
+    return {f"{context.cell}/{context.corner}/delay_{timing_pin(cell)}/0"}
+
+
+def delay_ratio(cell, corner_row, nominal_row):
+    """Mean ratio of the corner's cell_rise and cell_fall to the nominal's at the first slew and load."""
+    ratios = []
+    for key, value in sorted(nominal_row["measured"].items()):
+        if key[3].startswith("cell_") and key[4:] == (0, 0):
+            if key not in corner_row["measured"]:
+                raise SearchError(f"{cell}: {key[0]} {key[3]} was measured at the nominal and not at the corner")
+            ratios.append(corner_row["measured"][key] / value)
+    if not ratios:
+        raise SearchError(f"{cell}: no clock-to-output delay to scale the nominal's tables by")
+    return sum(ratios) / len(ratios)
+
+
+def seeded_context(context, nominal, outputs):
+    """The context of a corner away from the nominal, with its ratio and the nominal's searched tables."""
+    cell = get_cell(context.cell)
+    row = f"delay_{timing_pin(cell)}/0"
+    ratio = delay_ratio(cell.name, outputs[f"{context.cell}/{context.corner}/{row}"],
+                        outputs[f"{context.cell}/{nominal}/{row}"])
+    found = []
+    for constraint in cell.constraints:
+        output = outputs.get(f"{context.cell}/{nominal}/{constraint.key}")
+        if output is not None and output["table"] is not None:
+            table = output["table"]
+            found.append((constraint.key, tuple(map(tuple, table["index"])), tuple(map(tuple, table["values"]))))
+    for pin, table_name, *_ in cell.pulses:
+        name = f"pulse_{pin}_{table_name}"
+        output = outputs.get(f"{context.cell}/{nominal}/{name}")
+        if output is not None and output["arc"] is not None:
+            table = output["arc"]["tables"][0]
+            found.append((name, tuple(map(tuple, table["index"])), tuple(table["values"])))
+    return dataclasses.replace(context, ratio=ratio, nominal=tuple(found))
+
+
+def own_lines(rounds, asked, corner, axes):
+    """Lines per axis of one table that this corner's probes asked for."""
+    counts = [0] * axes
+    for lines, corners in zip(rounds, asked):
+        for (axis, _), asking in zip(lines, corners):
+            if corner in asking:
+                counts[axis] += 1
+    return counts
+
+
+def with_foreign(context, rounds, asked):
+    """The context with, per table, the lines of the index per axis that other corners alone asked for."""
+    foreign = []
+    for table, table_rounds in rounds.items():
+        counts = [0, 0]
+        for lines, corners in zip(table_rounds, asked.get(table, [])):
+            for (axis, _), asking in zip(lines, corners):
+                if context.corner not in asking:
+                    counts[axis] += 1
+        foreign.append((table, tuple(counts)))
+    return dataclasses.replace(context, foreign=tuple(foreign))
+
+
+def lead_name(name, by_cell):
+    """The job's name at the first corner of its cell in the run, under which lines are priced."""
+    cell, _, *rest = name.split("/")
+    return "/".join([cell, by_cell[cell][0].corner, *rest])
+
+
+def align_left_out(outputs, by_cell, planned=None):
+    """A table left out at one corner of the run, or by the plan's index, is left out at every corner.
+
+    Conditions of input pin power that a census left out at one corner are left out at every one
+    too, so that every corner writes the same groups.
+    """
+    planned = planned or {}
+    for cell, contexts in by_cell.items():
+        lead = contexts[0].corner
+        for name in [name for name in outputs if name.startswith(f"{cell}/{lead}/")]:
+            found = {context.corner: outputs[name.replace(f"/{lead}/", f"/{context.corner}/", 1)]
+                     for context in contexts if name.replace(f"/{lead}/", f"/{context.corner}/", 1) in outputs}
+            entry = planned.get(cell, {}).get(piece(name), {}) if "refinement" in outputs[name] else {}
+            reasons = [(corner, output["left_out"]) for corner, output in found.items() if "left_out" in output]
+            if entry.get("job"):
+                reasons.append(("the plan's index", entry["job"]))
+            if reasons:
+                corner, reason = reasons[0]
+                for output in found.values():
+                    if "left_out" not in output:
+                        output["left_out"] = f"left out at {corner}: {reason}"
+                        for key in ("table", "arc"):
+                            if key in output:
+                                output[key] = None
+                        if "axes" in output:
+                            output["axes"] = output["values"] = None
+                continue
+            tables = {tuple(key): ("the plan's index", reason) for key, reason in entry.get("tables", [])}
+            for corner, output in found.items():
+                for key, reason in output.get("left_out_tables", []):
+                    tables.setdefault(tuple(key), (corner, reason))
+            for output in found.values():
+                own = {tuple(key) for key, _ in output.get("left_out_tables", [])}
+                extra = [[list(key), f"left out at {corner}: {reason}"] for key, (corner, reason) in tables.items()
+                         if key not in own]
+                if extra:
+                    output["left_out_tables"] = output.get("left_out_tables", []) + extra
+            censuses = {corner: output.get("census") for corner, output in found.items() if output.get("census")}
+            for corner, census in censuses.items():
+                for number, condition in enumerate(census):
+                    if "left_out" not in condition:
+                        continue
+                    for other in censuses.values():
+                        if "left_out" not in other[number]:
+                            other[number]["left_out"] = f"left out at {corner}: {condition['left_out']}"
+
+
+def index_left_out(outputs, lead):
+    """What a run at every output corner left out of one cell, for the plan's index."""
+    found = {}
+    prefix = f"{lead.cell}/{lead.corner}/"
+    for name, output in outputs.items():
+        if not name.startswith(prefix) or "refinement" not in output:
+            continue
+        if "left_out" in output:
+            found[piece(name)] = {"job": output["left_out"], "tables": []}
+        elif output.get("left_out_tables"):
+            found[piece(name)] = {"job": None, "tables": output["left_out_tables"]}
+    return found
+
+
+def read_index(index_dir, cell, nominal):
+    """The cell's Index in the plan's index folder; empty where there is none.
+
+    A round without its asking corners was given by a run at the nominal alone.
+    """
+    path = Path(index_dir) / f"{cell}.json"
+    if not path.exists():
+        return Index({}, {}, {})
+    try:
+        data = json.loads(path.read_text())
+        if data.get("format") != INDEX_FORMAT or data.get("cell") != cell:
+            raise ValueError("not the index of this cell")
+        rounds, asked = {}, {}
+        for table, entries in data["tables"].items():
+            rounds[table] = [[(int(axis), float(position)) for axis, position in entry["lines"]]
+                             for entry in entries]
+            asked[table] = [[list(corners) for corners in entry.get("asked", [[nominal]] * len(entry["lines"]))]
+                            for entry in entries]
+            if any(len(lines) != len(corners) for lines, corners in zip(rounds[table], asked[table])):
+                raise ValueError(f"{table}: a round's lines and asking corners differ in number")
+        left_out = {table: {"job": entry.get("job"), "tables": list(entry.get("tables", []))}
+                    for table, entry in data.get("left_out", {}).items()}
+        return Index(rounds, asked, left_out)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SliceError(f"{path}: garbled plan index ({error})") from None
+
+
+def write_index(index_dir, cell, known, rounds, asked, run_id, left_out=None):
+    """Writes one cell's index where this run gave lines or decided what every corner leaves out."""
+    grew = any(len(lines) != len(known.rounds.get(table, [])) for table, lines in rounds.items())
+    decided = left_out is not None and left_out != known.left_out
+    if not grew and not decided:
+        return False
+    path = Path(index_dir) / f"{cell}.json"
+    earlier = json.loads(path.read_text()) if path.exists() else {"tables": {}}
+    entries = {}
+    for table, lines in sorted(rounds.items()):
+        if not lines:
+            continue
+        kept = earlier["tables"].get(table, [])[:len(known.rounds.get(table, []))]
+        entries[table] = kept + [{"run": run_id, "lines": [list(line) for line in round_lines],
+                                  "asked": corners}
+                                 for round_lines, corners in zip(lines[len(kept):], asked[table][len(kept):])]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"format": INDEX_FORMAT, "generated": "by plovt characterise; do not edit",
+                                "cell": cell, "tables": entries,
+                                "left_out": known.left_out if left_out is None else left_out}, indent=1) + "\n")
+    return True
+
+
 def run_id_now():
     stamp = time.strftime("%Y%m%dT%H%M%S", time.gmtime())
     return f"{stamp}-{git_commit()[:7]}"
@@ -1179,7 +1545,7 @@ def git_commit():
 
 
 def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, run_id=None, limit=None,
-                 tables=None):
+                 tables=None, index_dir=None):
     """Characterises cells x corners of a plan slice; returns the run record.
 
     With tables, one cell at one corner is run for those tables only, and its library in lib_dir
@@ -1194,9 +1560,12 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     cache_dir = build_dir / "cache" if cache else build_dir / "fresh" / run_id
     if not cache and cache_dir.exists():
         shutil.rmtree(cache_dir)
+    corners = joined_corners(plan, cells, corners, build_dir, lib_dir, tables)
+    index_dir = Path(index_dir) if index_dir else Path(lib_dir) / "index"
+    index = {cell: read_index(index_dir, cell, plan.nominal) for cell in cells}
+    kept_out = kept_out_at_nominal(plan, cells, build_dir) if corners != [plan.nominal] else set()
     contexts = [make_context(plan, cell, corner, build_dir / "run", cache_dir)
-                for corner in corners for cell in cells]
-    jobs = [job for context in contexts for job in jobs_for(context)]
+                for corner in corners for cell in cells if corner == plan.nominal or cell not in kept_out]
     check_cached_budget(plan, build_dir, cells, corners)
 
     # Slice checks before any job runs
@@ -1207,29 +1576,71 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
                              f"at {len(corners)} corners")
         check_slice(contexts[0], tables)
         base_path, base = open_base(plan, contexts[0], lib_dir)
-        jobs = [job for job in jobs if piece(job[0]) in tables]
+
+    def chosen(job_list):
+        return [job for job in job_list if tables is None or piece(job[0]) in tables]
+
+    # every refined table starts from the rounds of the plan's index, at every corner, and each
+    # line counts against the caps of the corners whose probes asked for it
+    granted = {cell: {table: [list(map(list, lines)) for lines in rounds]
+                      for table, rounds in found.rounds.items()} for cell, found in index.items()}
+    asked = {cell: {table: [list(corners) for corners in lines] for table, lines in found.asked.items()}
+             for cell, found in index.items()}
+    refined = {}  # job: (function, arguments without the context and the lines)
+    by_name = {}
+
+    def placed(job_list):
+        out = []
+        for name, function, arguments in job_list:
+            cell_name, corner = name.split("/")[:2]
+            context = by_name.setdefault((cell_name, corner), arguments[0])
+            if function in refined_functions():
+                refined[name] = (function, tuple(arguments[1:]))
+                rounds = granted[cell_name].setdefault(piece(name), [])
+                arguments = (with_foreign(context, granted[cell_name], asked[cell_name]), *arguments[1:], rounds)
+            out.append((name, function, arguments))
+        return out
 
     # searches are the longest jobs, so they start first and the short ones fill the gaps
     workers = limit or pool_limit(plan.pool_limit)
-    jobs.sort(key=lambda job: 0 if job[1] in (run_constraint, run_pulse) else 1)
-    outputs = run_jobs(jobs, workers)
-    refined = {name: (function, arguments) for name, function, arguments in jobs
-               if function in (run_constraint, run_pulse)}
+
+    def first(job_list):
+        return sorted(job_list, key=lambda job: 0 if job[1] in (run_constraint, run_pulse) else 1)
+
+    # NOMINAL, THEN THE OTHER CORNERS SEEDED FROM IT
+    nominal_contexts = [context for context in contexts if context.corner == plan.nominal]
+    ratio_jobs = [job for context in contexts if context.corner != plan.nominal
+                  for job in jobs_for(context) if job[0] in ratio_job_names(context)]
+    jobs = chosen([job for context in nominal_contexts for job in jobs_for(context)])
+    outputs = run_jobs(first(placed(jobs)) + ratio_jobs, workers)
+    for position, context in enumerate(contexts):
+        if context.corner != plan.nominal:
+            contexts[position] = seeded_context(context, plan.nominal, outputs)
+            by_name[(context.cell, context.corner)] = contexts[position]
+    later_jobs = chosen([job for context in contexts if context.corner != plan.nominal for job in jobs_for(context)
+                         if job[0] not in outputs])
+    outputs.update(run_jobs(first(placed(later_jobs)), workers))
     by_prefix = {f"{context.cell}/{context.corner}/": context for context in contexts}
 
-    def prefetch(lines_of, round_number):
-        """Measures side by side the points that each delay grid named in lines_of solves next."""
+    def call(name):
+        function, rest = refined[name]
+        cell_name, corner = name.split("/")[:2]
+        context = with_foreign(by_name[(cell_name, corner)], granted[cell_name], asked[cell_name])
+        return name, function, (context, *rest, granted[cell_name][piece(name)])
+
+    def prefetch(names, round_number):
+        """Measures side by side the points that each named delay grid solves after its lines."""
         fetch = []
-        for name, lines in lines_of.items():
+        for name in names:
             if piece(name).startswith("delay_") and name.split("/")[2].startswith("refine_"):
                 context = by_prefix["/".join(name.split("/")[:2]) + "/"]
-                fetch += prefetch_jobs(context, piece(name).removeprefix("delay_"), lines, round_number)
+                fetch += prefetch_jobs(context, piece(name).removeprefix("delay_"),
+                                       granted[context.cell][piece(name)], round_number)
         outputs.update(run_jobs(fetch, workers))
 
-    later = [job for context in contexts for job in refinement_jobs(context, outputs, tables)]
-    prefetch({name: [] for name, *_ in later}, 0)
+    later = placed([job for context in contexts for job in refinement_jobs(context, outputs, tables)])
+    prefetch([name for name, *_ in later], 0)
     outputs.update(run_jobs(later, workers))
-    refined.update({name: (function, arguments) for name, function, arguments in later})
 
     def results_of(context):
         results = assemble(plan, context, outputs, run_id, command, tables)
@@ -1238,42 +1649,101 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         return results
 
     # ROUNDS OF LINES
-    ledgers = {(context.cell, context.corner): Ledger() for context in contexts}
-    granted = {name: [] for name in refined}
+    # One index per table holds for the whole plan, so the lines that any corner asks for are
+    # given at every corner of the run, priced on the longest of the corners' texts. A corner
+    # away from the nominal seeds its searches of a round from the nominal's, so the nominal's
+    # jobs of the round run first.
+    by_cell = {}
+    for context in contexts:
+        by_cell.setdefault(context.cell, []).append(context)
+    everywhere = {cell for cell, cell_contexts in by_cell.items()
+                  if {context.corner for context in cell_contexts} == set(plan.output_corners())}
+    ledgers = {cell: Ledger() for cell in by_cell}
     round_number = 0
+
+    def corner_texts(cell_contexts):
+        return [(results_of(context), plan.header(context.corner)) for context in cell_contexts]
+
     while True:
         round_number += 1
         given = {}
-        for context in contexts:
-            names = [name for name in refined if name.startswith(f"{context.cell}/{context.corner}/")]
-            requests = [(name, entry["axis"], entry["position"], entry["miss"])
-                        for name in names for entry in outputs[name]["refinement"]["requests"]]
-            if not requests:
+        for cell_name, cell_contexts in by_cell.items():
+            lead = cell_contexts[0]
+            lead_prefix = f"{cell_name}/{lead.corner}/"
+            names = [name for name in refined if name.startswith(lead_prefix)]
+            wanted, asking = {}, {}
+            for context in cell_contexts:
+                for name in names:
+                    other = name.replace(lead_prefix, f"{cell_name}/{context.corner}/", 1)
+                    for entry in outputs[other]["refinement"]["requests"]:
+                        key = (name, entry["axis"], entry["position"])
+                        wanted[key] = max(wanted.get(key, 0.0), entry["miss"])
+                        asking.setdefault(key, set()).add(context.corner)
+            if not wanted:
                 continue
             caps_left = {}
             for name in names:
-                summary = outputs[name]["refinement"]
-                axis_caps = job_caps(context, name)
-                for axis, inserted in enumerate(summary["inserted"]):
-                    caps_left[(name, axis)] = axis_caps[axis] - inserted
-            given.update(allocate(results_of(context), get_cell(context.cell), plan.header(context.corner), requests,
-                                  caps_left, ledgers[(context.cell, context.corner)], round_number))
+                for context in cell_contexts:
+                    own = own_lines(granted[cell_name].get(piece(name), []),
+                                    asked[cell_name].get(piece(name), []), context.corner, len(job_caps(lead, name)))
+                    for axis, axis_cap in enumerate(job_caps(lead, name)):
+                        caps_left[(name, axis, context.corner)] = axis_cap - own[axis]
+            # a line counts against the caps of the corners that asked for it with room left, and an
+            # axis takes no more lines in a round than the tightest of those corners allows
+            requests, left = [], {}
+            for (name, axis, position), miss in wanted.items():
+                key = (name, axis, position)
+                asking[key] = {corner for corner in asking[key] if caps_left[(name, axis, corner)] > 0}
+                if not asking[key]:
+                    continue
+                room = min(caps_left[(name, axis, corner)] for corner in asking[key])
+                left[(name, axis)] = min(left.get((name, axis), room), room)
+                requests.append((name, axis, position, miss))
+            if not requests:
+                continue
+            texts = corner_texts(cell_contexts)
+            lines_of = allocate(texts[0][0], get_cell(cell_name), texts[0][1], requests, left, ledgers[cell_name],
+                                round_number, reserve=cell_name not in everywhere, others=texts[1:])
+            for name, lines in lines_of.items():
+                table = piece(name)
+                granted[cell_name].setdefault(table, []).append([list(line) for line in lines])
+                asked[cell_name].setdefault(table, []).append(
+                    [sorted(asking[(name, *line)]) for line in lines])
+                for context in cell_contexts:
+                    given[name.replace(lead_prefix, f"{cell_name}/{context.corner}/", 1)] = lines
         if not given:
             break
         print(f"plovt: round {round_number} gives {sum(len(lines) for lines in given.values())} lines "
               f"to {len(given)} tables", file=sys.stderr, flush=True)
-        for name, lines in given.items():
-            granted[name].append([list(line) for line in lines])
-        prefetch({name: granted[name] for name in given}, round_number)
-        again = run_jobs([(name, refined[name][0], (*refined[name][1], granted[name])) for name in given], workers)
-        for name, output in again.items():
-            output["stats"] = merge_stats([outputs[name]["stats"], output["stats"]])
-            outputs[name] = output
-    for context in contexts:
-        ledgers[(context.cell, context.corner)].solved(text_bytes(results_of(context), plan.header(context.corner)))
+        prefetch(list(given), round_number)
+        for stage in (True, False):
+            names = [name for name in given if (name.split("/")[1] == plan.nominal) == stage]
+            again = run_jobs([call(name) for name in names], workers)
+            for name, output in again.items():
+                output["stats"] = merge_stats([outputs[name]["stats"], output["stats"]])
+                outputs[name] = output
+            if stage:
+                for key, context in list(by_name.items()):
+                    if context.corner != plan.nominal and context.ratio is not None:
+                        by_name[key] = seeded_context(context, plan.nominal, outputs)
+    for cell_name, cell_contexts in by_cell.items():
+        ledgers[cell_name].solved(max(text_bytes(results, header) for results, header in corner_texts(cell_contexts)))
     for name in refined:
-        context_key = tuple(name.split("/")[:2])
-        settle(name, outputs[name], ledgers[context_key])
+        settle(name, outputs[name], ledgers[name.split("/")[0]], lead_name(name, by_cell))
+    align_left_out(outputs, by_cell, {cell: found.left_out for cell, found in index.items()
+                                      if cell not in everywhere})
+    left_by_plan = {cell: index_left_out(outputs, cell_contexts[0]) for cell, cell_contexts in by_cell.items()
+                    if cell in everywhere}
+
+    # a cell kept out at one corner is kept out at every corner
+    keep_out = {}
+    for cell_name, cell_contexts in by_cell.items():
+        found = [item if len(cell_contexts) == 1 else f"{context.corner}: {item}" for context in cell_contexts
+                 for item in missing_timing(get_cell(cell_name), results_of(context))]
+        if not found and cell_name in kept_out and tables is None:
+            found = [f"the corners away from {plan.nominal} were not run, because the cell was kept out there "
+                     f"before; run it again at every corner"]
+        keep_out[cell_name] = found
 
     record_cells = {}
     for context in contexts:
@@ -1288,7 +1758,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         results_path.write_text(json.dumps(results, indent=1))
         (results_path.with_suffix(".search.json")).write_text(json.dumps(detail, indent=1))
         lib_path = Path(lib_dir) / context.corner / f"{context.cell}.lib"
-        missing = missing_timing(get_cell(context.cell), results)
+        missing = keep_out[context.cell]
         if missing:
             # a cell with a check or delay table missing would time as unconstrained with no warning
             if lib_path.exists():
@@ -1296,9 +1766,9 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             lib_path = build_dir / "kept_out" / context.corner / f"{context.cell}.lib"
         lib_path.parent.mkdir(parents=True, exist_ok=True)
         write_cell_library(results, plan.header(context.corner), lib_path)
-        ledger = ledgers[(context.cell, context.corner)]
+        ledger = ledgers[context.cell]
         spent = text_bytes(results, plan.header(context.corner))
-        reserve = reserve_bytes(results)
+        reserve = 0 if context.cell in everywhere else reserve_bytes(results)
         lines = [{key: line[key] for key in ("table", "axis", "position", "bytes")} for line in ledger.lines]
         base_bytes = spent if ledger.base is None else ledger.base
         budget_path = results_path.with_suffix(".budget.json")
@@ -1312,9 +1782,10 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
                   "left": MAX_CELL_BYTES - reserve - spent, "lines": lines}
         budget_path.write_text(json.dumps(budget, indent=1))
         # refusals whose cell was split later, or whose table went out at its caps, no longer stand
-        asked = {(name, *entry["line"]) for name, output in outputs.items() if name.startswith(prefix)
-                 and "refinement" in output for entry in output["refinement"]["missing"] if entry.get("line")}
-        refused = {key: figures for key, figures in ledger.refused.items() if key in asked}
+        requested = {(lead_name(name, by_cell), *entry["line"]) for name, output in outputs.items()
+                     if name.startswith(prefix) and "refinement" in output
+                     for entry in output["refinement"]["missing"] if entry.get("line")}
+        refused = {key: figures for key, figures in ledger.refused.items() if key in requested}
         stats = [output["stats"] for name, output in outputs.items() if name.startswith(prefix)]
         record_cells.setdefault(context.cell, {})[context.corner] = {
             "transients": sum(item["transients"] for item in stats),
@@ -1340,6 +1811,13 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
             record_cells[context.cell][context.corner]["copies"] = {"largest": worst, **copies[worst], "all": copies}
         if missing:
             record_cells[context.cell][context.corner]["kept_out"] = {"library": str(lib_path), "missing": missing}
+    # the plan's index goes beside the libraries, once they are written; a table slice leaves it alone
+    index_written = []
+    if tables is None:
+        for cell_name in by_cell:
+            if write_index(Path(lib_dir) / "index", cell_name, index[cell_name], granted[cell_name],
+                           asked[cell_name], run_id, left_by_plan.get(cell_name)):
+                index_written.append(cell_name)
     # each left-out piece is named as in signoff/pending: miss:CELL/CORNER/JOB
     left_out = [{"key": "miss:" + "/".join(name.split("/")[:2] + [piece(name)]), "reason": output["left_out"]}
                 for name, output in outputs.items() if "left_out" in output]
@@ -1373,6 +1851,8 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         "cpu_seconds": round(sum(cell["cpu_seconds"] for corners in record_cells.values()
                                  for cell in corners.values()), 1),
         "cells": record_cells,
+        "index": {"read": str(index_dir), "written": [str(Path(lib_dir) / "index" / f"{cell}.json")
+                                                      for cell in index_written]},
     }
 
 
@@ -1513,7 +1993,8 @@ def run_passive_refinement(context, pin, passive, lines=()):
                if "left_out" in entry}
     with Session(deck_folder(context, f"passive_{pin}_refine"), deck, Cache(context.cache)) as session:
         refinement = measured_refinement(grid, [ENERGY_HALF_BOUND] * len(keys), lambda point: measure_at(session, point),
-                                         (cap(context, "delay_slew"),), f"{cell.name} passive power of {pin}",
+                                         corner_caps(context, f"passive_{pin}", (cap(context, "delay_slew"),)),
+                                         f"{cell.name} passive power of {pin}",
                                          [key[0] not in dropped for key in keys])
         refinement.probe()
         for granted in lines:
@@ -1708,23 +2189,17 @@ def run_pulse(context, position, lines=()):
 
     with Session(deck_folder(context, f"pulse_{pin}_{table}"), deck, Cache(context.cache)) as session:
         # KIT GRID
-        values = []
-        for i, slew in enumerate(slews):
-            if i >= 2:
-                guesses = [along(slews[i - 2], values[-2], slews[i - 1], values[-1], slews[i]),
-                           values[-1] + (values[-1] - values[-2]) * (slews[i] - slews[i - 1])
-                           / (slews[i - 1] - slews[i - 2])]
-                values.append(search((slew,), guesses[0], first_step(guesses), "line"))
-            elif i == 1:
-                seed = values[-1] + PULSE_SLOPE * (slew - slews[0])
-                values.append(search((slew,), seed, PULSE_FIRST_STEP, "slope"))
-            else:
-                values.append(search((slew,), PULSE_SEED, PULSE_FIRST_STEP, None))
-        grid = Grid([slews], {(slew,): value for slew, value in zip(slews, values)})
+        carry = None
+        if away(context):
+            grid, carry = nominal_grid(context, f"pulse_{pin}_{table}", [slews], search)
+        else:
+            grid = pulse_grid(slews, search)
 
         # PROBES AND LINES
-        refinement, counter = searched_refinement(grid, search, passes, session, (cap(context, "pulse_slew"),),
-                                                  f"{cell.name} {pin} {table} min_pulse_width")
+        refinement, counter = searched_refinement(grid, search, passes, session,
+                                                  corner_caps(context, f"pulse_{pin}_{table}",
+                                                              (cap(context, "pulse_slew"),)),
+                                                  f"{cell.name} {pin} {table} min_pulse_width", carry)
         refinement.probe()
         for granted in lines:
             refinement.add(granted)
@@ -1734,3 +2209,20 @@ def run_pulse(context, position, lines=()):
            "tables": [{"name": table, "variables": ["constrained_pin_transition"], "index": list(grid.axes),
                        "values": grid.table()}]}
     return {**found, "arc": arc}
+
+
+def pulse_grid(slews, search):
+    """A pulse width table solved on the kit's grid, each point seeded along the slews solved before."""
+    values = []
+    for i, slew in enumerate(slews):
+        if i >= 2:
+            guesses = [along(slews[i - 2], values[-2], slews[i - 1], values[-1], slews[i]),
+                       values[-1] + (values[-1] - values[-2]) * (slews[i] - slews[i - 1])
+                       / (slews[i - 1] - slews[i - 2])]
+            values.append(search((slew,), guesses[0], first_step(guesses), "line"))
+        elif i == 1:
+            seed = values[-1] + PULSE_SLOPE * (slew - slews[0])
+            values.append(search((slew,), seed, PULSE_FIRST_STEP, "slope"))
+        else:
+            values.append(search((slew,), PULSE_SEED, PULSE_FIRST_STEP, None))
+    return Grid([slews], {(slew,): value for slew, value in zip(slews, values)})

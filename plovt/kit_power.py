@@ -15,6 +15,7 @@ from plovt import cells
 from plovt import kit as kits
 from plovt import statetable
 from plovt import when
+from plovt.plan import PlanError, load_plan
 from plovt.when import WhenError
 
 LIMIT_PCT = 40  # median error the signoff spec row allows
@@ -691,12 +692,17 @@ def run(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--lib", required=True, help="our Liberty file, {corner} stands for the corner's name")
     parser.add_argument("--kit-lib", help="the kit's Liberty file of the corner (default: the one the kit ships)")
+    parser.add_argument("--plan", help="the corner plan, whose target corners print no figure")
     arguments = parser.parse_args(argv)
 
     corner = _environment("SIGNOFF_CORNER")
     _read_netlist(_environment("SIGNOFF_NETLIST"), arguments.cell)
     if arguments.kit_lib:
         kit_path = Path(arguments.kit_lib)
+    elif arguments.plan and corner in load_plan(arguments.plan).target_corners():
+        # a target corner has no kit table, and its rows are bound to the shipped corners alone
+        print(f"# the kit ships no {corner}, a target of {arguments.plan}, so no figure is printed there")
+        return 0
     else:
         kit_path = kits.shipped_liberty(kits.get_kit(KIT), corner)
 
@@ -726,7 +732,7 @@ def run(argv=None):
 def main(argv=None):
     try:
         return run(argv)
-    except (PowerError, kits.KitError) as error:
+    except (PowerError, kits.KitError, PlanError) as error:
         raise SystemExit(f"kit_power: {error}") from None
 
 

@@ -132,3 +132,22 @@ def seed_from(values, row, column, rows, columns, slopes=(0.0, 0.0)):
     if known(row - 1, column):
         return values[row - 1][column] + slopes[0] * (rows[row] - rows[row - 1]), "slope", []
     return None, None, []
+
+
+def seed_at_corner(values, differences, row, column, rows, columns, nominal, ratio):
+    """(seed, kind, predictions) at a corner away from the nominal, on the nominal's index.
+
+    The nominal's prediction is its own value at the point moved by the corner's difference
+    from the nominal at the solved neighbours (differences, estimated as seed_from estimates a
+    value), or, with no neighbour solved yet, its value times ratio, the corner's clock-to-output
+    delay over the nominal's. Once the three neighbours towards the table's origin are solved at
+    this corner, their bilinear value is the seed. The first step is the spread of the two.
+    """
+    if nominal is None or math.isnan(nominal):
+        raise SearchError(f"no nominal value at row {row}, column {column} to seed the search from")
+    shift, _, _ = seed_from(differences, row, column, rows, columns)
+    carried = ratio * nominal if shift is None else nominal + shift
+    found, kind, _ = seed_from(values, row, column, rows, columns)
+    if kind == "bilinear":
+        return found, "bilinear", [found, carried]
+    return carried, "nominal", [carried]

@@ -414,7 +414,11 @@ def pulse_trial(cell, pin, table, width, ramp, load, fast):
             stimulus = Stimulus(cell.inputs, latch_start(cell, D=1, **{gate: 1 - opened, clear[0]: clear[1]}))
             stimulus.edge(clear[0], 0.2 * NS, fast, 1 - clear[1])
         elif pin == gate:
-            stimulus = Stimulus(cell.inputs, {gate: 1 - opened, "D": 1})
+            # Q is loaded low through the open latch, which closes before D rises. A latch that
+            # starts closed keeps what the DC solution gives it, and that is Q high at 0.9 V and 1.5 V.
+            stimulus = Stimulus(cell.inputs, latch_start(cell, D=0))
+            time = stimulus.edge(gate, time, fast, 1 - opened) + GAP
+            time = stimulus.edge("D", time, fast, 1) + GAP
         elif clear and pin == clear[0]:
             # Q is loaded high through the open latch, which then closes before the clear pulse
             stimulus = Stimulus(cell.inputs, latch_start(cell, D=1))

@@ -254,9 +254,35 @@ def test_missing_cell():
     fails("--cell", "sg13g2_dfrbp_2", "--lib", REFERENCE, "--kit-lib", CASES / "ours.lib", match="ours.lib")
 
 
-def test_unshipped_corner(monkeypatch):
+def test_target_corner_prints_no_figure(monkeypatch, capsys):
+    # the target's rows are bound to the shipped corners, so a figure printed there would be read by none
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p08V_85C")
+    assert kit_power.main(["--cell", CELL, "--lib", str(CASES / "ours.lib"), "--plan", "plans/default.json"]) == 0
+    out = capsys.readouterr().out
+    assert "ships no typ_1p08V_85C" in out and "median_error_pct" not in out
+
+
+def test_unshipped_corner_outside_the_plan_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p08V_85C")
     fails("--cell", CELL, "--lib", CASES / "ours.lib", match="typ_1p08V_85C")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p10V_85C")
+    fails("--cell", CELL, "--lib", CASES / "ours.lib", "--plan", "plans/default.json", match="typ_1p10V_85C")
+
+
+def test_garbled_plan_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p08V_85C")
+    (tmp_path / "plan.json").write_text("{")
+    fails("--cell", CELL, "--lib", CASES / "ours.lib", "--plan", tmp_path / "plan.json", match="plan.json")
+
+
+def test_every_kit_power_row_is_bound_to_the_shipped_corners():
+    config = tomllib.loads(Path("signoff/plovt.toml").read_text())
+    shipped = set(kits.shipped_corners(kits.get_kit("ihp-sg13g2")))
+    rows = [row for row in config["spec"] if ".".join(row["figure"].split(".")[:1]).startswith("kit_power_")]
+    assert rows
+    for row in rows:
+        assert set(row["corners"]) <= shipped and row["reason"]
+    assert {corner["name"] for corner in config["corner"]} - shipped == {"typ_1p08V_85C"}
 
 
 @pytest.mark.parametrize("old, new, match", [

@@ -65,7 +65,9 @@ def test_default_plan_loads():
     assert plan.sha256 == hashlib.sha256(DEFAULT.read_bytes()).hexdigest()
     assert plan.raw == json.loads(DEFAULT.read_text())
     assert plan.refine == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 0, "delay_load": 3}
-    assert plan.caps("sg13g2_dlhq_1") == plan.caps("sg13g2_dfrbp_1") == plan.caps(SCAN) == plan.refine
+    assert plan.caps("sg13g2_dlhq_1") == plan.caps(SCAN) == plan.refine
+    assert plan.caps("sg13g2_dfrbp_1") == plan.caps("sg13g2_slgcp_1") == {
+        "constraint_slew": 8, "pulse_slew": 6, "delay_slew": 2, "delay_load": 3}
     assert plan.caps("sg13g2_dllrq_1") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 1, "delay_load": 3}
     assert plan.caps("sg13g2_dfrbpq_2") == {"constraint_slew": 8, "pulse_slew": 6, "delay_slew": 3, "delay_load": 3}
     assert (plan.per_table, plan.seed, plan.pool_limit) == (3, 7, "cores")
@@ -73,11 +75,12 @@ def test_default_plan_loads():
 
 def test_corner_lists():
     plan = load_plan(DEFAULT)
-    assert plan.output_corners() == ["typ_1p20V_25C", "typ_1p08V_85C"]
+    assert plan.output_corners() == ["typ_1p20V_25C", "typ_1p50V_25C", "typ_1p08V_85C"]
     assert plan.target_corners() == ["typ_1p08V_85C"]
     fit = plan.fit_corners()
     assert len(fit) == 8
     assert "typ_1p20V_25C" not in fit
+    assert "typ_1p50V_25C" in fit  # a grid point that is also an output corner
     assert fit[0] == "typ_0p90V_m40C" and fit[-1] == "typ_1p50V_125C"
 
 
@@ -232,7 +235,7 @@ def test_duplicate_shipped(tmp_path):
 
 
 def test_nominal_not_in_shipped(tmp_path):
-    rejected(write(tmp_path, changed((["nominal"], "typ_1p50V_25C"))), "nominal")
+    rejected(write(tmp_path, changed((["nominal"], "slow_1p08V_125C"))), "nominal")
 
 
 def test_second_shipped_corner_accepted(tmp_path):
@@ -581,7 +584,8 @@ def test_base_of_nothing_is_read(tmp_path, plan):
 
 def test_kit_grid_size_follows_the_writer(plan):
     header = kits.read_header(kits.shipped_liberty(plan.pdk, NOMINAL))
-    command = f"plovt characterise {DEFAULT} --cells {','.join(plan.cells)} --corners {NOMINAL},{TARGET}"
+    command = (f"plovt characterise {DEFAULT} --cells {','.join(plan.cells)} "
+               f"--corners {','.join(plan.output_corners())}")
     size = kit_grid_size(plan, SCAN, NOMINAL)
     assert size == largest_size(CELLS[SCAN], header, dict.fromkeys(REFINE_KEYS, 0), command)
     assert size <= liberty.MAX_CELL_BYTES

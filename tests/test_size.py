@@ -440,19 +440,26 @@ def test_largest_cell_named_in_either_order(monkeypatch, header, reverse):
 # REAL SIZE OF THE COMMITTED LIBRARIES
 
 UNBUILT = {SCAN.name: "run 20261221T115158-d5eda1a kept it out of the library when its bytes ran out, so no file "
-                      "of it is committed at typ_1p20V_25C"}
+                      "of it is committed at any output corner"}
+OUTPUT_CORNERS = ["typ_1p20V_25C", "typ_1p50V_25C", "typ_1p08V_85C"]
 
 
+@pytest.mark.parametrize("corner", OUTPUT_CORNERS)
 @pytest.mark.parametrize("name", [
     pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=FileNotFoundError, reason=UNBUILT[name]))
     if name in UNBUILT else name for name in json.loads(DEFAULT.read_text())["cells"]])
-def test_committed_library_written_again_from_its_results(tmp_path, header, name):
-    path = COMMITTED / f"{name}.lib"
+def test_committed_library_written_again_from_its_results(tmp_path, name, corner):
+    header = load_plan(DEFAULT).header(corner)
+    path = ROOT / "lib" / corner / f"{name}.lib"
     committed = path.read_bytes()
     results = liberty.read_results(path, name)
     assert liberty.library_text(results, header).encode() == committed
     assert len(committed) <= liberty.MAX_CELL_BYTES
     assert write_cell_library(results, header, tmp_path / f"{name}.lib").read_bytes() == committed
+
+
+def test_output_corners_are_the_plan_s():
+    assert load_plan(DEFAULT).output_corners() == OUTPUT_CORNERS
 
 
 # INPUTS THAT CANNOT BE SIZED

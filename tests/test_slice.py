@@ -296,7 +296,8 @@ def offline(monkeypatch):
 
 def slice_run(plan, tmp_path, tables, cells=(FLOP,), corners=(CORNER,)):
     return runner.characterise(plan, list(cells), list(corners), tmp_path / "lib", tmp_path / "build",
-                               "plovt characterise made-up", run_id="slice-run", tables=tables)
+                               "plovt characterise made-up", run_id="slice-run", tables=tables,
+                               index_dir=tmp_path / "index")
 
 
 def test_characterise_slice(tmp_path, plan, header, monkeypatch, offline):
@@ -454,7 +455,8 @@ class RefinedJobs:
     def __call__(self, jobs, limit):
         outputs = {}
         for name, _, arguments in jobs:
-            granted = arguments[2] if len(arguments) == 3 else None
+            # the first call carries the plan index's rounds, none here
+            granted = arguments[2] if len(arguments) == 3 and arguments[2] else None
             outputs[name] = self.scripts[name.split("/")[2]](granted)
         return outputs
 
@@ -508,9 +510,9 @@ def test_slice_keeps_the_lines_and_base_of_the_tables_it_does_not_rebuild(tmp_pa
     texts = []
     allocate = runner.allocate
 
-    def watched(results, *arguments):
+    def watched(results, *arguments, **options):
         texts.append(runner.text_bytes(results, header))
-        return allocate(results, *arguments)
+        return allocate(results, *arguments, **options)
 
     monkeypatch.setattr(runner, "allocate", watched)
     record = slice_run(plan, tmp_path, [SETUP])
@@ -540,12 +542,13 @@ def test_refusal_that_no_cell_still_asks_for_is_dropped(tmp_path, plan, monkeypa
     limits, ledgers = [], []
     allocate = runner.allocate
 
-    def tight(results, cell, header, requests, caps_left, ledger, round_number):
+    def tight(results, cell, header, requests, caps_left, ledger, round_number, reserve=True, others=()):
         if not limits:
             trial = runner.with_line(results, cell, f"{FLOP}/{CORNER}/{SETUP}", 0, FIRST_LINE, header)
             limits.append(runner.text_bytes(trial, header) + runner.reserve_bytes(trial))
         ledgers.append(ledger)
-        return allocate(results, cell, header, requests, caps_left, ledger, round_number, limits[0])
+        return allocate(results, cell, header, requests, caps_left, ledger, round_number, limits[0], reserve=reserve,
+                        others=others)
 
     monkeypatch.setattr(runner, "allocate", tight)
     record = slice_run(plan, tmp_path, [SETUP, HOLD])
