@@ -669,24 +669,23 @@ def nominal_grid(context, table, kit_axes, search):
     the nominal has no value there.
     """
     axes, nominal = nominal_table(context, table)
-    known = {}
     if len(axes) == 1:
         known = {(x,): value for x, value in zip(axes[0], nominal)}
     else:
         known = {(x, y): nominal[i][j] for i, x in enumerate(axes[0]) for j, y in enumerate(axes[1])}
-    rows = list(kit_axes[0])
-    columns = list(kit_axes[1]) if len(kit_axes) == 2 else [None]
+    # a pulse table is one column of a constraint table
+    rows, columns = list(kit_axes[0]), list(kit_axes[1]) if len(kit_axes) == 2 else [0.0]
     values = [[math.nan] * len(columns) for _ in rows]
     differences = [[math.nan] * len(columns) for _ in rows]
     found = {}
     for i, row in enumerate(rows):
         for j, column in enumerate(columns):
-            point = (row,) if column is None else (row, column)
+            point = (row, column)[:len(kit_axes)]
             if point not in known:
                 raise SearchError(f"{context.cell} {table}: no nominal value at ({point_text(point)}) "
                                   f"to seed {context.corner} from")
-            seed, kind, predictions = seed_at_corner(values, differences, i, j, rows, columns
-                                                     if column is not None else [0.0], known[point], context.ratio)
+            seed, kind, predictions = seed_at_corner(values, differences, i, j, rows, columns, known[point],
+                                                     context.ratio)
             values[i][j] = found[point] = search(point, seed, first_step(predictions), kind)
             differences[i][j] = values[i][j] - known[point]
 
@@ -788,7 +787,7 @@ def search_record(output):
     summary = output["refinement"]
     record = {"probe_transients": output.get("probe_transients", summary["probes"]),
               "probes": summary["probes"], "midpoints": summary["midpoints"],
-              "probes_without_line": summary["held"], "lines": summary["lines"],
+              "probes_without_line": len(summary["held"]), "lines": summary["lines"],
               "missing": [{key: entry[key] for key in ("point", "misses", "at_caps")} for entry in summary["missing"]]}
     if "points" in output:
         points = output["points"]
@@ -796,7 +795,8 @@ def search_record(output):
                   "mean_trials_per_point": round(sum(point["trials"] for point in points) / len(points), 2),
                   **record}
     else:
-        record["probe_misses_without_line"] = summary["held_misses"]
+        # the held probes themselves stand in build/char/<corner>/<cell>.search.json
+        record["largest_probe_miss_without_line"] = max(summary["held_misses"], default=0.0)
     if "copies" in output:
         record["copies"] = output["copies"]
     return record
@@ -1388,27 +1388,21 @@ def seeded_context(context, nominal, outputs):
     return dataclasses.replace(context, ratio=ratio, nominal=tuple(found))
 
 
-def own_lines(rounds, asked, corner, axes):
-    """Lines per axis of one table that this corner's probes asked for."""
+def own_lines(rounds, asked, corner, axes, own=True):
+    """Lines per axis of one table that this corner's probes asked for (own) or that other corners alone did."""
     counts = [0] * axes
     for lines, corners in zip(rounds, asked):
         for (axis, _), asking in zip(lines, corners):
-            if corner in asking:
+            if (corner in asking) == own:
                 counts[axis] += 1
     return counts
 
 
 def with_foreign(context, rounds, asked):
     """The context with, per table, the lines of the index per axis that other corners alone asked for."""
-    foreign = []
-    for table, table_rounds in rounds.items():
-        counts = [0, 0]
-        for lines, corners in zip(table_rounds, asked.get(table, [])):
-            for (axis, _), asking in zip(lines, corners):
-                if context.corner not in asking:
-                    counts[axis] += 1
-        foreign.append((table, tuple(counts)))
-    return dataclasses.replace(context, foreign=tuple(foreign))
+    foreign = tuple((table, tuple(own_lines(table_rounds, asked.get(table, []), context.corner, 2, own=False)))
+                    for table, table_rounds in rounds.items())
+    return dataclasses.replace(context, foreign=foreign)
 
 
 def lead_name(name, by_cell):
@@ -1620,7 +1614,6 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
     later_jobs = chosen([job for context in contexts if context.corner != plan.nominal for job in jobs_for(context)
                          if job[0] not in outputs])
     outputs.update(run_jobs(first(placed(later_jobs)), workers))
-    by_prefix = {f"{context.cell}/{context.corner}/": context for context in contexts}
 
     def call(name):
         function, rest = refined[name]
@@ -1633,7 +1626,7 @@ def characterise(plan, cells, corners, lib_dir, build_dir, command, cache=True, 
         fetch = []
         for name in names:
             if piece(name).startswith("delay_") and name.split("/")[2].startswith("refine_"):
-                context = by_prefix["/".join(name.split("/")[:2]) + "/"]
+                context = by_name[tuple(name.split("/")[:2])]
                 fetch += prefetch_jobs(context, piece(name).removeprefix("delay_"),
                                        granted[context.cell][piece(name)], round_number)
         outputs.update(run_jobs(fetch, workers))

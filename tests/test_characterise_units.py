@@ -247,9 +247,9 @@ def test_search_record_mean_trials():
     assert record["mean_trials_per_point"] == pytest.approx(16 / 3, abs=0.005)
     assert record["probe_transients"] == 7
     assert record["probes"] == 9 and record["midpoints"] == 6
-    assert record["probes_without_line"] == [[1e-10, 2e-10]]
+    assert record["probes_without_line"] == 1
     assert record["lines"] == [{"axis": 0, "position": 2e-10}]
-    assert "probe_misses_without_line" not in record
+    assert "largest_probe_miss_without_line" not in record
 
 
 def test_search_record_of_a_measured_grid():
@@ -258,7 +258,7 @@ def test_search_record_of_a_measured_grid():
     output = {"refinement": summary(held=[[1.0, 1.0]], missing=[entry]), "keys": [], "copies": {"Q": {"share": 0.1}}}
     record = search_record(output)
     assert record["probe_transients"] == 9  # one transient a probe
-    assert record["probe_misses_without_line"] == [0.2]
+    assert record["largest_probe_miss_without_line"] == 0.2
     assert record["missing"] == [{"point": [1.0, 2.0], "misses": [1.3], "at_caps": True}]
     assert record["copies"] == {"Q": {"share": 0.1}}
 
@@ -546,3 +546,16 @@ def test_garbled_results_raise(scan_results):
     del found["arcs"][0]["tables"][0]["name"]
     with pytest.raises(KeyError):
         missing_timing(cell, found)
+
+
+@pytest.mark.parametrize("misses", [[0.3, 0.7], [0.7, 0.3]])
+def test_search_record_keeps_the_largest_held_miss(misses):
+    refinement = dict(summary(held=[[1.0, 1.0], [2.0, 2.0]]), held_misses=misses)
+    record = search_record({"refinement": refinement, "keys": []})
+    assert record["probes_without_line"] == 2
+    assert record["largest_probe_miss_without_line"] == 0.7
+
+
+def test_search_record_with_no_held_probe():
+    record = search_record({"refinement": summary(), "keys": []})
+    assert record["probes_without_line"] == 0 and record["largest_probe_miss_without_line"] == 0.0

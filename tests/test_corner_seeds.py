@@ -186,26 +186,19 @@ def nominal_context(tmp_path, cell):
     return dataclasses.replace(context(tmp_path, cell), ratio=None, nominal=())
 
 
-def test_transparent_reference_follows_the_constrained_slew(tmp_path, fake_trials):
-    run_constraint(nominal_context(tmp_path, DLHQ_1), constraint_position(DLHQ_1, "transparent"))
+@pytest.mark.parametrize("cell, outcome, shared", [(DLHQ_1, "transparent", 1), (DFRBP_1, "edge", 0)])
+def test_reference_follows_the_edge_that_starts_the_delay(tmp_path, fake_trials, cell, outcome, shared):
+    """A transparent reference follows the constrained slew, an edge one the related slew (shared across the other)."""
+    run_constraint(nominal_context(tmp_path, cell), constraint_position(cell, outcome))
     (trials,) = fake_trials
-    constrained = [pair[0] for pair in trials.references]
-    assert {pair[1] for pair in trials.references} == {SLEWS[0]}
-    assert len(set(constrained)) == len(constrained) and set(SLEWS) <= set(constrained)
-    for constrained_slew, related_slew, reference in trials.calls:
-        assert reference == 1000 * constrained_slew + 10 * SLEWS[0]
-    assert len({related for _, related, _ in trials.calls}) > 1
-
-
-def test_edge_reference_is_shared_across_constrained_slews(tmp_path, fake_trials):
-    run_constraint(nominal_context(tmp_path, DFRBP_1), constraint_position(DFRBP_1, "edge"))
-    (trials,) = fake_trials
-    related = [pair[1] for pair in trials.references]
-    assert {pair[0] for pair in trials.references} == {SLEWS[0]}
-    assert len(set(related)) == len(related) and set(SLEWS) <= set(related)
-    for constrained_slew, related_slew, reference in trials.calls:
-        assert reference == 1000 * SLEWS[0] + 10 * related_slew
-    assert len({constrained for constrained, _, _ in trials.calls}) > 1
+    following = [pair[1 - shared] for pair in trials.references]
+    assert {pair[shared] for pair in trials.references} == {SLEWS[0]}
+    assert len(set(following)) == len(following) and set(SLEWS) <= set(following)
+    for call in trials.calls:
+        pair = [SLEWS[0], SLEWS[0]]
+        pair[1 - shared] = call[1 - shared]
+        assert call[2] == 1000 * pair[0] + 10 * pair[1]
+    assert len({call[shared] for call in trials.calls}) > 1
 
 
 def test_search_away_from_the_nominal_starts_at_the_scaled_value(tmp_path, fake_trials):

@@ -88,30 +88,21 @@ def test_real_library_against_itself_under_another_corner_passes(tmp_path, capsy
 
 # ONE GROUP, WHEN OR INDEX MORE OR FEWER
 
-@pytest.mark.parametrize("first, second", [("slow", "fast_leakage"), ("fast_leakage", "slow")])
-def test_leakage_when_at_one_corner_only_fails(capsys, first, second):
+@pytest.mark.parametrize("first, second, message", [
+    ("slow", "fast_leakage", 'leakage_power (when "D") is at slow and not at fast'),
+    ("fast_leakage", "slow", 'leakage_power (when "D") is at slow and not at fast'),
+    ("slow", "fast_power_when", 'pin CLK internal_power (when "D") is at slow and not at fast'),
+    ("fast_power_when", "slow", 'pin CLK internal_power (when "D&!Q") is at fast and not at slow'),
+    ("slow", "fast_index", "pin Q timing (related_pin CLK, timing_type rising_edge) cell_rise index_1 is "
+                           "(0, 0.5) at slow and (0, 0.4) at fast"),
+    ("fast_index", "slow", "pin Q timing (related_pin CLK, timing_type rising_edge) cell_rise index_1 is "
+                           "(0, 0.4) at fast and (0, 0.5) at slow"),
+])
+def test_group_or_index_at_one_corner_only_fails(capsys, first, second, message):
+    # OpenSTA reads each of these pairs without a warning
     status, out, err = run(capsys, CASES / f"{first}.lib", CASES / f"{second}.lib")
     assert status == 1 and out == ""
-    assert err == 'corners: FAIL cell made_up_dff leakage_power (when "D") is at slow and not at fast\n'
-
-
-@pytest.mark.parametrize("first, second, message", [
-    ("slow", "fast_power_when", 'internal_power (when "D") is at slow and not at fast'),
-    ("fast_power_when", "slow", 'internal_power (when "D&!Q") is at fast and not at slow')])
-def test_internal_power_of_another_when_fails(capsys, first, second, message):
-    status, _, err = run(capsys, CASES / f"{first}.lib", CASES / f"{second}.lib")
-    assert status == 1
-    assert err == f"corners: FAIL cell made_up_dff pin CLK {message}\n"
-
-
-@pytest.mark.parametrize("first, second, message", [
-    ("slow", "fast_index", "(0, 0.5) at slow and (0, 0.4) at fast"),
-    ("fast_index", "slow", "(0, 0.4) at fast and (0, 0.5) at slow")])
-def test_another_index_at_one_corner_fails(capsys, first, second, message):
-    status, _, err = run(capsys, CASES / f"{first}.lib", CASES / f"{second}.lib")
-    assert status == 1
-    assert err == ("corners: FAIL cell made_up_dff pin Q timing (related_pin CLK, timing_type rising_edge) "
-                   f"cell_rise index_1 is {message}\n")
+    assert err == f"corners: FAIL cell made_up_dff {message}\n"
 
 
 def test_table_on_swapped_variables_fails(tmp_path, capsys):

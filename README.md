@@ -144,7 +144,7 @@ A table job replays its earlier rounds from the cache, in the same order, before
 
 A point on an added line is seeded by the interpolation across the split cell, plus the miss of the nearest solved point of the same line, because a curve that bends at one point of a line bends nearly as much at the next. A table that still misses at its cap, or when the cell's bytes have run out, is left out of the written library with its error and the reason. Where one transient measures several tables (every table from one related pin, every condition of one input pin), each table is judged alone at every cell that still misses, and only the tables that miss are left out. A delay goes out with its transition, because OpenSTA warns on one without the other.
 
-A table left out is named on standard error and in the run record's `left_out`, and the run ends with exit status 1 unless it stands in `signoff/pending`. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes and midpoints, the probes that held, the lines added and any cell that still misses. Per cell it gives the rounds, the bytes spent, the bytes left and the reserve, the lines given with their bytes, and every line refused for bytes with what it needed. The same byte figures and lines go to `build/char/<corner>/<cell>.budget.json`.
+A table left out is named on standard error and in the run record's `left_out`, and the run ends with exit status 1 unless it stands in `signoff/pending`. The run record gives, for every searched or probed table, the points solved, the mean trials per point, the probes and midpoints, how many probes held with the largest miss among them (the held points stand in `build/char/<corner>/<cell>.search.json`), the lines added and any cell that still misses. Per cell it gives the rounds, the bytes spent, the bytes left and the reserve, the lines given with their bytes, and every line refused for bytes with what it needed. The same byte figures and lines go to `build/char/<corner>/<cell>.budget.json`.
 
 A cell with a delay, transition, constraint or pulse table left out is kept out of `lib/` whole, because OpenSTA would time it as unconstrained where a check is missing, with no warning. Its library is written to `build/kept_out/CORNER/CELL.lib`, an earlier file of it in `lib/` is removed, and the run fails unless the cell stands as a `present` row in `signoff/pending`, under which its left-out tables then stand. Power tables that miss leave the cell in `lib/` and stand as `miss:` rows.
 
