@@ -110,7 +110,8 @@ def main(argv=None):
     run.add_argument("--build", default="build", help="decks, raw files and cache")
     run.add_argument("--runs", default="runs", help="run records")
     run.add_argument("--fresh", action="store_true", help="simulate everything, on an empty cache of its own")
-    run.add_argument("--index", help="the plan's index of table lines (default: PLAN without .json, then .index)")
+    run.add_argument("--index", help="the plan's index of table lines to replay (default: index in --lib); "
+                                     "the run writes its own beside --lib")
     run.add_argument("--jobs", type=int, help="worker limit (default: the plan's pool limit)")
     run.add_argument("--tables", help="comma-separated tables of one cell and corner to rebuild in its library "
                                       "in --lib (default: the whole cell)")
