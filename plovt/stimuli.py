@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from plovt.cells import asserted, event_states, passive_states, reachable, released, role, table_next, when
 from plovt.when import evaluate
-from plovt.deck import Instance, Stimulus, node
+from plovt.deck import DeckError, Instance, Stimulus, node
 
 NS = 1e-9
 GAP = 0.3 * NS  # between state-setting edges
@@ -287,12 +287,26 @@ def load_state(cell, stimulus, time, state, load, fast, free=None):
     """Drives the inputs into state (Q included) without a spurious capture; returns the time after.
 
     free is a pin left at 0 for a later toggle. A flip-flop is clocked to Q first and its other
-    inputs are set while the clock cannot capture; a latch is loaded open and then closed.
+    inputs are set while the clock cannot capture; a latch is loaded open and then closed. Every
+    input ends at the state's level, or raises DeckError.
     """
     if cell.kind == "ff" and not plain_ff(cell):
-        return load_flip_flop(cell, stimulus, time, state, load, fast, free)
-    if cell.kind == "clock_gate":
-        return load_gate(cell, stimulus, time, state, load, fast, free)
+        time = load_flip_flop(cell, stimulus, time, state, load, fast, free)
+    elif cell.kind == "clock_gate":
+        time = load_gate(cell, stimulus, time, state, load, fast, free)
+    else:
+        time = load_plain(cell, stimulus, time, state, load, fast, free)
+    levels = {name: level for name, level in state.items() if name != "Q"}
+    if free:
+        levels[free] = 0
+    wrong = {pin: stimulus.level(pin) for pin, level in levels.items() if stimulus.level(pin) != level}
+    if wrong:
+        raise DeckError(f"{cell.name}: loading {when(state)} left {wrong} against the state")
+    return time
+
+
+def load_plain(cell, stimulus, time, state, load, fast, free=None):
+    """load_state of a flip-flop without a preset and of a latch."""
     levels = {name: level for name, level in state.items() if name != "Q"}
     if free:
         levels[free] = 0
@@ -304,6 +318,9 @@ def load_state(cell, stimulus, time, state, load, fast, free=None):
                 time = stimulus.edge("CLK", time, fast, 0) + GAP
             stimulus.set("D", time, fast, state["Q"])
             time = stimulus.edge("CLK", time + GAP, fast, 1) + settle(load)
+        elif levels.get("CLK") == 1 and stimulus.level("CLK") == 0:
+            # Q is the clear's, which holds it through the clock edge
+            time = stimulus.edge("CLK", time, fast, 1) + GAP
         if levels.get("CLK", 1) == 0:
             stimulus.set("CLK", time, fast, 0)
             time += GAP
