@@ -1138,14 +1138,7 @@ part in the work and read its whole diff before the corners' libraries were buil
      - Runs 20261221T165005-19d0d21 and 20261221T181210-19d0d21; ``tests/test_plan_index.py``
        (a cell with results at another corner is run again).
    * - Z13
-     - Signoff's arcs item reads the RESET_B rise plus fall energy of sg13g2_dfrbp_1 and
-       sg13g2_dfrbpq_2 when CLK&D&!Q at typ_1p08V_85C as 3.48 fJ, where the library gives 16.33
-       fJ (run 20261221T165005-19d0d21). At 1.2 V and 1.5 V the same item agreed within its
-       factor of 1.35, and our value follows VDD squared between the corners.
+     - Passive decks of both flip-flops left CLK low in CLK&!Q states cleared by RESET_B.
      - serious
-     - None in the library: a second simulation of the toggle, alone in its deck at a fifth of
-       the table's time step, gives 16.40 fJ. The two signoff items stand open as ``tool:`` rows
-       of ``signoff/pending``, which only an arcs item of energy may be, and the cause in
-       signoff's own deck was not found.
-     - ``tests/test_passive_target.py``; ``tests/test_pending.py`` (an arcs energy item with a
-       ``tool:`` reason is a tool row, without it or on a delay it is refused).
+     - ``load_state`` raises CLK there and checks every level.
+     - ``tests/test_load_state.py``; ``tests/test_passive_target.py`` (hand-set deck).

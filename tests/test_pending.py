@@ -52,11 +52,6 @@ def classify(key, reason):
 
     if key.startswith("plovt:"):
         check = key.split(":")[1]
-        # energy is the project's own definition, which signoff's arcs item measures again its own
-        # way, so that item alone may stand open where a second simulation of ours holds the library
-        if check == "arcs" and re.fullmatch(rf"plovt:arcs:{PART}/{PART}/energy/{PART}", key) \
-                and reason.startswith("tool:"):
-            return "tool"
         if check in ACCURACY_CHECKS:
             raise PendingError(f"{key} is an item of the accuracy check {check}")
         if OWN_CLASSES["cell"].fullmatch(key):
@@ -97,7 +92,6 @@ def classify_line(line):
     ("plovt:logic:sg13g2_dlhq_1/typ_1p20V_25C   tool: the latch is judged on CLK high only", "tool"),
     ("plovt:rebuilt:sg13g2_dlhq_1   tool: the file is compared byte by byte", "tool"),
     ("plovt:faults:qn_for_q   tool: the patch is applied twice", "tool"),
-    ("plovt:arcs:sg13g2_dfrbp_1/typ_1p08V_85C/energy/RESET_B   tool: reads 3.48 fJ where ours give 16.4", "tool"),
 ])
 def test_allowed_class(line, expected):
     assert classify_line(line) == expected
@@ -115,6 +109,7 @@ def test_comment_and_blank(line):
     "plovt:reference:typ_1p20V_25C   median 12%",
     "plovt:arcs:sg13g2_dfrbp_1/typ_1p20V_25C/setup_rising   tool: between points",
     "plovt:arcs:sg13g2_dfrbp_1/typ_1p08V_85C/energy/RESET_B   reads 3.48 fJ where ours give 16.4",
+    "plovt:arcs:sg13g2_dfrbp_1/typ_1p08V_85C/energy/RESET_B   tool: reads 3.48 fJ where ours give 16.4",
     "plovt:arcs:sg13g2_dfrbp_1/typ_1p08V_85C/delay/CLK   tool: the delay is read wrongly",
     "plan:unseen_pulse_width   misses by 9 ps",
     "plan:kit_power   median 45%",

@@ -61,7 +61,6 @@ No accuracy gate may stand in `signoff/pending`. The unseen points, the median a
 | `fault:NAME` | a planted fault that survives, with its measured shift |
 | `miss:CELL/CORNER/ARC` or `miss:CELL/CORNER` | an arc or cell left out of `lib/`, with its measured error |
 | `plovt:CHECK:ITEM` with a reason that starts with `tool:` | signoff wrong or unable to serve the design, for the checks `liberty`, `logic`, `rebuilt` and `faults` only |
-| `plovt:arcs:CELL/CORNER/energy/PIN` with a reason that starts with `tool:` | signoff's own energy item, where it disagrees with the library and a second simulation of ours holds the library (energy follows the project's definition, which signoff measures again its own way) |
 
 ## Power
 
