@@ -192,26 +192,57 @@ def charge(time, current, start, stop) -> float:
     return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
 
 
+SETTLED_SPAN = 1e-9  # the supply current is judged over this much trace before each end of a window
+SETTLED_ENERGY = 0.1e-15  # a twentieth of the 2 fJ floor of the internal power bound
+
+
+def current_spread(time, supply_current, at):
+    """Spread of the supply current over the SETTLED_SPAN before at.
+
+    Raises where the trace does not reach SETTLED_SPAN before at, because then nothing shows
+    that the supply has settled.
+    """
+    time, supply_current = _trace(time, supply_current)
+    at = _number(at, "at")
+    if at - SETTLED_SPAN < time[0]:
+        raise MeasureError(f"the trace starts at {time[0]:g} s, less than {SETTLED_SPAN:g} s before {at:g} s")
+    _, span = _window(time, supply_current, at - SETTLED_SPAN, at)
+    return float(np.max(span) - np.min(span))
+
+
+def settled_limit(vdd, start, stop):
+    """Largest spread at either end of a window: it moves the leakage term by at most SETTLED_ENERGY."""
+    return SETTLED_ENERGY / (vdd * (stop - start))
+
+
 def event_energy(time, supply_current, vdd, start, stop, load=0.0, output=None) -> float:
     """Internal energy of one event, the definition used for every power table.
 
     The energy drawn from the supply over [start, stop], less the leakage over the window and
     less what the supply gave the load where the output rises: C*VDD times the output's rise
     over the window, which is C*V^2 once the output has settled. The leakage current is the
-    smaller of the supply currents at the window's two ends, because an end where a heavy
-    load is still charging reads high. ngspice gives a source's current into its positive
-    node, so the supply delivers -i. output is the output's voltage at start and at stop.
+    mean of the supply currents at the window's two ends. Over the SETTLED_SPAN before each
+    end the current may move by no more than settled_limit, or the event raises. ngspice gives
+    a source's current into its positive node, so the supply delivers -i. output is the
+    output's voltage at start and at stop.
     """
     vdd, load = _number(vdd, "vdd"), _number(load, "load")
     if vdd <= 0 or load < 0:
         raise MeasureError(f"vdd {vdd:g} V and load {load:g} F must be positive")
     drawn = -vdd * charge(time, supply_current, start, stop)
     time, supply_current = _trace(time, supply_current)
-    settled = max(0.0, min(-np.interp(start, time, supply_current), -np.interp(stop, time, supply_current)))
+    limit = settled_limit(vdd, start, stop)
+    for end, at in (("starts", start), ("ends", stop)):
+        spread = current_spread(time, supply_current, at)
+        if spread > limit:
+            raise MeasureError(f"the energy window {end} at {at:.4g} s before the supply settles: its current "
+                               f"moves {spread * 1e9:.3g} nA over the {SETTLED_SPAN * 1e9:g} ns before, "
+                               f"more than {limit * 1e9:.3g} nA")
+    leakage = -(np.interp(start, time, supply_current) + np.interp(stop, time, supply_current)) / 2
     load_energy = 0.0
     if output is not None:
         load_energy = load * vdd * max(0.0, _number(output[1], "output at stop") - _number(output[0], "output at start"))
-    return float(drawn - vdd * settled * (stop - start) - load_energy)
+    return float(drawn - vdd * leakage * (stop - start) - load_energy)
 
 
 # TABLE LOOKUP

@@ -8,6 +8,8 @@ NS = 1e-9
 GAP = 0.3 * NS  # between state-setting edges
 SETTLE = 1.5 * NS  # output settling after an edge, before the load term
 SETTLE_PER_FARAD = 8e3  # 0.3 pF adds 2.4 ns
+QUIET = 5 * NS  # an energy window's supply current back at its leakage level, before and after
+QUIET_PER_FARAD = 20e3  # 0.3 pF adds 6 ns
 
 
 TRIAL_STEP = 10e-12  # trials judge levels and a 10% delay margin, not a table entry
@@ -15,6 +17,10 @@ TRIAL_STEP = 10e-12  # trials judge levels and a 10% delay margin, not a table e
 
 def settle(load):
     return SETTLE + SETTLE_PER_FARAD * load
+
+
+def quiet(load):
+    return QUIET + QUIET_PER_FARAD * load
 
 
 def step_limit(ramps, load):
@@ -62,9 +68,9 @@ def rail(level):
 def clock_to_q(cell, ramp, load, fast):
     """Flip-flop: clear, load 1 on the first clock edge, 0 on the second."""
     stimulus = Stimulus(cell.inputs, {"RESET_B": 0, "D": 1, "CLK": 0})
-    window = ramp + settle(load)
-    stimulus.edge("RESET_B", 0.2 * NS, fast, 1)
-    first = stimulus.edge("CLK", 0.5 * NS + ramp / 2, ramp, 1)
+    window = ramp + quiet(load)
+    released = stimulus.edge("RESET_B", 0.2 * NS, fast, 1) + fast / 2
+    first = stimulus.edge("CLK", released + quiet(load) + ramp / 2, ramp, 1)
     stimulus.edge("CLK", first + window, ramp, 0)
     stimulus.edge("D", first + window, fast, 0)
     second = stimulus.edge("CLK", first + 2 * window, ramp, 1)
@@ -90,9 +96,9 @@ def reset_states(cell, ramp, load, fast):
             time = stimulus.edge("CLK", time, fast, 0) + GAP
         if data == 0:
             time = stimulus.edge("D", time, fast, 0) + GAP
-        t50 = stimulus.edge("RESET_B", time + ramp / 2, ramp, 0)
+        t50 = stimulus.edge("RESET_B", time + quiet(load) + ramp / 2, ramp, 0)
         events.append(Event(f"clock{clock}_data{data}", "RESET_B", "fall", t50 - ramp / 2, (clock, data)))
-        time = stimulus.edge("RESET_B", t50 + ramp / 2 + settle_q + ramp, fast, 1) + GAP
+        time = stimulus.edge("RESET_B", t50 + ramp / 2 + quiet(load) + ramp, fast, 1) + GAP
     return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
 
 
@@ -105,8 +111,8 @@ def latch_start(cell, **levels):
 def data_to_q(cell, ramp, load, fast):
     """Latch: open throughout, D rises then falls."""
     stimulus = Stimulus(cell.inputs, latch_start(cell, D=0))
-    window = ramp + settle(load)
-    first = stimulus.edge("D", 0.5 * NS + ramp / 2, ramp, 1)
+    window = ramp + quiet(load)
+    first = stimulus.edge("D", quiet(load) + ramp / 2, ramp, 1)
     second = stimulus.edge("D", first + window, ramp, 0)
     events = [Event("first", "D", "rise", first - ramp / 2), Event("second", "D", "fall", second - ramp / 2)]
     return Sequence(stimulus, second + window, events, step_limit([ramp], load))
@@ -116,13 +122,13 @@ def gate_to_q(cell, ramp, load, fast):
     """Latch: the opening edge passes a 1, then a 0."""
     gate, opened = asserted(cell, "enable")
     stimulus = Stimulus(cell.inputs, latch_start(cell, D=0))
-    window = ramp + settle(load)
+    window = ramp + quiet(load)
     stimulus.edge(gate, 0.3 * NS, fast, 1 - opened)
-    stimulus.edge("D", 0.6 * NS, fast, 1)
-    first = stimulus.edge(gate, 1.0 * NS + ramp / 2, ramp, opened)
+    loaded = stimulus.edge("D", 0.6 * NS, fast, 1) + fast / 2
+    first = stimulus.edge(gate, loaded + quiet(load) + ramp / 2, ramp, opened)
     stimulus.edge(gate, first + window, fast, 1 - opened)
-    stimulus.edge("D", first + window + GAP, fast, 0)
-    second = stimulus.edge(gate, first + 2 * window, ramp, opened)
+    loaded = stimulus.edge("D", first + window + GAP, fast, 0) + fast / 2
+    second = stimulus.edge(gate, loaded + quiet(load) + ramp / 2, ramp, opened)
     events = [Event("first", gate, rail(opened), first - ramp / 2),
               Event("second", gate, rail(opened), second - ramp / 2)]
     return Sequence(stimulus, second + window, events, step_limit([ramp], load))
@@ -153,13 +159,13 @@ def latch_reset_states(cell, ramp, load, fast):
         if levels["D"] != 1:
             time = stimulus.edge("D", time, fast, levels["D"]) + GAP
         name = f"{gate.lower()}{levels[gate]}_data{levels['D']}"
-        t50 = stimulus.edge(clear, time + ramp / 2, ramp, active)
+        t50 = stimulus.edge(clear, time + quiet(load) + ramp / 2, ramp, active)
         events.append(Event(name, clear, rail(active), t50 - ramp / 2, (clock, data)))
-        time = t50 + ramp / 2 + settle_q
+        time = t50 + ramp / 2 + quiet(load)
         if levels[gate] == opened and levels["D"] == 1:
             t50 = stimulus.edge(clear, time + ramp / 2, ramp, 1 - active)
             events.append(Event(f"{name}_release", clear, rail(1 - active), t50 - ramp / 2, (clock, data)))
-            time = t50 + ramp / 2 + settle_q
+            time = t50 + ramp / 2 + quiet(load)
         else:
             time = stimulus.edge(clear, time, fast, 1 - active) + GAP
     return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
@@ -364,11 +370,11 @@ def passive(cell, pin, ramp, load, fast, states=None):
     if states is None:
         states = [state for condition in cell.passive[pin] for state in passive_states(cell, pin, condition)]
     for number, state in enumerate(states):
-        time = load_state(cell, stimulus, time, state, load, fast, free=pin)
+        time = load_state(cell, stimulus, time, state, load, fast, free=pin) + quiet(load)
         for level in (1, 0):
             t50 = stimulus.edge(pin, time + ramp / 2, ramp, level)
             events.append(Event(f"{rail(level)}_{number}", pin, rail(level), t50 - ramp / 2, tuple(state.items())))
-            time = t50 + ramp / 2 + settle(load)
+            time = t50 + ramp / 2 + quiet(load)
     return Sequence(stimulus, time, events, step_limit([ramp], load))
 
 
@@ -521,10 +527,10 @@ def clock_states(cell, ramp, load, fast):
     time = 0.3 * NS
     events = []
     for number, state in enumerate(states):
-        time = load_flip_flop(cell, stimulus, time, state, load, fast)
+        time = load_flip_flop(cell, stimulus, time, state, load, fast) + quiet(load)
         t50 = stimulus.edge(clock, time + ramp / 2, ramp, 1)
         events.append(Event(f"state_{number}", clock, "rise", t50 - ramp / 2, tuple(state.items())))
-        time = t50 + ramp / 2 + settle(load)
+        time = t50 + ramp / 2 + quiet(load)
     return Sequence(stimulus, time, events, step_limit([ramp], load))
 
 
@@ -539,11 +545,11 @@ def asynchronous_states(cell, pin, ramp, load, fast):
     for side in sides:
         levels = dict(zip(names, side))
         state = {**released(cell), **levels, "Q": int(duty == "clear")}
-        time = load_flip_flop(cell, stimulus, time, state, load, fast)
+        time = load_flip_flop(cell, stimulus, time, state, load, fast) + quiet(load)
         t50 = stimulus.edge(pin, time + ramp / 2, ramp, active)
         name = "_".join(f"{key.lower()}{level}" for key, level in levels.items())
         events.append(Event(name, pin, rail(active), t50 - ramp / 2, tuple(levels.items())))
-        time = stimulus.edge(pin, t50 + ramp / 2 + settle(load) + ramp, fast, 1 - active) + GAP
+        time = stimulus.edge(pin, t50 + ramp / 2 + quiet(load) + ramp, fast, 1 - active) + GAP
     return Sequence(stimulus, time + GAP, events, step_limit([ramp], load))
 
 
@@ -627,11 +633,11 @@ def gate_clock_states(cell, ramp, load, fast):
     time = 0.3 * NS
     events = []
     for number, state in enumerate(states):
-        time = load_gate(cell, stimulus, time, state, load, fast)
+        time = load_gate(cell, stimulus, time, state, load, fast) + quiet(load)
         level = 1 - state[clock]
         t50 = stimulus.edge(clock, time + ramp / 2, ramp, level)
         events.append(Event(f"state_{number}", clock, rail(level), t50 - ramp / 2, tuple(state.items())))
-        time = t50 + ramp / 2 + settle(load)
+        time = t50 + ramp / 2 + quiet(load)
     return Sequence(stimulus, time, events, step_limit([ramp], load))
 
 

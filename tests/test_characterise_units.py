@@ -33,12 +33,16 @@ def context(tmp_path):
 
 
 def clear_sequence(states):
-    """RESET_B falls at 1 ns and 3 ns with a 100 ps ramp, crossing 50% at 1.05 ns and 3.05 ns."""
+    """RESET_B falls at 1 ns and 3 ns with a 100 ps ramp, crossing 50% at 1.05 ns and 3.05 ns.
+
+    Each release comes 1.5 ns after the fall, so the supply is flat over the last nanosecond of
+    each energy window.
+    """
     stimulus = Stimulus(DFRBP_1.inputs, {"RESET_B": 1})
     events = []
     for start, state in zip((1.0 * NS, 3.0 * NS), states):
         stimulus.edge("RESET_B", start + 50 * PS, 100 * PS, 0)
-        stimulus.edge("RESET_B", start + 1.01 * NS, 20 * PS, 1)
+        stimulus.edge("RESET_B", start + 1.51 * NS, 20 * PS, 1)
         events.append(stimuli.Event(f"clock{state[0]}_data{state[1]}", "RESET_B", "fall", start, state))
     return stimuli.Sequence(stimulus, 5 * NS, events, 5 * PS)
 
@@ -50,7 +54,7 @@ def clear_vectors(delays, ramps, q_before_second=VDD, charges=(30e-15, 30e-15)):
     RESET_B crossing.
     """
     time = np.arange(5001) * PS
-    reset_b = np.interp(time, np.array([0, 1000, 1100, 2000, 2020, 3000, 3100, 4000, 4020]) * PS,
+    reset_b = np.interp(time, np.array([0, 1000, 1100, 2500, 2520, 3000, 3100, 4500, 4520]) * PS,
                         [VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD])
     points, levels = [0.0], [VDD]
     for crossing, delay, ramp in zip((1050 * PS, 3050 * PS), delays, ramps):
@@ -58,7 +62,7 @@ def clear_vectors(delays, ramps, q_before_second=VDD, charges=(30e-15, 30e-15)):
         points += [centre - ramp / 2, centre + ramp / 2]
         levels += [levels[-1], 0.0]
         if crossing < 2 * NS:
-            points += [2500 * PS, 2520 * PS]
+            points += [2600 * PS, 2620 * PS]
             levels += [0.0, q_before_second]
     q = np.interp(time, points, levels)
     supply = np.full_like(time, -100e-12)

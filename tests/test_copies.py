@@ -171,12 +171,12 @@ CHARGES = {"data": 20 * FJ, "scan": 50 * FJ}  # and draws more
 
 
 def clock_sequence(order):
-    """CLK rises at 1 ns and 3 ns with a 100 ps ramp, crossing 50% at 1.05 ns and 3.05 ns."""
+    """CLK rises at 1 ns and 3 ns with a 100 ps ramp, crossing 50% at 1.05 ns and 3.05 ns, and falls 1.5 ns later."""
     stimulus = Stimulus(SDFBBP_1.inputs, {"RESET_B": 1, "SET_B": 1})
     events = []
     for start, state in zip((1.0 * NS, 3.0 * NS), order):
         stimulus.edge("CLK", start + 50 * PS, 100 * PS, 1)
-        stimulus.edge("CLK", start + 1.01 * NS, 20 * PS, 0)
+        stimulus.edge("CLK", start + 1.51 * NS, 20 * PS, 0)
         events.append(stimuli.Event(state, "CLK", "rise", start, STATES[state]))
     return stimuli.Sequence(stimulus, 5 * NS, events, 5 * PS)
 
@@ -184,15 +184,15 @@ def clock_sequence(order):
 def clock_vectors(order):
     """Q rises each state's delay after each CLK crossing, and is loaded low again in between."""
     time = np.arange(5001) * PS
-    clock = piecewise(time, (0, 0), (1000, 0), (1100, VDD), (2000, VDD), (2020, 0), (3000, 0), (3100, VDD),
-                      (4000, VDD), (4020, 0), (5000, 0))
+    clock = piecewise(time, (0, 0), (1000, 0), (1100, VDD), (2500, VDD), (2520, 0), (3000, 0), (3100, VDD),
+                      (4500, VDD), (4520, 0), (5000, 0))
     corners = [(0, 0.0)]
     supply = np.full_like(time, -100e-12)
     for crossing, state in zip((1050, 3050), order):
         centre, half = crossing + DELAYS[state] / PS, RAMPS[state] / PS / 2
         corners += [(centre - half, 0.0), (centre + half, VDD)]
         if crossing < 2000:
-            corners += [(2500, VDD), (2520, 0.0)]
+            corners += [(2600, VDD), (2620, 0.0)]
         peak = 2 * CHARGES[state] / (100 * PS)
         supply -= np.interp(time, np.array([crossing, crossing + 50, crossing + 100]) * PS, [0.0, peak, 0.0],
                             left=0.0, right=0.0)

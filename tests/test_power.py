@@ -24,12 +24,13 @@ FF = 1e-15
 LEAKAGE = 2e-9  # A
 CHARGE = 30e-15  # C in the triangle
 LOAD = 50 * FF
-START, STOP = 1e-9, 3e-9
+START, STOP = 1e-9, 4e-9
+END = 5e-9
 
 
 def triangle_trace(leakage=LEAKAGE):
     """Supply current as ngspice writes it, negative while the supply delivers."""
-    time = np.linspace(0, 4e-9, 4001)
+    time = np.linspace(0, END, 5001)
     peak = 2 * CHARGE / 1e-9
     pulse = np.interp(time, [1.5e-9, 2e-9, 2.5e-9], [0, peak, 0])
     return time, -(leakage + pulse)
@@ -40,17 +41,64 @@ def test_triangle_gives_its_charge():
     assert measure.event_energy(time, current, VDD, START, STOP) == pytest.approx(VDD * CHARGE, rel=1e-9, abs=0)
 
 
-# The leakage is taken as the smaller end current, so an end still charging a load cannot inflate it.
+# The leakage drifts by 4 nA over the trace, 0.8 nA over each settled span.
 @pytest.mark.parametrize("ends", [(1e-9, 5e-9), (5e-9, 1e-9)])
-def test_leakage_smaller_end(ends):
-    time = np.linspace(0, 4e-9, 4001)
-    leakage = np.interp(time, [0, 4e-9], ends)
+def test_leakage_mean_of_ends(ends):
+    time = np.linspace(0, END, 5001)
+    leakage = np.interp(time, [0, END], ends)
     time, current = triangle_trace(leakage)
-    drawn = VDD * (CHARGE + np.trapezoid(leakage[(time >= START) & (time <= STOP)],
-                                         time[(time >= START) & (time <= STOP)]))
-    smaller = min(np.interp(START, time, leakage), np.interp(STOP, time, leakage))
-    expected = drawn - VDD * smaller * (STOP - START)
+    inside = (time >= START) & (time <= STOP)
+    drawn = VDD * (CHARGE + np.trapezoid(leakage[inside], time[inside]))
+    mean = (np.interp(START, time, leakage) + np.interp(STOP, time, leakage)) / 2
+    expected = drawn - VDD * mean * (STOP - START)
     assert measure.event_energy(time, current, VDD, START, STOP) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+# SETTLED ENDS
+
+def stepped_trace(at, step):
+    """The triangle's trace with the supply current moving by step over the half nanosecond before at."""
+    time, current = triangle_trace()
+    return time, current - np.interp(time, [at - 0.5e-9, at], [0, step])
+
+
+LIMIT = measure.settled_limit(VDD, START, STOP)
+
+
+def test_settled_limit_by_hand():
+    # 0.1 fJ over 1.2 V and a 3 ns window
+    assert LIMIT == pytest.approx(0.1e-15 / (1.2 * 3e-9), rel=1e-12)
+    assert measure.settled_limit(VDD, START, START + 6e-9) == pytest.approx(LIMIT / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("at", [START, STOP])
+@pytest.mark.parametrize("step", [-0.99 * LIMIT, 0.99 * LIMIT])
+def test_end_settled_just_inside_the_limit(at, step):
+    time, current = stepped_trace(at, step)
+    assert measure.current_spread(time, current, at) == pytest.approx(abs(step), rel=1e-6)
+    measure.event_energy(time, current, VDD, START, STOP)
+
+
+@pytest.mark.parametrize("at, end", [(START, "starts"), (STOP, "ends")])
+@pytest.mark.parametrize("step", [-1.01 * LIMIT, 1.01 * LIMIT])
+def test_end_unsettled_just_past_the_limit(at, end, step):
+    time, current = stepped_trace(at, step)
+    with pytest.raises(MeasureError, match=f"window {end} at"):
+        measure.event_energy(time, current, VDD, START, STOP)
+
+
+def test_a_tail_still_falling_at_the_end_raises():
+    # a load still charging at the window's end: 1 uA falling with a 1 ns time constant
+    time, current = triangle_trace()
+    current = current - 1e-6 * np.exp(-(time - 2.5e-9) / 1e-9) * (time > 2.5e-9)
+    with pytest.raises(MeasureError, match="window ends at"):
+        measure.event_energy(time, current, VDD, START, STOP)
+
+
+def test_a_start_without_a_settled_span_before_it_raises():
+    time, current = triangle_trace()
+    with pytest.raises(MeasureError, match="less than"):
+        measure.event_energy(time, current, VDD, 0.9e-9, STOP)
 
 
 @pytest.mark.parametrize("output, load_energy", [
@@ -71,7 +119,8 @@ def test_load_ignored_without_output():
     assert measure.event_energy(time, current, VDD, START, STOP, LOAD) == pytest.approx(VDD * CHARGE, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("start, stop", [(-1e-12, STOP), (START, 4e-9 + 1e-12), (5e-9, 6e-9), (STOP, START)])
+@pytest.mark.parametrize("start, stop", [(-1e-12, STOP), (START, END + 1e-12), (END + 1e-9, END + 2e-9),
+                                         (STOP, START)])
 def test_window_outside_trace(start, stop):
     time, current = triangle_trace()
     with pytest.raises(MeasureError):
@@ -80,7 +129,7 @@ def test_window_outside_trace(start, stop):
 
 def test_nan_current():
     time, current = triangle_trace()
-    current[2000] = np.nan
+    current[2500] = np.nan
     with pytest.raises(MeasureError):
         measure.event_energy(time, current, VDD, START, STOP)
 
@@ -202,12 +251,7 @@ def leakage_term(context, point, edge):
     return supply_energy(context, point, edge) - load_energy(context, point, edge) - point.found[edge][3]
 
 
-# The cell leaks about 0.3 nW, under 0.001 fJ over a 2 ns window, so 1% of the event leaves ample room.
-RINGING = ("event_energy reads the settled supply current from one sample at each window end, and "
-           "i(vvdd_xq) rings from sample to sample by about 0.7 uA after the D fall at 1 fF, so 0.51 fJ "
-           "(2.7% of 18.7 fJ) is taken off as leakage")
-
-
+# The cell leaks about 0.3 nW, under 0.01 fJ over a window of 11 ns, so 1% of the event leaves ample room.
 @pytest.mark.parametrize("load", [LIGHT, HEAVY])
 def test_leakage_term_small(data_to_q, load):
     context, _, points = data_to_q

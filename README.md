@@ -65,7 +65,7 @@ No accuracy gate may stand in `signoff/pending`. The unseen points, the median a
 
 ## Power
 
-Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. The leakage is the mean of the settled supply currents at the two ends of the window. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
+Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. Every deck holds its inputs still for 5 ns plus 20 ns per pF of load before each measured edge and after its ramp, so that the supply current has settled at both ends of the window. Over the last 1 ns before each end the supply current may move by no more than 0.1 fJ divided by VDD and the window's length (about 5 nA for a 16 ns window at 1.2 V), or the delay or passive job stops with an error. This shows that the current has stopped moving, not that it equals the state's leakage at the operating point. The leakage is taken as the mean of the supply currents at the two ends. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
 
 - Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the greatest energy of the side states.
 - Input-pin power comes from transients in which the pin rises and falls once in each condition that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each condition gets its own `internal_power` group with its `when`. For the flip-flops and latches in the library a condition names every other input and Q, and for the clock gate every other input and its stored value read as GCLK. A condition of sg13g2_sdfbbp_1 covers several states, and none where the pin's toggle moves an output. All of its states are simulated at the first slew (the census), the state of the greatest energy stands for the condition at every slew, and a condition whose states differ by more than half the energy bound (4% or 1 fJ) on either edge is left out.
