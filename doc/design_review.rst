@@ -23,8 +23,9 @@ third round of the design review (the byte budget, cancelling errors, caps and t
 repeated text), and rows Y1 to Y14 are what building them found. Rows Y1 to Y8 come from a reviewer
 who had no part in the work and read its whole diff before the libraries were rebuilt, and rows
 Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for the scan flip-flop. Rows 16 and 19 come
-from the third round of the design review (shared references and budgets), and rows Z1 to Z13 are
-what building the corners after the nominal found. Rows Z3 to Z10 come from a reviewer who had no
+from the third round of the design review (shared references and budgets), and rows Z1 to Z12 are
+what building the corners after the nominal found. Rows Z13 and Z14 are faults of the power decks
+found after the corners were built. Rows Z3 to Z10 come from a reviewer who had no
 part in the work and read its whole diff before the corners' libraries were built.
 
 .. list-table::
@@ -1142,3 +1143,9 @@ part in the work and read its whole diff before the corners' libraries were buil
      - serious
      - ``load_state`` raises CLK there and checks every level.
      - ``tests/test_load_state.py``; ``tests/test_passive_target.py`` (hand-set deck).
+   * - Z14
+     - At typ_1p08V_85C output energy windows ended before the supply settled (sg13g2_dfrbp_1
+       CLK to Q rise at 0.3 pF written 9.7 fJ, drawn 21.1 fJ).
+     - serious
+     - Decks hold inputs quiet around each edge, and ``event_energy`` refuses unsettled ends.
+     - ``tests/test_energy_windows.py``; ``tests/test_power.py`` (settled limit).

@@ -19,7 +19,7 @@ Each cell is described once in `plovt/cells.py`. The decks take the role of each
 
 The slew axes and the constraint, pulse and passive-power grids are the templates of the kit's Liberty header of the corner. The load axis of a cell's delay, transition and power tables is read from the kit's own tables of that cell, because the kit gives a cell of twice the drive twice the loads (sg13g2_dfrbpq_2 runs to 600 fF, the other cells to 300 fF). Only the index is read, never a value, and it must keep the template's number of points and first load (the trial load of 1 fF).
 
-The nominal typ_1p20V_25C was built by run 20261221T115158-d5eda1a, and the other two corners by runs 20261221T165005-19d0d21 and 20261221T181210-19d0d21, which replayed the nominal from the cache (see Corners). The fit grid, the scaled libraries, the three methods' errors and the rest of the plan are not built yet. They are listed in `signoff/pending`.
+The libraries were built at all three corners by run 20261222T030931-1e25df6 (sg13g2_dllrq_1, sg13g2_dlhq_1 and sg13g2_slgcp_1) and run 20261222T054013-1e25df6 (the two flip-flops), on the plan index of runs 20261221T115158-d5eda1a, 20261221T165005-19d0d21 and 20261221T181210-19d0d21 (see Corners). The fit grid, the scaled libraries, the three methods' errors and the rest of the plan are not built yet. They are listed in `signoff/pending`.
 
 ## Tools
 
@@ -170,17 +170,17 @@ All six cells are over their transient budgets, and all six stand in `signoff/pe
 
 A transient of sg13g2_sdfbbp_1 cost 2.8 CPU s on average in that run, against 1.1 s for sg13g2_dfrbp_1, because each state of its decks is set through the scan mux with the clock, and each constraint trial holds one to four blocks.
 
-Run 20261221T165005-19d0d21 built typ_1p50V_25C and typ_1p08V_85C on 8 cores in 4,796 s, replaying the nominal from the cache, and run 20261221T181210-19d0d21 added the slew lines of sg13g2_dfrbp_1 and sg13g2_slgcp_1 (see Corners). Some of their trials had been simulated into the cache by two earlier attempts that were stopped, so the count below is taken from the searched tables' own records, which count every trial whether simulated or cached.
+Runs 20261222T030931-1e25df6 and 20261222T054013-1e25df6 built the five cells at all three corners again on that index, with the energy windows held quiet (see Power). The first ran its three cells with no cache of earlier runs, in 10,206 s on 8 cores beside the second. The flip-flops' run replayed the cache of its own first attempt, stopped after 140 minutes to raise its worker limit, and its nominal trials that of an earlier run of the same method that was stopped before it wrote anything, so the count below is taken from the searched tables' own records, which count every trial whether simulated or cached.
 
 | cell | trials of the constraint and pulse tables at typ_1p20V_25C, typ_1p50V_25C, typ_1p08V_85C | mean trials a point at the three corners |
 |---|---|---|
-| sg13g2_dfrbp_1 | 7,265, 7,821, 7,456 | 4.76, 5.25, 4.90 |
-| sg13g2_dfrbpq_2 | 6,546, 7,096, 6,712 | 4.91, 5.46, 5.02 |
-| sg13g2_dllrq_1 | 5,203, 5,381, 5,077 | 5.14, 5.48, 4.90 |
-| sg13g2_dlhq_1 | 3,827, 4,014, 3,778 | 5.06, 5.51, 4.95 |
-| sg13g2_slgcp_1 | 7,804, 8,150, 7,577 | 5.11, 5.48, 4.89 |
+| sg13g2_dfrbp_1 | 7,265, 7,825, 7,469 | 4.76, 5.26, 4.91 |
+| sg13g2_dfrbpq_2 | 6,650, 7,204, 6,791 | 4.88, 5.43, 4.96 |
+| sg13g2_dllrq_1 | 5,325, 5,484, 5,196 | 5.14, 5.46, 4.90 |
+| sg13g2_dlhq_1 | 3,904, 4,088, 3,862 | 5.02, 5.44, 4.92 |
+| sg13g2_slgcp_1 | 7,975, 8,324, 7,720 | 5.08, 5.44, 4.83 |
 
-A corner away from the nominal takes 97 to 108% of the nominal's trials on the same index. Its constraint and pulse tables alone take 100 to 135% of the whole cell's transients at the nominal in run 20261221T115158-d5eda1a, against the budget of 75% (goal 50%). Every one stands in `signoff/pending`. The seeds save about half a trial a point at the target, but each corner probes every round of lines again, and the probes and the lines that the other corners asked for take what the seeds save.
+A corner away from the nominal takes 97 to 108% of the nominal's trials on the same index. Its constraint and pulse tables alone take 102 to 136% of the whole cell's transients at the nominal in run 20261221T115158-d5eda1a, against the budget of 75% (goal 50%). Every one stands in `signoff/pending`. The seeds save about half a trial a point at the target, but each corner probes every round of lines again, and the probes and the lines that the other corners asked for take what the seeds save.
 
 The delay decks' largest time step is a twentieth of the faster of the input ramp and the output edge, within 2 to 10 ps, because the crossings are read between time points.
 
