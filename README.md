@@ -268,6 +268,7 @@ A negative delay, transition or pulse width is refused, so these carry no sign. 
 
 ## Method
 
+- Every deck simulates the kit's SPICE netlist of the cell (its schematic view), so the tables carry no layout parasitics.
 - Decks are made from templates. Each deck runs in its own ngspice process in pipe mode, so the models are loaded once and every further point of that deck is another `tran` on the same process.
 - Raw files are cached under `build/`. The key covers the deck text and its commands, the digest of every file the deck loads and the ngspice version. `--fresh` runs without the cache of earlier runs, on an empty cache of its own that the rounds of refinement replay from.
 - An input is a straight ramp whose 20-80% part equals the index slew, by the thresholds of the kit's Liberty header.
