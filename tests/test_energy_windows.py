@@ -6,11 +6,12 @@ import pytest
 
 from plovt import characterise, stimuli
 from plovt.cells import CELLS, DFRBP_1, DFRBPQ_2
-from plovt.deck import Deck, Stimulus, end_of, supply
+from plovt.deck import Deck, Stimulus, end_of
 from plovt.liberty import read_results
 from plovt.plan import load_plan
 from plovt.pool import Cache, Session
 from plovt.raw import read_vectors
+from hand_energy import energy
 
 NS, PS, FF = 1e-9, 1e-12, 1e-15
 TARGET = "typ_1p08V_85C"
@@ -80,16 +81,6 @@ def simulate(context, cell, stimulus, load, tstop, tmax, folder):
     with Session(Path(folder) / "session", deck, Cache(None)) as session:
         raw = session.run(params, tstop, tmax, deck.vectors(), "check")
     return read_vectors(raw, ["time"] + deck.vectors())
-
-
-def energy(waves, vdd, start, stop, load):
-    """Supply energy over the window less the mean of its end currents over it, less C*VDD*rise of Q."""
-    time, current, output = waves["time"], -waves[f"i(v{supply('XQ')})"], waves["v(q_xq)"]
-    inside = (time >= start) & (time <= stop)
-    drawn = vdd * np.trapezoid(current[inside], time[inside])
-    leakage = (np.interp(start, time, current) + np.interp(stop, time, current)) / 2
-    rise = max(0.0, np.interp(stop, time, output) - np.interp(start, time, output))
-    return drawn - vdd * leakage * (stop - start) - load * vdd * rise
 
 
 def within_bound(simulated, written):

@@ -10,6 +10,7 @@ from plovt.liberty import read_results
 from plovt.plan import load_plan
 from plovt.pool import Cache, Session
 from plovt.raw import read_vectors
+from hand_energy import energy
 
 CORNERS = ("typ_1p20V_25C", "typ_1p50V_25C", "typ_1p08V_85C")
 WHEN = "CLK&D&!Q"
@@ -57,14 +58,8 @@ def second_simulation(request, tmp_path_factory):
         raw = session.run(params, tstop, 0.4e-12, deck.vectors(), "toggle")
     waves = read_vectors(raw, ["time"] + deck.vectors())
 
-    # supply energy over each edge's window, less the settled current at the window's end
-    time, current = waves["time"], -waves["i(vvdd_xq)"]
-    energies = {}
-    for edge, start in starts.items():
-        stop = start + ramp + QUIET
-        inside = (time >= start) & (time <= stop)
-        drawn = context.vdd * np.trapezoid(current[inside], time[inside])
-        energies[edge] = drawn - context.vdd * np.interp(stop, time, current) * (stop - start)
+    # Q stays low, so no load term
+    energies = {edge: energy(waves, context.vdd, start, start + ramp + QUIET, load) for edge, start in starts.items()}
     return corner, energies, waves, starts, context.vdd
 
 
