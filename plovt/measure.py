@@ -194,19 +194,25 @@ def charge(time, current, start, stop) -> float:
 
 SETTLED_SPAN = 1e-9  # the supply current is judged over this much trace before each end of a window
 SETTLED_ENERGY = 0.1e-15  # a twentieth of the 2 fJ floor of the internal power bound
+# The end currents are read this long before each end of a window. A window ends where the next
+# input edge of the deck starts, and the deck gives that time to 9 digits (1 fs near 100 ns),
+# so the edge can start a hair before the end: read at the end itself, the current of a fast
+# input edge (50 uA) came into the reading (16.5 nA on sg13g2_dfrbp_1's D deck at 120 ns).
+SETTLED_GUARD = 10e-12
 
 
 def current_spread(time, supply_current, at):
-    """Spread of the supply current over the SETTLED_SPAN before at.
+    """Spread of the supply current over the SETTLED_SPAN that ends SETTLED_GUARD before at.
 
-    Raises where the trace does not reach SETTLED_SPAN before at, because then nothing shows
+    Raises where the trace does not reach that far before at, because then nothing shows
     that the supply has settled.
     """
     time, supply_current = _trace(time, supply_current)
     at = _number(at, "at")
-    if at - SETTLED_SPAN < time[0]:
-        raise MeasureError(f"the trace starts at {time[0]:g} s, less than {SETTLED_SPAN:g} s before {at:g} s")
-    _, span = _window(time, supply_current, at - SETTLED_SPAN, at)
+    if at - SETTLED_GUARD - SETTLED_SPAN < time[0]:
+        raise MeasureError(f"the trace starts at {time[0]:g} s, less than {SETTLED_GUARD + SETTLED_SPAN:g} s "
+                           f"before {at:g} s")
+    _, span = _window(time, supply_current, at - SETTLED_GUARD - SETTLED_SPAN, at - SETTLED_GUARD)
     return float(np.max(span) - np.min(span))
 
 
@@ -221,8 +227,9 @@ def event_energy(time, supply_current, vdd, start, stop, load=0.0, output=None) 
     The energy drawn from the supply over [start, stop], less the leakage over the window and
     less what the supply gave the load where the output rises: C*VDD times the output's rise
     over the window, which is C*V^2 once the output has settled. The leakage current is the
-    mean of the supply currents at the window's two ends. Over the SETTLED_SPAN before each
-    end the current may move by no more than settled_limit, or the event raises. ngspice gives
+    mean of the supply currents read SETTLED_GUARD before the window's two ends. Over the
+    SETTLED_SPAN that ends there the current may move by no more than settled_limit, or the
+    event raises. ngspice gives
     a source's current into its positive node, so the supply delivers -i. output is the
     output's voltage at start and at stop.
     """
@@ -238,7 +245,8 @@ def event_energy(time, supply_current, vdd, start, stop, load=0.0, output=None) 
             raise MeasureError(f"the energy window {end} at {at:.4g} s before the supply settles: its current "
                                f"moves {spread * 1e9:.3g} nA over the {SETTLED_SPAN * 1e9:g} ns before, "
                                f"more than {limit * 1e9:.3g} nA")
-    leakage = -(np.interp(start, time, supply_current) + np.interp(stop, time, supply_current)) / 2
+    leakage = -(np.interp(start - SETTLED_GUARD, time, supply_current)
+                + np.interp(stop - SETTLED_GUARD, time, supply_current)) / 2
     load_energy = 0.0
     if output is not None:
         load_energy = load * vdd * max(0.0, _number(output[1], "output at stop") - _number(output[0], "output at start"))

@@ -24,7 +24,7 @@ FF = 1e-15
 LEAKAGE = 2e-9  # A
 CHARGE = 30e-15  # C in the triangle
 LOAD = 50 * FF
-START, STOP = 1e-9, 4e-9
+START, STOP = 1.2e-9, 4e-9
 END = 5e-9
 
 
@@ -49,7 +49,8 @@ def test_leakage_mean_of_ends(ends):
     time, current = triangle_trace(leakage)
     inside = (time >= START) & (time <= STOP)
     drawn = VDD * (CHARGE + np.trapezoid(leakage[inside], time[inside]))
-    mean = (np.interp(START, time, leakage) + np.interp(STOP, time, leakage)) / 2
+    guard = measure.SETTLED_GUARD
+    mean = (np.interp(START - guard, time, leakage) + np.interp(STOP - guard, time, leakage)) / 2
     expected = drawn - VDD * mean * (STOP - START)
     assert measure.event_energy(time, current, VDD, START, STOP) == pytest.approx(expected, rel=1e-9, abs=0)
 
@@ -57,18 +58,20 @@ def test_leakage_mean_of_ends(ends):
 # SETTLED ENDS
 
 def stepped_trace(at, step):
-    """The triangle's trace with the supply current moving by step over the half nanosecond before at."""
+    """The triangle's trace with the supply current moving by step over the half nanosecond that ends
+    SETTLED_GUARD before at, where the end current is read."""
     time, current = triangle_trace()
-    return time, current - np.interp(time, [at - 0.5e-9, at], [0, step])
+    read = at - measure.SETTLED_GUARD
+    return time, current - np.interp(time, [read - 0.5e-9, read], [0, step])
 
 
 LIMIT = measure.settled_limit(VDD, START, STOP)
 
 
 def test_settled_limit_by_hand():
-    # 0.1 fJ over 1.2 V and a 3 ns window
-    assert LIMIT == pytest.approx(0.1e-15 / (1.2 * 3e-9), rel=1e-12)
-    assert measure.settled_limit(VDD, START, START + 6e-9) == pytest.approx(LIMIT / 2, rel=1e-12)
+    # 0.1 fJ over 1.2 V and a 2.8 ns window
+    assert LIMIT == pytest.approx(0.1e-15 / (1.2 * 2.8e-9), rel=1e-12)
+    assert measure.settled_limit(VDD, START, START + 5.6e-9) == pytest.approx(LIMIT / 2, rel=1e-12)
 
 
 @pytest.mark.parametrize("at", [START, STOP])
@@ -85,6 +88,48 @@ def test_end_unsettled_just_past_the_limit(at, end, step):
     time, current = stepped_trace(at, step)
     with pytest.raises(MeasureError, match=f"window {end} at"):
         measure.event_energy(time, current, VDD, START, STOP)
+
+
+# The next input edge of a deck starts where a window ends, at a time the deck gives to 9 digits,
+# so it can start a femtosecond before the end. Its current (50 uA here) must not come into the
+# end current, nor the starting edge's into the start current.
+NEXT_EDGE = 50e-6
+HAIR = 1e-15
+
+
+def edge_trace(at):
+    """The triangle's trace, fine enough to resolve the hair, with a fast edge from at - HAIR on."""
+    coarse = np.linspace(0, END, 5001)
+    time = np.unique(np.concatenate((coarse, [at - HAIR, at - HAIR + 0.2e-12])))
+    _, current = triangle_trace()
+    current = np.interp(time, coarse, current)
+    current = current - NEXT_EDGE * (time > at - HAIR) * (time < at + 20e-12)
+    return time, current
+
+
+def test_next_edge_a_hair_before_the_end_stays_out_of_the_leakage():
+    time, current = edge_trace(STOP)
+    assert measure.current_spread(time, current, STOP) < LIMIT / 100
+    # the edge's charge inside the window is 50 uA x 1 fs, 5e-20 C of the triangle's 3e-14 C
+    assert measure.event_energy(time, current, VDD, START, STOP) == pytest.approx(VDD * CHARGE, rel=1e-5)
+
+
+def test_read_at_the_end_itself_the_edge_would_pass_the_limit():
+    # the same trace read at the end: the reading that stopped the unseen benches before the guard
+    time, current = edge_trace(STOP)
+    assert abs(np.interp(STOP, time, current) - np.interp(STOP - 1e-9, time, current)) > LIMIT
+
+
+def test_starting_edge_a_hair_before_the_start_stays_out_of_the_leakage():
+    time, current = edge_trace(START)
+    assert measure.current_spread(time, current, START) < LIMIT / 100
+    measure.event_energy(time, current, VDD, START, STOP)
+
+
+def test_guard_by_hand():
+    # 10 ps, four decades above the 1 fs step of a 9-digit time near 100 ns
+    assert measure.SETTLED_GUARD == pytest.approx(10e-12)
+    assert float(f"{120.0736912345e-9:.9g}") == pytest.approx(120.0736912345e-9, abs=1e-15)
 
 
 def test_a_tail_still_falling_at_the_end_raises():
