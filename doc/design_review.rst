@@ -24,7 +24,7 @@ repeated text), and rows Y1 to Y14 are what building them found. Rows Y1 to Y8 c
 who had no part in the work and read its whole diff before the libraries were rebuilt, and rows
 Y9, Y15 and Y16 from the tests written for it. Row Y17 is the run's result for the scan flip-flop. Rows 16 and 19 come
 from the third round of the design review (shared references and budgets), and rows Z1 to Z12 are
-what building the corners after the nominal found. Rows Z13 and Z14 are faults of the power decks
+what building the corners after the nominal found. Rows Z13 to Z15 are faults of the power decks
 found after the corners were built. Rows Z3 to Z10 come from a reviewer who had no
 part in the work and read its whole diff before the corners' libraries were built.
 
@@ -1149,3 +1149,13 @@ part in the work and read its whole diff before the corners' libraries were buil
      - serious
      - Decks hold inputs quiet around each edge, and ``event_energy`` refuses unsettled ends.
      - ``tests/test_energy_windows.py``; ``tests/test_power.py`` (settled limit).
+   * - Z15
+     - The settled check of row Z14 stopped the unseen bench's passive decks of four cells at
+       drawn slews (sg13g2_dfrbp_1 D deck: 16.5 nA at 120.1 ns against 10.3 nA): the next input
+       edge, whose time the deck gives to 9 digits, started a femtosecond before the window's
+       end, and the end current was read inside that edge.
+     - serious
+     - ``event_energy`` reads each end current 10 ps before the end; the libraries were written
+       again from the cached transients (run 20261222T141141-135bb26).
+     - ``tests/test_power.py`` (edge a hair before either end); the unseen benches in
+       ``signoff run``.

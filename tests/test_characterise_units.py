@@ -53,7 +53,7 @@ def clear_vectors(delays, ramps, q_before_second=VDD, charges=(30e-15, 30e-15)):
     The supply gives a 100 pA leakage and a 100 ps triangle of the given charge after each
     RESET_B crossing.
     """
-    time = np.arange(5001) * PS
+    time = np.arange(-100, 5001) * PS  # from -0.1 ns: the first window needs 1 ns and the 10 ps guard before it
     reset_b = np.interp(time, np.array([0, 1000, 1100, 2500, 2520, 3000, 3100, 4500, 4520]) * PS,
                         [VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD])
     points, levels = [0.0], [VDD]
@@ -153,7 +153,7 @@ def latch_clear_sequence():
 
 def latch_clear_vectors(fall_delay, rise_delay):
     """Q falls fall_delay after the first crossing and rises rise_delay after the second, or stays low for None."""
-    time = np.arange(5001) * PS
+    time = np.arange(-100, 5001) * PS  # from -0.1 ns: the first window needs 1 ns and the 10 ps guard before it
     reset_b = np.interp(time, np.array([0, 1000, 1100, 3000, 3100]) * PS, [VDD, VDD, 0, 0, VDD])
     points, levels = [0.0, 1050 * PS + fall_delay - 20 * PS, 1050 * PS + fall_delay + 20 * PS], [VDD, VDD, 0.0]
     if rise_delay is not None:

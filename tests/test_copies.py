@@ -183,7 +183,7 @@ def clock_sequence(order):
 
 def clock_vectors(order):
     """Q rises each state's delay after each CLK crossing, and is loaded low again in between."""
-    time = np.arange(5001) * PS
+    time = np.arange(-100, 5001) * PS  # from -0.1 ns: the first window needs 1 ns and the 10 ps guard before it
     clock = piecewise(time, (0, 0), (1000, 0), (1100, VDD), (2500, VDD), (2520, 0), (3000, 0), (3100, VDD),
                       (4500, VDD), (4520, 0), (5000, 0))
     corners = [(0, 0.0)]

@@ -19,7 +19,7 @@ Each cell is described once in `plovt/cells.py`. The decks take the role of each
 
 The slew axes and the constraint, pulse and passive-power grids are the templates of the kit's Liberty header of the corner. The load axis of a cell's delay, transition and power tables is read from the kit's own tables of that cell, because the kit gives a cell of twice the drive twice the loads (sg13g2_dfrbpq_2 runs to 600 fF, the other cells to 300 fF). Only the index is read, never a value, and it must keep the template's number of points and first load (the trial load of 1 fF).
 
-The libraries were built at all three corners by run 20261222T030931-1e25df6 (sg13g2_dllrq_1, sg13g2_dlhq_1 and sg13g2_slgcp_1) and run 20261222T054013-1e25df6 (the two flip-flops), on the plan index of runs 20261221T115158-d5eda1a, 20261221T165005-19d0d21 and 20261221T181210-19d0d21 (see Corners). The fit grid, the scaled libraries, the three methods' errors and the rest of the plan are not built yet. They are listed in `signoff/pending`.
+The libraries were written at all three corners by two runs on commit 135bb26 that started in the same second and so share the id 20261222T141141-135bb26 (records `runs/20261222T141141-135bb26.latches.json` for sg13g2_dllrq_1, sg13g2_dlhq_1 and sg13g2_slgcp_1, and `runs/20261222T141141-135bb26.flipflops.json` for the two flip-flops). They replayed every transient from the caches of runs 20261222T030931-1e25df6 and 20261222T054013-1e25df6 and simulated none, so only the energies' last digits moved with the reading 10 ps before each window end (see Power). They were built on the plan index of runs 20261221T115158-d5eda1a, 20261221T165005-19d0d21 and 20261221T181210-19d0d21 (see Corners). The fit grid, the scaled libraries, the three methods' errors and the rest of the plan are not built yet. They are listed in `signoff/pending`.
 
 ## Tools
 
@@ -64,7 +64,7 @@ No accuracy gate may stand in `signoff/pending`. The unseen points, the median a
 
 ## Power
 
-Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. Every deck holds its inputs still for 5 ns plus 20 ns per pF of load before each measured edge and after its ramp, so that the supply current has settled at both ends of the window. Over the last 1 ns before each end the supply current may move by no more than 0.1 fJ divided by VDD and the window's length (about 5 nA for a 16 ns window at 1.2 V), or the delay or passive job stops with an error. This shows that the current has stopped moving, not that it equals the state's leakage at the operating point. The leakage is taken as the mean of the supply currents at the two ends. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
+Internal energy is defined once, in `plovt.measure.event_energy`, and every power table uses it. It is the energy drawn from the cell's own supply over the event window, less the leakage over the window, less what the supply gave the load where the output rises. The window runs from the start of the input's ramp to the next change of any input. Every deck holds its inputs still for 5 ns plus 20 ns per pF of load before each measured edge and after its ramp, so that the supply current has settled at both ends of the window. The end currents are read 10 ps before each end, because the deck gives the time of the next input edge to 9 digits, so that edge can start a femtosecond before the window ends, and its current would come into a reading at the end itself. Over the 1 ns before each reading the supply current may move by no more than 0.1 fJ divided by VDD and the window's length (about 5 nA for a 16 ns window at 1.2 V), or the delay or passive job stops with an error. This shows that the current has stopped moving, not that it equals the state's leakage at the operating point. The leakage is taken as the mean of the two readings. The load's share is C times VDD times the output's rise over the window, which is C·V² once the output has settled.
 
 - Output power (`rise_power` for a rising output, `fall_power` for a falling one) comes from the same transients as the delays, on the kit's power grid. Each output has its own instance with its own supply, loaded on that output alone. Clear and preset take the greatest energy of the side states.
 - Input-pin power comes from transients in which the pin rises and falls once in each condition that `plovt/cells.py` lists for it. The output must stay within 10% of VDD of its level, or the run stops. Each condition gets its own `internal_power` group with its `when`. For the flip-flops and latches in the library a condition names every other input and Q, and for the clock gate every other input and its stored value read as GCLK. A condition of sg13g2_sdfbbp_1 covers several states, and none where the pin's toggle moves an output. All of its states are simulated at the first slew (the census), the state of the greatest energy stands for the condition at every slew, and a condition whose states differ by more than half the energy bound (4% or 1 fJ) on either edge is left out.
@@ -170,7 +170,7 @@ All six cells are over their transient budgets, and all six stand in `signoff/pe
 
 A transient of sg13g2_sdfbbp_1 cost 2.8 CPU s on average in that run, against 1.1 s for sg13g2_dfrbp_1, because each state of its decks is set through the scan mux with the clock, and each constraint trial holds one to four blocks.
 
-Runs 20261222T030931-1e25df6 and 20261222T054013-1e25df6 built the five cells at all three corners again on that index, with the energy windows held quiet (see Power). The first ran its three cells with no cache of earlier runs, in 10,206 s on 8 cores beside the second. The flip-flops' run replayed the cache of its own first attempt, stopped after 140 minutes to raise its worker limit, and its nominal trials that of an earlier run of the same method that was stopped before it wrote anything, so the count below is taken from the searched tables' own records, which count every trial whether simulated or cached.
+Runs 20261222T030931-1e25df6 and 20261222T054013-1e25df6 built the five cells at all three corners again on that index, with the energy windows held quiet (see Power), and their transients are the ones the libraries are written from. The first ran its three cells with no cache of earlier runs, in 10,206 s on 8 cores beside the second. The flip-flops' run replayed the cache of its own first attempt, stopped after 140 minutes to raise its worker limit, and its nominal trials that of an earlier run of the same method that was stopped before it wrote anything, so the count below is taken from the searched tables' own records, which count every trial whether simulated or cached.
 
 | cell | trials of the constraint and pulse tables at typ_1p20V_25C, typ_1p50V_25C, typ_1p08V_85C | mean trials a point at the three corners |
 |---|---|---|
